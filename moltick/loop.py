@@ -1,0 +1,351 @@
+"""Closed-loop bench on transistors: find the codes open-loop, then track from them and judge the lock."""
+
+import math
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from moltick import lock, spice
+
+REFERENCE_PERIOD = 4e-9
+DIVIDE = 16
+TARGET_HZ = DIVIDE / REFERENCE_PERIOD
+DIVIDER_SETTING = 2                # N = 12 + 2n
+WEIGHT = 4                         # proportional weight at the design point
+GEAR_TRACK = 3                     # 1/64 LSB
+REFERENCE_LEAD = 100e-12
+CYCLES = 80
+FRACTION_BITS = 10
+FINE_UNITS = 128
+DIVIDER_RESET_END = 0.3e-9          # clk_sd runs first, so the presets load in reset
+LOGIC_RESET_END = 2.5e-9
+FINE_DRIVER_OHMS = 1000
+EDGE = 15e-12
+
+ROOT = Path.cwd()
+COSIM_LIBRARY = ROOT / "build/cosim/moltick_cosim.so"
+
+
+def environment():
+    needed = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"loop: run under signoff; missing {', '.join(missing)}")
+    return {
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "folder": Path(os.environ["SIGNOFF_DIR"]),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "corner": os.environ["SIGNOFF_CORNER"],
+    }
+
+
+def bits(value, width):
+    return [(value >> index) & 1 for index in range(width)]
+
+
+def top_instance(fine_nodes, band_nodes):
+    """The moltick instance with the port order of spice/moltick.sp."""
+    ports = ["ref_pin", "en", "hdr_off", "iref_en", "div_rst_n", "clk_out", "fb", "clk_sd", "early",
+             "n0", "n1", "n2", "w0", "w1", "w2"] + band_nodes + fine_nodes + ["vdd", "0"]
+    lines = ["xtop " + " ".join(ports[:15])]
+    rest = ports[15:]
+    for start in range(0, len(rest), 16):
+        lines.append("+ " + " ".join(rest[start:start + 16]))
+    lines[-1] += " moltick"
+    return "\n".join(lines)
+
+
+def common_part(env, title):
+    return f"""{title}
+
+* Include
+.include {env['header']}
+.include {env['netlist']}
+.include {ROOT / 'spice/dco.sp'}
+.include {ROOT / 'spice/moltick.sp'}
+
+* Options
+.option method=trap
+
+* Supply
+vsupply vdd 0 {{vdd}}
+vcontrol vctl 0 {{vdd}}
+"""
+
+
+def static_input(name, level_high):
+    """A register bit held through the driving cell's resistance."""
+    source = "vctl" if level_high else "0"
+    return f"r_{name} {source} {name} {FINE_DRIVER_OHMS}\n"
+
+
+def static_controls(divider_reset_end=None, pfd_on=True):
+    text = "\n* Static controls\n"
+    text += static_input("iref_en", True)
+    text += static_input("hdr_off", False)
+    text += static_input("en", pfd_on)
+    for index, value in enumerate(bits(DIVIDER_SETTING, 3)):
+        text += static_input(f"n{index}", value)
+    for index, value in enumerate(bits(WEIGHT, 3)):
+        text += static_input(f"w{index}", value)
+    if divider_reset_end is None:
+        text += static_input("div_rst_n", True)
+    else:
+        text += (f"vdivrst div_rst_src 0 pwl(0 0 {divider_reset_end:.4e} 0 "
+                 f"{divider_reset_end + EDGE:.4e} {{vdd}})\n")
+        text += f"r_div_rst_n div_rst_src div_rst_n {FINE_DRIVER_OHMS}\n"
+    text += "cload clk_out 0 20f\n"
+    return text
+
+
+def ring_start(vdd):
+    return f".ic v(xtop.r1)=0 v(xtop.r2)={vdd} v(xtop.r3)=0\n"
+
+
+# Open-loop tuning
+
+def open_loop_frequency(env, band, code, tag):
+    """Ring frequency with the fine and band lines held, PFD off, the dividers loading the tap."""
+    fine_nodes = [f"fine{index}" for index in range(FINE_UNITS)]
+    band_nodes = [f"band{index}" for index in range(4)]
+    deck = common_part(env, f"moltick open-loop tuning, band {band}, fine {code}")
+    deck += static_controls(pfd_on=False)
+    deck += "r_ref 0 ref_pin 200\n"
+    deck += "\n* Codes\n"
+    for index in range(FINE_UNITS):
+        deck += static_input(f"fine{index}", index < code)
+    for index, value in enumerate(bits(band, 4)):
+        deck += static_input(f"band{index}", value)
+    deck += "\n* DUT\n" + top_instance(fine_nodes, band_nodes) + "\n"
+    deck += "\n* Control\n" + ring_start(env["vdd"])
+    deck += f"""
+.control
+tran 1p 4n
+linearize v(xtop.r1)
+set wr_singlescale
+set wr_vecnames
+wrdata {tag}.txt v(xtop.r1)
+.endc
+.end
+"""
+    spice.run(deck, env["folder"], tag)
+    _, data = spice.read_wrdata(env["folder"] / f"{tag}.txt", 1)
+    time_axis, ring = data[:, 0], data[:, 1]
+    edges = lock.rising_edges(time_axis, ring, env["vdd"] / 2)
+    edges = edges[edges > 1.5e-9]
+    if len(edges) < 5:
+        raise spice.SimulationError(f"{tag}: the ring gave {len(edges)} edges after 1.5 ns")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def find_codes(env):
+    """Band and accumulator (fraction included) for 4.0 GHz, from open-loop runs at this corner.
+
+    1/f is close to linear in the added capacitance, so each step fits a line in 1/f and checks it."""
+    runs = []
+
+    def measure(band, code):
+        frequency = open_loop_frequency(env, band, code, f"open_b{band}_f{code}")
+        runs.append((band, code, frequency))
+        print(f"open loop band {band} fine {code}: {frequency / 1e9:.4f} GHz", file=sys.stderr)
+        return frequency
+
+    # band
+    middle = FINE_UNITS // 2
+    period_a = 1 / measure(8, middle)
+    period_b = 1 / measure(4, middle)
+    per_band = (period_a - period_b) / 4
+    if per_band <= 0:
+        raise spice.SimulationError("the band bank does not lower the frequency")
+    band = int(round(8 + (1 / TARGET_HZ - period_a) / per_band))
+    band = min(max(band, 0), 15)
+
+    # fine, coarse then between neighbours
+    low, high = 32, 96
+    period_low, period_high = 1 / measure(band, low), 1 / measure(band, high)
+    per_code = (period_high - period_low) / (high - low)
+    code = low + (1 / TARGET_HZ - period_low) / per_code
+    if not 0 <= code <= FINE_UNITS - 1:
+        raise spice.SimulationError(f"band {band} needs fine code {code:.1f}, outside the bank")
+    below = int(math.floor(code))
+    period_below, period_above = 1 / measure(band, below), 1 / measure(band, below + 1)
+    fraction = (1 / TARGET_HZ - period_below) / (period_above - period_below)
+    fraction = min(max(fraction, 0.0), 1.0 - 2 ** -FRACTION_BITS)
+    accumulator = below * 2 ** FRACTION_BITS + int(round(fraction * 2 ** FRACTION_BITS))
+    return band, accumulator, runs
+
+
+# Closed loop
+
+def logic_part(vdd, band, accumulator):
+    """The integral path through d_cosim, with 15 ps bridges and the driving cells' resistance.
+
+    The shim gives the first node of a d_cosim vector to the most significant bit, so both vectors
+    are listed from the top bit down."""
+    constants = bits(GEAR_TRACK, 2) + bits(accumulator, 17) + bits(band, 4) + [0]
+    inputs = ["ref_d", "fb_d", "sd_d", "early_d", "rst_d"] + ["one" if value else "zero" for value in constants]
+    outputs = [f"dout{index}" for index in range(152)]
+
+    text = "\n* Logic\n"
+    text += (f"vrst rst_src 0 pwl(0 0 {LOGIC_RESET_END:.4e} 0 "
+             f"{LOGIC_RESET_END + EDGE:.4e} {vdd})\n")
+    text += "ain [ref_pin fb clk_sd early rst_src] [ref_d fb_d sd_d early_d rst_d] tologic\n"
+    text += (f".model tologic adc_bridge in_low={vdd / 2} in_high={vdd / 2} "
+             f"rise_delay={EDGE:.0e} fall_delay={EDGE:.0e}\n")
+    text += "ahigh one high\n.model high d_pullup\nalow zero low\n.model low d_pulldown\n"
+    text += wrapped("alogic [" + " ".join(reversed(inputs)) + "]\n+ [" + " ".join(reversed(outputs)) + "] moltick_logic")
+    text += f".model moltick_logic d_cosim simulation=\"{COSIM_LIBRARY}\" delay={EDGE:.0e}\n"
+    text += wrapped("aout [" + " ".join(outputs) + "]\n+ [" + " ".join(f"drive{index}" for index in range(152))
+                    + "] fromlogic")
+    text += (f".model fromlogic dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} "
+             f"t_rise={EDGE:.0e} t_fall={EDGE:.0e}\n")
+    for index in range(FINE_UNITS):
+        text += f"r_fine{index} drive{index} fine{index} {FINE_DRIVER_OHMS}\n"
+    for index in range(4):
+        text += f"r_band{index} drive{128 + index} band{index} {FINE_DRIVER_OHMS}\n"
+
+    # accumulator readback for the record, outside the IP
+    terms = " + ".join(f"v(drive{132 + index})*{2.0 ** (index - FRACTION_BITS):.10g}" for index in range(17))
+    text += wrapped(f"bcode code 0 v = ({terms})/{vdd}")
+    return text
+
+
+def wrapped(line, width=100):
+    """Break a long element line into continuation lines."""
+    words, lines, current = line.split(" "), [], ""
+    for word in words:
+        if current and len(current) + len(word) + 1 > width:
+            lines.append(current)
+            current = "+ " + word
+        else:
+            current = f"{current} {word}" if current else word
+    lines.append(current)
+    return "\n".join(lines) + "\n"
+
+
+def closed_loop_deck(env, band, accumulator, reference_start, stop, tag, probes):
+    fine_nodes = [f"fine{index}" for index in range(FINE_UNITS)]
+    band_nodes = [f"band{index}" for index in range(4)]
+    deck = common_part(env, f"moltick closed loop, band {band}, accumulator {accumulator}")
+    deck += static_controls(divider_reset_end=DIVIDER_RESET_END)
+    deck += "\n* Reference\n"
+    if reference_start is None:
+        deck += "vref ref_src 0 0\n"
+    else:
+        deck += (f"vref ref_src 0 pulse(0 {{vdd}} {reference_start:.6e} 20p 20p "
+                 f"{REFERENCE_PERIOD / 2 - 20e-12:.6e} {REFERENCE_PERIOD:.6e})\n")
+    deck += "r_ref ref_src ref_pin 200\n"
+    deck += logic_part(env["vdd"], band, accumulator)
+    deck += "\n* DUT\n" + top_instance(fine_nodes, band_nodes) + "\n"
+    deck += "\n* Control\n" + ring_start(env["vdd"])
+    deck += f"""
+.control
+save {' '.join(probes)}
+tran 1p {stop:.6e}
+set wr_singlescale
+set wr_vecnames
+wrdata {tag}.txt {' '.join(probes)}
+rusage all
+.endc
+.end
+"""
+    return deck
+
+
+def first_feedback_edge(env, band, accumulator):
+    """Time of the first fb edge after the dividers leave reset, with the reference held low."""
+    stop = DIVIDER_RESET_END + (DIVIDE + 8) / TARGET_HZ
+    probes = ["v(fb)"]
+    spice.run(closed_loop_deck(env, band, accumulator, None, stop, "prerun", probes), env["folder"], "prerun")
+    _, data = spice.read_wrdata(env["folder"] / "prerun.txt", 1)
+    edges = lock.rising_edges(data[:, 0], data[:, 1], env["vdd"] / 2)
+    edges = edges[edges > DIVIDER_RESET_END]
+    if len(edges) == 0:
+        raise spice.SimulationError("no fb edge after the dividers left reset")
+    return edges[0]
+
+
+def per_cycle(time_axis, values, instants):
+    return np.interp(instants, time_axis, values)
+
+
+def main():
+    env = environment()
+    env["folder"].mkdir(parents=True, exist_ok=True)
+    if not COSIM_LIBRARY.is_file():
+        raise SystemExit(f"loop: {COSIM_LIBRARY} is missing; build it with 'make cosim'")
+
+    timing_ns = os.environ.get("MOLTICK_TIMING_NS")
+    if timing_ns:
+        return timing_run(env, float(timing_ns) * 1e-9)
+
+    started = time.process_time()
+    band, accumulator, runs = find_codes(env)
+    print(f"band = {band}")
+    print(f"preset_code = {accumulator / 2 ** FRACTION_BITS:.4f}")
+
+    fb_first = first_feedback_edge(env, band, accumulator)
+    reference_start = fb_first - REFERENCE_LEAD
+    stop = reference_start + CYCLES * REFERENCE_PERIOD + 0.5e-9
+    probes = ["v(ref_pin)", "v(fb)", "v(code)", "i(vsupply)"]
+    log = spice.run(closed_loop_deck(env, band, accumulator, reference_start, stop, "loop", probes),
+                    env["folder"], "loop")
+    _, data = spice.read_wrdata(env["folder"] / "loop.txt", len(probes))
+    time_axis = data[:, 0]
+
+    result = lock.measure_waveforms(time_axis, data[:, 1], data[:, 2], env["vdd"], REFERENCE_PERIOD)
+    errors = result.phase_errors
+    reference_edges = result.reference_edges
+
+    # supply power over the last 40 reference cycles
+    window = (time_axis >= reference_edges[-41]) & (time_axis <= reference_edges[-1])
+    current = -data[window, 4]
+    power = env["vdd"] * np.trapz(current, time_axis[window]) / (time_axis[window][-1] - time_axis[window][0])
+
+    codes = per_cycle(time_axis, data[:, 3], reference_edges)
+    with open(env["folder"] / "loop_cycles.csv", "w") as table:
+        table.write("cycle,reference_s,phase_error_ps,code\n")
+        for index, (edge, error, code) in enumerate(zip(reference_edges, errors, codes)):
+            table.write(f"{index},{edge:.6e},{error * 1e12:.4f},{code:.5f}\n")
+
+    print(f"cycles = {len(errors)}")
+    print(f"first_error_ps = {errors[0] * 1e12:.3f}")
+    print(f"slope_ppm = {result.slope_ppm:.2f}")
+    print(f"worst_last20_ps = {result.worst_last20 * 1e12:.3f}")
+    print(f"locked = {1 if result.locked else 0}")
+    print(f"phase_error_ps = {result.phase_error * 1e12:.3f}")
+    print(f"power_mw = {power * 1e3:.4f}")
+    print(f"loop_cpu_s = {spice.cpu_seconds(log):.1f}")
+    print(f"bench_cpu_s = {time.process_time() - started + sum_child_cpu():.1f}")
+    return 0
+
+
+def sum_child_cpu():
+    usage = os.times()
+    return usage.children_user + usage.children_system
+
+
+def timing_run(env, stop):
+    """2 ns of the whole deck from preset codes, for the CPU budget."""
+    band, accumulator = 8, 64 * 2 ** FRACTION_BITS
+    probes = ["v(ref_pin)", "v(fb)", "i(vsupply)"]
+    log = spice.run(closed_loop_deck(env, band, accumulator, 0.5e-9, stop, "timing", probes),
+                    env["folder"], "timing")
+    stats = {}
+    for key, pattern in (("timing_points", "Transient timepoints"), ("timing_iterations", "Transient iterations"),
+                         ("timing_equations", "Circuit Equations"), ("timing_cpu_s", "Transient analysis time")):
+        for line in log.splitlines():
+            if pattern.lower() in line.lower() and "=" in line:
+                stats[key] = float(line.split("=")[-1].split()[0])
+    for key, value in stats.items():
+        print(f"{key} = {value:g}")
+    print(f"timing_stop_ns = {stop * 1e9:g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

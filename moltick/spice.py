@@ -1,0 +1,95 @@
+"""Running ngspice from the benches: one thread a run, one folder a run, and no silent failures."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# ngspice can print these and still exit 0
+FATAL_PATTERNS = (
+    r"timestep too small",
+    r"doAnalyses:",
+    r"simulation\(s\) aborted",
+    r"Error:",
+    r"error:",
+    r"no such vector",
+    r"Could not find",
+    r"cannot open",
+    r"unknown subckt",
+    r"failed to load",
+)
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def spiceinit(folder):
+    """ngspice reads .spiceinit from the folder it starts in."""
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    text = "set num_threads=1\nosdi " + str(Path(pdk) / "asap7/models/osdi/bsimcmg.osdi") + "\n"
+    Path(folder, ".spiceinit").write_text(text)
+
+
+def run(deck_text, folder, name, timeout_s=None):
+    """Write and run one deck in batch mode; return the log text, raise on any failure."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    with open(log, "w") as out:
+        result = subprocess.run(
+            ["ngspice", "-b", deck.name],
+            cwd=folder,
+            stdout=out,
+            stderr=subprocess.STDOUT,
+            stdin=subprocess.DEVNULL,
+            timeout=timeout_s,
+        )
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SimulationError(f"{deck} exited with {result.returncode}; see {log}")
+    for pattern in FATAL_PATTERNS:
+        hit = re.search(pattern, text)
+        if hit:
+            line = text[max(0, text.rfind("\n", 0, hit.start()) + 1):text.find("\n", hit.end())]
+            raise SimulationError(f"{deck}: '{line.strip()}'; see {log}")
+    return text
+
+
+def figures(log_text):
+    """Lines 'name = number' printed by a run."""
+    found = {}
+    for line in log_text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def read_wrdata(path, columns):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames: time then the named vectors."""
+    path = Path(path)
+    if not path.is_file() or path.stat().st_size == 0:
+        raise SimulationError(f"{path} is missing or empty")
+    with open(path) as handle:
+        header = handle.readline().split()
+    if len(header) != columns + 1:
+        raise SimulationError(f"{path}: expected {columns + 1} columns, header has {len(header)}")
+    data = np.loadtxt(path, skiprows=1)
+    if data.ndim != 2 or data.shape[1] != columns + 1 or not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path}: unreadable data")
+    return header, data
+
+
+def cpu_seconds(log_text):
+    """Total CPU time that ngspice reports with 'rusage'."""
+    match = re.findall(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", log_text)
+    return float(match[-1]) if match else float("nan")

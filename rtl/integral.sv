@@ -1,0 +1,162 @@
+// Integral path of the loop. We capture the PFD's latched early decision on the falling edge of
+// clk_fb, about 2 ns after the arbiter decided, and carry it into clk_sd with an update toggle.
+// Each update adds or subtracts the gear's step in a saturating 7.10 accumulator, and the gear
+// steps down after 8 changes of the decision. A first-order sigma-delta with one dither bit
+// turns the fraction into a fine code of 0 to 128 units.
+
+module integral (
+    input  logic         clk_fb,
+    input  logic         clk_sd,
+    input  logic         rst_n,
+    input  logic         early,
+    input  logic         freeze,
+    input  logic [16:0]  preset,
+    input  logic [1:0]   gear_start,
+    output logic [127:0] fine,
+    output logic [16:0]  acc,
+    output logic [1:0]   gear,
+    output logic         update
+);
+
+    localparam logic [14:0] DITHER_SEED = 15'h2b4d;
+
+    // reset synchronisers
+    logic [1:0] fb_reset_sync;
+    logic [1:0] sd_reset_sync;
+    logic       fb_rst_n;
+    /* verilator lint_off SYNCASYNCNET */
+    logic       sd_rst_n;
+    /* verilator lint_on SYNCASYNCNET */
+
+    always_ff @(negedge clk_fb or negedge rst_n)
+        if (!rst_n) fb_reset_sync <= '0;
+        else        fb_reset_sync <= {fb_reset_sync[0], 1'b1};
+
+    always_ff @(posedge clk_sd or negedge rst_n)
+        if (!rst_n) sd_reset_sync <= '0;
+        else        sd_reset_sync <= {sd_reset_sync[0], 1'b1};
+
+    assign fb_rst_n = fb_reset_sync[1];
+    assign sd_rst_n = sd_reset_sync[1];
+
+    // capture on clk_fb
+    logic early_fb;
+    logic toggle_fb;
+
+    always_ff @(negedge clk_fb or negedge fb_rst_n)
+        if (!fb_rst_n) begin
+            early_fb  <= 1'b0;
+            toggle_fb <= 1'b0;
+        end else begin
+            early_fb  <= early;
+            toggle_fb <= ~toggle_fb;
+        end
+
+    // crossing into clk_sd
+    logic toggle_meta;
+    logic toggle_sync;
+    logic toggle_seen;
+    logic early_sd;
+    logic pending;
+
+    // early_fb is read on the edge where toggle_sync moves, one clk_sd period after toggle_meta
+    // saw the capture. Waiting for toggle_seen instead would read it up to three periods after
+    // the capture, which at N = 12 is where the next capture lands. toggle_meta also drives the
+    // enable of early_sd, and it has the same whole period to settle there as into toggle_sync.
+    always_ff @(posedge clk_sd or negedge sd_rst_n)
+        if (!sd_rst_n) begin
+            toggle_meta <= 1'b0;
+            toggle_sync <= 1'b0;
+            toggle_seen <= 1'b0;
+            early_sd    <= 1'b0;
+        end else begin
+            toggle_meta <= toggle_fb;
+            toggle_sync <= toggle_meta;
+            toggle_seen <= toggle_sync;
+            if (toggle_meta != toggle_sync) early_sd <= early_fb;
+        end
+
+    assign pending = toggle_sync ^ toggle_seen;
+    assign update  = toggle_sync;
+
+    // freeze synchroniser
+    logic [1:0] freeze_sync;
+    logic       frozen;
+
+    always_ff @(posedge clk_sd or negedge sd_rst_n)
+        if (!sd_rst_n) freeze_sync <= '0;
+        else           freeze_sync <= {freeze_sync[0], freeze};
+
+    assign frozen = freeze_sync[1];
+
+    // gear control
+    logic [2:0] toggles;
+    logic       last_early;
+    logic       have_last;
+    logic       changed;
+    logic       shift_gear;
+    logic       apply;
+
+    assign apply      = pending && !frozen;
+    assign changed    = have_last && (early_sd != last_early);
+    assign shift_gear = changed && (toggles == 3'd7) && (gear != 2'd3);
+
+    always_ff @(posedge clk_sd or negedge sd_rst_n)
+        if (!sd_rst_n) begin
+            toggles    <= '0;
+            last_early <= 1'b0;
+            have_last  <= 1'b0;
+        end else if (apply) begin
+            last_early <= early_sd;
+            have_last  <= 1'b1;
+            if (changed && gear != 2'd3) toggles <= toggles + 3'd1;
+        end
+
+    // accumulator
+    logic [10:0] step;
+    logic [17:0] raised;
+    logic [17:0] lowered;
+
+    assign step    = 11'd1024 >> {gear, 1'b0};
+    assign raised  = {1'b0, acc} + {7'd0, step};
+    assign lowered = {1'b0, acc} - {7'd0, step};
+
+    // Preset and gear_start are loaded on clk_sd while the synchronised reset is low, which
+    // includes the two edges after rst_n rises, so a stopped clk_sd during reset is fine.
+    always_ff @(posedge clk_sd)
+        if (!sd_rst_n) begin
+            acc  <= preset;
+            gear <= gear_start;
+        end else if (apply) begin
+            if (early_sd) acc <= raised[17]  ? '1 : raised[16:0];
+            else          acc <= lowered[17] ? '0 : lowered[16:0];
+            if (shift_gear) gear <= gear + 2'd1;
+        end
+
+    // sigma-delta
+    // The dither bit averages one half, so the code sits half a fraction LSB above acc on
+    // average. The loop takes that up like any other offset.
+    logic [14:0] lfsr;
+    logic [9:0]  residue;
+    logic [10:0] sum;
+    logic [7:0]  code;
+
+    assign sum = {1'b0, residue} + {1'b0, acc[9:0]} + {10'd0, lfsr[0]};
+
+    always_ff @(posedge clk_sd or negedge sd_rst_n)
+        if (!sd_rst_n) begin
+            lfsr    <= DITHER_SEED;
+            residue <= '0;
+        end else begin
+            lfsr    <= {lfsr[13:0], lfsr[14] ^ lfsr[13]};
+            residue <= sum[9:0];
+        end
+
+    // code and thermometer
+    // These registers have no reset, so fine shows the preset code during reset once clk_sd runs.
+    always_ff @(posedge clk_sd) begin
+        code <= {1'b0, acc[16:10]} + {7'd0, sum[10]};
+        for (int i = 0; i < 128; i++) fine[i] <= 8'(i) < code;
+    end
+
+endmodule

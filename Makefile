@@ -4,17 +4,20 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CORNER ?= tt
 
--include rtl/cosim.mk
+include rtl/cosim.mk
 
-.PHONY: all test loop timing signoff plots clean
+.PHONY: all setup test loop timing signoff plots clean
 
 all: cosim
 
-test: cosim
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+test: setup cosim
 	$(PYTHON) -m pytest -q tests
 
 # typical closed loop on transistors, printing its figures
-loop: cosim
+loop: setup cosim
 	$(SIGNOFF) sim signoff/moltick.toml loop --corner $(CORNER)
 
 # 2 ns of the whole deck at one corner, for the CPU budget
@@ -24,8 +27,10 @@ timing: cosim
 signoff: cosim
 	$(SIGNOFF) run signoff/moltick.toml
 
+# lock transient from the last 'make loop' (needs doc/plots/requirements.txt)
 plots:
-	$(PYTHON) doc/plots/lock_transient.py build/signoff/moltick.sim.loop/spec/loop/tt/loop_cycles.csv doc/lock_transient.png
+	$(PYTHON) doc/plots/lock_transient.py build/signoff/moltick.sim.loop/spec/loop/tt/loop_cycles.csv \
+	    doc/lock_transient.png "Transistor loop at tt, 4.0 GHz, N = 16 (loop bench, schematic)"
 
 clean:
 	rm -rf build

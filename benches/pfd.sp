@@ -24,7 +24,7 @@
 .param fb3={t1+8n+lead3}
 
 * Force
-* PWL rather than PULSE, because PULSE rounds its delay to 1 fs at 1 ns.
+* PWL rather than PULSE, because PULSE drops sub-fs delay steps at ns times.
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vref ref_src 0 PWL(0 {vdd} {t1} {vdd} {t1+edge} 0 {t1+2n} 0 {t1+2n+edge} {vdd}
@@ -57,7 +57,7 @@ Cload_early early 0 0.5f
 * Control
 * A sweep run has three reference edges. fb lags by skew on the first and
 * third and leads on the second, so early must rise once and fall once.
-* The arbiter keeps a few fs of its last decision, so the balance point is
+* The arbiter keeps about 10 fs of its last decision, so the balance point is
 * searched after a 50 ps lag (early rising) and after a 50 ps lead (early
 * falling), and each fine run repeats that history before the tested edge.
 .control

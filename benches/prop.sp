@@ -12,11 +12,11 @@ moltick proportional units on the DCO: frequency shift and gain over the ring cy
 .option method=trap
 
 * Parameters
-* Corner lines for a run on its own. ngspice keeps the last .param of a name, so these must go
-* when a header ahead of the deck sets the corner.
+* Corner for a run on its own. Drop these two lines when a header in front of the deck sets the
+* corner, because ngspice keeps the last .param of a name.
 .param vdd=0.7 cap_scale=1.0 wire_scale=1.0
 .temp 25
-.param band_code=3 w_code=4
+.param band_code=4 w_code=4
 .param up_hold=0 up_delay=1 up_period=1
 .param dn_hold=0 dn_delay=1 dn_period=1
 .param up_width=40p dn_width=40p
@@ -70,20 +70,20 @@ Ndn_out_n dn dn_mid vss vss nmos_lvt l=20n nfin=5 asej=1.1e-15 adej=1.1e-15 psej
 Ndn_out_p dn dn_mid vdd vdd pmos_lvt l=20n nfin=6 asej=1.32e-15 adej=1.32e-15 psej=408n pdej=408n
 
 * DUT
-* band 3 and fine code 84 put the ring near 4.0 GHz at tt
+* band 4 and fine code 64 put the ring near 4.0 GHz at tt
 Xdco n1 n2 n3 up dn w0 w1 w2
 + fine_on fine_on fine_on fine_on fine_on fine_on fine_on fine_on fine_on fine_on fine_on fine_on
 + fine_on fine_on fine_on fine_on fine_on fine_on fine_on fine_on fine_on fine_on fine_on fine_on
 + fine_on fine_on fine_on fine_on fine_on fine_on fine_on fine_on fine_on fine_on fine_on fine_on
 + fine_on fine_on fine_on fine_on fine_on fine_on fine_on fine_on fine_on fine_on fine_on fine_on
 + fine_on fine_on fine_on fine_on fine_on fine_on fine_on fine_on fine_on fine_on fine_on fine_on
-+ fine_on fine_on fine_on fine_on fine_on fine_on fine_on fine_on fine_on fine_on fine_on fine_on
-+ fine_on fine_on fine_on fine_on fine_on fine_on fine_on fine_on fine_on fine_on fine_on fine_on
++ fine_on fine_on fine_on fine_on fine_off fine_off fine_off fine_off fine_off fine_off fine_off
 + fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off
 + fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off
 + fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off
 + fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off
-+ fine_off fine_off fine_off fine_off
++ fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off fine_off
++ fine_off fine_off fine_off fine_off fine_off fine_off fine_off
 + band0 band1 band2 band3 hdr_bias hdr_off vdd_dco vss dco
 
 * next stage on n1, the output buffer's first inverter
@@ -145,6 +145,9 @@ foreach w 1 2 4 7
     else
       let shift = 100*(4e-9/(t_stop - t_start)/$f_rest - 1)
       echo "{$state}_shift_w{$w}_pct = $&shift"
+      if $is_up = 0 & $w = 4
+        set up_shift_w4 = "$&shift"
+      end
     end
     destroy all
   end
@@ -155,59 +158,73 @@ alterparam w_code=4
 
 * Landing-phase sweeps at weight 4, one pulse every 4.1 periods so that each lands about a tenth of
 * a period later in the ring cycle than the one before. A pulse is judged by the third rising edge
-* after the last one ahead of it, against three rest periods.
-* lone: a 40 ps UP pulse. lock: UP for 55 ps with DN joining 20 ps later and both ending together,
-* as the detector makes them in lock, which leaves a net 20 ps of UP.
-foreach sweep lone lock
+* after the last one ahead of it, against the periods just before and after, which removes the slow
+* drift of the header bias.
+* lone: a 40 ps UP pulse. zero: UP and DN together for 40 ps, as the detector's reset pulse in lock.
+foreach sweep lone zero
   strcmp is_lone $sweep lone
   let period = $period_rest
-  let first = 0.8n
+  let first = 1.5n
   let spacing = 4.1*period
   let stop = first + 12*spacing + 0.1n
   alterparam up_delay=$&first
   alterparam up_period=$&spacing
+  alterparam up_width=40p
+  alterparam dn_width=40p
   if $is_lone = 0
-    let net = 40p
-    alterparam up_width=40p
     alterparam dn_delay=1
   else
-    let net = 20p
-    let dn_first = first + 20p
-    alterparam up_width=55p
-    alterparam dn_width=35p
-    alterparam dn_delay=$&dn_first
+    alterparam dn_delay=$&first
     alterparam dn_period=$&spacing
   end
   reset
   tran 1p $&stop
-  let gain = vector(12)
+  let advance = vector(12)
   let k = 0
   while k < 12
     let landing = first + 7.5p + k*spacing
     let search = landing - period
     let before = -1
-    meas tran before when v(n1)=0.35 rise=1 td=$&search
-    let search = before + period/2
+    let previous = -1
     let after = -1
+    let next = -1
+    meas tran before when v(n1)=0.35 rise=1 td=$&search
+    let search = before - 1.5*period
+    meas tran previous when v(n1)=0.35 rise=1 td=$&search
+    let search = before + period/2
     meas tran after when v(n1)=0.35 rise=3 td=$&search
-    if before < 0 | after < 0
+    let search = after + period/2
+    meas tran next when v(n1)=0.35 rise=1 td=$&search
+    if before < 0 | previous < 0 | after < 0 | next < 0
       let count = $failures + 1
       set failures = "$&count"
     end
-    let gain[k] = (3*period - (after - before))/net
-    let point_phase = (landing - before)/period
-    let point_shift = 100*gain[k]
+    let local = (before - previous + next - after)/2
+    let advance[k] = 3*local - (after - before)
+    let point_phase = (landing - before)/local
+    let point_advance = advance[k]/1p
     echo "{$sweep}{$&k}_phase = $&point_phase"
-    echo "{$sweep}{$&k}_shift_pct = $&point_shift"
+    echo "{$sweep}{$&k}_advance_ps = $&point_advance"
     let k = k + 1
   end
-  let gain_mean = mean(gain)
-  let gain_mean_pct = 100*gain_mean
-  let gain_min = vecmin(gain)/gain_mean
-  let gain_max = vecmax(gain)/gain_mean
-  echo "{$sweep}_shift_mean_pct = $&gain_mean_pct"
-  echo "{$sweep}_gain_min = $&gain_min"
-  echo "{$sweep}_gain_max = $&gain_max"
+  let mean_advance = mean(advance)
+  if $is_lone = 0
+    let shift = 100*mean_advance/40p
+    let gain_min = vecmin(advance)/mean_advance
+    let gain_max = vecmax(advance)/mean_advance
+    echo "pulse_shift_mean_pct = $&shift"
+    echo "gain_min = $&gain_min"
+    echo "gain_max = $&gain_max"
+  else
+    let zero_advance = mean_advance/1p
+    let zero_min = vecmin(advance)/1p
+    let zero_max = vecmax(advance)/1p
+    let zero_offset = 100*zero_advance/$up_shift_w4
+    echo "zero_advance_ps = $&zero_advance"
+    echo "zero_advance_min_ps = $&zero_min"
+    echo "zero_advance_max_ps = $&zero_max"
+    echo "zero_offset_ps = $&zero_offset"
+  end
   destroy all
 end
 echo "failed_measures = $failures"

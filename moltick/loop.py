@@ -17,13 +17,20 @@ DIVIDER_SETTING = 2                # N = 12 + 2n
 WEIGHT = 4                         # proportional weight at the design point
 GEAR_TRACK = 3                     # 1/64 LSB
 REFERENCE_LEAD = 100e-12
+REFERENCE_RISE = 20e-12
 CYCLES = 80
 FRACTION_BITS = 10
 FINE_UNITS = 128
 DIVIDER_RESET_END = 0.3e-9          # clk_sd runs first, so the presets load in reset
 LOGIC_RESET_END = 2.5e-9
+SETTLED = 6e-9                     # fine code loaded and ring steady before the first judged edge
+PFD_LEAD = 1e-9                    # the PFD leaves reset this long before the first reference edge
+NEVER = 1e-6                       # beyond the end of any run
 FINE_DRIVER_OHMS = 1000
 EDGE = 15e-12
+STEP = 2.5e-12                     # 100 points a cycle at 4 GHz, in every run of the bench
+OPEN_LOOP_STOP = 5e-9
+OPEN_LOOP_SETTLED = 2e-9           # iref and the header settle from the all-zero start
 
 ROOT = Path.cwd()
 COSIM_LIBRARY = ROOT / "build/cosim/moltick_cosim.so"
@@ -50,7 +57,7 @@ def bits(value, width):
 def top_instance(fine_nodes, band_nodes):
     """The moltick instance with the port order of spice/moltick.sp."""
     ports = ["ref_pin", "en", "hdr_off", "iref_en", "div_rst_n", "clk_out", "fb", "clk_sd", "early",
-             "n0", "n1", "n2", "w0", "w1", "w2"] + band_nodes + fine_nodes + ["vdd", "0"]
+             "n0", "n1", "n2", "w0", "w1", "w2"] + band_nodes + fine_nodes + ["supply", "0"]
     lines = ["xtop " + " ".join(ports[:15])]
     rest = ports[15:]
     for start in range(0, len(rest), 16):
@@ -72,8 +79,8 @@ def common_part(env, title):
 .option method=trap
 
 * Supply
-vsupply vdd 0 {{vdd}}
-vcontrol vctl 0 {{vdd}}
+vsupply supply 0 {env['vdd']}
+vcontrol vctl 0 {env['vdd']}
 """
 
 
@@ -83,11 +90,21 @@ def static_input(name, level_high):
     return f"r_{name} {source} {name} {FINE_DRIVER_OHMS}\n"
 
 
-def static_controls(divider_reset_end=None, pfd_on=True):
+def step_input(name, vdd, at, rising=True):
+    """A control that changes once, through the driving cell's resistance."""
+    low, high = (0, vdd) if rising else (vdd, 0)
+    return (f"v_{name} {name}_src 0 pwl(0 {low} {at:.6e} {low} {at + EDGE:.6e} {high})\n"
+            f"r_{name} {name}_src {name} {FINE_DRIVER_OHMS}\n")
+
+
+def static_controls(vdd, divider_reset_end=None, pfd_on=True):
     text = "\n* Static controls\n"
     text += static_input("iref_en", True)
     text += static_input("hdr_off", False)
-    text += static_input("en", pfd_on)
+    if pfd_on is True or pfd_on is False:
+        text += static_input("en", pfd_on)
+    else:
+        text += step_input("en", vdd, pfd_on)
     for index, value in enumerate(bits(DIVIDER_SETTING, 3)):
         text += static_input(f"n{index}", value)
     for index, value in enumerate(bits(WEIGHT, 3)):
@@ -95,9 +112,7 @@ def static_controls(divider_reset_end=None, pfd_on=True):
     if divider_reset_end is None:
         text += static_input("div_rst_n", True)
     else:
-        text += (f"vdivrst div_rst_src 0 pwl(0 0 {divider_reset_end:.4e} 0 "
-                 f"{divider_reset_end + EDGE:.4e} {{vdd}})\n")
-        text += f"r_div_rst_n div_rst_src div_rst_n {FINE_DRIVER_OHMS}\n"
+        text += step_input("div_rst_n", vdd, divider_reset_end)
     text += "cload clk_out 0 20f\n"
     return text
 
@@ -113,7 +128,7 @@ def open_loop_frequency(env, band, code, tag):
     fine_nodes = [f"fine{index}" for index in range(FINE_UNITS)]
     band_nodes = [f"band{index}" for index in range(4)]
     deck = common_part(env, f"moltick open-loop tuning, band {band}, fine {code}")
-    deck += static_controls(pfd_on=False)
+    deck += static_controls(env["vdd"], pfd_on=False)
     deck += "r_ref 0 ref_pin 200\n"
     deck += "\n* Codes\n"
     for index in range(FINE_UNITS):
@@ -124,8 +139,7 @@ def open_loop_frequency(env, band, code, tag):
     deck += "\n* Control\n" + ring_start(env["vdd"])
     deck += f"""
 .control
-tran 1p 4n
-linearize v(xtop.r1)
+tran {STEP:.3e} {OPEN_LOOP_STOP:.3e} uic
 set wr_singlescale
 set wr_vecnames
 wrdata {tag}.txt v(xtop.r1)
@@ -136,9 +150,9 @@ wrdata {tag}.txt v(xtop.r1)
     _, data = spice.read_wrdata(env["folder"] / f"{tag}.txt", 1)
     time_axis, ring = data[:, 0], data[:, 1]
     edges = lock.rising_edges(time_axis, ring, env["vdd"] / 2)
-    edges = edges[edges > 1.5e-9]
+    edges = edges[edges > OPEN_LOOP_SETTLED]
     if len(edges) < 5:
-        raise spice.SimulationError(f"{tag}: the ring gave {len(edges)} edges after 1.5 ns")
+        raise spice.SimulationError(f"{tag}: the ring gave {len(edges)} edges once settled")
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
@@ -181,19 +195,23 @@ def find_codes(env):
 
 # Closed loop
 
-def logic_part(vdd, band, accumulator):
+def logic_part(vdd, band, accumulator, enable):
     """The integral path through d_cosim, with 15 ps bridges and the driving cells' resistance.
 
     The shim gives the first node of a d_cosim vector to the most significant bit, so both vectors
     are listed from the top bit down."""
-    constants = bits(GEAR_TRACK, 2) + bits(accumulator, 17) + bits(band, 4) + [0]
-    inputs = ["ref_d", "fb_d", "sd_d", "early_d", "rst_d"] + ["one" if value else "zero" for value in constants]
+    constants = bits(GEAR_TRACK, 2) + bits(accumulator, 17) + bits(band, 4)
+    inputs = (["ref_d", "fb_d", "sd_d", "early_d", "rst_d"] + ["one" if value else "zero" for value in constants]
+              + ["freeze_d"])
     outputs = [f"dout{index}" for index in range(152)]
 
     text = "\n* Logic\n"
     text += (f"vrst rst_src 0 pwl(0 0 {LOGIC_RESET_END:.4e} 0 "
              f"{LOGIC_RESET_END + EDGE:.4e} {vdd})\n")
-    text += "ain [ref_pin fb clk_sd early rst_src] [ref_d fb_d sd_d early_d rst_d] tologic\n"
+    # the accumulator holds while the PFD is off, because early means nothing then
+    text += f"vfreeze freeze_src 0 pwl(0 {vdd} {enable:.6e} {vdd} {enable + EDGE:.6e} 0)\n"
+    text += ("ain [ref_pin fb clk_sd early rst_src freeze_src] [ref_d fb_d sd_d early_d rst_d freeze_d] "
+             "tologic\n")
     text += (f".model tologic adc_bridge in_low={vdd / 2} in_high={vdd / 2} "
              f"rise_delay={EDGE:.0e} fall_delay={EDGE:.0e}\n")
     text += "ahigh one high\n.model high d_pullup\nalow zero low\n.model low d_pulldown\n"
@@ -231,21 +249,22 @@ def closed_loop_deck(env, band, accumulator, reference_start, stop, tag, probes)
     fine_nodes = [f"fine{index}" for index in range(FINE_UNITS)]
     band_nodes = [f"band{index}" for index in range(4)]
     deck = common_part(env, f"moltick closed loop, band {band}, accumulator {accumulator}")
-    deck += static_controls(divider_reset_end=DIVIDER_RESET_END)
-    deck += "\n* Reference\n"
+    # the pre-run has the same netlist, with the reference and the enable beyond its end
     if reference_start is None:
-        deck += "vref ref_src 0 0\n"
-    else:
-        deck += (f"vref ref_src 0 pulse(0 {{vdd}} {reference_start:.6e} 20p 20p "
-                 f"{REFERENCE_PERIOD / 2 - 20e-12:.6e} {REFERENCE_PERIOD:.6e})\n")
+        reference_start = NEVER + PFD_LEAD
+    enable = reference_start - PFD_LEAD
+    deck += static_controls(env["vdd"], divider_reset_end=DIVIDER_RESET_END, pfd_on=enable)
+    deck += "\n* Reference\n"
+    deck += (f"vref ref_src 0 pulse(0 {env['vdd']} {reference_start:.6e} {REFERENCE_RISE:.3e} "
+             f"{REFERENCE_RISE:.3e} {REFERENCE_PERIOD / 2 - REFERENCE_RISE:.6e} {REFERENCE_PERIOD:.6e})\n")
     deck += "r_ref ref_src ref_pin 200\n"
-    deck += logic_part(env["vdd"], band, accumulator)
+    deck += logic_part(env["vdd"], band, accumulator, enable)
     deck += "\n* DUT\n" + top_instance(fine_nodes, band_nodes) + "\n"
     deck += "\n* Control\n" + ring_start(env["vdd"])
     deck += f"""
 .control
 save {' '.join(probes)}
-tran 1p {stop:.6e}
+tran {STEP:.3e} {stop:.6e} uic
 set wr_singlescale
 set wr_vecnames
 wrdata {tag}.txt {' '.join(probes)}
@@ -257,15 +276,15 @@ rusage all
 
 
 def first_feedback_edge(env, band, accumulator):
-    """Time of the first fb edge after the dividers leave reset, with the reference held low."""
-    stop = DIVIDER_RESET_END + (DIVIDE + 8) / TARGET_HZ
+    """Time of the first fb edge after the start has settled, with the reference and the PFD off."""
+    stop = SETTLED + (DIVIDE + 8) / TARGET_HZ
     probes = ["v(fb)"]
     spice.run(closed_loop_deck(env, band, accumulator, None, stop, "prerun", probes), env["folder"], "prerun")
     _, data = spice.read_wrdata(env["folder"] / "prerun.txt", 1)
     edges = lock.rising_edges(data[:, 0], data[:, 1], env["vdd"] / 2)
-    edges = edges[edges > DIVIDER_RESET_END]
+    edges = edges[edges > SETTLED]
     if len(edges) == 0:
-        raise spice.SimulationError("no fb edge after the dividers left reset")
+        raise spice.SimulationError("no fb edge once the start had settled")
     return edges[0]
 
 
@@ -289,7 +308,7 @@ def main():
     print(f"preset_code = {accumulator / 2 ** FRACTION_BITS:.4f}")
 
     fb_first = first_feedback_edge(env, band, accumulator)
-    reference_start = fb_first - REFERENCE_LEAD
+    reference_start = fb_first - REFERENCE_LEAD - REFERENCE_RISE / 2
     stop = reference_start + CYCLES * REFERENCE_PERIOD + 0.5e-9
     probes = ["v(ref_pin)", "v(fb)", "v(code)", "i(vsupply)"]
     log = spice.run(closed_loop_deck(env, band, accumulator, reference_start, stop, "loop", probes),
@@ -329,20 +348,58 @@ def sum_child_cpu():
     return usage.children_user + usage.children_system
 
 
+def transistor_count(netlist_files):
+    """Transistors of the whole deck, counted through the subcircuit hierarchy."""
+    devices, instances, current = {}, {}, None
+    for path in netlist_files:
+        for line in Path(path).read_text().splitlines():
+            words = line.split()
+            if not words:
+                continue
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                current = words[1]
+                devices[current], instances[current] = 0, []
+            elif keyword.startswith(".ends"):
+                current = None
+            elif current and keyword.startswith("n"):
+                devices[current] += 1
+            elif current and keyword.startswith("x"):
+                instances[current].append(None)
+            if current and keyword.startswith("x"):
+                instances[current][-1] = instance_master(path, line)
+
+    def total(name):
+        return devices.get(name, 0) + sum(total(master) for master in instances.get(name, []) if master)
+    return total("moltick")
+
+
+def instance_master(path, first_line):
+    """The subcircuit named at the end of an instance, which may run over continuation lines."""
+    lines = Path(path).read_text().splitlines()
+    index = lines.index(first_line)
+    words = first_line.split()
+    while index + 1 < len(lines) and lines[index + 1].startswith("+"):
+        index += 1
+        words = lines[index].split()
+    return words[-1]
+
+
 def timing_run(env, stop):
     """2 ns of the whole deck from preset codes, for the CPU budget."""
     band, accumulator = 8, 64 * 2 ** FRACTION_BITS
     probes = ["v(ref_pin)", "v(fb)", "i(vsupply)"]
-    log = spice.run(closed_loop_deck(env, band, accumulator, 0.5e-9, stop, "timing", probes),
+    log = spice.run(closed_loop_deck(env, band, accumulator, 1.5e-9, stop, "timing", probes),
                     env["folder"], "timing")
-    stats = {}
-    for key, pattern in (("timing_points", "Transient timepoints"), ("timing_iterations", "Transient iterations"),
-                         ("timing_equations", "Circuit Equations"), ("timing_cpu_s", "Transient analysis time")):
-        for line in log.splitlines():
-            if pattern.lower() in line.lower() and "=" in line:
-                stats[key] = float(line.split("=")[-1].split()[0])
-    for key, value in stats.items():
-        print(f"{key} = {value:g}")
+    wanted = {"timing_points": "Transient timepoints", "timing_iterations": "Transient iterations",
+              "timing_cpu_s": "Transient analysis time"}
+    for key, label in wanted.items():
+        values = [line.split("=")[1] for line in log.splitlines() if line.strip().startswith(label + " =")]
+        if not values:
+            raise spice.SimulationError(f"timing: no '{label}' in the log")
+        print(f"{key} = {float(values[-1]):g}")
+    count = transistor_count([env["netlist"], ROOT / "spice/dco.sp", ROOT / "spice/moltick.sp"])
+    print(f"timing_transistors = {count}")
     print(f"timing_stop_ns = {stop * 1e9:g}")
     return 0
 

@@ -1,4 +1,6 @@
 * DCO: ring with proportional, fine and band capacitor banks
+* The supply is vdda because ngspice 45 reads a net named vdd on an instance line as the
+* parameter vdd from the 100th node on.
 .subckt dco n1 n2 n3 up dn w0 w1 w2 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9
 + fine10 fine11 fine12 fine13 fine14 fine15 fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23
 + fine24 fine25 fine26 fine27 fine28 fine29 fine30 fine31 fine32 fine33 fine34 fine35 fine36 fine37
@@ -9,10 +11,10 @@
 + fine94 fine95 fine96 fine97 fine98 fine99 fine100 fine101 fine102 fine103 fine104 fine105 fine106
 + fine107 fine108 fine109 fine110 fine111 fine112 fine113 fine114 fine115 fine116 fine117 fine118
 + fine119 fine120 fine121 fine122 fine123 fine124 fine125 fine126 fine127 band0 band1 band2 band3
-+ hdr_bias hdr_off vdd vss
++ hdr_bias hdr_off vdda vss
 
-Xring n1 n2 n3 hdr_bias hdr_off vdd vss ring
-Xprop n1 n2 n3 up dn w0 w1 w2 vdd vss prop_bank
+Xring n1 n2 n3 hdr_bias hdr_off vdda vss ring
+Xprop n1 n2 n3 up dn w0 w1 w2 vdda vss prop_bank
 Xfine n1 n2 n3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12
 + fine13 fine14 fine15 fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23 fine24 fine25 fine26
 + fine27 fine28 fine29 fine30 fine31 fine32 fine33 fine34 fine35 fine36 fine37 fine38 fine39 fine40
@@ -22,7 +24,7 @@ Xfine n1 n2 n3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine1
 + fine83 fine84 fine85 fine86 fine87 fine88 fine89 fine90 fine91 fine92 fine93 fine94 fine95 fine96
 + fine97 fine98 fine99 fine100 fine101 fine102 fine103 fine104 fine105 fine106 fine107 fine108
 + fine109 fine110 fine111 fine112 fine113 fine114 fine115 fine116 fine117 fine118 fine119 fine120
-+ fine121 fine122 fine123 fine124 fine125 fine126 fine127 vdd vss fine_bank
-Xband n1 n2 n3 band0 band1 band2 band3 vdd vss band_bank
++ fine121 fine122 fine123 fine124 fine125 fine126 fine127 vdda vss fine_bank
+Xband n1 n2 n3 band0 band1 band2 band3 vdda vss band_bank
 
 .ends dco

@@ -6,10 +6,14 @@
 * its threshold, so that the added capacitance stays even over the swing.
 
 * UP input buffer
+* The buffer is skewed on purpose. A gate capacitor leaves as soon as its plate passes the node
+* less a threshold and returns only late in the opposite edge, so an even chain stretches UP,
+* shortens DN, and a balanced UP and DN pulse speeds the ring up by about 2 ps a cycle. A slow
+* rise and a fast fall on up_buf, and the reverse on dn_buf, bring that under 0.5 ps at tt.
 Nup_in_n up_inb up vss vss nmos_lvt l=20n nfin=6 asej=1.32e-15 adej=1.32e-15 psej=408n pdej=408n  $ 0.8 fF on the detector output
 Nup_in_p up_inb up vdd vdd pmos_lvt l=20n nfin=6 asej=1.32e-15 adej=1.32e-15 psej=408n pdej=408n  $ matches the NMOS edge
-Nup_buf_n up_buf up_inb vss vss nmos_lvt l=20n nfin=24 asej=5.28e-15 adej=5.28e-15 psej=1632n pdej=1632n  $ fanout 4 into the three select gates
-Nup_buf_p up_buf up_inb vdd vdd pmos_lvt l=20n nfin=24 asej=5.28e-15 adej=5.28e-15 psej=1632n pdej=1632n  $ matches the NMOS edge
+Nup_buf_n up_buf up_inb vss vss nmos_lvt l=20n nfin=32 asej=7.04e-15 adej=7.04e-15 psej=2176n pdej=2176n  $ fast fall ends UP early
+Nup_buf_p up_buf up_inb vdd vdd pmos_lvt l=20n nfin=12 asej=2.64e-15 adej=2.64e-15 psej=816n pdej=816n  $ slow rise starts UP late
 Cw_up_inb up_inb vss {0.15f*wire_scale}
 Cw_up_buf up_buf vss {0.15f*wire_scale}
 
@@ -24,12 +28,12 @@ Nup_nplate0_n up_nplate0 up_nand0 vss vss nmos_lvt l=20n nfin=24 asej=5.28e-15 a
 Nup_nplate0_p up_nplate0 up_nand0 vdd vdd pmos_lvt l=20n nfin=24 asej=5.28e-15 adej=5.28e-15 psej=1632n pdej=1632n  $ 15 ps plate edge into three units
 Nup_pplate0_n up_pplate0 up_and0 vss vss nmos_lvt l=20n nfin=24 asej=5.28e-15 adej=5.28e-15 psej=1632n pdej=1632n  $ 15 ps plate edge into three units
 Nup_pplate0_p up_pplate0 up_and0 vdd vdd pmos_lvt l=20n nfin=24 asej=5.28e-15 adej=5.28e-15 psej=1632n pdej=1632n  $ 15 ps plate edge into three units
-Nup_ncap0_n1 up_nplate0 n1 up_nplate0 vss nmos_lvt l=80n nfin=38 asej=8.36e-15 adej=8.36e-15 psej=2584n pdej=2584n  $ 4x length for gate area, 38 fins a weight give 3.5% of f at 4 GHz
-Nup_pcap0_n1 up_pplate0 n1 up_pplate0 vdd pmos_lvt l=80n nfin=38 asej=8.36e-15 adej=8.36e-15 psej=2584n pdej=2584n  $ same gate area as the NMOS
-Nup_ncap0_n2 up_nplate0 n2 up_nplate0 vss nmos_lvt l=80n nfin=38 asej=8.36e-15 adej=8.36e-15 psej=2584n pdej=2584n  $ 4x length for gate area, 38 fins a weight give 3.5% of f at 4 GHz
-Nup_pcap0_n2 up_pplate0 n2 up_pplate0 vdd pmos_lvt l=80n nfin=38 asej=8.36e-15 adej=8.36e-15 psej=2584n pdej=2584n  $ same gate area as the NMOS
-Nup_ncap0_n3 up_nplate0 n3 up_nplate0 vss nmos_lvt l=80n nfin=38 asej=8.36e-15 adej=8.36e-15 psej=2584n pdej=2584n  $ 4x length for gate area, 38 fins a weight give 3.5% of f at 4 GHz
-Nup_pcap0_n3 up_pplate0 n3 up_pplate0 vdd pmos_lvt l=80n nfin=38 asej=8.36e-15 adej=8.36e-15 psej=2584n pdej=2584n  $ same gate area as the NMOS
+Nup_ncap0_n1 up_nplate0 n1 up_nplate0 vss nmos_lvt l=80n nfin=40 asej=8.8e-15 adej=8.8e-15 psej=2720n pdej=2720n  $ 4x length for gate area, 40 fins a weight give 3.5% of f at 4 GHz
+Nup_pcap0_n1 up_pplate0 n1 up_pplate0 vdd pmos_lvt l=80n nfin=40 asej=8.8e-15 adej=8.8e-15 psej=2720n pdej=2720n  $ same gate area as the NMOS
+Nup_ncap0_n2 up_nplate0 n2 up_nplate0 vss nmos_lvt l=80n nfin=40 asej=8.8e-15 adej=8.8e-15 psej=2720n pdej=2720n  $ 4x length for gate area, 40 fins a weight give 3.5% of f at 4 GHz
+Nup_pcap0_n2 up_pplate0 n2 up_pplate0 vdd pmos_lvt l=80n nfin=40 asej=8.8e-15 adej=8.8e-15 psej=2720n pdej=2720n  $ same gate area as the NMOS
+Nup_ncap0_n3 up_nplate0 n3 up_nplate0 vss nmos_lvt l=80n nfin=40 asej=8.8e-15 adej=8.8e-15 psej=2720n pdej=2720n  $ 4x length for gate area, 40 fins a weight give 3.5% of f at 4 GHz
+Nup_pcap0_n3 up_pplate0 n3 up_pplate0 vdd pmos_lvt l=80n nfin=40 asej=8.8e-15 adej=8.8e-15 psej=2720n pdej=2720n  $ same gate area as the NMOS
 Cw_up_stack0 up_stack0 vss {0.15f*wire_scale}
 Cw_up_nand0 up_nand0 vss {0.15f*wire_scale}
 Cw_up_and0 up_and0 vss {0.15f*wire_scale}
@@ -47,12 +51,12 @@ Nup_nplate1_n up_nplate1 up_nand1 vss vss nmos_lvt l=20n nfin=48 asej=1.056e-14 
 Nup_nplate1_p up_nplate1 up_nand1 vdd vdd pmos_lvt l=20n nfin=48 asej=1.056e-14 adej=1.056e-14 psej=3264n pdej=3264n  $ 15 ps plate edge into three units, 2x weight 1
 Nup_pplate1_n up_pplate1 up_and1 vss vss nmos_lvt l=20n nfin=48 asej=1.056e-14 adej=1.056e-14 psej=3264n pdej=3264n  $ 15 ps plate edge into three units, 2x weight 1
 Nup_pplate1_p up_pplate1 up_and1 vdd vdd pmos_lvt l=20n nfin=48 asej=1.056e-14 adej=1.056e-14 psej=3264n pdej=3264n  $ 15 ps plate edge into three units, 2x weight 1
-Nup_ncap1_n1 up_nplate1 n1 up_nplate1 vss nmos_lvt l=80n nfin=76 asej=1.672e-14 adej=1.672e-14 psej=5168n pdej=5168n  $ 4x length for gate area, 38 fins a weight give 3.5% of f at 4 GHz, 2x weight 1
-Nup_pcap1_n1 up_pplate1 n1 up_pplate1 vdd pmos_lvt l=80n nfin=76 asej=1.672e-14 adej=1.672e-14 psej=5168n pdej=5168n  $ same gate area as the NMOS, 2x weight 1
-Nup_ncap1_n2 up_nplate1 n2 up_nplate1 vss nmos_lvt l=80n nfin=76 asej=1.672e-14 adej=1.672e-14 psej=5168n pdej=5168n  $ 4x length for gate area, 38 fins a weight give 3.5% of f at 4 GHz, 2x weight 1
-Nup_pcap1_n2 up_pplate1 n2 up_pplate1 vdd pmos_lvt l=80n nfin=76 asej=1.672e-14 adej=1.672e-14 psej=5168n pdej=5168n  $ same gate area as the NMOS, 2x weight 1
-Nup_ncap1_n3 up_nplate1 n3 up_nplate1 vss nmos_lvt l=80n nfin=76 asej=1.672e-14 adej=1.672e-14 psej=5168n pdej=5168n  $ 4x length for gate area, 38 fins a weight give 3.5% of f at 4 GHz, 2x weight 1
-Nup_pcap1_n3 up_pplate1 n3 up_pplate1 vdd pmos_lvt l=80n nfin=76 asej=1.672e-14 adej=1.672e-14 psej=5168n pdej=5168n  $ same gate area as the NMOS, 2x weight 1
+Nup_ncap1_n1 up_nplate1 n1 up_nplate1 vss nmos_lvt l=80n nfin=80 asej=1.76e-14 adej=1.76e-14 psej=5440n pdej=5440n  $ 4x length for gate area, 40 fins a weight give 3.5% of f at 4 GHz, 2x weight 1
+Nup_pcap1_n1 up_pplate1 n1 up_pplate1 vdd pmos_lvt l=80n nfin=80 asej=1.76e-14 adej=1.76e-14 psej=5440n pdej=5440n  $ same gate area as the NMOS, 2x weight 1
+Nup_ncap1_n2 up_nplate1 n2 up_nplate1 vss nmos_lvt l=80n nfin=80 asej=1.76e-14 adej=1.76e-14 psej=5440n pdej=5440n  $ 4x length for gate area, 40 fins a weight give 3.5% of f at 4 GHz, 2x weight 1
+Nup_pcap1_n2 up_pplate1 n2 up_pplate1 vdd pmos_lvt l=80n nfin=80 asej=1.76e-14 adej=1.76e-14 psej=5440n pdej=5440n  $ same gate area as the NMOS, 2x weight 1
+Nup_ncap1_n3 up_nplate1 n3 up_nplate1 vss nmos_lvt l=80n nfin=80 asej=1.76e-14 adej=1.76e-14 psej=5440n pdej=5440n  $ 4x length for gate area, 40 fins a weight give 3.5% of f at 4 GHz, 2x weight 1
+Nup_pcap1_n3 up_pplate1 n3 up_pplate1 vdd pmos_lvt l=80n nfin=80 asej=1.76e-14 adej=1.76e-14 psej=5440n pdej=5440n  $ same gate area as the NMOS, 2x weight 1
 Cw_up_stack1 up_stack1 vss {0.15f*wire_scale}
 Cw_up_nand1 up_nand1 vss {0.15f*wire_scale}
 Cw_up_and1 up_and1 vss {0.15f*wire_scale}
@@ -70,12 +74,12 @@ Nup_nplate2_n up_nplate2 up_nand2 vss vss nmos_lvt l=20n nfin=96 asej=2.112e-14 
 Nup_nplate2_p up_nplate2 up_nand2 vdd vdd pmos_lvt l=20n nfin=96 asej=2.112e-14 adej=2.112e-14 psej=6528n pdej=6528n  $ 15 ps plate edge into three units, 4x weight 1
 Nup_pplate2_n up_pplate2 up_and2 vss vss nmos_lvt l=20n nfin=96 asej=2.112e-14 adej=2.112e-14 psej=6528n pdej=6528n  $ 15 ps plate edge into three units, 4x weight 1
 Nup_pplate2_p up_pplate2 up_and2 vdd vdd pmos_lvt l=20n nfin=96 asej=2.112e-14 adej=2.112e-14 psej=6528n pdej=6528n  $ 15 ps plate edge into three units, 4x weight 1
-Nup_ncap2_n1 up_nplate2 n1 up_nplate2 vss nmos_lvt l=80n nfin=152 asej=3.344e-14 adej=3.344e-14 psej=10336n pdej=10336n  $ 4x length for gate area, 38 fins a weight give 3.5% of f at 4 GHz, 4x weight 1
-Nup_pcap2_n1 up_pplate2 n1 up_pplate2 vdd pmos_lvt l=80n nfin=152 asej=3.344e-14 adej=3.344e-14 psej=10336n pdej=10336n  $ same gate area as the NMOS, 4x weight 1
-Nup_ncap2_n2 up_nplate2 n2 up_nplate2 vss nmos_lvt l=80n nfin=152 asej=3.344e-14 adej=3.344e-14 psej=10336n pdej=10336n  $ 4x length for gate area, 38 fins a weight give 3.5% of f at 4 GHz, 4x weight 1
-Nup_pcap2_n2 up_pplate2 n2 up_pplate2 vdd pmos_lvt l=80n nfin=152 asej=3.344e-14 adej=3.344e-14 psej=10336n pdej=10336n  $ same gate area as the NMOS, 4x weight 1
-Nup_ncap2_n3 up_nplate2 n3 up_nplate2 vss nmos_lvt l=80n nfin=152 asej=3.344e-14 adej=3.344e-14 psej=10336n pdej=10336n  $ 4x length for gate area, 38 fins a weight give 3.5% of f at 4 GHz, 4x weight 1
-Nup_pcap2_n3 up_pplate2 n3 up_pplate2 vdd pmos_lvt l=80n nfin=152 asej=3.344e-14 adej=3.344e-14 psej=10336n pdej=10336n  $ same gate area as the NMOS, 4x weight 1
+Nup_ncap2_n1 up_nplate2 n1 up_nplate2 vss nmos_lvt l=80n nfin=160 asej=3.52e-14 adej=3.52e-14 psej=10880n pdej=10880n  $ 4x length for gate area, 40 fins a weight give 3.5% of f at 4 GHz, 4x weight 1
+Nup_pcap2_n1 up_pplate2 n1 up_pplate2 vdd pmos_lvt l=80n nfin=160 asej=3.52e-14 adej=3.52e-14 psej=10880n pdej=10880n  $ same gate area as the NMOS, 4x weight 1
+Nup_ncap2_n2 up_nplate2 n2 up_nplate2 vss nmos_lvt l=80n nfin=160 asej=3.52e-14 adej=3.52e-14 psej=10880n pdej=10880n  $ 4x length for gate area, 40 fins a weight give 3.5% of f at 4 GHz, 4x weight 1
+Nup_pcap2_n2 up_pplate2 n2 up_pplate2 vdd pmos_lvt l=80n nfin=160 asej=3.52e-14 adej=3.52e-14 psej=10880n pdej=10880n  $ same gate area as the NMOS, 4x weight 1
+Nup_ncap2_n3 up_nplate2 n3 up_nplate2 vss nmos_lvt l=80n nfin=160 asej=3.52e-14 adej=3.52e-14 psej=10880n pdej=10880n  $ 4x length for gate area, 40 fins a weight give 3.5% of f at 4 GHz, 4x weight 1
+Nup_pcap2_n3 up_pplate2 n3 up_pplate2 vdd pmos_lvt l=80n nfin=160 asej=3.52e-14 adej=3.52e-14 psej=10880n pdej=10880n  $ same gate area as the NMOS, 4x weight 1
 Cw_up_stack2 up_stack2 vss {0.15f*wire_scale}
 Cw_up_nand2 up_nand2 vss {0.15f*wire_scale}
 Cw_up_and2 up_and2 vss {0.15f*wire_scale}
@@ -85,8 +89,8 @@ Cw_up_pplate2 up_pplate2 vss {0.15f*wire_scale}
 * DN input buffer
 Ndn_in_n dn_inb dn vss vss nmos_lvt l=20n nfin=6 asej=1.32e-15 adej=1.32e-15 psej=408n pdej=408n  $ 0.8 fF on the detector output
 Ndn_in_p dn_inb dn vdd vdd pmos_lvt l=20n nfin=6 asej=1.32e-15 adej=1.32e-15 psej=408n pdej=408n  $ matches the NMOS edge
-Ndn_buf_n dn_buf dn_inb vss vss nmos_lvt l=20n nfin=24 asej=5.28e-15 adej=5.28e-15 psej=1632n pdej=1632n  $ fanout 4 into the three select gates
-Ndn_buf_p dn_buf dn_inb vdd vdd pmos_lvt l=20n nfin=24 asej=5.28e-15 adej=5.28e-15 psej=1632n pdej=1632n  $ matches the NMOS edge
+Ndn_buf_n dn_buf dn_inb vss vss nmos_lvt l=20n nfin=12 asej=2.64e-15 adej=2.64e-15 psej=816n pdej=816n  $ slow fall ends DN late
+Ndn_buf_p dn_buf dn_inb vdd vdd pmos_lvt l=20n nfin=32 asej=7.04e-15 adej=7.04e-15 psej=2176n pdej=2176n  $ fast rise starts DN early
 Cw_dn_inb dn_inb vss {0.15f*wire_scale}
 Cw_dn_buf dn_buf vss {0.15f*wire_scale}
 
@@ -101,12 +105,12 @@ Ndn_nplate0_n dn_nplate0 dn_and0 vss vss nmos_lvt l=20n nfin=24 asej=5.28e-15 ad
 Ndn_nplate0_p dn_nplate0 dn_and0 vdd vdd pmos_lvt l=20n nfin=24 asej=5.28e-15 adej=5.28e-15 psej=1632n pdej=1632n  $ 15 ps plate edge into three units
 Ndn_pplate0_n dn_pplate0 dn_nand0 vss vss nmos_lvt l=20n nfin=24 asej=5.28e-15 adej=5.28e-15 psej=1632n pdej=1632n  $ 15 ps plate edge into three units
 Ndn_pplate0_p dn_pplate0 dn_nand0 vdd vdd pmos_lvt l=20n nfin=24 asej=5.28e-15 adej=5.28e-15 psej=1632n pdej=1632n  $ 15 ps plate edge into three units
-Ndn_ncap0_n1 dn_nplate0 n1 dn_nplate0 vss nmos_lvt l=80n nfin=38 asej=8.36e-15 adej=8.36e-15 psej=2584n pdej=2584n  $ 4x length for gate area, 38 fins a weight give 3.5% of f at 4 GHz
-Ndn_pcap0_n1 dn_pplate0 n1 dn_pplate0 vdd pmos_lvt l=80n nfin=38 asej=8.36e-15 adej=8.36e-15 psej=2584n pdej=2584n  $ same gate area as the NMOS
-Ndn_ncap0_n2 dn_nplate0 n2 dn_nplate0 vss nmos_lvt l=80n nfin=38 asej=8.36e-15 adej=8.36e-15 psej=2584n pdej=2584n  $ 4x length for gate area, 38 fins a weight give 3.5% of f at 4 GHz
-Ndn_pcap0_n2 dn_pplate0 n2 dn_pplate0 vdd pmos_lvt l=80n nfin=38 asej=8.36e-15 adej=8.36e-15 psej=2584n pdej=2584n  $ same gate area as the NMOS
-Ndn_ncap0_n3 dn_nplate0 n3 dn_nplate0 vss nmos_lvt l=80n nfin=38 asej=8.36e-15 adej=8.36e-15 psej=2584n pdej=2584n  $ 4x length for gate area, 38 fins a weight give 3.5% of f at 4 GHz
-Ndn_pcap0_n3 dn_pplate0 n3 dn_pplate0 vdd pmos_lvt l=80n nfin=38 asej=8.36e-15 adej=8.36e-15 psej=2584n pdej=2584n  $ same gate area as the NMOS
+Ndn_ncap0_n1 dn_nplate0 n1 dn_nplate0 vss nmos_lvt l=80n nfin=40 asej=8.8e-15 adej=8.8e-15 psej=2720n pdej=2720n  $ 4x length for gate area, 40 fins a weight give 3.5% of f at 4 GHz
+Ndn_pcap0_n1 dn_pplate0 n1 dn_pplate0 vdd pmos_lvt l=80n nfin=40 asej=8.8e-15 adej=8.8e-15 psej=2720n pdej=2720n  $ same gate area as the NMOS
+Ndn_ncap0_n2 dn_nplate0 n2 dn_nplate0 vss nmos_lvt l=80n nfin=40 asej=8.8e-15 adej=8.8e-15 psej=2720n pdej=2720n  $ 4x length for gate area, 40 fins a weight give 3.5% of f at 4 GHz
+Ndn_pcap0_n2 dn_pplate0 n2 dn_pplate0 vdd pmos_lvt l=80n nfin=40 asej=8.8e-15 adej=8.8e-15 psej=2720n pdej=2720n  $ same gate area as the NMOS
+Ndn_ncap0_n3 dn_nplate0 n3 dn_nplate0 vss nmos_lvt l=80n nfin=40 asej=8.8e-15 adej=8.8e-15 psej=2720n pdej=2720n  $ 4x length for gate area, 40 fins a weight give 3.5% of f at 4 GHz
+Ndn_pcap0_n3 dn_pplate0 n3 dn_pplate0 vdd pmos_lvt l=80n nfin=40 asej=8.8e-15 adej=8.8e-15 psej=2720n pdej=2720n  $ same gate area as the NMOS
 Cw_dn_stack0 dn_stack0 vss {0.15f*wire_scale}
 Cw_dn_nand0 dn_nand0 vss {0.15f*wire_scale}
 Cw_dn_and0 dn_and0 vss {0.15f*wire_scale}
@@ -124,12 +128,12 @@ Ndn_nplate1_n dn_nplate1 dn_and1 vss vss nmos_lvt l=20n nfin=48 asej=1.056e-14 a
 Ndn_nplate1_p dn_nplate1 dn_and1 vdd vdd pmos_lvt l=20n nfin=48 asej=1.056e-14 adej=1.056e-14 psej=3264n pdej=3264n  $ 15 ps plate edge into three units, 2x weight 1
 Ndn_pplate1_n dn_pplate1 dn_nand1 vss vss nmos_lvt l=20n nfin=48 asej=1.056e-14 adej=1.056e-14 psej=3264n pdej=3264n  $ 15 ps plate edge into three units, 2x weight 1
 Ndn_pplate1_p dn_pplate1 dn_nand1 vdd vdd pmos_lvt l=20n nfin=48 asej=1.056e-14 adej=1.056e-14 psej=3264n pdej=3264n  $ 15 ps plate edge into three units, 2x weight 1
-Ndn_ncap1_n1 dn_nplate1 n1 dn_nplate1 vss nmos_lvt l=80n nfin=76 asej=1.672e-14 adej=1.672e-14 psej=5168n pdej=5168n  $ 4x length for gate area, 38 fins a weight give 3.5% of f at 4 GHz, 2x weight 1
-Ndn_pcap1_n1 dn_pplate1 n1 dn_pplate1 vdd pmos_lvt l=80n nfin=76 asej=1.672e-14 adej=1.672e-14 psej=5168n pdej=5168n  $ same gate area as the NMOS, 2x weight 1
-Ndn_ncap1_n2 dn_nplate1 n2 dn_nplate1 vss nmos_lvt l=80n nfin=76 asej=1.672e-14 adej=1.672e-14 psej=5168n pdej=5168n  $ 4x length for gate area, 38 fins a weight give 3.5% of f at 4 GHz, 2x weight 1
-Ndn_pcap1_n2 dn_pplate1 n2 dn_pplate1 vdd pmos_lvt l=80n nfin=76 asej=1.672e-14 adej=1.672e-14 psej=5168n pdej=5168n  $ same gate area as the NMOS, 2x weight 1
-Ndn_ncap1_n3 dn_nplate1 n3 dn_nplate1 vss nmos_lvt l=80n nfin=76 asej=1.672e-14 adej=1.672e-14 psej=5168n pdej=5168n  $ 4x length for gate area, 38 fins a weight give 3.5% of f at 4 GHz, 2x weight 1
-Ndn_pcap1_n3 dn_pplate1 n3 dn_pplate1 vdd pmos_lvt l=80n nfin=76 asej=1.672e-14 adej=1.672e-14 psej=5168n pdej=5168n  $ same gate area as the NMOS, 2x weight 1
+Ndn_ncap1_n1 dn_nplate1 n1 dn_nplate1 vss nmos_lvt l=80n nfin=80 asej=1.76e-14 adej=1.76e-14 psej=5440n pdej=5440n  $ 4x length for gate area, 40 fins a weight give 3.5% of f at 4 GHz, 2x weight 1
+Ndn_pcap1_n1 dn_pplate1 n1 dn_pplate1 vdd pmos_lvt l=80n nfin=80 asej=1.76e-14 adej=1.76e-14 psej=5440n pdej=5440n  $ same gate area as the NMOS, 2x weight 1
+Ndn_ncap1_n2 dn_nplate1 n2 dn_nplate1 vss nmos_lvt l=80n nfin=80 asej=1.76e-14 adej=1.76e-14 psej=5440n pdej=5440n  $ 4x length for gate area, 40 fins a weight give 3.5% of f at 4 GHz, 2x weight 1
+Ndn_pcap1_n2 dn_pplate1 n2 dn_pplate1 vdd pmos_lvt l=80n nfin=80 asej=1.76e-14 adej=1.76e-14 psej=5440n pdej=5440n  $ same gate area as the NMOS, 2x weight 1
+Ndn_ncap1_n3 dn_nplate1 n3 dn_nplate1 vss nmos_lvt l=80n nfin=80 asej=1.76e-14 adej=1.76e-14 psej=5440n pdej=5440n  $ 4x length for gate area, 40 fins a weight give 3.5% of f at 4 GHz, 2x weight 1
+Ndn_pcap1_n3 dn_pplate1 n3 dn_pplate1 vdd pmos_lvt l=80n nfin=80 asej=1.76e-14 adej=1.76e-14 psej=5440n pdej=5440n  $ same gate area as the NMOS, 2x weight 1
 Cw_dn_stack1 dn_stack1 vss {0.15f*wire_scale}
 Cw_dn_nand1 dn_nand1 vss {0.15f*wire_scale}
 Cw_dn_and1 dn_and1 vss {0.15f*wire_scale}
@@ -147,12 +151,12 @@ Ndn_nplate2_n dn_nplate2 dn_and2 vss vss nmos_lvt l=20n nfin=96 asej=2.112e-14 a
 Ndn_nplate2_p dn_nplate2 dn_and2 vdd vdd pmos_lvt l=20n nfin=96 asej=2.112e-14 adej=2.112e-14 psej=6528n pdej=6528n  $ 15 ps plate edge into three units, 4x weight 1
 Ndn_pplate2_n dn_pplate2 dn_nand2 vss vss nmos_lvt l=20n nfin=96 asej=2.112e-14 adej=2.112e-14 psej=6528n pdej=6528n  $ 15 ps plate edge into three units, 4x weight 1
 Ndn_pplate2_p dn_pplate2 dn_nand2 vdd vdd pmos_lvt l=20n nfin=96 asej=2.112e-14 adej=2.112e-14 psej=6528n pdej=6528n  $ 15 ps plate edge into three units, 4x weight 1
-Ndn_ncap2_n1 dn_nplate2 n1 dn_nplate2 vss nmos_lvt l=80n nfin=152 asej=3.344e-14 adej=3.344e-14 psej=10336n pdej=10336n  $ 4x length for gate area, 38 fins a weight give 3.5% of f at 4 GHz, 4x weight 1
-Ndn_pcap2_n1 dn_pplate2 n1 dn_pplate2 vdd pmos_lvt l=80n nfin=152 asej=3.344e-14 adej=3.344e-14 psej=10336n pdej=10336n  $ same gate area as the NMOS, 4x weight 1
-Ndn_ncap2_n2 dn_nplate2 n2 dn_nplate2 vss nmos_lvt l=80n nfin=152 asej=3.344e-14 adej=3.344e-14 psej=10336n pdej=10336n  $ 4x length for gate area, 38 fins a weight give 3.5% of f at 4 GHz, 4x weight 1
-Ndn_pcap2_n2 dn_pplate2 n2 dn_pplate2 vdd pmos_lvt l=80n nfin=152 asej=3.344e-14 adej=3.344e-14 psej=10336n pdej=10336n  $ same gate area as the NMOS, 4x weight 1
-Ndn_ncap2_n3 dn_nplate2 n3 dn_nplate2 vss nmos_lvt l=80n nfin=152 asej=3.344e-14 adej=3.344e-14 psej=10336n pdej=10336n  $ 4x length for gate area, 38 fins a weight give 3.5% of f at 4 GHz, 4x weight 1
-Ndn_pcap2_n3 dn_pplate2 n3 dn_pplate2 vdd pmos_lvt l=80n nfin=152 asej=3.344e-14 adej=3.344e-14 psej=10336n pdej=10336n  $ same gate area as the NMOS, 4x weight 1
+Ndn_ncap2_n1 dn_nplate2 n1 dn_nplate2 vss nmos_lvt l=80n nfin=160 asej=3.52e-14 adej=3.52e-14 psej=10880n pdej=10880n  $ 4x length for gate area, 40 fins a weight give 3.5% of f at 4 GHz, 4x weight 1
+Ndn_pcap2_n1 dn_pplate2 n1 dn_pplate2 vdd pmos_lvt l=80n nfin=160 asej=3.52e-14 adej=3.52e-14 psej=10880n pdej=10880n  $ same gate area as the NMOS, 4x weight 1
+Ndn_ncap2_n2 dn_nplate2 n2 dn_nplate2 vss nmos_lvt l=80n nfin=160 asej=3.52e-14 adej=3.52e-14 psej=10880n pdej=10880n  $ 4x length for gate area, 40 fins a weight give 3.5% of f at 4 GHz, 4x weight 1
+Ndn_pcap2_n2 dn_pplate2 n2 dn_pplate2 vdd pmos_lvt l=80n nfin=160 asej=3.52e-14 adej=3.52e-14 psej=10880n pdej=10880n  $ same gate area as the NMOS, 4x weight 1
+Ndn_ncap2_n3 dn_nplate2 n3 dn_nplate2 vss nmos_lvt l=80n nfin=160 asej=3.52e-14 adej=3.52e-14 psej=10880n pdej=10880n  $ 4x length for gate area, 40 fins a weight give 3.5% of f at 4 GHz, 4x weight 1
+Ndn_pcap2_n3 dn_pplate2 n3 dn_pplate2 vdd pmos_lvt l=80n nfin=160 asej=3.52e-14 adej=3.52e-14 psej=10880n pdej=10880n  $ same gate area as the NMOS, 4x weight 1
 Cw_dn_stack2 dn_stack2 vss {0.15f*wire_scale}
 Cw_dn_nand2 dn_nand2 vss {0.15f*wire_scale}
 Cw_dn_and2 dn_and2 vss {0.15f*wire_scale}

@@ -54,10 +54,11 @@ Csd clk_sd 0 1f
 
 * Probe
 .control
-set noaskquit
 let vh = vsupply/2
 
 * cases: input frequency, n and counter release time
+* Every release is at least 50 ps clear of the counter's recovery window, which spans
+* 20 to 45 ps before a clk edge over the corners.
 compose fins values 4e9    4e9    4e9    3e9    3e9    6.7e9  6.7e9
 compose nsel values 0      2      4      0      4      0      4
 compose rels values 0.40n  0.53n  0.66n  0.45n  0.62n  0.41n  0.58n
@@ -134,7 +135,7 @@ while k < length(fins)
     let duty = duty + (tf - ta)/(tb - ta)/nperiods
     let j = j + 1
   end
-  echo "fin $&f Hz, N $&ndiv: fb period $&cycles input cycles, first fb edge on clk edge $&first ($&lead_ps ps after release), duty $&duty"
+  echo "fin $&f Hz, N $&ndiv: fb period $&cycles input cycles, first clk edge $&lead_ps ps after release, first fb edge on clk edge $&first, duty $&duty"
   if f = 4e9 and nn = 0
     let fb_duty_n12 = duty
   end

@@ -21,6 +21,7 @@ REFERENCE_RISE = 20e-12
 CYCLES = 80
 FRACTION_BITS = 10
 FINE_UNITS = 128
+CODES_PER_BAND = 53                # the fine range is about 2.4 band steps
 DIVIDER_RESET_END = 0.3e-9          # clk_sd runs first, so the presets load in reset
 LOGIC_RESET_END = 2.5e-9
 SETTLED = 6e-9                     # fine code loaded and ring steady before the first judged edge
@@ -29,8 +30,10 @@ NEVER = 1e-6                       # beyond the end of any run
 FINE_DRIVER_OHMS = 1000
 EDGE = 15e-12
 STEP = 2.5e-12                     # 100 points a cycle at 4 GHz, in every run of the bench
-OPEN_LOOP_STOP = 5e-9
-OPEN_LOOP_SETTLED = 2e-9           # iref and the header settle from the all-zero start
+OPEN_LOOP_STOP = 5e-9              # coarse runs, band and fine slope
+OPEN_LOOP_SETTLED = 2e-9
+PRECISE_STOP = 10e-9               # the two runs that set the preset
+PRECISE_SETTLED = 5e-9             # the header bias still moves the ring by 0.08% until 5 ns
 
 ROOT = Path.cwd()
 COSIM_LIBRARY = ROOT / "build/cosim/moltick_cosim.so"
@@ -123,7 +126,7 @@ def ring_start(vdd):
 
 # Open-loop tuning
 
-def open_loop_frequency(env, band, code, tag):
+def open_loop_frequency(env, band, code, tag, precise=False):
     """Ring frequency with the fine and band lines held, PFD off, the dividers loading the tap."""
     fine_nodes = [f"fine{index}" for index in range(FINE_UNITS)]
     band_nodes = [f"band{index}" for index in range(4)]
@@ -139,7 +142,7 @@ def open_loop_frequency(env, band, code, tag):
     deck += "\n* Control\n" + ring_start(env["vdd"])
     deck += f"""
 .control
-tran {STEP:.3e} {OPEN_LOOP_STOP:.3e} uic
+tran {STEP:.3e} {PRECISE_STOP if precise else OPEN_LOOP_STOP:.3e} uic
 set wr_singlescale
 set wr_vecnames
 wrdata {tag}.txt v(xtop.r1)
@@ -150,7 +153,7 @@ wrdata {tag}.txt v(xtop.r1)
     _, data = spice.read_wrdata(env["folder"] / f"{tag}.txt", 1)
     time_axis, ring = data[:, 0], data[:, 1]
     edges = lock.rising_edges(time_axis, ring, env["vdd"] / 2)
-    edges = edges[edges > OPEN_LOOP_SETTLED]
+    edges = edges[edges > (PRECISE_SETTLED if precise else OPEN_LOOP_SETTLED)]
     if len(edges) < 5:
         raise spice.SimulationError(f"{tag}: the ring gave {len(edges)} edges once settled")
     return (len(edges) - 1) / (edges[-1] - edges[0])
@@ -162,8 +165,8 @@ def find_codes(env):
     1/f is close to linear in the added capacitance, so each step fits a line in 1/f and checks it."""
     runs = []
 
-    def measure(band, code):
-        frequency = open_loop_frequency(env, band, code, f"open_b{band}_f{code}")
+    def measure(band, code, precise=False):
+        frequency = open_loop_frequency(env, band, code, f"open_b{band}_f{code}", precise)
         runs.append((band, code, frequency))
         print(f"open loop band {band} fine {code}: {frequency / 1e9:.4f} GHz", file=sys.stderr)
         return frequency
@@ -178,15 +181,23 @@ def find_codes(env):
     band = int(round(8 + (1 / TARGET_HZ - period_a) / per_band))
     band = min(max(band, 0), 15)
 
-    # fine, coarse then between neighbours
+    # fine on that band, moving one band where the code falls near a rail
     low, high = 32, 96
-    period_low, period_high = 1 / measure(band, low), 1 / measure(band, high)
-    per_code = (period_high - period_low) / (high - low)
-    code = low + (1 / TARGET_HZ - period_low) / per_code
+    for _ in range(5):
+        period_low, period_high = 1 / measure(band, low), 1 / measure(band, high)
+        per_code = (period_high - period_low) / (high - low)
+        code = low + (1 / TARGET_HZ - period_low) / per_code
+        if 16 <= code <= FINE_UNITS - 16 or (code < 16 and band == 0) or (code > FINE_UNITS - 16 and band == 15):
+            break
+        shift = int(round((code - middle) / CODES_PER_BAND))
+        shift = shift if shift != 0 else (1 if code > middle else -1)
+        band = min(max(band + shift, 0), 15)
+    else:
+        raise spice.SimulationError("no band holds 4.0 GHz with fine away from its rails")
     if not 0 <= code <= FINE_UNITS - 1:
         raise spice.SimulationError(f"band {band} needs fine code {code:.1f}, outside the bank")
     below = int(math.floor(code))
-    period_below, period_above = 1 / measure(band, below), 1 / measure(band, below + 1)
+    period_below, period_above = 1 / measure(band, below, True), 1 / measure(band, below + 1, True)
     fraction = (1 / TARGET_HZ - period_below) / (period_above - period_below)
     fraction = min(max(fraction, 0.0), 1.0 - 2 ** -FRACTION_BITS)
     accumulator = below * 2 ** FRACTION_BITS + int(round(fraction * 2 ** FRACTION_BITS))
@@ -288,8 +299,34 @@ def first_feedback_edge(env, band, accumulator):
     return edges[0]
 
 
-def per_cycle(time_axis, values, instants):
-    return np.interp(instants, time_axis, values)
+def summarize(time_axis, reference, feedback, code, supply_current, vdd):
+    """Lock figures, analog power over the last 40 cycles and the per-cycle record of one run."""
+    result = lock.measure_waveforms(time_axis, reference, feedback, vdd, REFERENCE_PERIOD)
+    edges = result.reference_edges
+    window = (time_axis >= edges[-41]) & (time_axis <= edges[-1])
+    if np.count_nonzero(window) < 100:
+        raise spice.SimulationError("too few samples for the supply power")
+    drawn = -np.trapezoid(supply_current[window], time_axis[window])
+    power = vdd * drawn / (time_axis[window][-1] - time_axis[window][0])
+    codes = np.interp(edges, time_axis, code)
+    figures = {
+        "cycles": result.cycles,
+        "first_error_ps": result.phase_errors[0] * 1e12,
+        "slope_ppm": result.slope_ppm,
+        "worst_last20_ps": result.worst_last20 * 1e12,
+        "locked": 1 if result.locked else 0,
+        "phase_error_ps": result.phase_error * 1e12,
+        "power_mw": power * 1e3,
+    }
+    cycles = list(zip(edges, result.phase_errors, codes))
+    return figures, cycles
+
+
+def write_cycles(path, cycles):
+    with open(path, "w") as table:
+        table.write("cycle,reference_s,phase_error_ps,code\n")
+        for index, (edge, error, code) in enumerate(cycles):
+            table.write(f"{index},{edge:.6e},{error * 1e12:.4f},{code:.5f}\n")
 
 
 def main():
@@ -314,30 +351,10 @@ def main():
     log = spice.run(closed_loop_deck(env, band, accumulator, reference_start, stop, "loop", probes),
                     env["folder"], "loop")
     _, data = spice.read_wrdata(env["folder"] / "loop.txt", len(probes))
-    time_axis = data[:, 0]
-
-    result = lock.measure_waveforms(time_axis, data[:, 1], data[:, 2], env["vdd"], REFERENCE_PERIOD)
-    errors = result.phase_errors
-    reference_edges = result.reference_edges
-
-    # supply power over the last 40 reference cycles
-    window = (time_axis >= reference_edges[-41]) & (time_axis <= reference_edges[-1])
-    current = -data[window, 4]
-    power = env["vdd"] * np.trapz(current, time_axis[window]) / (time_axis[window][-1] - time_axis[window][0])
-
-    codes = per_cycle(time_axis, data[:, 3], reference_edges)
-    with open(env["folder"] / "loop_cycles.csv", "w") as table:
-        table.write("cycle,reference_s,phase_error_ps,code\n")
-        for index, (edge, error, code) in enumerate(zip(reference_edges, errors, codes)):
-            table.write(f"{index},{edge:.6e},{error * 1e12:.4f},{code:.5f}\n")
-
-    print(f"cycles = {len(errors)}")
-    print(f"first_error_ps = {errors[0] * 1e12:.3f}")
-    print(f"slope_ppm = {result.slope_ppm:.2f}")
-    print(f"worst_last20_ps = {result.worst_last20 * 1e12:.3f}")
-    print(f"locked = {1 if result.locked else 0}")
-    print(f"phase_error_ps = {result.phase_error * 1e12:.3f}")
-    print(f"power_mw = {power * 1e3:.4f}")
+    figures, cycles = summarize(data[:, 0], data[:, 1], data[:, 2], data[:, 3], data[:, 4], env["vdd"])
+    write_cycles(env["folder"] / "loop_cycles.csv", cycles)
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
     print(f"loop_cpu_s = {spice.cpu_seconds(log):.1f}")
     print(f"bench_cpu_s = {time.process_time() - started + sum_child_cpu():.1f}")
     return 0

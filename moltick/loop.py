@@ -196,10 +196,16 @@ def find_codes(env):
         raise spice.SimulationError("no band holds 4.0 GHz with fine away from its rails")
     if not 0 <= code <= FINE_UNITS - 1:
         raise spice.SimulationError(f"band {band} needs fine code {code:.1f}, outside the bank")
-    below = int(math.floor(code))
-    period_below, period_above = 1 / measure(band, below, True), 1 / measure(band, below + 1, True)
-    fraction = (1 / TARGET_HZ - period_below) / (period_above - period_below)
-    fraction = min(max(fraction, 0.0), 1.0 - 2 ** -FRACTION_BITS)
+    # the two codes either side of 4.0 GHz, measured once the bias has settled
+    below = min(int(math.floor(code)), FINE_UNITS - 2)
+    for _ in range(4):
+        period_below, period_above = 1 / measure(band, below, True), 1 / measure(band, below + 1, True)
+        fraction = (1 / TARGET_HZ - period_below) / (period_above - period_below)
+        if 0 <= fraction < 1:
+            break
+        below = min(max(below + int(math.floor(fraction)), 0), FINE_UNITS - 2)
+    else:
+        raise spice.SimulationError(f"4.0 GHz not found between two fine codes on band {band}")
     accumulator = below * 2 ** FRACTION_BITS + int(round(fraction * 2 ** FRACTION_BITS))
     return band, accumulator, runs
 

@@ -13,7 +13,9 @@ Closed loop
 
 The loop bench (``python3 -m moltick.loop``, run by ``signoff run signoff/moltick.toml``) finds the
 codes for 4.0 GHz open-loop at its corner and then runs the whole transistor loop for 80 reference
-cycles from those codes, with the reference 100 ps ahead and the integral path at gear 1/64.
+cycles from those codes, with the reference 100 ps ahead and the integral path at gear 1/64. The
+figures below are from its runs under ``bash .ci/run`` on a clean clone. The lock transient at tt is
+in ``lock_transient.png``.
 
 .. list-table::
    :header-rows: 1
@@ -25,33 +27,33 @@ cycles from those codes, with the reference 100 ps ahead and the integral path a
      - Limit
      - Source
    * - Band and fine code for 4.0 GHz
-     - CODES_TT
-     - CODES_SS
-     - CODES_FF
+     - 4, 50.43
+     - 1, 57.06
+     - 9, 86.36
      -
      - schematic, loop bench
    * - Locked
-     - LOCK_TT
-     - LOCK_SS
-     - LOCK_FF
+     - yes
+     - yes
+     - yes
      - locked
      - schematic, loop bench
    * - Static phase error (mean of the last 20 cycles)
-     - PHASE_TT
-     - PHASE_SS
-     - PHASE_FF
+     - +1.0 ps
+     - +0.05 ps
+     - +2.0 ps
      - ±20 ps
      - schematic, loop bench
    * - Phase slope over the last 40 cycles
-     - SLOPE_TT
-     - SLOPE_SS
-     - SLOPE_FF
+     - -8.6 ppm
+     - -8.9 ppm
+     - +10.9 ppm
      - 100 ppm
      - schematic, loop bench
    * - Analog power at 4.0 GHz
-     - POWER_TT
-     - POWER_SS
-     - POWER_FF
+     - 1.57 mW
+     - 1.01 mW
+     - 2.54 mW
      - 12 mW with the logic, tt
      - schematic, loop bench
 

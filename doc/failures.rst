@@ -52,6 +52,17 @@ The PFD saw fb 3.9 ns ahead at the start
    accumulator frozen until 1 ns before the first judged reference edge, and that edge is placed
    100 ps ahead of an fb edge found by a pre-run of the same netlist.
 
+The tt loop did not settle in 80 cycles (slope 151 ppm)
+   The open-loop runs measured the ring from 2 to 5 ns after the start, while the header bias was
+   still moving. The ring then ran 760 ppm slower than it does once settled, so the preset was
+   0.45 LSB off. At gear 1/64 the accumulator needs about 30 updates for that, and the phase swung to
+   -25 ps and back over the run. The two runs that set the preset now measure from 5 to 10 ns.
+
+The preset fraction was clamped
+   When 4.0 GHz lay outside the two codes measured last, the fraction was clamped to the nearer end,
+   so the tt preset read 49.999 where 50.43 was needed. The search now moves to the pair of codes
+   that holds 4.0 GHz and measures again.
+
 Starting phase error read 90 ps instead of 100 ps
    The reference source's 20 ps edge crosses vdd/2 half-way up. The source now starts 10 ps
    earlier.

@@ -53,6 +53,37 @@ transistor loop at each corner, and its time limit (``minutes`` in ``signoff/mol
 to fit. The corners run side by side under ``signoff run``, so the bench adds about 50 minutes to CI
 on a machine with at least three free cores.
 
+Measured whole runs
+-------------------
+
+The loop bench's own runs under ``bash .ci/run`` on a clean clone (the three corners side by side on
+the 8-core machine) took the following CPU time. The closed-loop run is the ngspice run of 80
+reference cycles, and the bench adds the open-loop code search and the pre-run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Closed-loop run, CPU seconds
+     - Whole bench, CPU seconds
+   * - tt
+     - 2,462
+     - 2,930
+   * - ss_hot
+     - 2,278
+     - 2,736
+   * - ff_cold
+     - 2,537
+     - 2,898
+
+The whole of ``bash .ci/run`` took 52 minutes of wall time (145 minutes of user CPU), of which the
+unit and logic tests take about 2 minutes and the loop bench the rest. So 80 reference cycles take
+38 to 42 minutes of one core at each corner, over the 30 minutes that the plan allowed. On a
+2-core machine the three corners would share two cores and take about 1.5 times as long.
+
+Step size
+---------
+
 The 2.5 ps step was chosen from open-loop runs of the whole deck at band 8, fine code 64, tt. Against
 a 1 ps step, the ring frequency moved by 7 ppm at 2 ps, 18 ppm at 3 ps and 54 ppm at 5 ps, and the
 CPU time fell by 1.8, 2.5 and 3.4 times. The open-loop code search and the closed loop use the same

@@ -28,16 +28,22 @@ and an accumulator of early/late decisions drives a unary fine bank of 128 units
 ## Results
 
 Figures of the first closed loop. "Schematic" means ngspice on the hand-written transistor netlists
-with junction areas and estimated wire loads; nothing is drawn or extracted yet. Every other row of
-the specification is open and listed in `signoff/pending`.
+with junction areas and estimated wire loads. Nothing is drawn or extracted yet, and the
+phase-domain model is not built, so no figure comes from it. Every other row of the specification is
+open and listed in `signoff/pending`. Block figures are in `doc/datasheet.rst`.
 
-| Figure | Value | Limit | Run | Source |
-|---|---|---|---|---|
-| Lock at 4.0 GHz, tt | RESULT_LOCKED | locked | loop bench, tt | schematic |
-| Static phase error, tt | RESULT_PHASE ps | ±20 ps | loop bench, tt | schematic |
-| Analog power at 4.0 GHz, tt | RESULT_POWER mW | 12 mW with the logic | loop bench, tt | schematic |
-| Lock at 4.0 GHz, ss_hot | RESULT_SS | locked | loop bench, ss_hot | schematic |
-| Lock at 4.0 GHz, ff_cold | RESULT_FF | locked | loop bench, ff_cold | schematic |
+| Figure | tt | ss_hot | ff_cold | Limit | Run | Source |
+|---|---|---|---|---|---|---|
+| Locked at 4.0 GHz, N = 16 | yes | yes | yes | locked | loop bench | schematic |
+| Static phase error (mean of the last 20 cycles) | +1.0 ps | +0.05 ps | +2.0 ps | ±20 ps | loop bench | schematic |
+| Largest phase error of the last 20 cycles | 3.8 ps | 2.3 ps | 2.7 ps | 25 ps | loop bench | schematic |
+| Phase slope over the last 40 cycles | -8.6 ppm | -8.9 ppm | +10.9 ppm | 100 ppm | loop bench | schematic |
+| Analog power at 4.0 GHz | 1.57 mW | 1.01 mW | 2.54 mW | 12 mW with the logic, at tt | loop bench | schematic |
+| Band and preset fine code for 4.0 GHz | 4, 50.43 | 1, 57.06 | 9, 86.36 | | loop bench, open loop | schematic |
+
+The loop bench's figures come from its runs at each corner under `bash .ci/run` on a clean clone.
+Each run starts 100 ps off at gear 1/64 and runs 80 reference cycles of the whole transistor deck.
+No random noise is simulated, so nothing here is a jitter figure.
 
 The lock transient at tt (phase error and fine code per reference cycle) is in
 `doc/lock_transient.png`, made by `make plots` from the loop bench's own record.
@@ -75,11 +81,11 @@ The project needs these on the machine:
 ## Use
 
 Two commands do all the set-up. The first runs the main job, the whole transistor loop at the
-typical corner, and prints its figures (about 40 minutes of one core):
+typical corner, and prints its figures (about 50 minutes of one core):
 
     make loop
 
-The second runs the tests and the whole sign-off as CI does (about an hour on a machine with at least
+The second runs the tests and the whole sign-off as CI does (52 minutes on the 8-core machine, with at least
 three free cores, because the loop bench runs at three corners side by side):
 
     bash .ci/run

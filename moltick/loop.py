@@ -93,21 +93,21 @@ def static_input(name, level_high):
     return f"r_{name} {source} {name} {FINE_DRIVER_OHMS}\n"
 
 
-def step_input(name, vdd, at):
-    """A control that rises once, through the driving cell's resistance."""
-    return (f"v_{name} {name}_src 0 pwl(0 0 {at:.6e} 0 {at + EDGE:.6e} {vdd})\n"
+def step_input(name, vdd, at, rising=True):
+    """A control that changes once, through the driving cell's resistance."""
+    low, high = (0, vdd) if rising else (vdd, 0)
+    return (f"v_{name} {name}_src 0 pwl(0 {low} {at:.6e} {low} {at + EDGE:.6e} {high})\n"
             f"r_{name} {name}_src {name} {FINE_DRIVER_OHMS}\n")
 
 
-def static_controls(vdd, divider_reset_end=None, enable=None):
-    """Register bits and resets; without an enable time the PFD stays off."""
+def static_controls(vdd, divider_reset_end=None, pfd_on=True):
     text = "\n* Static controls\n"
     text += static_input("iref_en", True)
     text += static_input("hdr_off", False)
-    if enable is None:
-        text += static_input("en", False)
+    if pfd_on is True or pfd_on is False:
+        text += static_input("en", pfd_on)
     else:
-        text += step_input("en", vdd, enable)
+        text += step_input("en", vdd, pfd_on)
     for index, value in enumerate(bits(DIVIDER_SETTING, 3)):
         text += static_input(f"n{index}", value)
     for index, value in enumerate(bits(WEIGHT, 3)):
@@ -131,7 +131,7 @@ def open_loop_frequency(env, band, code, tag, precise=False):
     fine_nodes = [f"fine{index}" for index in range(FINE_UNITS)]
     band_nodes = [f"band{index}" for index in range(4)]
     deck = common_part(env, f"moltick open-loop tuning, band {band}, fine {code}")
-    deck += static_controls(env["vdd"])
+    deck += static_controls(env["vdd"], pfd_on=False)
     deck += "r_ref 0 ref_pin 200\n"
     deck += "\n* Codes\n"
     for index in range(FINE_UNITS):
@@ -163,8 +163,11 @@ def find_codes(env):
     """Band and accumulator (fraction included) for 4.0 GHz, from open-loop runs at this corner.
 
     1/f is close to linear in the added capacitance, so each step fits a line in 1/f and checks it."""
+    runs = []
+
     def measure(band, code, precise=False):
         frequency = open_loop_frequency(env, band, code, f"open_b{band}_f{code}", precise)
+        runs.append((band, code, frequency))
         print(f"open loop band {band} fine {code}: {frequency / 1e9:.4f} GHz", file=sys.stderr)
         return frequency
 
@@ -204,7 +207,7 @@ def find_codes(env):
     else:
         raise spice.SimulationError(f"4.0 GHz not found between two fine codes on band {band}")
     accumulator = below * 2 ** FRACTION_BITS + int(round(fraction * 2 ** FRACTION_BITS))
-    return band, accumulator
+    return band, accumulator, runs
 
 
 # Closed loop
@@ -267,7 +270,7 @@ def closed_loop_deck(env, band, accumulator, reference_start, stop, tag, probes)
     if reference_start is None:
         reference_start = NEVER + PFD_LEAD
     enable = reference_start - PFD_LEAD
-    deck += static_controls(env["vdd"], divider_reset_end=DIVIDER_RESET_END, enable=enable)
+    deck += static_controls(env["vdd"], divider_reset_end=DIVIDER_RESET_END, pfd_on=enable)
     deck += "\n* Reference\n"
     deck += (f"vref ref_src 0 pulse(0 {env['vdd']} {reference_start:.6e} {REFERENCE_RISE:.3e} "
              f"{REFERENCE_RISE:.3e} {REFERENCE_PERIOD / 2 - REFERENCE_RISE:.6e} {REFERENCE_PERIOD:.6e})\n")
@@ -343,7 +346,7 @@ def main():
         return timing_run(env, float(timing_ns) * 1e-9)
 
     started = time.process_time()
-    band, accumulator = find_codes(env)
+    band, accumulator, runs = find_codes(env)
     print(f"band = {band}")
     print(f"preset_code = {accumulator / 2 ** FRACTION_BITS:.4f}")
 
@@ -370,27 +373,39 @@ def sum_child_cpu():
 
 def transistor_count(netlist_files):
     """Transistors of the whole deck, counted through the subcircuit hierarchy."""
-    devices, masters, current = {}, {}, None
+    devices, instances, current = {}, {}, None
     for path in netlist_files:
-        text = Path(path).read_text().replace("\n+", " ")
-        for line in text.splitlines():
+        for line in Path(path).read_text().splitlines():
             words = line.split()
             if not words:
                 continue
             keyword = words[0].lower()
             if keyword == ".subckt":
                 current = words[1]
-                devices[current], masters[current] = 0, []
+                devices[current], instances[current] = 0, []
             elif keyword.startswith(".ends"):
                 current = None
             elif current and keyword.startswith("n"):
                 devices[current] += 1
             elif current and keyword.startswith("x"):
-                masters[current].append(words[-1])
+                instances[current].append(None)
+            if current and keyword.startswith("x"):
+                instances[current][-1] = instance_master(path, line)
 
     def total(name):
-        return devices.get(name, 0) + sum(total(master) for master in masters.get(name, []))
+        return devices.get(name, 0) + sum(total(master) for master in instances.get(name, []) if master)
     return total("moltick")
+
+
+def instance_master(path, first_line):
+    """The subcircuit named at the end of an instance, which may run over continuation lines."""
+    lines = Path(path).read_text().splitlines()
+    index = lines.index(first_line)
+    words = first_line.split()
+    while index + 1 < len(lines) and lines[index + 1].startswith("+"):
+        index += 1
+        words = lines[index].split()
+    return words[-1]
 
 
 def timing_run(env, stop):

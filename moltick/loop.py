@@ -22,7 +22,7 @@ CYCLES = 80
 FRACTION_BITS = 10
 FINE_UNITS = 128
 CODES_PER_BAND = 53                # the fine range is about 2.4 band steps
-DIVIDER_RESET_END = 0.3e-9          # clk_sd runs first, so the presets load in reset
+COUNTER_RESET_END = 0.3e-9          # the counter leaves reset; clk_sd runs from the start
 LOGIC_RESET_END = 2.5e-9
 SETTLED = 6e-9                     # fine code loaded and ring steady before the first judged edge
 PFD_LEAD = 1e-9                    # the PFD leaves reset this long before the first reference edge
@@ -59,7 +59,7 @@ def bits(value, width):
 
 def top_instance(fine_nodes, band_nodes):
     """The moltick instance with the port order of spice/moltick.sp."""
-    ports = ["ref_pin", "en", "hdr_off", "iref_en", "div_rst_n", "clk_out", "fb", "clk_sd", "early",
+    ports = ["ref_pin", "en", "hdr_off", "iref_en", "cnt_rst_n", "clk_out", "fb", "clk_sd", "early",
              "n0", "n1", "n2", "w0", "w1", "w2"] + band_nodes + fine_nodes + ["supply", "0"]
     lines = ["xtop " + " ".join(ports[:15])]
     rest = ports[15:]
@@ -100,7 +100,7 @@ def step_input(name, vdd, at, rising=True):
             f"r_{name} {name}_src {name} {FINE_DRIVER_OHMS}\n")
 
 
-def static_controls(vdd, divider_reset_end=None, pfd_on=True):
+def static_controls(vdd, counter_reset_end=None, pfd_on=True):
     text = "\n* Static controls\n"
     text += static_input("iref_en", True)
     text += static_input("hdr_off", False)
@@ -112,10 +112,10 @@ def static_controls(vdd, divider_reset_end=None, pfd_on=True):
         text += static_input(f"n{index}", value)
     for index, value in enumerate(bits(WEIGHT, 3)):
         text += static_input(f"w{index}", value)
-    if divider_reset_end is None:
-        text += static_input("div_rst_n", True)
+    if counter_reset_end is None:
+        text += static_input("cnt_rst_n", True)
     else:
-        text += step_input("div_rst_n", vdd, divider_reset_end)
+        text += step_input("cnt_rst_n", vdd, counter_reset_end)
     text += "cload clk_out 0 20f\n"
     return text
 
@@ -270,7 +270,7 @@ def closed_loop_deck(env, band, accumulator, reference_start, stop, tag, probes)
     if reference_start is None:
         reference_start = NEVER + PFD_LEAD
     enable = reference_start - PFD_LEAD
-    deck += static_controls(env["vdd"], divider_reset_end=DIVIDER_RESET_END, pfd_on=enable)
+    deck += static_controls(env["vdd"], counter_reset_end=COUNTER_RESET_END, pfd_on=enable)
     deck += "\n* Reference\n"
     deck += (f"vref ref_src 0 pulse(0 {env['vdd']} {reference_start:.6e} {REFERENCE_RISE:.3e} "
              f"{REFERENCE_RISE:.3e} {REFERENCE_PERIOD / 2 - REFERENCE_RISE:.6e} {REFERENCE_PERIOD:.6e})\n")

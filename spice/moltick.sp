@@ -1,6 +1,6 @@
 * moltick analog top level
 
-.subckt moltick ref en hdr_off iref_en div_rst_n clk_out fb clk_sd early
+.subckt moltick ref en hdr_off iref_en cnt_rst_n clk_out fb clk_sd early
 + n0 n1 n2 w0 w1 w2 band0 band1 band2 band3
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15
 + fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23 fine24 fine25 fine26 fine27 fine28 fine29 fine30 fine31
@@ -32,9 +32,11 @@ xdco r1 r2 r3 up dn w0 w1 w2
 + band0 band1 band2 band3 hdr_bias hdr_off vdda vss dco
 
 * output and divider chain
+* Both div2 stages run whenever the ring runs, so clk_sd can be counted while the counter is
+* held in its own reset (wake, band search).
 xout r1 clk_out tap vdda vss outbuf
-xhalf tap div_rst_n half half_b vdda vss div2
-xquarter half div_rst_n clk_sd clk_sd_b vdda vss div2
-xcount half n0 n1 n2 div_rst_n fb vdda vss divcount
+xhalf tap vdda half half_b vdda vss div2
+xquarter half vdda clk_sd clk_sd_b vdda vss div2
+xcount half n0 n1 n2 cnt_rst_n fb vdda vss divcount
 
 .ends moltick

@@ -1,0 +1,264 @@
+Phase-domain model
+==================
+
+The model is the loop reduced to one number a reference cycle, the time error of the feedback
+edge. It lives in ``moltick/model.py`` as plain Python and numpy. Every figure of the
+specification that is marked "model" (bandwidth, jitter, relock, cold start and the model's
+reference spur) comes from it, and the logic bench closes the real logic around its plant. All
+the analog behaviour sits in one ``Parameters`` object, which a bench fills from block runs at
+its own corner, so any case can be rerun with other numbers by changing a field.
+
+The loop
+--------
+
+We take the reference as ideal, rising at every multiple of ``T`` = 4 ns, and call
+``e[k] = t_fb[k] - t_ref[k]`` the phase error of cycle k (positive when the feedback is late). The
+next feedback edge comes N ring cycles after this one, so::
+
+    e[k+1] = e[k] + N * Tdco(c[k]) * (1 - y[k]) - T - p[k] - kick
+
+    p[k]   = s * max(|e[k] + n[k]| - dead_zone, 0)
+    s      = up_shift[w]  when e[k] + n[k] > 0   (UP, the ring speeds up)
+             dn_shift[w]  otherwise              (DN, negative, the ring slows down)
+
+Here ``Tdco(c)`` is the ring period at the mean fine code ``c[k]`` over those N ring cycles, ``y[k]``
+is the ring's own fractional frequency noise over the cycle, ``n[k]`` is the timing noise of the
+detector and divider, and ``w`` is the proportional weight that the PROP table gives the band.
+
+The proportional path applies its gain to the net pulse only. Equal parts of the UP and DN
+pulses (the reset pulse) nearly cancel on the ring, and the pfd_prop bench measures what is left
+when the pulses balance at the arbiter's zero. The model adds that every cycle as ``kick``
+(positive when the ring gains phase). Without that term a model with two gains kicks
+the ring by the gain difference times the reset pulse, about three times the transistors' value
+at tt, and gets the spur and the static offset wrong. The reset pulse itself only times the
+plant's PFD, because its effect on the ring is already in the kick.
+
+The net pulse moves the next edge, not the one that ends it. In lock the net pulse is a few ps
+wide, while the divider puts 43 to 73 ps between the ring edge and the feedback edge, so a pulse
+that starts at the reference edge cannot reach the feedback edge that is already on its way.
+
+The integral path follows ``rtl/integral.sv``, with the delays of its capture, crossing and
+registers gathered into one latency. The arbiter's decision (early when the feedback came first) reaches the 7.10 accumulator ``latency_cycles``
+reference cycles later, counted in ring cycles. The accumulator then moves by 1, 1/4, 1/16 or 1/64
+of a fine unit according to the gear, saturating at its ends, and the gear steps down after 8
+changes of the decision (2 on a relock). At every edge of clk_sd (every 4 ring cycles) the
+first-order sigma-delta adds the fraction and one bit of the 15-bit LFSR to its residue, and the
+carry raises the integer part by one. The dither bit averages one half, so the code sits half a
+fraction LSB above the accumulator, exactly as in the logic. The fine code of each clk_sd period
+is held for its 4 ring cycles, and ``c[k]`` is the mean over the N ring cycles of the cycle. At
+N = 14 and 18 a clk_sd period straddles two reference cycles, and each side gets its share.
+
+``simulate(params, divide, cycles, start_error_s, gear, preset, ...)`` runs this recursion from a
+start error and returns, per cycle, the phase error, the accumulator code, the mean fine code, the
+decision and the gear. Without a band and preset it starts at the operating point that the
+tuning table gives for N times the reference, on the band nearest mid-code.
+
+The plant of the logic bench
+----------------------------
+
+``Plant`` is the same analog side driven one reference interval at a time by the logic bench,
+which supplies band, fine (the mean thermometer count over the interval), weight, and the PFD,
+header and counter enables. It follows the event-driven DCO of Wen and Kwasniewski, "Phase
+Simulation and Modeling of ADPLL by SystemVerilog" (Section II.C, Listing 3): the ring period is
+computed from the controls and the noise at each interval, and edges are placed by counting ring
+cycles. The plant returns the edges of clk_fb (rising N ring cycles after the counter leaves
+reset, then high for half of each period), the edges of clk_sd, the arbiter's latched decisions
+and the phase error of each pair of edges that reset the PFD. While the header is off nothing
+toggles, and the ring restarts ``restart_s`` after it is turned on again. The PFD is a tri-state
+PFD, so an edge that arrives while its own output is already high is lost, as in the circuit.
+The plant's phase errors follow the recursion above exactly at any fixed fine code, and with a
+plain accumulator beside it the plant's step response stays within 2.4% of ``simulate`` (both are
+tests).
+
+Note that a PFD enabled on the same reference edge that releases the counter pairs that edge with
+the first feedback edge a whole period later, and the 4 ns UP pulse moves the ring by about
+540 ps at weight 4. The circuit does the same, so the logic must enable the PFD after the
+release.
+
+Parameters
+----------
+
+``Parameters.typical()`` holds tt values typed in from the first closed loop's runs. Band and fine
+are modelled as equal steps of period, anchored at 4.0 GHz on band 4 at fine 50.43 with a band
+step of 11% and a fine step of 0.17% of f. Only weight 4 was measured, so the other weights follow
+the 1/C law from it. The noise levels, latency and the rest are the defaults below until the
+benches fill them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Field
+     - Meaning
+     - Measured by
+     - typical()
+   * - ``tuning_codes``, ``tuning_hz``
+     - DCO frequency at rest for every band at a few fine codes, 1/f linear between them
+     - ``osc.model_tuning``
+     - 5 codes, from 8.43 GHz (band 0, fine 0) to 1.71 GHz (band 15, fine 128)
+   * - ``drift_per_c``
+     - fractional frequency change per °C
+     - ``osc.model_drift``
+     - 0
+   * - ``up_shift``, ``dn_shift``
+     - shift while UP or DN alone is high, by weight code
+     - ``pfd_prop.model_detector``
+     - +13.6% and -10.5% at weight 4
+   * - ``kick_s``
+     - ring advance a cycle from equal pulses at the arbiter's zero
+     - ``pfd_prop.model_detector``
+     - +0.35 ps
+   * - ``reset_pulse_s``, ``dead_zone_s``
+     - PFD reset pulse and dead zone
+     - ``pfd_prop.model_detector``
+     - 36 ps, 0
+   * - ``latency_cycles``
+     - decision to fine change, reference cycles
+     - logic bench
+     - 1.5
+   * - ``restart_s``
+     - header on to ring period within 0.1% of its held value
+     - ``ring_noise.model_restart``
+     - 0
+   * - ``white_dbc_hz``, ``flicker_corner_hz``
+     - ring L(1 MHz) of the white part, and the corner of the 1/f\ :sup:`3` part
+     - ``ring_noise.model_noise``
+     - -95 dBc/Hz, 1 MHz
+   * - ``detector_noise_s``
+     - rms timing noise of PFD and divider per edge
+     - no bench yet
+     - 0
+   * - ``prop_table``
+     - proportional weight for band[3:2] = 0 to 3
+     - the logic's reset values
+     - 3, 4, 5, 6
+
+Noise generators
+----------------
+
+Each generator takes a level and a seed, and the same seed gives the same run. They follow
+Section III of the same paper: Gaussian white samples from the Mersenne Twister, and 1/f samples
+from the stochastic Voss-McCartney algorithm. The ring's phase noise is modelled as its
+fractional frequency noise ``y``, sampled once a reference cycle, which the recursion integrates
+into phase. That keeps the slopes right at every N and every sample rate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Generator
+     - Level
+   * - Ring, white part (-20 dB/decade)
+     - ``WhiteNoise``
+     - ``y`` white with a one-sided PSD ``h0 = 2 L(1 MHz) (1 MHz)² / f0²``, so each reference
+       cycle adds a time error of rms ``T sqrt(h0 / 2T)``. The paper calls this red phase noise
+       (wander), and its equation (3) gives the same level summed over the N ring periods of a
+       cycle.
+   * - Ring, flicker part (-30 dB/decade)
+     - ``PinkNoise``
+     - ``y`` with a one-sided PSD ``h0 fc / f``, so the phase noise of this part equals the white
+       part's at the corner ``fc``. Each of the 20 rows has a variance of ``h0 fc ln 2``. This is
+       the paper's infrared phase noise, made as there by integrating pink noise.
+   * - Detector and divider
+     - ``WhiteNoise``
+     - rms ``detector_noise_s`` on the error the arbiter and the PFD see, each cycle
+   * - Sigma-delta quantisation
+     - ``SigmaDelta``
+     - the modulator of the logic, with its LFSR seed. For a busy fraction the time error it
+       leaves is uniform over one fine unit of one clk_sd period, rms ``lsb T_sd / sqrt(12)``
+       (0.49 ps before the loop at tt), with its frequency error rising at 20 dB/decade.
+
+A row of the Voss-McCartney generator holds a value and redraws it with probability 2\ :sup:`-j`
+at each sample, so its spectrum is a Lorentzian with its corner an octave below the row before.
+The sum of the rows is 1/f with a one-sided PSD of ``var / (f ln 2)``, which sets the level
+without any fitting. At 250 MHz it holds to within 1 dB from 10 kHz to about 8 MHz and is
+1.3 dB low at 20 MHz, where the flicker part is already 13 dB under the white part for a 1 MHz
+corner.
+
+The tests check every generator against its level within 1 dB and its slope within 1 dB/decade:
+the ring's white part at L(1 MHz) and -20 dB/decade, the flicker part at three decades and
+-30 dB/decade, the detector noise as a flat floor of ``2 σ² / f_ref``, and the sigma-delta's rms
+and its first-order shaped spectrum. The plant draws one sample a call, and a separate test checks
+that the flicker level survives being drawn that way.
+
+Figures
+-------
+
+Bandwidth
+   ``bandwidth_mhz(params, divide)`` linearises the loop per reference cycle. The proportional
+   path has the gain ``g``, the mean of the UP and DN shifts, acting on the next edge, which
+   gives ``H(z) = g / (z - 1 + g)``. Its -3 dB point is where
+   ``cos(2π f T) = (1 + (1 - g)² - 2 g²) / (2 (1 - g))``, 5.83 MHz for g = 0.136 (a test works
+   this by hand). The integral path decides on a sign, so it has no gain of its own. Given the
+   rms phase error of a noisy run, it enters as the gain of a sign decision on a Gaussian error
+   of that rms, ``sqrt(2/π) / σ`` times the gear step, the fine step and T, delayed by the latency.
+   On a run with white ring noise alone at -85 dBc/Hz (2.7 ps rms), this linear model matches the
+   simulated noise transfer within 1 dB from 6 to 20 MHz.
+
+Jitter
+   ``jitter_ps(run)`` integrates the spectrum of the phase error of a noisy run from 10 kHz to
+   100 MHz (Welch, Hann window, half overlap). The reference is ideal in the model, so its noise
+   is not in this figure. A run without noise is refused, because what it shows is the limit
+   cycle and not random jitter. ``jitter_breakdown`` reruns the case with every source on, with
+   each alone and without noise, and keeps each spectrum for a plot. The limit cycle is in every
+   one of these runs, so the parts do not add up in power.
+
+Reference spur
+   The model samples the phase once a reference cycle, so the tone at the reference itself is
+   built from what happens inside each cycle. The kick and the net pulse both move the ring near
+   the reference edge, and the sigma-delta's code pattern moves it at clk_sd edges. For each we
+   take the Fourier coefficient at the reference of the fractional frequency within the cycle,
+   average it over the settled cycles, and the spur is ``20 log10(N |C|)``. The kick alone gives
+   ``20 log10(f0 kick)``, -57.1 dBc for 0.35 ps at 4 GHz. A code pattern of one unit in four clk_sd
+   periods at N = 16 with a 0.41% fine step gives -36.6 dBc, and the tests check both.
+
+Agreement with the transistors
+   ``model_error_pct(model, transistor, start_error)`` is the larger of two shares: the largest
+   difference of the two phase errors over the 40 cycles after the start, as a share of the start
+   error, and the relative difference of the two decay rates, each fitted as ``-ln`` of the ratio
+   per cycle over the first 10 cycles that stay above 5% of the start. The second term is there
+   because a gain error hides in the first. 0.90\ :sup:`k` against 0.94\ :sup:`k` differ by at most
+   19% of the start but decay 70% faster, so they fail a 20% limit.
+
+Run time
+--------
+
+100,000 reference cycles (400 µs of loop time) with every noise source on take 2.1 to 2.8 CPU
+seconds on one core of the development machine, 36,000 to 48,000 reference cycles per CPU second,
+measured three times with ``time.process_time()`` around::
+
+    simulate(Parameters.typical(), 16, 100_000, start_error_s=0.0, noise=True, seed=1)
+
+while the machine's other cores were busy. The plant runs about 28,000 intervals per CPU second
+on its own, before the logic's share. The whole test file runs in under 3 seconds.
+
+An example at typical
+---------------------
+
+These come from ``Parameters.typical()`` at N = 16 and show what the model does. The noise levels
+are the defaults and not the ring's, so the jitter below is not a figure of the design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Step of +100 ps, error after 1, 2 and 3 cycles
+     - 86.5, 73.2, 63.4 ps
+   * - Limit cycle without noise, settled
+     - 6.7 ps peak to peak, fine code swinging 0.23 unit at gear 1/64
+   * - Bandwidth, proportional path alone
+     - 5.1 MHz
+   * - Bandwidth with the integral path at the noisy run's 1.7 ps rms
+     - 14.1 MHz
+   * - Reference spur (kick, net pulses, sigma-delta)
+     - -56.6 dBc (-57.1, -80.9, -104 dBc)
+   * - Phase error from 10 kHz to 100 MHz with every source on, with the white part alone, and
+       without noise (the limit cycle, deterministic)
+     - 1.68, 1.68, 1.49 ps rms
+
+The integral path at gear 1/64 is not small beside the proportional path once the error is a few
+ps. Its decisions then flip within a few cycles, so its linearised gain is 0.03 to 0.05 a cycle
+(for 2.7 to 1.7 ps rms) against 0.12 for the proportional path. With 1.5 cycles of latency it
+peaks the noise transfer by about 8 dB near 8 MHz and pushes the closed-loop bandwidth past
+10 MHz. At these noise levels the ring's noise only partly breaks up the limit cycle, and about
+40% of the phase error's power stays within 10% of the frequency of its peak (near 10 MHz).

@@ -1,0 +1,393 @@
+"""Tests of the phase-domain model against answers worked out by hand."""
+
+import dataclasses
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from moltick import model  # noqa: E402
+from moltick.model import (Parameters, PinkNoise, Plant, SigmaDelta, WhiteNoise,  # noqa: E402
+                           bandwidth_mhz, frequency, integrated_jitter_ps, jitter_ps,
+                           model_error_pct, operating_point, simulate, spectrum, spur_dbc)
+
+PS = 1e-12
+REFERENCE_RATE = 250e6
+CARRIER = 4e9
+
+
+@pytest.fixture
+def typical():
+    return Parameters.typical()
+
+
+def band_mean(frequencies, values, low, high):
+    inside = (frequencies >= low) & (frequencies <= high)
+    return np.mean(values[inside])
+
+
+def band_slope(frequencies, values, low, high):
+    """Least-squares slope of values against log10 of frequency, per decade."""
+    inside = (frequencies >= low) & (frequencies <= high)
+    return np.polyfit(np.log10(frequencies[inside]), values[inside], 1)[0]
+
+
+def phase_noise_dbc(time_error_s, sample_rate):
+    """L(f) of a carrier at 4 GHz whose time error is sampled once a reference cycle."""
+    frequencies, psd = spectrum(time_error_s, sample_rate)
+    keep = frequencies > 0
+    return frequencies[keep], 10 * np.log10((2 * math.pi * CARRIER) ** 2 * psd[keep] / 2)
+
+
+# parameters and tuning
+
+def test_typical_operating_point(typical):
+    band, fine = operating_point(typical, 16)
+    assert band == 4
+    assert fine == pytest.approx(50.43, abs=0.01)
+    assert frequency(typical, 4, 50.43) == pytest.approx(4e9, rel=1e-9)
+
+
+def test_typical_steps(typical):
+    assert model.fine_step(typical, 4, 50.43) == pytest.approx(0.0017, rel=0.02)
+    band_step = frequency(typical, 4, 50.43) / frequency(typical, 5, 50.43) - 1
+    assert band_step == pytest.approx(0.11, rel=0.02)
+    assert typical.up_shift[4] == pytest.approx(0.136, rel=1e-6)
+    assert typical.dn_shift[4] == pytest.approx(-0.105, rel=1e-6)
+    assert typical.up_shift[0] == 0 and typical.dn_shift[0] == 0
+
+
+def test_frequency_falls_with_code_and_drifts(typical):
+    assert frequency(typical, 4, 60) < frequency(typical, 4, 40)
+    assert frequency(typical, 5, 50) < frequency(typical, 4, 50)
+    drifting = dataclasses.replace(typical, drift_per_c=-1e-3)
+    assert frequency(drifting, 4, 50, drift_c=20) == pytest.approx(0.98 * frequency(typical, 4, 50))
+
+
+def test_operating_point_takes_the_band_nearest_mid_code(typical):
+    # two bands reach 4 GHz, at fine 40 and at fine 100, in either order of band
+    codes = typical.tuning_codes
+    near = 1 / (0.25e-9 + (codes - 40) * 0.4e-12)
+    far = 1 / (0.25e-9 + (codes - 100) * 0.4e-12)
+    for first, second, expected in ((near, far, 6), (far, near, 7)):
+        tuning = np.tile(first, (16, 1)) * 2
+        tuning[6], tuning[7] = first, second
+        band, fine = operating_point(dataclasses.replace(typical, tuning_hz=tuning), 16)
+        assert band == expected
+        assert fine == pytest.approx(40, abs=1e-6)
+
+
+def test_garbled_parameters_fail(typical):
+    with pytest.raises(ValueError):
+        dataclasses.replace(typical, tuning_hz=typical.tuning_hz[:15])
+    with pytest.raises(ValueError):
+        dataclasses.replace(typical, up_shift=-typical.up_shift)
+    with pytest.raises(ValueError):
+        dataclasses.replace(typical, kick_s=math.nan)
+    with pytest.raises(ValueError):
+        frequency(typical, 4, 129)
+
+
+# noise generators
+
+def test_ring_white_level_and_slope(typical):
+    level = model.ring_white_level(typical, CARRIER)
+    frequency_noise = WhiteNoise(math.sqrt(level * REFERENCE_RATE / 2), 5).take(1 << 19)
+    frequencies, noise = phase_noise_dbc(np.cumsum(frequency_noise) / REFERENCE_RATE, REFERENCE_RATE)
+    at_offset = noise + 20 * np.log10(frequencies / 1e6)
+    assert band_mean(frequencies, at_offset, 0.5e6, 2e6) == pytest.approx(typical.white_dbc_hz, abs=1)
+    assert band_slope(frequencies, noise, 1e5, 1e7) == pytest.approx(-20, abs=1)
+
+
+def test_ring_flicker_level_and_slope(typical):
+    level = model.ring_white_level(typical, CARRIER) * typical.flicker_corner_hz
+    frequency_noise = PinkNoise(level, 6).take(1 << 20)
+    frequencies, noise = phase_noise_dbc(np.cumsum(frequency_noise) / REFERENCE_RATE, REFERENCE_RATE)
+    expected = typical.white_dbc_hz + 30 * np.log10(typical.flicker_corner_hz / frequencies)
+    for low in (1e4, 1e5, 1e6):
+        assert band_mean(frequencies, noise - expected, low, 3 * low) == pytest.approx(0, abs=1)
+    assert band_slope(frequencies, noise, 1e4, 3e6) == pytest.approx(-30, abs=1)
+
+
+def test_flicker_one_sample_at_a_time():
+    # the plant draws one sample a call, so the rows must carry over from block to block
+    stream = PinkNoise(1.0, 7)
+    stream.block = 256
+    samples = np.array([stream.sample() for _ in range(1 << 18)])
+    frequencies, psd = spectrum(samples, REFERENCE_RATE)
+    level = 10 * np.log10(psd[1:] * frequencies[1:])
+    assert band_mean(frequencies[1:], level, 1e4, 1e5) == pytest.approx(0, abs=1)
+
+
+def test_detector_noise_level_and_slope():
+    rms = 0.5 * PS
+    samples = WhiteNoise(rms, 8).take(1 << 18)
+    frequencies, psd = spectrum(samples, REFERENCE_RATE)
+    level = 10 * np.log10(psd[1:])
+    expected = 10 * np.log10(2 * rms ** 2 / REFERENCE_RATE)
+    assert band_mean(frequencies[1:], level, 1e5, 1e8) == pytest.approx(expected, abs=1)
+    assert band_slope(frequencies[1:], level, 1e5, 1e8) == pytest.approx(0, abs=1)
+
+
+def test_sigma_delta_quantisation_level_and_slope():
+    # a fraction that changes at random keeps the residue busy, so its error is white
+    generator = np.random.default_rng(4)
+    accumulators = 50 * 1024 + generator.integers(0, 1024, 1 << 17)
+    codes = model.sigma_delta_codes(accumulators)
+    lsb, sd_rate = 0.0017, 1e9
+    frequency_error = lsb * (codes - accumulators / 1024)
+    time_error = np.cumsum(frequency_error) / sd_rate
+    ramp = np.arange(time_error.size)
+    time_error -= np.polyval(np.polyfit(ramp, time_error, 1), ramp)
+    expected_rms = lsb / sd_rate / math.sqrt(12)
+    assert 20 * math.log10(np.std(time_error) / expected_rms) == pytest.approx(0, abs=1)
+
+    frequencies, psd = spectrum(frequency_error, sd_rate)
+    level = 10 * np.log10(psd[1:])
+    shaping = 4 * np.sin(math.pi * frequencies[1:] / sd_rate) ** 2
+    shaped = 10 * np.log10(2 / sd_rate * lsb ** 2 / 12 * shaping)
+    assert band_mean(frequencies[1:], level - shaped, 1e6, 1e8) == pytest.approx(0, abs=1)
+    assert band_slope(frequencies[1:], level, 1e6, 3e7) == pytest.approx(20, abs=1)
+
+
+def test_sigma_delta_mean_carries_the_dither():
+    codes = model.sigma_delta_codes(np.full(1 << 14, 50 * 1024 + 256))
+    assert set(codes) == {50, 51}
+    assert np.mean(codes) == pytest.approx(50.25 + 0.5 / 1024, abs=2e-4)
+
+
+def test_sigma_delta_rejects_zero_seed():
+    with pytest.raises(ValueError):
+        SigmaDelta(0)
+
+
+# plant
+
+def run_plant(params, cycles, fine, weight=4, noise=False):
+    plant = Plant(params, 16, seed=2, noise=noise)
+    errors, early, events = [], [], []
+    for _ in range(cycles):
+        interval = plant.run(params.reference_period_s, 4, fine, weight, True, True, True)
+        errors += interval.phase_error_s
+        early += [value for _, value in interval.early]
+        events.append(interval)
+    return np.array(errors), early, events
+
+
+def test_plant_follows_the_phase_recursion(typical):
+    # at a fixed fine code each error follows from the last by the period error, the pulse and the kick
+    params = dataclasses.replace(typical, kick_s=2 * PS)
+    fine = 50.0
+    errors, early, _ = run_plant(params, 40, fine)
+    drift = 16 / frequency(params, 4, fine) - params.reference_period_s
+    assert drift < 0
+    for previous, following in zip(errors[1:-1], errors[2:]):
+        shift = params.up_shift[4] if previous > 0 else params.dn_shift[4]
+        assert following == pytest.approx(previous + drift - shift * abs(previous) - params.kick_s, abs=1e-15)
+    assert early == [int(error < 0) for error in errors]
+
+
+def test_plant_edges_and_counts(typical):
+    plant = Plant(typical, 16, noise=False)
+    fine = 50.43
+    for _ in range(3):
+        events = plant.run(4e-9, 4, fine, 4, False, True, True)
+    assert len(events.sd_rise) == 4
+    assert len(events.fb_rise) == 1 and len(events.fb_fall) == 1
+    assert events.fb_fall[0] - events.fb_rise[0] == pytest.approx(2e-9, rel=1e-6)
+    assert events.early == [] and events.phase_error_s == []
+
+
+def test_plant_ring_off_counter_held_and_restart(typical):
+    params = dataclasses.replace(typical, restart_s=10e-9)
+    plant = Plant(params, 16, noise=False)
+    events = plant.run(4e-9, 4, 50, 4, False, False, True)
+    assert events.sd_rise == [] and events.fb_rise == []
+    for _ in range(2):
+        events = plant.run(4e-9, 4, 50, 4, False, True, True)
+        assert events.sd_rise == []
+    events = plant.run(4e-9, 4, 50, 4, False, True, True)
+    first_edge = 4e-9 + params.restart_s + 4 / frequency(params, 4, 50)
+    assert events.sd_rise[0] == pytest.approx(first_edge, abs=1e-15)
+
+    held = Plant(typical, 16, noise=False)
+    for _ in range(5):
+        events = held.run(4e-9, 4, 50, 4, False, True, False)
+        assert events.fb_rise == [] and len(events.sd_rise) == 4
+
+
+def test_plant_noise_is_seeded(typical):
+    first, _, _ = run_plant(typical, 30, 50.43, noise=True)
+    second, _, _ = run_plant(typical, 30, 50.43, noise=True)
+    quiet, _, _ = run_plant(typical, 30, 50.43, noise=False)
+    assert np.array_equal(first, second)
+    assert not np.array_equal(first, quiet)
+
+
+def test_plant_and_loop_model_agree(typical):
+    # a plain accumulator beside the plant, with the latency and gear 1/64, against simulate
+    band, preset = operating_point(typical, 16)
+    plant = Plant(typical, 16, noise=False)
+    plant.run(4.1e-9, band, preset, 4, False, True, False)
+    plant.run(3.9e-9, band, preset, 4, False, True, True)
+    fine, pending, errors = preset, [], []
+    while len(errors) < 60:
+        events = plant.run(4e-9, band, fine, 4, True, True, True)
+        pending += [(time + typical.latency_cycles * 4e-9, value) for time, value in events.early]
+        while pending and pending[0][0] <= plant.time:
+            fine += (1 if pending.pop(0)[1] else -1) / 64
+        errors += events.phase_error_s
+    assert errors[0] == pytest.approx(100 * PS, abs=0.1 * PS)
+    loop = simulate(typical, 16, 60, start_error_s=100 * PS, noise=False)
+    assert model_error_pct(errors, loop.errors_s, 100 * PS) < 4
+
+
+# loop model
+
+def test_first_cycles_by_sign(typical):
+    params = dataclasses.replace(typical, kick_s=5 * PS)
+    late = simulate(params, 16, 3, start_error_s=100 * PS, noise=False)
+    assert late.errors_s[1] == pytest.approx((100 - 13.6 - 5) * PS, abs=0.6 * PS)
+    early = simulate(params, 16, 3, start_error_s=-100 * PS, noise=False)
+    assert early.errors_s[1] == pytest.approx((-100 + 10.5 - 5) * PS, abs=0.6 * PS)
+
+
+def test_latency_and_direction_of_the_integral_path(typical):
+    run = simulate(typical, 16, 4, start_error_s=100 * PS, gear=0, noise=False)
+    assert run.codes[1] == run.codes[0]
+    assert run.codes[2] == pytest.approx(run.codes[0] - 1)
+    quick = simulate(dataclasses.replace(typical, latency_cycles=0.5), 16, 4,
+                     start_error_s=-100 * PS, gear=0, noise=False)
+    assert quick.codes[1] == pytest.approx(quick.codes[0] + 1)
+
+
+def test_gear_steps_after_eight_toggles_or_two(typical):
+    normal = simulate(typical, 16, 400, start_error_s=100 * PS, gear=0, noise=False)
+    relock = simulate(typical, 16, 400, start_error_s=100 * PS, gear=0, noise=False, relock=True)
+    assert normal.gear[-1] == 3 and relock.gear[-1] == 3
+    toggles = np.flatnonzero(np.diff(relock.early.astype(int)))
+    assert relock.gear[toggles[1] + 3] >= 1
+    assert normal.gear[toggles[1] + 3] == 0
+
+
+def test_loop_locks_from_a_step(typical):
+    run = simulate(typical, 16, 300, noise=False)
+    assert np.max(np.abs(run.errors_s[-20:])) < 25 * PS
+    assert abs(run.codes[-1] - 50.43) < 1
+
+
+def test_loop_locks_at_every_divide(typical):
+    for divide in (12, 14, 18, 20):
+        run = simulate(typical, divide, 400, noise=False)
+        assert np.max(np.abs(run.errors_s[-20:])) < 25 * PS, divide
+
+
+# figures
+
+def test_integrated_jitter_of_white_error_and_tone():
+    generator = np.random.default_rng(9)
+    white = 2 * PS * generator.standard_normal(1 << 17)
+    expected = 2 * math.sqrt((1e8 - 1e4) / (REFERENCE_RATE / 2))
+    assert integrated_jitter_ps(white, REFERENCE_RATE) == pytest.approx(expected, rel=0.03)
+
+    time = np.arange(1 << 17) / REFERENCE_RATE
+    tone = 3 * PS * np.sin(2 * math.pi * 1.1e6 * time)
+    assert integrated_jitter_ps(tone, REFERENCE_RATE) == pytest.approx(3 / math.sqrt(2), rel=0.03)
+    below = 3 * PS * np.sin(2 * math.pi * 1e3 * time)
+    assert integrated_jitter_ps(below, REFERENCE_RATE) < 0.1
+
+
+def test_jitter_needs_noise_and_enough_cycles(typical):
+    with pytest.raises(ValueError):
+        jitter_ps(simulate(typical, 16, 3000, noise=False), settle=0)
+    with pytest.raises(ValueError):
+        integrated_jitter_ps(np.zeros(1000), REFERENCE_RATE)
+    with pytest.raises(ValueError):
+        integrated_jitter_ps(np.full(1 << 16, np.nan), REFERENCE_RATE)
+
+
+def synthetic_run(kick_s=0.0, pulses=None, pattern=None, cycles=10):
+    return model.Run(errors_s=np.zeros(cycles), codes=np.zeros(cycles), fine=np.zeros(cycles),
+                     early=np.zeros(cycles, dtype=bool), gear=np.zeros(cycles, dtype=int),
+                     pulse_s=np.zeros(cycles) if pulses is None else pulses,
+                     pattern=np.zeros(cycles, dtype=complex) if pattern is None else pattern,
+                     band=4, weight=4, divide=16, lsb=0.0017, kick_s=kick_s,
+                     reference_period_s=4e-9, noise=frozenset())
+
+
+def test_spur_of_the_kick_alone():
+    spur = spur_dbc(synthetic_run(kick_s=0.35 * PS), settle=0)
+    assert spur["kick"] == pytest.approx(20 * math.log10(4e9 * 0.35 * PS), abs=0.01)
+    assert spur["total"] == pytest.approx(spur["kick"], abs=0.01)
+    assert spur["sigma_delta"] == -math.inf
+
+
+def test_spur_of_a_quarter_fraction():
+    # code 1 in the first clk_sd period of four, at N = 16 and a 0.41% LSB, as the design review works it
+    lsb = 0.0041
+    segments = [(0, 4, 1), (4, 8, 0), (8, 12, 0), (12, 16, 0)]
+    coefficient = model.fine_pattern(segments, 0.25, lsb, 16, 0)
+    spur = spur_dbc(synthetic_run(pattern=np.full(10, coefficient)), settle=0)
+    assert spur["sigma_delta"] == pytest.approx(-36.6, abs=0.1)
+
+
+def test_spur_adds_kick_and_pulses_by_sign():
+    pulses = np.full(10, -0.35 * PS)
+    spur = spur_dbc(synthetic_run(kick_s=0.35 * PS, pulses=pulses), settle=0)
+    assert spur["total"] == -math.inf
+
+
+def test_bandwidth_by_hand(typical):
+    # g z^-1 / (1 - (1 - g) z^-1) falls 3 dB where cos(wT) = (1 + (1 - g)^2 - 2 g^2) / (2 (1 - g))
+    def by_hand(gain):
+        cosine = (1 + (1 - gain) ** 2 - 2 * gain ** 2) / (2 * (1 - gain))
+        return math.acos(cosine) * REFERENCE_RATE / (2 * math.pi) / 1e6
+
+    symmetric = dataclasses.replace(typical, dn_shift=-typical.up_shift)
+    assert bandwidth_mhz(symmetric, 16, weight=4) == pytest.approx(by_hand(0.136), abs=0.01)
+    assert by_hand(0.136) == pytest.approx(5.83, abs=0.01)
+    assert bandwidth_mhz(typical, 16, weight=4) == pytest.approx(by_hand((0.136 + 0.105) / 2), abs=0.01)
+    assert bandwidth_mhz(typical, 16, weight=4, error_rms_s=1.0) == pytest.approx(
+        bandwidth_mhz(typical, 16, weight=4), abs=0.01)
+    assert bandwidth_mhz(typical, 16, weight=4, error_rms_s=2 * PS) > bandwidth_mhz(typical, 16, weight=4)
+
+
+def test_model_error_catches_a_gain_error():
+    cycles = np.arange(60)
+    transistor = 100 * PS * 0.94 ** cycles
+    model_run = 100 * PS * 0.90 ** cycles
+    largest = np.max(np.abs(model_run[:40] - transistor[:40])) / (100 * PS)
+    assert largest < 0.20
+    rate_difference = (math.log(0.90) - math.log(0.94)) / math.log(0.94)
+    assert model_error_pct(model_run, transistor, 100 * PS) == pytest.approx(100 * rate_difference, rel=1e-6)
+    assert model_error_pct(model_run, transistor, 100 * PS) > 20
+    assert model_error_pct(transistor, model_run, 100 * PS) > 20
+
+
+def test_model_error_of_an_offset():
+    cycles = np.arange(60)
+    transistor = 100 * PS * 0.9 ** cycles
+    shifted = transistor.copy()
+    shifted[30] += 12 * PS
+    assert model_error_pct(shifted, transistor, 100 * PS) == pytest.approx(12, rel=1e-6)
+    assert model_error_pct(transistor, shifted, 100 * PS) == pytest.approx(12, rel=1e-6)
+    assert model_error_pct(transistor, transistor, 100 * PS) == 0
+
+
+def test_model_error_fails_on_bad_records():
+    good = 100 * PS * 0.9 ** np.arange(60)
+    with pytest.raises(ValueError):
+        model_error_pct(good[:30], good, 100 * PS)
+    broken = good.copy()
+    broken[5] = np.nan
+    with pytest.raises(ValueError):
+        model_error_pct(broken, good, 100 * PS)
+    with pytest.raises(ValueError):
+        model_error_pct(good, -good, 100 * PS)
+    with pytest.raises(ValueError):
+        model_error_pct(good, good, 0.0)

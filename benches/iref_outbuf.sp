@@ -1,19 +1,10 @@
 * iref start-up and output buffer testbench
 
-** Include
-.include ../spice/iref.sp
-.include ../spice/outbuf.sp
-.include ../spice/div2.sp
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+* The signoff header sets the corner (models, temperature, vdd, cap_scale and wire_scale) and the
+* netlist brings iref, outbuf and div2, so this deck names neither.
 
 ** Options
 .option method=trap
-
-** Parameters
-.param vdd=0.7
-.param cap_scale=1.0
-.param wire_scale=1.0
-.temp 25
 
 ** Force
 * Supply ramps in 1 ns. One reference has en tied to the supply, the other holds en low until 20 ns.

@@ -1,8 +1,8 @@
 // Integral path of the loop. We capture the PFD's latched early decision on the falling edge of
 // clk_fb, about 2 ns after the arbiter decided, and carry it into clk_sd with an update toggle.
 // Each update adds or subtracts the gear's step in a saturating 7.10 accumulator, and the gear
-// steps down after 8 changes of the decision. A first-order sigma-delta with one dither bit
-// turns the fraction into a fine code of 0 to 128 units.
+// steps down after 8 changes of the decision, or after 2 on a relock. A first-order sigma-delta
+// with one dither bit turns the fraction into a fine code of 0 to 128 units.
 
 module integral (
     input  logic         clk_fb,
@@ -10,15 +10,18 @@ module integral (
     input  logic         rst_n,
     input  logic         early,
     input  logic         freeze,
+    input  logic         relock,
     input  logic [16:0]  preset,
     input  logic [1:0]   gear_start,
     output logic [127:0] fine,
     output logic [16:0]  acc,
     output logic [1:0]   gear,
-    output logic         update
+    output logic         update,
+    output logic         decision_change
 );
 
     localparam logic [14:0] DITHER_SEED = 15'h2b4d;
+    localparam logic [1:0]  RELOCK_GEAR = 2'd1;
 
     // reset synchronisers
     logic [1:0] fb_reset_sync;
@@ -79,37 +82,57 @@ module integral (
     assign pending = toggle_sync ^ toggle_seen;
     assign update  = toggle_sync;
 
-    // freeze synchroniser
+    // freeze and relock synchronisers
     logic [1:0] freeze_sync;
+    logic [1:0] relock_sync;
     logic       frozen;
+    logic       relocking;
 
     always_ff @(posedge clk_sd or negedge sd_rst_n)
-        if (!sd_rst_n) freeze_sync <= '0;
-        else           freeze_sync <= {freeze_sync[0], freeze};
+        if (!sd_rst_n) begin
+            freeze_sync <= '0;
+            relock_sync <= '0;
+        end else begin
+            freeze_sync <= {freeze_sync[0], freeze};
+            relock_sync <= {relock_sync[0], relock};
+        end
 
-    assign frozen = freeze_sync[1];
+    assign frozen    = freeze_sync[1];
+    assign relocking = relock_sync[1];
 
     // gear control
     logic [2:0] toggles;
+    logic [2:0] toggle_limit;
     logic       last_early;
     logic       have_last;
     logic       changed;
     logic       shift_gear;
     logic       apply;
+    logic       load_relock;
 
-    assign apply      = pending && !frozen;
-    assign changed    = have_last && (early_sd != last_early);
-    assign shift_gear = changed && (toggles == 3'd7) && (gear != 2'd3);
+    assign apply        = pending && !frozen;
+    assign load_relock  = frozen && relocking;
+    assign changed      = have_last && (early_sd != last_early);
+    assign toggle_limit = relocking ? 3'd1 : 3'd7;
+    assign shift_gear   = changed && (toggles == toggle_limit) && (gear != 2'd3);
 
+    assign decision_change = apply && changed;
+
+    // A relock starts from the held code at RELOCK_GEAR, so the gear is loaded while frozen and
+    // the first decision after the freeze does not count as a change.
     always_ff @(posedge clk_sd or negedge sd_rst_n)
         if (!sd_rst_n) begin
             toggles    <= '0;
             last_early <= 1'b0;
             have_last  <= 1'b0;
+        end else if (load_relock) begin
+            toggles    <= '0;
+            have_last  <= 1'b0;
         end else if (apply) begin
             last_early <= early_sd;
             have_last  <= 1'b1;
-            if (changed && gear != 2'd3) toggles <= toggles + 3'd1;
+            if (shift_gear)                   toggles <= '0;
+            else if (changed && gear != 2'd3) toggles <= toggles + 3'd1;
         end
 
     // accumulator
@@ -127,6 +150,8 @@ module integral (
         if (!sd_rst_n) begin
             acc  <= preset;
             gear <= gear_start;
+        end else if (load_relock) begin
+            gear <= RELOCK_GEAR;
         end else if (apply) begin
             if (early_sd) acc <= raised[17]  ? '1 : raised[16:0];
             else          acc <= lowered[17] ? '0 : lowered[16:0];

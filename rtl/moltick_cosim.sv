@@ -19,19 +19,23 @@ module moltick_cosim (
     assign rst_n  = din[4];
     assign band_preset = din[27:24];
 
+    /* verilator lint_off PINCONNECTEMPTY */
     integral integral (
-        .clk_fb     (clk_fb),
-        .clk_sd     (clk_sd),
-        .rst_n      (rst_n),
-        .early      (din[3]),
-        .freeze     (din[28]),
-        .preset     (din[23:7]),
-        .gear_start (din[6:5]),
-        .fine       (dout[127:0]),
-        .acc        (dout[148:132]),
-        .gear       (dout[150:149]),
-        .update     (dout[151])
+        .clk_fb          (clk_fb),
+        .clk_sd          (clk_sd),
+        .rst_n           (rst_n),
+        .early           (din[3]),
+        .freeze          (din[28]),
+        .relock          (1'b0),
+        .preset          (din[23:7]),
+        .gear_start      (din[6:5]),
+        .fine            (dout[127:0]),
+        .acc             (dout[148:132]),
+        .gear            (dout[150:149]),
+        .update          (dout[151]),
+        .decision_change ()
     );
+    /* verilator lint_on PINCONNECTEMPTY */
 
     // BAND register with band override
     always_latch

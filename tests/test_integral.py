@@ -72,6 +72,10 @@ def check_output(text):
         assert (fine_low, fine_high) == (acc_low + 2 * SD_PS, acc_high + 2 * SD_PS)
         assert read <= 2 * SD_PS
 
+    # R20: early flipped between its capture and the clk_sd update in every one of these cases
+    late = re.search(r"^late change: (\d+) cases", text, re.MULTILINE)
+    assert late and int(late.group(1)) >= 200, "no late-change cases"
+
     for line in re.findall(r"^sigma-delta .*$", text, re.MULTILINE):
         mean, expected = (float(value) for value in re.findall(r"(\d+\.\d+)", line)[-2:])
         assert abs(mean - expected) < 0.25 / 1024, line
@@ -85,7 +89,7 @@ def test_integral(simulator):
     command = verilator_bench(folder) if simulator == "verilator" else icarus_bench(folder)
     output = run(command, ROOT, BUILD / simulator / "integral_tb.log", 900)
     print("\n".join(line for line in output.splitlines()
-                    if line.startswith(("sweep", "latency", "sigma-delta", "integral_tb"))))
+                    if line.startswith(("sweep", "late change", "latency", "sigma-delta", "integral_tb"))))
     check_output(output)
 
 
@@ -94,14 +98,16 @@ def test_check_output_catches_misses():
         [f"latency N={ratio}: fb edge to acc {fall + 2001}..{fall + 3000} ps (mean 1, 1 reference cycles),"
          f" to fine {fall + 4001}..{fall + 5000} ps (mean 1, 1 reference cycles), early read 2000 ps"
          f" after capture at most" for ratio, fall in ((r, (r // 4) * 500) for r in RATIOS)]
-        + ["sigma-delta  64 +  256/1024: mean fraction 0.250496 LSB, expected 0.250488",
+        + ["late change: 500 cases with early flipped 10 to 1970 ps after its capture",
+           "sigma-delta  64 +  256/1024: mean fraction 0.250496 LSB, expected 0.250488",
            "integral_tb result: checks=60000 failures=0"])
     check_output(good)
     for broken in (good.replace("failures=0", "failures=1"),
                    good.replace("integral_tb result", "integral_tb stopped"),
                    good.replace("acc 4001", "acc 3001"),
                    good.replace("early read 2000", "early read 3000"),
-                   good.replace("0.250496", "0.251496")):
+                   good.replace("0.250496", "0.251496"),
+                   good.replace("late change: 500", "late change: 0")):
         with pytest.raises(AssertionError):
             check_output(broken)
 

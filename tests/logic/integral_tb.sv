@@ -16,25 +16,29 @@ module integral_tb;
     logic         rst_n;
     logic         early = 1'b0;
     logic         freeze = 1'b0;
+    logic         relock = 1'b0;
     logic [16:0]  preset = 17'h10000;
     logic [1:0]   gear_start = 2'd0;
     logic [127:0] fine;
     logic [16:0]  acc;
     logic [1:0]   gear;
     logic         update;
+    logic         decision_change;
 
     integral dut (
-        .clk_fb     (clk_fb),
-        .clk_sd     (clk_sd),
-        .rst_n      (rst_n),
-        .early      (early),
-        .freeze     (freeze),
-        .preset     (preset),
-        .gear_start (gear_start),
-        .fine       (fine),
-        .acc        (acc),
-        .gear       (gear),
-        .update     (update)
+        .clk_fb          (clk_fb),
+        .clk_sd          (clk_sd),
+        .rst_n           (rst_n),
+        .early           (early),
+        .freeze          (freeze),
+        .relock          (relock),
+        .preset          (preset),
+        .gear_start      (gear_start),
+        .fine            (fine),
+        .acc             (acc),
+        .gear            (gear),
+        .update          (update),
+        .decision_change (decision_change)
     );
 
     // results
@@ -70,6 +74,8 @@ module integral_tb;
     int          model_toggles;
     bit          model_last;
     bit          model_have_last;
+    int          model_changes;
+    int          changes_seen;
 
     // expected updates, oldest first
     logic [16:0] expected_acc [DEPTH];
@@ -85,6 +91,8 @@ module integral_tb;
     // case state
     bit          checking = 1'b0;
     bit          recording = 1'b0;
+    bit          relock_case = 1'b0;
+    int          late_change = 0;
     int          early_mode = 0;
     int          early_count = 0;
     int          ratio = 16;
@@ -105,6 +113,7 @@ module integral_tb;
     int          expected;
     int          early_step;
     int          sweep_total;
+    int          late_cases = 0;
 
     // latency per ratio, index N / 2 - 6
     longint      acc_latency_min [5];
@@ -168,9 +177,10 @@ module integral_tb;
         widened = decision ? widened + step : widened - step;
         if (widened < 0) widened = 0;
         if (widened > int'(FULL)) widened = int'(FULL);
+        if (model_have_last && decision != model_last) model_changes++;
         if (model_have_last && decision != model_last && model_gear != 2'd3) begin
             model_toggles++;
-            if (model_toggles == 8) begin
+            if (model_toggles == (relock_case ? 2 : 8)) begin
                 model_gear++;
                 model_toggles = 0;
             end
@@ -208,7 +218,8 @@ module integral_tb;
         checking = 1'b0;
         recording = 1'b0;
         rst_n = 1'b0;
-        freeze = frozen;
+        freeze = frozen || relock_case;
+        relock = relock_case;
         preset = preset_value;
         gear_start = gear_value;
         head = 0;
@@ -216,11 +227,14 @@ module integral_tb;
         read_head = 0;
         fine_head = 0;
         fine_tail = 0;
-        fine_tracking = !frozen && gear_value == 2'd0 && preset_value[9:0] == 10'd0 && mode == 0;
+        fine_tracking = !frozen && !relock_case && gear_value == 2'd0 && preset_value[9:0] == 10'd0
+                        && mode == 0;
         model_acc = preset_value;
-        model_gear = gear_value;
+        model_gear = relock_case ? 2'd1 : gear_value;
         model_toggles = 0;
         model_have_last = 1'b0;
+        model_changes = 0;
+        changes_seen = 0;
 
         fork
             begin
@@ -249,9 +263,10 @@ module integral_tb;
                         rst_n = 1'b1;
                     end
                     if (k == 2) begin
-                        expect_that(acc === preset_value && gear === gear_value,
+                        expect_that(acc === preset_value && gear === model_gear,
                                     $sformatf("preset %05h gear %0d loaded in reset, got %05h gear %0d",
-                                              preset_value, gear_value, acc, gear));
+                                              preset_value, model_gear, acc, gear));
+                        if (relock_case) freeze = frozen;
                         seen_acc = acc;
                         seen_gear = gear;
                         seen_code = count_ones(fine);
@@ -265,6 +280,10 @@ module integral_tb;
                     wait_until(rise + high);
                     clk_fb = 1'b0;
                     if (recording) capture(early, rise, rise + high);
+                    if (late_change > 0) begin
+                        wait_until(rise + high + late_change);
+                        early = !early;
+                    end
                 end
                 fb_done = 1'b1;
             end
@@ -280,6 +299,9 @@ module integral_tb;
                               n, offset, acc, gear, model_acc, model_gear));
         expect_that(read_head == tail, $sformatf("N=%0d offset=%0d: %0d toggles seen in clk_sd for %0d captures",
                                                  n, offset, read_head, tail));
+        expect_that(changes_seen == model_changes,
+                    $sformatf("N=%0d offset=%0d: %0d decision changes reported, model %0d",
+                              n, offset, changes_seen, model_changes));
         checking = 1'b0;
         recording = 1'b0;
     endtask
@@ -390,6 +412,25 @@ module integral_tb;
     endtask
 
     always @(update) if (checking) check_read();
+
+    always @(posedge clk_sd) if (checking && decision_change) changes_seen++;
+
+    // early_sd may only move on the clk_sd edge that moves the update toggle, a whole clk_sd
+    // period after the capture. Without the toggle's enable it follows early_fb on the first
+    // edge after the capture, which in silicon can sample it as it changes.
+    logic last_early_sd;
+    logic last_toggle_sync;
+
+    task automatic check_early_hold();
+        #1;
+        if (checking)
+            expect_that(dut.early_sd === last_early_sd || dut.toggle_sync !== last_toggle_sync,
+                        $sformatf("N=%0d: early_sd moved without the update toggle", ratio));
+        last_early_sd = dut.early_sd;
+        last_toggle_sync = dut.toggle_sync;
+    endtask
+
+    always @(posedge clk_sd) check_early_hold();
 
     // sigma-delta average over one dither period, with clk_fb stopped
     task automatic run_sigma_delta(input int integer_part, input int fraction);
@@ -526,6 +567,38 @@ module integral_tb;
         end
         run_case(16, 650, 30, 17'h10000, 2'd1, 1, 30, 1'b0);
         expect_that(gear == 2'd1, $sformatf("constant early moved the gear to %0d", gear));
+
+        // relock: gear 1/4 loaded while frozen, then a step after every 2 toggles
+        relock_case = 1'b1;
+        gear_trace_length = 0;
+        gear_trace_on = 1'b1;
+        run_case(16, 650, 30, 17'h0c000, 2'd3, 3, 14, 1'b0);
+        gear_trace_on = 1'b0;
+        expect_that(gear_trace_length == 12, $sformatf("relock gear trace has %0d updates", gear_trace_length));
+        for (int i = 0; i < gear_trace_length; i++) begin
+            expected = 1 + i / 2 > 3 ? 3 : 1 + i / 2;
+            expect_that(gear_trace[i] == expected,
+                        $sformatf("relock update %0d of alternating early: gear %0d, expected %0d",
+                                  i + 1, gear_trace[i], expected));
+        end
+        run_case(12, 300, 30, 17'h0c000, 2'd0, 0, 24, 1'b0);
+        relock_case = 1'b0;
+
+        // R20: early changes after its capture on the falling clk_fb edge and before the clk_sd
+        // update, so a path that reads early in clk_sd without the captured value fails here.
+        // The checker of early_sd above catches a read of the captured value without the
+        // toggle's enable, which gives the same codes in a zero-delay simulation.
+        for (int r = 3; r < 5; r++) begin
+            for (int o = 0; o < 40; o += 8) begin
+                for (late_change = 10; late_change < 2 * SD_PS; late_change += 40) begin
+                    run_case(ratios[r], offsets[o], 0, 17'h10000, 2'd0, 0, 8, 1'b0);
+                    late_cases++;
+                end
+            end
+        end
+        late_change = 0;
+        $display("late change: %0d cases with early flipped 10 to %0d ps after its capture",
+                 late_cases, 2 * SD_PS - 30);
 
         // freeze holds the accumulator and the gear
         run_case(14, 200, 20, 17'h0c123, 2'd1, 0, 16, 1'b1);

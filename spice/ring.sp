@@ -1,23 +1,32 @@
-* three-stage inverter ring with PMOS header and standby switch
+* three-stage inverter ring with a PMOS header that also cuts the ring in standby
 .subckt ring n1 n2 n3 hdr_bias hdr_off vdd vss
 
-* header and standby switch
-Nheader vhdr hdr_bias vdd vdd pmos_lvt l=20n nfin=1000 asej=2.2e-13 adej=2.2e-13 psej=68000n pdej=68000n  $ same length as the 2-fin iref diode; about 45 mV drop at 4 GHz tt
-Nstandby vring hdr_off vhdr vdd pmos_lvt l=20n nfin=700 asej=1.54e-13 adej=1.54e-13 psej=47600n pdej=47600n  $ about 20 mV drop at 2 mA
+* header
+Nheader vring gate vdd vdd pmos_lvt l=20n nfin=650 asej=1.43e-13 adej=1.43e-13 psej=44200n pdej=44200n  $ same length as the 2-fin iref diode; starves the fast corner more than the slow one, which narrows the spread of the range over corners
+
+* standby
+* In standby the header's gate leaves hdr_bias and is pulled to vdd, so the iref diode keeps its
+* current and its voltage, and wake only has to recharge the header's gate.
+Nsb_inv_n hdr_on hdr_off vss vss nmos_lvt l=20n nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68n pdej=68n  $ static control, minimum
+Nsb_inv_p hdr_on hdr_off vdd vdd pmos_lvt l=20n nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68n pdej=68n  $ static control, minimum
+Npass_n gate hdr_on hdr_bias vss nmos_lvt l=20n nfin=2 asej=4.4e-16 adej=4.4e-16 psej=136n pdej=136n  $ transmission gate to the header's gate; a small one, since it carries no DC current
+Npass_p gate hdr_off hdr_bias vdd pmos_lvt l=20n nfin=2 asej=4.4e-16 adej=4.4e-16 psej=136n pdej=136n  $ as Npass_n; the gate sits near vdd/2, where both halves conduct
+Npull gate hdr_on vdd vdd pmos_lvt l=20n nfin=2 asej=4.4e-16 adej=4.4e-16 psej=136n pdej=136n  $ pulls the gate to vdd within 1 ns of standby
 
 * stages
-Np1 n2 n1 vring vdd pmos_lvt l=40n nfin=182 asej=4.004e-14 adej=4.004e-14 psej=12376n pdej=12376n  $ 2x length for flicker; 182 fins match the NMOS edge
-Nn1 n2 n1 vss vss nmos_lvt l=40n nfin=140 asej=3.08e-14 adej=3.08e-14 psej=9520n pdej=9520n  $ 2x length for flicker; 140 fins set 42 ps into 260 fF
-Np2 n3 n2 vring vdd pmos_lvt l=40n nfin=182 asej=4.004e-14 adej=4.004e-14 psej=12376n pdej=12376n  $ as Np1
-Nn2 n3 n2 vss vss nmos_lvt l=40n nfin=140 asej=3.08e-14 adej=3.08e-14 psej=9520n pdej=9520n  $ as Nn1
-Np3 n1 n3 vring vdd pmos_lvt l=40n nfin=182 asej=4.004e-14 adej=4.004e-14 psej=12376n pdej=12376n  $ as Np1
-Nn3 n1 n3 vss vss nmos_lvt l=40n nfin=140 asej=3.08e-14 adej=3.08e-14 psej=9520n pdej=9520n  $ as Nn1
+Np1 n2 n1 vring vdd pmos_lvt l=40n nfin=200 asej=4.4e-14 adej=4.4e-14 psej=13600n pdej=13600n  $ 2x length for flicker; 200 fins match the NMOS edge
+Nn1 n2 n1 vss vss nmos_lvt l=40n nfin=154 asej=3.388e-14 adej=3.388e-14 psej=10472n pdej=10472n  $ 2x length for flicker; with the header, 154 fins put 5.0 GHz at ss_hot and 3.0 GHz at ff_cold over a quarter of the fine range from the rails
+Np2 n3 n2 vring vdd pmos_lvt l=40n nfin=200 asej=4.4e-14 adej=4.4e-14 psej=13600n pdej=13600n  $ as Np1
+Nn2 n3 n2 vss vss nmos_lvt l=40n nfin=154 asej=3.388e-14 adej=3.388e-14 psej=10472n pdej=10472n  $ as Nn1
+Np3 n1 n3 vring vdd pmos_lvt l=40n nfin=200 asej=4.4e-14 adej=4.4e-14 psej=13600n pdej=13600n  $ as Np1
+Nn3 n1 n3 vss vss nmos_lvt l=40n nfin=154 asej=3.388e-14 adej=3.388e-14 psej=10472n pdej=10472n  $ as Nn1
 
 * wires
 Cw_n1 n1 vss {0.15f*wire_scale}
 Cw_n2 n2 vss {0.15f*wire_scale}
 Cw_n3 n3 vss {0.15f*wire_scale}
-Cw_vhdr vhdr vss {0.15f*wire_scale}
 Cw_vring vring vss {0.15f*wire_scale}
+Cw_gate gate vss {0.15f*wire_scale}
+Cw_hdr_on hdr_on vss {0.15f*wire_scale}
 
 .ends ring

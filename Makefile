@@ -6,7 +6,7 @@ CORNER ?= tt
 
 include rtl/cosim.mk
 
-.PHONY: all setup test loop timing signoff plots clean
+.PHONY: all setup test loop loop-fine timing signoff plots clean
 
 all: cosim
 
@@ -19,6 +19,10 @@ test: setup cosim
 # typical closed loop on transistors, printing its figures
 loop: setup cosim
 	$(SIGNOFF) sim signoff/moltick.toml loop --corner $(CORNER)
+
+# the same at a 2.5 ps step, to check the bench's 5 ps step against (about twice the CPU)
+loop-fine: setup cosim
+	MOLTICK_STEP_PS=2.5 $(SIGNOFF) sim signoff/moltick.toml loop --corner $(CORNER) --out build/loop-fine/$(CORNER)
 
 # 2 ns of the whole deck at one corner, for the CPU budget
 timing: cosim

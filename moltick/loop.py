@@ -3,7 +3,6 @@
 import math
 import os
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -29,10 +28,11 @@ PFD_LEAD = 1e-9                    # the PFD leaves reset this long before the f
 NEVER = 1e-6                       # beyond the end of any run
 FINE_DRIVER_OHMS = 1000
 EDGE = 15e-12
-STEP = 2.5e-12                     # 100 points a cycle at 4 GHz, in every run of the bench
-OPEN_LOOP_STOP = 5e-9              # coarse runs, band and fine slope
-OPEN_LOOP_SETTLED = 2e-9
-PRECISE_STOP = 10e-9               # the two runs that set the preset
+STEP_VARIABLE = "MOLTICK_STEP_PS"  # largest time step of every run of the bench, in ps
+STEP_DEFAULT_PS = 5.0              # 50 points a cycle at 4 GHz
+OPEN_LOOP_STOP = 4.5e-9            # coarse runs, band and fine slope
+OPEN_LOOP_SETTLED = 2.5e-9         # the ring still reads 0.1% slow, which the precise runs take up
+PRECISE_STOP = 8e-9                # the runs that set the preset
 PRECISE_SETTLED = 5e-9             # the header bias still moves the ring by 0.08% until 5 ns
 
 ROOT = Path.cwd()
@@ -51,6 +51,19 @@ def environment():
         "vdd": float(os.environ["SIGNOFF_VDD"]),
         "corner": os.environ["SIGNOFF_CORNER"],
     }
+
+
+def time_step():
+    """The bench's largest time step. The preset is found at the same step, because the ring's
+    simulated frequency moves by about 0.09% between 2.5 and 5 ps."""
+    text = os.environ.get(STEP_VARIABLE, "").strip() or str(STEP_DEFAULT_PS)
+    try:
+        step_ps = float(text)
+    except ValueError:
+        raise SystemExit(f"loop: {STEP_VARIABLE}={text!r} is not a number of picoseconds") from None
+    if not 0.5 <= step_ps <= 10:
+        raise SystemExit(f"loop: {STEP_VARIABLE}={text!r} is outside 0.5 to 10 ps")
+    return step_ps * 1e-12
 
 
 def bits(value, width):
@@ -140,9 +153,10 @@ def open_loop_frequency(env, band, code, tag, precise=False):
         deck += static_input(f"band{index}", value)
     deck += "\n* DUT\n" + top_instance(fine_nodes, band_nodes) + "\n"
     deck += "\n* Control\n" + ring_start(env["vdd"])
+    stop = PRECISE_STOP if precise else OPEN_LOOP_STOP
     deck += f"""
 .control
-tran {STEP:.3e} {PRECISE_STOP if precise else OPEN_LOOP_STOP:.3e} uic
+tran {time_step():.3e} {stop:.3e} uic
 set wr_singlescale
 set wr_vecnames
 wrdata {tag}.txt v(xtop.r1)
@@ -150,43 +164,60 @@ wrdata {tag}.txt v(xtop.r1)
 .end
 """
     spice.run(deck, env["folder"], tag)
-    _, data = spice.read_wrdata(env["folder"] / f"{tag}.txt", 1)
+    _, data = spice.read_wrdata(env["folder"] / f"{tag}.txt", 1, stop)
     time_axis, ring = data[:, 0], data[:, 1]
     edges = lock.rising_edges(time_axis, ring, env["vdd"] / 2)
     edges = edges[edges > (PRECISE_SETTLED if precise else OPEN_LOOP_SETTLED)]
-    if len(edges) < 5:
+    if len(edges) < 4:
         raise spice.SimulationError(f"{tag}: the ring gave {len(edges)} edges once settled")
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
+def preset_fraction(period_below, period_above, target_period):
+    """Where the target period lies from the lower code (0) to the next one up (1), taking 1/f as
+    linear in between. The result is outside 0 to 1 when the target lies beyond the pair."""
+    step = period_above - period_below
+    if not step > 0:
+        raise spice.SimulationError(f"one more fine unit moved the period by {step * 1e15:.3f} fs")
+    return (target_period - period_below) / step
+
+
 def find_codes(env):
-    """Band and accumulator (fraction included) for 4.0 GHz, from open-loop runs at this corner.
+    """Band, accumulator (fraction included) and the fractional step of one fine unit there, for
+    4.0 GHz, from open-loop runs at this corner.
 
-    1/f is close to linear in the added capacitance, so each step fits a line in 1/f and checks it."""
-    runs = []
+    1/f is close to linear in the added capacitance, so the coarse runs fit lines in 1/f and the
+    precise runs measure the two codes either side of 4.0 GHz."""
+    periods = {}
 
-    def measure(band, code, precise=False):
-        frequency = open_loop_frequency(env, band, code, f"open_b{band}_f{code}", precise)
-        runs.append((band, code, frequency))
-        print(f"open loop band {band} fine {code}: {frequency / 1e9:.4f} GHz", file=sys.stderr)
-        return frequency
+    def period(band, code, precise=False):
+        key = (band, code, precise)
+        if key not in periods:
+            tag = f"open_b{band}_f{code}" + ("_precise" if precise else "")
+            frequency = open_loop_frequency(env, band, code, tag, precise)
+            print(f"open loop band {band} fine {code}{' precise' if precise else ''}: "
+                  f"{frequency / 1e9:.5f} GHz", file=sys.stderr)
+            periods[key] = 1 / frequency
+        return periods[key]
 
-    # band
+    target = 1 / TARGET_HZ
     middle = FINE_UNITS // 2
-    period_a = 1 / measure(8, middle)
-    period_b = 1 / measure(4, middle)
-    per_band = (period_a - period_b) / 4
+
+    # band, from bands 0 and 4, because band 8 runs at 1.8 GHz at ss_hot and gives too few edges
+    # in a coarse run
+    per_band = (period(4, middle) - period(0, middle)) / 4
     if per_band <= 0:
         raise spice.SimulationError("the band bank does not lower the frequency")
-    band = int(round(8 + (1 / TARGET_HZ - period_a) / per_band))
+    band = int(round((target - period(0, middle)) / per_band))
     band = min(max(band, 0), 15)
 
     # fine on that band, moving one band where the code falls near a rail
-    low, high = 32, 96
     for _ in range(5):
-        period_low, period_high = 1 / measure(band, low), 1 / measure(band, high)
-        per_code = (period_high - period_low) / (high - low)
-        code = low + (1 / TARGET_HZ - period_low) / per_code
+        other = middle - 32 if target < period(band, middle) else middle + 32
+        per_code = (period(band, other) - period(band, middle)) / (other - middle)
+        if per_code <= 0:
+            raise spice.SimulationError(f"the fine bank does not lower the frequency on band {band}")
+        code = middle + (target - period(band, middle)) / per_code
         if 16 <= code <= FINE_UNITS - 16 or (code < 16 and band == 0) or (code > FINE_UNITS - 16 and band == 15):
             break
         shift = int(round((code - middle) / CODES_PER_BAND))
@@ -196,18 +227,26 @@ def find_codes(env):
         raise spice.SimulationError("no band holds 4.0 GHz with fine away from its rails")
     if not 0 <= code <= FINE_UNITS - 1:
         raise spice.SimulationError(f"band {band} needs fine code {code:.1f}, outside the bank")
-    # the two codes either side of 4.0 GHz, measured once the bias has settled
-    below = min(int(math.floor(code)), FINE_UNITS - 2)
+
+    # the pair of codes either side of 4.0 GHz, once the bias has settled
+    nearest = min(max(int(round(code)), 0), FINE_UNITS - 1)
+    slower = period(band, nearest, True) > target
+    below = min(max(nearest - 1 if slower else nearest, 0), FINE_UNITS - 2)
     for _ in range(4):
-        period_below, period_above = 1 / measure(band, below, True), 1 / measure(band, below + 1, True)
-        fraction = (1 / TARGET_HZ - period_below) / (period_above - period_below)
+        fraction = preset_fraction(period(band, below, True), period(band, below + 1, True), target)
         if 0 <= fraction < 1:
             break
-        below = min(max(below + int(math.floor(fraction)), 0), FINE_UNITS - 2)
+        moved = min(max(below + int(math.floor(fraction)), 0), FINE_UNITS - 2)
+        if moved == below:
+            raise spice.SimulationError(f"4.0 GHz lies {fraction:+.2f} units beyond fine codes {below} and "
+                                        f"{below + 1} on band {band}, at the end of the bank")
+        below = moved
     else:
         raise spice.SimulationError(f"4.0 GHz not found between two fine codes on band {band}")
+
     accumulator = below * 2 ** FRACTION_BITS + int(round(fraction * 2 ** FRACTION_BITS))
-    return band, accumulator, runs
+    lsb = (1 / period(band, below, True) - 1 / period(band, below + 1, True)) / TARGET_HZ
+    return band, accumulator, lsb
 
 
 # Closed loop
@@ -266,6 +305,9 @@ def closed_loop_deck(env, band, accumulator, reference_start, stop, tag, probes)
     fine_nodes = [f"fine{index}" for index in range(FINE_UNITS)]
     band_nodes = [f"band{index}" for index in range(4)]
     deck = common_part(env, f"moltick closed loop, band {band}, accumulator {accumulator}")
+    # XSPICE devices make ngspice cut trtol to 1. We keep 7, as in the open-loop runs, because 1
+    # costs a third more CPU here and moved no lock figure by more than 0.5 ps at tt.
+    deck += ".option xtrtol=7\n"
     # the pre-run has the same netlist, with the reference and the enable beyond its end
     if reference_start is None:
         reference_start = NEVER + PFD_LEAD
@@ -281,7 +323,7 @@ def closed_loop_deck(env, band, accumulator, reference_start, stop, tag, probes)
     deck += f"""
 .control
 save {' '.join(probes)}
-tran {STEP:.3e} {stop:.6e} uic
+tran {time_step():.3e} {stop:.6e} uic
 set wr_singlescale
 set wr_vecnames
 wrdata {tag}.txt {' '.join(probes)}
@@ -297,7 +339,7 @@ def first_feedback_edge(env, band, accumulator):
     stop = SETTLED + (DIVIDE + 8) / TARGET_HZ
     probes = ["v(fb)"]
     spice.run(closed_loop_deck(env, band, accumulator, None, stop, "prerun", probes), env["folder"], "prerun")
-    _, data = spice.read_wrdata(env["folder"] / "prerun.txt", 1)
+    _, data = spice.read_wrdata(env["folder"] / "prerun.txt", 1, stop)
     edges = lock.rising_edges(data[:, 0], data[:, 1], env["vdd"] / 2)
     edges = edges[edges > SETTLED]
     if len(edges) == 0:
@@ -305,9 +347,11 @@ def first_feedback_edge(env, band, accumulator):
     return edges[0]
 
 
-def summarize(time_axis, reference, feedback, code, supply_current, vdd):
+def summarize(time_axis, reference, feedback, code, supply_current, vdd, cycles=CYCLES):
     """Lock figures, analog power over the last 40 cycles and the per-cycle record of one run."""
     result = lock.measure_waveforms(time_axis, reference, feedback, vdd, REFERENCE_PERIOD)
+    if result.cycles != cycles:
+        raise lock.LockError(f"the record holds {result.cycles} of the run's {cycles} reference cycles")
     edges = result.reference_edges
     window = (time_axis >= edges[-41]) & (time_axis <= edges[-1])
     if np.count_nonzero(window) < 100:
@@ -335,35 +379,67 @@ def write_cycles(path, cycles):
             table.write(f"{index},{edge:.6e},{error * 1e12:.4f},{code:.5f}\n")
 
 
-def main():
-    env = environment()
+def run(env):
+    """The bench at env's corner: figures, per-cycle record, preset and divide."""
+    check_cosim()
     env["folder"].mkdir(parents=True, exist_ok=True)
-    if not COSIM_LIBRARY.is_file():
-        raise SystemExit(f"loop: {COSIM_LIBRARY} is missing; build it with 'make cosim'")
-
-    timing_ns = os.environ.get("MOLTICK_TIMING_NS")
-    if timing_ns:
-        return timing_run(env, float(timing_ns) * 1e-9)
-
-    started = time.process_time()
-    band, accumulator, runs = find_codes(env)
-    print(f"band = {band}")
-    print(f"preset_code = {accumulator / 2 ** FRACTION_BITS:.4f}")
+    started = cpu_now()
+    band, accumulator, lsb = find_codes(env)
+    searched = cpu_now()
 
     fb_first = first_feedback_edge(env, band, accumulator)
     reference_start = fb_first - REFERENCE_LEAD - REFERENCE_RISE / 2
     stop = reference_start + CYCLES * REFERENCE_PERIOD + 0.5e-9
     probes = ["v(ref_pin)", "v(fb)", "v(code)", "i(vsupply)"]
-    log = spice.run(closed_loop_deck(env, band, accumulator, reference_start, stop, "loop", probes),
-                    env["folder"], "loop")
-    _, data = spice.read_wrdata(env["folder"] / "loop.txt", len(probes))
+    closing = cpu_now()
+    spice.run(closed_loop_deck(env, band, accumulator, reference_start, stop, "loop", probes),
+              env["folder"], "loop")
+    closed = cpu_now()
+    _, data = spice.read_wrdata(env["folder"] / "loop.txt", len(probes), stop)
     figures, cycles = summarize(data[:, 0], data[:, 1], data[:, 2], data[:, 3], data[:, 4], env["vdd"])
     write_cycles(env["folder"] / "loop_cycles.csv", cycles)
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    print(f"loop_cpu_s = {spice.cpu_seconds(log):.1f}")
-    print(f"bench_cpu_s = {time.process_time() - started + sum_child_cpu():.1f}")
+
+    result = {"band": band, "preset_code": accumulator / 2 ** FRACTION_BITS, "step_ps": time_step() * 1e12}
+    result.update(figures)
+    result["search_cpu_s"] = searched - started
+    result["loop_cpu_s"] = closed - closing
+    result["bench_cpu_s"] = cpu_now() - started
+    result.update(errors_s=np.array([error for _, error, _ in cycles]),
+                  codes=np.array([value for _, _, value in cycles]),
+                  accumulator=accumulator, lsb=lsb, divide=DIVIDE)
+    return result
+
+
+PRINTED = ["band", "preset_code", "step_ps", "cycles", "first_error_ps", "slope_ppm", "worst_last20_ps",
+           "locked", "phase_error_ps", "power_mw", "search_cpu_s", "loop_cpu_s", "bench_cpu_s"]
+
+
+def main():
+    env = environment()
+    env["folder"].mkdir(parents=True, exist_ok=True)
+
+    timing_ns = os.environ.get("MOLTICK_TIMING_NS")
+    if timing_ns:
+        return timing_run(env, float(timing_ns) * 1e-9)
+
+    result = run(env)
+    print(f"band = {result['band']}")
+    for name in PRINTED[1:]:
+        print(f"{name} = {result[name]:.{1 if name.endswith('_cpu_s') else 4}f}")
     return 0
+
+
+def check_cosim():
+    if not COSIM_LIBRARY.is_file():
+        raise SystemExit(f"loop: {COSIM_LIBRARY} is missing; build it with 'make cosim'")
+
+
+def cpu_now():
+    """CPU seconds of this process and of the ngspice runs it has waited for.
+
+    ngspice's own analysis time is elapsed time, which counts waiting for a core on a busy machine."""
+    usage = os.times()
+    return usage.user + usage.system + usage.children_user + usage.children_system
 
 
 def sum_child_cpu():
@@ -410,6 +486,7 @@ def instance_master(path, first_line):
 
 def timing_run(env, stop):
     """2 ns of the whole deck from preset codes, for the CPU budget."""
+    check_cosim()
     band, accumulator = 8, 64 * 2 ** FRACTION_BITS
     probes = ["v(ref_pin)", "v(fb)", "i(vsupply)"]
     log = spice.run(closed_loop_deck(env, band, accumulator, 1.5e-9, stop, "timing", probes),

@@ -17,10 +17,9 @@ FATAL_PATTERNS = (
     r"timestep too small",
     r"doAnalyses:",
     r"simulation\(s\) aborted",
-    r"Error:",
     r"error:",
     r"no such vector",
-    r"Could not find",
+    r"could not find",
     r"cannot open",
     r"unknown subckt",
     r"failed to load",
@@ -31,7 +30,9 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 def spiceinit(folder):
     """ngspice reads .spiceinit from the folder it starts in."""
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise SimulationError("PDK_ROOT is not set, so the BSIM-CMG model cannot be loaded")
     text = "set num_threads=1\nosdi " + str(Path(pdk) / "asap7/models/osdi/bsimcmg.osdi") + "\n"
     Path(folder, ".spiceinit").write_text(text)
 
@@ -57,7 +58,7 @@ def run(deck_text, folder, name, timeout_s=None):
     if result.returncode != 0:
         raise SimulationError(f"{deck} exited with {result.returncode}; see {log}")
     for pattern in FATAL_PATTERNS:
-        hit = re.search(pattern, text)
+        hit = re.search(pattern, text, re.IGNORECASE)
         if hit:
             line = text[max(0, text.rfind("\n", 0, hit.start()) + 1):text.find("\n", hit.end())]
             raise SimulationError(f"{deck}: '{line.strip()}'; see {log}")
@@ -74,8 +75,10 @@ def figures(log_text):
     return found
 
 
-def read_wrdata(path, columns):
-    """Read a wrdata file written with wr_singlescale and wr_vecnames: time then the named vectors."""
+def read_wrdata(path, columns, stop=None):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames: time then the named vectors.
+
+    With stop given, the record must reach it, because a run cut short still leaves a readable file."""
     path = Path(path)
     if not path.is_file() or path.stat().st_size == 0:
         raise SimulationError(f"{path} is missing or empty")
@@ -83,13 +86,23 @@ def read_wrdata(path, columns):
         header = handle.readline().split()
     if len(header) != columns + 1:
         raise SimulationError(f"{path}: expected {columns + 1} columns, header has {len(header)}")
-    data = np.loadtxt(path, skiprows=1)
-    if data.ndim != 2 or data.shape[1] != columns + 1 or not np.all(np.isfinite(data)):
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"{path}: unreadable data ({error})") from error
+    if data.shape[0] < 2 or data.shape[1] != columns + 1 or not np.all(np.isfinite(data)):
         raise SimulationError(f"{path}: unreadable data")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise SimulationError(f"{path}: time goes back")
+    if stop is not None and data[-1, 0] < stop * (1 - 1e-6):
+        raise SimulationError(f"{path} stops at {data[-1, 0]:.6e} s, before the run's end at {stop:.6e} s")
     return header, data
 
 
 def cpu_seconds(log_text):
-    """Total CPU time that ngspice reports with 'rusage'."""
+    """Analysis time that ngspice reports with 'rusage all'. It is elapsed time, so it exceeds the
+    CPU time of a run that waited for a core."""
     match = re.findall(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", log_text)
-    return float(match[-1]) if match else float("nan")
+    if not match:
+        raise SimulationError("no 'Total analysis time' in the log; the deck needs 'rusage all'")
+    return float(match[-1])

@@ -1,45 +1,58 @@
-"""Tests of the loop bench's own figures: supply power and the per-cycle record."""
+"""Tests of the loop bench's own figures, its record checks and its open-loop code search."""
 
 import numpy as np
 import pytest
 
-from moltick import loop
+from moltick import loop, spice
 from moltick.lock import LockError
 
 PERIOD = loop.REFERENCE_PERIOD
 VDD = 0.7
 EDGE = 15e-12
+START = 2.5e-9                     # half a period in, so the first reference edge is judged
 
 
-def record(offset, current, cycles=80, code_slope=0.0):
-    """Reference and feedback clocks with fb 'offset' after ref, a supply current and a code ramp."""
-    time = np.sort(np.concatenate([np.arange(0, (cycles + 1) * PERIOD, 5e-12),
-                                   np.random.default_rng(3).uniform(0, (cycles + 1) * PERIOD, 4000)]))
-    time = np.unique(time)
+def record(offset, current, cycles=80, code_slope=0.0, seed=3):
+    """Reference and feedback clocks with fb 'offset' after ref, a supply current and a code ramp.
+
+    Samples are a 5 ps grid plus random times, so edges fall between samples as in ngspice."""
+    stop = START + cycles * PERIOD + 0.5e-9
+    time = np.unique(np.concatenate([np.arange(0, stop, 5e-12),
+                                     np.random.default_rng(seed).uniform(0, stop, 4000), [stop]]))
 
     def clock(delay):
-        phase = np.mod(time - 1e-9 - delay, PERIOD)
-        rising = np.clip(phase / EDGE + 0.5, 0, 1)
-        falling = np.clip((phase - PERIOD / 2) / EDGE + 0.5, 0, 1)
-        return VDD * (rising - falling)
+        rises = START + delay + PERIOD * np.arange(-1, cycles + 1)
+        corners = np.column_stack([rises - EDGE / 2, rises + EDGE / 2,
+                                   rises + PERIOD / 2 - EDGE / 2, rises + PERIOD / 2 + EDGE / 2]).ravel()
+        return np.interp(time, corners, np.tile([0.0, VDD, VDD, 0.0], rises.size))
 
-    reference = clock(0.0)
-    feedback = clock(offset)
     code = 50 + code_slope * time / PERIOD
-    return time, reference, feedback, code, current(time)
+    return time, clock(0.0), clock(offset), code, current(time)
+
+
+def steady(level):
+    return lambda t: np.full_like(t, level)
+
+
+# Figures
+
+@pytest.mark.parametrize("offset_ps", [5.0, 7.3, -2.6])
+def test_phase_error_off_the_grid(offset_ps):
+    figures, _ = loop.summarize(*record(offset_ps * 1e-12, steady(-1e-3)), VDD)
+    assert figures["phase_error_ps"] == pytest.approx(offset_ps, abs=0.01)
+    assert figures["worst_last20_ps"] == pytest.approx(abs(offset_ps), abs=0.01)
+    assert figures["cycles"] == loop.CYCLES
 
 
 def test_power_known_answer():
-    time, reference, feedback, code, current = record(5e-12, lambda t: np.full_like(t, -2e-3))
-    figures, cycles = loop.summarize(time, reference, feedback, code, current, VDD)
+    figures, _ = loop.summarize(*record(5e-12, steady(-2e-3)), VDD)
     assert figures["power_mw"] == pytest.approx(1.4, rel=1e-6)
-    assert figures["phase_error_ps"] == pytest.approx(5.0, abs=0.05)
     assert figures["locked"] == 1
 
 
 def test_power_sign_and_window():
-    # current drawn from the supply is negative in ngspice; a current that steps up half-way through
-    # the last 40 cycles must be averaged over that window only
+    # the supply's current is negative in ngspice, and a step half-way through the last 40 cycles
+    # must be averaged over that window only
     def current(t):
         return np.where(t < 61 * PERIOD, -1e-3, -3e-3)
 
@@ -50,21 +63,14 @@ def test_power_sign_and_window():
     split = 61 * PERIOD
     expected = VDD * (1e-3 * (split - start) + 3e-3 * (stop - split)) / (stop - start)
     assert figures["power_mw"] == pytest.approx(expected * 1e3, rel=1e-3)
-    assert figures["power_mw"] > 0
 
 
 def test_codes_follow_reference_edges():
-    time, reference, feedback, code, current = record(0.0, lambda t: np.full_like(t, -1e-3), code_slope=0.01)
-    _, cycles = loop.summarize(time, reference, feedback, code, current, VDD)
+    _, cycles = loop.summarize(*record(0.0, steady(-1e-3), code_slope=0.01), VDD)
     edges = np.array([edge for edge, _, _ in cycles])
     codes = np.array([value for _, _, value in cycles])
     assert np.allclose(codes, 50 + 0.01 * edges / PERIOD, atol=1e-6)
-
-
-def test_too_short_record_fails():
-    time, reference, feedback, code, current = record(0.0, lambda t: np.full_like(t, -1e-3), cycles=30)
-    with pytest.raises(LockError):
-        loop.summarize(time, reference, feedback, code, current, VDD)
+    assert edges[0] == pytest.approx(START, abs=0.1e-12)
 
 
 def test_cycle_table(tmp_path):
@@ -74,3 +80,183 @@ def test_cycle_table(tmp_path):
     assert lines[0] == "cycle,reference_s,phase_error_ps,code"
     assert lines[1] == "0,1.000000e-09,5.0000,50.25000"
     assert lines[2] == "1,5.000000e-09,-2.0000,50.50000"
+
+
+# Record checks
+
+def test_too_short_record_fails():
+    with pytest.raises(LockError):
+        loop.summarize(*record(0.0, steady(-1e-3), cycles=30), VDD)
+
+
+def test_record_cut_after_45_cycles_fails():
+    time, reference, feedback, code, current = record(0.0, steady(-1e-3))
+    kept = time < START + 45 * PERIOD
+    with pytest.raises(LockError, match="45 of the run's 80"):
+        loop.summarize(time[kept], reference[kept], feedback[kept], code[kept], current[kept], VDD)
+
+
+def test_record_missing_its_first_cycle_fails():
+    time, reference, feedback, code, current = record(0.0, steady(-1e-3))
+    kept = time > START + 0.6 * PERIOD
+    with pytest.raises(LockError):
+        loop.summarize(time[kept], reference[kept], feedback[kept], code[kept], current[kept], VDD)
+
+
+def test_missing_feedback_edge_fails():
+    time, reference, feedback, code, current = record(0.0, steady(-1e-3))
+    feedback[(time > START + 29.75 * PERIOD) & (time < START + 30.75 * PERIOD)] = 0
+    with pytest.raises(LockError):
+        loop.summarize(time, reference, feedback, code, current, VDD)
+
+
+# Time step
+
+@pytest.mark.parametrize("value, step", [(None, 5e-12), ("", 5e-12), ("2.5", 2.5e-12), (" 5 ", 5e-12)])
+def test_time_step(monkeypatch, value, step):
+    if value is None:
+        monkeypatch.delenv(loop.STEP_VARIABLE, raising=False)
+    else:
+        monkeypatch.setenv(loop.STEP_VARIABLE, value)
+    assert loop.time_step() == pytest.approx(step)
+
+
+@pytest.mark.parametrize("value", ["2.5ps", "fast", "0", "-5", "25"])
+def test_bad_time_step_fails(monkeypatch, value):
+    monkeypatch.setenv(loop.STEP_VARIABLE, value)
+    with pytest.raises(SystemExit):
+        loop.time_step()
+
+
+@pytest.mark.parametrize("value, text", [(None, "tran 5.000e-12 "), ("2.5", "tran 2.500e-12 ")])
+def test_closed_loop_deck_uses_the_step(monkeypatch, value, text):
+    if value is None:
+        monkeypatch.delenv(loop.STEP_VARIABLE, raising=False)
+    else:
+        monkeypatch.setenv(loop.STEP_VARIABLE, value)
+    env = {"header": "header.spice", "netlist": "cells.spice", "vdd": VDD}
+    deck = loop.closed_loop_deck(env, 4, 50 * 1024, 10e-9, 20e-9, "loop", ["v(fb)"])
+    assert [line for line in deck.splitlines() if line.startswith("tran ")] == [text + "2.000000e-08 uic"]
+
+
+# Code search
+
+def test_fraction_between_codes():
+    assert loop.preset_fraction(249e-12, 251e-12, 250e-12) == pytest.approx(0.5)
+    assert loop.preset_fraction(249e-12, 250e-12, 249.25e-12) == pytest.approx(0.25)
+
+
+@pytest.mark.parametrize("target, fraction", [(248e-12, -0.5), (252e-12, 1.5)])
+def test_fraction_beyond_the_pair_keeps_its_sign(target, fraction):
+    assert loop.preset_fraction(249e-12, 251e-12, target) == pytest.approx(fraction)
+
+
+@pytest.mark.parametrize("above", [249e-12, 248e-12])
+def test_fraction_needs_a_slower_upper_code(above):
+    with pytest.raises(spice.SimulationError):
+        loop.preset_fraction(249e-12, above, 250e-12)
+
+
+class Ring:
+    """Open-loop ring for the code search: 1/f linear in band and fine, with a fine step that
+    depends on the ring node of each unit, and a coarse-run error of 'coarse_ppm'."""
+
+    UNIT = (0.40e-12, 0.43e-12, 0.47e-12)
+
+    def __init__(self, base=151.3e-12, per_band=25.7e-12, coarse_ppm=0.0):
+        self.base, self.per_band, self.coarse_ppm = base, per_band, coarse_ppm
+        self.runs = []
+
+    def period(self, band, code):
+        return self.base + band * self.per_band + sum(self.UNIT[index % 3] for index in range(code))
+
+    def frequency(self, env, band, code, tag, precise=False):
+        self.runs.append((band, code, precise))
+        error = 1 if precise else 1 + self.coarse_ppm * 1e-6
+        return 1 / (self.period(band, code) * error)
+
+    def expected(self, band):
+        """Accumulator and fractional unit step for 4.0 GHz on the given band."""
+        target = 1 / loop.TARGET_HZ
+        for code in range(loop.FINE_UNITS - 1):
+            low, high = self.period(band, code), self.period(band, code + 1)
+            if low <= target < high:
+                fraction = (target - low) / (high - low)
+                return code * 1024 + int(round(fraction * 1024)), (1 / low - 1 / high) / loop.TARGET_HZ
+        raise AssertionError(f"band {band} does not hold the target")
+
+
+@pytest.mark.parametrize("coarse_ppm", [0, 2000, -2000, 5000, -5000])
+def test_code_search_known_answer(monkeypatch, coarse_ppm):
+    ring = Ring(coarse_ppm=coarse_ppm)
+    monkeypatch.setattr(loop, "open_loop_frequency", ring.frequency)
+    band, accumulator, lsb = loop.find_codes({})
+    expected_accumulator, expected_lsb = ring.expected(3)
+    assert (band, accumulator) == (3, expected_accumulator)
+    assert lsb == pytest.approx(expected_lsb, rel=1e-9)
+    assert len(ring.runs) == len(set(ring.runs))
+
+
+@pytest.mark.parametrize("coarse_ppm", [5000, -5000])
+def test_code_search_moves_to_the_pair_holding_the_target(monkeypatch, coarse_ppm):
+    # a coarse error of 0.5% puts the first precise code about 3 units off, on either side
+    ring = Ring(coarse_ppm=coarse_ppm)
+    monkeypatch.setattr(loop, "open_loop_frequency", ring.frequency)
+    _, accumulator, _ = loop.find_codes({})
+    precise = sorted(code for _, code, is_precise in ring.runs if is_precise)
+    below = accumulator // 1024
+    assert below in precise and below + 1 in precise
+    assert len(precise) > 2
+
+
+def test_code_search_fraction_at_both_ends_of_a_unit(monkeypatch):
+    for shift in (0.02, 0.98):
+        ring = Ring()
+        target = 1 / loop.TARGET_HZ
+        code = ring.expected(3)[0] // 1024
+        low, high = ring.period(3, code), ring.period(3, code + 1)
+        ring.base += target - (low + shift * (high - low))
+        monkeypatch.setattr(loop, "open_loop_frequency", ring.frequency)
+        assert loop.find_codes({})[1] == code * 1024 + round(shift * 1024)
+
+
+@pytest.mark.parametrize("base, per_band", [(10e-12, 12e-12), (400e-12, 25.7e-12)])
+def test_code_search_beyond_the_bank_fails(monkeypatch, base, per_band):
+    ring = Ring(base=base, per_band=per_band)
+    monkeypatch.setattr(loop, "open_loop_frequency", ring.frequency)
+    with pytest.raises(spice.SimulationError):
+        loop.find_codes({})
+
+
+@pytest.mark.parametrize("base, coarse_ppm", [(14.3e-12, 4000), (250.3e-12, -4000)])
+def test_code_search_never_clamps_at_the_end_codes(monkeypatch, base, coarse_ppm):
+    # the coarse runs put 4.0 GHz inside the bank, but it lies past code 127 of band 15 or below
+    # code 0 of band 0
+    ring = Ring(base=base, per_band=12e-12, coarse_ppm=coarse_ppm)
+    monkeypatch.setattr(loop, "open_loop_frequency", ring.frequency)
+    with pytest.raises(spice.SimulationError, match="end of the bank"):
+        loop.find_codes({})
+
+
+# Interface
+
+def test_run_returns_figures_and_record(monkeypatch, tmp_path):
+    monkeypatch.setattr(loop, "COSIM_LIBRARY", tmp_path / "cosim.so")
+    (tmp_path / "cosim.so").write_text("")
+    monkeypatch.setattr(loop, "find_codes", lambda env: (4, 50 * 1024 + 100, 0.0017))
+    monkeypatch.setattr(loop, "first_feedback_edge", lambda env, band, accumulator: 6.3e-9)
+    monkeypatch.setattr(loop.spice, "run", lambda deck, folder, name: "")
+    time, reference, feedback, code, current = record(3e-12, steady(-2e-3), code_slope=0.01)
+    data = np.column_stack([time, reference, feedback, code, current])
+    monkeypatch.setattr(loop.spice, "read_wrdata", lambda path, columns, stop: (None, data))
+
+    result = loop.run({"header": "h", "netlist": "n", "vdd": VDD, "folder": tmp_path / "run"})
+    assert (result["band"], result["accumulator"], result["divide"]) == (4, 50 * 1024 + 100, 16)
+    assert result["preset_code"] == pytest.approx(50 + 100 / 1024)
+    assert result["lsb"] == 0.0017
+    assert result["errors_s"].shape == result["codes"].shape == (loop.CYCLES,)
+    assert np.allclose(result["errors_s"], 3e-12, atol=0.01e-12)
+    assert result["codes"][1] - result["codes"][0] == pytest.approx(0.01)
+    assert result["power_mw"] == pytest.approx(1.4, rel=1e-6)
+    assert set(loop.PRINTED) <= set(result)
+    assert (tmp_path / "run" / "loop_cycles.csv").is_file()

@@ -1,0 +1,219 @@
+"""Tests of the detector and proportional path measurements."""
+
+import math
+
+import numpy as np
+import pytest
+
+from moltick import pfd_prop, spice
+from moltick.pfd_prop import MeasureError
+
+PERIOD = 250e-12
+VDD = 0.7
+
+
+# spur
+
+def test_spur_known_answer_and_sign():
+    assert pfd_prop.spur_dbc(1e-12, 4e9) == pytest.approx(20 * math.log10(4e-3), abs=1e-9)
+    assert pfd_prop.spur_dbc(-1e-12, 4e9) == pfd_prop.spur_dbc(1e-12, 4e9)
+    assert pfd_prop.spur_dbc(2e-12, 4e9) - pfd_prop.spur_dbc(1e-12, 4e9) == pytest.approx(6.0206, abs=1e-4)
+
+
+def test_spur_garbled():
+    with pytest.raises(MeasureError):
+        pfd_prop.spur_dbc(float("nan"), 4e9)
+    with pytest.raises(MeasureError):
+        pfd_prop.spur_dbc(1e-12, 0)
+
+
+# ring advance
+
+def ring_edges(jump, at=5e-9, count=40, drift=0.0):
+    """Edges of a ring that gains 'jump' seconds of phase at 'at', with a slowly stretching period."""
+    numbers = np.arange(count)
+    edges = 3e-9 + numbers * PERIOD + drift * numbers ** 2
+    return np.where(edges > at, edges - jump, edges)
+
+
+def test_phase_jump_known_answer_both_signs():
+    for jump in (0.5e-12, -0.8e-12):
+        edges = ring_edges(jump)
+        found = pfd_prop.phase_jump(edges, (3e-9, 4.9e-9), (5.2e-9, 12e-9), 5e-9)
+        assert found == pytest.approx(jump, abs=1e-16)
+
+
+def test_phase_jump_with_drift():
+    # 0.05 fs a period squared is a 0.02% change of period over the record
+    edges = ring_edges(0.3e-12, drift=0.05e-15)
+    found = pfd_prop.phase_jump(edges, (4e-9, 4.9e-9), (5.2e-9, 6.2e-9), 5e-9)
+    assert found == pytest.approx(0.3e-12, abs=0.02e-12)
+
+
+def test_phase_jump_too_few_edges():
+    with pytest.raises(MeasureError):
+        pfd_prop.phase_jump(ring_edges(0.5e-12), (4.6e-9, 4.9e-9), (5.2e-9, 12e-9), 5e-9)
+
+
+# the arbiter's zero and the balance point
+
+def test_arbiter_bracket():
+    separations = [3e-12, -3e-12, 1e-12, -1e-12, 0.2e-12]
+    early = [0, 1, 0, 1, 1]
+    assert pfd_prop.arbiter_bracket(separations, early) == (pytest.approx(0.2e-12), pytest.approx(1e-12))
+    assert pfd_prop.arbiter_bracket(separations[::-1], early[::-1]) == (pytest.approx(0.2e-12),
+                                                                        pytest.approx(1e-12))
+
+
+def test_arbiter_bracket_rejects_bad_decisions():
+    with pytest.raises(MeasureError):
+        pfd_prop.arbiter_bracket([1e-12, -1e-12], [1, 0])        # fb first decided at a late fb
+    with pytest.raises(MeasureError):
+        pfd_prop.arbiter_bracket([1e-12, 2e-12], [0, 0])         # no change
+    with pytest.raises(MeasureError):
+        pfd_prop.arbiter_bracket([1e-12, -1e-12], [0, 2])
+    with pytest.raises(MeasureError):
+        pfd_prop.arbiter_bracket([1e-12], [0, 1])
+
+
+def advance_model(separations, kick, zero, gain_up, gain_down):
+    offsets = np.asarray(separations) - zero
+    return kick + np.where(offsets > 0, gain_up, gain_down) * offsets
+
+
+@pytest.mark.parametrize("kick", [0.3e-12, -0.3e-12])
+def test_balance_point(kick):
+    zero, gain_up, gain_down = 0.5e-12, 0.14, 0.11
+    separations = zero + np.array([3, -3, 1, -1, 0.3, -0.3]) * 1e-12
+    advances = advance_model(separations, kick, zero, gain_up, gain_down)
+    found_kick, own_zero, up, down = pfd_prop.balance(separations, advances, zero)
+    assert found_kick == pytest.approx(kick, abs=1e-18)
+    assert own_zero == pytest.approx(zero - kick / (gain_down if kick > 0 else gain_up), abs=1e-17)
+    assert (up, down) == (pytest.approx(gain_up), pytest.approx(gain_down))
+
+
+def test_balance_needs_both_sides_rising():
+    separations = np.array([3, 1, -1, -3]) * 1e-12
+    with pytest.raises(MeasureError):
+        pfd_prop.balance(separations, -advance_model(separations, 0, 0, 0.1, 0.1), 0)
+    with pytest.raises(MeasureError):
+        pfd_prop.balance(separations[:3], advance_model(separations[:3], 0, 0, 0.1, 0.1), 0)
+
+
+def test_path_dead_zone():
+    separations = np.array([3, -3, 1, -1]) * 1e-12
+    live = advance_model(separations, 0.1e-12, 0, 0.14, 0.11)
+    assert pfd_prop.path_dead_zone(separations, live, 0) == 0.0
+    dead = live.copy()
+    dead[2] = dead[3] = 0.1e-12               # nothing moves within 1 ps of the zero
+    assert pfd_prop.path_dead_zone(separations, dead, 0) == pytest.approx(1e-12)
+
+
+# gain over the ring cycle
+
+def test_gain_over_cycle_known_answer():
+    # local gain 1 + 0.2 cos(phase) integrated over one ring period, sampled at 6 points
+    separations = np.linspace(0, PERIOD, 7)
+    phase = 2 * np.pi * separations / PERIOD
+    advances = 0.14 * (separations + 0.2 * PERIOD / (2 * np.pi) * np.sin(phase))
+    gains = pfd_prop.gain_over_cycle(separations[::-1], advances[::-1])
+    expected = np.diff(separations + 0.2 * PERIOD / (2 * np.pi) * np.sin(phase)) / np.diff(separations)
+    assert gains == pytest.approx(expected, abs=1e-12)
+    # the first interval spans 60 degrees from the peak of the cosine
+    assert gains.max() == pytest.approx(1 + 0.2 * np.sin(np.pi / 3) / (np.pi / 3), abs=1e-9)
+
+
+def test_worst_gains_both_orders():
+    low_sweep = np.array([0.7, 1.0, 1.1])
+    high_sweep = np.array([0.9, 1.0, 1.3])
+    assert pfd_prop.worst_gains([low_sweep, high_sweep]) == (0.7, 1.3)
+    assert pfd_prop.worst_gains([high_sweep, low_sweep]) == (0.7, 1.3)
+
+
+def test_gain_sweep_garbled():
+    with pytest.raises(MeasureError):
+        pfd_prop.gain_over_cycle([0, 1e-12], [0, 1e-13])
+    with pytest.raises(MeasureError):
+        pfd_prop.gain_over_cycle([0, 1e-12, 1e-12], [0, 1e-13, 2e-13])
+    with pytest.raises(MeasureError):
+        pfd_prop.gain_over_cycle([0, 1e-12, 2e-12], [0, -1e-13, -2e-13])
+    with pytest.raises(MeasureError):
+        pfd_prop.worst_gains([np.array([1.0, np.nan])])
+    with pytest.raises(MeasureError):
+        pfd_prop.worst_gains([])
+
+
+# pulses
+
+def pulse(time, rise, fall, edge=10e-12):
+    return VDD * (np.clip((time - rise) / edge + 0.5, 0, 1) - np.clip((time - fall) / edge + 0.5, 0, 1))
+
+
+def test_reset_pulse_from_waveform_either_order():
+    time = np.arange(0, 2e-9, 1e-12)
+    up = pulse(time, 1.000e-9, 1.040e-9)
+    down = pulse(time, 1.005e-9, 1.041e-9)
+    up_edges = pfd_prop.pulse_edges(time, up, VDD / 2, 0.9e-9, 1.1e-9)
+    down_edges = pfd_prop.pulse_edges(time, down, VDD / 2, 0.9e-9, 1.1e-9)
+    assert up_edges == (pytest.approx(1.000e-9), pytest.approx(1.040e-9))
+    assert pfd_prop.reset_pulse(up_edges, down_edges) == pytest.approx(35e-12)
+    assert pfd_prop.reset_pulse(down_edges, up_edges) == pytest.approx(35e-12)
+
+
+def test_pulse_missing_or_apart():
+    time = np.arange(0, 2e-9, 1e-12)
+    up = pulse(time, 1.000e-9, 1.040e-9)
+    with pytest.raises(MeasureError):
+        pfd_prop.pulse_edges(time, up, VDD / 2, 1.2e-9, 1.5e-9)
+    with pytest.raises(MeasureError):
+        pfd_prop.reset_pulse((1.0e-9, 1.04e-9), (1.05e-9, 1.09e-9))
+
+
+def test_output_dead_zone():
+    separations = np.array([5, -5, 1, -1, 0.5, -0.5]) * 1e-12
+    nets = separations.copy()
+    assert pfd_prop.output_dead_zone(separations, nets) == 0.0
+    nets[4] = 0.1e-12
+    assert pfd_prop.output_dead_zone(separations, nets) == pytest.approx(0.5e-12)
+    assert pfd_prop.output_dead_zone(separations[::-1], nets[::-1]) == pytest.approx(0.5e-12)
+
+
+def test_held_frequency():
+    edges = 1e-9 + np.arange(20) * PERIOD
+    assert pfd_prop.held_frequency(edges, 1.1e-9, 3e-9) == pytest.approx(1 / PERIOD)
+    with pytest.raises(MeasureError):
+        pfd_prop.held_frequency(edges, 1.1e-9, 1.5e-9)
+
+
+# records
+
+def test_garbled_record(tmp_path):
+    env = {"folder": tmp_path}
+    (tmp_path / "broken.txt").write_text("time v(xtop.r1) v(ref_pin)\n0 0.1 0.2\n1e-12 0.2 zz\n")
+    with pytest.raises((spice.SimulationError, ValueError)):
+        pfd_prop.read_record(env, "broken")
+    with pytest.raises(spice.SimulationError):
+        pfd_prop.read_record(env, "missing")
+
+
+# placement and sweep selection
+
+def test_plan_allows_for_the_advance():
+    rises, next_fb = pfd_prop.plan_cycles(1e-9, 4e-9, [10e-12, -10e-12], 4)
+    gained = pfd_prop.predicted_advance(10e-12, 4)
+    assert gained > 0 > pfd_prop.predicted_advance(-10e-12, 4)
+    assert rises[0] == pytest.approx(1e-9 - 10e-12)
+    assert rises[1] == pytest.approx(5e-9 - gained + 10e-12)
+    assert next_fb == pytest.approx(9e-9 - gained - pfd_prop.predicted_advance(-10e-12, 4))
+
+
+def test_side_sweep_anchor_and_points():
+    cycles = [dict(separation=value * 1e-12, advance=0.1 * value * 1e-12)
+              for value in (5, -5, 1, -1, 125, -125, 250, -250)]
+    separations, advances = pfd_prop.side_sweep(cycles, 0.5e-12, 1)
+    assert sorted(separations) == pytest.approx([5e-12, 125e-12, 250e-12])
+    assert advances == pytest.approx(0.1 * separations)
+    separations, _ = pfd_prop.side_sweep(cycles, 0.5e-12, -1)
+    assert sorted(separations) == pytest.approx([-250e-12, -125e-12, -5e-12])
+    with pytest.raises(MeasureError):
+        pfd_prop.side_sweep(cycles[:4], 0.5e-12, 1)

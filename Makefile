@@ -31,10 +31,14 @@ timing: cosim
 signoff: cosim
 	$(SIGNOFF) run signoff/moltick.toml
 
-# lock transient from the last 'make loop' (needs doc/plots/requirements.txt)
+# pictures of doc/ from the last 'make signoff' (needs doc/plots/requirements.txt)
+RUNS ?= build/signoff/moltick/spec
 plots:
-	$(PYTHON) doc/plots/lock_transient.py build/signoff/moltick.sim.loop/spec/loop/tt/loop_cycles.csv \
+	$(PYTHON) doc/plots/lock_transient.py $(RUNS)/loop/tt/loop_cycles.csv \
 	    doc/lock_transient.png "Transistor loop at tt, 4.0 GHz, N = 16 (loop bench, schematic)"
+	$(PYTHON) doc/plots/tuning_curves.py doc/tuning_curves.png $(foreach corner,tt ss_hot ff_cold,$(corner) $(RUNS)/osc/$(corner)/osc_tuning.csv)
+	$(PYTHON) doc/plots/phase_noise.py $(RUNS)/model/tt/phase_noise.csv \
+	    doc/phase_noise.png "Phase noise by source at tt, 4.0 GHz, N = 16 (model bench, model)"
 
 clean:
 	rm -rf build

@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and calculation against the specification. Each
-finding is a failing case worked through the plan, and the plan now carries the fix. The table keeps
-the findings, their fixes and what covers them today. "Not built yet" means that the part or bench that
-covers the finding is on the pending list (``signoff/pending``), so nothing has checked it yet.
+The plan was reviewed before design work by reading and calculation against the specification, and
+the first closed loop was reviewed again once it had landed. Each finding is a failing case worked
+through the plan or the built loop, and the plan now carries the fix. The tables keep the findings,
+their fixes and what covers them today. "Not built yet" means that the part or bench that covers the
+finding is on the pending list (``signoff/pending``), so nothing has checked it yet.
 
 First review
 ------------
@@ -25,8 +26,10 @@ First review
      - High
      - Each proportional unit is an NMOS and a PMOS gate capacitor. The model uses the gain at the
        in-lock landing phase.
-     - Built: both capacitor types in ``spice/prop_bank.sp``. Not built yet: the pfd_prop bench
-       (gain_min, gain_max over the ring cycle) and the loop_bandwidth row from the in-lock gain.
+     - Built: both capacitor types in ``spice/prop_bank.sp``. The pfd_prop bench sweeps the pulse's
+       landing phase over the ring cycle through the real divider path at N = 12, 16 and 20 and
+       prints gain_min and gain_max at each corner, held to 0.8 to 1.2 by the project's own rows.
+       The model's bandwidth uses the UP and DN shifts measured at the corner.
    * - R2
      - The early/late decision races the clock that captures it. A metastable early into the
        accumulator can jump the code by 16 LSB while locked stays set.
@@ -34,18 +37,20 @@ First review
      - The arbiter is latched until the next PFD reset, early is captured on the falling edge of
        clk_fb and reaches clk_sd through two flops with an update toggle. The accumulator,
        sigma-delta and decoder run on clk_sd.
-     - Built: ``rtl/integral.sv`` and ``spice/pfd.sp``. The logic test ``tests/test_integral.py``
-       moves early 0 to 100 ps around the clk_fb edge and sweeps the fb-to-sd offset over one clk_sd
-       period at N = 14, 16 and 18, and requires every update to be exactly one gear step. Not built
-       yet: the PFD bench figure for early's settling time down to 0.2 fs, and the loss of lock on
-       equal decisions (lock_detect).
+     - Built: ``rtl/integral.sv`` and ``spice/pfd.sp``. ``tests/test_integral.py`` moves early 0 to
+       100 ps around the clk_fb edge and sweeps the fb-to-sd offset over one clk_sd period at
+       N = 12 to 20, and requires every update to be exactly one gear step (R20 adds the capture
+       case). The pfd_prop bench prints early's settling time (early_settle_ps). lock_detect drops
+       lock after 64 equal decisions in TRACK.
    * - R3
      - A 4-step binary band search never counts its own result, and a fixed fail threshold is wrong
        at both ends.
      - High
      - Count the result and both neighbours and keep the nearest. Fail when the target lies further
        than 0.75 of the measured band step beyond the end bands.
-     - Not built yet: band_search and its logic cases.
+     - Built: ``rtl/band_search.sv``. Logic bench cases ``no_band_slow`` and ``no_band_fast`` (the
+       band curve shifted beyond each end, fail rises) and the cold starts at N = 12, 16 and 20.
+       The cases with the ss_hot band curve at N = 16 and 20 are not written yet.
    * - R4
      - At ff_cold 3.0 GHz needed every unit, so the loop cycled between search and loss of lock with
        neither locked nor fail raised.
@@ -53,64 +58,76 @@ First review
      - Banks sized so that 3.0 and 5.0 GHz need a fine code at least 25% of its range from either
        rail. A loss of lock at an end band with fine at the outward rail goes to FAIL (see case 3 of
        the second review).
-     - Not built yet: the rail_margin row (osc bench) and the logic case beyond band 15.
+     - Built: the rail_margin row of the osc bench (31.3, 31.1 and 40.7% at tt, ss_hot and ff_cold, at least 25)
+       and the FAIL rule in ``rtl/sequencer.sv``. Logic bench cases ``rail_band15_outward`` and
+       ``rail_band0_outward`` end in FAIL.
    * - R5
      - A fine range of 1.5 band steps left 0.25 of a step to a rail, which a 2% drift in standby
        used up.
      - High
      - Fine range of 2.25 band steps with 128 units.
-     - Built: 128 units in ``spice/fine_bank.sp``. Not built yet: the model relock from a code half a
-       step off mid-code at ff_cold and N = 12.
+     - Built: 128 units in ``spice/fine_bank.sp``. The osc bench measures 2.1 to 2.2 band steps of
+       fine range near 4 GHz (2.15 at tt, 2.2 at ss_hot, 2.1 at ff_cold), short of the 2.25 planned. The model bench times relock after a 20 C
+       drift at every N and corner from the operating point; a start half a step off mid-code at
+       ff_cold and N = 12 is not a separate case yet.
    * - R6
      - Relock did not fit in 1 us, and wake started the integral path before the ring ran.
      - High
      - iref stays on in standby. WAKE holds the counter in reset and freezes the accumulator until
        the ring runs, then enters ACQUIRE at gear 1/4 (see case 2 of the second review for the start
        test).
-     - Built: the freeze input of ``rtl/integral.sv``. Not built yet: sequencer, relock row and the
-       ring restart run.
+     - Built: ``rtl/sequencer.sv`` (iref on in standby, WAKE with the counter held and the
+       accumulator frozen, ACQUIRE at gear 1/4) and the ring restart run
+       (``moltick/ring_noise.py``), which the model bench adds to relock. Relock row in the model
+       bench at three corners and five N; logic bench cases ``standby_drift_20c``,
+       ``wake_n12_faster``, ``wake_n12_slower``.
    * - R7
      - The spur budget left out the arbiter's offset and the sigma-delta tone, which add to -32 dBc.
      - High
      - The arbiter compares UP and DN at the drivers, the offset is held to 7 ps at 3 sigma, and the
        sigma-delta has one dither bit.
-     - Built: the dither bit in ``rtl/integral.sv``. Not built yet: the pfd_prop, mismatch and model
-       spur rows.
+     - Built: the dither bit in ``rtl/integral.sv``, the spur_dbc of the pfd_prop bench at the
+       arbiter's balance point and the model's spur with every tone (model bench). The mismatch
+       bench is not built yet.
    * - R8
      - A 60-cycle transistor run cannot settle, its lock test flips, and a longer run exceeds 30
        minutes.
      - High
      - The run starts in tracking at gear 1/64 from codes found open-loop by the same bench at its
        corner, runs 80 cycles and judges frequency by the least-squares phase slope over the last 40.
-     - Built: the loop bench (``moltick/loop.py``) and the lock measure with its tests
-       (``tests/test_lock.py``: a 10 ps peak-to-peak limit cycle with a 32-cycle period passes, a
-       150 ppm ramp fails). The 2 ns timing per corner is in ``doc/runtime.rst``. Not built yet: the
-       model run of the loop bench's own case.
+     - Built: the loop bench and the lock measure with its tests (``tests/test_lock.py``: a 10 ps
+       peak-to-peak limit cycle with a 32-cycle period passes, a 150 ppm ramp fails). The loop bench
+       runs the model on its own case and prints model_error_pct. CPU per corner is in
+       ``doc/runtime.rst``.
    * - R9
      - A fixed proportional weight spans the whole bandwidth window.
      - Medium
      - A 4-entry weight table indexed by band[3:2], reset values from the model.
-     - Not built yet: regs, the model bandwidth at 3 corners and 5 N settings, and the logic case
-       that writes DIV.
+     - Built: PROP0 to PROP3 in ``rtl/regs.sv``, indexed by band[3:2]. The model bench prints the
+       bandwidth at five N with the weight the table gives; logic bench case ``div_write`` checks
+       the weight applied after a DIV write.
    * - R10
      - UP pulses drive the DCO above the divider's tested range, and a divider that drops edges can
        lock the loop out.
      - Medium
      - The divider bench runs up to the ring's highest frequency plus the largest proportional shift
        and 5%, and clk_sd is constrained at 0.6 ns.
-     - Not built yet: the div bench (divider_range row) and the flow.
+     - Built: the div bench, from 1/1.05 of the ring's lowest frequency to 1.05 times its highest
+       with UP held at weight 7 (up to 15.8 GHz at ff_cold), with no miscount at three corners. The
+       flow (clk_sd at 0.6 ns) is not built yet.
    * - R11
      - The jitter budget took the ring at its theoretical limit and the limit cycle too low.
      - Medium
      - The budget carries 1.2 ps for the ring and 2.5 ps for quantisation and limit cycle.
-     - Not built yet: the jitter row with noise by source in the model.
+     - Built: the model's jitter with noise by source (``doc/phase_noise.png``). The ring's noise
+       is measured from its .noise and impulse sensitivity at each corner; it is far above the
+       budget's 1.2 ps (see ``doc/failures.rst``), so the jitter row is not met.
 
 Second review
 -------------
 
 Four further cases came from reading the plan. Each was worked through once with the shortest
-calculation that shows it. All four hold, and each touches a part that is not built yet, so the rule
-below goes into that part and the case stands on the pending list until its test exists.
+calculation that shows it. All four hold, and the rule below went into the part that each touches.
 
 .. list-table::
    :header-rows: 1
@@ -128,8 +145,9 @@ below goes into that part and the case stands on the pending list until its test
        noise. With 1.2 ps rms of phase noise, runs of 18 (14%) and 21 (9%) occur within 100 us.
      - High
      - Loss of lock on 64 equal decisions in TRACK.
-     - Not built yet (lock_detect): a logic case that tracks for 100 us with the model's noise at
-       the lowest proportional shift and requires no loss of lock.
+     - Built: loss of lock on 64 equal decisions in ``rtl/lock_detect.sv``. Logic bench case
+       ``tracking_noise``: 100 us of tracking with the model's noise at a 9% shift, no loss of
+       lock.
    * - S2
      - Wake waits for ever after a drift of over about 3%. The count of clk_sd over 8 reference
        cycles is 32 at 4 GHz, one count is 3.1%, so a ring 6% off (30 or 34) never passes the 3%
@@ -137,14 +155,17 @@ below goes into that part and the case stands on the pending list until its test
      - High
      - Take the ring as started when two successive counts differ by at most one, then enter ACQUIRE,
        or SEARCH when the frequency error is beyond the fine range left.
-     - Not built yet (sequencer): a logic case with a large drift in standby.
+     - Built: the start test in ``rtl/sequencer.sv``. Logic bench case ``wake_large_drift`` (-10%):
+       wake searches again and relocks.
    * - S3
      - An end band with fine at the inward rail goes to FAIL although the next band would lock (band
        15 with fine at its least capacitance, or band 0 with fine at its most).
      - High
      - FAIL only when fine is at the outward rail (most capacitance on band 15, least on band 0),
        otherwise search again, and allow a new search after every lock.
-     - Not built yet (sequencer): logic cases at both rails of both end bands.
+     - Built: the FAIL rule in ``rtl/sequencer.sv``. Logic bench cases ``rail_band15_outward``,
+       ``rail_band15_inward``, ``rail_band0_outward`` and ``rail_band0_inward``: FAIL only at the
+       outward rails.
    * - S4
      - The model agreement figure passes with a 60% bandwidth error. Errors decaying as 0.90^k and
        0.94^k differ by at most 19.3% of the starting error (cycle 12), under the 20% limit, while
@@ -152,4 +173,115 @@ below goes into that part and the case stands on the pending list until its test
      - High
      - model_error_pct is the larger of the present figure and the relative difference of the fitted
        initial decay rates, against the same 20% limit.
-     - Not built yet (the model and the model_agreement figure of the loop bench).
+     - Built: ``model_error_pct`` in ``moltick/model.py`` with the decay-rate term
+       (``tests/test_model.py``: 0.90^k against 0.94^k gives 70% and fails), printed by the loop
+       bench.
+
+Review of the first closed loop
+-------------------------------
+
+The first closed loop was read as netlists, decks and records, and single blocks were rerun at one
+corner each. These faults were found in it. R21 to R23 came from a second reading of the changed
+plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - The counter and clk_sd shared one reset, so wake could not count the ring while the counter
+       was held.
+     - High
+     - The counter has its own reset (cnt_rst_n), and both div2 stages run whenever the ring runs.
+     - The div bench on the top level's own wiring prints sd_while_held (2 to 5 clk_sd periods with
+       the counter held, at least 1 by the project's row) and fails if fb rises while held. Logic
+       bench wake cases count clk_sd with the counter held.
+   * - R13
+     - The arbiter's zero and the proportional units' zero sat apart, by a different amount at each
+       corner (up to 6.5 ps at ss_hot), because skewed buffers after the arbiter's tap balanced the
+       units.
+     - High
+     - The skewed buffers are gone. UP and DN units are equal, and DN's input NAND takes dn again
+       through two small inverters, which releases the DN units about two gate delays late (a
+       trailing-edge stretch). DN units of 1.3 to 1.75 times UP were tried first and made the kick
+       follow the landing phase.
+     - The pfd_prop bench sweeps the zero through the real PFD at each corner's own operating point
+       and prints zero_offset_ps, -2.7 ps (tt), +2.0 ps (ss_hot) and +0.4 ps (ff_cold), held to ±3 ps
+       by the project's row, and the kick at the arbiter's zero (+0.37, -0.26, -0.10 ps). The
+       mismatch bench is not built yet.
+   * - R14
+     - The PFD reset pulse left its 30 to 40 ps budget at ss_hot (49 ps) and ff_cold (27 ps).
+     - Medium
+     - The PFD is unchanged. The pulse is 26 ps at ff_cold, 33 ps at tt and 44 ps at ss_hot, with no
+       dead zone at any corner, and the model takes each corner's pulse. The in-lock gain at ff_cold
+       (1.86 times the sweep mean) may come from plates that do not settle within 26 ps.
+     - The pfd_prop bench prints reset_pulse_ps and dead_zone_ps (at most 2 ps by the project's
+       row) at each corner, and the model takes each corner's pulse.
+   * - R15
+     - The datasheet's corner figures traced to no run of the built netlist, and the design decks
+       named a kit path.
+     - Medium
+     - Every block figure comes from a command bench that signoff runs at its corner and at that
+       corner's operating point, found by the bench itself.
+     - The osc, div, pfd_prop, model and loop benches in ``signoff/moltick.toml``. The old design
+       decks that named a kit path were removed, and ``benches/iref_outbuf.sp`` takes the corner
+       from the header. The div bench uses no ``.meas`` and deletes its records before each run.
+   * - R16
+     - The closed loop took 38 to 42 minutes a corner, and CI 52 minutes.
+     - Medium
+     - A 5 ps step (checked against 2.5 ps at tt), ``xtrtol=7`` and a cheaper code search.
+     - ``doc/runtime.rst``: the step comparison and the CPU of each corner (16 to 17 minutes for the
+       loop bench alone); ``make loop-fine`` keeps the 2.5 ps run.
+   * - R17
+     - Standby cut the ring through a second series switch, not the header.
+     - Medium
+     - The header's gate leaves hdr_bias through a transmission gate and is pulled to vdd in
+       standby, and the series device is gone.
+     - The ring restart (``moltick/ring_noise.py``, 2.8 to 3.8 ns) in the model bench. The standby
+       bench is not built yet.
+   * - R18
+     - The loop bench reported a truncated run as locked.
+     - Medium
+     - Every record must reach its stop time, and the loop record must hold exactly 80 judged
+       cycles.
+     - ``tests/test_loop.py`` and ``tests/test_spice.py``: a record cut after 45 cycles, a missing
+       first cycle and a missing fb edge fail; a canned aborted log that exited 0 raises; garbled,
+       short and cut wrdata files raise; the code search's fraction at 0.02 and 0.98 and beyond the
+       bank. The loop tests' clock fixture now interpolates its edges.
+   * - R19
+     - The proportional gain differs by sign (UP 1.2 to 1.4 times DN), and one gain misreads
+       bandwidth and agreement.
+     - Medium
+     - The model carries the UP and DN shifts by weight, measured at the corner.
+     - ``pfd_prop.model_detector`` in the model and loop benches.
+   * - R20
+     - The integral test did not cover the crossing as the table said.
+     - Low
+     - A case changes early between its capture on the falling clk_fb edge and the clk_sd update.
+     - ``tests/logic/integral_tb.sv``: early_sd may move only on the clk_sd edge that moves the
+       update toggle. A copy without the toggle's enable fails it.
+   * - R21
+     - Relock missed 1 us at ff_cold and N = 12 on the gear schedule (1.22 us).
+     - High
+     - On a relock the gears step after 2 early toggles.
+     - The relock input of ``rtl/integral.sv``; the model bench's relock, worst over N at every
+       corner with the real logic.
+   * - R22
+     - The wake count sent an ordinary drift to SEARCH (one count was 4.2% at N = 12).
+     - High
+     - Wake sums two windows and goes to SEARCH only when the error exceeds the fine range left by
+       more than one count, converted with the band step counted at the last search.
+     - Logic bench cases ``wake_n12_faster`` and ``wake_n12_slower`` (2% drift each way, relock in
+       0.71 and 0.68 us without a search).
+   * - R23
+     - A model with two gains and no balance point was wrong at zero error.
+     - Medium
+     - The kick at the arbiter's zero, measured by pfd_prop at each corner, is a model parameter,
+       and the two gains apply to the net pulse only.
+     - The model (``simulate`` and ``Plant``) and the model and loop benches, which fill the kick
+       from ``pfd_prop.model_detector``.

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while building the first loop, with its cause and the fix. They are grouped by
+Each failure met while building the loop, with its cause and the fix. They are grouped by
 block. Tool faults that look like design faults are kept here too, because they cost the most time.
 The figures come from the schematic, in the blocks' design benches in ``benches/`` or the loop bench,
 at tt unless a corner is named.
@@ -43,6 +43,34 @@ Verilator lost a counter's increments in the logic testbench
 Icarus reported a concatenation of nets as unknown
    Each output is tested with its own ``$isunknown``.
 
+ngspice tightened every step of the closed loop
+   Any XSPICE device makes ngspice cut trtol to 1 for the whole deck, which gave 80,240 time points
+   (7,908 rejected) for 80 cycles at a 5 ps step. The closed-loop and pre-run decks now set
+   ``.option xtrtol=7``, as the open-loop runs already had: 67,896 points, one rejected, and the loop
+   run fell from 1,081 to 827 s of CPU at tt with no lock figure moving by more than 0.5 ps.
+
+ngspice's analysis time is elapsed time
+   ``loop_cpu_s`` read 1,306 s while the whole bench used 1,289 s of CPU. CPU figures now come from
+   the child processes' CPU time.
+
+``tran`` with a start time shrank the step
+   ngspice caps the step at (tstop - tstart)/50 when a start time is given, which gave 20,846 points
+   for 5 ns. Every such run now gives its maximum step.
+
+``.ic`` cannot restore a saved state
+   BSIM-CMG's internal nodes cannot be set, so a run started from another run's final node voltages
+   with ``uic`` jumped at t = 0 and restarted the ring. The oscillator bench seeds its runs through the
+   operating point instead (no ``uic``, every node held by ``.ic``), which starts within 0.03% of the
+   settled frequency.
+
+Noise plots renamed after ``destroy all``
+   ngspice names the next noise plots noise1 and noise2 again, so numbered ``setplot`` calls failed.
+   The ring noise runs select ``noise1`` after every analysis.
+
+wrdata repeats a time point at source breakpoints
+   The divider bench's edge finder refused such a record as time going backwards. Equal times are
+   now accepted and only time going back fails.
+
 Loop bench
 ----------
 
@@ -67,6 +95,14 @@ Starting phase error read 90 ps instead of 100 ps
    The reference source's 20 ps edge crosses vdd/2 half-way up. The source now starts 10 ps
    earlier.
 
+The preset depends on the step
+   At a 5 ps step the ring runs 0.087% slower than at 2.5 ps (band 4, fine 49 at tt: 4.00634 against
+   4.00982 GHz), so the presets are 49.93 and 50.43. The preset is found at the bench's own step.
+
+Coarse runs gave too few edges
+   Band 8 runs at 2.79 GHz at tt and 1.79 GHz at ss_hot, which left only 4 edges in the coarse
+   window. The band line now comes from bands 0 and 4, and no run is repeated.
+
 Ring
 ----
 
@@ -77,14 +113,66 @@ Rest load of the proportional bank pulled 4 GHz off its band
    The real bank loads each node with about 78 fF at rest, which moved band 4, fine 64 from 4.00 to
    3.78 GHz and left ss_hot with little room at 5 GHz. The ring's fins went from 130/170 to 140/182.
 
+ff_cold missed 3.0 GHz once the standby device went
+   Removing the series standby device made the ring about 5% faster, and ff_cold reached only
+   3.03 GHz with all capacitance on (rail margin -11.6%). A smaller header slows ff more than ss (12%
+   against 6% from 1,000 to 600 fins), so the header went to 650 fins and the stages to 154/200 fins,
+   which centres the range at every corner.
+
+ss_hot's rail margin at 5 GHz fell to 22%
+   The larger DN units of the proportional bank add rest load and cost about 6% of fmax at ss_hot.
+   The header resize above brings the margins to 29.5% (ss_hot) and 30.7% (ff_cold).
+
+Bias noise sets the ring's phase noise
+   The ring's white phase noise came to L(1 MHz) = -63.7 dBc/Hz at tt (-71.7 at ss_hot, -61.6 at
+   ff_cold), where its three stages alone give -97. The header mirrors the 10 uA reference about
+   300:1, so the reference's noise moves all three stages' current together, and the ring moves
+   -10.7 GHz/V with the header's gate. The heavier starving of the new header doubled that
+   sensitivity. Still open, so the jitter row is not met (see below).
+
+   A filtered reference was tried in a scratch copy of ``spice/iref.sp``: the output diode drives an
+   internal node, and a triode NMOS of about 130 kOhm (1 fin, l = 470 nm) with a gate capacitor of
+   about 30 pF (8,500 fins to vdd and 12,700 to vss at l = 1 um, split 1.5:1 so that their gate
+   leakage cancels) puts a pole near 40 kHz on hdr_bias. A copy of the diode at 24 times its current
+   drives the filter for 150 to 200 ns after en rises, set by a timer. The ring's white noise came to
+   -82.4, -83.0 and -82.4 dBc/Hz at tt in three versions (-86.4 at ss_hot, -81.1 at ff_cold), with
+   the ring's transmission gate then the largest source (-85.0 dBc/Hz from its NMOS). On wake the
+   header's gate lands its charge on the filter, which moved the frequency by 0.06 to 0.12%, back
+   inside 0.1% within about 0.5 us at ff_cold (from the time constant, not simulated). It was not
+   installed, because hdr_bias then settles over 150 ns to microseconds after a cold start, and every
+   bench that starts from ``uic`` (the loop's code search, osc, div, pfd_prop and the restart run)
+   measures within its first few nanoseconds. The next attempt is a ring that does not take its
+   speed from the reference, or benches that start from a settled bias, with the transmission gate
+   widened from 2 to about 8 fins.
+
 Proportional units
 ------------------
 
 Balanced UP and DN sped the ring up
    A gate capacitor leaves early and returns late on a 15 ps plate edge, so UP pulses stretched
-   and DN pulses shrank (2.2 ps a cycle). A slow-rise, fast-fall buffer on up and the reverse on dn
-   bring tt to 0.35 ps a cycle. This overcorrects at ss_hot (1.25 ps a cycle, 7 ps of net DN), which
-   is still open.
+   and DN pulses shrank (2.2 ps a cycle). The first fix was a slow-rise, fast-fall buffer on up and
+   the reverse on dn, after the arbiter's tap, which brought tt to 0.35 ps a cycle but overcorrected
+   ss_hot (1.25 ps a cycle, 7 ps of net DN) and put the arbiter's zero and the units' zero apart by a
+   different amount at each corner.
+
+Equal pulses sped the ring once the skew was removed
+   With balanced buffers and equal units, equal UP and DN pulses advanced the ring 1.6 to 1.9 ps a
+   cycle at tt and ss_hot. DN's input NAND now takes dn again through two small inverters (2 and 4
+   fins), which releases the DN units about two gate delays late and leaves -0.3 to +0.4 ps.
+
+Larger DN units made the kick follow the landing phase
+   DN units of 1.3, 1.5 and 1.75 times UP gave +1.0, +0.6 and 0 to +0.3 ps a cycle at tt, but at
+   ss_hot 1.75 times gave +0.1 ps at fine 80 and -1.1 ps at fine 60.5 (a zero offset of +6.5 ps), and
+   the in-lock gain rose to 1.5 times the mean at tt and 3.1 times at ff_cold. Equal units with the
+   DN stretch gave 0.30 and 0.32 ps at two fine codes at tt and were kept. A third inverter in the
+   stretch moved tt by -0.16 ps but ss_hot by -0.32 ps, so the 2 and 4-fin chain stays.
+
+In-lock gain above the mean (open)
+   Near the arbiter's zero the slope of ring advance against net pulse is 1.31 times the sweep mean
+   at tt, 1.27 at ss_hot and 1.86 at ff_cold (DN side), against the project's 1.2. The landing-phase
+   sweeps alone stay within 0.94 to 1.11. Attempts: DN units 1.75 times UP (1.49 to 1.72 at tt, 1.51
+   at ss_hot, 3.1 at ff_cold), then equal units with the stretch (the figures above). The likely
+   cause is the 26 ps reset pulse at ff_cold, too short for the plates to settle.
 
 Too much load on the detector outputs
    The NAND inputs put about 10 fF on up and dn. An input inverter and buffer were added.
@@ -148,3 +236,93 @@ Output buffer
 
 Bench clock too weak to swing the ring node
    The stand-in driver did not reach the rails at 4 GHz. The bench driver's last stage was enlarged.
+
+Oscillator bench
+----------------
+
+Switched-off plates float
+   A bank unit whose switch is off leaves its plate floating, and it takes nanoseconds to pump up,
+   which left a 0.1 to 1% tail in frequency. The bench seeds each plate from its node and state and
+   steps the codes upward within a band.
+
+Too few edges in a window
+   A plane fit guessed band 0 at ss_hot about 12% short, so a 2.5-cycle window held only two edges.
+   The bench guesses along the bands, measures 3.2 cycles and reruns once with the periods seen.
+
+ss at -40 C stopped on "timestep too small"
+   The run of bands 12 and 13 stopped with a 12 ps step. The step is capped at 8 ps.
+
+Divider bench
+-------------
+
+Divided periods read 20.38 cycles during the sweep
+   The counter's 68 ps delay, times the 5.6 GHz that the chirp moves over one N = 20 period, shifted
+   each count. Each divided edge is moved back by the one delay that makes the counts whole, and the
+   counts then sit within 0.015 cycle. A miscount moves a count by whole cycles, so the fit cannot
+   hide one.
+
+The lowest ring frequency read low
+   Band 15 periods were still 876, 586 and 557 ps in the first 2 ns at tt while the header bias
+   settled. The band 15 window runs to 3 ns and uses its last period.
+
+Ring noise
+----------
+
+Kicks of one sign fit the impulse sensitivity badly
+   The ISF's mean cannot be told from a change of period with kicks of one sign (errors of 0.14 in
+   the ISF on a synthetic record). The run uses pairs of opposite kicks at the same phase.
+
+No DC operating point with the dividers
+   The DCO deck with the TSPC dividers has no DC solution, even with gmin and source stepping. The
+   ``.noise`` deck leaves the dividers out, and ``noopiter`` cuts its time by about 40%.
+
+Model
+-----
+
+Plant and loop model disagreed on the first cycles
+   The first plant applied the UP shift during the pulse, so a pulse moved the feedback edge that
+   ended it, while the loop model moved only the next edge. In the circuit the 43 to 73 ps divider
+   delay is longer than the net pulse in lock. Both now apply the net pulse and the kick when the
+   pulses end, and a test holds the plant within 4% of the loop model.
+
+Integrated jitter started at 15 kHz
+   The sum began at the first whole Welch bin. The band-edge bins are now weighted by the share of
+   them that lies inside 10 kHz to 100 MHz.
+
+Logic
+-----
+
+pfd_en glitched every reference cycle
+   The sequencer assigned each control a default and then an override at the same edge, and in
+   event-driven simulation pfd_en fell and rose within one time step, which cleared the PFD's pulses.
+   Each control is now worked out in full before a single assignment to its flop.
+
+Relock read 1.0 to 1.25 us in the logic bench
+   pfd_en rises just after a reference edge, but the harness gave it to the plant for the whole
+   period, so the model's PFD paired that edge with the feedback edge a period later. The 4 ns UP
+   pulse made the first decisions toggle twice and dropped the gear from 1/4 to 1/16 at once. The
+   harness now runs the plant for 1 ps with the PFD off when pfd_en rises.
+
+Detector and proportional bench
+-------------------------------
+
+The first pulse read 3 ps that was not there
+   The banks' floating plates pump up for about 5 ns after a cold start. Every run starts from a
+   settled 6 ns snapshot of the whole top level.
+
+Zero points landed on one side
+   An enabled PFD delays fb by about 0.7 ps, and the kick moves later cycles by up to 5 ps. The zero
+   points are placed with a kick estimate from the N = 12 anchors, over -9 to +8 ps.
+
+Arbiter runs failed at ss_hot with doubled wires
+   The history edge arrived before the PFD had left reset. It moved to 0.6 ns, and the inputs are
+   held for 2 ns, as in the loop.
+
+Model against the transistors at ss_hot (open)
+   On the loop's phase step at ss_hot the first three cycles agree within 1.5 ps, but then the
+   transistors correct 11% of a 50 ps error a cycle where the model corrects 15%, so the fitted
+   initial decay rates differ by 38% (7.0% at tt, 10.5% at ff_cold). The model takes the shift of a
+   held pulse as the gain of every net pulse; at ss_hot the ring's response to a pulse of a few tens
+   of ps is smaller than that. One recorded attempt (this run); the next is a gain that depends on
+   the net pulse's width, measured by pfd_prop at the corner.
+

@@ -1,90 +1,121 @@
-Run time of the whole deck
-==========================
+Run time
+========
 
-Before the loop bench was built on the whole transistor deck, 2 ns of that deck were timed at each
-corner. The deck is the one the loop bench runs: every analog block as transistors, the integral path
-through d_cosim, the fine and band lines through 15 ps bridges and 1 kOhm, from preset codes (band 8,
-fine code 64) with the reference starting at 0.5 ns. The transient uses trap integration with a
-2.5 ps maximum step (100 points a cycle at 4 GHz) from a start with ``uic``.
+CI runs every bench at every corner, so its CPU time is the sum of what the benches and tests take.
+A later machine may have only two cores, and CI stops after 120 minutes, so the whole of CI must stay
+within 110 core-minutes. The figures here are CPU seconds of one core, measured on the 8-core
+development machine while other simulations ran beside them; CPU times on these shared machines
+vary by up to 1.5 times from run to run.
 
-The figures come from::
+The closed loop
+---------------
 
-    make timing CORNER=tt        # likewise ss_hot and ff_cold
+The loop bench runs the whole transistor deck (467 transistors, the integral path through d_cosim)
+for 80 reference cycles. At the first loop's 2.5 ps step this took 38 to 42 minutes of one core a
+corner. The step is the largest lever, and its frequency bias is common to the code search and the
+loop, because both use the same step.
 
-which runs ``MOLTICK_TIMING_NS=2 signoff sim signoff/moltick.toml loop --corner CORNER``. They were
-taken on the 8-core development machine while other simulations were running, one ngspice thread
-each.
+The 5 ps step was checked against 2.5 ps on the closed loop at tt, both runs started together on one
+machine, on the netlist of commit e0b93c9 (before the repairs to the proportional units and the ring)
+and with the earlier code search:
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Transistors
-     - Time points in 2 ns
-     - Newton iterations
-     - CPU seconds for 2 ns
-     - Estimate for 80 reference cycles (325 ns)
-   * - tt
-     - 467
-     - 848
-     - 2,736
-     - 13.3
-     - 36 min
-   * - ss_hot
-     - 467
-     - 836
-     - 2,601
-     - 15.9
-     - 43 min
-   * - ff_cold
-     - 467
+   * - Step
+     - Preset code
+     - Phase error
+     - Slope
+     - Worst of the last 20
+     - Closed loop
+     - Whole bench
+   * - 2.5 ps
+     - 50.435
+     - +1.31 ps
+     - -6.9 ppm
+     - 3.36 ps
+     - 1,933 s elapsed
+     - 2,040 s CPU
+   * - 5 ps
+     - 49.927
+     - +1.36 ps
+     - -7.6 ppm
+     - 3.76 ps
+     - 1,306 s elapsed
+     - 1,289 s CPU
+
+The two steps agree within 0.05 ps of phase error and 0.7 ppm of slope, so the bench runs at 5 ps.
+The 2.5 ps run stays as ``make loop-fine CORNER=tt`` (``MOLTICK_STEP_PS=2.5``). Its run with the new
+code search on the same netlist locked at +1.62 ps, -5.1 ppm and 3.48 ps worst, in 1,535 s of CPU for
+the whole bench (band 4, preset 50.443).
+
+Two more changes cut the CPU. ngspice cuts trtol to 1 for the whole deck when it holds any XSPICE
+device, and ``.option xtrtol=7`` takes the closed loop at tt from 80,240 to 67,896 time points and
+from 1,081 to 827 s of CPU, with no lock figure moving by more than 0.5 ps. The code search now makes
+five runs (29.5 ns simulated) instead of six to eight (40 to 60 ns).
+
+With both, the whole loop bench took 963 s at tt, 965 s at ss_hot and 1,033 s at ff_cold (16 to 17
+minutes), of which the closed-loop run took 827, 867 and 924 s. These were runs of the loop bench
+alone, before the model comparison was added to it.
+
+2 ns of the whole deck
+----------------------
+
+``make timing CORNER=tt`` runs 2 ns of the whole deck from preset codes (band 8, fine code 64) with
+the reference starting at 1.5 ns, for a quick CPU figure. At the first loop's 2.5 ps step it took
+13.3 s (tt), 15.9 s (ss_hot) and 18.2 s (ff_cold), with 848, 836 and 889 time points. About 90% of
+the time goes into loading the BSIM-CMG devices.
+
+The benches
+-----------
+
+CPU seconds of each bench at each corner, from ``signoff sim`` runs of the final benches made side
+by side (nine to eleven runs on the 8-core machine at once, as in CI). The loop figures are from the
+runs before its model comparison was cut to the one weight that the loop uses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_hot
+     - ff_cold
+   * - loop (code search, closed loop, detector, model)
+     - 1,206
+     - 1,191
+     - 1,297
+   * - of which the closed-loop run
+     - 917
      - 889
-     - 2,976
-     - 18.2
-     - 49 min
+     - 974
+   * - model
+     - 530
+     - 487
+     - 522
+   * - pfd_prop
+     - 492
+     - 487
+     - 524
+   * - pfd_prop with doubled wires
+     - 270
+     - 265
+     - 285
+   * - osc
+     - 101
+     - 125
+     - 104
+   * - div
+     - 46
+     - 54
+     - 53
+   * - logic (no corners, Verilator build included)
+     - 58
+     -
+     -
 
-The estimate scales the 2 ns figure by 162. The step is set by the 2.5 ps limit rather than by the
-truncation error, so the count of time points grows in proportion to the simulated time. About 90%
-of the CPU time goes into loading the BSIM-CMG devices (about 5 ms for one Newton iteration over
-467 transistors).
+The unit and logic tests (``make test``) take about 110 s of CPU.
 
-Every corner needs more than 30 minutes for 80 reference cycles. The bench still runs the whole
-transistor loop at each corner, and its time limit (``minutes`` in ``signoff/moltick.toml``) is set
-to fit. The corners run side by side under ``signoff run``, so the bench adds about 50 minutes to CI
-on a machine with at least three free cores.
-
-Measured whole runs
--------------------
-
-The loop bench's own runs under ``bash .ci/run`` on a clean clone (the three corners side by side on
-the 8-core machine) took the following CPU time. The closed-loop run is the ngspice run of 80
-reference cycles, and the bench adds the open-loop code search and the pre-run.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Closed-loop run, CPU seconds
-     - Whole bench, CPU seconds
-   * - tt
-     - 2,462
-     - 2,930
-   * - ss_hot
-     - 2,278
-     - 2,736
-   * - ff_cold
-     - 2,537
-     - 2,898
-
-The whole of ``bash .ci/run`` took 52 minutes of wall time (145 minutes of user CPU), of which the
-unit and logic tests take about 2 minutes and the loop bench the rest. So 80 reference cycles take
-38 to 42 minutes of one core at each corner, over the 30 minutes that the plan allowed. On a
-2-core machine the three corners would share two cores and take about 1.5 times as long.
-
-Step size
----------
-
-The 2.5 ps step was chosen from open-loop runs of the whole deck at band 8, fine code 64, tt. Against
-a 1 ps step, the ring frequency moved by 7 ppm at 2 ps, 18 ppm at 3 ps and 54 ppm at 5 ps, and the
-CPU time fell by 1.8, 2.5 and 3.4 times. The open-loop code search and the closed loop use the same
-step, so a frequency bias of the step is common to both.
+Together these come to about 130 core-minutes, over the 110 that a 2-core machine can spend and
+still leave room in CI's 120 minutes for the mismatch, doubled-wire and flow work still to come. The
+loop bench is about 60 of them, and every reference cycle of the whole deck in pfd_prop costs about
+9 s. The whole of CI is measured below.

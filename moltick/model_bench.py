@@ -37,8 +37,8 @@ def scaled_for(params, divide, shift_hz):
     return dataclasses.replace(params, up_shift=params.up_shift * ratio, dn_shift=params.dn_shift * ratio)
 
 
-def detector_values(env, band, fine):
-    detector = pfd_prop.model_detector(env, band, fine, divide=DESIGN_DIVIDE)
+def detector_values(env, band, fine, weights):
+    detector = pfd_prop.model_detector(env, band, fine, divide=DESIGN_DIVIDE, weights=weights)
     return {name: detector[name] for name in ("up_shift", "dn_shift", "kick_s", "reset_pulse_s", "dead_zone_s")}
 
 
@@ -53,7 +53,7 @@ def corner_parameters(env):
                               restart_s=ring_noise.model_restart(env, band, fine),
                               white_dbc_hz=levels["white_dbc_hz"],
                               flicker_corner_hz=levels["flicker_corner_hz"],
-                              **detector_values(env, band, fine))
+                              **detector_values(env, band, fine, model.Parameters.prop_table))
     return params, band, fine
 
 
@@ -68,7 +68,7 @@ def loop_parameters(env, transistor):
     periods = target_period * (1 + transistor["lsb"] * (np.array(TUNING_CODES) - preset))
     tuning_hz = np.tile(1 / periods, (16, 1))
     return model.Parameters(tuning_codes=np.array(TUNING_CODES, dtype=float), tuning_hz=tuning_hz,
-                            **detector_values(env, transistor["band"], preset))
+                            **detector_values(env, transistor["band"], preset, (loop.WEIGHT,)))
 
 
 def worst_bandwidth(values):

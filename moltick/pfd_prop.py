@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from moltick import lock, loop, spice
+from moltick import lock, loop, osc, spice
 
 TARGET_HZ = 4e9
 DIVIDE = 16
@@ -666,12 +666,8 @@ def arbiter_runs(env):
 
 def operating_point(env):
     """Band and fine code for 4.0 GHz at this corner."""
-    from moltick import osc
-    if hasattr(osc, "operating_point"):
-        band, fine, _ = osc.operating_point(env, TARGET_HZ)
-        return band, fine
-    band, accumulator, _ = loop.find_codes(env)
-    return band, accumulator / 2 ** loop.FRACTION_BITS
+    band, fine, _ = osc.operating_point(env, TARGET_HZ)
+    return band, fine
 
 
 def sweep_targets(period, divide, with_zero):
@@ -698,7 +694,7 @@ def side_sweep(cycles, zero, side):
 def detector_figures(env, band, fine, divide, seed, kick, hold_weights, with_sweep):
     """One run of reference cycles on the DCO, with the figures of the zero and of the held pulses."""
     weight = weight_for(band)
-    targets = sweep_targets(1 / TARGET_HZ, divide, True) if with_sweep else list(ZERO_OFFSETS[:6])
+    targets = sweep_targets(1 / TARGET_HZ, divide, True) if with_sweep else list(ZERO_OFFSETS)
     record, period, windows = sweep_run(env, band, fine, divide, weight, seed, targets,
                                         f"cycles_n{divide}", hold_weights, kick)
     cycles = measure_cycles(record, env["vdd"], period, len(targets))
@@ -734,18 +730,25 @@ def gain_sweep(env, band, fine, divide, seed, weight, fractions=None):
     return cycles, zero, kick
 
 
-def model_detector(env, band, fine, divide=16):
-    """Shifts by weight, kick at the arbiter's zero, reset pulse and dead zone, for the model."""
+def model_detector(env, band, fine, divide=16, weights=tuple(range(1, 8))):
+    """Shifts by weight, kick at the arbiter's zero, reset pulse and dead zone, for the model.
+
+    Only the weights asked for are held, each hold costing a run of the whole deck, and the others
+    are left at zero."""
     env["folder"].mkdir(parents=True, exist_ok=True)
+    weights = tuple(sorted(set(weights)))
+    if not weights or not all(1 <= weight <= 7 for weight in weights):
+        raise MeasureError(f"weights must be some of 1 to 7, not {weights}")
     weight = weight_for(band)
     seed = settled_state(env, band, fine, weight)
     _, _, kick = gain_sweep(env, band, fine, 12, seed, weight, fractions=())
-    figures = detector_figures(env, band, fine, divide, seed, kick, tuple(range(1, 8)), False)
+    figures = detector_figures(env, band, fine, divide, seed, kick, weights, False)
     up = np.zeros(8)
     down = np.zeros(8)
     for (sign, held_weight), shift in figures["shifts"].items():
         (up if sign > 0 else down)[held_weight] = shift
-    if np.any(up[1:] <= 0) or np.any(down[1:] >= 0):
+    held = list(weights)
+    if np.any(up[held] <= 0) or np.any(down[held] >= 0):
         raise MeasureError("a held UP shift is not positive or a DN shift not negative")
     return dict(up_shift=up, dn_shift=down, kick_s=figures["kick"], reset_pulse_s=figures["reset"],
                 dead_zone_s=figures["path_dead_zone"], weight=figures["weight"])
@@ -763,24 +766,32 @@ def main():
     weight = weight_for(band)
     seed = settled_state(env, band, fine, weight)
 
-    # N = 12 first, because its anchors give the kick that places the zero points at N = 16
-    found = {12: gain_sweep(env, band, fine, 12, seed, weight)}
-    figures = detector_figures(env, band, fine, DIVIDE, seed, found[12][2], (SHIFT_WEIGHT,), True)
-    found[DIVIDE] = figures["cycles"], figures["zero"], figures["kick"]
-    found[20] = gain_sweep(env, band, fine, 20, seed, weight)
+    # With doubled wires only the zero, the kick and the held shifts are measured, because every
+    # reference cycle of the whole deck costs about 9 s and the gain sweeps hold no row there.
+    doubled = float(os.environ.get("SIGNOFF_WIRE_SCALE", "1")) != 1.0
 
-    # gain over the ring cycle at every N, and in lock, where the net pulse is a few ps
-    sweeps, means = [], {}
-    for divide in DIVIDES:
-        cycles, zero, _ = found[divide]
-        for side in (1, -1):
-            points = side_sweep(cycles, zero, side)
-            sweeps.append(gain_over_cycle(*points))
-            if divide == DIVIDE:
-                means[side] = sweep_mean(*points)
-    sweep_min, sweep_max = worst_gains(sweeps)
-    lock_up, lock_down = figures["gain_up"] / means[1], figures["gain_down"] / means[-1]
-    gain_min, gain_max = worst_gains(sweeps + [np.array([lock_up, lock_down])])
+    # N = 12 first, because its anchors give the kick that places the zero points at N = 16
+    found = {12: gain_sweep(env, band, fine, 12, seed, weight, fractions=() if doubled else None)}
+    figures = detector_figures(env, band, fine, DIVIDE, seed, found[12][2], (SHIFT_WEIGHT,), not doubled)
+    gains = {}
+    if not doubled:
+        found[DIVIDE] = figures["cycles"], figures["zero"], figures["kick"]
+        found[20] = gain_sweep(env, band, fine, 20, seed, weight)
+
+        # gain over the ring cycle at every N, and in lock, where the net pulse is a few ps
+        sweeps, means = [], {}
+        for divide in DIVIDES:
+            cycles, zero, _ = found[divide]
+            for side in (1, -1):
+                points = side_sweep(cycles, zero, side)
+                sweeps.append(gain_over_cycle(*points))
+                if divide == DIVIDE:
+                    means[side] = sweep_mean(*points)
+        sweep_min, sweep_max = worst_gains(sweeps)
+        lock_up, lock_down = figures["gain_up"] / means[1], figures["gain_down"] / means[-1]
+        gain_min, gain_max = worst_gains(sweeps + [np.array([lock_up, lock_down])])
+        gains = {"gain_min": gain_min, "gain_max": gain_max, "gain_sweep_min": sweep_min,
+                 "gain_sweep_max": sweep_max, "gain_lock_up": lock_up, "gain_lock_dn": lock_down}
 
     # the detector alone
     separations, nets, resets = detector_ladder(env)
@@ -793,8 +804,7 @@ def main():
         "reset_pulse_ps": 1e12 * figures["reset"],
         "zero_offset_ps": 1e12 * (figures["own_zero"] - figures["zero"]),
         "kick_ps": 1e12 * figures["kick"],
-        "gain_min": gain_min,
-        "gain_max": gain_max,
+        **{name: gains[name] for name in ("gain_min", "gain_max") if name in gains},
         "up_shift_pct": 100 * figures["shifts"][(1, SHIFT_WEIGHT)],
         "dn_shift_pct": 100 * figures["shifts"][(-1, SHIFT_WEIGHT)],
         "early_settle_ps": 1e12 * settle,
@@ -806,10 +816,7 @@ def main():
         "arbiter_bracket_ps": 1e12 * figures["bracket"],
         "arbiter_zero_alone_fs": 0.5e15 * (zeros_alone["lag"] + zeros_alone["lead"]),
         "arbiter_memory_fs": 1e15 * (zeros_alone["lag"] - zeros_alone["lead"]),
-        "gain_sweep_min": sweep_min,
-        "gain_sweep_max": sweep_max,
-        "gain_lock_up": lock_up,
-        "gain_lock_dn": lock_down,
+        **{name: value for name, value in gains.items() if name not in ("gain_min", "gain_max")},
         "reset_pulse_alone_ps": 1e12 * float(np.mean(resets)),
         "bench_cpu_s": child_cpu(),
     }

@@ -18,55 +18,99 @@ and an accumulator of early/late decisions drives a unary fine bank of 128 units
         |   +------+  | early (latched)   ^ fine[127:0], band[3:0]        | tap
         |             v                   |                               v
         |        +---------------------------+                      div2 --+--> div2 = clk_sd (fout/4)
-        |        | integral path (rtl/):     |<-- clk_sd ------------------+
-        |        | accumulator, sigma-delta, |<-- clk_fb (fout/N) --+   divcount (/6 to /10)
-        |        | thermometer decode        |                      |        |
+        |        | logic (rtl/): registers,  |<-- clk_sd ------------------+
+        |        | sequencer, band search,   |<-- clk_fb (fout/N) --+   divcount (/6 to /10)
+        |        | lock detect, integral     |--- cnt_rst_n --------|------->|
         |        +---------------------------+                      |        |
         +------------------------------------------------------ fb -+--------+
 ```
 
 ## Results
 
-Figures of the first closed loop. "Schematic" means ngspice on the hand-written transistor netlists
-with junction areas and estimated wire loads. Nothing is drawn or extracted yet, and the
-phase-domain model is not built, so no figure comes from it. Every other row of the specification is
-open and listed in `signoff/pending`. Block figures are in `doc/datasheet.rst`.
+"Schematic" means ngspice on the hand-written transistor netlists with junction areas and estimated
+wire loads; "model" means the phase-domain model filled from block runs at that corner. Nothing is
+drawn or extracted. Every figure comes from a `signoff sim signoff/moltick.toml BENCH --corner C`
+run of the committed benches on the final netlists, on 2026-12-20; `doc/datasheet.rst` has the
+block figures. Rows not met, and parts not built, are listed in `signoff/pending`.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Run | Source |
 |---|---|---|---|---|---|---|
-| Locked at 4.0 GHz, N = 16 | yes | yes | yes | locked | loop bench | schematic |
-| Static phase error (mean of the last 20 cycles) | +1.0 ps | +0.05 ps | +2.0 ps | ±20 ps | loop bench | schematic |
-| Largest phase error of the last 20 cycles | 3.8 ps | 2.3 ps | 2.7 ps | 25 ps | loop bench | schematic |
-| Phase slope over the last 40 cycles | -8.6 ppm | -8.9 ppm | +10.9 ppm | 100 ppm | loop bench | schematic |
-| Analog power at 4.0 GHz | 1.57 mW | 1.01 mW | 2.54 mW | 12 mW with the logic, at tt | loop bench | schematic |
-| Band and preset fine code for 4.0 GHz | 4, 50.43 | 1, 57.06 | 9, 86.36 | | loop bench, open loop | schematic |
+| Lowest frequency, band 15, all fine on | 1.82 GHz | 1.17 GHz | 2.89 GHz | at most 3.0 | osc | schematic |
+| Highest frequency, band 0, no fine | 7.56 GHz | 5.98 GHz | 9.35 GHz | at least 5.0 | osc | schematic |
+| Overlap of adjacent bands, worst | 47.5% | 47.5% | 47.8% | at least 10% | osc | schematic |
+| Fine code at 3.0 and 5.0 GHz, distance from a rail | 31.3% | 31.1% | 40.7% | at least 25% | osc | schematic |
+| Miscounts at N = 12 and 20 over the whole span | 0 | 0 | 0 | 0 | div | schematic |
+| Locked at 4.0 GHz from 100 ps off | yes | yes | yes | locked | loop | schematic |
+| Static phase error (mean of the last 20 cycles) | +0.86 ps | +0.44 ps | +1.52 ps | ±20 ps | loop | schematic |
+| Analog power at 4.0 GHz | 1.59 mW | 1.07 mW | 2.48 mW | 12 mW with the logic, tt | loop | schematic |
+| Model against transistors on the phase step | 7.0% | 38.4% | 10.5% | at most 20% | loop | model and schematic |
+| Reference spur at the arbiter's balance point | -56.6 dBc | -59.8 dBc | -67.9 dBc | at most -35 | pfd_prop | schematic |
+| The same with every wire load doubled | -66.4 dBc | -55.8 dBc | -54.1 dBc | at most -35 | pfd_prop, wire_scale 2 | schematic |
+| Loop bandwidth, least and most over N | 3.70 to 5.01 MHz | 3.15 to 5.40 MHz | 5.20 to 6.25 MHz | 3 to 10 MHz | model | model |
+| Reference spur, every tone, worst over N | -53.1 dBc | -58.2 dBc | -60.7 dBc | at most -35 | model | model |
+| Jitter 10 kHz to 100 MHz, worst over N | 34.8 ps | 16.5 ps | 36.8 ps | 5 ps at tt | model | model, estimate |
+| Relock after a 20 °C drift, worst over N | 6.4 us | 4.1 us | 6.2 us | 1 us | model | model |
+| Cold start with band search, worst over N | 6.7 us | 6.6 us | 7.2 us | 10 us | model | model |
+| Logic bench cases, failed of run | 0 of 17 | | | 0 failed, at least 6 run | logic | Verilator around the model |
+| Unknown outputs after reset | 0 | | | 0 | logic | Icarus |
 
-The loop bench's figures come from its runs at each corner under `bash .ci/run` on a clean clone.
-Each run starts 100 ps off at gear 1/64 and runs 80 reference cycles of the whole transistor deck.
-No random noise is simulated, so nothing here is a jitter figure.
-
-The lock transient at tt (phase error and fine code per reference cycle) is in
-`doc/lock_transient.png`, made by `make plots` from the loop bench's own record.
+The jitter row and, through it, the relock row are not met: the ring's phase noise is set by the
+current reference's noise, which the header mirrors into all three stages (`doc/failures.rst`). The
+model disagrees with the transistors at ss_hot, and the proportional gain in lock reaches 1.3 to
+1.9 times its mean over the ring cycle. No random noise is simulated on transistors, so no
+schematic figure is a jitter figure. The lock transient at tt is `doc/lock_transient.png`, the
+tuning curves `doc/tuning_curves.png` and the phase noise by source `doc/phase_noise.png`.
 
 ## Blocks
 
 | Block | File | Function |
 |---|---|---|
-| Ring | `spice/ring.sp` | 3-stage inverter ring, l = 40 nm, PMOS header biased from iref, series switch for standby |
-| Proportional units | `spice/prop_bank.sp` | per node an UP and a DN unit of NMOS and PMOS gate capacitors, weights 1, 2, 4, with drivers |
+| Ring | `spice/ring.sp` | 3-stage inverter ring, l = 40 nm, 650-fin PMOS header biased from iref; standby pulls the header's own gate to vdd |
+| Proportional units | `spice/prop_bank.sp` | per node an UP and a DN unit of NMOS and PMOS gate capacitors, weights 1, 2, 4, equal units with a trailing-edge stretch on DN |
 | Fine bank | `spice/fine_bank.sp` | 128 unary units of 1.6 fF and an NMOS switch, line i on node i mod 3 |
 | Band bank | `spice/band_bank.sp` | binary units of 29.5 fF times 1, 2, 4, 8 on each node |
 | PFD | `spice/pfd.sp` | TSPC tri-state PFD with an arbiter on up and dn, latched until the next reset, giving early |
-| Divide-by-2 | `spice/div2.sp` | TSPC toggle stage, used for fout/2 and fout/4 (clk_sd) |
-| Counter | `spice/divcount.sp` | TSPC Johnson counter dividing fout/2 by 6 to 10 |
+| Divide-by-2 | `spice/div2.sp` | TSPC toggle stage, used for fout/2 and fout/4 (clk_sd); both always run |
+| Counter | `spice/divcount.sp` | TSPC Johnson counter dividing fout/2 by 6 to 10, with its own reset |
 | Current reference | `spice/iref.sp` | beta multiplier with a triode NMOS in place of the resistor, with start-up |
 | Output buffer | `spice/outbuf.sp` | tapered inverters into 20 fF, with a tap to the divider |
 | DCO, top level | `spice/dco.sp`, `spice/moltick.sp` | the levels above, included by the benches |
-| Integral path | `rtl/integral.sv` | early captured on the falling edge of clk_fb, toggle crossing into clk_sd, 7.10 accumulator with gears 1, 1/4, 1/16, 1/64, first-order sigma-delta with one dither bit, thermometer decode |
 
-Behavioural stand-ins with the same ports are in `spice/behavioural/`, and
-`benches/loop_behavioural.sp` closes the loop on them with the real integral path through d_cosim.
-The design benches of the blocks are in `benches/`.
+| Logic module | File | Function |
+|---|---|---|
+| Top | `rtl/moltick_logic.sv` | the modules below; crossings by two-flop synchronisers, the early toggle and Gray counts |
+| Registers | `rtl/regs.sv` | APB on clk_ref: CTRL, DIV, BAND, PROP0 to PROP3 (weight by band[3:2]), STATUS, CODES |
+| Sequencer | `rtl/sequencer.sv` | OFF, START, SEARCH, ACQUIRE, TRACK, STANDBY, WAKE and FAIL |
+| Band search | `rtl/band_search.sv` | binary search over 128-cycle counts of clk_fb, then the result and both neighbours |
+| Lock detector | `rtl/lock_detect.sv` | lock after two 32-cycle windows; loss on a count error, a fine rail or 64 equal decisions |
+| Integral path | `rtl/integral.sv` | 7.10 accumulator with gears 1 to 1/64, stepped after 8 early toggles (2 on a relock), first-order sigma-delta with dither, thermometer decode |
+
+`rtl/moltick_cosim.sv` wraps the integral path for the loop deck's d_cosim. Behavioural stand-ins
+with the same ports are in `spice/behavioural/`, used by `benches/loop_behavioural.sp`.
+
+## Model and benches
+
+`moltick/model.py` is the phase-domain model, explained in `doc/model.rst`. The benches are command
+benches of `signoff/moltick.toml`; each measures what it needs at its own corner and operating
+point.
+
+| Bench | Command | Prints |
+|---|---|---|
+| osc | `python3 -m moltick.osc` | range, band overlap, rail margin, band step and fine LSB near 4 GHz |
+| div | `python3 -m moltick.div` | miscounts at N = 12 and 20 over the ring's span, clk_sd with the counter held |
+| pfd_prop | `python3 -m moltick.pfd_prop` | spur, dead zone, reset pulse, zero offset, kick, gain over the ring cycle, shifts, early's settling |
+| model | `python3 -m moltick.model_bench model` | bandwidth, jitter, spur, relock, cold start (model, filled from block runs) |
+| loop | `python3 -m moltick.model_bench loop` | the transistor loop: lock, phase error, power, and model_error_pct |
+| logic | `python3 -m moltick.logic_bench` | the cocotb cases of `tests/cases/logic/` around the model, the reset test, the integral latency |
+
+The loop bench finds, open-loop on the transistors at its corner, the band and accumulator code
+(fraction included) for 4.0 GHz, then runs the whole transistor deck with the integral path through
+d_cosim, tracking at gear 1/64 from those codes with the reference 100 ps ahead, for 80 reference
+cycles at a 5 ps step. The phase error is t_fb - t_ref at the PFD inputs. It counts as locked when
+the phase error stays within ±25 ps over the last 20 cycles and the least-squares phase slope over
+the last 40 cycles is within 100 ppm. It then runs the model from the same start with the detector
+measured at that point, and prints model_error_pct, the larger of the largest difference over 40
+cycles as a share of the start and the relative difference of the fitted initial decay rates.
 
 ## Tools
 
@@ -74,35 +118,18 @@ The project needs these on the machine:
 
 - `signoff`, the sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. Today
   the last line is `SIGNOFF OPEN`, because the rows in `signoff/pending` are not met yet.
-- ngspice 45 with XSPICE and d_cosim, Verilator 5 and Icarus Verilog, and the ASAP7 kit in
-  `$PDK_ROOT` (BSIM-CMG compiled for OSDI).
-- Python 3.11 with the packages in `requirements.txt` (`doc/plots/requirements.txt` for the plots).
+- ngspice 45 with XSPICE and d_cosim, Verilator 5, Icarus Verilog, Yosys with read_slang built in,
+  and the ASAP7 kit in `$PDK_ROOT` (BSIM-CMG compiled for OSDI).
+- Python 3.11 with the packages in `requirements.txt` (cocotb for the logic bench;
+  `doc/plots/requirements.txt` for the plots).
 
 ## Use
 
-Two commands do all the set-up. The first runs the main job, the whole transistor loop at the
-typical corner, and prints its figures (about 50 minutes of one core):
-
-    make loop
-
-The second runs the tests and the whole sign-off as CI does (52 minutes on the 8-core machine, with at least
-three free cores, because the loop bench runs at three corners side by side):
-
     bash .ci/run
 
-`make test` runs only the unit and logic tests, and `make timing CORNER=ss_hot` times 2 ns of the
-whole deck at one corner.
-
-## The loop bench
-
-`python3 -m moltick.loop` is the loop bench, a command bench of `signoff/moltick.toml`. At its
-corner it finds, open-loop on the transistors, the band and the accumulator code (fraction included)
-for 4.0 GHz. It then runs the whole transistor deck with the integral path through d_cosim, tracking
-at gear 1/64 from those codes with the reference 100 ps ahead, for 80 reference cycles. The phase
-error is t_fb - t_ref at the PFD inputs. The loop counts as locked when the phase error stays within
-±25 ps over the last 20 cycles and the least-squares phase slope over the last 40 cycles is within
-100 ppm. It prints `locked`, `phase_error_ps` (the mean of the last 20 cycles) and `power_mw` (the
-analog supply over the last 40 cycles), and writes `loop_cycles.csv` in its run folder.
-
-The run time of the whole deck is recorded in `doc/runtime.rst`, design failures in
-`doc/failures.rst` and the design review in `doc/design_review.rst`.
+runs the tests and the whole sign-off as CI does. `make test` runs the unit and logic tests,
+`make loop CORNER=ss_hot` runs the loop bench at one corner (about 20 minutes of one core),
+`make loop-fine` the same at a 2.5 ps step (`MOLTICK_STEP_PS=2.5`), and `make timing CORNER=tt`
+times 2 ns of the whole deck. `make plots` redraws the pictures in `doc/` from the last runs.
+Run times are in `doc/runtime.rst`, design failures in `doc/failures.rst` and the design review in
+`doc/design_review.rst`.

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from moltick import spice
-from moltick.loop import environment
+from moltick.loop import environment, wrapped
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "spice/moltick.sp"
@@ -189,18 +189,6 @@ def instance(name, ports, master, suffix=""):
     supplies = {"vdda": "supply", "vss": "0"}
     nets = [supplies.get(port, port + suffix) for port in ports]
     return wrapped(f"{name} " + " ".join(nets) + f" {master}")
-
-
-def wrapped(line, width=100):
-    words, lines, current = line.split(" "), [], ""
-    for word in words:
-        if current and len(current) + len(word) + 1 > width:
-            lines.append(current)
-            current = "+ " + word
-        else:
-            current = f"{current} {word}" if current else word
-    lines.append(current)
-    return "\n".join(lines) + "\n"
 
 
 def fresh_record(folder, name):

@@ -43,7 +43,7 @@ def environment():
     needed = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
     missing = [name for name in needed if not os.environ.get(name)]
     if missing:
-        raise SystemExit(f"loop: run under signoff; missing {', '.join(missing)}")
+        raise SystemExit(f"moltick: run under signoff; missing {', '.join(missing)}")
     return {
         "header": os.environ["SIGNOFF_HEADER"],
         "netlist": os.environ["SIGNOFF_NETLIST"],

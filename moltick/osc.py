@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from moltick import lock, spice
-from moltick.loop import environment
+from moltick.loop import environment, wrapped
 
 FINE_UNITS = 128
 BANDS = 16
@@ -153,20 +153,8 @@ def line_source(name, levels, times, vdd):
     if len(points) == 1:
         text = f"v_{name} {name}_src 0 {levels[0] * vdd:g}\n"
     else:
-        text = wrap(f"v_{name} {name}_src 0 pwl(" + " ".join(f"{t:.6e} {v * vdd:g}" for t, v in points) + ")")
+        text = wrapped(f"v_{name} {name}_src 0 pwl(" + " ".join(f"{t:.6e} {v * vdd:g}" for t, v in points) + ")")
     return text + f"r_{name} {name}_src {name} {DRIVER_OHMS}\n"
-
-
-def wrap(line, width=100):
-    words, lines, current = line.split(" "), [], ""
-    for word in words:
-        if current and len(current) + len(word) + 1 > width:
-            lines.append(current)
-            current = "+ " + word
-        else:
-            current = f"{current} {word}" if current else word
-    lines.append(current)
-    return "\n".join(lines) + "\n"
 
 
 def read_snapshot(path):
@@ -249,7 +237,7 @@ def dco_deck(env, segments, tag, seed, step, temperature=None, keep_all=0.0):
         deck += line_source(name, [bits(segment.band, 4)[index] for segment in segments], times, vdd)
 
     deck += "\n* DUT\nxiref iref_en hdr_bias supply 0 iref\n"
-    deck += wrap("xdco r1 r2 r3 up dn w0 w1 w2 " + " ".join(fine_names + band_names)
+    deck += wrapped("xdco r1 r2 r3 up dn w0 w1 w2 " + " ".join(fine_names + band_names)
                  + " hdr_bias hdr_off supply 0 dco")
     deck += "\n* Loads\n"
     deck += "xout r1 clk_out tap supply 0 outbuf\ncload clk_out 0 20f\n"

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from moltick import spice
+from moltick.loop import environment, wrapped
 
 ROOT = Path.cwd()
 FINE_UNITS = 128
@@ -45,36 +46,10 @@ RESTART_STOP = 8.5e-9
 RESTART_TOLERANCE = 1e-3
 
 
-def environment():
-    needed = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
-    missing = [name for name in needed if not os.environ.get(name)]
-    if missing:
-        raise SystemExit(f"ring_noise: run under signoff; missing {', '.join(missing)}")
-    return {
-        "header": os.environ["SIGNOFF_HEADER"],
-        "netlist": os.environ["SIGNOFF_NETLIST"],
-        "folder": Path(os.environ["SIGNOFF_DIR"]),
-        "vdd": float(os.environ["SIGNOFF_VDD"]),
-        "corner": os.environ["SIGNOFF_CORNER"],
-    }
-
-
 # Decks
 
 def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
-
-
-def wrapped(words, width=100):
-    lines, current = [], ""
-    for word in words:
-        if current and len(current) + len(word) + 1 > width:
-            lines.append(current)
-            current = "+ " + word
-        else:
-            current = f"{current} {word}" if current else word
-    lines.append(current)
-    return "\n".join(lines) + "\n"
 
 
 def static_input(name, high):
@@ -121,9 +96,9 @@ vcontrol vctl 0 {vdd}
         deck += f"r_hdr_off hdr_off_src hdr_off {DRIVER_OHMS}\n"
 
     deck += "\n* DUT\nxiref iref_en hdr_bias supply 0 iref\n"
-    deck += wrapped(["xdco", "r1", "r2", "r3", "up", "dn", "w0", "w1", "w2"]
+    deck += wrapped(" ".join(["xdco", "r1", "r2", "r3", "up", "dn", "w0", "w1", "w2"]
                     + [f"fine{index}" for index in range(FINE_UNITS)]
-                    + ["band0", "band1", "band2", "band3", "hdr_bias", "hdr_off", "dco_supply", "0", "dco"])
+                    + ["band0", "band1", "band2", "band3", "hdr_bias", "hdr_off", "dco_supply", "0", "dco"]))
     deck += "xout r1 clk_out tap supply 0 outbuf\ncload clk_out 0 20f\n"
     if dividers:
         deck += "xhalf tap supply half half_b supply 0 div2\n"
@@ -221,7 +196,7 @@ def kick_source(times, signs, amplitude):
         level = f"{sign * amplitude:.6e}"
         points += [f"{start:.6e}", "0", f"{start + KICK_EDGE:.6e}", level,
                    f"{start + KICK_EDGE + KICK_TOP:.6e}", level, f"{start + 2 * KICK_EDGE + KICK_TOP:.6e}", "0"]
-    return wrapped(["ikick", "0", "r1", "pwl("] + points + [")"])
+    return wrapped(" ".join(["ikick", "0", "r1", "pwl("] + points + [")"]))
 
 
 def kick_shifts(edge_sets, kicks, period_guess, guard=GUARD, drift_order=DRIFT_ORDER):

@@ -6,8 +6,8 @@ ring-oscillator DCO that carries its own loop filter. The design point is 4.0 GH
 figure names the bench and corner that made it and whether it comes from the schematic (ngspice on
 the transistor netlists, with junction areas and estimated wire loads), the model (the phase-domain
 model filled from block runs at that corner) or an estimate. Nothing is drawn, so no figure is
-extracted. The figures come from ``signoff sim signoff/moltick.toml BENCH --corner C`` runs of the
-committed benches on 2026-12-20, with the netlists of this release.
+extracted. The figures come from the ``signoff run signoff/moltick.toml`` of ``bash .ci/run`` on a
+clean clone of this release's code, on 2026-12-20, except where a figure names another run.
 
 Closed loop
 -----------
@@ -55,9 +55,9 @@ gear 1/64, at a 5 ps step. The lock transient at tt is in ``lock_transient.png``
      - 2.48 mW
      - 12 mW with the logic, tt
    * - Model against transistors on the step (model_error_pct)
-     - 7.0%
-     - 38.4%
-     - 10.5%
+     - 6.8%
+     - 38.5%
+     - 11.1%
      - 20%
 
 Model figures
@@ -253,7 +253,7 @@ Dividers, reference and buffer
 
 The div bench drives the top level's own buffer, div2 stages and counter through 200 Ohm with a
 chirp from 1/1.05 of the ring's lowest frequency to 1.05 times its highest with UP held at weight 7
-(1.68 to 12.6 GHz at tt, 1.03 to 8.3 GHz at ss_hot, 2.71 to 15.8 GHz at ff_cold). It counted no
+(1.72 to 12.5 GHz at tt, 1.11 to 9.3 GHz at ss_hot, 2.75 to 17.0 GHz at ff_cold). It counted no
 wrong divided period at N = 12 or 20 at any corner, and clk_sd ran while the counter was held in
 reset (2 to 5 periods seen, with fb low).
 

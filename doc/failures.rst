@@ -321,7 +321,7 @@ Arbiter runs failed at ss_hot with doubled wires
 Model against the transistors at ss_hot (open)
    On the loop's phase step at ss_hot the first three cycles agree within 1.5 ps, but then the
    transistors correct 11% of a 50 ps error a cycle where the model corrects 15%, so the fitted
-   initial decay rates differ by 38% (7.0% at tt, 10.5% at ff_cold). The model takes the shift of a
+   initial decay rates differ by 38% (6.8% at tt, 11.1% at ff_cold). The model takes the shift of a
    held pulse as the gain of every net pulse; at ss_hot the ring's response to a pulse of a few tens
    of ps is smaller than that. One recorded attempt (this run); the next is a gain that depends on
    the net pulse's width, measured by pfd_prop at the corner.

@@ -66,12 +66,14 @@ the reference starting at 1.5 ns, for a quick CPU figure. At the first loop's 2.
 13.3 s (tt), 15.9 s (ss_hot) and 18.2 s (ff_cold), with 848, 836 and 889 time points. About 90% of
 the time goes into loading the BSIM-CMG devices.
 
-The benches
------------
+The benches and CI
+------------------
 
-CPU seconds of each bench at each corner, from ``signoff sim`` runs of the final benches made side
-by side (nine to eleven runs on the 8-core machine at once, as in CI). The loop figures are from the
-runs before its model comparison was cut to the one weight that the loop uses.
+``bash .ci/run`` on a clean clone of commit 5fec740, with an empty HOME, took 24.3 minutes of wall
+time (1,459 s) on the 8-core machine and 7,675 s of CPU (7,635 s user, 40 s system), that is 128
+core-minutes, measured by ``/usr/bin/time -v`` around it. signoff ran the benches side by side, up
+to about eight at once. The bench figures below are each bench's own ``bench_cpu_s`` from that
+run, in CPU seconds of one core.
 
 .. list-table::
    :header-rows: 1
@@ -80,42 +82,40 @@ runs before its model comparison was cut to the one weight that the loop uses.
      - tt
      - ss_hot
      - ff_cold
-   * - loop (code search, closed loop, detector, model)
-     - 1,206
-     - 1,191
-     - 1,297
+   * - loop (code search, closed loop, detector at weight 4, model)
+     - 1,179
+     - 1,168
+     - 1,266
    * - of which the closed-loop run
-     - 917
-     - 889
-     - 974
+     - 913
+     - 894
+     - 984
    * - model
-     - 530
-     - 487
-     - 522
+     - 460
+     - 419
+     - 413
    * - pfd_prop
-     - 492
-     - 487
-     - 524
-   * - pfd_prop with doubled wires
-     - 270
-     - 265
-     - 285
+     - 418
+     - 423
+     - 454
+   * - pfd_prop with doubled wires (zero, kick and shifts only)
+     - 228
+     - 216
+     - 224
    * - osc
-     - 101
-     - 125
-     - 104
+     - 131
+     - 148
+     - 132
    * - div
-     - 46
-     - 54
-     - 53
-   * - logic (no corners, Verilator build included)
-     - 58
-     -
-     -
+     - 65
+     - 62
+     - 66
 
-The unit and logic tests (``make test``) take about 110 s of CPU.
+The logic bench took about a minute with its Verilator build, and the unit and logic tests 97 s of
+wall time.
 
-Together these come to about 130 core-minutes, over the 110 that a 2-core machine can spend and
-still leave room in CI's 120 minutes for the mismatch, doubled-wire and flow work still to come. The
-loop bench is about 60 of them, and every reference cycle of the whole deck in pfd_prop costs about
-9 s. The whole of CI is measured below.
+The 128 core-minutes are over the 110 that this stage of the design may spend, which would leave a
+2-core machine room in CI's 120 minutes for the mismatch, doubled-wire and flow work still to come.
+On two cores the present CI needs about 64 minutes plus the tests. The loop bench is 60 of them, the
+model bench 22, pfd_prop 32 with its doubled-wire twin, and every reference cycle of the whole deck
+in pfd_prop costs about 9 s. The closed loop itself is under 17 minutes of one core at every corner.

@@ -29,9 +29,9 @@ and an accumulator of early/late decisions drives a unary fine bank of 128 units
 
 "Schematic" means ngspice on the hand-written transistor netlists with junction areas and estimated
 wire loads; "model" means the phase-domain model filled from block runs at that corner. Nothing is
-drawn or extracted. Every figure comes from a `signoff sim signoff/moltick.toml BENCH --corner C`
-run of the committed benches on the final netlists, on 2026-12-20; `doc/datasheet.rst` has the
-block figures. Rows not met, and parts not built, are listed in `signoff/pending`.
+drawn or extracted. Every figure comes from the run of `bash .ci/run` on a clean clone of this
+release's code (`signoff run signoff/moltick.toml`, 2026-12-20); `doc/datasheet.rst` has the block
+figures. Rows not met, and parts not built, are listed in `signoff/pending`.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Run | Source |
 |---|---|---|---|---|---|---|
@@ -43,7 +43,7 @@ block figures. Rows not met, and parts not built, are listed in `signoff/pending
 | Locked at 4.0 GHz from 100 ps off | yes | yes | yes | locked | loop | schematic |
 | Static phase error (mean of the last 20 cycles) | +0.86 ps | +0.44 ps | +1.52 ps | ±20 ps | loop | schematic |
 | Analog power at 4.0 GHz | 1.59 mW | 1.07 mW | 2.48 mW | 12 mW with the logic, tt | loop | schematic |
-| Model against transistors on the phase step | 7.0% | 38.4% | 10.5% | at most 20% | loop | model and schematic |
+| Model against transistors on the phase step | 6.8% | 38.5% | 11.1% | at most 20% | loop | model and schematic |
 | Reference spur at the arbiter's balance point | -56.6 dBc | -59.8 dBc | -67.9 dBc | at most -35 | pfd_prop | schematic |
 | The same with every wire load doubled | -66.4 dBc | -55.8 dBc | -54.1 dBc | at most -35 | pfd_prop, wire_scale 2 | schematic |
 | Loop bandwidth, least and most over N | 3.70 to 5.01 MHz | 3.15 to 5.40 MHz | 5.20 to 6.25 MHz | 3 to 10 MHz | model | model |

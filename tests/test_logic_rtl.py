@@ -2,6 +2,7 @@
 
 import re
 import shutil
+import subprocess
 
 import pytest
 
@@ -10,23 +11,25 @@ from moltick import logic_rtl
 ROOT = logic_rtl.ROOT
 BUILD = ROOT / "build" / "logic_rtl"
 BENCH = ROOT / "tests" / "logic" / "moltick_logic_tb.sv"
+FAULTS = ROOT / "tests" / "faults"
 CASES = ("registers", "cold", "wake", "wake_n12", "slow_wake", "wake_search", "divide", "loss", "rails", "fail",
          "end_bands")
 
 
-def patched_copy(folder, name, old, new):
-    """A copy of the sources with one deliberate test bug in the named file."""
-    folder.mkdir(parents=True, exist_ok=True)
-    sources = []
+def patched_copy(folder, patch):
+    """A copy of the logic's sources with one patch of tests/faults applied."""
+    copy = folder / "copy"
+    (copy / "rtl").mkdir(parents=True, exist_ok=True)
     for source in logic_rtl.SOURCES:
-        text = source.read_text()
-        if source.name == name:
-            assert text.count(old) == 1, f"{old!r} is not in {name} exactly once"
-            text = "// Deliberate test bug, planted by tests/test_logic_rtl.py\n" + text.replace(old, new)
-        copy = folder / source.name
-        copy.write_text(text)
-        sources.append(copy)
-    return sources
+        shutil.copy(source, copy / "rtl" / source.name)
+    tool = shutil.which("patch")
+    if tool is None:
+        pytest.fail("patch is not installed")
+    result = subprocess.run([tool, "-p1", "--forward", "-i", str(FAULTS / patch)], cwd=copy,
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        pytest.fail(f"{patch} does not apply:\n{result.stdout}{result.stderr}")
+    return [copy / "rtl" / source.name for source in logic_rtl.SOURCES]
 
 
 def test_synthesis():
@@ -36,7 +39,7 @@ def test_synthesis():
 
 
 def test_synthesis_fails_on_a_syntax_error(tmp_path):
-    sources = patched_copy(tmp_path, "regs.sv", "    assign pready = 1'b1;", "    assign pready = ;")
+    sources = patched_copy(tmp_path, "regs_syntax_error.patch")
     with pytest.raises(logic_rtl.LogicError):
         logic_rtl.synthesise(tmp_path / "synthesis", sources)
 
@@ -60,8 +63,7 @@ def test_reset_unknowns():
 
 
 def test_reset_test_sees_an_unknown(tmp_path):
-    # band loses its reset value, so band and the weight it selects are unknown in reset
-    sources = patched_copy(tmp_path, "sequencer.sv", "            band         <= 4'd8;\n", "")
+    sources = patched_copy(tmp_path, "sequencer_band_reset.patch")
     assert logic_rtl.reset_unknowns(tmp_path / "reset", sources) >= 2
 
 

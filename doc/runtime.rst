@@ -114,8 +114,14 @@ run, in CPU seconds of one core.
 The logic bench took about a minute with its Verilator build, and the unit and logic tests 97 s of
 wall time.
 
-The 128 core-minutes are over the 110 that this stage of the design may spend, which would leave a
+A second run of ``bash .ci/run`` on a clean clone of commit 1d95247 (the same benches, with the
+logic tests' planted bugs moved into patches) took 27.2 minutes of wall time and 8,553 s of CPU
+(143 core-minutes). Its loop bench took 1,351, 1,305 and 1,405 s at tt, ss_hot and ff_cold, its
+model bench 458, 433 and 513 s and pfd_prop 459, 448 and 458 s (283, 270 and 292 s with doubled
+wires), so the same work varies by about 10% in CPU from one run to the next on this machine.
+
+The 128 to 143 core-minutes are over the 110 that this stage of the design may spend, which would leave a
 2-core machine room in CI's 120 minutes for the mismatch, doubled-wire and flow work still to come.
-On two cores the present CI needs about 64 minutes plus the tests. The loop bench is 60 of them, the
+On two cores the present CI needs 64 to 72 minutes plus the tests. The loop bench is 60 of them, the
 model bench 22, pfd_prop 32 with its doubled-wire twin, and every reference cycle of the whole deck
 in pfd_prop costs about 9 s. The closed loop itself is under 17 minutes of one core at every corner.

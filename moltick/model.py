@@ -37,12 +37,18 @@ class Parameters:
     flicker_corner_hz: float = 1e6
     detector_noise_s: float = 0.0   # rms timing noise of PFD and divider per edge
     prop_table: tuple = (3, 4, 5, 6)  # PROP0 to PROP3 reset weights, indexed by band[3:2]
+    up_widths_s: np.ndarray = field(default_factory=lambda: np.zeros(0))  # (M,) net UP pulse widths
+    up_scale: np.ndarray = field(default_factory=lambda: np.zeros(0))  # (M,) advance / (up_shift * width)
+    dn_widths_s: np.ndarray = field(default_factory=lambda: np.zeros(0))  # (L,) net DN pulse widths
+    dn_scale: np.ndarray = field(default_factory=lambda: np.zeros(0))  # (L,) advance / (dn_shift * width)
 
     def __post_init__(self):
         self.tuning_codes = np.asarray(self.tuning_codes, dtype=float)
         self.tuning_hz = np.asarray(self.tuning_hz, dtype=float)
         self.up_shift = np.asarray(self.up_shift, dtype=float)
         self.dn_shift = np.asarray(self.dn_shift, dtype=float)
+        for name in ("up_widths_s", "up_scale", "dn_widths_s", "dn_scale"):
+            setattr(self, name, np.asarray(getattr(self, name), dtype=float))
         codes = self.tuning_codes
         if codes.ndim != 1 or codes.size < 2 or np.any(np.diff(codes) <= 0):
             raise ValueError("tuning_codes must be at least two increasing fine codes")
@@ -56,6 +62,13 @@ class Parameters:
             raise ValueError("up_shift and dn_shift must hold 8 weight codes")
         if np.any(self.up_shift < 0) or np.any(self.dn_shift > 0):
             raise ValueError("up_shift must be positive and dn_shift negative")
+        for widths, scales in ((self.up_widths_s, self.up_scale), (self.dn_widths_s, self.dn_scale)):
+            if widths.ndim != 1 or scales.shape != widths.shape:
+                raise ValueError("each pulse table needs one scale a width")
+            if np.any(widths <= 0) or np.any(np.diff(widths) <= 0):
+                raise ValueError("pulse table widths must be positive and increasing")
+            if not np.all(np.isfinite(scales)) or np.any(scales <= 0):
+                raise ValueError("pulse table scales must be positive and finite")
         if len(self.prop_table) != 4 or any(not 0 <= weight <= 7 for weight in self.prop_table):
             raise ValueError("prop_table must hold four weights of 0 to 7")
         scalars = [self.reference_period_s, self.drift_per_c, self.kick_s, self.reset_pulse_s,
@@ -98,6 +111,32 @@ def frequency(params, band: int, fine: float, drift_c: float = 0.0) -> float:
         raise ValueError(f"fine {fine} is outside the tuning table ({codes[0]} to {codes[-1]})")
     period = np.interp(fine, codes, 1 / params.tuning_hz[band])
     return (1 + params.drift_per_c * drift_c) / period
+
+
+def pulse_gain(params, weight: int, width: float, up: bool) -> float:
+    """Ring advance per second of net pulse at that width beyond the dead zone.
+
+    The held shift, scaled by the side's table of measured widths where there is one. Between
+    the widths the scale is linear, and beyond either end it is held.
+    """
+    if up:
+        shift, widths, scales = params.up_shift[weight], params.up_widths_s, params.up_scale
+    else:
+        shift, widths, scales = params.dn_shift[weight], params.dn_widths_s, params.dn_scale
+    if widths.size == 0:
+        return shift
+    if width <= widths[0]:
+        return shift * scales[0]
+    if width >= widths[-1]:
+        return shift * scales[-1]
+    index = int(np.searchsorted(widths, width))
+    share = (width - widths[index - 1]) / (widths[index] - widths[index - 1])
+    return shift * (scales[index - 1] + share * (scales[index] - scales[index - 1]))
+
+
+def pulse_advance(params, weight: int, width: float, up: bool) -> float:
+    """Ring advance from a net pulse, kick left out."""
+    return pulse_gain(params, weight, width, up) * width
 
 
 def fine_step(params, band: int, fine: float) -> float:
@@ -283,9 +322,8 @@ class Plant:
         params = self.params
         events.early.append((time, early))
         events.phase_error_s.append(fb_time - self.reference_edge)
-        shift = params.dn_shift[weight] if early else params.up_shift[weight]
         width = max(abs(self.dn_since - self.up_since) - params.dead_zone_s, 0.0)
-        self.advance((shift * width + params.kick_s) * base)
+        self.advance((pulse_advance(params, weight, width, not early) + params.kick_s) * base)
         self.reset_end = time + params.reset_pulse_s
 
     def run(self, duration_s, band, fine, weight, pfd_on, ring_on, counter_on) -> Events:
@@ -493,8 +531,6 @@ def simulate(params, divide, cycles, start_error_s=100e-12, gear=3, preset=None,
     integral = Integral(preset, gear, 2 if relock else 8)
     decisions = deque()
     delay = params.latency_cycles * divide
-    up_shift = params.up_shift[weight]
-    dn_shift = params.dn_shift[weight]
     code = integral.code()
     sd_edge = 0
 
@@ -516,7 +552,7 @@ def simulate(params, divide, cycles, start_error_s=100e-12, gear=3, preset=None,
         seen = error + detector_noise[k]
         early[k] = seen < 0
         width = max(abs(seen) - params.dead_zone_s, 0.0)
-        pulses[k] = (up_shift if seen > 0 else dn_shift) * width
+        pulses[k] = pulse_advance(params, weight, width, seen > 0)
 
         # integral path, the decision arriving after the latency
         decisions.append((k * divide + delay, early[k]))
@@ -657,7 +693,7 @@ def bandwidth_mhz(params, divide, weight=None, band=None, gear=3, error_rms_s=No
     if weight is None:
         weight = params.prop_table[band >> 2]
     period = params.reference_period_s
-    proportional = (params.up_shift[weight] - params.dn_shift[weight]) / 2
+    proportional = (pulse_gain(params, weight, 0.0, True) - pulse_gain(params, weight, 0.0, False)) / 2
     integral = 0.0
     if error_rms_s is not None:
         if not error_rms_s > 0:

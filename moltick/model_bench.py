@@ -37,9 +37,15 @@ def scaled_for(params, divide, shift_hz):
     return dataclasses.replace(params, up_shift=params.up_shift * ratio, dn_shift=params.dn_shift * ratio)
 
 
-def detector_values(env, band, fine, weights):
-    detector = pfd_prop.model_detector(env, band, fine, divide=DESIGN_DIVIDE, weights=weights)
-    return {name: detector[name] for name in ("up_shift", "dn_shift", "kick_s", "reset_pulse_s", "dead_zone_s")}
+def detector_values(env, band, fine, weights, weight=None):
+    detector = pfd_prop.model_detector(env, band, fine, divide=DESIGN_DIVIDE, weights=weights, weight=weight)
+    names = ("up_shift", "dn_shift", "kick_s", "reset_pulse_s", "dead_zone_s",
+             "up_widths_s", "up_scale", "dn_widths_s", "dn_scale")
+    print("pulse tables: " + ", ".join(
+        f"{side} " + " ".join(f"{width * 1e12:.1f} ps x{scale:.3f}"
+                              for width, scale in zip(detector[f"{side}_widths_s"], detector[f"{side}_scale"]))
+        for side in ("up", "dn")), file=sys.stderr)
+    return {name: detector[name] for name in names}
 
 
 def corner_parameters(env):
@@ -68,7 +74,7 @@ def loop_parameters(env, transistor):
     periods = target_period * (1 + transistor["lsb"] * (np.array(TUNING_CODES) - preset))
     tuning_hz = np.tile(1 / periods, (16, 1))
     return model.Parameters(tuning_codes=np.array(TUNING_CODES, dtype=float), tuning_hz=tuning_hz,
-                            **detector_values(env, transistor["band"], preset, (loop.WEIGHT,)))
+                            **detector_values(env, transistor["band"], preset, (loop.WEIGHT,), loop.WEIGHT))
 
 
 def worst_bandwidth(values):

@@ -393,6 +393,7 @@ def operating_point(env, target_hz=DESIGN_HZ):
     the fractional frequency step of one fine unit there."""
     timer = Timer()
     snapshot, hz = settle(env, timer, tag="op_settle")
+    env["osc_settled"] = snapshot, hz
     guess = PeriodGuess(*START, hz)
 
     # band nearest at mid-code
@@ -432,6 +433,7 @@ def operating_point(env, target_hz=DESIGN_HZ):
     else:
         raise OscError(f"{target_hz / 1e9:.3f} GHz not found between two fine codes on band {band}")
     lsb = (low_hz - high_code_hz) / target_hz
+    env["osc_precise"] = band, below, low_hz, high_code_hz, guess
     print(f"operating point: band {band}, fine {below + fraction:.4f}, lsb {lsb:.5f}, "
           f"{timer.seconds:.1f} s of analysis", file=sys.stderr)
     return band, below + fraction, lsb
@@ -445,7 +447,12 @@ def guess_band(guess, target_hz):
 def model_tuning(env, codes=SWEEP_CODES):
     """DCO frequency at rest for every band at a few fine codes."""
     timer = Timer()
-    snapshot, hz = settle(env, timer, tag="tuning_settle")
+
+    # the operating point's settled run, where this bench has made one
+    if "osc_settled" in env:
+        snapshot, hz = env["osc_settled"]
+    else:
+        snapshot, hz = settle(env, timer, tag="tuning_settle")
     table = sweep(env, timer, snapshot, PeriodGuess(*START, hz), tuple(codes))
     print(f"tuning: {timer.seconds:.1f} s of analysis", file=sys.stderr)
     return {"tuning_codes": np.array(codes, dtype=float), "tuning_hz": table}
@@ -463,12 +470,22 @@ def model_drift(env, band, fine):
     fraction = fine - below
 
     timer = Timer()
-    snapshot, hz = settle(env, timer, band, below, tag="drift_settle")
-    guess = PeriodGuess(band, below, hz)
     results = []
+    runs = [(None, "drift_corner", PRECISE_SETTLE[0]), (other_c, "drift_other", DRIFT_SETTLE)]
+
+    # The operating point's own precise run at this point serves as the corner's run, and its
+    # settled state seeds the other temperature, where this bench has made them.
+    if "osc_settled" in env and env.get("osc_precise", (None, None))[:2] == (band, below):
+        snapshot, _ = env["osc_settled"]
+        low_hz, high_hz, guess = env["osc_precise"][2:]
+        results.append(1 / ((1 - fraction) / low_hz + fraction / high_hz))
+        runs = runs[1:]
+    else:
+        snapshot, hz = settle(env, timer, band, below, tag="drift_settle")
+        guess = PeriodGuess(band, below, hz)
+
     # the bias moves with temperature, so the second run settles longer (0.03% left after 1.5 ns)
-    for temperature, tag, first_settle in ((None, "drift_corner", PRECISE_SETTLE[0]),
-                                           (other_c, "drift_other", DRIFT_SETTLE)):
+    for temperature, tag, first_settle in runs:
         low_hz, high_hz = measure_points(env, timer, snapshot, guess, [(band, below), (band, below + 1)], tag,
                                          precise=True, temperature=temperature, first_settle=first_settle)
         results.append(1 / ((1 - fraction) / low_hz + fraction / high_hz))

@@ -36,6 +36,11 @@ SWEEP_FRACTIONS = {12: (1 / 3, 2 / 3, 1.0), 16: (0.5, 1.0), 20: (0.5, 1.0)}
 ZERO_OFFSETS = (0.5e-12, -1e-12, 1.5e-12, -2.5e-12, 4e-12, -5e-12, 8e-12, -9e-12)
 NEAR = 16e-12                      # zero points and anchors lie within this of the arbiter's zero
 
+# Cycles of the model's detector run. There is no kick estimate before them, so the zero points
+# come first and drift by at most a few kicks. The wide pulses follow in the order a step decays.
+MODEL_ZERO_OFFSETS = (0.5e-12, -1e-12, 1.5e-12, -2.5e-12, 5e-12, -6e-12)
+MODEL_WIDTHS = (100e-12, 50e-12, 25e-12, -50e-12)
+
 # Detector-only runs
 DETECTOR_SEPARATIONS = (100e-12, 20e-12, 5e-12, 2e-12, 1e-12, 0.5e-12, 0.2e-12, 0.1e-12)
 BISECTION_SPAN = 0.1e-12           # the zero lies within tens of fs of equal inputs
@@ -122,6 +127,34 @@ def balance(separations, advances, zero):
     line = line_down if kick > 0 else line_up
     own_zero = -line[1] / line[0]
     return float(kick), float(own_zero), float(line_up[0]), float(line_down[0])
+
+
+def pulse_table(separations, advances, zero, kick, shift, dead_zone, side):
+    """Widths and scales of the model's pulse table on one side of the arbiter's zero.
+
+    Each point beyond the zero gives the advance of its net pulse, the kick taken off, against
+    the held shift times the width beyond the dead zone. The table starts at the outermost point
+    within NEAR of the zero, which stands for the small pulses of lock, and goes on with every
+    point beyond NEAR."""
+    separations = np.asarray(separations, dtype=float)
+    advances = np.asarray(advances, dtype=float)
+    if separations.size != advances.size or not np.all(np.isfinite(advances)):
+        raise MeasureError("a pulse table needs one finite advance per separation")
+    if not shift * side > 0:
+        raise MeasureError("the held shift must have the sign of its side")
+    offsets = (separations - zero) * side
+    near = np.flatnonzero((offsets > 0) & (offsets < NEAR))
+    far = np.flatnonzero(offsets >= NEAR)
+    if near.size == 0 or far.size == 0:
+        raise MeasureError(f"the {'UP' if side > 0 else 'DN'} pulse table lacks a near or a wide point")
+    chosen = [near[np.argmax(offsets[near])]] + sorted(far, key=lambda index: offsets[index])
+    widths = offsets[chosen] - dead_zone
+    if np.any(widths <= 0) or np.any(np.diff(widths) <= 0):
+        raise MeasureError("the pulse table widths do not rise beyond the dead zone")
+    scales = (advances[chosen] - kick) / (shift * widths)
+    if np.any(scales <= 0):
+        raise MeasureError(f"a {'UP' if side > 0 else 'DN'} pulse moves the ring the wrong way")
+    return widths, scales
 
 
 def path_dead_zone(separations, advances, zero):
@@ -691,10 +724,12 @@ def side_sweep(cycles, zero, side):
             np.array([cycle["advance"] for cycle in points]))
 
 
-def detector_figures(env, band, fine, divide, seed, kick, hold_weights, with_sweep):
+def detector_figures(env, band, fine, divide, seed, kick, hold_weights, with_sweep, weight=None,
+                     targets=None):
     """One run of reference cycles on the DCO, with the figures of the zero and of the held pulses."""
-    weight = weight_for(band)
-    targets = sweep_targets(1 / TARGET_HZ, divide, True) if with_sweep else list(ZERO_OFFSETS)
+    weight = weight_for(band) if weight is None else weight
+    if targets is None:
+        targets = sweep_targets(1 / TARGET_HZ, divide, True) if with_sweep else list(ZERO_OFFSETS)
     record, period, windows = sweep_run(env, band, fine, divide, weight, seed, targets,
                                         f"cycles_n{divide}", hold_weights, kick)
     cycles = measure_cycles(record, env["vdd"], period, len(targets))
@@ -710,7 +745,7 @@ def detector_figures(env, band, fine, divide, seed, kick, hold_weights, with_swe
                    reset=float(np.mean(resets)),
                    path_dead_zone=path_dead_zone(separations[near], advances[near], zero),
                    shifts=held_shifts(record, env["vdd"], windows) if hold_weights else {},
-                   cycles=cycles)
+                   cycles=cycles, separations=separations, advances=advances)
     return figures
 
 
@@ -730,28 +765,36 @@ def gain_sweep(env, band, fine, divide, seed, weight, fractions=None):
     return cycles, zero, kick
 
 
-def model_detector(env, band, fine, divide=16, weights=tuple(range(1, 8))):
-    """Shifts by weight, kick at the arbiter's zero, reset pulse and dead zone, for the model.
+def model_detector(env, band, fine, divide=16, weights=tuple(range(1, 8)), weight=None):
+    """Shifts by weight, kick at the arbiter's zero, reset pulse, dead zone and the pulse tables,
+    for the model.
 
-    Only the weights asked for are held, each hold costing a run of the whole deck, and the others
-    are left at zero."""
+    The reference cycles run at the given weight (the PROP table's for the band unless given),
+    which must be one of the held weights. Only the weights asked for are held, each hold costing
+    a run of the whole deck, and the others are left at zero."""
     env["folder"].mkdir(parents=True, exist_ok=True)
     weights = tuple(sorted(set(weights)))
-    if not weights or not all(1 <= weight <= 7 for weight in weights):
+    if not weights or not all(1 <= held <= 7 for held in weights):
         raise MeasureError(f"weights must be some of 1 to 7, not {weights}")
-    weight = weight_for(band)
+    weight = weight_for(band) if weight is None else weight
+    if weight not in weights:
+        raise MeasureError(f"the cycles' weight {weight} is not among the held weights {weights}")
     seed = settled_state(env, band, fine, weight)
-    _, _, kick = gain_sweep(env, band, fine, 12, seed, weight, fractions=())
-    figures = detector_figures(env, band, fine, divide, seed, kick, weights, False)
+    figures = detector_figures(env, band, fine, divide, seed, 0.0, weights, False, weight,
+                               list(MODEL_ZERO_OFFSETS) + list(MODEL_WIDTHS))
     up = np.zeros(8)
     down = np.zeros(8)
     for (sign, held_weight), shift in figures["shifts"].items():
         (up if sign > 0 else down)[held_weight] = shift
-    held = list(weights)
-    if np.any(up[held] <= 0) or np.any(down[held] >= 0):
+    if np.any(up[list(weights)] <= 0) or np.any(down[list(weights)] >= 0):
         raise MeasureError("a held UP shift is not positive or a DN shift not negative")
+    tables = {}
+    for side, name, shifts in ((1, "up", up), (-1, "dn", down)):
+        tables[f"{name}_widths_s"], tables[f"{name}_scale"] = pulse_table(
+            figures["separations"], figures["advances"], figures["zero"], figures["kick"],
+            shifts[weight], figures["path_dead_zone"], side)
     return dict(up_shift=up, dn_shift=down, kick_s=figures["kick"], reset_pulse_s=figures["reset"],
-                dead_zone_s=figures["path_dead_zone"], weight=figures["weight"])
+                dead_zone_s=figures["path_dead_zone"], weight=weight, **tables)
 
 
 def child_cpu():

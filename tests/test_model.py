@@ -93,6 +93,46 @@ def test_garbled_parameters_fail(typical):
         frequency(typical, 4, 129)
 
 
+def test_garbled_pulse_tables_fail(typical):
+    with pytest.raises(ValueError):
+        dataclasses.replace(typical, up_widths_s=[50 * PS, 25 * PS], up_scale=[1.0, 0.9])
+    with pytest.raises(ValueError):
+        dataclasses.replace(typical, up_widths_s=[25 * PS, 50 * PS], up_scale=[1.0])
+    with pytest.raises(ValueError):
+        dataclasses.replace(typical, dn_widths_s=[25 * PS], dn_scale=[-0.9])
+    with pytest.raises(ValueError):
+        dataclasses.replace(typical, dn_widths_s=[25 * PS], dn_scale=[math.nan])
+
+
+def test_pulse_gain_from_the_tables(typical):
+    params = dataclasses.replace(typical, up_widths_s=[6 * PS, 50 * PS, 100 * PS], up_scale=[1.1, 0.8, 0.9],
+                                 dn_widths_s=[6 * PS], dn_scale=[1.3])
+    up, down = typical.up_shift[4], typical.dn_shift[4]
+    assert model.pulse_gain(params, 4, 2 * PS, True) == pytest.approx(1.1 * up)
+    assert model.pulse_gain(params, 4, 28 * PS, True) == pytest.approx(0.95 * up)
+    assert model.pulse_gain(params, 4, 75 * PS, True) == pytest.approx(0.85 * up)
+    assert model.pulse_gain(params, 4, 300 * PS, True) == pytest.approx(0.9 * up)
+    assert model.pulse_gain(params, 4, 80 * PS, False) == pytest.approx(1.3 * down)
+    assert model.pulse_advance(params, 4, 50 * PS, True) == pytest.approx(0.8 * up * 50 * PS)
+    assert model.pulse_gain(typical, 4, 50 * PS, True) == up
+
+
+def test_first_cycles_follow_the_pulse_tables(typical):
+    params = dataclasses.replace(typical, up_widths_s=[10 * PS, 100 * PS], up_scale=[1.0, 0.5],
+                                 dn_widths_s=[10 * PS], dn_scale=[2.0])
+    late = simulate(params, 16, 2, start_error_s=100 * PS, noise=False)
+    assert late.errors_s[1] == pytest.approx((100 - 6.8 - 0.35) * PS, abs=0.6 * PS)
+    early = simulate(params, 16, 2, start_error_s=-100 * PS, noise=False)
+    assert early.errors_s[1] == pytest.approx((-100 + 21 - 0.35) * PS, abs=0.6 * PS)
+
+
+def test_bandwidth_takes_the_small_pulse_gain(typical):
+    doubled = dataclasses.replace(typical, up_widths_s=[5 * PS, 50 * PS], up_scale=[2.0, 1.0],
+                                  dn_widths_s=[5 * PS, 50 * PS], dn_scale=[2.0, 1.0])
+    assert bandwidth_mhz(doubled, 16) == pytest.approx(bandwidth_mhz(
+        dataclasses.replace(typical, up_shift=2 * typical.up_shift, dn_shift=2 * typical.dn_shift), 16))
+
+
 # noise generators
 
 def test_ring_white_level_and_slope(typical):

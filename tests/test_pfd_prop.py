@@ -100,6 +100,54 @@ def test_balance_needs_both_sides_rising():
         pfd_prop.balance(separations[:3], advance_model(separations[:3], 0, 0, 0.1, 0.1), 0)
 
 
+def pulse_points(zero, kick, shift_up, shift_down, scale):
+    """Zero points and wide points whose advance is the held shift times the width times scale(width)."""
+    separations = zero + np.array([1, -1, 6, -6, 100, 50, 25, -50]) * 1e-12
+    offsets = separations - zero
+    shifts = np.where(offsets > 0, shift_up, shift_down)
+    return separations, kick + shifts * np.abs(offsets) * scale(np.abs(offsets))
+
+
+@pytest.mark.parametrize("kick", [0.3e-12, -0.3e-12])
+def test_pulse_table_known_answer(kick):
+    zero, shift_up, shift_down = 0.4e-12, 0.15, -0.11
+
+    def scale(width):
+        return 1.1 - 3e9 * width               # 1.082 at 6 ps down to 0.8 at 100 ps
+
+    separations, advances = pulse_points(zero, kick, shift_up, shift_down, scale)
+    widths, scales = pfd_prop.pulse_table(separations, advances, zero, kick, shift_up, 0.0, 1)
+    assert widths == pytest.approx(np.array([6, 25, 50, 100]) * 1e-12)
+    assert scales == pytest.approx(scale(widths))
+    widths, scales = pfd_prop.pulse_table(separations, advances, zero, kick, shift_down, 0.0, -1)
+    assert widths == pytest.approx(np.array([6, 50]) * 1e-12)
+    assert scales == pytest.approx(scale(widths))
+
+
+def test_pulse_table_order_and_dead_zone():
+    separations, advances = pulse_points(0.0, 0.0, 0.15, -0.11, lambda width: 0.9 + 0 * width)
+    order = np.array([7, 6, 5, 4, 3, 2, 1, 0])
+    widths, scales = pfd_prop.pulse_table(separations[order], advances[order], 0.0, 0.0, 0.15, 1e-12, 1)
+    assert widths == pytest.approx(np.array([5, 24, 49, 99]) * 1e-12)
+    assert scales == pytest.approx(0.9 * np.array([6, 25, 50, 100]) / np.array([5, 24, 49, 99]))
+
+
+def test_pulse_table_garbled():
+    separations, advances = pulse_points(0.0, 0.0, 0.15, -0.11, lambda width: 1 + 0 * width)
+    with pytest.raises(MeasureError):
+        pfd_prop.pulse_table(separations, advances, 0.0, 0.0, -0.15, 0.0, 1)     # shift of the wrong sign
+    with pytest.raises(MeasureError):
+        pfd_prop.pulse_table(separations, -advances, 0.0, 0.0, 0.15, 0.0, 1)     # the ring moves backwards
+    with pytest.raises(MeasureError):
+        pfd_prop.pulse_table(separations[:4], advances[:4], 0.0, 0.0, 0.15, 0.0, 1)   # no wide point
+    with pytest.raises(MeasureError):
+        pfd_prop.pulse_table(separations, advances[:-1], 0.0, 0.0, 0.15, 0.0, 1)
+    broken = advances.copy()
+    broken[4] = np.nan
+    with pytest.raises(MeasureError):
+        pfd_prop.pulse_table(separations, broken, 0.0, 0.0, 0.15, 0.0, 1)
+
+
 def test_path_dead_zone():
     separations = np.array([3, -3, 1, -1]) * 1e-12
     live = advance_model(separations, 0.1e-12, 0, 0.14, 0.11)

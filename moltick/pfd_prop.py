@@ -38,7 +38,7 @@ NEAR = 16e-12                      # zero points and anchors lie within this of 
 
 # Cycles of the model's detector run. There is no kick estimate before them, so the zero points
 # come first and drift by at most a few kicks. The wide pulses follow in the order a step decays.
-MODEL_ZERO_OFFSETS = (0.5e-12, -1e-12, 1.5e-12, -2.5e-12, 5e-12, -6e-12)
+MODEL_ZERO_OFFSETS = (0.5e-12, -1.5e-12, 2e-12, -4e-12, 6e-12, -8e-12)
 MODEL_WIDTHS = (100e-12, 50e-12, 25e-12, -50e-12)
 
 # Detector-only runs
@@ -129,29 +129,31 @@ def balance(separations, advances, zero):
     return float(kick), float(own_zero), float(line_up[0]), float(line_down[0])
 
 
-def pulse_table(separations, advances, zero, kick, shift, dead_zone, side):
+def pulse_table(separations, advances, zero, kick, slope, shift, dead_zone, side):
     """Widths and scales of the model's pulse table on one side of the arbiter's zero.
 
-    Each point beyond the zero gives the advance of its net pulse, the kick taken off, against
-    the held shift times the width beyond the dead zone. The table starts at the outermost point
-    within NEAR of the zero, which stands for the small pulses of lock, and goes on with every
-    point beyond NEAR."""
+    The table starts at the outermost point within NEAR of the zero with the side's own slope
+    there, which stands for the small pulses of lock and does not hang on where the zero lies
+    within its bracket. Every point beyond NEAR follows with the advance of its net pulse, the
+    kick taken off, over its width beyond the dead zone. Each gain is given against the held
+    shift."""
     separations = np.asarray(separations, dtype=float)
     advances = np.asarray(advances, dtype=float)
     if separations.size != advances.size or not np.all(np.isfinite(advances)):
         raise MeasureError("a pulse table needs one finite advance per separation")
-    if not shift * side > 0:
-        raise MeasureError("the held shift must have the sign of its side")
+    if not shift * side > 0 or not slope > 0:
+        raise MeasureError("the held shift must have the sign of its side and the slope must be positive")
     offsets = (separations - zero) * side
     near = np.flatnonzero((offsets > 0) & (offsets < NEAR))
     far = np.flatnonzero(offsets >= NEAR)
     if near.size == 0 or far.size == 0:
         raise MeasureError(f"the {'UP' if side > 0 else 'DN'} pulse table lacks a near or a wide point")
-    chosen = [near[np.argmax(offsets[near])]] + sorted(far, key=lambda index: offsets[index])
-    widths = offsets[chosen] - dead_zone
+    far = far[np.argsort(offsets[far])]
+    widths = np.concatenate([[offsets[near].max()], offsets[far]]) - dead_zone
     if np.any(widths <= 0) or np.any(np.diff(widths) <= 0):
         raise MeasureError("the pulse table widths do not rise beyond the dead zone")
-    scales = (advances[chosen] - kick) / (shift * widths)
+    gains = np.concatenate([[slope], (advances[far] - kick) * side / widths[1:]])
+    scales = gains / abs(shift)
     if np.any(scales <= 0):
         raise MeasureError(f"a {'UP' if side > 0 else 'DN'} pulse moves the ring the wrong way")
     return widths, scales
@@ -789,9 +791,9 @@ def model_detector(env, band, fine, divide=16, weights=tuple(range(1, 8)), weigh
     if np.any(up[list(weights)] <= 0) or np.any(down[list(weights)] >= 0):
         raise MeasureError("a held UP shift is not positive or a DN shift not negative")
     tables = {}
-    for side, name, shifts in ((1, "up", up), (-1, "dn", down)):
+    for side, name, shifts, slope in ((1, "up", up, figures["gain_up"]), (-1, "dn", down, figures["gain_down"])):
         tables[f"{name}_widths_s"], tables[f"{name}_scale"] = pulse_table(
-            figures["separations"], figures["advances"], figures["zero"], figures["kick"],
+            figures["separations"], figures["advances"], figures["zero"], figures["kick"], slope,
             shifts[weight], figures["path_dead_zone"], side)
     return dict(up_shift=up, dn_shift=down, kick_s=figures["kick"], reset_pulse_s=figures["reset"],
                 dead_zone_s=figures["path_dead_zone"], weight=weight, **tables)

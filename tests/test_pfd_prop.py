@@ -116,36 +116,38 @@ def test_pulse_table_known_answer(kick):
         return 1.1 - 3e9 * width               # 1.082 at 6 ps down to 0.8 at 100 ps
 
     separations, advances = pulse_points(zero, kick, shift_up, shift_down, scale)
-    widths, scales = pfd_prop.pulse_table(separations, advances, zero, kick, shift_up, 0.0, 1)
+    widths, scales = pfd_prop.pulse_table(separations, advances, zero, kick, 0.18, shift_up, 0.0, 1)
     assert widths == pytest.approx(np.array([6, 25, 50, 100]) * 1e-12)
-    assert scales == pytest.approx(scale(widths))
-    widths, scales = pfd_prop.pulse_table(separations, advances, zero, kick, shift_down, 0.0, -1)
+    assert scales == pytest.approx(np.concatenate([[0.18 / 0.15], scale(widths[1:])]))
+    widths, scales = pfd_prop.pulse_table(separations, advances, zero, kick, 0.165, shift_down, 0.0, -1)
     assert widths == pytest.approx(np.array([6, 50]) * 1e-12)
-    assert scales == pytest.approx(scale(widths))
+    assert scales == pytest.approx([0.165 / 0.11, scale(50e-12)])
 
 
 def test_pulse_table_order_and_dead_zone():
     separations, advances = pulse_points(0.0, 0.0, 0.15, -0.11, lambda width: 0.9 + 0 * width)
     order = np.array([7, 6, 5, 4, 3, 2, 1, 0])
-    widths, scales = pfd_prop.pulse_table(separations[order], advances[order], 0.0, 0.0, 0.15, 1e-12, 1)
+    widths, scales = pfd_prop.pulse_table(separations[order], advances[order], 0.0, 0.0, 0.15, 0.15, 1e-12, 1)
     assert widths == pytest.approx(np.array([5, 24, 49, 99]) * 1e-12)
-    assert scales == pytest.approx(0.9 * np.array([6, 25, 50, 100]) / np.array([5, 24, 49, 99]))
+    assert scales == pytest.approx([1.0, *(0.9 * np.array([25, 50, 100]) / np.array([24, 49, 99]))])
 
 
 def test_pulse_table_garbled():
     separations, advances = pulse_points(0.0, 0.0, 0.15, -0.11, lambda width: 1 + 0 * width)
     with pytest.raises(MeasureError):
-        pfd_prop.pulse_table(separations, advances, 0.0, 0.0, -0.15, 0.0, 1)     # shift of the wrong sign
+        pfd_prop.pulse_table(separations, advances, 0.0, 0.0, 0.15, -0.15, 0.0, 1)   # shift of the wrong sign
     with pytest.raises(MeasureError):
-        pfd_prop.pulse_table(separations, -advances, 0.0, 0.0, 0.15, 0.0, 1)     # the ring moves backwards
+        pfd_prop.pulse_table(separations, advances, 0.0, 0.0, -0.15, 0.15, 0.0, 1)   # falling slope
     with pytest.raises(MeasureError):
-        pfd_prop.pulse_table(separations[:4], advances[:4], 0.0, 0.0, 0.15, 0.0, 1)   # no wide point
+        pfd_prop.pulse_table(separations, -advances, 0.0, 0.0, 0.15, 0.15, 0.0, 1)   # the ring moves backwards
     with pytest.raises(MeasureError):
-        pfd_prop.pulse_table(separations, advances[:-1], 0.0, 0.0, 0.15, 0.0, 1)
+        pfd_prop.pulse_table(separations[:4], advances[:4], 0.0, 0.0, 0.15, 0.15, 0.0, 1)   # no wide point
+    with pytest.raises(MeasureError):
+        pfd_prop.pulse_table(separations, advances[:-1], 0.0, 0.0, 0.15, 0.15, 0.0, 1)
     broken = advances.copy()
     broken[4] = np.nan
     with pytest.raises(MeasureError):
-        pfd_prop.pulse_table(separations, broken, 0.0, 0.0, 0.15, 0.0, 1)
+        pfd_prop.pulse_table(separations, broken, 0.0, 0.0, 0.15, 0.15, 0.0, 1)
 
 
 def test_path_dead_zone():

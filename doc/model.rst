@@ -17,13 +17,30 @@ next feedback edge comes N ring cycles after this one, so::
 
     e[k+1] = e[k] + N * Tdco(c[k]) * (1 - y[k]) - T - p[k] - kick
 
-    p[k]   = s * max(|e[k] + n[k]| - dead_zone, 0)
-    s      = up_shift[w]  when e[k] + n[k] > 0   (UP, the ring speeds up)
-             dn_shift[w]  otherwise              (DN, negative, the ring slows down)
+    p[k]   = s(x) * x,    x = max(|e[k] + n[k]| - dead_zone, 0)
+    s(x)   = up_shift[w] * up_scale(x)   when e[k] + n[k] > 0   (UP, the ring speeds up)
+             dn_shift[w] * dn_scale(x)   otherwise              (DN, negative, the ring slows down)
 
 Here ``Tdco(c)`` is the ring period at the mean fine code ``c[k]`` over those N ring cycles, ``y[k]``
 is the ring's own fractional frequency noise over the cycle, ``n[k]`` is the timing noise of the
-detector and divider, and ``w`` is the proportional weight that the PROP table gives the band.
+detector and divider, ``w`` is the proportional weight that the PROP table gives the band, and
+``x`` is the width of the net pulse.
+
+The held shifts are measured with UP or DN high for most of a nanosecond, while the loop's pulses
+last a few ps in lock and up to about 100 ps after a step. A short pulse does not move the ring by
+the held shift times its width. The units switch and their plates follow over tens of ps, and
+where the pulse lands on the ring cycle matters too. The scales ``up_scale(x)`` and ``dn_scale(x)``
+correct for this. Each is a short table against the width, linear between its entries and held
+beyond either end, and without a table the scale is 1. The first entry is the slope of the ring
+advance against the separation over the points within 16 ps of the arbiter's zero, which is the
+gain the loop sees in lock. Each later entry is the ring advance of one net pulse of about 25, 50
+or 100 ps (UP) or 50 ps (DN), the kick taken off, over its width. Every entry is divided by the held
+shift at the weight of the run, so the same table serves the other weights and the other N.
+
+At ss_hot with weight 4 the detector run gave an UP scale of 1.12 at 7.6 ps, 0.89 at 32 ps, 0.95 at
+56 ps and 0.99 at 104 ps, and a DN scale of 1.42 at 2.7 ps and 1.21 at 42 ps. A 50 ps step then
+closes by 0.157 x 0.95 x 50 = 7.5 ps in the next cycle instead of 7.8 ps, and a 2 ps error in lock
+by 0.35 ps instead of 0.31 ps.
 
 The proportional path applies its gain to the net pulse only. Equal parts of the UP and DN
 pulses (the reset pulse) nearly cancel on the ring, and the pfd_prop bench measures what is left
@@ -103,6 +120,10 @@ benches fill them.
      - shift while UP or DN alone is high, by weight code
      - ``pfd_prop.model_detector``
      - +13.6% and -10.5% at weight 4
+   * - ``up_widths_s``, ``up_scale``, ``dn_widths_s``, ``dn_scale``
+     - gain of a net pulse against the held shift, by width, at the detector run's weight
+     - ``pfd_prop.model_detector``
+     - none (scale 1)
    * - ``kick_s``
      - ring advance a cycle from equal pulses at the arbiter's zero
      - ``pfd_prop.model_detector``
@@ -185,7 +206,8 @@ Figures
 
 Bandwidth
    ``bandwidth_mhz(params, divide)`` linearises the loop per reference cycle. The proportional
-   path has the gain ``g``, the mean of the UP and DN shifts, acting on the next edge, which
+   path has the gain ``g``, the mean of the UP and DN gains of small pulses (the shifts times the
+   first entries of the scale tables), acting on the next edge, which
    gives ``H(z) = g / (z - 1 + g)``. Its -3 dB point is where
    ``cos(2π f T) = (1 + (1 - g)² - 2 g²) / (2 (1 - g))``, 5.83 MHz for g = 0.136 (a test works
    this by hand). The integral path decides on a sign, so it has no gain of its own. Given the

@@ -1,6 +1,7 @@
 """Phase-domain model of the moltick loop."""
 
 import cmath
+import functools
 import math
 from collections import deque
 from dataclasses import dataclass, field
@@ -479,18 +480,23 @@ class Integral:
         return self.modulator.step(self.accumulator)
 
 
+@functools.lru_cache(maxsize=None)
+def cycle_turns(divide):
+    """exp(-2 pi j i / N) for ring cycles i = 0 to N of one reference cycle."""
+    return [cmath.exp(-2j * math.pi * index / divide) for index in range(divide + 1)]
+
+
 def fine_pattern(segments, mean_code, lsb, divide, first):
     """Coefficient at the reference frequency of the fractional frequency set by the fine code.
 
     segments holds (first ring cycle, last ring cycle, code) within one reference cycle, which
-    starts at ring cycle first and lasts divide ring cycles.
+    starts at ring cycle first and lasts divide ring cycles. Segment ends fall on whole ring cycles.
     """
-    turn = -2j * math.pi / divide
+    turns = cycle_turns(divide)
     coefficient = 0j
     for begin, stop, value in segments:
-        coefficient += -lsb * (value - mean_code) * (
-            cmath.exp(turn * (begin - first)) - cmath.exp(turn * (stop - first))) / (-turn * divide)
-    return coefficient
+        coefficient += (value - mean_code) * (turns[begin - first] - turns[stop - first])
+    return -lsb * coefficient / (2j * math.pi)
 
 
 def simulate(params, divide, cycles, start_error_s=100e-12, gear=3, preset=None, band=None,

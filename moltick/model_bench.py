@@ -67,7 +67,9 @@ def loop_parameters(env, transistor):
     """Model parameters for the transistor loop's own case.
 
     The loop's open-loop runs measured the fine step around its preset, and only that band is
-    simulated, so every row of the tuning table is that band's line through the preset.
+    simulated, so every row of the tuning table is that band's line through the preset. The
+    detector run uses the loop's own weight for its reference cycles, because the kick and the
+    pulse tables change with the weight and the loop holds weight 4 on every band.
     """
     preset = transistor["accumulator"] / 2 ** model.FRACTION_BITS
     target_period = loop.REFERENCE_PERIOD / transistor["divide"]

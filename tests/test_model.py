@@ -431,3 +431,54 @@ def test_model_error_fails_on_bad_records():
         model_error_pct(good, -good, 100 * PS)
     with pytest.raises(ValueError):
         model_error_pct(good, good, 0.0)
+
+
+# block runs for the model
+
+def test_drift_reuses_the_operating_points_run(monkeypatch, tmp_path):
+    # 4.000 and 3.990 GHz at the corner, 0.2% lower 20 C hotter, so the drift is -100 ppm/C
+    from moltick import osc
+    calls = []
+
+    def measure(env, timer, snapshot, guess, points, tag, precise=False, step=None, temperature=None,
+                first_settle=None):
+        calls.append((tag, temperature, snapshot))
+        return [4.000e9 * 0.998, 3.990e9 * 0.998]
+
+    def settle(*args, **kwargs):
+        raise AssertionError("the operating point's settled state must be reused")
+
+    monkeypatch.setattr(osc, "measure_points", measure)
+    monkeypatch.setattr(osc, "settle", settle)
+    monkeypatch.setenv("SIGNOFF_TEMP", "25")
+    env = {"folder": tmp_path, "osc_settled": ({"r1": 0.1}, 4e9),
+           "osc_precise": (4, 64, 4.000e9, 3.990e9, "guess")}
+    drift = osc.model_drift(env, 4, 64.5)
+    assert drift == pytest.approx(-0.002 / 20, rel=1e-9)
+    assert calls == [("drift_other", 45.0, {"r1": 0.1})]
+
+    # another code needs its own runs
+    calls.clear()
+    with pytest.raises(AssertionError):
+        osc.model_drift(env, 4, 70.5)
+    assert calls == []
+
+
+def test_tuning_reuses_the_operating_points_settled_state(monkeypatch, tmp_path):
+    from moltick import osc
+    seen = []
+
+    def sweep(env, timer, snapshot, guess, codes):
+        seen.append((snapshot, guess(*osc.START), codes))
+        return np.ones((16, len(codes)))
+
+    def settle(*args, **kwargs):
+        raise AssertionError("the operating point's settled state must be reused")
+
+    monkeypatch.setattr(osc, "sweep", sweep)
+    monkeypatch.setattr(osc, "settle", settle)
+    table = osc.model_tuning({"folder": tmp_path, "osc_settled": ({"r1": 0.1}, 4e9)}, codes=(0, 128))
+    assert seen == [({"r1": 0.1}, pytest.approx(0.25e-9), (0, 128))]
+    assert table["tuning_codes"].tolist() == [0.0, 128.0]
+    with pytest.raises(AssertionError):
+        osc.model_tuning({"folder": tmp_path}, codes=(0, 128))

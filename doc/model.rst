@@ -15,7 +15,7 @@ We take the reference as ideal, rising at every multiple of ``T`` = 4 ns, and ca
 ``e[k] = t_fb[k] - t_ref[k]`` the phase error of cycle k (positive when the feedback is late). The
 next feedback edge comes N ring cycles after this one, so::
 
-    e[k+1] = e[k] + N * Tdco(c[k]) * (1 - y[k]) - T - p[k] - kick
+    e[k+1] = e[k] + N * Tdco(c[k]) * (1 - y[k] - z[k]) - T - p[k] - kick
 
     p[k]   = s(x) * x,    x = max(|e[k] + n[k]| - dead_zone, 0)
     s(x)   = up_shift[w] * up_scale(x)   when e[k] + n[k] > 0   (UP, the ring speeds up)
@@ -24,7 +24,8 @@ next feedback edge comes N ring cycles after this one, so::
 Here ``Tdco(c)`` is the ring period at the mean fine code ``c[k]`` over those N ring cycles, ``y[k]``
 is the ring's own fractional frequency noise over the cycle, ``n[k]`` is the timing noise of the
 detector and divider, ``w`` is the proportional weight that the PROP table gives the band, and
-``x`` is the width of the net pulse.
+``x`` is the width of the net pulse. ``z[k]`` is the ring's own settling after a cold start, which
+only the comparison with the transistor loop uses (see below), and is zero everywhere else.
 
 The held shifts are measured with UP or DN high for most of a nanosecond, while the loop's pulses
 last a few ps in lock and up to about 100 ps after a step. A short pulse does not move the ring by
@@ -41,6 +42,14 @@ At ss_hot with weight 4 the detector run gave an UP scale of 1.12 at 7.6 ps, 0.8
 56 ps and 0.99 at 104 ps, and a DN scale of 1.42 at 2.7 ps and 1.21 at 42 ps. A 50 ps step then
 closes by 0.157 x 0.95 x 50 = 7.5 ps in the next cycle instead of 7.8 ps, and a 2 ps error in lock
 by 0.35 ps instead of 0.31 ps.
+
+The transistor loop starts about 8.5 ns after a cold start, and its preset comes from
+open-loop runs measured 5 to 8 ns after theirs. At ss_hot the ring is still slowing down then,
+by a few hundred ppm over the next tens of ns, which the loop takes up with its integral path and
+a model with a fixed tuning does not. The detector run measures this as the ring period at rest
+between its reference cycles, against the period just after its settled start (6 ns after a
+cold start), and ``z[k]`` follows that table at the time of cycle k, held at its last value
+beyond the run. At ss_hot it reached -330 ppm at 43 ns, while at tt it stayed within 15 ppm.
 
 The proportional path applies its gain to the net pulse only. Equal parts of the UP and DN
 pulses (the reset pulse) nearly cancel on the ring, and the pfd_prop bench measures what is left
@@ -124,6 +133,10 @@ benches fill them.
      - gain of a net pulse against the held shift, by width, at the detector run's weight
      - ``pfd_prop.model_detector``
      - none (scale 1)
+   * - ``settling_s``, ``settling``
+     - fractional frequency change of the ring at rest against the time since its cold start
+     - ``pfd_prop.model_detector``, used for the transistor loop only
+     - none
    * - ``kick_s``
      - ring advance a cycle from equal pulses at the arbiter's zero
      - ``pfd_prop.model_detector``

@@ -42,13 +42,15 @@ class Parameters:
     up_scale: np.ndarray = field(default_factory=lambda: np.zeros(0))  # (M,) advance / (up_shift * width)
     dn_widths_s: np.ndarray = field(default_factory=lambda: np.zeros(0))  # (L,) net DN pulse widths
     dn_scale: np.ndarray = field(default_factory=lambda: np.zeros(0))  # (L,) advance / (dn_shift * width)
+    settling_s: np.ndarray = field(default_factory=lambda: np.zeros(0))  # (J,) time since the ring's cold start
+    settling: np.ndarray = field(default_factory=lambda: np.zeros(0))  # (J,) fractional frequency change at rest
 
     def __post_init__(self):
         self.tuning_codes = np.asarray(self.tuning_codes, dtype=float)
         self.tuning_hz = np.asarray(self.tuning_hz, dtype=float)
         self.up_shift = np.asarray(self.up_shift, dtype=float)
         self.dn_shift = np.asarray(self.dn_shift, dtype=float)
-        for name in ("up_widths_s", "up_scale", "dn_widths_s", "dn_scale"):
+        for name in ("up_widths_s", "up_scale", "dn_widths_s", "dn_scale", "settling_s", "settling"):
             setattr(self, name, np.asarray(getattr(self, name), dtype=float))
         codes = self.tuning_codes
         if codes.ndim != 1 or codes.size < 2 or np.any(np.diff(codes) <= 0):
@@ -70,6 +72,10 @@ class Parameters:
                 raise ValueError("pulse table widths must be positive and increasing")
             if not np.all(np.isfinite(scales)) or np.any(scales <= 0):
                 raise ValueError("pulse table scales must be positive and finite")
+        if self.settling_s.ndim != 1 or self.settling.shape != self.settling_s.shape:
+            raise ValueError("settling needs one frequency change a time")
+        if np.any(np.diff(self.settling_s) <= 0) or not np.all(np.isfinite(self.settling)):
+            raise ValueError("settling times must increase and its changes be finite")
         if len(self.prop_table) != 4 or any(not 0 <= weight <= 7 for weight in self.prop_table):
             raise ValueError("prop_table must hold four weights of 0 to 7")
         scalars = [self.reference_period_s, self.drift_per_c, self.kick_s, self.reset_pulse_s,
@@ -500,12 +506,13 @@ def fine_pattern(segments, mean_code, lsb, divide, first):
 
 
 def simulate(params, divide, cycles, start_error_s=100e-12, gear=3, preset=None, band=None,
-             weight=None, noise=True, seed=1, relock=False, drift_c=0.0):
+             weight=None, noise=True, seed=1, relock=False, drift_c=0.0, start_s=None):
     """Phase error and fine code per reference cycle, with the PFD on and the counter running.
 
     The reference rises at k T. Edge k of the feedback comes N ring cycles after edge k-1, at
     the mean fine code over those cycles, less the ring advance of the proportional pulse and
-    the kick that followed edge k-1, plus the ring's own noise.
+    the kick that followed edge k-1, plus the ring's own noise. Given start_s, the time of the
+    first reference edge since the ring's cold start, the ring also follows its settling table.
     """
     if divide % 2 or not 12 <= divide <= 20:
         raise ValueError(f"divide {divide} is not one of 12 to 20 in steps of 2")
@@ -527,6 +534,8 @@ def simulate(params, divide, cycles, start_error_s=100e-12, gear=3, preset=None,
     flicker = PinkNoise(white_level * params.flicker_corner_hz if "flicker" in sources else 0.0, seed + 1)
     detector = WhiteNoise(params.detector_noise_s if "detector" in sources else 0.0, seed + 2)
     ring_noise = white.take(cycles) + flicker.take(cycles)
+    if start_s is not None and params.settling_s.size:
+        ring_noise += np.interp(start_s + period * np.arange(cycles), params.settling_s, params.settling)
     detector_noise = detector.take(cycles)
 
     # tuning of this band as period against code

@@ -37,14 +37,17 @@ def scaled_for(params, divide, shift_hz):
     return dataclasses.replace(params, up_shift=params.up_shift * ratio, dn_shift=params.dn_shift * ratio)
 
 
-def detector_values(env, band, fine, weights, weight=None):
+def detector_values(env, band, fine, weights, weight=None, settling=False):
     detector = pfd_prop.model_detector(env, band, fine, divide=DESIGN_DIVIDE, weights=weights, weight=weight)
     names = ("up_shift", "dn_shift", "kick_s", "reset_pulse_s", "dead_zone_s",
-             "up_widths_s", "up_scale", "dn_widths_s", "dn_scale")
+             "up_widths_s", "up_scale", "dn_widths_s", "dn_scale") + (("settling_s", "settling") if settling else ())
     print("pulse tables: " + ", ".join(
         f"{side} " + " ".join(f"{width * 1e12:.1f} ps x{scale:.3f}"
                               for width, scale in zip(detector[f"{side}_widths_s"], detector[f"{side}_scale"]))
         for side in ("up", "dn")), file=sys.stderr)
+    print("ring settling: " + " ".join(f"{change * 1e6:.0f} ppm at {time * 1e9:.1f} ns"
+                                       for time, change in zip(detector["settling_s"], detector["settling"])),
+          file=sys.stderr)
     return {name: detector[name] for name in names}
 
 
@@ -69,14 +72,16 @@ def loop_parameters(env, transistor):
     The loop's open-loop runs measured the fine step around its preset, and only that band is
     simulated, so every row of the tuning table is that band's line through the preset. The
     detector run uses the loop's own weight for its reference cycles, because the kick and the
-    pulse tables change with the weight and the loop holds weight 4 on every band.
+    pulse tables change with the weight and the loop holds weight 4 on every band. The loop starts
+    a few ns after a cold start, so the ring's settling measured in the same run comes along.
     """
     preset = transistor["accumulator"] / 2 ** model.FRACTION_BITS
     target_period = loop.REFERENCE_PERIOD / transistor["divide"]
     periods = target_period * (1 + transistor["lsb"] * (np.array(TUNING_CODES) - preset))
     tuning_hz = np.tile(1 / periods, (16, 1))
     return model.Parameters(tuning_codes=np.array(TUNING_CODES, dtype=float), tuning_hz=tuning_hz,
-                            **detector_values(env, transistor["band"], preset, (loop.WEIGHT,), loop.WEIGHT))
+                            **detector_values(env, transistor["band"], preset, (loop.WEIGHT,), loop.WEIGHT,
+                                              settling=True))
 
 
 def worst_bandwidth(values):
@@ -133,13 +138,28 @@ def write_noise_record(path, params):
     return {f"jitter_{source}_ps": entry["ps"] for source, entry in breakdown.items()}
 
 
+def first_reference_edge(path):
+    """Time of the first reference edge of the loop record, from the cold start."""
+    with open(path) as table:
+        header = table.readline().strip().split(",")
+        fields = table.readline().strip().split(",")
+    try:
+        edge = float(fields[header.index("reference_s")])
+    except (ValueError, IndexError) as error:
+        raise ValueError(f"{path}: no first reference edge") from error
+    if not 0 < edge < 1e-6:
+        raise ValueError(f"{path}: first reference edge at {edge} s")
+    return edge
+
+
 def loop_comparison(env, transistor, params):
     """The model run from the transistor loop's own start, and model_error_pct against it."""
     band, divide = transistor["band"], transistor["divide"]
     preset = transistor["accumulator"] / 2 ** model.FRACTION_BITS
     errors = np.asarray(transistor["errors_s"], dtype=float)
     run = model.simulate(params, divide, errors.size, start_error_s=errors[0], gear=loop.GEAR_TRACK,
-                         preset=preset, band=band, weight=loop.WEIGHT, noise=False, seed=SEED)
+                         preset=preset, band=band, weight=loop.WEIGHT, noise=False, seed=SEED,
+                         start_s=first_reference_edge(env["folder"] / "loop_cycles.csv"))
     with open(env["folder"] / "model_loop.csv", "w") as table:
         table.write("cycle,transistor_ps,model_ps\n")
         for index, (measured, modelled) in enumerate(zip(errors, run.errors_s)):

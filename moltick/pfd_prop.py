@@ -515,6 +515,25 @@ def measure_cycles(record, vdd, period, count):
     return cycles
 
 
+def rest_drift(ring_edges, cycles, period):
+    """Ring period at rest between the cycles of a run, as a fractional change from the pre-run's
+    period, at the middle of each gap. The gaps are those that measure_cycles fits for the
+    advance, so the plates have settled after each pulse."""
+    edges = np.asarray(ring_edges, dtype=float)
+    if not period > 0 or len(cycles) < 2:
+        raise MeasureError("rest drift needs a period and two cycles or more")
+    times, changes = [], []
+    for cycle, following in zip(cycles, cycles[1:]):
+        chosen = edges[(edges > cycle["end"] + PLATE_SETTLE_PERIODS * period)
+                       & (edges < following["first"] - 0.3 * period)]
+        if chosen.size < 3:
+            raise MeasureError(f"{chosen.size} ring edges at rest after the cycle at {cycle['first']:.4e} s")
+        numbers = np.arange(chosen.size)
+        times.append(float(np.mean(chosen)))
+        changes.append(float(np.polyfit(numbers, chosen, 1)[0] / period - 1))
+    return np.array(times), np.array(changes)
+
+
 # Runs of the detector alone
 
 DETECTOR_STEP = 2e-12
@@ -748,7 +767,8 @@ def detector_figures(env, band, fine, divide, seed, kick, hold_weights, with_swe
                    reset=float(np.mean(resets)),
                    path_dead_zone=path_dead_zone(separations[near], advances[near], zero),
                    shifts=held_shifts(record, env["vdd"], windows) if hold_weights else {},
-                   cycles=cycles, separations=separations, advances=advances)
+                   cycles=cycles, separations=separations, advances=advances,
+                   ring_edges=lock.rising_edges(record["time"], record["ring"], env["vdd"] / 2))
     return figures
 
 
@@ -769,8 +789,8 @@ def gain_sweep(env, band, fine, divide, seed, weight, fractions=None):
 
 
 def model_detector(env, band, fine, divide=16, weights=tuple(range(1, 8)), weight=None):
-    """Shifts by weight, kick at the arbiter's zero, reset pulse, dead zone and the pulse tables,
-    for the model.
+    """Shifts by weight, kick at the arbiter's zero, reset pulse, dead zone, the pulse tables and
+    the ring's settling at rest, for the model.
 
     The reference cycles run at the given weight (the PROP table's for the band unless given),
     which must be one of the held weights. Only the weights asked for are held, each hold costing
@@ -796,8 +816,11 @@ def model_detector(env, band, fine, divide=16, weights=tuple(range(1, 8)), weigh
         tables[f"{name}_widths_s"], tables[f"{name}_scale"] = pulse_table(
             figures["separations"], figures["advances"], figures["zero"], figures["kick"], slope,
             shifts[weight], figures["path_dead_zone"], side)
+    # the ring's own settling, timed from the cold start of the settling run
+    times, changes = rest_drift(figures["ring_edges"], figures["cycles"], figures["period"])
     return dict(up_shift=up, dn_shift=down, kick_s=figures["kick"], reset_pulse_s=figures["reset"],
-                dead_zone_s=figures["path_dead_zone"], weight=weight, **tables)
+                dead_zone_s=figures["path_dead_zone"], weight=weight, settling_s=SETTLE_STOP + times,
+                settling=1 / (1 + changes) - 1, **tables)
 
 
 def child_cpu():

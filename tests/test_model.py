@@ -126,6 +126,24 @@ def test_first_cycles_follow_the_pulse_tables(typical):
     assert early.errors_s[1] == pytest.approx((-100 + 21 - 0.35) * PS, abs=0.6 * PS)
 
 
+def test_settling_slows_the_ring_from_its_start_time(typical):
+    # 0.1% slower from 20 ns after the cold start, nothing before 10 ns
+    params = dataclasses.replace(typical, settling_s=[10e-9, 20e-9], settling=[0.0, -1e-3])
+    plain = simulate(typical, 16, 3, start_error_s=50 * PS, noise=False)
+    before = simulate(params, 16, 3, start_error_s=50 * PS, noise=False, start_s=5e-9)
+    between = simulate(params, 16, 3, start_error_s=50 * PS, noise=False, start_s=11e-9)
+    late = simulate(params, 16, 3, start_error_s=50 * PS, noise=False, start_s=40e-9)
+    unset = simulate(params, 16, 3, start_error_s=50 * PS, noise=False)
+    assert before.errors_s[1] == pytest.approx(plain.errors_s[1], abs=1e-18)
+    assert between.errors_s[1] - plain.errors_s[1] == pytest.approx(0.1e-3 * 4e-9, rel=0.01)
+    assert late.errors_s[1] - plain.errors_s[1] == pytest.approx(1e-3 * 4e-9, rel=0.01)
+    assert np.array_equal(unset.errors_s, plain.errors_s)
+    with pytest.raises(ValueError):
+        dataclasses.replace(typical, settling_s=[20e-9, 10e-9], settling=[0.0, -1e-3])
+    with pytest.raises(ValueError):
+        dataclasses.replace(typical, settling_s=[10e-9], settling=[0.0, -1e-3])
+
+
 def test_bandwidth_takes_the_small_pulse_gain(typical):
     doubled = dataclasses.replace(typical, up_widths_s=[5 * PS, 50 * PS], up_scale=[2.0, 1.0],
                                   dn_widths_s=[5 * PS, 50 * PS], dn_scale=[2.0, 1.0])
@@ -482,3 +500,17 @@ def test_tuning_reuses_the_operating_points_settled_state(monkeypatch, tmp_path)
     assert table["tuning_codes"].tolist() == [0.0, 128.0]
     with pytest.raises(AssertionError):
         osc.model_tuning({"folder": tmp_path}, codes=(0, 128))
+
+
+def test_first_reference_edge_of_the_loop_record(tmp_path):
+    from moltick import model_bench
+    path = tmp_path / "loop_cycles.csv"
+    path.write_text("cycle,reference_s,phase_error_ps,code\n0,8.544400e-09,100.6639,78.50098\n"
+                    "1,1.254440e-08,85.8026,78.50098\n")
+    assert model_bench.first_reference_edge(path) == pytest.approx(8.5444e-9)
+    path.write_text("cycle,reference_s,phase_error_ps,code\n0,nan,100.6639,78.50098\n")
+    with pytest.raises(ValueError):
+        model_bench.first_reference_edge(path)
+    path.write_text("cycle,phase_error_ps,code\n0,100.6639,78.50098\n")
+    with pytest.raises(ValueError):
+        model_bench.first_reference_edge(path)

@@ -267,3 +267,38 @@ def test_side_sweep_anchor_and_points():
     assert sorted(separations) == pytest.approx([-250e-12, -125e-12, -5e-12])
     with pytest.raises(MeasureError):
         pfd_prop.side_sweep(cycles[:4], 0.5e-12, 1)
+
+
+# ring settling between cycles
+
+def settling_edges(period, slow_per_s, stop):
+    """Ring edges whose period, taken at the middle of each cycle, grows by slow_per_s of itself a second."""
+    edges, now = [], 0.0
+    while now < stop:
+        edges.append(now)
+        now += period * (1 + slow_per_s * (now + period / 2))
+    return np.array(edges)
+
+
+def test_rest_drift_known_answer():
+    period = 250e-12
+    edges = settling_edges(period, 2e4, 13e-9)          # 20 ppm more a ns
+    cycles = [dict(first=at, end=at + 0.1e-9) for at in (1e-9, 5e-9, 9e-9, 12.5e-9)]
+    times, changes = pfd_prop.rest_drift(edges, cycles, period)
+    assert times.size == 3
+    assert np.all(np.diff(times) > 0)
+    assert changes == pytest.approx(2e4 * times, abs=2e-7)
+    faster = settling_edges(period, -2e4, 13e-9)
+    assert pfd_prop.rest_drift(faster, cycles, period)[1] == pytest.approx(-2e4 * times, abs=2e-7)
+
+
+def test_rest_drift_garbled():
+    period = 250e-12
+    edges = settling_edges(period, 0.0, 13e-9)
+    cycles = [dict(first=at, end=at + 0.1e-9) for at in (1e-9, 5e-9)]
+    with pytest.raises(MeasureError):
+        pfd_prop.rest_drift(edges, cycles[:1], period)
+    with pytest.raises(MeasureError):
+        pfd_prop.rest_drift(edges, cycles, 0.0)
+    with pytest.raises(MeasureError):
+        pfd_prop.rest_drift(edges[edges < 2e-9], cycles, period)     # no edges in the gap

@@ -38,9 +38,9 @@ gain the loop sees in lock. Each later entry is the ring advance of one net puls
 or 100 ps (UP) or 50 ps (DN), the kick taken off, over its width. Every entry is divided by the held
 shift at the weight of the run, so the same table serves the other weights and the other N.
 
-At ss_hot with weight 4 the detector run gave an UP scale of 1.12 at 7.6 ps, 0.89 at 32 ps, 0.95 at
-56 ps and 0.99 at 104 ps, and a DN scale of 1.42 at 2.7 ps and 1.21 at 42 ps. A 50 ps step then
-closes by 0.157 x 0.95 x 50 = 7.5 ps in the next cycle instead of 7.8 ps, and a 2 ps error in lock
+At ss_hot with weight 4 the detector run gave an UP scale of 1.13 at 8.9 ps, 0.89 at 32 ps, 0.95 at
+56 ps and 0.99 at 105 ps, and a DN scale of 1.40 at 4.5 ps and 1.21 at 42 ps. A 50 ps step then
+closes by 0.157 x 0.94 x 50 = 7.4 ps in the next cycle instead of 7.8 ps, and a 2 ps error in lock
 by 0.35 ps instead of 0.31 ps.
 
 The transistor loop starts about 8.5 ns after a cold start, and its preset comes from

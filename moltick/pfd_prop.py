@@ -32,9 +32,10 @@ HOLD_WINDOW = 1e-9
 SWEEP_FRACTIONS = {12: (1 / 3, 2 / 3, 1.0), 16: (0.5, 1.0), 20: (0.5, 1.0)}
 # Separations around the arbiter's zero for the kick and the balance point. An enabled PFD delays
 # fb by about 0.7 ps, and an error in the kick estimate moves later cycles further, by up to 5 ps
-# at ss_hot with doubled wires, so the set is wide and its small members come first. A pair at
-# 4 and -5 ps moved the kick by less than 0.01 ps at any corner, so it is left out.
-ZERO_OFFSETS = (0.5e-12, -1e-12, 1.5e-12, -2.5e-12, 8e-12, -9e-12)
+# at ss_hot with doubled wires, so the set is wide and its small members come first. Without
+# the pair at 4 and -5 ps the kick moved by less than 0.01 ps, but the slopes of the lines moved
+# by 2 to 4%, because the outer points then land elsewhere.
+ZERO_OFFSETS = (0.5e-12, -1e-12, 1.5e-12, -2.5e-12, 4e-12, -5e-12, 8e-12, -9e-12)
 NEAR = 16e-12                      # zero points and anchors lie within this of the arbiter's zero
 
 # Cycles of the model's detector run. There is no kick estimate before them, so the zero points

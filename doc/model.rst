@@ -254,6 +254,12 @@ Agreement with the transistors
    because a gain error hides in the first. 0.90\ :sup:`k` against 0.94\ :sup:`k` differ by at most
    19% of the start but decay 70% faster, so they fail a 20% limit.
 
+   At ss_hot the held shifts alone gave 38.5%. Running the detector's cycles at the loop's weight 4
+   (the PROP table gives band 1 weight 3) and the pulse tables brought it to 28.1%, and the ring's
+   settling to 12.6%. At tt the figure is 7.1%. At ff_cold it is 13.9%, against 11.1% with the held
+   shifts, because the settling measured there (+16 to +96 ppm) scatters with the pulses before each
+   gap and the loop's ring does not follow it.
+
 Run time
 --------
 

@@ -133,8 +133,10 @@ def static_controls(vdd, counter_reset_end=None, pfd_on=True):
     return text
 
 
-def ring_start(vdd):
-    return f".ic v(xtop.r1)=0 v(xtop.r2)={vdd} v(xtop.r3)=0\n"
+def ring_start(env):
+    """The ring's kick, with the current reference and its filter started settled."""
+    text = f".ic v(xtop.r1)=0 v(xtop.r2)={env['vdd']} v(xtop.r3)=0\n"
+    return text + spice.bias_lines(spice.bias_seed(env), "xtop.xiref", "xtop.hdr_bias", "xtop.xdco.xring")
 
 
 # Open-loop tuning
@@ -152,7 +154,7 @@ def open_loop_frequency(env, band, code, tag, precise=False):
     for index, value in enumerate(bits(band, 4)):
         deck += static_input(f"band{index}", value)
     deck += "\n* DUT\n" + top_instance(fine_nodes, band_nodes) + "\n"
-    deck += "\n* Control\n" + ring_start(env["vdd"])
+    deck += "\n* Control\n" + ring_start(env)
     stop = PRECISE_STOP if precise else OPEN_LOOP_STOP
     deck += f"""
 .control
@@ -319,7 +321,7 @@ def closed_loop_deck(env, band, accumulator, reference_start, stop, tag, probes)
     deck += "r_ref ref_src ref_pin 200\n"
     deck += logic_part(env["vdd"], band, accumulator, enable)
     deck += "\n* DUT\n" + top_instance(fine_nodes, band_nodes) + "\n"
-    deck += "\n* Control\n" + ring_start(env["vdd"])
+    deck += "\n* Control\n" + ring_start(env)
     deck += f"""
 .control
 save {' '.join(probes)}

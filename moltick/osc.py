@@ -201,12 +201,15 @@ def seed_for(snapshot, band, code):
     return seed
 
 
-def start_lines(seed, vdd):
+def start_lines(env, seed, temperature=None):
     """A cold start kicks the ring. A seeded start holds every node at its settled value for the
-    operating point, so the transient begins with the ring running."""
+    operating point, so the transient begins with the ring running. Both take the current reference
+    and its filter from an operating point at the run's temperature, because the filter settles over
+    microseconds and would carry a seed from another temperature through the whole run."""
+    bias = spice.bias_values(spice.bias_seed(env, temperature), "xiref", "hdr_bias", "xdco.xring")
     if not seed:
-        return f".ic v(r1)=0 v(r2)={vdd} v(r3)=0\n"
-    return "".join(f".ic v({node})={value:.6g}\n" for node, value in seed.items())
+        seed = {"r1": 0.0, "r2": env["vdd"], "r3": 0.0}
+    return "".join(f".ic v({node})={value:.6g}\n" for node, value in {**seed, **bias}.items())
 
 
 def dco_deck(env, segments, tag, seed, step, temperature=None, keep_all=0.0):
@@ -243,7 +246,7 @@ def dco_deck(env, segments, tag, seed, step, temperature=None, keep_all=0.0):
     deck += "xout r1 clk_out tap supply 0 outbuf\ncload clk_out 0 20f\n"
     deck += "xhalf tap supply half half_b supply 0 div2\nxquarter half supply clk_sd clk_sd_b supply 0 div2\n"
 
-    deck += "\n* Start\n" + start_lines(seed, vdd)
+    deck += "\n* Start\n" + start_lines(env, seed, temperature)
     if keep_all:
         saved, window = "all", f" {stop - keep_all:.6e} {step:.3e}"
     else:

@@ -256,35 +256,11 @@ def reference_source(rises, period, vdd):
     return loop.wrapped(f"v_ref ref_src 0 pwl({text})") + f"r_ref ref_src ref_pin {SOURCE_OHMS}\n"
 
 
-def bias_seed(env):
-    """Settled current-reference nodes, from an operating point of that block alone."""
-    deck = f"""moltick current reference operating point
-.include {env['header']}
-.include {env['netlist']}
-vsupply supply 0 {env['vdd']}
-xiref supply hdr_bias supply 0 iref
-.control
-op
-print v(hdr_bias) v(xiref.a) v(xiref.b) v(xiref.x) v(xiref.st)
-.endc
-.end
-"""
-    log = spice.run(deck, env["folder"], "bias")
-    seed = {}
-    for node in ("hdr_bias", "xiref.a", "xiref.b", "xiref.x", "xiref.st"):
-        found = [line.split("=")[1] for line in log.splitlines()
-                 if line.strip().lower().startswith(f"v({node}) =")]
-        if not found:
-            raise MeasureError(f"no operating point for {node}")
-        seed[node] = float(found[-1])
-    return seed
-
-
 def settled_state(env, band, fine, weight):
     """Node voltages of the IP after a cold start has settled at N = 16 with the PFD off.
 
     Every later run starts from them, so none of them waits for the bank plates to pump up."""
-    seed = {"cold": True, "bias": bias_seed(env)}
+    seed = {"cold": True}
     deck = dco_deck(env, band, fine, DIVIDE, [(0, weight)], [(0, 0), (COUNTER_RELEASE, 1)], [(0, 0)], [],
                     SETTLE_STOP, "settle", seed, [])
     spice.run(deck, env["folder"], "settle")
@@ -324,8 +300,7 @@ def dco_deck(env, band, fine, divide, weights, counter, enable, rises, stop, tag
     deck += "\n* DUT\n" + loop.top_instance(fine_nodes, band_nodes) + "\n"
     deck += "\n* Start\n"
     if seed.get("cold"):
-        deck += loop.ring_start(vdd)
-        deck += "".join(f".ic v(xtop.{node})={value:.6f}\n" for node, value in seed["bias"].items())
+        deck += loop.ring_start(env)
         analysis, saved = f"tran {STEP:.3e} {stop:.6e} {stop - STEP:.6e} {STEP:.3e} uic", "all"
     else:
         deck += "".join(f".ic v({node})={value:.6g}\n" for node, value in seed["nodes"].items())

@@ -106,10 +106,11 @@ vcontrol vctl 0 {vdd}
     return deck
 
 
-def transient_control(step, stop, tag, probes, start_vdd=None):
-    """Control part of a transient from uic; start_vdd sets the ring's starting kick, and without
-    it every node starts low."""
-    text = "" if start_vdd is None else f".ic v(r1)=0 v(r2)={start_vdd} v(r3)=0\n"
+def transient_control(env, step, stop, tag, probes, kick=True):
+    """Control part of a transient from uic, with the bias settled. Without the kick every ring
+    node starts low."""
+    text = f".ic v(r1)=0 v(r2)={env['vdd']} v(r3)=0\n" if kick else ""
+    text += spice.bias_lines(spice.bias_seed(env))
     text += f"""
 * Control
 .option method=trap
@@ -441,7 +442,7 @@ def model_noise(env, band, fine):
     # period at a coarse step, to place the kicks
     probes = ["v(r1)", "i(vdco)"]
     deck = dco_deck(env, band, fine, "moltick ring period") + transient_control(
-        PERIOD_STEP, PERIOD_STOP, "ring_noise_period", probes, start_vdd=vdd)
+        env, PERIOD_STEP, PERIOD_STOP, "ring_noise_period", probes)
     data = run_transient(env, deck, "ring_noise_period", probes, PERIOD_STOP)
     period_guess = ring_period(data[:, 0], data[:, 1], vdd / 2, PERIOD_STOP - 1e-9)
     window = data[:, 0] > PERIOD_STOP - 2 * period_guess
@@ -454,7 +455,7 @@ def model_noise(env, band, fine):
     stop = kicks[-1] + 2.5 * period_guess
     probes = ["v(r1)", "v(r2)", "v(r3)", "i(vdco)"]
     deck = dco_deck(env, band, fine, "moltick ring kicks") + "\n* Kicks\n" + kick_source(kicks, signs, amplitude)
-    deck += transient_control(STEP, stop, "ring_noise_kicks", probes, start_vdd=vdd)
+    deck += transient_control(env, STEP, stop, "ring_noise_kicks", probes)
     data = run_transient(env, deck, "ring_noise_kicks", probes, stop)
     time_axis, nodes, current = data[:, 0], data[:, 1:4].T, data[:, 4]
 
@@ -512,6 +513,12 @@ def model_noise(env, band, fine):
     shared = np.array([is_shared(label) for label in labels])
     white, flicker = phase_noise(sensitivity_grid, *sources, shared)
     stages_white, _ = phase_noise(sensitivity_grid, *(rows[~shared] for rows in sources), shared[~shared])
+    each = []
+    for index, label in enumerate(labels):
+        alone, _ = phase_noise(sensitivity_grid, *(rows[index:index + 1] for rows in sources), shared[index:index + 1])
+        each.append((alone, label))
+    largest = [(label, single_sideband_dbc(alone, OFFSET_HZ)) for alone, label in sorted(each, reverse=True)[:5]
+               if alone > 0]
     return {
         "white_dbc_hz": single_sideband_dbc(white, OFFSET_HZ),
         "flicker_corner_hz": flicker / white,
@@ -521,6 +528,7 @@ def model_noise(env, band, fine):
         "q_max_c": float(q_max),
         "period_s": float(period),
         "fit_residual_s": residual,
+        "largest_sources": largest,
     }
 
 
@@ -564,17 +572,23 @@ def restart_time(edges, wake, tolerance=RESTART_TOLERANCE):
     return edges[first] - wake, held
 
 
-def model_restart(env, band, fine):
-    """Seconds from hdr_off falling until the ring's period is within 0.1% of its held value.
+def restart_run(env, band, fine):
+    """Seconds from hdr_off falling until the ring's period is within 0.1% of its held value, and
+    that held period.
 
     The ring starts from standby with every node low and the iref running."""
     probes = ["v(r1)"]
     deck = dco_deck(env, band, fine, "moltick ring restart", standby_until=STANDBY_TIME)
-    deck += transient_control(RESTART_STEP, RESTART_STOP, "ring_noise_restart", probes)
+    deck += transient_control(env, RESTART_STEP, RESTART_STOP, "ring_noise_restart", probes, kick=False)
     data = run_transient(env, deck, "ring_noise_restart", probes, RESTART_STOP)
     wake = STANDBY_TIME + EDGE / 2
     edges = crossings(data[:, 0], data[:, 1], env["vdd"] / 2)
-    seconds, _ = restart_time(edges, wake)
+    return restart_time(edges, wake)
+
+
+def model_restart(env, band, fine):
+    """Seconds from hdr_off falling until the ring's period is within 0.1% of its held value."""
+    seconds, _ = restart_run(env, band, fine)
     return seconds
 
 
@@ -599,7 +613,7 @@ def main():
     noise = model_noise(env, band, fine)
     noise_cpu = cpu_seconds() - before
     before = cpu_seconds()
-    restart = model_restart(env, band, fine)
+    restart, held = restart_run(env, band, fine)
     restart_cpu = cpu_seconds() - before
 
     print(f"white_dbc_hz = {noise['white_dbc_hz']:.2f}")
@@ -610,6 +624,10 @@ def main():
     print(f"q_max_fc = {noise['q_max_c'] * 1e15:.2f}")
     print(f"kick_fit_residual_fs = {noise['fit_residual_s'] * 1e15:.2f}")
     print(f"restart_ns = {restart * 1e9:.3f}")
+    # the header's gate lands its charge from standby on the bias filter
+    print(f"wake_shift_pct = {(noise['period_s'] / held - 1) * 100:.4f}")
+    for label, level in noise["largest_sources"]:
+        print(f"source {label}: {level:.2f} dBc/Hz", file=sys.stderr)
     print(f"noise_cpu_s = {noise_cpu:.1f}")
     print(f"restart_cpu_s = {restart_cpu:.1f}")
     print(f"bench_cpu_s = {cpu_seconds() - started:.1f}")

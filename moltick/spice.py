@@ -26,6 +26,7 @@ FATAL_PATTERNS = (
 )
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+NODE_VALUE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 def spiceinit(folder):
@@ -106,3 +107,61 @@ def cpu_seconds(log_text):
     if not match:
         raise SimulationError("no 'Total analysis time' in the log; the deck needs 'rusage all'")
     return float(match[-1])
+
+
+def bias_seed(env, temperature=None):
+    """Settled nodes of the current reference and the ring's header gate, from an operating point
+    of those two blocks with the ring's nodes held.
+
+    The header's bias sits behind a filter of several microseconds, so every transient that starts
+    the ring from uic must start the filter from here. Kept in env, one per temperature."""
+    seeds = env.setdefault("bias_seeds", {})
+    if temperature in seeds:
+        return seeds[temperature]
+    vdd = env["vdd"]
+    tag = "bias_seed" if temperature is None else f"bias_seed_{temperature:g}"
+    deck = f"""moltick bias operating point
+.include {env['header']}
+.include {env['netlist']}
+{'' if temperature is None else f'.temp {temperature:g}'}
+vsupply supply 0 {vdd}
+vr1 r1 0 0
+vr2 r2 0 {vdd}
+vr3 r3 0 0
+vstandby standby 0 0
+xiref supply hdr_bias supply 0 iref
+xring r1 r2 r3 hdr_bias standby supply 0 ring
+.control
+op
+print all
+.endc
+.end
+"""
+    found = {}
+    for line in run(deck, env["folder"], tag).splitlines():
+        match = NODE_VALUE.match(line)
+        if match:
+            found[match.group(1).lower()] = float(match.group(2))
+    seed = {"iref": {name[len("xiref."):]: value for name, value in found.items() if name.startswith("xiref.")}}
+    for name in ("hdr_bias", "xring.gate"):
+        if name not in found:
+            raise SimulationError(f"no operating point for {name} in {tag}")
+        seed[name.split(".")[-1]] = found[name]
+    if not seed["iref"]:
+        raise SimulationError(f"no current-reference node in {tag}")
+    seeds[temperature] = seed
+    return seed
+
+
+def bias_values(seed, iref="xiref", net="hdr_bias", ring="xdco.xring"):
+    """The seed's node voltages under the instance names of a deck."""
+    values = {f"{iref}.{name}": value for name, value in seed["iref"].items()}
+    values[net] = seed["hdr_bias"]
+    values[f"{ring}.gate"] = seed["gate"]
+    return values
+
+
+def bias_lines(seed, iref="xiref", net="hdr_bias", ring="xdco.xring"):
+    """.ic lines that start the current reference, its filter and the header gate settled."""
+    values = bias_values(seed, iref, net, ring)
+    return "".join(f".ic v({name})={value:.6f}\n" for name, value in values.items())

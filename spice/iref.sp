@@ -1,4 +1,4 @@
-* moltick current reference: MOS-resistor beta multiplier with diode start-up, biases the ring header
+* moltick current reference: MOS-resistor beta multiplier with diode start-up and a filtered output for the ring header
 .subckt iref en hdr_bias vdd vss
 
 * core
@@ -15,14 +15,61 @@ Nst a a st vss nmos_lvt l=60n nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68n pdej=68n
 Nsten st en b vss nmos_lvt l=20n nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68n pdej=68n  $ small switch, no start path while disabled
 
 * output diode
-Nno hdr_bias b vss vss nmos_lvt l=40n nfin=14 asej=3.08e-15 adej=3.08e-15 psej=952n pdej=952n  $ 7x Nn1, about 10 uA
-Npo hdr_bias hdr_bias vdd vdd pmos_lvt l=20n nfin=2 asej=4.4e-16 adej=4.4e-16 psej=136n pdej=136n  $ reference side of the header mirror
-Npoff hdr_bias en vdd vdd pmos_lvt l=20n nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68n pdej=68n  $ minimum size, holds the header off while disabled
+Nno diode b vss vss nmos_lvt l=40n nfin=14 asej=3.08e-15 adej=3.08e-15 psej=952n pdej=952n  $ 7x Nn1, about 10 uA
+Npo diode diode vdd vdd pmos_lvt l=20n nfin=2 asej=4.4e-16 adej=4.4e-16 psej=136n pdej=136n  $ reference side of the header mirror
+Npoff diode en vdd vdd pmos_lvt l=20n nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68n pdej=68n  $ minimum size, holds the diode at vdd while disabled
+
+* filter
+* The diode's noise, mirrored about 300:1 into the header, set the ring's phase noise. The pole
+* sits near 15 kHz at tt. Gate leakage of the NMOS plates pulls the node down and that of the
+* PMOS plates and the header's gate pushes it up; 12,000 to 500 fins leaves 0.4 to 2 mV over the corners.
+Nfilt diode vdd hdr_bias vss nmos_lvt l=1u nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68n pdej=68n  $ triode, about 480 kohm at tt, 1 um is the longest gate used here
+Ncap_n vss hdr_bias vss vss nmos_lvt l=1u nfin=12000 asej=2.64e-12 adej=2.64e-12 psej=816u pdej=816u  $ 19 pF at tt, inverted by the 0.35 to 0.4 V on its gate
+Ncap_p vdd hdr_bias vdd vdd pmos_lvt l=1u nfin=500 asej=1.1e-13 adej=1.1e-13 psej=34u pdej=34u  $ 0.7 pF to vdd, sized for the leakage balance over the corners
+
+* fast start
+* For a time after en rises, a copy of the output branch at 16 times its current drives the
+* filter through a bypass of Nfilt, so the header's bias is within a fraction of a millivolt
+* when the timer ends. The timer is a capacitor discharged by a copy of the core's current.
+Npt timer en vdd vdd pmos_lvt l=20n nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68n pdej=68n  $ resets the timer to vdd while disabled
+Ntim timer b vss vss nmos_lvt l=40n nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68n pdej=68n  $ half of Nn1, about 0.7 uA
+Ncap_t vss timer vss vss nmos_lvt l=1u nfin=300 asej=6.6e-14 adej=6.6e-14 psej=20.4u pdej=20.4u  $ 0.45 pF sets about 200 ns at tt
+Ninv1_n sense timer vss vss nmos_lvt l=20n nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68n pdej=68n  $ threshold near vdd/2, where Ntim is still saturated
+Ninv1_p sense timer vdd vdd pmos_lvt l=20n nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68n pdej=68n  $ as Ninv1_n
+Ninv2_n running sense vss vss nmos_lvt l=20n nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68n pdej=68n  $ sharpens the slow edge of the timer
+Ninv2_p running sense vdd vdd pmos_lvt l=20n nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68n pdej=68n  $ as Ninv2_n
+Nnand_n1 fast_b running nand vss nmos_lvt l=20n nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68n pdej=68n  $ static control, minimum
+Nnand_n2 nand en vss vss nmos_lvt l=20n nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68n pdej=68n  $ static control, minimum
+Nnand_p1 fast_b en vdd vdd pmos_lvt l=20n nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68n pdej=68n  $ static control, minimum
+Nnand_p2 fast_b running vdd vdd pmos_lvt l=20n nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68n pdej=68n  $ static control, minimum
+Ninv_n fast fast_b vss vss nmos_lvt l=20n nfin=2 asej=4.4e-16 adej=4.4e-16 psej=136n pdej=136n  $ drives the bypass and four gate switches
+Ninv_p fast fast_b vdd vdd pmos_lvt l=20n nfin=2 asej=4.4e-16 adej=4.4e-16 psej=136n pdej=136n  $ as Ninv_n
+
+* The copies are switched at their gates, so neither carries a series device and the ratio holds.
+Nnof diode gate_n vss vss nmos_lvt l=40n nfin=224 asej=4.93e-14 adej=4.93e-14 psej=15232n pdej=15232n  $ 16x Nno
+Npof diode gate_p vdd vdd pmos_lvt l=20n nfin=32 asej=7.04e-15 adej=7.04e-15 psej=2176n pdej=2176n  $ 16x Npo
+Nsw_n1 gate_n fast b vss nmos_lvt l=20n nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68n pdej=68n  $ gate switch, carries no DC current
+Nsw_p1 gate_n fast_b b vdd pmos_lvt l=20n nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68n pdej=68n  $ as Nsw_n1
+Noff_n gate_n fast_b vss vss nmos_lvt l=20n nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68n pdej=68n  $ holds Nnof off
+Nsw_n2 gate_p fast diode vss nmos_lvt l=20n nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68n pdej=68n  $ gate switch, carries no DC current
+Nsw_p2 gate_p fast_b diode vdd pmos_lvt l=20n nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68n pdej=68n  $ as Nsw_n2
+Noff_p gate_p fast vdd vdd pmos_lvt l=20n nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68n pdej=68n  $ holds Npof off
+Nby_n hdr_bias fast diode vss nmos_lvt l=20n nfin=16 asej=3.52e-15 adej=3.52e-15 psej=1088n pdej=1088n  $ bypass of Nfilt, a few hundred ohms with its twin at the 0.35 V of the node
+Nby_p hdr_bias fast_b diode vdd pmos_lvt l=20n nfin=16 asej=3.52e-15 adej=3.52e-15 psej=1088n pdej=1088n  $ as Nby_n
 
 * wires
 Cw_a a vss {0.15f*wire_scale}
 Cw_b b vss {0.15f*wire_scale}
 Cw_x x vss {0.15f*wire_scale}
 Cw_st st vss {0.15f*wire_scale}
+Cw_diode diode vss {0.15f*wire_scale}
 Cw_hdr_bias hdr_bias vss {0.15f*wire_scale}
+Cw_timer timer vss {0.15f*wire_scale}
+Cw_sense sense vss {0.15f*wire_scale}
+Cw_running running vss {0.15f*wire_scale}
+Cw_nand nand vss {0.15f*wire_scale}
+Cw_fast fast vss {0.15f*wire_scale}
+Cw_fast_b fast_b vss {0.15f*wire_scale}
+Cw_gate_n gate_n vss {0.15f*wire_scale}
+Cw_gate_p gate_p vss {0.15f*wire_scale}
 .ends iref

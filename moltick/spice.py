@@ -141,7 +141,10 @@ print all
     for line in run(deck, env["folder"], tag).splitlines():
         match = NODE_VALUE.match(line)
         if match:
-            found[match.group(1).lower()] = float(match.group(2))
+            try:
+                found[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                raise SimulationError(f"unreadable operating point line '{line.strip()}' in {tag}") from None
     seed = {"iref": {name[len("xiref."):]: value for name, value in found.items() if name.startswith("xiref.")}}
     for name in ("hdr_bias", "xring.gate"):
         if name not in found:

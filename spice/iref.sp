@@ -21,15 +21,16 @@ Npoff diode en vdd vdd pmos_lvt l=20n nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68n 
 
 * filter
 * The diode's noise, mirrored about 300:1 into the header, set the ring's phase noise. The pole
-* sits near 15 kHz at tt. Gate leakage of the NMOS plates pulls the node down and that of the
+* sits near 8 kHz at tt. Gate leakage of the NMOS plates pulls the node down and that of the
 * PMOS plates and the header's gate pushes it up; 12,000 to 500 fins leaves 0.4 to 2 mV over the corners.
-Nfilt diode vdd hdr_bias vss nmos_lvt l=1u nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68n pdej=68n  $ triode, about 480 kohm at tt, 1 um is the longest gate used here
+Nfilt1 diode vdd filter vss nmos_lvt l=1u nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68n pdej=68n  $ triode, about 480 kohm at tt; 1 um is the longest gate used here
+Nfilt2 filter vdd hdr_bias vss nmos_lvt l=1u nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68n pdej=68n  $ as Nfilt1, in series; the pair's own noise sits below the stages'
 Ncap_n vss hdr_bias vss vss nmos_lvt l=1u nfin=12000 asej=2.64e-12 adej=2.64e-12 psej=816u pdej=816u  $ 19 pF at tt, inverted by the 0.35 to 0.4 V on its gate
 Ncap_p vdd hdr_bias vdd vdd pmos_lvt l=1u nfin=500 asej=1.1e-13 adej=1.1e-13 psej=34u pdej=34u  $ 0.7 pF to vdd, sized for the leakage balance over the corners
 
 * fast start
 * For a time after en rises, a copy of the output branch at 16 times its current drives the
-* filter through a bypass of Nfilt, so the header's bias is within a fraction of a millivolt
+* filter through a bypass of Nfilt1 and Nfilt2, so the header's bias is within a fraction of a millivolt
 * when the timer ends. The timer is a capacitor discharged by a copy of the core's current.
 Npt timer en vdd vdd pmos_lvt l=20n nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68n pdej=68n  $ resets the timer to vdd while disabled
 Ntim timer b vss vss nmos_lvt l=40n nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68n pdej=68n  $ half of Nn1, about 0.7 uA
@@ -54,7 +55,7 @@ Noff_n gate_n fast_b vss vss nmos_lvt l=20n nfin=1 asej=2.2e-16 adej=2.2e-16 pse
 Nsw_n2 gate_p fast diode vss nmos_lvt l=20n nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68n pdej=68n  $ gate switch, carries no DC current
 Nsw_p2 gate_p fast_b diode vdd pmos_lvt l=20n nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68n pdej=68n  $ as Nsw_n2
 Noff_p gate_p fast vdd vdd pmos_lvt l=20n nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68n pdej=68n  $ holds Npof off
-Nby_n hdr_bias fast diode vss nmos_lvt l=20n nfin=16 asej=3.52e-15 adej=3.52e-15 psej=1088n pdej=1088n  $ bypass of Nfilt, a few hundred ohms with its twin at the 0.35 V of the node
+Nby_n hdr_bias fast diode vss nmos_lvt l=20n nfin=16 asej=3.52e-15 adej=3.52e-15 psej=1088n pdej=1088n  $ bypass of the filter resistors, a few hundred ohms with its twin at the 0.35 V of the node
 Nby_p hdr_bias fast_b diode vdd pmos_lvt l=20n nfin=16 asej=3.52e-15 adej=3.52e-15 psej=1088n pdej=1088n  $ as Nby_n
 
 * wires
@@ -63,6 +64,7 @@ Cw_b b vss {0.15f*wire_scale}
 Cw_x x vss {0.15f*wire_scale}
 Cw_st st vss {0.15f*wire_scale}
 Cw_diode diode vss {0.15f*wire_scale}
+Cw_filter filter vss {0.15f*wire_scale}
 Cw_hdr_bias hdr_bias vss {0.15f*wire_scale}
 Cw_timer timer vss {0.15f*wire_scale}
 Cw_sense sense vss {0.15f*wire_scale}

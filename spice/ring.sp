@@ -7,10 +7,10 @@ Nheader vring gate vdd vdd pmos_lvt l=20n nfin=650 asej=1.43e-13 adej=1.43e-13 p
 * standby
 * In standby the header's gate leaves hdr_bias and is pulled to vdd, so the iref diode keeps its
 * current and its voltage, and wake only has to recharge the header's gate.
-Nsb_inv_n hdr_on hdr_off vss vss nmos_lvt l=20n nfin=4 asej=8.8e-16 adej=8.8e-16 psej=272n pdej=272n  $ drives the wide transmission gate within the restart
-Nsb_inv_p hdr_on hdr_off vdd vdd pmos_lvt l=20n nfin=4 asej=8.8e-16 adej=8.8e-16 psej=272n pdej=272n  $ as Nsb_inv_n
-Npass_n gate hdr_on hdr_bias vss nmos_lvt l=20n nfin=16 asej=3.52e-15 adej=3.52e-15 psej=1088n pdej=1088n  $ transmission gate to the header's gate; its thermal noise reaches the header unfiltered, and 16 fins put it below the stages'
-Npass_p gate hdr_off hdr_bias vdd pmos_lvt l=20n nfin=16 asej=3.52e-15 adej=3.52e-15 psej=1088n pdej=1088n  $ as Npass_n; the gate sits near vdd/2, where both halves conduct
+Nsb_inv_n hdr_on hdr_off vss vss nmos_lvt l=20n nfin=8 asej=1.76e-15 adej=1.76e-15 psej=544n pdej=544n  $ drives the wide transmission gate within the restart
+Nsb_inv_p hdr_on hdr_off vdd vdd pmos_lvt l=20n nfin=8 asej=1.76e-15 adej=1.76e-15 psej=544n pdej=544n  $ as Nsb_inv_n
+Npass_n gate hdr_on hdr_bias vss nmos_lvt l=20n nfin=96 asej=2.112e-14 adej=2.112e-14 psej=6528n pdej=6528n  $ transmission gate to the header's gate; its thermal noise reaches the header unfiltered, and 96 fins put it below the header's own
+Npass_p gate hdr_off hdr_bias vdd pmos_lvt l=20n nfin=96 asej=2.112e-14 adej=2.112e-14 psej=6528n pdej=6528n  $ as Npass_n; the gate sits near vdd/2, where both halves conduct
 Npull gate hdr_on vdd vdd pmos_lvt l=20n nfin=2 asej=4.4e-16 adej=4.4e-16 psej=136n pdej=136n  $ pulls the gate to vdd within 1 ns of standby
 
 * stages

@@ -329,3 +329,76 @@ def test_truncated_transient_fails(tmp_path, monkeypatch):
     with pytest.raises(spice.SimulationError):
         ring_noise.run_transient(env, "deck", "short", ["v(r1)"], 3e-9)
     assert ring_noise.run_transient(env, "deck", "short", ["v(r1)"], 2e-9).shape == (3, 2)
+
+
+# Bias seed
+
+SEED_LOG = """
+No. of Data Rows : 1
+hdr_bias = 3.412000e-01
+xiref.a = 4.241661e-01
+xiref.diode = 3.371438e-01
+xiref.timer = 1.062599e-05
+xring.gate = 3.418000e-01
+xring.vring = 6.104920e-01
+vsupply#branch = -2.08023e-03
+"""
+
+
+def fake_runs(monkeypatch, log):
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        return log
+    monkeypatch.setattr(spice, "run", run)
+    return decks
+
+
+def test_bias_seed_reads_the_operating_point(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, SEED_LOG)
+    env = {"header": "/run/header.spice", "netlist": "/run/cells.spice", "vdd": 0.7, "folder": tmp_path}
+    seed = spice.bias_seed(env)
+    assert seed["hdr_bias"] == pytest.approx(0.3412) and seed["gate"] == pytest.approx(0.3418)
+    assert seed["iref"] == pytest.approx({"a": 0.4241661, "diode": 0.3371438, "timer": 1.062599e-05})
+    assert ".temp" not in decks[0] and "xring r1 r2 r3 hdr_bias standby supply 0 ring" in decks[0]
+
+    lines = spice.bias_lines(seed, "xtop.xiref", "xtop.hdr_bias", "xtop.xdco.xring")
+    assert ".ic v(xtop.xiref.diode)=0.337144\n" in lines
+    assert ".ic v(xtop.hdr_bias)=0.341200\n" in lines
+    assert ".ic v(xtop.xdco.xring.gate)=0.341800\n" in lines
+    assert "vring" not in lines and "branch" not in lines
+
+
+def test_bias_seed_runs_once_a_temperature(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, SEED_LOG)
+    env = {"header": "h", "netlist": "n", "vdd": 0.7, "folder": tmp_path}
+    spice.bias_seed(env)
+    spice.bias_seed(env)
+    spice.bias_seed(env, 45.0)
+    assert len(decks) == 2 and ".temp 45\n" in decks[1]
+
+
+@pytest.mark.parametrize("missing", ["hdr_bias =", "xring.gate =", "xiref."])
+def test_bias_seed_without_a_node_fails(monkeypatch, tmp_path, missing):
+    log = "\n".join(line for line in SEED_LOG.splitlines() if not line.startswith(missing))
+    fake_runs(monkeypatch, log)
+    with pytest.raises(spice.SimulationError):
+        spice.bias_seed({"header": "h", "netlist": "n", "vdd": 0.7, "folder": tmp_path})
+
+
+@pytest.mark.parametrize("garbled", ["3.41.2e-01x", "3.41.2e-01"])
+def test_bias_seed_with_a_garbled_value_fails(monkeypatch, tmp_path, garbled):
+    fake_runs(monkeypatch, SEED_LOG.replace("3.412000e-01", garbled))
+    with pytest.raises(spice.SimulationError):
+        spice.bias_seed({"header": "h", "netlist": "n", "vdd": 0.7, "folder": tmp_path})
+
+
+def test_transients_start_the_bias_settled(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, SEED_LOG)
+    env = {"header": "h", "netlist": "n", "vdd": 0.7, "folder": tmp_path}
+    kicked = ring_noise.transient_control(env, 5e-12, 3e-9, "t", ["v(r1)"])
+    assert ".ic v(r1)=0 v(r2)=0.7 v(r3)=0\n" in kicked and ".ic v(hdr_bias)=0.341200\n" in kicked
+    assert ".ic v(xdco.xring.gate)=0.341800\n" in kicked and " uic" in kicked
+    still = ring_noise.transient_control(env, 5e-12, 3e-9, "t", ["v(r1)"], kick=False)
+    assert "v(r2)" not in still and ".ic v(xiref.diode)=0.337144\n" in still

@@ -20,9 +20,10 @@ Npo diode diode vdd vdd pmos_lvt l=20n nfin=2 asej=4.4e-16 adej=4.4e-16 psej=136
 Npoff diode en vdd vdd pmos_lvt l=20n nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68n pdej=68n  $ minimum size, holds the diode at vdd while disabled
 
 * filter
-* The diode's noise, mirrored about 300:1 into the header, set the ring's phase noise. The pole
-* sits near 8 kHz at tt. Gate leakage of the NMOS plates pulls the node down and that of the
-* PMOS plates and the header's gate pushes it up; 12,000 to 500 fins leaves 0.4 to 2 mV over the corners.
+* The header mirrors the diode about 300:1, so unfiltered its noise set the ring's phase noise.
+* The pole sits near 8 kHz at tt. Gate leakage of the NMOS plates pulls the node down, and that of
+* the PMOS plates and the header's gate pushes it up. With 12,000 and 500 fins the node sits
+* -1.3 mV (tt), +4.3 mV (ss_hot) and -0.6 mV (ff_cold) from the diode.
 Nfilt1 diode vdd filter vss nmos_lvt l=1u nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68n pdej=68n  $ triode, about 480 kohm at tt; 1 um is the longest gate used here
 Nfilt2 filter vdd hdr_bias vss nmos_lvt l=1u nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68n pdej=68n  $ as Nfilt1, in series; the pair's own noise sits below the stages'
 Ncap_n vss hdr_bias vss vss nmos_lvt l=1u nfin=12000 asej=2.64e-12 adej=2.64e-12 psej=816u pdej=816u  $ 19 pF at tt, inverted by the 0.35 to 0.4 V on its gate
@@ -34,7 +35,7 @@ Ncap_p vdd hdr_bias vdd vdd pmos_lvt l=1u nfin=500 asej=1.1e-13 adej=1.1e-13 pse
 * when the timer ends. The timer is a capacitor discharged by a copy of the core's current.
 Npt timer en vdd vdd pmos_lvt l=20n nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68n pdej=68n  $ resets the timer to vdd while disabled
 Ntim timer b vss vss nmos_lvt l=40n nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68n pdej=68n  $ half of Nn1, about 0.7 uA
-Ncap_t vss timer vss vss nmos_lvt l=1u nfin=300 asej=6.6e-14 adej=6.6e-14 psej=20.4u pdej=20.4u  $ 0.45 pF sets about 200 ns at tt
+Ncap_t vss timer vss vss nmos_lvt l=1u nfin=300 asej=6.6e-14 adej=6.6e-14 psej=20.4u pdej=20.4u  $ 0.45 pF, 200 to 330 ns over the corners
 Ninv1_n sense timer vss vss nmos_lvt l=20n nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68n pdej=68n  $ threshold near vdd/2, where Ntim is still saturated
 Ninv1_p sense timer vdd vdd pmos_lvt l=20n nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68n pdej=68n  $ as Ninv1_n
 Ninv2_n running sense vss vss nmos_lvt l=20n nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68n pdej=68n  $ sharpens the slow edge of the timer

@@ -110,7 +110,7 @@ def transient_control(env, step, stop, tag, probes, kick=True):
     """Control part of a transient from uic, with the bias settled. Without the kick every ring
     node starts low."""
     text = f".ic v(r1)=0 v(r2)={env['vdd']} v(r3)=0\n" if kick else ""
-    text += spice.bias_lines(spice.bias_seed(env))
+    text += spice.bias_lines(spice.bias_seed(env), uic=True)
     text += f"""
 * Control
 .option method=trap

@@ -26,6 +26,10 @@ FATAL_PATTERNS = (
 )
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+START_LOAD = "300f"                 # about the banks' load on a ring node at mid code
+START_STEP = 2e-12
+START_STOP = 1e-9
+START_MEAN = 0.25e-9
 NODE_VALUE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -113,24 +117,29 @@ def bias_seed(env, temperature=None):
     """Settled nodes of the current reference and the ring's header gate, from an operating point
     of those two blocks with the ring's nodes held.
 
-    The header's bias sits behind a filter of several microseconds, so every transient that starts
-    the ring from uic must start the filter from here. Kept in env, one per temperature."""
+    The header's bias sits behind a filter of about 20 us, so every transient must start the filter
+    settled. A start from uic also begins every device's internal nodes at 0 V, and the charge they
+    take lands on the filter (6 mV at tt, mostly from the PMOS plates), so uic runs start it lower
+    by the shift that a short uic run of the reference and the bare ring shows. Kept in env, one per
+    temperature."""
     seeds = env.setdefault("bias_seeds", {})
     if temperature in seeds:
         return seeds[temperature]
     vdd = env["vdd"]
     tag = "bias_seed" if temperature is None else f"bias_seed_{temperature:g}"
-    deck = f"""moltick bias operating point
+    common = f"""
 .include {env['header']}
 .include {env['netlist']}
 {'' if temperature is None else f'.temp {temperature:g}'}
 vsupply supply 0 {vdd}
-vr1 r1 0 0
-vr2 r2 0 {vdd}
-vr3 r3 0 0
 vstandby standby 0 0
 xiref supply hdr_bias supply 0 iref
 xring r1 r2 r3 hdr_bias standby supply 0 ring
+"""
+    deck = f"""moltick bias operating point
+{common}vr1 r1 0 0
+vr2 r2 0 {vdd}
+vr3 r3 0 0
 .control
 op
 print all
@@ -152,19 +161,41 @@ print all
         seed[name.split(".")[-1]] = found[name]
     if not seed["iref"]:
         raise SimulationError(f"no current-reference node in {tag}")
+
+    # uic shift, with the ring loaded about as the banks load it at mid code
+    kick = f"""moltick bias start from uic
+{common}c_r1 r1 0 {START_LOAD}
+c_r2 r2 0 {START_LOAD}
+c_r3 r3 0 {START_LOAD}
+.ic v(r1)=0 v(r2)={vdd} v(r3)=0
+{bias_lines(seed, "xiref", "hdr_bias", "xring")}.control
+tran {START_STEP:.1e} {START_STOP:.1e} 0 {START_STEP:.1e} uic
+set wr_singlescale
+set wr_vecnames
+wrdata {tag}_uic.txt v(hdr_bias)
+.endc
+.end
+"""
+    run(kick, env["folder"], f"{tag}_uic")
+    _, data = read_wrdata(Path(env["folder"]) / f"{tag}_uic.txt", 1, stop=START_STOP)
+    tail = data[:, 0] > START_STOP - START_MEAN
+    if np.count_nonzero(tail) < 10:
+        raise SimulationError(f"{tag}_uic kept too few points to read the filter")
+    seed["start"] = 2 * seed["hdr_bias"] - float(np.mean(data[tail, 1]))
     seeds[temperature] = seed
     return seed
 
 
-def bias_values(seed, iref="xiref", net="hdr_bias", ring="xdco.xring"):
-    """The seed's node voltages under the instance names of a deck."""
+def bias_values(seed, iref="xiref", net="hdr_bias", ring="xdco.xring", uic=False):
+    """The seed's node voltages under the instance names of a deck, the filter's for a start from
+    uic or from an operating point."""
     values = {f"{iref}.{name}": value for name, value in seed["iref"].items()}
-    values[net] = seed["hdr_bias"]
+    values[net] = seed["start"] if uic else seed["hdr_bias"]
     values[f"{ring}.gate"] = seed["gate"]
     return values
 
 
-def bias_lines(seed, iref="xiref", net="hdr_bias", ring="xdco.xring"):
+def bias_lines(seed, iref="xiref", net="hdr_bias", ring="xdco.xring", uic=False):
     """.ic lines that start the current reference, its filter and the header gate settled."""
-    values = bias_values(seed, iref, net, ring)
+    values = bias_values(seed, iref, net, ring, uic)
     return "".join(f".ic v({name})={value:.6f}\n" for name, value in values.items())

@@ -345,13 +345,20 @@ vsupply#branch = -2.08023e-03
 """
 
 
-def fake_runs(monkeypatch, log):
+def fake_runs(monkeypatch, log, filter_after_uic=0.3482):
+    """ngspice stand-in: the operating point log, then a uic record whose filter ends at
+    filter_after_uic."""
     decks = []
 
     def run(deck, folder, name):
         decks.append(deck)
         return log
+
+    def read_wrdata(path, columns, stop=None):
+        time = np.linspace(0, spice.START_STOP, 501)
+        return ["time", "v(hdr_bias)"], np.column_stack([time, np.full_like(time, filter_after_uic)])
     monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(spice, "read_wrdata", read_wrdata)
     return decks
 
 
@@ -362,6 +369,12 @@ def test_bias_seed_reads_the_operating_point(monkeypatch, tmp_path):
     assert seed["hdr_bias"] == pytest.approx(0.3412) and seed["gate"] == pytest.approx(0.3418)
     assert seed["iref"] == pytest.approx({"a": 0.4241661, "diode": 0.3371438, "timer": 1.062599e-05})
     assert ".temp" not in decks[0] and "xring r1 r2 r3 hdr_bias standby supply 0 ring" in decks[0]
+
+    # the uic run ends 7 mV high, so a uic start begins 7 mV low
+    assert seed["start"] == pytest.approx(0.3342)
+    assert " uic" in decks[1] and ".ic v(hdr_bias)=0.341200\n" in decks[1] and ".ic v(xring.gate)=" in decks[1]
+    assert ".ic v(xtop.hdr_bias)=0.334200\n" in spice.bias_lines(seed, "xtop.xiref", "xtop.hdr_bias",
+                                                                  "xtop.xdco.xring", uic=True)
 
     lines = spice.bias_lines(seed, "xtop.xiref", "xtop.hdr_bias", "xtop.xdco.xring")
     assert ".ic v(xtop.xiref.diode)=0.337144\n" in lines
@@ -376,7 +389,7 @@ def test_bias_seed_runs_once_a_temperature(monkeypatch, tmp_path):
     spice.bias_seed(env)
     spice.bias_seed(env)
     spice.bias_seed(env, 45.0)
-    assert len(decks) == 2 and ".temp 45\n" in decks[1]
+    assert len(decks) == 4 and ".temp 45\n" in decks[2] and ".temp 45\n" in decks[3]
 
 
 @pytest.mark.parametrize("missing", ["hdr_bias =", "xring.gate =", "xiref."])
@@ -398,7 +411,18 @@ def test_transients_start_the_bias_settled(monkeypatch, tmp_path):
     fake_runs(monkeypatch, SEED_LOG)
     env = {"header": "h", "netlist": "n", "vdd": 0.7, "folder": tmp_path}
     kicked = ring_noise.transient_control(env, 5e-12, 3e-9, "t", ["v(r1)"])
-    assert ".ic v(r1)=0 v(r2)=0.7 v(r3)=0\n" in kicked and ".ic v(hdr_bias)=0.341200\n" in kicked
+    assert ".ic v(r1)=0 v(r2)=0.7 v(r3)=0\n" in kicked and ".ic v(hdr_bias)=0.334200\n" in kicked
     assert ".ic v(xdco.xring.gate)=0.341800\n" in kicked and " uic" in kicked
     still = ring_noise.transient_control(env, 5e-12, 3e-9, "t", ["v(r1)"], kick=False)
     assert "v(r2)" not in still and ".ic v(xiref.diode)=0.337144\n" in still
+
+
+def test_bias_seed_with_a_short_uic_record_fails(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, SEED_LOG)
+
+    def short(path, columns, stop=None):
+        time = np.linspace(0, 0.5 * spice.START_STOP, 11)
+        return ["time", "v(hdr_bias)"], np.column_stack([time, np.full_like(time, 0.34)])
+    monkeypatch.setattr(spice, "read_wrdata", short)
+    with pytest.raises(spice.SimulationError):
+        spice.bias_seed({"header": "h", "netlist": "n", "vdd": 0.7, "folder": tmp_path})

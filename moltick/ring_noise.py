@@ -413,6 +413,10 @@ def noise_deck(env, band, fine, points, carrier_hz, tag):
 
     The dividers are left out too, because their dynamic nodes have no operating point."""
     deck = dco_deck(env, band, fine, "moltick ring noise at the bias points", dividers=False)
+
+    # Without a guess for the reference and its filter, gmin and source stepping failed at ff_cold.
+    deck += "\n* Guess\n" + "".join(f".nodeset v({node})={value:.6f}\n"
+                                    for node, value in spice.bias_values(spice.bias_seed(env)).items())
     deck += "\n* Bias point\n"
     for node in range(3):
         deck += f"vforce{node + 1} r{node + 1} 0 dc {points[0][node]:.6f}\n"

@@ -415,15 +415,15 @@ def noise_deck(env, band, fine, points, carrier_hz, tag):
     deck = dco_deck(env, band, fine, "moltick ring noise at the bias points", dividers=False)
 
     # The plates of the filter and the banks leave device nodes with no DC path, and gmin and
-    # source stepping failed at ff_cold. A guess from the bias seed and a 1 Tohm shunt on every
-    # node, far above the filter's 1 Mohm, let every point converge.
+    # source stepping failed at ff_cold and ss_hot. A guess from the bias seed and a 10 Gohm shunt
+    # on every node, 1e4 times the filter's 1 Mohm, let every point converge (1 Tohm did not).
     deck += "\n* Guess\n" + "".join(f".nodeset v({node})={value:.6f}\n"
                                     for node, value in spice.bias_values(spice.bias_seed(env)).items())
     deck += "\n* Bias point\n"
     for node in range(3):
         deck += f"vforce{node + 1} r{node + 1} 0 dc {points[0][node]:.6f}\n"
     deck += "hsense sense 0 vforce1 1\nvinput input 0 dc 0 ac 1\nrinput input 0 1k\n"
-    deck += "\n* Control\n.option sparse noopiter rshunt=1e12\n.control\nset filetype=ascii\n"
+    deck += "\n* Control\n.option sparse noopiter rshunt=1e10\n.control\nset filetype=ascii\n"
     for number, point in enumerate(points):
         for node in range(3):
             deck += f"alter vforce{node + 1} dc={point[node]:.6f}\n"

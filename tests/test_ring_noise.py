@@ -434,4 +434,4 @@ def test_noise_deck_guesses_the_bias_from_its_operating_point(monkeypatch, tmp_p
     deck = ring_noise.noise_deck(env, 4, 64, [(0.1, 0.6, 0.3), (0.2, 0.5, 0.4)], 4e9, "bias")
     assert ".nodeset v(hdr_bias)=0.341200\n" in deck and ".nodeset v(xiref.diode)=0.337144\n" in deck
     assert ".nodeset v(xdco.xring.gate)=0.341800\n" in deck and ".ic " not in deck
-    assert ".option sparse noopiter rshunt=1e12\n" in deck
+    assert ".option sparse noopiter rshunt=1e10\n" in deck

@@ -7,7 +7,7 @@ Nheader vring gate vdd vdd pmos_lvt l=20n nfin=650 asej=1.43e-13 adej=1.43e-13 p
 * standby
 * In standby the header's gate leaves hdr_bias and is pulled to vdd, so the iref diode keeps its
 * current and its voltage, and wake only has to recharge the header's gate.
-* On wake that gate's charge lands on the reference's filter and slows the ring by 0.08 to 0.09%,
+* On wake that gate's charge lands on the reference's filter and slows the ring by 0.07 to 0.09%,
 * which fades with the filter's time constant of about 20 us.
 Nsb_inv_n hdr_on hdr_off vss vss nmos_lvt l=20n nfin=8 asej=1.76e-15 adej=1.76e-15 psej=544n pdej=544n  $ drives the wide transmission gate within the restart
 Nsb_inv_p hdr_on hdr_off vdd vdd pmos_lvt l=20n nfin=8 asej=1.76e-15 adej=1.76e-15 psej=544n pdej=544n  $ as Nsb_inv_n

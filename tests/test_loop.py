@@ -9,6 +9,9 @@ from moltick.lock import LockError
 PERIOD = loop.REFERENCE_PERIOD
 VDD = 0.7
 EDGE = 15e-12
+
+# settled bias nodes as moltick.spice.bias_seed keeps them, so deck builders run no ngspice
+BIAS_SEEDS = {None: {"iref": {"diode": 0.337}, "hdr_bias": 0.336, "gate": 0.336, "start": 0.330}}
 START = 2.5e-9                     # half a period in, so the first reference edge is judged
 
 
@@ -134,7 +137,7 @@ def test_closed_loop_deck_uses_the_step(monkeypatch, value, text):
         monkeypatch.delenv(loop.STEP_VARIABLE, raising=False)
     else:
         monkeypatch.setenv(loop.STEP_VARIABLE, value)
-    env = {"header": "header.spice", "netlist": "cells.spice", "vdd": VDD}
+    env = {"header": "header.spice", "netlist": "cells.spice", "vdd": VDD, "bias_seeds": BIAS_SEEDS}
     deck = loop.closed_loop_deck(env, 4, 50 * 1024, 10e-9, 20e-9, "loop", ["v(fb)"])
     assert [line for line in deck.splitlines() if line.startswith("tran ")] == [text + "2.000000e-08 uic"]
 
@@ -250,7 +253,8 @@ def test_run_returns_figures_and_record(monkeypatch, tmp_path):
     data = np.column_stack([time, reference, feedback, code, current])
     monkeypatch.setattr(loop.spice, "read_wrdata", lambda path, columns, stop: (None, data))
 
-    result = loop.run({"header": "h", "netlist": "n", "vdd": VDD, "folder": tmp_path / "run"})
+    result = loop.run({"header": "h", "netlist": "n", "vdd": VDD, "folder": tmp_path / "run",
+                       "bias_seeds": BIAS_SEEDS})
     assert (result["band"], result["accumulator"], result["divide"]) == (4, 50 * 1024 + 100, 16)
     assert result["preset_code"] == pytest.approx(50 + 100 / 1024)
     assert result["lsb"] == 0.0017

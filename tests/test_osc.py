@@ -8,6 +8,9 @@ from moltick.osc import OscError
 
 VDD = 0.7
 
+# settled bias nodes as moltick.spice.bias_seed keeps them, so deck builders run no ngspice
+BIAS_SEEDS = {None: {"iref": {"diode": 0.337}, "hdr_bias": 0.336, "gate": 0.336, "start": 0.330}}
+
 
 def ring_wave(frequency_hz, stop, start=0.0, step=3e-12, seed=5):
     """A clipped sine with irregular sample times, as ngspice writes them."""
@@ -236,7 +239,8 @@ def test_code_lines_follow_the_segments():
 
 
 def test_deck_names_no_kit_path(tmp_path):
-    env = {"header": "/run/header.spice", "netlist": "/run/cells.spice", "vdd": VDD, "folder": tmp_path}
+    env = {"header": "/run/header.spice", "netlist": "/run/cells.spice", "vdd": VDD, "folder": tmp_path,
+           "bias_seeds": BIAS_SEEDS}
     deck, _ = osc.dco_deck(env, [osc.Segment(8, 64, 1e-9, 1e-9)], "check", {}, 4e-12)
     assert ".include /run/header.spice" in deck and ".include /run/cells.spice" in deck
     assert "pdk" not in deck.lower() and ".pm" not in deck

@@ -241,9 +241,11 @@ plan.
      - Standby cut the ring through a second series switch, not the header.
      - Medium
      - The header's gate leaves hdr_bias through a transmission gate and is pulled to vdd in
-       standby, and the series device is gone.
-     - The ring restart (``moltick/ring_noise.py``, 2.8 to 3.8 ns) in the model bench. The standby
-       bench is not built yet.
+       standby, and the series device is gone. Since the header's bias was filtered, the gate has
+       96 fins a half, because its thermal noise reaches the header unfiltered.
+     - The ring restart in the model bench (``moltick/ring_noise.py``, printed as restart_ns). On
+       wake the header's gate takes its charge from the filter, which slows the ring by 0.07 to
+       0.09% for the filter's 20 us; the model leaves that out. The standby bench is not built yet.
    * - R18
      - The loop bench reported a truncated run as locked.
      - Medium
@@ -257,8 +259,11 @@ plan.
      - The proportional gain differs by sign (UP 1.2 to 1.4 times DN), and one gain misreads
        bandwidth and agreement.
      - Medium
-     - The model carries the UP and DN shifts by weight, measured at the corner.
-     - ``pfd_prop.model_detector`` in the model and loop benches.
+     - The model carries the UP and DN shifts by weight, measured at the corner, and for each side a
+       short table of gain against net pulse width from the same detector run, which holds the
+       loop's weight.
+     - ``pfd_prop.model_detector`` in the model and loop benches; ``tests/test_model.py`` and
+       ``tests/test_pfd_prop.py`` check the tables with known answers.
    * - R20
      - The integral test did not cover the crossing as the table said.
      - Low

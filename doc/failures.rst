@@ -123,27 +123,46 @@ ss_hot's rail margin at 5 GHz fell to 22%
    The larger DN units of the proportional bank add rest load and cost about 6% of fmax at ss_hot.
    The header resize above brings the margins to 29.5% (ss_hot) and 30.7% (ff_cold).
 
-Bias noise sets the ring's phase noise
+Bias noise set the ring's phase noise
    The ring's white phase noise came to L(1 MHz) = -63.7 dBc/Hz at tt (-71.7 at ss_hot, -61.6 at
    ff_cold), where its three stages alone give -97. The header mirrors the 10 uA reference about
    300:1, so the reference's noise moves all three stages' current together, and the ring moves
-   -10.7 GHz/V with the header's gate. The heavier starving of the new header doubled that
-   sensitivity. Still open, so the jitter row is not met (see below).
+   -10.7 GHz/V with the header's gate. The jitter came to 34.8 ps at tt in the model.
 
-   A filtered reference was tried in a scratch copy of ``spice/iref.sp``: the output diode drives an
-   internal node, and a triode NMOS of about 130 kOhm (1 fin, l = 470 nm) with a gate capacitor of
-   about 30 pF (8,500 fins to vdd and 12,700 to vss at l = 1 um, split 1.5:1 so that their gate
-   leakage cancels) puts a pole near 40 kHz on hdr_bias. A copy of the diode at 24 times its current
-   drives the filter for 150 to 200 ns after en rises, set by a timer. The ring's white noise came to
-   -82.4, -83.0 and -82.4 dBc/Hz at tt in three versions (-86.4 at ss_hot, -81.1 at ff_cold), with
-   the ring's transmission gate then the largest source (-85.0 dBc/Hz from its NMOS). On wake the
-   header's gate lands its charge on the filter, which moved the frequency by 0.06 to 0.12%, back
-   inside 0.1% within about 0.5 us at ff_cold (from the time constant, not simulated). It was not
-   installed, because hdr_bias then settles over 150 ns to microseconds after a cold start, and every
-   bench that starts from ``uic`` (the loop's code search, osc, div, pfd_prop and the restart run)
-   measures within its first few nanoseconds. The next attempt is a ring that does not take its
-   speed from the reference, or benches that start from a settled bias, with the transmission gate
-   widened from 2 to about 8 fins.
+   The reference's output diode now drives the header through a filter with its pole near 8 kHz:
+   two triode NMOS in series (1 fin, l = 1 um, about 480 kOhm each at tt) and 19.5 pF of gate
+   capacitance. A self-timed fast start bypasses the filter with a copy of the output branch at 16
+   times its current for 200 to 330 ns after en rises. The ring's transmission gate then carried
+   the largest source, since its thermal noise reaches the header's gate unfiltered, and it went
+   from 2 to 96 fins a half. Three versions were run at tt: one 480 kOhm device with a 16-fin gate
+   gave -86.5 dBc/Hz (the gate's NMOS and the resistor still led), two devices with a 48-fin gate
+   -89.8, and two with a 96-fin gate -91.0 (-91.4 at ss_hot, -89.8 at ff_cold), which was kept.
+   The largest sources at tt are now the header (-99.0), the gate's NMOS (-99.4) and a stage NMOS
+   (-100.0). An earlier filter of 130 kOhm and 30 pF with a timed copy at 24 times reached -82.4 in
+   a scratch copy and was not installed, because every bench then started with the filter far
+   from its value.
+
+The fast start left the filter 30 to 90 mV off
+   The timer's slow edge turned the gate switches and their pulls on together, which pulled node b
+   and the diode while the bypass was still partly on. Two inverters switching near vdd/2 now
+   sharpen the edge.
+
+Gate leakage offsets the filter
+   PMOS plates leak about 7 times more per fin than NMOS plates, and the filter's node has nothing
+   but the 1 MOhm path to hold it. With 1,000 PMOS fins it sat +7.4 mV from the diode at ss_hot;
+   with 500 it sits -1.3, +4.3 and -0.6 mV from it at tt, ss_hot and ff_cold.
+
+A start from uic kicked the filter by 5 to 10 mV
+   A uic start begins every device's internal source and drain at 0 V, and the charge they take
+   lands on the filter and stays for its 20 us. pfd_prop's ring ran at 3.92 GHz instead of 4.0.
+   Every bench now starts the reference and the filter from an operating point of the reference
+   and the bare ring, lowered by the shift that 1 ns of the same pair from uic shows
+   (``moltick.spice.bias_seed``). The rest is +0.5 mV at tt.
+
+Wake slows the ring by 0.07 to 0.09% (open)
+   On wake the header's gate takes its charge from the filter, and the shift fades with the
+   filter's 20 us. The integral path takes it up in tracking. The restart figure only reports its
+   8.5 ns window, and the model leaves the shift out.
 
 Proportional units
 ------------------
@@ -170,9 +189,26 @@ Larger DN units made the kick follow the landing phase
 In-lock gain above the mean (open)
    Near the arbiter's zero the slope of ring advance against net pulse is 1.31 times the sweep mean
    at tt, 1.27 at ss_hot and 1.86 at ff_cold (DN side), against the project's 1.2. The landing-phase
-   sweeps alone stay within 0.94 to 1.11. Attempts: DN units 1.75 times UP (1.49 to 1.72 at tt, 1.51
-   at ss_hot, 3.1 at ff_cold), then equal units with the stretch (the figures above). The likely
-   cause is the 26 ps reset pulse at ff_cold, too short for the plates to settle.
+   sweeps alone stay within 0.94 to 1.11. The plates do settle: at ff_cold, with the 26 ps reset
+   pulse, they swing rail to rail and hold within 10% of the rail for 13 ps (UP) and 30 ps (DN).
+   The cause is a ripple in the advance per ps of pulse, of 20 to 26% either way with a period of
+   about 42 ps, one stage delay, because the three ring nodes make six edges a cycle. The sweep
+   points lie at 1/3, 1/2, 2/3 and 1 of a ring period, all multiples of 42 ps, so they never see
+   it. In lock the edges sit at one phase of the ripple, and with fb first the UP pulse of the
+   reset slides along it too, which adds a term that goes as 2 sin(pi t_reset / 42 ps): 1.86 at
+   ff_cold, 1.18 at tt and 0.37 at ss_hot. Fine sweeps in 3 ps steps over +-48 ps showed it.
+
+   Three attempts, each run in the pfd_prop bench. DN units 1.75 times UP gave 1.49 to 1.72 at
+   tt, 1.51 at ss_hot and 3.1 at ff_cold. Equal units with the DN stretch gave the figures above
+   and are kept. Each weight split into three groups that take the same pulse 14 to 23 ps apart
+   (a two-inverter delay between groups) gave 1.17 at tt and 1.12 at ff_cold, but 1.30 at ss_hot,
+   where the 23 ps spacing does not reach the ripple's second harmonic, with the other rows of the
+   bench kept (zero offset -1.5 and -0.5 ps, spur -62.5 and -71.8 dBc at tt and ss_hot). It was
+   taken out because at ff_cold the bench's 5 ps step stopped ngspice on "timestep too small"
+   within the first pulses (the matrix went singular at internal nodes of the PMOS gate
+   capacitors; a 2.5 ps step or gear integration ran through, at 1.5 times the CPU), and the bank
+   then had about three times as many devices to simulate. More groups, 7 to 10 ps apart, or a
+   bank driven from the ring's own stage delay would be the next design.
 
 Too much load on the detector outputs
    The NAND inputs put about 10 fF on up and dn. An input inverter and buffer were added.
@@ -231,6 +267,11 @@ No start without the start-up device
    Holding node b low showed that the core does not start within 100 ns at ss and ff at -40 C
    without it. The start-up device stays.
 
+Timestep too small on en at the end of the fast start
+   With en on the top NMOS of the timer's NAND the run stopped at ff_cold. en now drives the
+   bottom device. At tt it still stopped with a 0.05 ns largest step, so the cold-start check runs
+   at 10 ps. It is numerical: 10 fF on en also lets it pass.
+
 Output buffer
 -------------
 
@@ -276,6 +317,11 @@ No DC operating point with the dividers
    The DCO deck with the TSPC dividers has no DC solution, even with gmin and source stepping. The
    ``.noise`` deck leaves the dividers out, and ``noopiter`` cuts its time by about 40%.
 
+The noise deck lost its operating point at ff_cold and ss_hot
+   Once the filter was in, the operating point of the ``.noise`` deck failed at two corners. It now
+   starts from the bias seed as a guess and shunts every node of the bench by 10 GOhm (1 TOhm did
+   not converge everywhere), which moves the tt figure by 0.01 dB.
+
 Model
 -----
 
@@ -288,6 +334,24 @@ Plant and loop model disagreed on the first cycles
 Integrated jitter started at 15 kHz
    The sum began at the first whole Welch bin. The band-edge bins are now weighted by the share of
    them that lies inside 10 kHz to 100 MHz.
+
+Model against the transistors, 38.5% at ss_hot
+   The first three cycles of the 100 ps step agreed within 1.5 ps, then the transistors corrected
+   11% of a 50 ps error a cycle where the model corrected 15%. Three causes were found. The
+   detector run held its pulses at the band's PROP weight (3 at ss_hot) while the loop runs weight
+   4; the model applied the held shift to pulses of every width, while the ring's advance per ps
+   of pulse changes with the width (at ss_hot, weight 4, UP gives 1.13 times the held shift at
+   9 ps and 0.89 times at 32 ps); and the ring at ss_hot slows by about 330 ppm over the first
+   40 ns after a start. The detector run now holds the loop's weight, measures the advance at
+   zero points and at net pulses of 25 to 100 ps, and gives the model a short table of gain by
+   pulse width for each side. The same run measures the ring's period at rest between its cycles,
+   and the loop comparison applies that settling from the loop's first reference edge. The tables
+   and the weight alone gave 28.1% at ss_hot; with the settling 12.6% (7.1% at tt, 13.9% at
+   ff_cold), in loop bench runs before the filtered bias.
+
+Fewer zero points moved the lock gains
+   Dropping the 4 and -5 ps zero points from pfd_prop kept the kick within 0.01 ps but placed the
+   other points elsewhere, and the in-lock gain moved by 2 to 4%. All eight points stay.
 
 Logic
 -----

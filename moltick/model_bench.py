@@ -184,6 +184,9 @@ def main(argv):
         params, band, fine = corner_parameters(env)
         shift_hz = model.frequency(params, band, fine)
         figures = model_figures(env, params, shift_hz)
+        figures.update(ring_white_dbc_hz=params.white_dbc_hz,
+                       ring_flicker_corner_khz=params.flicker_corner_hz / 1e3,
+                       restart_ns=params.restart_s * 1e9)
         if env["corner"] == "tt":
             figures.update(write_noise_record(env["folder"] / "phase_noise.csv",
                                               scaled_for(params, DESIGN_DIVIDE, shift_hz)))

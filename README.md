@@ -65,14 +65,14 @@ tuning curves `doc/tuning_curves.png` and the phase noise by source `doc/phase_n
 
 | Block | File | Function |
 |---|---|---|
-| Ring | `spice/ring.sp` | 3-stage inverter ring, l = 40 nm, 650-fin PMOS header biased from iref; standby pulls the header's own gate to vdd |
+| Ring | `spice/ring.sp` | 3-stage inverter ring, l = 40 nm, 650-fin PMOS header biased from iref through a 96-fin transmission gate; standby pulls the header's own gate to vdd |
 | Proportional units | `spice/prop_bank.sp` | per node an UP and a DN unit of NMOS and PMOS gate capacitors, weights 1, 2, 4, equal units with a trailing-edge stretch on DN |
 | Fine bank | `spice/fine_bank.sp` | 128 unary units of 1.6 fF and an NMOS switch, line i on node i mod 3 |
 | Band bank | `spice/band_bank.sp` | binary units of 29.5 fF times 1, 2, 4, 8 on each node |
 | PFD | `spice/pfd.sp` | TSPC tri-state PFD with an arbiter on up and dn, latched until the next reset, giving early |
 | Divide-by-2 | `spice/div2.sp` | TSPC toggle stage, used for fout/2 and fout/4 (clk_sd); both always run |
 | Counter | `spice/divcount.sp` | TSPC Johnson counter dividing fout/2 by 6 to 10, with its own reset |
-| Current reference | `spice/iref.sp` | beta multiplier with a triode NMOS in place of the resistor, with start-up |
+| Current reference | `spice/iref.sp` | beta multiplier with a triode NMOS in place of the resistor, with start-up; its output reaches the header through a filter with its pole near 8 kHz (two triode NMOS of about 480 kOhm, 19.5 pF of gate capacitance) and a self-timed fast start |
 | Output buffer | `spice/outbuf.sp` | tapered inverters into 20 fF, with a tap to the divider |
 | DCO, top level | `spice/dco.sp`, `spice/moltick.sp` | the levels above, included by the benches |
 

@@ -9,8 +9,10 @@
 * 1.75 times the UP units balanced tt but left a kick that swung by 1.2 ps with the landing
 * phase). Even so the pair sped the ring up by 1.7 ps a reference cycle at tt and 1.9 ps at
 * ss_hot, so the DN units are released later. A NAND of dn and its copy through two small
-* inverters stretches DN by about two gate delays, which follows the reset pulse over corners
-* and leaves -0.3 to +0.4 ps. The UP buffer is the same NAND with its second input tied high.
+* inverters stretches DN by about two gate delays, which follows the reset pulse over corners.
+* The second inverter's NMOS switches only on the leading edge, so its gate is the trim load on
+* the first. One more fin moves the zero offset by about +0.5 ps at tt and +0.6 ps at ss_hot.
+* The UP buffer is the same NAND with its second input tied high.
 
 * UP input buffer
 Nup_in_n up_inb up vss vss nmos_lvt l=20n nfin=6 asej=1.32e-15 adej=1.32e-15 psej=408n pdej=408n  $ 0.8 fF on the detector output
@@ -97,7 +99,7 @@ Ndn_in_n dn_inb dn vss vss nmos_lvt l=20n nfin=6 asej=1.32e-15 adej=1.32e-15 pse
 Ndn_in_p dn_inb dn vdd vdd pmos_lvt l=20n nfin=6 asej=1.32e-15 adej=1.32e-15 psej=408n pdej=408n  $ matches the NMOS edge
 Ndn_late1_n dn_late_b dn_inb vss vss nmos_lvt l=20n nfin=2 asej=4.4e-16 adej=4.4e-16 psej=136n pdej=136n  $ weak on purpose, sets the DN stretch
 Ndn_late1_p dn_late_b dn_inb vdd vdd pmos_lvt l=20n nfin=2 asej=4.4e-16 adej=4.4e-16 psej=136n pdej=136n  $ weak on purpose, sets the DN stretch
-Ndn_late2_n dn_late dn_late_b vss vss nmos_lvt l=20n nfin=4 asej=8.8e-16 adej=8.8e-16 psej=272n pdej=272n  $ drives one NAND input, sets the DN stretch
+Ndn_late2_n dn_late dn_late_b vss vss nmos_lvt l=24n nfin=5 asej=1.1e-15 adej=1.1e-15 psej=340n pdej=340n  $ load on the weak inverter, 5 fins at 24 nm centre the zero offset over corners
 Ndn_late2_p dn_late dn_late_b vdd vdd pmos_lvt l=20n nfin=4 asej=8.8e-16 adej=8.8e-16 psej=272n pdej=272n  $ drives one NAND input, sets the DN stretch
 Cw_dn_late_b dn_late_b vss {0.15f*wire_scale}
 Cw_dn_late dn_late vss {0.15f*wire_scale}

@@ -209,7 +209,8 @@ plan.
      - The skewed buffers are gone. UP and DN units are equal, and DN's input NAND takes dn again
        through two small inverters, which releases the DN units about two gate delays late (a
        trailing-edge stretch). DN units of 1.3 to 1.75 times UP were tried first and made the kick
-       follow the landing phase.
+       follow the landing phase. Once the header's bias was filtered, the stretch was trimmed by the
+       load on its first inverter to centre tt and ss_hot.
      - The pfd_prop bench sweeps the zero through the real PFD at each corner's own operating point
        and prints zero_offset_ps, -2.7 ps (tt), +2.0 ps (ss_hot) and +0.4 ps (ff_cold), held to ±3 ps
        by the project's row, and the kick at the arbiter's zero (+0.37, -0.26, -0.10 ps). The
@@ -218,8 +219,10 @@ plan.
      - The PFD reset pulse left its 30 to 40 ps budget at ss_hot (49 ps) and ff_cold (27 ps).
      - Medium
      - The PFD is unchanged. The pulse is 26 ps at ff_cold, 33 ps at tt and 44 ps at ss_hot, with no
-       dead zone at any corner, and the model takes each corner's pulse. The in-lock gain at ff_cold
-       (1.86 times the sweep mean) may come from plates that do not settle within 26 ps.
+       dead zone at any corner, and the model takes each corner's pulse. The plates do settle within
+       the 26 ps at ff_cold (rail to rail, held 13 ps). The in-lock gain at ff_cold (about 1.9 times
+       the sweep mean) comes from a ripple of the advance with the ring's stage delay, which the
+       reset's UP pulse slides along when fb comes first (``doc/failures.rst``).
      - The pfd_prop bench prints reset_pulse_ps and dead_zone_ps (at most 2 ps by the project's
        row) at each corner, and the model takes each corner's pulse.
    * - R15

@@ -210,6 +210,15 @@ In-lock gain above the mean (open)
    then had about three times as many devices to simulate. More groups, 7 to 10 ps apart, or a
    bank driven from the ring's own stage delay would be the next design.
 
+The filtered bias moved the zero offset at tt to -3.30 ps
+   With the header's gate held steady by the filter, tt went from -2.69 to -3.30 ps while ss_hot
+   stayed at +1.83 ps. The gate-delay stretch on DN grows about 1.3 times from tt to ss_hot and
+   moves the zero offset by about 0.8 ps per ps of stretch, so resizing it can only centre the two
+   corners, not narrow their 5.2 ps spread. The second stretch inverter's NMOS switches only on the
+   leading edge and is a load on the first, so it is the trim: 5 fins at 24 nm give -2.63 (tt),
+   +2.61 (ss_hot) and +1.08 ps (ff_cold). 7 fins at 20 nm gave -1.89 and +3.63 ps. A stretch that
+   grows less than gate delays over the corners would widen the margin.
+
 Too much load on the detector outputs
    The NAND inputs put about 10 fF on up and dn. An input inverter and buffer were added.
 

@@ -25,9 +25,9 @@ gear 1/64, at a 5 ps step. The lock transient at tt is in ``lock_transient.png``
      - ff_cold
      - Limit
    * - Band and preset code for 4.0 GHz
-     - 4, 64.71
-     - 1, 78.50
-     - 10, 24.09
+     - 4, 63.70
+     - 1, 76.02
+     - 9, 77.45
      -
    * - Locked
      - yes
@@ -35,29 +35,29 @@ gear 1/64, at a 5 ps step. The lock transient at tt is in ``lock_transient.png``
      - yes
      - locked
    * - Static phase error (mean of the last 20 cycles)
-     - +0.86 ps
-     - +0.44 ps
-     - +1.52 ps
+     - +0.93 ps
+     - +0.36 ps
+     - +1.24 ps
      - ±20 ps
    * - Largest phase error of the last 20 cycles
-     - 2.15 ps
-     - 3.33 ps
-     - 3.03 ps
+     - 3.22 ps
+     - 4.07 ps
+     - 2.48 ps
      - 25 ps
    * - Phase slope over the last 40 cycles
-     - -4.6 ppm
-     - -13.1 ppm
-     - +11.4 ppm
+     - +10.7 ppm
+     - -13.3 ppm
+     - +16.1 ppm
      - 100 ppm
    * - Analog power at 4.0 GHz
      - 1.59 mW
-     - 1.07 mW
-     - 2.48 mW
+     - 1.06 mW
+     - 2.46 mW
      - 12 mW with the logic, tt
    * - Model against transistors on the step (model_error_pct)
-     - 6.8%
-     - 38.5%
-     - 11.1%
+     - 7.8%
+     - 19.6%
+     - 10.7%
      - 20%
 
 Model figures
@@ -78,41 +78,58 @@ the five N settings. The reference's own noise is left out of the jitter.
      - ff_cold
      - Limit
    * - Loop bandwidth, least to most over N
-     - 3.70 to 5.01 MHz
-     - 3.15 to 5.40 MHz
-     - 5.20 to 6.25 MHz
+     - 3.99 to 5.42 MHz
+     - 3.64 to 6.27 MHz
+     - 7.81 to 9.29 MHz
      - 3 to 10 MHz
    * - Reference spur, every tone
-     - -53.1 dBc
-     - -58.2 dBc
-     - -60.7 dBc
+     - -54.1 dBc
+     - -52.6 dBc
+     - -66.5 dBc
      - -35 dBc
    * - Integrated jitter, 10 kHz to 100 MHz (estimate)
-     - 34.8 ps
-     - 16.5 ps
-     - 36.8 ps
+     - 2.27 ps
+     - 3.18 ps
+     - 1.44 ps
      - 5 ps at tt
    * - Relock after a 20 °C drift
-     - 6.4 us
-     - 4.1 us
-     - 6.2 us
+     - 0.60 us
+     - 0.70 us
+     - 0.66 us
      - 1 us
    * - Cold start with band search
-     - 6.7 us
-     - 6.6 us
-     - 7.2 us
+     - 5.7 us
+     - 6.3 us
+     - 4.9 us
      - 10 us
+   * - Ring white phase noise at 1 MHz (``.noise`` and ISF)
+     - -91.0 dBc/Hz
+     - -91.3 dBc/Hz
+     - -89.8 dBc/Hz
+     -
+   * - Flicker corner of the ring's phase noise
+     - 130 kHz
+     - 167 kHz
+     - 91 kHz
+     -
+   * - Ring restart from standby, to 0.1% of the held period
+     - 0.71 ns
+     - 0.66 ns
+     - 0.68 ns
+     - 0.1 us budget
 
 The bandwidth is that of the proportional path with both gains, acting on the next edge, so it is the
 figure the specification's rule of thumb describes. The integral path is a bang-bang path whose
 linear gain grows as the error shrinks; at gear 1/64 and an rms error of 1.7 ps it would lift the
 closed loop at tt to about 14 MHz with peaking (``doc/model.rst``).
 
-At N = 16 and tt the jitter is 22.9 ps, of which the ring's white noise gives 22.8 ps, its flicker
-2.6 ps and the noiseless loop (limit cycle and sigma-delta) 1.6 ps. The ring's white noise is
--63 dBc/Hz at 1 MHz, set by the current reference's noise that the header mirrors into the ring; the
-three stages alone would give -97 dBc/Hz. ``phase_noise.png`` shows the phase noise by source. The
-jitter and relock rows are not met (``signoff/pending``).
+At N = 16 and tt the jitter is 1.74 ps, of which the ring's white noise gives 1.72 ps, its flicker
+1.04 ps and the noiseless loop (limit cycle and sigma-delta) 0.80 ps. The detector and divider add
+no noise of their own in the model yet, because their noise has not been measured. The ring's white
+noise is -91 dBc/Hz at 1 MHz: the current reference reaches the header through a filter with its
+pole near 8 kHz. The largest sources left at tt are the header (-99.0 dBc/Hz), the transmission
+gate's NMOS (-99.4) and a stage NMOS (-100.0), from one run of ``python3 -m moltick.ring_noise`` at
+tt outside CI. ``phase_noise.png`` shows the phase noise by source.
 
 Oscillator
 ----------
@@ -129,25 +146,25 @@ bands at the three corners.
      - ss_hot
      - ff_cold
    * - 0
-     - 7.56 / 6.42 / 5.54
-     - 5.98 / 4.87 / 4.07
-     - 9.35 / 8.29 / 7.43
+     - 7.57 / 6.42 / 5.54
+     - 5.95 / 4.85 / 4.05
+     - 9.32 / 8.27 / 7.41
    * - 4
      - 4.48 / 4.00 / 3.62
-     - 3.20 / 2.80 / 2.49
-     - 6.25 / 5.73 / 5.29
+     - 3.18 / 2.79 / 2.48
+     - 6.23 / 5.70 / 5.26
    * - 8
      - 3.10 / 2.87 / 2.66
-     - 2.10 / 1.92 / 1.77
-     - 4.63 / 4.33 / 4.07
+     - 2.09 / 1.91 / 1.76
+     - 4.60 / 4.31 / 4.05
    * - 12
-     - 2.37 / 2.23 / 2.10
-     - 1.56 / 1.46 / 1.37
-     - 3.66 / 3.47 / 3.30
+     - 2.37 / 2.22 / 2.10
+     - 1.55 / 1.45 / 1.36
+     - 3.64 / 3.45 / 3.28
    * - 15
-     - 2.01 / 1.91 / 1.82
-     - 1.31 / 1.24 / 1.17
-     - 3.17 / 3.02 / 2.89
+     - 2.01 / 1.91 / 1.81
+     - 1.30 / 1.23 / 1.16
+     - 3.15 / 3.00 / 2.87
 
 .. list-table::
    :header-rows: 1
@@ -158,29 +175,29 @@ bands at the three corners.
      - ff_cold
      - Limit
    * - Lowest and highest frequency
-     - 1.82, 7.56 GHz
-     - 1.17, 5.98 GHz
-     - 2.89, 9.35 GHz
+     - 1.81, 7.57 GHz
+     - 1.16, 5.95 GHz
+     - 2.87, 9.32 GHz
      - 3.0, 5.0 GHz
    * - Overlap of adjacent bands, worst
      - 47.5%
-     - 47.5%
+     - 47.4%
      - 47.8%
      - 10%
    * - Rail margin at 3.0 and 5.0 GHz, worst
-     - 31.3%
-     - 31.1%
-     - 40.7%
+     - 31.6%
+     - 33.2%
+     - 39.0%
      - 25%
    * - Band step and fine LSB near 4 GHz
-     - 9.75%, 0.164%
-     - 15.2%, 0.263%
-     - 5.72%, 0.093%
+     - 9.76%, 0.164%
+     - 15.3%, 0.264%
+     - 5.76%, 0.094%
      -
    * - Band and fine code for 4.0 GHz
-     - 4, 64.71
-     - 1, 78.76
-     - 9, 85.61
+     - 4, 64.69
+     - 1, 76.69
+     - 9, 79.21
      -
 
 The fine range is 2.1 to 2.2 band steps, a little short of the 2.25 planned. Two crossings were run
@@ -200,44 +217,44 @@ Detector and proportional path
      - ff_cold
      - Limit
    * - Reference spur at the arbiter's balance point
-     - -56.6 dBc
-     - -59.8 dBc
-     - -67.9 dBc
+     - -56.7 dBc
+     - -57.4 dBc
+     - -60.2 dBc
      - -35 dBc
    * - The same with every wire load doubled
-     - -66.4 dBc
-     - -55.8 dBc
-     - -54.1 dBc
+     - -59.1 dBc
+     - -53.8 dBc
+     - -52.2 dBc
      - -35 dBc
    * - Kick at the arbiter's zero (ring advance a cycle)
      - +0.37 ps
-     - -0.26 ps
-     - -0.10 ps
+     - -0.34 ps
+     - -0.24 ps
      -
    * - Zero of the proportional path from the arbiter's zero
-     - -2.69 ps
-     - +1.98 ps
-     - +0.37 ps
+     - -2.63 ps
+     - +2.61 ps
+     - +1.08 ps
      - ±3 ps (own row)
    * - Dead zone
      - 0
      - 0
-     - 0
+     - 0.34 ps
      - 2 ps (own row)
    * - Reset pulse
      - 33.0 ps
-     - 44.0 ps
+     - 44.1 ps
      - 26.0 ps
      -
    * - Gain over the ring cycle, least and most against the mean
-     - 0.93, 1.31
-     - 0.95, 1.27
-     - 0.94, 1.86
+     - 0.98, 1.39
+     - 0.94, 1.20
+     - 0.93, 1.97
      - 0.8 to 1.2 (own rows)
    * - Shift while UP or DN is held, weight 4
      - +13.3%, -10.3%
-     - +15.7%, -11.6%
-     - +12.1%, -9.6%
+     - +15.8%, -11.6%
+     - +12.2%, -9.7%
      -
    * - early settled after a 0.2 fs separation
      - 106 ps
@@ -246,7 +263,8 @@ Detector and proportional path
      -
 
 The gain's largest value is the slope in lock, near the arbiter's zero; the landing-phase sweeps
-alone stay within 0.94 to 1.11. It misses the project's own 1.2 row at every corner.
+alone stay within 0.93 to 1.10. It misses the project's own 1.2 row at tt and ff_cold, because the
+ring's advance per ps of pulse ripples with its stage delay (``doc/failures.rst``).
 
 Dividers, reference and buffer
 ------------------------------
@@ -259,7 +277,11 @@ reset (2 to 5 periods seen, with fb low).
 
 The current reference gives 10.0, 9.5 and 13.5 uA and the output buffer 34, 47 to 50 and 24 ps into
 20 fF at tt, ss_hot and ff_cold (``benches/iref_outbuf.sp``, run once by hand with each corner's
-header, schematic).
+header, schematic, before the reference's output filter was added; the filter carries no DC
+current). The reference draws 12.8, 12.3 and 17.3 uA from the supply in all (8.97 uW at tt), from
+an operating point of the reference alone with the filter, run once outside CI. Its filter holds
+19.5 pF of gate capacitance, 12,500 fin-um at 1.56 fF per fin-um at tt, which is about 340 um² of
+gate at 58 fF/um² on the 27 nm fin pitch (an estimate from the device sizes).
 
 Logic
 -----

@@ -120,8 +120,10 @@ First review
      - Medium
      - The budget carries 1.2 ps for the ring and 2.5 ps for quantisation and limit cycle.
      - Built: the model's jitter with noise by source (``doc/phase_noise.png``). The ring's noise
-       is measured from its .noise and impulse sensitivity at each corner; it is far above the
-       budget's 1.2 ps (see ``doc/failures.rst``), so the jitter row is not met.
+       is measured from its .noise and impulse sensitivity at each corner. With the header's bias
+       filtered, the ring gives 1.72 ps and its flicker 1.04 ps at tt and N = 16, against the
+       budget's 1.2 ps, and the noiseless loop 0.80 ps; the total is 1.74 ps (2.27 ps worst over N,
+       model bench at tt).
 
 Second review
 -------------
@@ -212,8 +214,8 @@ plan.
        follow the landing phase. Once the header's bias was filtered, the stretch was trimmed by the
        load on its first inverter to centre tt and ss_hot.
      - The pfd_prop bench sweeps the zero through the real PFD at each corner's own operating point
-       and prints zero_offset_ps, -2.7 ps (tt), +2.0 ps (ss_hot) and +0.4 ps (ff_cold), held to ±3 ps
-       by the project's row, and the kick at the arbiter's zero (+0.37, -0.26, -0.10 ps). The
+       and prints zero_offset_ps, -2.6 ps (tt), +2.6 ps (ss_hot) and +1.1 ps (ff_cold), held to ±3 ps
+       by the project's row, and the kick at the arbiter's zero (+0.37, -0.34, -0.24 ps). The
        mismatch bench is not built yet.
    * - R14
      - The PFD reset pulse left its 30 to 40 ps budget at ss_hot (49 ps) and ff_cold (27 ps).

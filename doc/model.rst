@@ -256,9 +256,12 @@ Agreement with the transistors
 
    At ss_hot the held shifts alone gave 38.5%. Running the detector's cycles at the loop's weight 4
    (the PROP table gives band 1 weight 3) and the pulse tables brought it to 28.1%, and the ring's
-   settling to 12.6%. At tt the figure is 7.1%. At ff_cold it is 13.9%, against 11.1% with the held
-   shifts, because the settling measured there (+16 to +96 ppm) scatters with the pulses before each
-   gap and the loop's ring does not follow it.
+   settling to 12.6%. At tt the figure was 7.1%. At ff_cold it was 13.9%, against 11.1% with the
+   held shifts, because the settling measured there (+16 to +96 ppm) scatters with the pulses before
+   each gap and the loop's ring does not follow it. Those runs came before the header's bias was
+   filtered. With the filter and the trimmed DN stretch the CI run gives 7.8% (tt), 19.6% (ss_hot)
+   and 10.7% (ff_cold). The ring's settling in that run's loop bench is -325 ppm at 43 ns at ss_hot
+   and stays within 22 ppm at tt.
 
 Run time
 --------

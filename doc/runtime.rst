@@ -120,8 +120,84 @@ logic tests' planted bugs moved into patches) took 27.2 minutes of wall time and
 model bench 458, 433 and 513 s and pfd_prop 459, 448 and 458 s (283, 270 and 292 s with doubled
 wires), so the same work varies by about 10% in CPU from one run to the next on this machine.
 
-The 128 to 143 core-minutes are over the 110 that this stage of the design may spend, which would leave a
-2-core machine room in CI's 120 minutes for the mismatch, doubled-wire and flow work still to come.
-On two cores the present CI needs 64 to 72 minutes plus the tests. The loop bench is 60 of them, the
-model bench 22, pfd_prop 32 with its doubled-wire twin, and every reference cycle of the whole deck
-in pfd_prop costs about 9 s. The closed loop itself is under 17 minutes of one core at every corner.
+A third run of ``bash .ci/run`` on a clean clone of commit fc4518c (the filtered header bias, whose
+current reference now has 36 devices instead of 10, the model's pulse tables and the detector run
+at the loop's weight, the model bench reusing its operating point's runs) took 24.7 minutes of wall
+time and 7,767 s of CPU (7,731 s user, 37 s system), 129 core-minutes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (run of fc4518c)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - loop
+     - 1,244
+     - 1,218
+     - 1,303
+   * - of which the closed-loop run
+     - 965
+     - 921
+     - 1,033
+   * - model
+     - 415
+     - 373
+     - 437
+   * - pfd_prop
+     - 425
+     - 414
+     - 431
+   * - pfd_prop with doubled wires
+     - 255
+     - 265
+     - 281
+   * - osc
+     - 114
+     - 127
+     - 116
+   * - div
+     - 55
+     - 50
+     - 54
+
+The unit and logic tests took 100 s of wall time, and the logic bench, the builds and the
+installs the remaining 190 s or so of CPU.
+
+The 128 to 143 core-minutes of these three runs are over the 110 that this stage of the design may
+spend, which would leave a 2-core machine room in CI's 120 minutes for the mismatch, doubled-wire
+and flow work still to come. On two cores the present CI needs about 65 minutes. The loop bench is 63
+core-minutes of the 129, pfd_prop 35 with its doubled-wire twin, the model bench 20, osc 6 and div 3.
+The closed loop itself is under 18 minutes of one core at every corner.
+
+Where the time goes
+-------------------
+
+Nearly all of CI's CPU is ngspice evaluating the BSIM-CMG devices. In the closed loop at tt of the
+run of 1d95247 the matrix load took 1,014 of the run's 1,092 s, at about 4 ms a Newton iteration for the 500 devices of
+the whole deck, and 3.7 iterations a time point. The 5 ps step is the largest that keeps 50 points
+a ring cycle at 4 GHz, and the step binds at almost every point, so the CPU of a run follows the
+simulated time and the number of devices. Each reference cycle of the whole deck costs about 9 s.
+
+Three levers were tried and not taken:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lever
+     - Run
+     - Result
+     - Why not taken
+   * - ``reltol=2e-3``
+     - the loop's 12 ns pre-run at tt from the run of 1d95247, side by side with the default
+     - 3% fewer iterations, 2% less CPU
+     - too little for a looser tolerance
+   * - ``abstol=1e-10 vntol=1e-5``
+     - the same pre-run
+     - 6% fewer iterations, 12% less CPU
+     - looser than the kit's currents of a few uA need
+   * - 60 reference cycles in the closed loop instead of 80
+     - loop bench at ss_hot on commit 019e59c with the cycle count changed
+     - locked, +0.88 ps, -7.6 ppm, 2.93 ps worst of the last 20, closed loop 742 s against 1,022 s
+     - the plan holds 80 cycles and a slope over the last 40 (moltick plan: design review, R8),
+       and at 60 the model's run of the same case locks fewer than 40 cycles before the end

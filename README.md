@@ -35,31 +35,32 @@ figures. Rows not met, and parts not built, are listed in `signoff/pending`.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Run | Source |
 |---|---|---|---|---|---|---|
-| Lowest frequency, band 15, all fine on | 1.82 GHz | 1.17 GHz | 2.89 GHz | at most 3.0 | osc | schematic |
-| Highest frequency, band 0, no fine | 7.56 GHz | 5.98 GHz | 9.35 GHz | at least 5.0 | osc | schematic |
-| Overlap of adjacent bands, worst | 47.5% | 47.5% | 47.8% | at least 10% | osc | schematic |
-| Fine code at 3.0 and 5.0 GHz, distance from a rail | 31.3% | 31.1% | 40.7% | at least 25% | osc | schematic |
+| Lowest frequency, band 15, all fine on | 1.81 GHz | 1.16 GHz | 2.87 GHz | at most 3.0 | osc | schematic |
+| Highest frequency, band 0, no fine | 7.57 GHz | 5.95 GHz | 9.32 GHz | at least 5.0 | osc | schematic |
+| Overlap of adjacent bands, worst | 47.5% | 47.4% | 47.8% | at least 10% | osc | schematic |
+| Fine code at 3.0 and 5.0 GHz, distance from a rail | 31.6% | 33.2% | 39.0% | at least 25% | osc | schematic |
 | Miscounts at N = 12 and 20 over the whole span | 0 | 0 | 0 | 0 | div | schematic |
 | Locked at 4.0 GHz from 100 ps off | yes | yes | yes | locked | loop | schematic |
-| Static phase error (mean of the last 20 cycles) | +0.86 ps | +0.44 ps | +1.52 ps | ±20 ps | loop | schematic |
-| Analog power at 4.0 GHz | 1.59 mW | 1.07 mW | 2.48 mW | 12 mW with the logic, tt | loop | schematic |
-| Model against transistors on the phase step | 6.8% | 38.5% | 11.1% | at most 20% | loop | model and schematic |
-| Reference spur at the arbiter's balance point | -56.6 dBc | -59.8 dBc | -67.9 dBc | at most -35 | pfd_prop | schematic |
-| The same with every wire load doubled | -66.4 dBc | -55.8 dBc | -54.1 dBc | at most -35 | pfd_prop, wire_scale 2 | schematic |
-| Loop bandwidth, least and most over N | 3.70 to 5.01 MHz | 3.15 to 5.40 MHz | 5.20 to 6.25 MHz | 3 to 10 MHz | model | model |
-| Reference spur, every tone, worst over N | -53.1 dBc | -58.2 dBc | -60.7 dBc | at most -35 | model | model |
-| Jitter 10 kHz to 100 MHz, worst over N | 34.8 ps | 16.5 ps | 36.8 ps | 5 ps at tt | model | model, estimate |
-| Relock after a 20 °C drift, worst over N | 6.4 us | 4.1 us | 6.2 us | 1 us | model | model |
-| Cold start with band search, worst over N | 6.7 us | 6.6 us | 7.2 us | 10 us | model | model |
+| Static phase error (mean of the last 20 cycles) | +0.93 ps | +0.36 ps | +1.24 ps | ±20 ps | loop | schematic |
+| Analog power at 4.0 GHz | 1.59 mW | 1.06 mW | 2.46 mW | 12 mW with the logic, tt | loop | schematic |
+| Model against transistors on the phase step | 7.8% | 19.6% | 10.7% | at most 20% | loop | model and schematic |
+| Reference spur at the arbiter's balance point | -56.7 dBc | -57.4 dBc | -60.2 dBc | at most -35 | pfd_prop | schematic |
+| The same with every wire load doubled | -59.1 dBc | -53.8 dBc | -52.2 dBc | at most -35 | pfd_prop, wire_scale 2 | schematic |
+| Loop bandwidth, least and most over N | 3.99 to 5.42 MHz | 3.64 to 6.27 MHz | 7.81 to 9.29 MHz | 3 to 10 MHz | model | model |
+| Reference spur, every tone, worst over N | -54.1 dBc | -52.6 dBc | -66.5 dBc | at most -35 | model | model |
+| Ring white phase noise at 1 MHz | -91.0 dBc/Hz | -91.3 dBc/Hz | -89.8 dBc/Hz | | model | schematic (.noise and ISF) |
+| Jitter 10 kHz to 100 MHz, worst over N | 2.27 ps | 3.18 ps | 1.44 ps | 5 ps at tt | model | model, estimate |
+| Relock after a 20 °C drift, worst over N | 0.60 us | 0.70 us | 0.66 us | 1 us | model | model |
+| Cold start with band search, worst over N | 5.7 us | 6.3 us | 4.9 us | 10 us | model | model |
 | Logic bench cases, failed of run | 0 of 17 | | | 0 failed, at least 6 run | logic | Verilator around the model |
 | Unknown outputs after reset | 0 | | | 0 | logic | Icarus |
 
-The jitter row and, through it, the relock row are not met: the ring's phase noise is set by the
-current reference's noise, which the header mirrors into all three stages (`doc/failures.rst`). The
-model disagrees with the transistors at ss_hot, and the proportional gain in lock reaches 1.3 to
-1.9 times its mean over the ring cycle. No random noise is simulated on transistors, so no
-schematic figure is a jitter figure. The lock transient at tt is `doc/lock_transient.png`, the
-tuning curves `doc/tuning_curves.png` and the phase noise by source `doc/phase_noise.png`.
+The ring's header takes its bias from the current reference through a filter with its pole near
+8 kHz, so the ring's phase noise is its own (`doc/failures.rst`). The proportional gain in lock
+reaches 1.4 to 2.0 times its mean over the ring cycle at tt and ff_cold, against the project's 1.2
+(`signoff/pending`). No random noise is simulated on transistors, so no schematic figure is a jitter
+figure. The lock transient at tt is `doc/lock_transient.png`, the tuning curves
+`doc/tuning_curves.png` and the phase noise by source `doc/phase_noise.png`.
 
 ## Blocks
 

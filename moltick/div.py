@@ -251,7 +251,7 @@ vcodes codes 0 pwl(0 {vdd} {CODES_CHANGE:.4e} {vdd} {CODES_CHANGE + EDGE:.4e} 0)
 {part}{instance("xring", ports, "ring_part")}
 * Probe
 .ic v(r1)=0 v(xring.r2)={vdd} v(xring.r3)=0
-{spice.bias_lines(spice.bias_seed(env), 'xring.xiref', 'xring.hdr_bias', 'xring.xdco.xring', uic=True)}.control
+{spice.bias_lines(spice.bias_seed(env), 'xring.', uic=True)}.control
 save v(r1) v(xring.up)
 tran {EXTREMES_STEP:.3e} {EXTREMES_STOP:.6e} uic
 set wr_singlescale

@@ -136,7 +136,7 @@ def static_controls(vdd, counter_reset_end=None, pfd_on=True):
 def ring_start(env):
     """The ring's kick, with the current reference and its filter started settled."""
     text = f".ic v(xtop.r1)=0 v(xtop.r2)={env['vdd']} v(xtop.r3)=0\n"
-    return text + spice.bias_lines(spice.bias_seed(env), "xtop.xiref", "xtop.hdr_bias", "xtop.xdco.xring", uic=True)
+    return text + spice.bias_lines(spice.bias_seed(env), "xtop.", uic=True)
 
 
 # Open-loop tuning

@@ -206,7 +206,7 @@ def start_lines(env, seed, temperature=None):
     operating point, so the transient begins with the ring running. Both take the current reference
     and its filter from the bias seed at the run's temperature, because the filter settles over
     microseconds and would carry a seed from another temperature through the whole run."""
-    bias = spice.bias_values(spice.bias_seed(env, temperature), "xiref", "hdr_bias", "xdco.xring", uic=not seed)
+    bias = spice.bias_values(spice.bias_seed(env, temperature), uic=not seed)
     if not seed:
         seed = {"r1": 0.0, "r2": env["vdd"], "r3": 0.0}
     return "".join(f".ic v({node})={value:.6g}\n" for node, value in {**seed, **bias}.items())

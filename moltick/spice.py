@@ -168,7 +168,7 @@ print all
 c_r2 r2 0 {START_LOAD}
 c_r3 r3 0 {START_LOAD}
 .ic v(r1)=0 v(r2)={vdd} v(r3)=0
-{bias_lines(seed, "xiref", "hdr_bias", "xring")}.control
+{bias_lines(seed, ring="xring")}.control
 tran {START_STEP:.1e} {START_STOP:.1e} 0 {START_STEP:.1e} uic
 set wr_singlescale
 set wr_vecnames
@@ -186,16 +186,17 @@ wrdata {tag}_uic.txt v(hdr_bias)
     return seed
 
 
-def bias_values(seed, iref="xiref", net="hdr_bias", ring="xdco.xring", uic=False):
-    """The seed's node voltages under the instance names of a deck, the filter's for a start from
-    uic or from an operating point."""
-    values = {f"{iref}.{name}": value for name, value in seed["iref"].items()}
-    values[net] = seed["start"] if uic else seed["hdr_bias"]
-    values[f"{ring}.gate"] = seed["gate"]
+def bias_values(seed, top="", ring="xdco.xring", uic=False):
+    """The seed's node voltages in a deck whose top level (top, such as "xtop.") holds xiref and
+    hdr_bias, with the ring at ring below it, the filter's for a start from uic or from an
+    operating point."""
+    values = {f"{top}xiref.{name}": value for name, value in seed["iref"].items()}
+    values[f"{top}hdr_bias"] = seed["start"] if uic else seed["hdr_bias"]
+    values[f"{top}{ring}.gate"] = seed["gate"]
     return values
 
 
-def bias_lines(seed, iref="xiref", net="hdr_bias", ring="xdco.xring", uic=False):
+def bias_lines(seed, top="", ring="xdco.xring", uic=False):
     """.ic lines that start the current reference, its filter and the header gate settled."""
-    values = bias_values(seed, iref, net, ring, uic)
+    values = bias_values(seed, top, ring, uic)
     return "".join(f".ic v({name})={value:.6f}\n" for name, value in values.items())

@@ -373,10 +373,9 @@ def test_bias_seed_reads_the_operating_point(monkeypatch, tmp_path):
     # the uic run ends 7 mV high, so a uic start begins 7 mV low
     assert seed["start"] == pytest.approx(0.3342)
     assert " uic" in decks[1] and ".ic v(hdr_bias)=0.341200\n" in decks[1] and ".ic v(xring.gate)=" in decks[1]
-    assert ".ic v(xtop.hdr_bias)=0.334200\n" in spice.bias_lines(seed, "xtop.xiref", "xtop.hdr_bias",
-                                                                  "xtop.xdco.xring", uic=True)
+    assert ".ic v(xtop.hdr_bias)=0.334200\n" in spice.bias_lines(seed, "xtop.", uic=True)
 
-    lines = spice.bias_lines(seed, "xtop.xiref", "xtop.hdr_bias", "xtop.xdco.xring")
+    lines = spice.bias_lines(seed, "xtop.")
     assert ".ic v(xtop.xiref.diode)=0.337144\n" in lines
     assert ".ic v(xtop.hdr_bias)=0.341200\n" in lines
     assert ".ic v(xtop.xdco.xring.gate)=0.341800\n" in lines

@@ -164,6 +164,9 @@ time and 7,767 s of CPU (7,731 s user, 37 s system), 129 core-minutes:
 The unit and logic tests took 100 s of wall time, and the logic bench, the builds and the
 installs the remaining 190 s or so of CPU.
 
+A fourth run, on a clean clone of fed082f (the same circuits and benches, with the bias start lines
+simplified), gave the same figures, 24.5 minutes of wall time and 7,700 s of CPU (128 core-minutes).
+
 The 128 to 143 core-minutes of these three runs are over the 110 that this stage of the design may
 spend, which would leave a 2-core machine room in CI's 120 minutes for the mismatch, doubled-wire
 and flow work still to come. On two cores the present CI needs about 65 minutes. The loop bench is 63

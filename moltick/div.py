@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from moltick import spice
+from moltick import netlist, spice
 from moltick.loop import environment, wrapped
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -209,6 +209,8 @@ def read_record(path, columns, stop):
 
 def extremes_deck(env):
     part, ports = part_of_top("ring_part", ["xpfd", "xiref", "xdco", "xout", "xhalf"], ["r1", "half"])
+    # every fine line follows the one code source, so the bank merges to a unit a ring node
+    cells, _ = netlist.reduced_cells(env, ["codes"] * FINE_UNITS, "extremes")
     vdd = env["vdd"]
     drives = {
         "r1": "",
@@ -235,7 +237,7 @@ def extremes_deck(env):
 
 * Include
 .include {env['header']}
-.include {env['netlist']}
+.include {cells}
 .include {ROOT / 'spice/dco.sp'}
 
 * Options

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from moltick import lock, spice
+from moltick import lock, netlist, spice
 
 REFERENCE_PERIOD = 4e-9
 DIVIDE = 16
@@ -20,6 +20,7 @@ REFERENCE_RISE = 20e-12
 CYCLES = 80
 FRACTION_BITS = 10
 FINE_UNITS = 128
+WINDOW_UNITS = 8                   # fine units either side of the preset kept single in the loop
 CODES_PER_BAND = 53                # the fine range is about 2.4 band steps
 COUNTER_RESET_END = 0.3e-9          # the counter leaves reset; clk_sd runs from the start
 LOGIC_RESET_END = 2.5e-9
@@ -82,12 +83,13 @@ def top_instance(fine_nodes, band_nodes):
     return "\n".join(lines)
 
 
-def common_part(env, title):
+def common_part(env, title, cells):
+    """Head of a whole-deck run. cells is the netlist with the fine bank merged for the run."""
     return f"""{title}
 
 * Include
 .include {env['header']}
-.include {env['netlist']}
+.include {cells}
 .include {ROOT / 'spice/dco.sp'}
 .include {ROOT / 'spice/moltick.sp'}
 
@@ -145,7 +147,8 @@ def open_loop_frequency(env, band, code, tag, precise=False):
     """Ring frequency with the fine and band lines held, PFD off, the dividers loading the tap."""
     fine_nodes = [f"fine{index}" for index in range(FINE_UNITS)]
     band_nodes = [f"band{index}" for index in range(4)]
-    deck = common_part(env, f"moltick open-loop tuning, band {band}, fine {code}")
+    cells, _ = netlist.reduced_cells(env, netlist.static_keys(code), tag)
+    deck = common_part(env, f"moltick open-loop tuning, band {band}, fine {code}", cells)
     deck += static_controls(env["vdd"], pfd_on=False)
     deck += "r_ref 0 ref_pin 200\n"
     deck += "\n* Codes\n"
@@ -290,6 +293,12 @@ def logic_part(vdd, band, accumulator, enable):
     return text
 
 
+def guard_source(vdd, groups):
+    """v(guard) sums how far each merged unit's lines stand from its first line, in units of vdd."""
+    terms = [f"abs(v(drive{index})-v(drive{members[0]}))" for members in groups for index in members[1:]]
+    return "\n* Guard on the merged fine units\n" + wrapped(f"bguard guard 0 v = ({' + '.join(terms) or '0'})/{vdd}")
+
+
 def wrapped(line, width=100):
     """Break a long element line into continuation lines."""
     words, lines, current = line.split(" "), [], ""
@@ -306,7 +315,11 @@ def wrapped(line, width=100):
 def closed_loop_deck(env, band, accumulator, reference_start, stop, tag, probes):
     fine_nodes = [f"fine{index}" for index in range(FINE_UNITS)]
     band_nodes = [f"band{index}" for index in range(4)]
-    deck = common_part(env, f"moltick closed loop, band {band}, accumulator {accumulator}")
+    # The code stays within a unit of the preset, so the units further than WINDOW_UNITS from it are
+    # merged by ring node, and a guard on their lines shows that they moved together.
+    keys = netlist.window_keys(accumulator / 2 ** FRACTION_BITS, WINDOW_UNITS)
+    cells, groups = netlist.reduced_cells(env, keys, tag)
+    deck = common_part(env, f"moltick closed loop, band {band}, accumulator {accumulator}", cells)
     # XSPICE devices make ngspice cut trtol to 1. We keep 7, as in the open-loop runs, because 1
     # costs a third more CPU here and moved no lock figure by more than 0.5 ps at tt.
     deck += ".option xtrtol=7\n"
@@ -320,6 +333,7 @@ def closed_loop_deck(env, band, accumulator, reference_start, stop, tag, probes)
              f"{REFERENCE_RISE:.3e} {REFERENCE_PERIOD / 2 - REFERENCE_RISE:.6e} {REFERENCE_PERIOD:.6e})\n")
     deck += "r_ref ref_src ref_pin 200\n"
     deck += logic_part(env["vdd"], band, accumulator, enable)
+    deck += guard_source(env["vdd"], groups)
     deck += "\n* DUT\n" + top_instance(fine_nodes, band_nodes) + "\n"
     deck += "\n* Control\n" + ring_start(env)
     deck += f"""
@@ -374,6 +388,14 @@ def summarize(time_axis, reference, feedback, code, supply_current, vdd, cycles=
     return figures, cycles
 
 
+def check_guard(guard):
+    """The merged fine units stand for their single units only while all their lines agree."""
+    worst = float(np.max(np.abs(guard))) if len(guard) else math.nan
+    if not worst < 0.5:
+        raise spice.SimulationError(f"a merged fine unit's lines parted (guard {worst:.3f}), so the code left "
+                                    f"the {WINDOW_UNITS}-unit window of single units")
+
+
 def write_cycles(path, cycles):
     with open(path, "w") as table:
         table.write("cycle,reference_s,phase_error_ps,code\n")
@@ -392,12 +414,13 @@ def run(env):
     fb_first = first_feedback_edge(env, band, accumulator)
     reference_start = fb_first - REFERENCE_LEAD - REFERENCE_RISE / 2
     stop = reference_start + CYCLES * REFERENCE_PERIOD + 0.5e-9
-    probes = ["v(ref_pin)", "v(fb)", "v(code)", "i(vsupply)"]
+    probes = ["v(ref_pin)", "v(fb)", "v(code)", "i(vsupply)", "v(guard)"]
     closing = cpu_now()
     spice.run(closed_loop_deck(env, band, accumulator, reference_start, stop, "loop", probes),
               env["folder"], "loop")
     closed = cpu_now()
     _, data = spice.read_wrdata(env["folder"] / "loop.txt", len(probes), stop)
+    check_guard(data[:, 5])
     figures, cycles = summarize(data[:, 0], data[:, 1], data[:, 2], data[:, 3], data[:, 4], env["vdd"])
     write_cycles(env["folder"] / "loop_cycles.csv", cycles)
 
@@ -487,7 +510,8 @@ def instance_master(path, first_line):
 
 
 def timing_run(env, stop):
-    """2 ns of the whole deck from preset codes, for the CPU budget."""
+    """2 ns of the whole deck from preset codes, for the CPU budget, with the fine bank merged as in
+    the loop."""
     check_cosim()
     band, accumulator = 8, 64 * 2 ** FRACTION_BITS
     probes = ["v(ref_pin)", "v(fb)", "i(vsupply)"]
@@ -501,7 +525,9 @@ def timing_run(env, stop):
             raise spice.SimulationError(f"timing: no '{label}' in the log")
         print(f"{key} = {float(values[-1]):g}")
     count = transistor_count([env["netlist"], ROOT / "spice/dco.sp", ROOT / "spice/moltick.sp"])
+    merged = transistor_count([env["folder"] / "timing_cells.spice", ROOT / "spice/dco.sp", ROOT / "spice/moltick.sp"])
     print(f"timing_transistors = {count}")
+    print(f"timing_transistors_merged = {merged}")
     print(f"timing_stop_ns = {stop * 1e9:g}")
     return 0
 

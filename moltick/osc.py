@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import sys
 import time
 from dataclasses import dataclass
@@ -9,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from moltick import lock, spice
+from moltick import lock, netlist, spice
 from moltick.loop import environment, wrapped
 
 FINE_UNITS = 128
@@ -166,18 +167,29 @@ def read_snapshot(path):
             if "#" not in name and name != "time"}
 
 
-def seed_for(snapshot, band, code):
-    """A settled state for other codes.
+def unit_keys(segments):
+    """A fine unit's code line through the segments; units with equal lines merge."""
+    return [tuple(int(index < segment.code) for segment in segments) for index in range(FINE_UNITS)]
+
+
+def plate_name(members):
+    """The plate node of a fine unit, merged or single, as netlist.merged_fine_bank names it."""
+    return f"xdco.xfine.plate{'m' if len(members) > 1 else ''}{members[0]}"
+
+
+def seed_for(snapshot, band, code, groups):
+    """A settled state for other codes, for a bank merged into groups.
 
     Each bank plate takes the value of a plate of the snapshot on the same ring node and in the same
     state, because a plate switched off floats and takes nanoseconds to pump up to its own level.
     The code lines and controls are left to the operating point."""
     high = 0.5 * snapshot["supply"]
     fine_plates, band_plates = {}, {}
-    for index in range(FINE_UNITS):
-        name = f"xdco.xfine.plate{index}"
-        if name in snapshot:
-            fine_plates.setdefault((snapshot.get(f"fine{index}", 0) > high, index % 3), snapshot[name])
+    for name, value in snapshot.items():
+        match = re.fullmatch(r"xdco\.xfine\.platem?(\d+)", name)
+        if match:
+            first = int(match.group(1))
+            fine_plates.setdefault((snapshot.get(f"fine{first}", 0) > high, first % 3), value)
     for bit in range(4):
         for node in range(3):
             name = f"xdco.xband.band{bit}_n{node + 1}"
@@ -185,13 +197,12 @@ def seed_for(snapshot, band, code):
                 band_plates.setdefault((snapshot.get(f"band{bit}", 0) > high, node), snapshot[name])
 
     seed = {name: value for name, value in snapshot.items()
-            if "." in name or name not in CONTROL_NODES and not name.startswith(("fine", "band", "v_"))}
-    for index in range(FINE_UNITS):
-        name = f"xdco.xfine.plate{index}"
-        seed.pop(name, None)
-        key = (index < code, index % 3)
+            if ("." in name or name not in CONTROL_NODES and not name.startswith(("fine", "band", "v_")))
+            and not name.startswith("xdco.xfine.plate")}
+    for members in groups:
+        key = (members[0] < code, members[0] % 3)
         if key in fine_plates:
-            seed[name] = fine_plates[key]
+            seed[plate_name(members)] = fine_plates[key]
     for bit, value in enumerate(bits(band, 4)):
         for node in range(3):
             name = f"xdco.xband.band{bit}_n{node + 1}"
@@ -223,8 +234,9 @@ def dco_deck(env, segments, tag, seed, step, temperature=None, keep_all=0.0):
     fine_names = [f"fine{index}" for index in range(FINE_UNITS)]
     band_names = [f"band{index}" for index in range(4)]
 
+    cells, _ = netlist.reduced_cells(env, unit_keys(segments), tag)
     deck = f"moltick DCO tuning, {tag}\n\n* Include\n"
-    deck += f".include {env['header']}\n.include {env['netlist']}\n.include {ROOT / 'spice/dco.sp'}\n"
+    deck += f".include {env['header']}\n.include {cells}\n.include {ROOT / 'spice/dco.sp'}\n"
     if temperature is not None:
         deck += f".temp {temperature:g}\n"
     deck += f"\n* Supply\nvsupply supply 0 {vdd}\n\n* Controls\n"
@@ -295,7 +307,8 @@ def settle(env, timer, band=START[0], code=START[1], temperature=None, tag="sett
 def run_segments(env, timer, segments, tag, snapshot, step, temperature=None):
     """Frequency of each segment in one seeded run, or None with a rough period from the whole
     segment where its window held too few edges."""
-    seed = seed_for(snapshot, segments[0].band, segments[0].code)
+    _, groups = netlist.reduced_cells(env, unit_keys(segments), tag)
+    seed = seed_for(snapshot, segments[0].band, segments[0].code, groups)
     deck, times = dco_deck(env, segments, tag, seed, step, temperature)
     timer.add(spice.run(deck, env["folder"], tag))
     _, data = spice.read_wrdata(env["folder"] / f"{tag}.txt", 1, stop=times[-1][2])

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from moltick import lock, loop, osc, spice
+from moltick import lock, loop, netlist, osc, spice
 
 TARGET_HZ = 4e9
 DIVIDE = 16
@@ -27,7 +27,7 @@ PLATE_SETTLE_PERIODS = 2           # ring periods after the last PFD edge before
 HOLD_WINDOW = 1e-9
 
 # Landing phases of the gain sweep, as fractions of a ring period either side of the zero. Every
-# reference cycle of the whole deck costs about 9 s of CPU, so N = 12 takes the fine sweep (its
+# reference cycle of the whole deck costs about 6 s of CPU, so N = 12 takes the fine sweep (its
 # cycles are the shortest) and N = 16 and 20 a coarse one.
 SWEEP_FRACTIONS = {12: (1 / 3, 2 / 3, 1.0), 16: (0.5, 1.0), 20: (0.5, 1.0)}
 # Separations around the arbiter's zero for the kick and the balance point. An enabled PFD delays
@@ -318,7 +318,8 @@ def dco_deck(env, band, fine, divide, weights, counter, enable, rises, stop, tag
     code = int(round(fine))
     fine_nodes = ["fine_on"] * code + ["fine_off"] * (FINE_UNITS - code)
     band_nodes = [f"band{index}" for index in range(4)]
-    deck = loop.common_part(env, f"moltick detector and proportional path, {tag}")
+    cells, _ = netlist.reduced_cells(env, netlist.static_keys(code), tag)
+    deck = loop.common_part(env, f"moltick detector and proportional path, {tag}", cells)
     deck += "\n* Controls\n"
     deck += control("iref_en", [(0, 1)], vdd) + control("hdr_off", [(0, 0)], vdd)
     for index, value in enumerate(loop.bits((divide - 12) // 2, 3)):
@@ -812,7 +813,7 @@ def main():
     seed = settled_state(env, band, fine, weight)
 
     # With doubled wires only the zero, the kick and the held shifts are measured, because every
-    # reference cycle of the whole deck costs about 9 s and the gain sweeps hold no row there.
+    # reference cycle of the whole deck costs about 6 s and the gain sweeps hold no row there.
     doubled = float(os.environ.get("SIGNOFF_WIRE_SCALE", "1")) != 1.0
 
     # N = 12 first, because its anchors give the kick that places the zero points at N = 16

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from moltick import spice
+from moltick import netlist, spice
 from moltick.loop import environment, wrapped
 
 ROOT = Path.cwd()
@@ -67,11 +67,12 @@ def dco_deck(env, band, fine, title, dividers=True, standby_until=None):
     if not 0 <= band <= 15 or not 0 <= units <= FINE_UNITS:
         raise ValueError(f"band {band}, fine {fine} is outside the banks")
     vdd = env["vdd"]
+    cells, _ = netlist.reduced_cells(env, netlist.static_keys(units), f"ring_b{band}_f{units}")
     deck = f"""{title}
 
 * Include
 .include {env['header']}
-.include {env['netlist']}
+.include {cells}
 .include {ROOT / 'spice/dco.sp'}
 
 * Supplies

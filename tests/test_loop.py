@@ -132,12 +132,12 @@ def test_bad_time_step_fails(monkeypatch, value):
 
 
 @pytest.mark.parametrize("value, text", [(None, "tran 5.000e-12 "), ("2.5", "tran 2.500e-12 ")])
-def test_closed_loop_deck_uses_the_step(monkeypatch, value, text):
+def test_closed_loop_deck_uses_the_step(monkeypatch, tmp_path, cells, value, text):
     if value is None:
         monkeypatch.delenv(loop.STEP_VARIABLE, raising=False)
     else:
         monkeypatch.setenv(loop.STEP_VARIABLE, value)
-    env = {"header": "header.spice", "netlist": "cells.spice", "vdd": VDD, "bias_seeds": BIAS_SEEDS}
+    env = {"header": "header.spice", "netlist": cells, "vdd": VDD, "bias_seeds": BIAS_SEEDS, "folder": tmp_path}
     deck = loop.closed_loop_deck(env, 4, 50 * 1024, 10e-9, 20e-9, "loop", ["v(fb)"])
     assert [line for line in deck.splitlines() if line.startswith("tran ")] == [text + "2.000000e-08 uic"]
 
@@ -243,17 +243,17 @@ def test_code_search_never_clamps_at_the_end_codes(monkeypatch, base, coarse_ppm
 
 # Interface
 
-def test_run_returns_figures_and_record(monkeypatch, tmp_path):
+def test_run_returns_figures_and_record(monkeypatch, tmp_path, cells):
     monkeypatch.setattr(loop, "COSIM_LIBRARY", tmp_path / "cosim.so")
     (tmp_path / "cosim.so").write_text("")
     monkeypatch.setattr(loop, "find_codes", lambda env: (4, 50 * 1024 + 100, 0.0017))
     monkeypatch.setattr(loop, "first_feedback_edge", lambda env, band, accumulator: 6.3e-9)
     monkeypatch.setattr(loop.spice, "run", lambda deck, folder, name: "")
     time, reference, feedback, code, current = record(3e-12, steady(-2e-3), code_slope=0.01)
-    data = np.column_stack([time, reference, feedback, code, current])
+    data = np.column_stack([time, reference, feedback, code, current, np.zeros_like(time)])
     monkeypatch.setattr(loop.spice, "read_wrdata", lambda path, columns, stop: (None, data))
 
-    result = loop.run({"header": "h", "netlist": "n", "vdd": VDD, "folder": tmp_path / "run",
+    result = loop.run({"header": "h", "netlist": cells, "vdd": VDD, "folder": tmp_path / "run",
                        "bias_seeds": BIAS_SEEDS})
     assert (result["band"], result["accumulator"], result["divide"]) == (4, 50 * 1024 + 100, 16)
     assert result["preset_code"] == pytest.approx(50 + 100 / 1024)
@@ -264,3 +264,23 @@ def test_run_returns_figures_and_record(monkeypatch, tmp_path):
     assert result["power_mw"] == pytest.approx(1.4, rel=1e-6)
     assert set(loop.PRINTED) <= set(result)
     assert (tmp_path / "run" / "loop_cycles.csv").is_file()
+
+
+def test_loop_deck_merges_the_far_fine_units_under_a_guard(tmp_path, cells):
+    env = {"header": "header.spice", "netlist": cells, "vdd": VDD, "bias_seeds": BIAS_SEEDS, "folder": tmp_path}
+    deck = loop.closed_loop_deck(env, 4, 63 * 1024 + 700, 10e-9, 20e-9, "loop", ["v(fb)"])
+    assert f".include {tmp_path / 'loop_cells.spice'}\n" in deck
+    merged = (tmp_path / "loop_cells.spice").read_text()
+    assert "Nfine55 " in merged and "Nfine71 " in merged and "Nfine54 " not in merged and "Nfine72 " not in merged
+    guard = deck[deck.index("bguard"):deck.index("* DUT")]
+    # unit 0 leads the merged on units of n1, unit 72 the off units of n1
+    assert "abs(v(drive3)-v(drive0))" in guard and "abs(v(drive75)-v(drive72))" in guard
+    assert "v(drive60)" not in guard
+
+
+def test_guard_fails_when_a_merged_line_moves():
+    loop.check_guard(np.array([0.0, 0.01, 0.0]))
+    with pytest.raises(loop.spice.SimulationError):
+        loop.check_guard(np.array([0.0, 1.0, 0.0]))
+    with pytest.raises(loop.spice.SimulationError):
+        loop.check_guard(np.array([]))

@@ -238,11 +238,11 @@ def test_code_lines_follow_the_segments():
     assert f"4.000000e-09 {VDD:g} 4.015000e-09 0" in falling
 
 
-def test_deck_names_no_kit_path(tmp_path):
-    env = {"header": "/run/header.spice", "netlist": "/run/cells.spice", "vdd": VDD, "folder": tmp_path,
+def test_deck_names_no_kit_path(tmp_path, cells):
+    env = {"header": "/run/header.spice", "netlist": cells, "vdd": VDD, "folder": tmp_path,
            "bias_seeds": BIAS_SEEDS}
     deck, _ = osc.dco_deck(env, [osc.Segment(8, 64, 1e-9, 1e-9)], "check", {}, 4e-12)
-    assert ".include /run/header.spice" in deck and ".include /run/cells.spice" in deck
+    assert ".include /run/header.spice" in deck and f".include {tmp_path / 'check_cells.spice'}" in deck
     assert "pdk" not in deck.lower() and ".pm" not in deck
     assert " uic" in deck and ".ic v(r1)=0" in deck
     seeded, _ = osc.dco_deck(env, [osc.Segment(8, 64, 1e-9, 1e-9)], "check", {"r1": 0.3}, 4e-12)
@@ -258,7 +258,7 @@ def test_seed_moves_plates_with_the_codes():
     for bit in range(4):
         for node in range(3):
             snapshot[f"xdco.xband.band{bit}_n{node + 1}"] = 0.002 if bit == 0 else 0.3 + 0.01 * node
-    seed = osc.seed_for(snapshot, band=2, code=1)
+    seed = osc.seed_for(snapshot, band=2, code=1, groups=[[index] for index in range(6)])
 
     assert "fine0" not in seed and "supply" not in seed and seed["r1"] == 0.2
     assert seed["xdco.xfine.plate0"] == 0.0
@@ -267,3 +267,24 @@ def test_seed_moves_plates_with_the_codes():
     assert seed["xdco.xfine.plate3"] == pytest.approx(0.13)
     assert seed["xdco.xband.band0_n2"] == pytest.approx(0.31)
     assert seed["xdco.xband.band1_n2"] == pytest.approx(0.002)
+
+
+def test_seed_follows_merged_plates():
+    # a snapshot of a bank merged at code 64 into an on and an off unit a node
+    snapshot = {"supply": VDD, "r1": 0.2, "fine0": VDD, "fine1": VDD, "fine2": VDD,
+                "fine64": 0.0, "fine65": 0.0, "fine66": 0.0}
+    snapshot.update({"xdco.xfine.platem0": 0.01, "xdco.xfine.platem1": 0.02, "xdco.xfine.platem2": 0.03,
+                     "xdco.xfine.platem64": 0.41, "xdco.xfine.platem65": 0.42, "xdco.xfine.platem66": 0.43})
+    # the next run holds units 60 to 67 single around code 63
+    seed = osc.seed_for(snapshot, band=4, code=63, groups=[[*range(node, 60, 3)] for node in range(3)]
+                        + [[index] for index in range(60, 68)]
+                        + [[*range(68 + node, 128, 3)] for node in range(3)])
+
+    assert seed["xdco.xfine.platem0"] == 0.01 and seed["xdco.xfine.platem2"] == 0.03
+    assert seed["xdco.xfine.plate60"] == 0.01 and seed["xdco.xfine.plate62"] == 0.03
+    # units 63, 64 and 65 are off at code 63, on n1, n2 and n3, like the merged units 66, 64 and 65
+    assert [seed[f"xdco.xfine.plate{index}"] for index in (63, 64, 65)] == [0.43, 0.41, 0.42]
+    assert seed["xdco.xfine.platem68"] == 0.42 and seed["xdco.xfine.platem69"] == 0.43
+    assert "xdco.xfine.platem64" not in seed
+    assert osc.unit_keys([osc.Segment(4, 2, 1e-9, 1e-9), osc.Segment(4, 1, 1e-9, 1e-9)])[:3] == \
+        [(1, 1), (1, 0), (0, 0)]

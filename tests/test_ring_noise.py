@@ -312,8 +312,8 @@ def test_bias_points_follow_the_cycle():
         ring_noise.bias_points(time_axis, nodes, 0.9e-9, PERIOD)
 
 
-def test_deck_refuses_codes_outside_the_banks():
-    env = {"header": "h", "netlist": "n", "vdd": 0.7}
+def test_deck_refuses_codes_outside_the_banks(tmp_path, cells):
+    env = {"header": "h", "netlist": cells, "vdd": 0.7, "folder": tmp_path}
     with pytest.raises(ValueError):
         ring_noise.dco_deck(env, 16, 10, "title")
     with pytest.raises(ValueError):
@@ -427,9 +427,9 @@ def test_bias_seed_with_a_short_uic_record_fails(monkeypatch, tmp_path):
         spice.bias_seed({"header": "h", "netlist": "n", "vdd": 0.7, "folder": tmp_path})
 
 
-def test_noise_deck_guesses_the_bias_from_its_operating_point(monkeypatch, tmp_path):
+def test_noise_deck_guesses_the_bias_from_its_operating_point(monkeypatch, tmp_path, cells):
     fake_runs(monkeypatch, SEED_LOG)
-    env = {"header": "h", "netlist": "n", "vdd": 0.7, "folder": tmp_path}
+    env = {"header": "h", "netlist": cells, "vdd": 0.7, "folder": tmp_path}
     deck = ring_noise.noise_deck(env, 4, 64, [(0.1, 0.6, 0.3), (0.2, 0.5, 0.4)], 4e9, "bias")
     assert ".nodeset v(hdr_bias)=0.341200\n" in deck and ".nodeset v(xiref.diode)=0.337144\n" in deck
     assert ".nodeset v(xdco.xring.gate)=0.341800\n" in deck and ".ic " not in deck

@@ -239,9 +239,12 @@ plan.
    * - R16
      - The closed loop took 38 to 42 minutes a corner, and CI 52 minutes.
      - Medium
-     - A 5 ps step (checked against 2.5 ps at tt), ``xtrtol=7`` and a cheaper code search.
-     - ``doc/runtime.rst``: the step comparison and the CPU of each corner (16 to 17 minutes for the
-       loop bench alone); ``make loop-fine`` keeps the 2.5 ps run.
+     - A 5 ps step (checked against 2.5 ps at tt), ``xtrtol=7``, a cheaper code search, and the fine
+       units that hold their drive through a run merged into one unit a ring node, the loop's 17
+       units round its preset kept single under a guard.
+     - ``doc/runtime.rst``: the step and merge comparisons on the closed loop at tt, the CPU of
+       each bench and corner and of the whole of CI; ``make loop-fine`` keeps the 2.5 ps run;
+       ``tests/test_netlist.py`` and the guard's tests in ``tests/test_loop.py``.
    * - R17
      - Standby cut the ring through a second series switch, not the header.
      - Medium

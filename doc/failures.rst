@@ -57,6 +57,20 @@ ngspice's analysis time is elapsed time
    ngspice caps the step at (tstop - tstart)/50 when a start time is given, which gave 20,846 points
    for 5 ns. Every such run now gives its maximum step.
 
+CI over its CPU budget
+   With every bench at every corner CI took 128 to 143 core-minutes against 110. Nearly all of it
+   is BSIM-CMG evaluation, and 128 of the deck's 506 transistors are the fine bank's switches, of
+   which only those next to the code ever switch. The benches now merge the units that share a
+   ring node and a drive into one unit of their summed size, and the loop keeps the 17 units round
+   its preset single under a guard that fails the run if a merged unit's lines part. The closed
+   loop at tt fell from 982 to 683 s of CPU with the same number of Newton iterations
+   (``doc/runtime.rst``).
+
+A merged bank failed the ``.noise`` operating point at ss_hot
+   The ``.noise`` deck shunts every node by 10 GOhm, so a merged plate of 21 units kept one shunt
+   where the units had 21, and the operating point at the tenth bias point failed. The ``.noise``
+   deck keeps the whole bank, which costs it about a quarter more.
+
 ``.ic`` cannot restore a saved state
    BSIM-CMG's internal nodes cannot be set, so a run started from another run's final node voltages
    with ``uic`` jumped at t = 0 and restarted the ring. The oscillator bench seeds its runs through the
@@ -390,12 +404,3 @@ Zero points landed on one side
 Arbiter runs failed at ss_hot with doubled wires
    The history edge arrived before the PFD had left reset. It moved to 0.6 ns, and the inputs are
    held for 2 ns, as in the loop.
-
-Model against the transistors at ss_hot (open)
-   On the loop's phase step at ss_hot the first three cycles agree within 1.5 ps, but then the
-   transistors correct 11% of a 50 ps error a cycle where the model corrects 15%, so the fitted
-   initial decay rates differ by 38% (6.8% at tt, 11.1% at ff_cold). The model takes the shift of a
-   held pulse as the gain of every net pulse; at ss_hot the ring's response to a pulse of a few tens
-   of ps is smaller than that. One recorded attempt (this run); the next is a gain that depends on
-   the net pulse's width, measured by pfd_prop at the corner.
-

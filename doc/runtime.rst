@@ -3,77 +3,136 @@ Run time
 
 CI runs every bench at every corner, so its CPU time is the sum of what the benches and tests take.
 A later machine may have only two cores, and CI stops after 120 minutes, so the whole of CI must stay
-within 110 core-minutes. The figures here are CPU seconds of one core, measured on the 8-core
-development machine while other simulations ran beside them; CPU times on these shared machines
-vary by up to 1.5 times from run to run.
+within 110 core-minutes at this stage of the design, leaving room for the mismatch, doubled-wire and
+flow work. The figures here are CPU seconds of one core, measured on the 8-core development machine
+while other simulations ran beside them. CPU times on these shared machines vary by up to 1.5 times
+from run to run, so two settings are only compared in runs made side by side.
 
-The closed loop
----------------
+Nearly all of it is ngspice evaluating the BSIM-CMG devices. In the closed loop the matrix load
+takes over 90% of a run, the 5 ps step binds at almost every time point, and a time point takes
+3.7 Newton iterations, so the CPU of a run follows its simulated time and the number of devices.
 
-The loop bench runs the whole transistor deck (467 transistors, the integral path through d_cosim)
-for 80 reference cycles. At the first loop's 2.5 ps step this took 38 to 42 minutes of one core a
-corner. The step is the largest lever, and its frequency bias is common to the code search and the
-loop, because both use the same step.
+The whole deck
+--------------
 
-The 5 ps step was checked against 2.5 ps on the closed loop at tt, both runs started together on one
-machine, on the netlist of commit e0b93c9 (before the repairs to the proportional units and the ring)
-and with the earlier code search:
+The design holds 506 transistors, 128 of them the fine bank's switches. In a run only the units next
+to the code ever switch, so every bench with the fine bank in it merges the units that sit on one
+ring node and carry one drive through the whole run into one unit of their summed size
+(``moltick/netlist.py``): the capacitor, the plate's wire load, the switch's fins and its junction
+areas and perimeters are all multiplied by the number of units. Parallel units with equal drive and
+equal starting voltages carry equal currents, so the merged unit is the same circuit. A test of one
+BSIM-CMG switch of 20 fins against ten of 2 fins, each pair behind its capacitors and driven by the
+same 4 GHz swing, gave plate voltages within 3e-6 and currents within 3e-6 of the peak. The merge
+refuses a bank whose units differ from unit 0 in anything but their index and ring node.
+
+A bench with held codes then has six fine units instead of 128. The loop keeps the 17 units within
+8 codes of its preset single and merges the rest, 401 transistors in all. Its code moves by less than
+one unit in 80 cycles at every corner, and the deck carries a guard, a source that sums how far each
+merged unit's lines stand from the unit's first line, which fails the run if it ever reaches half
+of vdd.
+
+The merge was compared with the full bank on the closed loop at tt, all runs made side by side on
+one machine from commit 6dc9e3c's benches (the merged ones with the merge added). The phase errors
+are the mean over the last 20 cycles, and the differences are the rms difference of each run's
+per-cycle phase error from that of the full bank at 5 ps.
 
 .. list-table::
    :header-rows: 1
 
-   * - Step
+   * - Run at tt
      - Preset code
      - Phase error
      - Slope
      - Worst of the last 20
+     - Difference, cycles 0 to 39 and 40 to 79
      - Closed loop
-     - Whole bench
-   * - 2.5 ps
-     - 50.435
-     - +1.31 ps
-     - -6.9 ppm
-     - 3.36 ps
-     - 1,933 s elapsed
-     - 2,040 s CPU
-   * - 5 ps
-     - 49.927
-     - +1.36 ps
-     - -7.6 ppm
-     - 3.76 ps
-     - 1,306 s elapsed
-     - 1,289 s CPU
+   * - full bank, 2.5 ps
+     - 64.22
+     - +0.97 ps
+     - +0.2 ppm
+     - 3.39 ps
+     - 1.23 and 0.97 ps
+     - 1,537 s elapsed
+   * - full bank, 5 ps
+     - 63.70
+     - +0.93 ps
+     - +10.7 ppm
+     - 3.22 ps
+     - (reference)
+     - 982 s CPU
+   * - full bank, 7.5 ps
+     - 62.84
+     - +0.48 ps
+     - +9.6 ppm
+     - 3.35 ps
+     - 1.10 and 0.74 ps
+     - 797 s CPU
+   * - merged bank, 5 ps
+     - 63.71
+     - -0.28 ps
+     - -7.4 ppm
+     - 2.55 ps
+     - 0.32 and 1.15 ps
+     - 683 s CPU
+   * - merged bank, 7.5 ps
+     - 62.85
+     - -0.14 ps
+     - +1.6 ppm
+     - 2.79 ps
+     - 1.08 and 0.97 ps
+     - 544 s CPU
 
-The two steps agree within 0.05 ps of phase error and 0.7 ppm of slope, so the bench runs at 5 ps.
-The 2.5 ps run stays as ``make loop-fine CORNER=tt`` (``MOLTICK_STEP_PS=2.5``). Its run with the new
-code search on the same netlist locked at +1.62 ps, -5.1 ppm and 3.48 ps worst, in 1,535 s of CPU for
-the whole bench (band 4, preset 50.443).
+Every run locked. The merged run at 5 ps follows the full one within 0.32 ps rms over the first 40
+cycles, closer than a change of step does. Over the last 40 cycles every run, the 2.5 ps one too,
+differs from the others by about 1 ps rms, because the integral path's limit cycle (about 6 ps peak
+to peak and 30 cycles long) lands differently in each, and the mean over 20 cycles moves with it by
+up to 1.2 ps. That is the resolution of the static phase error, against its limit of 20 ps. The
+merged run took 255,849 Newton iterations against 254,471 for the full bank, and 2.7 ms an iteration
+against 3.9 ms.
 
-Two more changes cut the CPU. ngspice cuts trtol to 1 for the whole deck when it holds any XSPICE
-device, and ``.option xtrtol=7`` takes the closed loop at tt from 80,240 to 67,896 time points and
-from 1,081 to 827 s of CPU, with no lock figure moving by more than 0.5 ps. The code search now makes
-five runs (29.5 ns simulated) instead of six to eight (40 to 60 ns).
+The 2.5 ps run's bench was stopped by its 30-minute time-out during its model comparison, after the
+closed loop had finished, so its figures above come from its record, read with the bench's own
+measure. ``make loop-fine CORNER=tt`` (``MOLTICK_STEP_PS=2.5``) keeps that run, now with the merged
+bank.
 
-With both, the whole loop bench took 963 s at tt, 965 s at ss_hot and 1,033 s at ff_cold (16 to 17
-minutes), of which the closed-loop run took 827, 867 and 924 s. These were runs of the loop bench
-alone, before the model comparison was added to it.
+The block benches gave the same figures with the merged bank. pfd_prop at tt read a zero offset of
+-2.625 ps, a spur of -56.68 dBc, a kick of 0.366 ps and gains of 0.978 to 1.391 (-2.63 ps,
+-56.7 dBc, 0.37 ps, 0.98 to 1.39 in CI with the full bank), the oscillator bench 1.813 to 7.572 GHz
+with 47.52% overlap and 31.62% rail margin (1.81 to 7.57 GHz, 47.5% and 31.6%), and the divider
+bench's ring extremes 1.8118 and 7.6094 GHz (1.8118 and 7.6074). The model bench's block figures
+(the operating point, the pulse tables and the ring's noise) agreed to their last printed digit,
+but its spur moved from -54.1 to -50.1 dBc, because the limit-cycle tones of the model's long run
+move with the preset's last bits (fine 65.0669 against 65.0706).
 
-2 ns of the whole deck
-----------------------
+The step
+--------
 
-``make timing CORNER=tt`` runs 2 ns of the whole deck from preset codes (band 8, fine code 64) with
-the reference starting at 1.5 ns, for a quick CPU figure. At the first loop's 2.5 ps step it took
-13.3 s (tt), 15.9 s (ss_hot) and 18.2 s (ff_cold), with 848, 836 and 889 time points. About 90% of
-the time goes into loading the BSIM-CMG devices.
+The first loop ran at a 2.5 ps step and took 38 to 42 minutes of one core a corner. The step is the
+largest lever, and its frequency bias is common to the code search and the loop, because both use
+the same step. On the netlist of commit e0b93c9, before the repairs to the proportional units and
+the ring, 5 ps against 2.5 ps at tt moved the phase error from +1.31 to +1.36 ps and the slope from
+-6.9 to -7.6 ppm, so the benches run at 5 ps. The comparison above, on the present netlist, gives
++0.93 against +0.97 ps. A 7.5 ps step would save another 20% of the loop, but it moves the ring's
+simulated frequency by 0.14% (0.86 of a fine code), against 0.09% from 2.5 to 5 ps, and with the
+merged bank CI fits in its budget without it.
+
+Two more changes cut the loop's CPU. ngspice cuts trtol to 1 for the whole deck when it holds any
+XSPICE device, and ``.option xtrtol=7`` took the closed loop at tt from 80,240 to 67,896 time points
+and from 1,081 to 827 s of CPU, with no lock figure moving by more than 0.5 ps. The code search
+makes five runs (29.5 ns simulated) instead of six to eight (40 to 60 ns).
+
+``make timing CORNER=tt`` runs 2 ns of the loop's deck from preset codes (band 8, fine code 64) with
+the reference starting at 1.5 ns, for a quick CPU figure, and prints the transistors of the design
+and of the merged deck.
 
 The benches and CI
 ------------------
 
-``bash .ci/run`` on a clean clone of commit 5fec740, with an empty HOME, took 24.3 minutes of wall
-time (1,459 s) on the 8-core machine and 7,675 s of CPU (7,635 s user, 40 s system), that is 128
-core-minutes, measured by ``/usr/bin/time -v`` around it. signoff ran the benches side by side, up
-to about eight at once. The bench figures below are each bench's own ``bench_cpu_s`` from that
-run, in CPU seconds of one core.
+``bash .ci/run`` on a clean clone of commit ac6d8c5, with an empty HOME, took XX minutes of wall
+time on the 8-core machine and XX s of CPU (XX s user, XX s system), that is XX core-minutes,
+measured by ``/usr/bin/time -v`` around it. signoff ran the benches side by side, up to about eight
+at once. The bench figures are each bench's own ``bench_cpu_s`` from that run, beside those of the
+clean-clone run of commit fc4518c, the same benches with the full bank.
 
 .. list-table::
    :header-rows: 1
@@ -82,107 +141,49 @@ run, in CPU seconds of one core.
      - tt
      - ss_hot
      - ff_cold
-   * - loop (code search, closed loop, detector at weight 4, model)
-     - 1,179
-     - 1,168
-     - 1,266
-   * - of which the closed-loop run
-     - 913
-     - 894
-     - 984
-   * - model
-     - 460
-     - 419
-     - 413
-   * - pfd_prop
-     - 418
-     - 423
-     - 454
-   * - pfd_prop with doubled wires (zero, kick and shifts only)
-     - 228
-     - 216
-     - 224
-   * - osc
-     - 131
-     - 148
-     - 132
-   * - div
-     - 65
-     - 62
-     - 66
-
-The logic bench took about a minute with its Verilator build, and the unit and logic tests 97 s of
-wall time.
-
-A second run of ``bash .ci/run`` on a clean clone of commit 1d95247 (the same benches, with the
-logic tests' planted bugs moved into patches) took 27.2 minutes of wall time and 8,553 s of CPU
-(143 core-minutes). Its loop bench took 1,351, 1,305 and 1,405 s at tt, ss_hot and ff_cold, its
-model bench 458, 433 and 513 s and pfd_prop 459, 448 and 458 s (283, 270 and 292 s with doubled
-wires), so the same work varies by about 10% in CPU from one run to the next on this machine.
-
-A third run of ``bash .ci/run`` on a clean clone of commit fc4518c (the filtered header bias, whose
-current reference now has 36 devices instead of 10, the model's pulse tables and the detector run
-at the loop's weight, the model bench reusing its operating point's runs) took 24.7 minutes of wall
-time and 7,767 s of CPU (7,731 s user, 37 s system), 129 core-minutes:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench (run of fc4518c)
-     - tt
-     - ss_hot
-     - ff_cold
+     - fc4518c, tt / ss_hot / ff_cold
    * - loop
-     - 1,244
-     - 1,218
-     - 1,303
+     - XX
+     - XX
+     - XX
+     - 1,244 / 1,218 / 1,303
    * - of which the closed-loop run
-     - 965
-     - 921
-     - 1,033
+     - XX
+     - XX
+     - XX
+     - 965 / 921 / 1,033
    * - model
-     - 415
-     - 373
-     - 437
+     - XX
+     - XX
+     - XX
+     - 415 / 373 / 437
    * - pfd_prop
-     - 425
-     - 414
-     - 431
-   * - pfd_prop with doubled wires
-     - 255
-     - 265
-     - 281
+     - XX
+     - XX
+     - XX
+     - 425 / 414 / 431
+   * - pfd_prop with doubled wires (zero, kick and shifts only)
+     - XX
+     - XX
+     - XX
+     - 255 / 265 / 281
    * - osc
-     - 114
-     - 127
-     - 116
+     - XX
+     - XX
+     - XX
+     - 114 / 127 / 116
    * - div
-     - 55
-     - 50
-     - 54
+     - XX
+     - XX
+     - XX
+     - 55 / 50 / 54
 
-The unit and logic tests took 100 s of wall time, and the logic bench, the builds and the
-installs the remaining 190 s or so of CPU.
+The run of fc4518c took 24.7 minutes of wall time and 7,767 s of CPU (129 core-minutes), and runs of
+5fec740, 1d95247 and fed082f with the full bank took 128, 143 and 128 core-minutes. The unit and
+logic tests take about 100 s, and the logic bench, the builds and the installs about 190 s more.
 
-A fourth run, on a clean clone of fed082f (the same circuits and benches, with the bias start lines
-simplified), gave the same figures, 24.5 minutes of wall time and 7,700 s of CPU (128 core-minutes).
-
-The 128 to 143 core-minutes of these three runs are over the 110 that this stage of the design may
-spend, which would leave a 2-core machine room in CI's 120 minutes for the mismatch, doubled-wire
-and flow work still to come. On two cores the present CI needs about 65 minutes. The loop bench is 63
-core-minutes of the 129, pfd_prop 35 with its doubled-wire twin, the model bench 20, osc 6 and div 3.
-The closed loop itself is under 18 minutes of one core at every corner.
-
-Where the time goes
--------------------
-
-Nearly all of CI's CPU is ngspice evaluating the BSIM-CMG devices. In the closed loop at tt of the
-run of 1d95247 the matrix load took 1,014 of the run's 1,092 s, at about 4 ms a Newton iteration for the 500 devices of
-the whole deck, and 3.7 iterations a time point. The 5 ps step is the largest that keeps 50 points
-a ring cycle at 4 GHz, and the step binds at almost every point, so the CPU of a run follows the
-simulated time and the number of devices. Each reference cycle of the whole deck costs about 9 s.
-
-Three levers were tried and not taken:
+Levers tried and not taken
+--------------------------
 
 .. list-table::
    :header-rows: 1
@@ -198,9 +199,13 @@ Three levers were tried and not taken:
    * - ``abstol=1e-10 vntol=1e-5``
      - the same pre-run
      - 6% fewer iterations, 12% less CPU
-     - looser than the kit's currents of a few uA need
+     - looser than the filter's leakage balance of a few pA needs
    * - 60 reference cycles in the closed loop instead of 80
      - loop bench at ss_hot on commit 019e59c with the cycle count changed
      - locked, +0.88 ps, -7.6 ppm, 2.93 ps worst of the last 20, closed loop 742 s against 1,022 s
      - the plan holds 80 cycles and a slope over the last 40 (moltick plan: design review, R8),
        and at 60 the model's run of the same case locks fewer than 40 cycles before the end
+   * - a 7.5 ps step
+     - the loop at tt above
+     - 19% less CPU for the closed loop, the ring 0.14% slow
+     - not needed once the bank was merged

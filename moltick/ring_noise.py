@@ -56,7 +56,7 @@ def static_input(name, high):
     return f"r_{name} {'vctl' if high else '0'} {name} {DRIVER_OHMS}\n"
 
 
-def dco_deck(env, band, fine, title, dividers=True, standby_until=None):
+def dco_deck(env, band, fine, title, dividers=True, standby_until=None, merged=True):
     """The DCO at rest with its codes held, the iref biasing the header and the buffer loading r1.
 
     The DCO has its own supply so that its charge per cycle can be read. The fine code is rounded
@@ -67,7 +67,10 @@ def dco_deck(env, band, fine, title, dividers=True, standby_until=None):
     if not 0 <= band <= 15 or not 0 <= units <= FINE_UNITS:
         raise ValueError(f"band {band}, fine {fine} is outside the banks")
     vdd = env["vdd"]
-    cells, _ = netlist.reduced_cells(env, netlist.static_keys(units), f"ring_b{band}_f{units}")
+    if merged:
+        cells, _ = netlist.reduced_cells(env, netlist.static_keys(units), f"ring_b{band}_f{units}")
+    else:
+        cells = env["netlist"]
     deck = f"""{title}
 
 * Include
@@ -413,7 +416,9 @@ def noise_deck(env, band, fine, points, carrier_hz, tag):
     """.noise of the current into r1 with the three ring nodes held at each bias point.
 
     The dividers are left out too, because their dynamic nodes have no operating point."""
-    deck = dco_deck(env, band, fine, "moltick ring noise at the bias points", dividers=False)
+    # The bank stays whole here. Every node gets its own shunt below, so a merged plate would see a
+    # shunt as many times weaker as it has units, and one operating point failed at ss_hot so.
+    deck = dco_deck(env, band, fine, "moltick ring noise at the bias points", dividers=False, merged=False)
 
     # The plates of the filter and the banks leave device nodes with no DC path, and gmin and
     # source stepping failed at ff_cold and ss_hot. A guess from the bias seed and a 10 Gohm shunt

@@ -71,6 +71,13 @@ A merged bank failed the ``.noise`` operating point at ss_hot
    where the units had 21, and the operating point at the tenth bias point failed. The ``.noise``
    deck keeps the whole bank, which costs it about a quarter more.
 
+The step collapsed in pfd_prop at ff_cold with doubled wires
+   With the merged bank the run of the N = 16 cycles stopped at 26.7 ns on 'timestep too small',
+   after ngspice had warned of a singular matrix at the internal nodes of the prop units' PMOS gate
+   capacitors. KLU stopped it earlier and a larger gmin did not help. pfd_prop's decks now shunt
+   every node by 1 TOhm (``.option rshunt=1e12``), far below any device's leakage, which ran it
+   through and moved the tt figures by less than 0.001 dB and 0.001 ps.
+
 ``.ic`` cannot restore a saved state
    BSIM-CMG's internal nodes cannot be set, so a run started from another run's final node voltages
    with ``uic`` jumped at t = 0 and restarted the ring. The oscillator bench seeds its runs through the

@@ -4,6 +4,8 @@ import math
 import re
 from pathlib import Path
 
+import numpy as np
+
 FINE_UNITS = 128
 RING_NODES = ("n1", "n2", "n3")
 SCALED = ("nfin", "asej", "adej", "psej", "pdej")
@@ -149,3 +151,38 @@ def window_keys(code, span):
     """Keys for a run whose code stays within span units of code: the units near it kept single."""
     low, high = int(math.floor(code)) - span, int(math.floor(code)) + span + 1
     return ["on" if index < low else "off" if index >= high else index for index in range(FINE_UNITS)]
+
+
+def transistor_lines(text, name):
+    """Offsets and words of the transistor lines of one subcircuit, in netlist order."""
+    start, end = subcircuit(text, name)
+    found, offset = [], start
+    for line in text[start:end].splitlines(keepends=True):
+        words = line.split()
+        if words and words[0][0] in "Nn" and not line.startswith("+"):
+            found.append((offset, len(line.rstrip("\n")), words))
+        offset += len(line)
+    return found
+
+
+def with_mismatch(text, names, seed, sigma_one_fin):
+    """The netlist with a delvtrand on every transistor of the named subcircuits, drawn from a normal
+    distribution of sigma_one_fin / sqrt(nfin), and the draws by device. The draws follow the
+    netlist's order, so a seed gives the same case on every machine."""
+    generator = np.random.default_rng(seed)
+    edits, draws = [], {}
+    for name in names:
+        for offset, length, words in transistor_lines(text, name):
+            fins = [word for word in words if word.lower().startswith("nfin=")]
+            if len(fins) != 1:
+                raise NetlistError(f"{name}.{words[0]} gives no single nfin")
+            if any(word.lower().startswith("delvtrand=") for word in words):
+                raise NetlistError(f"{name}.{words[0]} already has a delvtrand")
+            shift = float(generator.normal()) * sigma_one_fin / math.sqrt(spice_number(fins[0].split("=")[1]))
+            draws[f"{name}.{words[0]}"] = shift
+            line = text[offset:offset + length]
+            body, comment = (line.split(" $ ", 1) + [""])[:2]
+            edits.append((offset, length, body.rstrip() + f" delvtrand={shift:.6e}" + (f"  $ {comment}" if comment else "")))
+    for offset, length, line in sorted(edits, reverse=True):
+        text = text[:offset] + line + text[offset + length:]
+    return text, draws

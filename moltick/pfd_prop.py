@@ -320,6 +320,9 @@ def dco_deck(env, band, fine, divide, weights, counter, enable, rises, stop, tag
     band_nodes = [f"band{index}" for index in range(4)]
     cells, _ = netlist.reduced_cells(env, netlist.static_keys(code), tag)
     deck = loop.common_part(env, f"moltick detector and proportional path, {tag}", cells)
+    # A 1 TOhm shunt on every node, far below any device's leakage, because the internal nodes of
+    # the prop units' gate capacitors went singular and the step collapsed at ff_cold.
+    deck += ".option rshunt=1e12\n"
     deck += "\n* Controls\n"
     deck += control("iref_en", [(0, 1)], vdd) + control("hdr_off", [(0, 0)], vdd)
     for index, value in enumerate(loop.bits((divide - 12) // 2, 3)):

@@ -7,7 +7,7 @@ figure names the bench and corner that made it and whether it comes from the sch
 the transistor netlists, with junction areas and estimated wire loads), the model (the phase-domain
 model filled from block runs at that corner) or an estimate. Nothing is drawn, so no figure is
 extracted. The figures come from the ``signoff run signoff/moltick.toml`` of ``bash .ci/run`` on a
-clean clone of this release's code, on 2026-12-20, except where a figure names another run.
+clean clone of this release's code, on 2026-12-21, except where a figure names another run.
 
 Closed loop
 -----------
@@ -25,7 +25,7 @@ gear 1/64, at a 5 ps step. The lock transient at tt is in ``lock_transient.png``
      - ff_cold
      - Limit
    * - Band and preset code for 4.0 GHz
-     - 4, 63.70
+     - 4, 63.71
      - 1, 76.02
      - 9, 77.45
      -
@@ -35,19 +35,19 @@ gear 1/64, at a 5 ps step. The lock transient at tt is in ``lock_transient.png``
      - yes
      - locked
    * - Static phase error (mean of the last 20 cycles)
-     - +0.93 ps
-     - +0.36 ps
-     - +1.24 ps
+     - -0.28 ps
+     - +0.14 ps
+     - +1.40 ps
      - ±20 ps
    * - Largest phase error of the last 20 cycles
-     - 3.22 ps
-     - 4.07 ps
-     - 2.48 ps
+     - 2.55 ps
+     - 2.88 ps
+     - 2.01 ps
      - 25 ps
    * - Phase slope over the last 40 cycles
-     - +10.7 ppm
-     - -13.3 ppm
-     - +16.1 ppm
+     - -7.4 ppm
+     - -13.2 ppm
+     - +18.1 ppm
      - 100 ppm
    * - Analog power at 4.0 GHz
      - 1.59 mW
@@ -55,9 +55,9 @@ gear 1/64, at a 5 ps step. The lock transient at tt is in ``lock_transient.png``
      - 2.46 mW
      - 12 mW with the logic, tt
    * - Model against transistors on the step (model_error_pct)
-     - 7.8%
-     - 19.6%
-     - 10.7%
+     - 6.4%
+     - 19.7%
+     - 10.1%
      - 20%
 
 Model figures
@@ -80,25 +80,25 @@ the five N settings. The reference's own noise is left out of the jitter.
    * - Loop bandwidth, least to most over N
      - 3.99 to 5.42 MHz
      - 3.64 to 6.27 MHz
-     - 7.81 to 9.29 MHz
+     - 7.80 to 9.28 MHz
      - 3 to 10 MHz
    * - Reference spur, every tone
-     - -54.1 dBc
-     - -52.6 dBc
-     - -66.5 dBc
+     - -50.1 dBc
+     - -55.0 dBc
+     - -63.5 dBc
      - -35 dBc
    * - Integrated jitter, 10 kHz to 100 MHz (estimate)
-     - 2.27 ps
-     - 3.18 ps
-     - 1.44 ps
+     - 2.26 ps
+     - 3.17 ps
+     - 1.45 ps
      - 5 ps at tt
    * - Relock after a 20 °C drift
-     - 0.60 us
-     - 0.70 us
-     - 0.66 us
+     - 0.58 us
+     - 0.69 us
+     - 0.64 us
      - 1 us
    * - Cold start with band search
-     - 5.7 us
+     - 5.6 us
      - 6.3 us
      - 4.9 us
      - 10 us
@@ -114,8 +114,8 @@ the five N settings. The reference's own noise is left out of the jitter.
      -
    * - Ring restart from standby, to 0.1% of the held period
      - 0.71 ns
-     - 0.66 ns
-     - 0.68 ns
+     - 0.67 ns
+     - 0.69 ns
      - 0.1 us budget
 
 The bandwidth is that of the proportional path with both gains, acting on the next edge, so it is the
@@ -123,8 +123,8 @@ figure the specification's rule of thumb describes. The integral path is a bang-
 linear gain grows as the error shrinks; at gear 1/64 and an rms error of 1.7 ps it would lift the
 closed loop at tt to about 14 MHz with peaking (``doc/model.rst``).
 
-At N = 16 and tt the jitter is 1.74 ps, of which the ring's white noise gives 1.72 ps, its flicker
-1.04 ps and the noiseless loop (limit cycle and sigma-delta) 0.80 ps. The detector and divider add
+At N = 16 and tt the jitter is 1.76 ps, of which the ring's white noise gives 1.75 ps, its flicker
+1.30 ps and the noiseless loop (limit cycle and sigma-delta) 0.93 ps. The detector and divider add
 no noise of their own in the model yet, because their noise has not been measured. The ring's white
 noise is -91 dBc/Hz at 1 MHz: the current reference reaches the header through a filter with its
 pole near 8 kHz. The largest sources left at tt are the header (-99.0 dBc/Hz), the transmission
@@ -222,8 +222,8 @@ Detector and proportional path
      - -60.2 dBc
      - -35 dBc
    * - The same with every wire load doubled
-     - -59.1 dBc
-     - -53.8 dBc
+     - -59.2 dBc
+     - -53.7 dBc
      - -52.2 dBc
      - -35 dBc
    * - Kick at the arbiter's zero (ring advance a cycle)

@@ -259,9 +259,10 @@ Agreement with the transistors
    settling to 12.6%. At tt the figure was 7.1%. At ff_cold it was 13.9%, against 11.1% with the
    held shifts, because the settling measured there (+16 to +96 ppm) scatters with the pulses before
    each gap and the loop's ring does not follow it. Those runs came before the header's bias was
-   filtered. With the filter and the trimmed DN stretch the CI run gives 7.8% (tt), 19.6% (ss_hot)
-   and 10.7% (ff_cold). The ring's settling in that run's loop bench is -325 ppm at 43 ns at ss_hot
-   and stays within 22 ppm at tt.
+   filtered. With the filter and the trimmed DN stretch a CI run gave 7.8% (tt), 19.6% (ss_hot)
+   and 10.7% (ff_cold), and with the merged fine bank the CI run gives 6.4%, 19.7% and 10.1%. The
+   ring's settling in the loop bench is about -325 ppm at 43 ns at ss_hot and stays within 22 ppm
+   at tt.
 
 Run time
 --------

@@ -128,8 +128,8 @@ and of the merged deck.
 The benches and CI
 ------------------
 
-``bash .ci/run`` on a clean clone of commit ac6d8c5, with an empty HOME, took XX minutes of wall
-time on the 8-core machine and XX s of CPU (XX s user, XX s system), that is XX core-minutes,
+``bash .ci/run`` on a clean clone of commit adeb77d, with an empty HOME, took 19.5 minutes of wall
+time on the 8-core machine and 5,813 s of CPU (5,781 s user, 32 s system), that is 97 core-minutes,
 measured by ``/usr/bin/time -v`` around it. signoff ran the benches side by side, up to about eight
 at once. The bench figures are each bench's own ``bench_cpu_s`` from that run, beside those of the
 clean-clone run of commit fc4518c, the same benches with the full bank.
@@ -137,46 +137,52 @@ clean-clone run of commit fc4518c, the same benches with the full bank.
 .. list-table::
    :header-rows: 1
 
-   * - Bench
+   * - Bench (run of adeb77d)
      - tt
      - ss_hot
      - ff_cold
      - fc4518c, tt / ss_hot / ff_cold
    * - loop
-     - XX
-     - XX
-     - XX
+     - 923
+     - 907
+     - 1,000
      - 1,244 / 1,218 / 1,303
    * - of which the closed-loop run
-     - XX
-     - XX
-     - XX
+     - 746
+     - 710
+     - 799
      - 965 / 921 / 1,033
    * - model
-     - XX
-     - XX
-     - XX
+     - 307
+     - 272
+     - 292
      - 415 / 373 / 437
    * - pfd_prop
-     - XX
-     - XX
-     - XX
+     - 311
+     - 342
+     - 321
      - 425 / 414 / 431
    * - pfd_prop with doubled wires (zero, kick and shifts only)
-     - XX
-     - XX
-     - XX
+     - 180
+     - 177
+     - 186
      - 255 / 265 / 281
    * - osc
-     - XX
-     - XX
-     - XX
+     - 88
+     - 96
+     - 83
      - 114 / 127 / 116
    * - div
-     - XX
-     - XX
-     - XX
+     - 49
+     - 49
+     - 47
      - 55 / 50 / 54
+
+The loop bench is 47 core-minutes of the 97, pfd_prop 27 with its doubled-wire twin, the model
+bench 14, osc 4.5 and div 2.4. On two cores the whole of CI needs about 50 minutes. Two earlier
+clean-clone runs with the merged bank, of ac6d8c5 and 32c2040, took 91 core-minutes (with the model
+bench stopped at ss_hot on its ``.noise`` operating point) and 94 core-minutes (with pfd_prop stopped
+at ff_cold with doubled wires), both mended since (``doc/failures.rst``).
 
 The run of fc4518c took 24.7 minutes of wall time and 7,767 s of CPU (129 core-minutes), and runs of
 5fec740, 1d95247 and fed082f with the full bank took 128, 143 and 128 core-minutes. The unit and

@@ -30,7 +30,7 @@ and an accumulator of early/late decisions drives a unary fine bank of 128 units
 "Schematic" means ngspice on the hand-written transistor netlists with junction areas and estimated
 wire loads; "model" means the phase-domain model filled from block runs at that corner. Nothing is
 drawn or extracted. Every figure comes from the run of `bash .ci/run` on a clean clone of this
-release's code (`signoff run signoff/moltick.toml`, 2026-12-20); `doc/datasheet.rst` has the block
+release's code (`signoff run signoff/moltick.toml`, 2026-12-21); `doc/datasheet.rst` has the block
 figures. Rows not met, and parts not built, are listed in `signoff/pending`.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Run | Source |
@@ -41,16 +41,16 @@ figures. Rows not met, and parts not built, are listed in `signoff/pending`.
 | Fine code at 3.0 and 5.0 GHz, distance from a rail | 31.6% | 33.2% | 39.0% | at least 25% | osc | schematic |
 | Miscounts at N = 12 and 20 over the whole span | 0 | 0 | 0 | 0 | div | schematic |
 | Locked at 4.0 GHz from 100 ps off | yes | yes | yes | locked | loop | schematic |
-| Static phase error (mean of the last 20 cycles) | +0.93 ps | +0.36 ps | +1.24 ps | ±20 ps | loop | schematic |
+| Static phase error (mean of the last 20 cycles) | -0.28 ps | +0.14 ps | +1.40 ps | ±20 ps | loop | schematic |
 | Analog power at 4.0 GHz | 1.59 mW | 1.06 mW | 2.46 mW | 12 mW with the logic, tt | loop | schematic |
-| Model against transistors on the phase step | 7.8% | 19.6% | 10.7% | at most 20% | loop | model and schematic |
+| Model against transistors on the phase step | 6.4% | 19.7% | 10.1% | at most 20% | loop | model and schematic |
 | Reference spur at the arbiter's balance point | -56.7 dBc | -57.4 dBc | -60.2 dBc | at most -35 | pfd_prop | schematic |
-| The same with every wire load doubled | -59.1 dBc | -53.8 dBc | -52.2 dBc | at most -35 | pfd_prop, wire_scale 2 | schematic |
-| Loop bandwidth, least and most over N | 3.99 to 5.42 MHz | 3.64 to 6.27 MHz | 7.81 to 9.29 MHz | 3 to 10 MHz | model | model |
-| Reference spur, every tone, worst over N | -54.1 dBc | -52.6 dBc | -66.5 dBc | at most -35 | model | model |
+| The same with every wire load doubled | -59.2 dBc | -53.7 dBc | -52.2 dBc | at most -35 | pfd_prop, wire_scale 2 | schematic |
+| Loop bandwidth, least and most over N | 3.99 to 5.42 MHz | 3.64 to 6.27 MHz | 7.80 to 9.28 MHz | 3 to 10 MHz | model | model |
+| Reference spur, every tone, worst over N | -50.1 dBc | -55.0 dBc | -63.5 dBc | at most -35 | model | model |
 | Ring white phase noise at 1 MHz | -91.0 dBc/Hz | -91.3 dBc/Hz | -89.8 dBc/Hz | | model | schematic (.noise and ISF) |
-| Jitter 10 kHz to 100 MHz, worst over N | 2.27 ps | 3.18 ps | 1.44 ps | 5 ps at tt | model | model, estimate |
-| Relock after a 20 °C drift, worst over N | 0.60 us | 0.70 us | 0.66 us | 1 us | model | model |
+| Jitter 10 kHz to 100 MHz, worst over N | 2.26 ps | 3.17 ps | 1.45 ps | 5 ps at tt | model | model, estimate |
+| Relock after a 20 °C drift, worst over N | 0.58 us | 0.69 us | 0.64 us | 1 us | model | model |
 | Cold start with band search, worst over N | 5.7 us | 6.3 us | 4.9 us | 10 us | model | model |
 | Logic bench cases, failed of run | 0 of 17 | | | 0 failed, at least 6 run | logic | Verilator around the model |
 | Unknown outputs after reset | 0 | | | 0 | logic | Icarus |
@@ -59,8 +59,11 @@ The ring's header takes its bias from the current reference through a filter wit
 8 kHz, so the ring's phase noise is its own (`doc/failures.rst`). The proportional gain in lock
 reaches 1.4 to 2.0 times its mean over the ring cycle at tt and ff_cold, against the project's 1.2
 (`signoff/pending`). No random noise is simulated on transistors, so no schematic figure is a jitter
-figure. The lock transient at tt is `doc/lock_transient.png`, the tuning curves
-`doc/tuning_curves.png` and the phase noise by source `doc/phase_noise.png`.
+figure. The limit cycle of the integral path moves the static phase error by about a picosecond
+from run to run (`doc/runtime.rst`). The benches merge the fine units that hold one drive through a
+run into one unit a ring node, an exact reduction that cuts a third of the CPU. The lock transient
+at tt is `doc/lock_transient.png`, the tuning curves `doc/tuning_curves.png` and the phase noise by
+source `doc/phase_noise.png`.
 
 ## Blocks
 
@@ -129,7 +132,7 @@ The project needs these on the machine:
     bash .ci/run
 
 runs the tests and the whole sign-off as CI does. `make test` runs the unit and logic tests,
-`make loop CORNER=ss_hot` runs the loop bench at one corner (about 20 minutes of one core),
+`make loop CORNER=ss_hot` runs the loop bench at one corner (about 15 minutes of one core),
 `make loop-fine` the same at a 2.5 ps step (`MOLTICK_STEP_PS=2.5`), and `make timing CORNER=tt`
 times 2 ns of the whole deck. `make plots` redraws the pictures in `doc/` from the last runs.
 Run times are in `doc/runtime.rst`, design failures in `doc/failures.rst` and the design review in

@@ -22,24 +22,32 @@ STANDBY_AT = 6.5e-9
 ENTRY_STOP = 8e-9
 
 # leakage decay
+# With the header off, the header's own off current holds the ring's supply near 90 mV, where the
+# three stages still crawl round once a microsecond or so, and the dividers' dynamic nodes leak
+# towards their rails. At tt the supply current peaks at 60 uA near 6 us and needs about 20 us to
+# settle. An operating point of the standby state found nothing after 74 s of Newton iterations at
+# tt, so we run the decay as a transient with long Gear steps and the reference held low, and take
+# it as settled once the mean power of its last two eighths agree within 3%. A stage that has not
+# settled is followed by a longer one.
 DECAY_FIRST = 20e-6
 DECAY_STAGES = 3
+DECAY_GROWTH = 8                   # leakage at -40 C is tens of times slower than at 25 C
 DECAY_POINTS = 2000                # largest step a 2000th of the stage
 DECAY_WINDOW = 1 / 8               # two windows of this share of the stage end it
 SETTLED_SHARE = 0.03
 
 # power window
+# The reference is shared, so it keeps running into the PFD's input in standby. The figure is the
+# mean over whole reference periods of a short run from the settled state.
 POWER_PERIODS = 3
 POWER_START = 0.5e-9
 POWER_STEP = 50e-12
 
 # wake
 WAKE_AT = 0.5e-9
-WAKE_STOP = 8.5e-9
+WAKE_STOP = 6.5e-9
 RESTART_TOLERANCE = 1e-3
 INSIDE_AT_END = 8                  # periods within the tolerance at the end of the record
-
-PROBES = ["v(xtop.r1)", "vsupply#branch", "vcontrol#branch"]
 
 
 class StandbyError(RuntimeError):
@@ -255,8 +263,7 @@ def decay_run(env, band, code, state, stage, length):
 def power_run(env, band, code, state):
     """Standby power over whole reference periods, with the reference running into the PFD."""
     tag = "power"
-    edges_wanted = POWER_START + REFERENCE_PERIOD * np.arange(POWER_PERIODS + 1)
-    stop = edges_wanted[-1] + REFERENCE_PERIOD / 4
+    stop = POWER_START + (POWER_PERIODS + 0.25) * REFERENCE_PERIOD
     controls = {"hdr_off": [(0, 1)], "cnt_rst_n": [(0, 0)]}
     analysis = f"tran {POWER_STEP:.3e} {stop:.6e} 0 {POWER_STEP:.3e}"
     saved = ["v(ref_pin)", "vsupply#branch", "vcontrol#branch"]
@@ -270,7 +277,8 @@ def power_run(env, band, code, state):
 
 
 def wake_run(env, band, code, state):
-    """The ring's restart from the settled standby state, the counter still held as in WAKE."""
+    """The ring's restart from the settled standby state, with the PFD and the counter still held
+    in reset as the logic holds them in WAKE."""
     tag = "wake"
     controls = {"hdr_off": [(0, 1), (WAKE_AT, 0)], "cnt_rst_n": [(0, 0)]}
     analysis = f"tran {STEP:.3e} {WAKE_STOP:.6e} 0 {STEP:.3e}"
@@ -312,7 +320,7 @@ def main():
               file=sys.stderr)
         if agree(earlier, later):
             break
-        length *= 2
+        length *= DECAY_GROWTH
     else:
         print(f"standby_us = {spent * 1e6:.1f}")
         raise StandbyError(f"the standby power still moves after {spent * 1e6:.0f} us "

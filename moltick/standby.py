@@ -28,10 +28,13 @@ ENTRY_STOP = 8e-9
 # settle. An operating point of the standby state found nothing after 74 s of Newton iterations at
 # tt, so we run the decay as a transient with long Gear steps and the reference held low, and take
 # it as settled once the mean power of its last two eighths agree within 3%. A stage that has not
-# settled is followed by a longer one.
-DECAY_FIRST = 20e-6
+# settled is followed by a longer one. Leakage speeds up about twice every 20 C, so the first stage
+# and its steps shrink with temperature. At 125 C the dividers' nodes flip within 100 ns, and steps of
+# 1 ns or more there stopped on 'timestep too small'.
+DECAY_FIRST = 20e-6                # at 25 C
+DECAY_DOUBLING_C = 20.0
 DECAY_STAGES = 3
-DECAY_GROWTH = 8                   # leakage at -40 C is tens of times slower than at 25 C
+DECAY_GROWTH = 8
 DECAY_POINTS = 2000                # largest step a 2000th of the stage
 DECAY_WINDOW = 1 / 8               # two windows of this share of the stage end it
 SETTLED_SHARE = 0.03
@@ -295,8 +298,17 @@ def cpu_seconds():
     return usage.user + usage.system + usage.children_user + usage.children_system
 
 
+def first_decay(temperature):
+    """Length of the first decay stage at a temperature in C."""
+    return DECAY_FIRST * 2 ** ((25.0 - temperature) / DECAY_DOUBLING_C)
+
+
 def main():
     env = loop.environment()
+    try:
+        env["temperature"] = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError):
+        raise SystemExit("standby: SIGNOFF_TEMP is missing or not a number") from None
     env["folder"].mkdir(parents=True, exist_ok=True)
     started = cpu_seconds()
 
@@ -312,21 +324,21 @@ def main():
     print(f"held_ghz = {1e-9 / held:.5f}")
 
     before = cpu_seconds()
-    length, spent = DECAY_FIRST, 0.0
+    length, spent = first_decay(env["temperature"]), 0.0
     for stage in range(DECAY_STAGES):
         (earlier, later), state = decay_run(env, band, code, state, stage, length)
         spent += length
-        print(f"decay {stage}: {length * 1e6:.0f} us, windows {earlier * 1e6:.3f} and {later * 1e6:.3f} uW",
+        print(f"decay {stage}: {length * 1e6:.3g} us, windows {earlier * 1e6:.3f} and {later * 1e6:.3f} uW",
               file=sys.stderr)
         if agree(earlier, later):
             break
         length *= DECAY_GROWTH
     else:
-        print(f"standby_us = {spent * 1e6:.1f}")
+        print(f"standby_us = {spent * 1e6:.3f}")
         raise StandbyError(f"the standby power still moves after {spent * 1e6:.0f} us "
                            f"({earlier * 1e6:.3f} then {later * 1e6:.3f} uW)")
     spent_cpu["decay"] = cpu_seconds() - before
-    print(f"standby_us = {spent * 1e6:.1f}")
+    print(f"standby_us = {spent * 1e6:.3f}")
     print(f"leakage_uw = {later * 1e6:.3f}")
 
     before = cpu_seconds()

@@ -161,3 +161,9 @@ def test_record_without_a_ring_node_fails(tmp_path):
     names, data = standby.read_all(path, 1e-9)
     with pytest.raises(standby.StandbyError):
         standby.last_state(names, data)
+
+
+def test_first_decay_shrinks_with_temperature():
+    assert standby.first_decay(25.0) == pytest.approx(20e-6)
+    assert standby.first_decay(125.0) == pytest.approx(20e-6 / 32)
+    assert standby.first_decay(-40.0) > standby.first_decay(25.0) * 9

@@ -48,7 +48,7 @@ POWER_STEP = 50e-12
 
 # wake
 WAKE_AT = 0.5e-9
-WAKE_STOP = 6.5e-9
+WAKE_STOP = 4.5e-9
 RESTART_TOLERANCE = 1e-3
 INSIDE_AT_END = 8                  # periods within the tolerance at the end of the record
 
@@ -248,6 +248,7 @@ def decay_run(env, band, code, state, stage, length):
     """One stage of the leakage decay in standby, with the reference held low. Returns the power
     over the last two windows and the state at the end."""
     tag = f"decay{stage}"
+    length = float(f"{length:.6e}")
     controls = {"hdr_off": [(0, 1)], "cnt_rst_n": [(0, 0)]}
     window = DECAY_WINDOW * length
     step = length / DECAY_POINTS

@@ -142,6 +142,22 @@ def settled_restart_time(edges, wake, tolerance=RESTART_TOLERANCE):
     return seconds
 
 
+def operating_values(log_text, names):
+    """Values printed by an operating point, one 'name = value' line each."""
+    found = {}
+    for line in log_text.splitlines():
+        match = spice.NODE_VALUE.match(line)
+        if match and match.group(1).lower() in names:
+            try:
+                found[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                raise StandbyError(f"unreadable operating point line '{line.strip()}'") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise StandbyError(f"no operating point for {', '.join(missing)}")
+    return found
+
+
 # Decks
 
 def reference_line(vdd, first_rise=None):
@@ -280,6 +296,33 @@ def power_run(env, band, code, state):
     return power_over_periods(data[:, 0], current, env["vdd"], edges, POWER_PERIODS)
 
 
+def long_standby_bias(env):
+    """The header bias running and after a standby long against the filter's 20 us, from operating
+    points of the current reference and the ring's header with the ring's nodes held."""
+    vdd = env["vdd"]
+    values = []
+    for standby in (0, 1):
+        tag = f"bias_{'standby' if standby else 'running'}"
+        text = f"""moltick header bias, {tag}
+.include {env['header']}
+.include {env['netlist']}
+vsupply supply 0 {vdd}
+vcontrol vctl 0 {vdd}
+{pfd_prop.control("hdr_off", [(0, standby)], vdd)}xiref supply hdr_bias supply 0 iref
+xring r1 r2 r3 hdr_bias hdr_off supply 0 ring
+vr1 r1 0 0
+vr2 r2 0 {vdd}
+vr3 r3 0 0
+.control
+op
+print hdr_bias
+.endc
+.end
+"""
+        values.append(operating_values(spice.run(text, env["folder"], tag), ["hdr_bias"])["hdr_bias"])
+    return values
+
+
 def wake_run(env, band, code, state):
     """The ring's restart from the settled standby state, with the PFD and the counter still held
     in reset as the logic holds them in WAKE."""
@@ -321,6 +364,7 @@ def main():
 
     before = cpu_seconds()
     held, state = hold_run(env, band, code)
+    entry = state
     spent_cpu["hold"] = cpu_seconds() - before
     print(f"held_ghz = {1e-9 / held:.5f}")
 
@@ -349,6 +393,12 @@ def main():
         raise StandbyError(f"the power moves from one reference period to the next ({min(each) * 1e6:.3f} to "
                            f"{max(each) * 1e6:.3f} uW)")
     print(f"power_uw = {power * 1e6:.3f}")
+
+    # The transmission gate to the header's gate sits between vdd and the filter in standby and
+    # leaks into it, so the wake shift grows with the time spent in standby.
+    running, standing = long_standby_bias(env)
+    print(f"bias_wake_mv = {(state['xtop.hdr_bias'] - entry['xtop.hdr_bias']) * 1e3:.3f}")
+    print(f"bias_long_mv = {(standing - running) * 1e3:.3f}")
 
     before = cpu_seconds()
     edges, wake = wake_run(env, band, code, state)

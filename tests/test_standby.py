@@ -167,3 +167,12 @@ def test_first_decay_shrinks_with_temperature():
     assert standby.first_decay(25.0) == pytest.approx(20e-6)
     assert standby.first_decay(125.0) == pytest.approx(20e-6 / 32)
     assert standby.first_decay(-40.0) > standby.first_decay(25.0) * 9
+
+
+def test_operating_values_read_and_fail():
+    text = "Circuit: bias\nhdr_bias = 3.413945e-01\nother = 1.0\n"
+    assert standby.operating_values(text, ["hdr_bias"]) == {"hdr_bias": pytest.approx(0.3413945)}
+    with pytest.raises(standby.StandbyError):
+        standby.operating_values("other = 1.0\n", ["hdr_bias"])
+    with pytest.raises(standby.StandbyError):
+        standby.operating_values("hdr_bias = 3.4.1\n", ["hdr_bias"])

@@ -43,8 +43,8 @@ last column and ``-j 1 --out build/crossings/BENCH_caseN``.
      - ``osc --corner ss_hot --at cap_scale=0.85``
    * - Ring, banks, buffer and div2 load (osc)
      - 4
-     - none
-     - stopped, "OscError: the period must rise with the fine code"
+     - 2.29 to 9.30 GHz, overlap 48.4%, rail margin 42.2%
+     - met once the placement points had runs of their own (stopped before, see below)
      - ``osc --corner ff_cold --at cap_scale=1.15``
    * - Buffer, div2 stages and counter (div)
      - 1
@@ -68,8 +68,9 @@ last column and ``-j 1 --out build/crossings/BENCH_caseN``.
      - ``div --corner ff_cold --at cap_scale=1.15``
    * - Detector and proportional path (pfd_prop)
      - 1
-     - none
-     - stopped, the detector deck has no operating point
+     - spur -58.2 dBc, dead zone 0 ps, zero -3.40 ps, gain 0.83 to 1.08
+     - zero misses the project's ±3 ps by 0.40 ps (listed in ``signoff/pending``); ran once the
+       detector deck had its shunts (stopped before, see below)
      - ``pfd_prop --corner ss_hot --at temp=-40``
    * - Detector and proportional path (pfd_prop)
      - 2
@@ -94,7 +95,8 @@ The ring did not come out slower cold here. On ss at -40 °C its range is 1.23 t
 At a corner the pfd_prop bench also runs with every wire load doubled. The spur then stays within
 the specification's -35 dBc at crossings 2, 3 and 4 (-57.2, -53.4 and -52.5 dBc). The zero of the
 proportional path moves to +2.41, +4.79 and +2.34 ps, so crossing 3 lies outside ±3 ps with doubled
-wires, although no row judges the zero there. Crossing 1 stopped in the same way with doubled wires.
+wires, although no row judges the zero there. At crossing 1 the spur is -51.9 dBc and the zero
++5.17 ps with doubled wires.
 
 The largest gain is the slope in lock on DN at crossings 2, 3 and 4 (1.34, 1.24 and 2.01), while
 the landing-phase sweeps stay within 0.90 to 1.12. This is the same ripple of the ring's advance per ps
@@ -102,6 +104,14 @@ of pulse that keeps the gain_max row open at tt and ff_cold.
 
 Stopped cases
 -------------
+
+Both cases below were mended and run again once, on the commit that added the mismatch and
+standby benches, with the same commands. pfd_prop's detector decks now shunt every node by 1 TOhm,
+and the oscillator bench measures each placement point in a run of its own, whose start seeds the
+bank plates for its codes. A longer settle after each change of band was tried first and stopped a
+sweep run of crossing 4 on 'timestep too small'. Neither case is a row of CI, because the two
+benches at these crossings would add about 8 core-minutes to every run; they stand in
+``signoff/pending``.
 
 pfd_prop, crossing 1
    The detector deck (``ladder.sp``, the PFD alone with its load) failed its operating point.

@@ -78,6 +78,18 @@ The step collapsed in pfd_prop at ff_cold with doubled wires
    every node by 1 TOhm (``.option rshunt=1e12``), far below any device's leakage, which ran it
    through and moved the tt figures by less than 0.001 dB and 0.001 ps.
 
+The detector deck had no operating point at ss and -40 °C
+   Gmin and source stepping failed on pfd_prop's detector deck at the crossing of slow transistors
+   and cold, where the leakage no longer holds the PFD's internal stack nodes. The detector deck now
+   shunts every node by 1 TOhm, as the top-level decks do.
+
+A placement point read 0.3% fast after a change of band
+   At ff, -40 °C with the banks +15%, the oscillator bench measured band 4 at code 65 faster than
+   at code 64 and stopped. The point followed band 11 in one run, and after a change of band that
+   turns units off the period settles over several cycles. A longer settle after each change of
+   band stopped a sweep run on 'timestep too small' at the same crossing, so each placement point
+   now has its own run, whose start seeds the plates for its codes.
+
 ``.ic`` cannot restore a saved state
    BSIM-CMG's internal nodes cannot be set, so a run started from another run's final node voltages
    with ``uic`` jumped at t = 0 and restarted the ring. The oscillator bench seeds its runs through the
@@ -180,10 +192,27 @@ A start from uic kicked the filter by 5 to 10 mV
    and the bare ring, lowered by the shift that 1 ns of the same pair from uic shows
    (``moltick.spice.bias_seed``). The rest is +0.5 mV at tt.
 
-Wake slows the ring by 0.07 to 0.09% (open)
-   On wake the header's gate takes its charge from the filter, and the shift fades with the
-   filter's 20 us. The integral path takes it up in tracking. The restart figure only reports its
-   8.5 ns window, and the model leaves the shift out.
+Wake slows the ring by 1.6% at tt and 3.1% at ss_hot after a long standby (open)
+   The model bench's 1.5 ns standby showed 0.07 to 0.09%, from the charge the header's gate takes
+   from the filter on wake. The standby bench holds standby until the leakage has settled (20 us at
+   tt, 0.6 us at ss_hot, 190 us at ff_cold). In standby the transmission gate sits between the
+   header's gate, pulled to vdd, and hdr_bias, and leaks into the filter, which rises 4.5 mV at tt
+   and 20 mV at ss_hot, heading for +249 mV there. The ring then settles 1.60%, 3.08% and 0.13%
+   slower than its held period, against the project's 0.1%. The fix is to stop the leak into the
+   filter, for example a T-switch whose middle node is held at the reference's own output in
+   standby. No attempt has been made yet, and the model's relock leaves the shift out.
+
+The ring crawls with its header off
+   The header's off current holds the ring's supply near 90 mV, where the ring still turns, about
+   once a microsecond at tt and every 30 ns at ss_hot. It costs little power, but it keeps the
+   divider and buffer inputs moving. Pulling the ring's supply or one node low in standby would
+   stop it; a shunt device there is not the series switch that R17 removed. Not tried yet.
+
+The dividers float in standby
+   The div2 stages keep rst_n at vdda, so with their clock stopped their dynamic nodes leak through
+   mid-rail, which draws up to 60 uA around 6 us at tt and happens within 100 ns at 125 °C. The
+   standby figure is taken after that has settled. Resetting both stages in standby would avoid it.
+   Not tried yet.
 
 Proportional units
 ------------------

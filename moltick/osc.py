@@ -239,6 +239,9 @@ def dco_deck(env, segments, tag, seed, step, temperature=None, keep_all=0.0):
     deck += f".include {env['header']}\n.include {cells}\n.include {ROOT / 'spice/dco.sp'}\n"
     if temperature is not None:
         deck += f".temp {temperature:g}\n"
+    # 1 TOhm on every node, far below any leakage: ff at -40 C with the banks +15% stopped on
+    # 'timestep too small' without it
+    deck += ".option rshunt=1e12\n"
     deck += f"\n* Supply\nvsupply supply 0 {vdd}\n\n* Controls\n"
     static = {"iref_en": 1, "hdr_off": 0, "up": 0, "dn": 0}
     static.update({f"w{index}": value for index, value in enumerate(bits(WEIGHT, 3))})
@@ -608,9 +611,12 @@ def main():
         code = min(max(int(round(code_for(SWEEP_CODES, table[band], target))), 0), FINE_UNITS)
         if code not in SWEEP_CODES:
             points.append((band, code))
-    if points:
-        found = measure_points(env, timer, snapshot, guess, points, "place")
-        rows += [(band, code, hz) for (band, code), hz in zip(points, found)]
+    # each in its own run, whose start seeds the plates for its codes: after a change of band that
+    # turns units off the period settles over several cycles, and 1.2 cycles after one at ff,
+    # -40 C with the banks +15% it still read 0.3% fast, faster than the next code up
+    for index, point in enumerate(points):
+        found = measure_points(env, timer, snapshot, guess, [point], f"place{index}")
+        rows.append((*point, found[0]))
 
     write_record(env["folder"] / "osc_tuning.csv", rows)
     for name, value in figures(rows).items():

@@ -340,7 +340,10 @@ def dco_deck(env, band, fine, divide, weights, counter, enable, rises, stop, tag
     deck += "\n* Reference\n" + reference_source(rises, divide / TARGET_HZ, vdd)
     deck += "\n* DUT\n" + loop.top_instance(fine_nodes, band_nodes) + "\n"
     deck += "\n* Start\n"
-    if seed.get("cold"):
+    if seed.get("cold") and probes:
+        deck += loop.ring_start(env)
+        analysis, saved = f"tran {STEP:.3e} {stop:.6e} uic", " ".join(probes)
+    elif seed.get("cold"):
         deck += loop.ring_start(env)
         analysis, saved = f"tran {STEP:.3e} {stop:.6e} {stop - STEP:.6e} {STEP:.3e} uic", "all"
     else:
@@ -540,7 +543,8 @@ Np out in vdd vdd pmos_lvt l=20n nfin=24 asej=5.28e-15 adej=5.28e-15 psej=1632n 
 """
 
 
-def detector_deck(env, pairs, tag, control_text=None, last_high=DETECTOR_PERIOD / 2):
+def detector_deck(env, pairs, tag, control_text=None, last_high=DETECTOR_PERIOD / 2, cells=None,
+                  load=DETECTOR_LOAD):
     """The PFD with the prop units' input stage as its load, both inputs from equal 200 ohm sources.
 
     pairs holds one (reference rise, separation) a cycle. A separation given as a name becomes a
@@ -551,10 +555,10 @@ def detector_deck(env, pairs, tag, control_text=None, last_high=DETECTOR_PERIOD 
 
 * Include
 .include {env['header']}
-.include {env['netlist']}
+.include {cells or env['netlist']}
 
 * Options
-.option method=trap
+.option method=trap rshunt=1e12
 
 * Supply
 vsupply supply 0 {vdd}
@@ -582,7 +586,7 @@ vcontrol vctl 0 {vdd}
                 text += f" {start + offset + separation:.6e} {level:g}"
     deck += loop.wrapped(f"v_fb fb_src 0 pwl({text})") + f"r_fb fb_src fb_pin {SOURCE_OHMS}\n"
     deck += "\n* DUT\nxpfd ref_pin fb_pin en up dn early supply 0 pfd\n"
-    deck += "\n* Load\n" + DETECTOR_LOAD
+    deck += "\n* Load\n" + load
     if control_text is None:
         control_text = f"""tran {DETECTOR_STEP:.1e} {stop:.6e}
 set wr_singlescale
@@ -815,32 +819,32 @@ def main():
     weight = weight_for(band)
     seed = settled_state(env, band, fine, weight)
 
-    # With doubled wires only the zero, the kick and the held shifts are measured, because every
-    # reference cycle of the whole deck costs about 6 s and the gain sweeps hold no row there.
+    # With doubled wires the gain over the ring cycle is swept at N = 16 alone, because every
+    # reference cycle of the whole deck costs about 6 s and the rows of the other N hold at 1x.
     doubled = float(os.environ.get("SIGNOFF_WIRE_SCALE", "1")) != 1.0
+    divides = (DIVIDE,) if doubled else DIVIDES
 
     # N = 12 first, because its anchors give the kick that places the zero points at N = 16
     found = {12: gain_sweep(env, band, fine, 12, seed, weight, fractions=() if doubled else None)}
-    figures = detector_figures(env, band, fine, DIVIDE, seed, found[12][2], (SHIFT_WEIGHT,), not doubled)
-    gains = {}
+    figures = detector_figures(env, band, fine, DIVIDE, seed, found[12][2], (SHIFT_WEIGHT,), True)
+    found[DIVIDE] = figures["cycles"], figures["zero"], figures["kick"]
     if not doubled:
-        found[DIVIDE] = figures["cycles"], figures["zero"], figures["kick"]
         found[20] = gain_sweep(env, band, fine, 20, seed, weight)
 
-        # gain over the ring cycle at every N, and in lock, where the net pulse is a few ps
-        sweeps, means = [], {}
-        for divide in DIVIDES:
-            cycles, zero, _ = found[divide]
-            for side in (1, -1):
-                points = side_sweep(cycles, zero, side)
-                sweeps.append(gain_over_cycle(*points))
-                if divide == DIVIDE:
-                    means[side] = sweep_mean(*points)
-        sweep_min, sweep_max = worst_gains(sweeps)
-        lock_up, lock_down = figures["gain_up"] / means[1], figures["gain_down"] / means[-1]
-        gain_min, gain_max = worst_gains(sweeps + [np.array([lock_up, lock_down])])
-        gains = {"gain_min": gain_min, "gain_max": gain_max, "gain_sweep_min": sweep_min,
-                 "gain_sweep_max": sweep_max, "gain_lock_up": lock_up, "gain_lock_dn": lock_down}
+    # gain over the ring cycle at every N, and in lock, where the net pulse is a few ps
+    sweeps, means = [], {}
+    for divide in divides:
+        cycles, zero, _ = found[divide]
+        for side in (1, -1):
+            points = side_sweep(cycles, zero, side)
+            sweeps.append(gain_over_cycle(*points))
+            if divide == DIVIDE:
+                means[side] = sweep_mean(*points)
+    sweep_min, sweep_max = worst_gains(sweeps)
+    lock_up, lock_down = figures["gain_up"] / means[1], figures["gain_down"] / means[-1]
+    gain_min, gain_max = worst_gains(sweeps + [np.array([lock_up, lock_down])])
+    gains = {"gain_min": gain_min, "gain_max": gain_max, "gain_sweep_min": sweep_min,
+             "gain_sweep_max": sweep_max, "gain_lock_up": lock_up, "gain_lock_dn": lock_down}
 
     # the detector alone
     separations, nets, resets = detector_ladder(env)
@@ -853,7 +857,8 @@ def main():
         "reset_pulse_ps": 1e12 * figures["reset"],
         "zero_offset_ps": 1e12 * (figures["own_zero"] - figures["zero"]),
         "kick_ps": 1e12 * figures["kick"],
-        **{name: gains[name] for name in ("gain_min", "gain_max") if name in gains},
+        "gain_min": gains["gain_min"],
+        "gain_max": gains["gain_max"],
         "up_shift_pct": 100 * figures["shifts"][(1, SHIFT_WEIGHT)],
         "dn_shift_pct": 100 * figures["shifts"][(-1, SHIFT_WEIGHT)],
         "early_settle_ps": 1e12 * settle,

@@ -103,6 +103,8 @@ point.
 | osc | `python3 -m moltick.osc` | range, band overlap, rail margin, band step and fine LSB near 4 GHz |
 | div | `python3 -m moltick.div` | miscounts at N = 12 and 20 over the ring's span, clk_sd with the counter held |
 | pfd_prop | `python3 -m moltick.pfd_prop` | spur, dead zone, reset pulse, zero offset, kick, gain over the ring cycle, shifts, early's settling |
+| mismatch | `python3 -m moltick.mismatch` | over 30 fixed seeds: 3 sigma of the arbiter's balance point, the worst spur at it (`--seed N` reruns one seed) |
+| standby | `python3 -m moltick.standby` | standby power of the analog blocks, the ring's restart from wake |
 | model | `python3 -m moltick.model_bench model` | bandwidth, jitter, spur, relock, cold start (model, filled from block runs) |
 | loop | `python3 -m moltick.model_bench loop` | the transistor loop: lock, phase error, power, and model_error_pct |
 | logic | `python3 -m moltick.logic_bench` | the cocotb cases of `tests/cases/logic/` around the model, the reset test, the integral latency |

@@ -120,28 +120,8 @@ def balance_point(env, cells, draws, tag):
     """Separation t_fb - t_ref at which early flips, by bisection on the detector."""
     vdd = env["vdd"]
     judge = TEST_EDGE + JUDGE
-    lines = ["let undecided = 0", f"let low = {-BISECTION_SPAN:.3e}", f"let high = {BISECTION_SPAN:.3e}",
-             "let step = 0",
-             f"while step < {BISECTION_STEPS}",
-             "  let middle = (low + high)/2",
-             "  alterparam separation = $&middle",
-             "  reset",
-             f"  tran {STEP:.1e} {judge:.6e}",
-             "  let last = v(early)[length(v(early))-1]",
-             f"  if last > {0.9 * vdd:.4f}",
-             "    let low = middle",
-             "  else",
-             f"    if last > {0.1 * vdd:.4f}",
-             "      let undecided = undecided + 1",
-             "    end",
-             "    let high = middle",
-             "  end",
-             "  destroy all",
-             "  let step = step + 1",
-             "end",
-             "let zero = (low + high)/2",
-             "echo \"zero = $&zero\"",
-             "echo \"undecided = $&undecided\""]
+    lines = (["let undecided = 0"] + pfd_prop.bisection(BISECTION_SPAN, BISECTION_STEPS, STEP, judge, vdd, "zero")
+             + ["echo \"undecided = $&undecided\""])
     deck = pfd_prop.detector_deck(env, [(TEST_EDGE, "separation")], tag, "\n".join(lines),
                                   last_high=judge, cells=cells, load=detector_load(draws))
     found = spice.figures(spice.run(deck, env["folder"], tag))
@@ -195,26 +175,11 @@ def kick_deck(env, band, fine, cells, rises, stop, tag, seed_nodes, probes):
     else:
         deck += "\n* Start\n" + "".join(f".ic v({node})={value:.6g}\n" for node, value in seed_nodes.items())
         analysis, saved = f"tran {STEP:.3e} {stop:.6e}", " ".join(probes)
-    deck += f"""
-.control
-save {saved}
-{analysis}
-set wr_singlescale
-set wr_vecnames
-wrdata {tag}.txt {saved}
-rusage all
-.endc
-.end
-"""
-    return deck
+    return deck + spice.transient_control(analysis, saved, tag)
 
 
 def read_columns(env, tag):
-    path = env["folder"] / f"{tag}.txt"
-    with open(path) as handle:
-        names = handle.readline().split()
-    _, data = spice.read_wrdata(path, len(names) - 1)
-    return names, data
+    return spice.read_wrdata(env["folder"] / f"{tag}.txt", None)
 
 
 def settled_nodes(env, band, fine, cells):

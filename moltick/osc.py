@@ -160,9 +160,7 @@ def line_source(name, levels, times, vdd):
 
 def read_snapshot(path):
     """Node voltages at the last point of a settling run, without device-internal nodes and branches."""
-    with open(path) as handle:
-        columns = len(handle.readline().split()) - 1
-    header, data = spice.read_wrdata(path, columns)
+    header, data = spice.read_wrdata(path, None)
     return {name: float(value) for name, value in zip(header[1:], data[-1, 1:])
             if "#" not in name and name != "time"}
 
@@ -266,17 +264,7 @@ def dco_deck(env, segments, tag, seed, step, temperature=None, keep_all=0.0):
         saved, window = "all", f" {stop - keep_all:.6e} {step:.3e}"
     else:
         saved, window = "v(r1)", ""
-    deck += f"""
-.control
-save {saved}
-tran {step:.3e} {stop:.6e}{window}{'' if seed else ' uic'}
-set wr_singlescale
-set wr_vecnames
-wrdata {tag}.txt {saved}
-rusage all
-.endc
-.end
-"""
+    deck += spice.transient_control(f"tran {step:.3e} {stop:.6e}{window}{'' if seed else ' uic'}", saved, tag)
     return deck, times
 
 
@@ -299,9 +287,7 @@ def settle(env, timer, band=START[0], code=START[1], temperature=None, tag="sett
     deck, times = dco_deck(env, segments, tag, {}, SETTLE_STEP, temperature, keep_all=SETTLE_RECORD)
     timer.add(spice.run(deck, env["folder"], tag))
     path = env["folder"] / f"{tag}.txt"
-    with open(path) as handle:
-        names = handle.readline().split()
-    _, data = spice.read_wrdata(path, len(names) - 1, stop=times[-1][2])
+    names, data = spice.read_wrdata(path, None, stop=times[-1][2])
     ring = data[:, names.index("r1")]
     hz = frequency(data[:, 0], ring, env["vdd"] / 2, times[0][1], times[0][2])
     return read_snapshot(path), hz

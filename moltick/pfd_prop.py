@@ -301,10 +301,7 @@ def settled_state(env, band, fine, weight):
     deck = dco_deck(env, band, fine, DIVIDE, [(0, weight)], [(0, 0), (COUNTER_RELEASE, 1)], [(0, 0)], [],
                     SETTLE_STOP, "settle", seed, [])
     spice.run(deck, env["folder"], "settle")
-    path = env["folder"] / "settle.txt"
-    with open(path) as handle:
-        names = handle.readline().split()
-    _, data = spice.read_wrdata(path, len(names) - 1)
+    names, data = spice.read_wrdata(env["folder"] / "settle.txt", None)
     nodes = {name: float(value) for name, value in zip(names[1:], data[-1, 1:])
              if name.startswith("xtop.") and "#" not in name}
     if "xtop.r1" not in nodes:
@@ -349,18 +346,7 @@ def dco_deck(env, band, fine, divide, weights, counter, enable, rises, stop, tag
     else:
         deck += "".join(f".ic v({node})={value:.6g}\n" for node, value in seed["nodes"].items())
         analysis, saved = f"tran {STEP:.3e} {stop:.6e}", " ".join(probes)
-    deck += f"""
-.control
-save {saved}
-{analysis}
-set wr_singlescale
-set wr_vecnames
-wrdata {tag}.txt {saved}
-rusage all
-.endc
-.end
-"""
-    return deck
+    return deck + spice.transient_control(analysis, saved, tag)
 
 
 # Runs on the DCO
@@ -617,6 +603,31 @@ def detector_ladder(env):
     return np.array(separations), np.array(nets), np.array(resets)
 
 
+def bisection(span, steps, step, judge, vdd, name):
+    """Control lines that bisect the separation at which early flips, within +-span, into name. A
+    run that leaves early between 10% and 90% of vdd counts in 'undecided'."""
+    return [f"let low = {-span:.3e}", f"let high = {span:.3e}", "let step = 0",
+            f"while step < {steps}",
+            "  let middle = (low + high)/2",
+            "  alterparam separation = $&middle",
+            "  reset",
+            f"  tran {step:.1e} {judge:.6e}",
+            "  let last = v(early)[length(v(early))-1]",
+            f"  if last > {0.9 * vdd:.4f}",
+            "    let low = middle",
+            "  else",
+            f"    if last > {0.1 * vdd:.4f}",
+            "      let undecided = undecided + 1",
+            "    end",
+            "    let high = middle",
+            "  end",
+            "  destroy all",
+            "  let step = step + 1",
+            "end",
+            f"let {name} = (low + high)/2",
+            f"echo \"{name} = $&{name}\""]
+
+
 def arbiter_runs(env):
     """The arbiter's zero by bisection after a 50 ps lag and after a 50 ps lead, then early's
     settling at tiny separations either side of each.
@@ -632,27 +643,8 @@ def arbiter_runs(env):
     judge = test + 0.8e-9
     lines, cases = ["let undecided = 0"], []
     for label, history in (("lag", 50e-12), ("lead", -50e-12)):
-        lines += [f"let low = {-BISECTION_SPAN:.3e}", f"let high = {BISECTION_SPAN:.3e}", "let step = 0",
-                  f"alterparam history = {history:.3e}",
-                  f"while step < {BISECTION_STEPS}",
-                  "  let middle = (low + high)/2",
-                  "  alterparam separation = $&middle",
-                  "  reset",
-                  f"  tran {DETECTOR_STEP:.1e} {judge:.6e}",
-                  "  let last = v(early)[length(v(early))-1]",
-                  f"  if last > {0.9 * vdd:.4f}",
-                  "    let low = middle",
-                  "  else",
-                  f"    if last > {0.1 * vdd:.4f}",
-                  "      let undecided = undecided + 1",
-                  "    end",
-                  "    let high = middle",
-                  "  end",
-                  "  destroy all",
-                  "  let step = step + 1",
-                  "end",
-                  f"let zero_{label} = (low + high)/2",
-                  f"echo \"zero_{label} = $&zero_{label}\""]
+        lines += [f"alterparam history = {history:.3e}"]
+        lines += bisection(BISECTION_SPAN, BISECTION_STEPS, DETECTOR_STEP, judge, vdd, f"zero_{label}")
         before = 0 if history > 0 else 1
         for offset in SETTLE_SEPARATIONS:
             # only the side on which early must flip; the bisection has shown the other

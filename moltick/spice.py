@@ -70,6 +70,21 @@ def run(deck_text, folder, name, timeout_s=None):
     return text
 
 
+def transient_control(analysis, saved, tag):
+    """The .control part of a deck: one analysis, its saved vectors written to tag.txt."""
+    return f"""
+.control
+save {saved}
+{analysis}
+set wr_singlescale
+set wr_vecnames
+wrdata {tag}.txt {saved}
+rusage all
+.endc
+.end
+"""
+
+
 def figures(log_text):
     """Lines 'name = number' printed by a run."""
     found = {}
@@ -81,7 +96,8 @@ def figures(log_text):
 
 
 def read_wrdata(path, columns, stop=None):
-    """Read a wrdata file written with wr_singlescale and wr_vecnames: time then the named vectors.
+    """Read a wrdata file written with wr_singlescale and wr_vecnames: time then the named vectors,
+    as many as the header names when columns is None.
 
     With stop given, the record must reach it, because a run cut short still leaves a readable file."""
     path = Path(path)
@@ -89,7 +105,9 @@ def read_wrdata(path, columns, stop=None):
         raise SimulationError(f"{path} is missing or empty")
     with open(path) as handle:
         header = handle.readline().split()
-    if len(header) != columns + 1:
+    if columns is None:
+        columns = len(header) - 1
+    if columns < 1 or len(header) != columns + 1:
         raise SimulationError(f"{path}: expected {columns + 1} columns, header has {len(header)}")
     try:
         data = np.loadtxt(path, skiprows=1, ndmin=2)

@@ -202,31 +202,13 @@ def deck(env, band, code, tag, controls, reference, start, analysis, saved, opti
         text += loop.ring_start(env)
     else:
         text += "".join(f".ic v({node})={value:.6g}\n" for node, value in start.items())
-    text += f"""
-.control
-save {' '.join(saved)}
-{analysis}
-set wr_singlescale
-set wr_vecnames
-wrdata {tag}.txt {' '.join(saved)}
-rusage all
-.endc
-.end
-"""
+    text += spice.transient_control(analysis, " ".join(saved), tag)
     return text
 
 
 def read_all(path, stop):
     """A record saved with 'all', with its column names."""
-    try:
-        with open(path) as handle:
-            names = handle.readline().split()
-    except OSError as error:
-        raise StandbyError(f"{path}: {error}") from error
-    if len(names) < 2:
-        raise StandbyError(f"{path} has no header")
-    _, data = spice.read_wrdata(path, len(names) - 1, stop)
-    return names, data
+    return spice.read_wrdata(path, None, stop)
 
 
 def column(names, data, name):

@@ -4,8 +4,8 @@ Crossings
 The three corners pair slow transistors with heat and fast ones with cold. FinFETs at 0.7 V can be
 slower cold than hot, and the banks' capacitance spread does not follow the transistors, so we also
 ran the shortest bench of each block once at the four crossings below. Every case was run once
-outside CI, from the schematic, on commit da4a341c9af8464750009a83295da2fcd0ea612b, with
-``signoff sim`` at one bench and one crossing a run. The header of every run was checked for its
+outside CI, from the schematic, on commit da4a341, with ``signoff sim`` at one bench and one
+crossing a run, and the two cases that stopped there again after their repair (below). The header of every run was checked for its
 temperature, supply and cap_scale.
 
 The crossings are:
@@ -105,8 +105,8 @@ of pulse that keeps the gain_max row open at tt and ff_cold.
 Stopped cases
 -------------
 
-Both cases below were mended and run again once, on the commit that added the mismatch and
-standby benches, with the same commands. pfd_prop's detector decks now shunt every node by 1 TOhm,
+Both cases below were mended and run again once, with the benches of commit 22fd497 and the
+same commands. pfd_prop's detector decks now shunt every node by 1 TOhm,
 and the oscillator bench measures each placement point in a run of its own, whose start seeds the
 bank plates for its codes. A longer settle after each change of band was tried first and stopped a
 sweep run of crossing 4 on 'timestep too small'. Neither case is a row of CI, because the two

@@ -89,7 +89,7 @@ the five N settings. The reference's own noise is left out of the jitter.
      - -35 dBc
    * - Integrated jitter, 10 kHz to 100 MHz (estimate)
      - 2.26 ps
-     - 3.17 ps
+     - 3.18 ps
      - 1.45 ps
      - 5 ps at tt
    * - Relock after a 20 °C drift
@@ -185,9 +185,9 @@ bands at the three corners.
      - 47.8%
      - 10%
    * - Rail margin at 3.0 and 5.0 GHz, worst
-     - 31.6%
-     - 33.2%
-     - 39.0%
+     - 32.1%
+     - 33.5%
+     - 38.0%
      - 25%
    * - Band step and fine LSB near 4 GHz
      - 9.76%, 0.164%
@@ -200,10 +200,10 @@ bands at the three corners.
      - 9, 79.21
      -
 
-The fine range is 2.1 to 2.2 band steps, a little short of the 2.25 planned. Two crossings were run
-once outside CI with the same bench: ss at -40 °C and 0.665 V with the banks +15% (1.24 to 6.30 GHz,
-rail margin 39.0%) and ff at 125 °C and 0.665 V with the banks -15% (2.29 to 7.11 GHz, 32.3%), on
-the ring before the last change of the proportional units.
+The fine range is 2.1 to 2.2 band steps, a little short of the 2.25 planned. The oscillator,
+divider and detector benches were also run once outside CI at the crossings of the ranges (ss at
+-40 °C, ff at 125 °C and 0.665 V, and the banks' spread against the transistors); the closest osc
+margin there is a rail margin of 28.2% with ff at 125 °C (``crossings.rst``).
 
 Detector and proportional path
 ------------------------------
@@ -223,7 +223,7 @@ Detector and proportional path
      - -35 dBc
    * - The same with every wire load doubled
      - -59.2 dBc
-     - -53.7 dBc
+     - -53.8 dBc
      - -52.2 dBc
      - -35 dBc
    * - Kick at the arbiter's zero (ring advance a cycle)
@@ -265,6 +265,91 @@ Detector and proportional path
 The gain's largest value is the slope in lock, near the arbiter's zero; the landing-phase sweeps
 alone stay within 0.93 to 1.10. It misses the project's own 1.2 row at tt and ff_cold, because the
 ring's advance per ps of pulse ripples with its stage delay (``doc/failures.rst``).
+
+Mismatch
+--------
+
+The mismatch bench gives every transistor of the PFD with its arbiter and of the proportional
+path's drivers and units a threshold shift drawn from a normal distribution of 20 mV/sqrt(nfin),
+over 30 fixed seeds (1 to 30, each rerun alone by ``python3 -m moltick.mismatch --seed N``). For
+each seed it finds the arbiter's balance point by bisection on the detector with the prop units'
+input stage as its load, and then the ring's kick at that point on the DCO at the corner's
+operating point. There ref and fb come from equal 200 Ohm sources, fb placed at the ring phase
+that the real divider gives, and the counter is left out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (mismatch bench, schematic)
+     - tt
+     - ss_hot
+     - ff_cold
+     - Limit
+   * - 3 sigma of the balance point about its mean
+     - 2.22 ps
+     - 3.16 ps
+     - 1.83 ps
+     - 20 ps
+   * - The same with every wire load doubled
+     - 2.47 ps
+     - 3.71 ps
+     - 1.92 ps
+     - 20 ps
+   * - Reference spur at the balance point, worst seed
+     - -52.9 dBc
+     - -51.8 dBc
+     - -52.9 dBc
+     - -35 dBc
+   * - Kick of the worst seed, and with no mismatch
+     - +0.57, +0.34 ps
+     - -0.64, -0.32 ps
+     - -0.57, -0.11 ps
+     -
+
+The static phase error with mismatch, the loop's own error plus 3 sigma, is 4.56 ps at worst
+against 20 ps. ``wire_loads.rst`` gives every margin of the detector and proportional path at 1x
+and 2x wire loads.
+
+Standby
+-------
+
+The standby bench holds the codes for 4.0 GHz, turns the header off, resets the PFD, holds the
+counter in reset and leaves the current reference on, with the 250 MHz reference still running
+into the PFD. It runs until the supply power has settled, then wakes the ring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (standby bench, schematic)
+     - tt
+     - ss_hot
+     - ff_cold
+     - Limit
+   * - Standby power of the analog blocks
+     - 15.5 uW
+     - 14.8 uW
+     - 13.5 uW
+     - 50 uW at tt (stretch)
+   * - Time in standby before the figure settled
+     - 20 us
+     - 0.6 us
+     - 190 us
+     -
+   * - Restart to within 0.1% of the ring's own settled period
+     - 0.46 ns
+     - 0.55 ns
+     - 0.33 ns
+     -
+   * - Settled period after wake against the held one
+     - +1.60%
+     - +3.08%
+     - +0.13%
+     - 0.1% (own row, missed)
+
+After a long standby the ring comes back slower than it was, because the transmission gate to the
+header's gate leaks into the bias filter while the gate is pulled to vdd (``failures.rst``). The
+model's restart and relock leave that step out. At ff_cold the power was still rising slowly after
+190 us, so 13.5 uW is the figure at that time.
 
 Dividers, reference and buffer
 ------------------------------

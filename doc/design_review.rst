@@ -88,7 +88,8 @@ First review
        sigma-delta has one dither bit.
      - Built: the dither bit in ``rtl/integral.sv``, the spur_dbc of the pfd_prop bench at the
        arbiter's balance point and the model's spur with every tone (model bench). The mismatch
-       bench is not built yet.
+       bench gives the arbiter's offset over 30 seeds, 3 sigma of 1.8 to 3.2 ps at 1x and 1.9 to
+       3.7 ps at 2x wire loads, and the worst spur at each seed's balance point, -51.8 dBc.
    * - R8
      - A 60-cycle transistor run cannot settle, its lock test flips, and a longer run exceeds 30
        minutes.
@@ -216,7 +217,9 @@ plan.
      - The pfd_prop bench sweeps the zero through the real PFD at each corner's own operating point
        and prints zero_offset_ps, -2.6 ps (tt), +2.6 ps (ss_hot) and +1.1 ps (ff_cold), held to ±3 ps
        by the project's row, and the kick at the arbiter's zero (+0.37, -0.34, -0.24 ps). The
-       mismatch bench is not built yet.
+       mismatch bench finds each seed's balance point and the kick there (worst 0.64 ps).
+       ``doc/wire_loads.rst``: with doubled wires the zero moves to +1.9, +4.5 and +1.8 ps, so ss_hot
+       leaves the ±3 ps there (listed in ``signoff/pending``).
    * - R14
      - The PFD reset pulse left its 30 to 40 ps budget at ss_hot (49 ps) and ff_cold (27 ps).
      - Medium
@@ -226,7 +229,8 @@ plan.
        the sweep mean) comes from a ripple of the advance with the ring's stage delay, which the
        reset's UP pulse slides along when fb comes first (``doc/failures.rst``).
      - The pfd_prop bench prints reset_pulse_ps and dead_zone_ps (at most 2 ps by the project's
-       row) at each corner, and the model takes each corner's pulse.
+       row) at each corner, and the model takes each corner's pulse. With doubled wires the pulse
+       grows to 37, 50 and 29 ps and the dead zone stays at 0 (``doc/wire_loads.rst``).
    * - R15
      - The datasheet's corner figures traced to no run of the built netlist, and the design decks
        named a kit path.
@@ -251,9 +255,12 @@ plan.
      - The header's gate leaves hdr_bias through a transmission gate and is pulled to vdd in
        standby, and the series device is gone. Since the header's bias was filtered, the gate has
        96 fins a half, because its thermal noise reaches the header unfiltered.
-     - The ring restart in the model bench (``moltick/ring_noise.py``, printed as restart_ns). On
-       wake the header's gate takes its charge from the filter, which slows the ring by 0.07 to
-       0.09% for the filter's 20 us; the model leaves that out. The standby bench is not built yet.
+     - The ring restart in the model bench (``moltick/ring_noise.py``, printed as restart_ns) and
+       the standby bench: 15.5 uW at tt with the header off, and a restart within 0.5 ns to the
+       ring's own settled period. After a long standby that period is 1.6% (tt) and 3.1%
+       (ss_hot) slower than the held one, because the transmission gate leaks into the bias
+       filter while the header's gate is at vdd; the project's 0.1% row is open
+       (``signoff/pending``), and the model's relock leaves the step out.
    * - R18
      - The loop bench reported a truncated run as locked.
      - Medium

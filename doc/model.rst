@@ -90,7 +90,9 @@ computed from the controls and the noise at each interval, and edges are placed 
 cycles. The plant returns the edges of clk_fb (rising N ring cycles after the counter leaves
 reset, then high for half of each period), the edges of clk_sd, the arbiter's latched decisions
 and the phase error of each pair of edges that reset the PFD. While the header is off nothing
-toggles, and the ring restarts ``restart_s`` after it is turned on again. The PFD is a tri-state
+toggles, and the ring restarts ``restart_s`` after it is turned on again, at the period it held.
+The standby bench finds it 1.6% (tt) to 3.1% (ss_hot) slower than that after a long standby, a
+step the plant leaves out (``failures.rst``). The PFD is a tri-state
 PFD, so an edge that arrives while its own output is already high is lost, as in the circuit.
 The plant's phase errors follow the recursion above exactly at any fixed fine code, and with a
 plain accumulator beside it the plant's step response stays within 2.4% of ``simulate`` (both are

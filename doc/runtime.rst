@@ -3,8 +3,8 @@ Run time
 
 CI runs every bench at every corner, so its CPU time is the sum of what the benches and tests take.
 A later machine may have only two cores, and CI stops after 120 minutes, so the whole of CI must stay
-within 110 core-minutes at this stage of the design, leaving room for the mismatch, doubled-wire and
-flow work. The figures here are CPU seconds of one core, measured on the 8-core development machine
+within 135 core-minutes with the mismatch, doubled-wire and standby benches in it, leaving room for
+the flow (110 before those benches). The figures here are CPU seconds of one core, measured on the 8-core development machine
 while other simulations ran beside them. CPU times on these shared machines vary by up to 1.5 times
 from run to run, so two settings are only compared in runs made side by side.
 
@@ -128,65 +128,115 @@ and of the merged deck.
 The benches and CI
 ------------------
 
-``bash .ci/run`` on a clean clone of commit adeb77d, with an empty HOME, took 19.5 minutes of wall
-time on the 8-core machine and 5,813 s of CPU (5,781 s user, 32 s system), that is 97 core-minutes,
-measured by ``/usr/bin/time -v`` around it. signoff ran the benches side by side, up to about eight
-at once. The bench figures are each bench's own ``bench_cpu_s`` from that run, beside those of the
-clean-clone run of commit fc4518c, the same benches with the full bank.
+``bash .ci/run`` on a clean clone of commit 08932ef, with an empty HOME, took 23.6 minutes of wall
+time on the 8-core machine and 7,810 s of CPU (7,763 s user, 47 s system), that is 130
+core-minutes, measured by ``/usr/bin/time -v`` around it. It ran every bench of the specification
+built so far, the mismatch and standby benches included, with signoff running at most six benches
+at once. The bench figures are each bench's own ``bench_cpu_s`` from that run.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench (run of adeb77d)
+   * - Bench (run of 08932ef)
      - tt
      - ss_hot
      - ff_cold
+   * - loop
+     - 1,075
+     - 1,059
+     - 1,166
+   * - of which the closed-loop run
+     - 851
+     - 828
+     - 931
+   * - model
+     - 320
+     - 300
+     - 331
+   * - pfd_prop
+     - 337
+     - 334
+     - 338
+   * - pfd_prop with doubled wires (zero, kick, shifts, gain at N = 16)
+     - 202
+     - 193
+     - 200
+   * - mismatch (30 seeds: balance point and kick)
+     - 277
+     - 274
+     - 321
+   * - mismatch with doubled wires (30 seeds: balance point)
+     - 97
+     - 98
+     - 105
+   * - standby
+     - 82
+     - 60
+     - 62
+   * - osc
+     - 79
+     - 98
+     - 76
+   * - div
+     - 40
+     - 41
+     - 47
+
+The loop bench is 55 core-minutes of the 130, pfd_prop 27 with its doubled-wire twin, the
+mismatch bench 20, the model bench 16, standby 3.4, osc 4.2 and div 2.1. The unit and logic tests,
+the logic bench, the builds and the installs take the rest, about 6 core-minutes. On two cores
+the whole of CI needs about 65 minutes.
+
+The CPU of a bench depends on how many run beside it. The clean-clone run of commit 22fd497, the
+same benches with up to eight at once (signoff's default), took 23.8 minutes and 8,489 s of CPU
+(141 core-minutes), and its loop bench took 1,136, 1,102 and 1,209 s against 1,075, 1,059 and
+1,166 s above, its pfd_prop 379, 362 and 408 s. The run of adeb77d, without the mismatch and
+standby benches and so with fewer at once, took 923, 907 and 1,000 s for the same loop bench. The
+per-bench figures agree to the last digit between those runs, so the work is the same and only
+the CPU time per unit of work moved. ``.ci/run`` therefore lets signoff run at most six benches at
+once (``signoff run -j``, fewer on a machine with fewer cores).
+
+That run of adeb77d, with every bench of the model, the logic and the corners but not yet the
+mismatch and standby benches, took 19.5 minutes of wall time and 5,813 s of CPU (97 core-minutes),
+beside 129 core-minutes for the clean-clone run of fc4518c before the fine bank was merged:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - adeb77d, tt / ss_hot / ff_cold
      - fc4518c, tt / ss_hot / ff_cold
    * - loop
-     - 923
-     - 907
-     - 1,000
+     - 923 / 907 / 1,000
      - 1,244 / 1,218 / 1,303
    * - of which the closed-loop run
-     - 746
-     - 710
-     - 799
+     - 746 / 710 / 799
      - 965 / 921 / 1,033
    * - model
-     - 307
-     - 272
-     - 292
+     - 307 / 272 / 292
      - 415 / 373 / 437
    * - pfd_prop
-     - 311
-     - 342
-     - 321
+     - 311 / 342 / 321
      - 425 / 414 / 431
    * - pfd_prop with doubled wires (zero, kick and shifts only)
-     - 180
-     - 177
-     - 186
+     - 180 / 177 / 186
      - 255 / 265 / 281
    * - osc
-     - 88
-     - 96
-     - 83
+     - 88 / 96 / 83
      - 114 / 127 / 116
    * - div
-     - 49
-     - 49
-     - 47
+     - 49 / 49 / 47
      - 55 / 50 / 54
 
-The loop bench is 47 core-minutes of the 97, pfd_prop 27 with its doubled-wire twin, the model
-bench 14, osc 4.5 and div 2.4. On two cores the whole of CI needs about 50 minutes. Two earlier
-clean-clone runs with the merged bank, of ac6d8c5 and 32c2040, took 91 core-minutes (with the model
-bench stopped at ss_hot on its ``.noise`` operating point) and 94 core-minutes (with pfd_prop stopped
-at ff_cold with doubled wires), both mended since (``doc/failures.rst``).
+Runs of 5fec740, 1d95247 and fed082f with the full bank took 128, 143 and 128 core-minutes, and two
+clean-clone runs with the merged bank, of ac6d8c5 and 32c2040, took 91 core-minutes (with the
+model bench stopped at ss_hot on its ``.noise`` operating point) and 94 core-minutes (with pfd_prop
+stopped at ff_cold with doubled wires), both mended since (``doc/failures.rst``).
 
-The run of fc4518c took 24.7 minutes of wall time and 7,767 s of CPU (129 core-minutes), and runs of
-5fec740, 1d95247 and fed082f with the full bank took 128, 143 and 128 core-minutes. The unit and
-logic tests take about 100 s, and the logic bench, the builds and the installs about 190 s more.
+The mismatch bench spends about 50 s on the operating point, the divider's delay and the kick
+part's settling, then about 6 s a seed at 1x (2 s for the balance point's eight detector runs,
+3 s for the kick on 264 transistors) and about 2.5 s a seed at 2x. The standby bench spends 26 to
+35 s on the operating point, the rest on the held run, the leakage decay and the wake.
 
 Levers tried and not taken
 --------------------------

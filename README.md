@@ -38,18 +38,23 @@ figures. Rows not met, and parts not built, are listed in `signoff/pending`.
 | Lowest frequency, band 15, all fine on | 1.81 GHz | 1.16 GHz | 2.87 GHz | at most 3.0 | osc | schematic |
 | Highest frequency, band 0, no fine | 7.57 GHz | 5.95 GHz | 9.32 GHz | at least 5.0 | osc | schematic |
 | Overlap of adjacent bands, worst | 47.5% | 47.4% | 47.8% | at least 10% | osc | schematic |
-| Fine code at 3.0 and 5.0 GHz, distance from a rail | 31.6% | 33.2% | 39.0% | at least 25% | osc | schematic |
+| Fine code at 3.0 and 5.0 GHz, distance from a rail | 32.1% | 33.5% | 38.0% | at least 25% | osc | schematic |
 | Miscounts at N = 12 and 20 over the whole span | 0 | 0 | 0 | 0 | div | schematic |
 | Locked at 4.0 GHz from 100 ps off | yes | yes | yes | locked | loop | schematic |
 | Static phase error (mean of the last 20 cycles) | -0.28 ps | +0.14 ps | +1.40 ps | ±20 ps | loop | schematic |
 | Analog power at 4.0 GHz | 1.59 mW | 1.06 mW | 2.46 mW | 12 mW with the logic, tt | loop | schematic |
 | Model against transistors on the phase step | 6.4% | 19.7% | 10.1% | at most 20% | loop | model and schematic |
 | Reference spur at the arbiter's balance point | -56.7 dBc | -57.4 dBc | -60.2 dBc | at most -35 | pfd_prop | schematic |
-| The same with every wire load doubled | -59.2 dBc | -53.7 dBc | -52.2 dBc | at most -35 | pfd_prop, wire_scale 2 | schematic |
+| The same with every wire load doubled | -59.2 dBc | -53.8 dBc | -52.2 dBc | at most -35 | pfd_prop, wire_scale 2 | schematic |
+| Static offset from mismatch, 3 sigma over 30 seeds | 2.22 ps | 3.16 ps | 1.83 ps | at most 20 ps | mismatch | schematic |
+| The same with every wire load doubled | 2.47 ps | 3.71 ps | 1.92 ps | at most 20 ps | mismatch, wire_scale 2 | schematic |
+| Reference spur, worst of the mismatch seeds | -52.9 dBc | -51.8 dBc | -52.9 dBc | at most -35 | mismatch | schematic |
+| Standby power of the analog blocks | 15.5 uW | 14.8 uW | 13.5 uW | 50 uW at tt (stretch) | standby | schematic |
+| Ring after wake against its held period | +1.60% | +3.08% | +0.13% | 0.1% (own row, missed) | standby | schematic |
 | Loop bandwidth, least and most over N | 3.99 to 5.42 MHz | 3.64 to 6.27 MHz | 7.80 to 9.28 MHz | 3 to 10 MHz | model | model |
 | Reference spur, every tone, worst over N | -50.1 dBc | -55.0 dBc | -63.5 dBc | at most -35 | model | model |
 | Ring white phase noise at 1 MHz | -91.0 dBc/Hz | -91.3 dBc/Hz | -89.8 dBc/Hz | | model | schematic (.noise and ISF) |
-| Jitter 10 kHz to 100 MHz, worst over N | 2.26 ps | 3.17 ps | 1.45 ps | 5 ps at tt | model | model, estimate |
+| Jitter 10 kHz to 100 MHz, worst over N | 2.26 ps | 3.18 ps | 1.45 ps | 5 ps at tt | model | model, estimate |
 | Relock after a 20 °C drift, worst over N | 0.58 us | 0.69 us | 0.64 us | 1 us | model | model |
 | Cold start with band search, worst over N | 5.7 us | 6.3 us | 4.9 us | 10 us | model | model |
 | Logic bench cases, failed of run | 0 of 17 | | | 0 failed, at least 6 run | logic | Verilator around the model |
@@ -63,7 +68,10 @@ figure. The limit cycle of the integral path moves the static phase error by abo
 from run to run (`doc/runtime.rst`). The benches merge the fine units that hold one drive through a
 run into one unit a ring node, an exact reduction that cuts a third of the CPU. The lock transient
 at tt is `doc/lock_transient.png`, the tuning curves `doc/tuning_curves.png` and the phase noise by
-source `doc/phase_noise.png`.
+source `doc/phase_noise.png`. After a long standby the ring wakes up to 3% slow, because the bias
+filter drifts in standby (`doc/failures.rst`). The detector and proportional path's margins at 1x
+and 2x wire loads are in `doc/wire_loads.rst`, and the runs at the crossings of the ranges in
+`doc/crossings.rst`.
 
 ## Blocks
 

@@ -198,9 +198,13 @@ Wake slows the ring by 1.6% at tt and 3.1% at ss_hot after a long standby (open)
    tt, 0.6 us at ss_hot, 190 us at ff_cold). In standby the transmission gate sits between the
    header's gate, pulled to vdd, and hdr_bias, and leaks into the filter, which rises 4.5 mV at tt
    and 20 mV at ss_hot, heading for +249 mV there. The ring then settles 1.60%, 3.08% and 0.13%
-   slower than its held period, against the project's 0.1%. The fix is to stop the leak into the
-   filter, for example a T-switch whose middle node is held at the reference's own output in
-   standby. No attempt has been made yet, and the model's relock leaves the shift out.
+   slower than its held period, against the project's 0.1%. The leak must stop reaching the filter.
+   Two fixes are open: a T-switch whose middle node is held at the reference's own output in
+   standby, or the filter's fast-start bypass held on through standby, so that the reference's
+   low-impedance output holds hdr_bias at its running level. Either gives iref or the ring a new
+   port, so the plan's block table changes and needs its review first. A longer pass gate alone
+   would cut the leak by about ten times, too little for the 249 mV that ss_hot reaches. No attempt
+   has been simulated yet, and the model's relock leaves the shift out.
 
 The ring crawls with its header off
    The header's off current holds the ring's supply near 90 mV, where the ring still turns, about

@@ -202,9 +202,9 @@ Wake slows the ring by 1.6% at tt and 3.1% at ss_hot after a long standby (open)
    Two fixes are open: a T-switch whose middle node is held at the reference's own output in
    standby, or the filter's fast-start bypass held on through standby, so that the reference's
    low-impedance output holds hdr_bias at its running level. Either gives iref or the ring a new
-   port, so the plan's block table changes and needs its review first. A longer pass gate alone
-   would cut the leak by about ten times, too little for the 249 mV that ss_hot reaches. No attempt
-   has been simulated yet, and the model's relock leaves the shift out.
+   port, so the plan's block table changes and needs its review first. A longer pass gate alone,
+   by an estimate from the kit's leakage and not simulated, would cut the leak by about ten times,
+   too little for the 249 mV that ss_hot reaches. No fix has been simulated yet, and the model's relock leaves the shift out.
 
 The ring crawls with its header off
    The header's off current holds the ring's supply near 90 mV, where the ring still turns, about

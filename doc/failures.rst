@@ -204,7 +204,8 @@ Wake slows the ring by 1.6% at tt and 3.1% at ss_hot after a long standby (open)
    low-impedance output holds hdr_bias at its running level. Either gives iref or the ring a new
    port, so the plan's block table changes and needs its review first. A longer pass gate alone,
    by an estimate from the kit's leakage and not simulated, would cut the leak by about ten times,
-   too little for the 249 mV that ss_hot reaches. No fix has been simulated yet, and the model's relock leaves the shift out.
+   too little for the 249 mV that ss_hot reaches. No fix has been simulated yet, and the model's
+   relock leaves the shift out.
 
 The ring crawls with its header off
    The header's off current holds the ring's supply near 90 mV, where the ring still turns, about

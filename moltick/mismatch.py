@@ -147,7 +147,7 @@ def kick_deck(env, band, fine, cells, rises, stop, tag, seed_nodes, probes):
     code = int(round(fine))
     weight = pfd_prop.weight_for(band)
     deck = loop.common_part(env, f"moltick mismatch kick, {tag}", cells)
-    deck += ".option rshunt=1e12\n"
+    deck += spice.SHUNTS
     deck += "\n" + part
     drives = {"r1": "", "half": "", "vdda": "", "vss": "", "early": "", "clk_out": "cload clk_out 0 20f\n",
               "iref_en": f"r_iref_en vctl iref_en {DRIVER_OHMS}\n",

@@ -119,7 +119,7 @@ def merged_fine_bank(text, keys):
     out = [header, "* units on one ring node with one drive, merged for this bench"]
     for members in sorted(groups.values()):
         first = members[0]
-        label = str(first) if len(members) == 1 else f"m{first}"
+        label = plate_node(members)[len("plate"):]
         for fields in template:
             words = [word.replace("{node}", nodes[first]) for word in fields]
             words = [word.replace("{index}", str(first)) if word.startswith("fine") and not word.startswith("fine_")
@@ -129,6 +129,11 @@ def merged_fine_bank(text, keys):
             out.append(" ".join(words))
     out.append(lines[-1])
     return text[:start] + "\n".join(out) + text[end:], sorted(groups.values())
+
+
+def plate_node(members):
+    """The plate node of a fine unit, single or merged from the given units."""
+    return f"plate{'m' if len(members) > 1 else ''}{members[0]}"
 
 
 def reduced_cells(env, keys, name):

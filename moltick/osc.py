@@ -170,11 +170,6 @@ def unit_keys(segments):
     return [tuple(int(index < segment.code) for segment in segments) for index in range(FINE_UNITS)]
 
 
-def plate_name(members):
-    """The plate node of a fine unit, merged or single, as netlist.merged_fine_bank names it."""
-    return f"xdco.xfine.plate{'m' if len(members) > 1 else ''}{members[0]}"
-
-
 def seed_for(snapshot, band, code, groups):
     """A settled state for other codes, for a bank merged into groups.
 
@@ -200,7 +195,7 @@ def seed_for(snapshot, band, code, groups):
     for members in groups:
         key = (members[0] < code, members[0] % 3)
         if key in fine_plates:
-            seed[plate_name(members)] = fine_plates[key]
+            seed["xdco.xfine." + netlist.plate_node(members)] = fine_plates[key]
     for bit, value in enumerate(bits(band, 4)):
         for node in range(3):
             name = f"xdco.xband.band{bit}_n{node + 1}"
@@ -237,9 +232,7 @@ def dco_deck(env, segments, tag, seed, step, temperature=None, keep_all=0.0):
     deck += f".include {env['header']}\n.include {cells}\n.include {ROOT / 'spice/dco.sp'}\n"
     if temperature is not None:
         deck += f".temp {temperature:g}\n"
-    # 1 TOhm on every node, far below any leakage: ff at -40 C with the banks +15% stopped on
-    # 'timestep too small' without it
-    deck += ".option rshunt=1e12\n"
+    deck += spice.SHUNTS
     deck += f"\n* Supply\nvsupply supply 0 {vdd}\n\n* Controls\n"
     static = {"iref_en": 1, "hdr_off": 0, "up": 0, "dn": 0}
     static.update({f"w{index}": value for index, value in enumerate(bits(WEIGHT, 3))})

@@ -309,17 +309,26 @@ def settled_state(env, band, fine, weight):
     return {"nodes": nodes}
 
 
+def held_codes(band, code, vdd):
+    """Drivers of the band and fine lines held at their codes, and the top-level instance on them.
+    The fine lines share two drivers whose resistance is that of one cell a line."""
+    text = ""
+    for name, count in (("fine_on", code), ("fine_off", FINE_UNITS - code)):
+        if count:
+            text += f"r_{name} {'vctl' if name == 'fine_on' else '0'} {name} {DRIVER_OHMS / count:.4g}\n"
+    for index, value in enumerate(loop.bits(band, 4)):
+        text += control(f"band{index}", [(0, value)], vdd)
+    fine_nodes = ["fine_on"] * code + ["fine_off"] * (FINE_UNITS - code)
+    return text, loop.top_instance(fine_nodes, [f"band{index}" for index in range(4)]) + "\n"
+
+
 def dco_deck(env, band, fine, divide, weights, counter, enable, rises, stop, tag, seed, probes):
     """The whole analog top level with static codes; the PFD sees the reference and the real fb."""
     vdd = env["vdd"]
     code = int(round(fine))
-    fine_nodes = ["fine_on"] * code + ["fine_off"] * (FINE_UNITS - code)
-    band_nodes = [f"band{index}" for index in range(4)]
     cells, _ = netlist.reduced_cells(env, netlist.static_keys(code), tag)
     deck = loop.common_part(env, f"moltick detector and proportional path, {tag}", cells)
-    # A 1 TOhm shunt on every node, far below any device's leakage, because the internal nodes of
-    # the prop units' gate capacitors went singular and the step collapsed at ff_cold.
-    deck += ".option rshunt=1e12\n"
+    deck += spice.SHUNTS
     deck += "\n* Controls\n"
     deck += control("iref_en", [(0, 1)], vdd) + control("hdr_off", [(0, 0)], vdd)
     for index, value in enumerate(loop.bits((divide - 12) // 2, 3)):
@@ -327,15 +336,10 @@ def dco_deck(env, band, fine, divide, weights, counter, enable, rises, stop, tag
     for index in range(3):
         deck += control(f"w{index}", [(at, (weight >> index) & 1) for at, weight in weights], vdd)
     deck += control("cnt_rst_n", counter, vdd) + control("en", enable, vdd)
-    # the fine lines share two drivers whose resistance is that of one cell a line
-    for name, count in (("fine_on", code), ("fine_off", FINE_UNITS - code)):
-        if count:
-            deck += f"r_{name} {'vctl' if name == 'fine_on' else '0'} {name} {DRIVER_OHMS / count:.4g}\n"
-    for index, value in enumerate(loop.bits(band, 4)):
-        deck += control(f"band{index}", [(0, value)], vdd)
-    deck += "cload clk_out 0 20f\n"
+    codes, dut = held_codes(band, code, vdd)
+    deck += codes + "cload clk_out 0 20f\n"
     deck += "\n* Reference\n" + reference_source(rises, divide / TARGET_HZ, vdd)
-    deck += "\n* DUT\n" + loop.top_instance(fine_nodes, band_nodes) + "\n"
+    deck += "\n* DUT\n" + dut
     deck += "\n* Start\n"
     if seed.get("cold") and probes:
         deck += loop.ring_start(env)
@@ -544,8 +548,8 @@ def detector_deck(env, pairs, tag, control_text=None, last_high=DETECTOR_PERIOD 
 .include {cells or env['netlist']}
 
 * Options
-.option method=trap rshunt=1e12
-
+.option method=trap
+{spice.SHUNTS}
 * Supply
 vsupply supply 0 {vdd}
 vcontrol vctl 0 {vdd}

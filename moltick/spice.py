@@ -32,6 +32,12 @@ START_STOP = 1e-9
 START_MEAN = 0.25e-9
 NODE_VALUE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
+# A 1 TOhm shunt on every node, far below any device's leakage. Without it the step collapsed on
+# singular internal nodes of the prop units' gate capacitors (ff_cold, doubled wires), the
+# detector found no operating point at ss and -40 C, and the oscillator's runs stopped with ff at
+# -40 C and the banks +15%.
+SHUNTS = ".option rshunt=1e12\n"
+
 
 def spiceinit(folder):
     """ngspice reads .spiceinit from the folder it starts in."""
@@ -68,6 +74,19 @@ def run(deck_text, folder, name, timeout_s=None):
             line = text[max(0, text.rfind("\n", 0, hit.start()) + 1):text.find("\n", hit.end())]
             raise SimulationError(f"{deck}: '{line.strip()}'; see {log}")
     return text
+
+
+def operating_values(log_text, tag):
+    """The 'name = value' lines that an operating point prints, by lower-case name."""
+    found = {}
+    for line in log_text.splitlines():
+        match = NODE_VALUE.match(line)
+        if match:
+            try:
+                found[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                raise SimulationError(f"unreadable operating point line '{line.strip()}' in {tag}") from None
+    return found
 
 
 def transient_control(analysis, saved, tag):
@@ -164,14 +183,7 @@ print all
 .endc
 .end
 """
-    found = {}
-    for line in run(deck, env["folder"], tag).splitlines():
-        match = NODE_VALUE.match(line)
-        if match:
-            try:
-                found[match.group(1).lower()] = float(match.group(2))
-            except ValueError:
-                raise SimulationError(f"unreadable operating point line '{line.strip()}' in {tag}") from None
+    found = operating_values(run(deck, env["folder"], tag), tag)
     seed = {"iref": {name[len("xiref."):]: value for name, value in found.items() if name.startswith("xiref.")}}
     for name in ("hdr_bias", "xring.gate"):
         if name not in found:

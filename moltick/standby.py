@@ -144,18 +144,14 @@ def settled_restart_time(edges, wake, tolerance=RESTART_TOLERANCE):
 
 def operating_values(log_text, names):
     """Values printed by an operating point, one 'name = value' line each."""
-    found = {}
-    for line in log_text.splitlines():
-        match = spice.NODE_VALUE.match(line)
-        if match and match.group(1).lower() in names:
-            try:
-                found[match.group(1).lower()] = float(match.group(2))
-            except ValueError:
-                raise StandbyError(f"unreadable operating point line '{line.strip()}'") from None
+    try:
+        found = spice.operating_values(log_text, "the bias run")
+    except spice.SimulationError as error:
+        raise StandbyError(str(error)) from None
     missing = [name for name in names if name not in found]
     if missing:
         raise StandbyError(f"no operating point for {', '.join(missing)}")
-    return found
+    return {name: found[name] for name in names}
 
 
 # Decks
@@ -173,11 +169,9 @@ def deck(env, band, code, tag, controls, reference, start, analysis, saved, opti
     """The whole analog top level with the codes held. controls maps each changing control to its
     (time, level) points, and start is None for a kick from uic or the node voltages to start from."""
     vdd = env["vdd"]
-    fine_nodes = ["fine_on"] * code + ["fine_off"] * (FINE_UNITS - code)
-    band_nodes = [f"band{index}" for index in range(4)]
     cells, _ = netlist.reduced_cells(env, netlist.static_keys(code), tag)
     text = loop.common_part(env, f"moltick standby, {tag}", cells)
-    text += ".option rshunt=1e12\n" + options
+    text += spice.SHUNTS + options
 
     text += "\n* Controls\n"
     for name, points in controls.items():
@@ -187,15 +181,10 @@ def deck(env, band, code, tag, controls, reference, start, analysis, saved, opti
         text += pfd_prop.control(f"n{index}", [(0, value)], vdd)
     for index, value in enumerate(loop.bits(pfd_prop.weight_for(band), 3)):
         text += pfd_prop.control(f"w{index}", [(0, value)], vdd)
-    # the fine lines share two drivers whose resistance is that of one cell a line
-    for name, count in (("fine_on", code), ("fine_off", FINE_UNITS - code)):
-        if count:
-            text += f"r_{name} {'vctl' if name == 'fine_on' else '0'} {name} {loop.FINE_DRIVER_OHMS / count:.4g}\n"
-    for index, value in enumerate(loop.bits(band, 4)):
-        text += pfd_prop.control(f"band{index}", [(0, value)], vdd)
-    text += "cload clk_out 0 20f\n"
+    codes, dut = pfd_prop.held_codes(band, code, vdd)
+    text += codes + "cload clk_out 0 20f\n"
     text += "\n* Reference\n" + reference
-    text += "\n* DUT\n" + loop.top_instance(fine_nodes, band_nodes) + "\n"
+    text += "\n* DUT\n" + dut
 
     text += "\n* Start\n"
     if start is None:
@@ -204,11 +193,6 @@ def deck(env, band, code, tag, controls, reference, start, analysis, saved, opti
         text += "".join(f".ic v({node})={value:.6g}\n" for node, value in start.items())
     text += spice.transient_control(analysis, " ".join(saved), tag)
     return text
-
-
-def read_all(path, stop):
-    """A record saved with 'all', with its column names."""
-    return spice.read_wrdata(path, None, stop)
 
 
 def column(names, data, name):
@@ -237,7 +221,7 @@ def hold_run(env, band, code):
     analysis = f"tran {STEP:.3e} {ENTRY_STOP:.6e} {HELD_START:.6e} {STEP:.3e} uic"
     text = deck(env, band, code, tag, controls, reference_line(env["vdd"], 1e-9), None, analysis, ["all"])
     spice.run(text, env["folder"], tag)
-    names, data = read_all(env["folder"] / f"{tag}.txt", ENTRY_STOP)
+    names, data = spice.read_wrdata(env["folder"] / f"{tag}.txt", None, ENTRY_STOP)
     edges = crossings(data[:, 0], column(names, data, "xtop.r1"), env["vdd"] / 2)
     return mean_period(edges, HELD_START, STANDBY_AT), last_state(names, data)
 
@@ -255,7 +239,7 @@ def decay_run(env, band, code, state, stage, length):
     text = deck(env, band, code, tag, controls, reference_line(env["vdd"]), state, analysis, ["all"],
                 ".option method=gear\n")
     spice.run(text, env["folder"], tag)
-    names, data = read_all(env["folder"] / f"{tag}.txt", length)
+    names, data = spice.read_wrdata(env["folder"] / f"{tag}.txt", None, length)
     current = column(names, data, "vsupply#branch") + column(names, data, "vcontrol#branch")
     powers = [mean_power(data[:, 0], current, env["vdd"], length - (2 - index) * window,
                          length - (1 - index) * window) for index in range(2)]
@@ -318,12 +302,6 @@ def wake_run(env, band, code, state):
     return crossings(data[:, 0], data[:, 1], env["vdd"] / 2), WAKE_AT + pfd_prop.CONTROL_EDGE / 2
 
 
-def cpu_seconds():
-    """CPU of this process and of the ngspice runs it waited for."""
-    usage = os.times()
-    return usage.user + usage.system + usage.children_user + usage.children_system
-
-
 def first_decay(temperature):
     """Length of the first decay stage at a temperature in C."""
     return DECAY_FIRST * 2 ** ((25.0 - temperature) / DECAY_DOUBLING_C)
@@ -336,21 +314,21 @@ def main():
     except (KeyError, ValueError):
         raise SystemExit("standby: SIGNOFF_TEMP is missing or not a number") from None
     env["folder"].mkdir(parents=True, exist_ok=True)
-    started = cpu_seconds()
+    started = loop.cpu_now()
 
     band, fine, _ = osc.operating_point(env)
     code = int(round(fine))
     print(f"band = {band}")
     print(f"fine = {code}")
-    spent_cpu = {"operating_point": cpu_seconds() - started}
+    spent_cpu = {"operating_point": loop.cpu_now() - started}
 
-    before = cpu_seconds()
+    before = loop.cpu_now()
     held, state = hold_run(env, band, code)
     entry = state
-    spent_cpu["hold"] = cpu_seconds() - before
+    spent_cpu["hold"] = loop.cpu_now() - before
     print(f"held_ghz = {1e-9 / held:.5f}")
 
-    before = cpu_seconds()
+    before = loop.cpu_now()
     length, spent = first_decay(env["temperature"]), 0.0
     for stage in range(DECAY_STAGES):
         (earlier, later), state = decay_run(env, band, code, state, stage, length)
@@ -364,13 +342,13 @@ def main():
         print(f"standby_us = {spent * 1e6:.3f}")
         raise StandbyError(f"the standby power still moves after {spent * 1e6:.0f} us "
                            f"({earlier * 1e6:.3f} then {later * 1e6:.3f} uW)")
-    spent_cpu["decay"] = cpu_seconds() - before
+    spent_cpu["decay"] = loop.cpu_now() - before
     print(f"standby_us = {spent * 1e6:.3f}")
     print(f"leakage_uw = {later * 1e6:.3f}")
 
-    before = cpu_seconds()
+    before = loop.cpu_now()
     each, power = power_run(env, band, code, state)
-    spent_cpu["power"] = cpu_seconds() - before
+    spent_cpu["power"] = loop.cpu_now() - before
     if not agree(min(each), max(each)):
         raise StandbyError(f"the power moves from one reference period to the next ({min(each) * 1e6:.3f} to "
                            f"{max(each) * 1e6:.3f} uW)")
@@ -382,9 +360,9 @@ def main():
     print(f"bias_wake_mv = {(state['xtop.hdr_bias'] - entry['xtop.hdr_bias']) * 1e3:.3f}")
     print(f"bias_long_mv = {(standing - running) * 1e3:.3f}")
 
-    before = cpu_seconds()
+    before = loop.cpu_now()
     edges, wake = wake_run(env, band, code, state)
-    spent_cpu["wake"] = cpu_seconds() - before
+    spent_cpu["wake"] = loop.cpu_now() - before
     shift = wake_shift(edges, wake, held)
     print(f"wake_shift_pct = {shift * 100:.4f}")
     print(f"restart_settled_ns = {settled_restart_time(edges, wake) * 1e9:.3f}")
@@ -396,7 +374,7 @@ def main():
         print(f"standby: no restart to the held period: {error}", file=sys.stderr)
     for name, seconds in spent_cpu.items():
         print(f"{name}_cpu_s = {seconds:.1f}")
-    print(f"bench_cpu_s = {cpu_seconds() - started:.1f}")
+    print(f"bench_cpu_s = {loop.cpu_now() - started:.1f}")
     return 0
 
 

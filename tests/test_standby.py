@@ -129,7 +129,7 @@ def test_record_reads_the_last_state(tmp_path):
     path = tmp_path / "hold.txt"
     write_record(path, ["time", "xtop.r1", "n.xtop.nn1#dbody", "xtop.hdr_bias"],
                  [[0, 0.1, 0.0, 0.33], [1e-9, 0.6, 0.0, 0.34]])
-    names, data = standby.read_all(path, 1e-9)
+    names, data = spice.read_wrdata(path, None, 1e-9)
     assert standby.last_state(names, data) == {"xtop.r1": 0.6, "xtop.hdr_bias": 0.34}
     assert standby.column(names, data, "xtop.hdr_bias")[0] == pytest.approx(0.33)
     with pytest.raises(standby.StandbyError):
@@ -138,27 +138,27 @@ def test_record_reads_the_last_state(tmp_path):
 
 def test_missing_record_fails(tmp_path):
     with pytest.raises((standby.StandbyError, spice.SimulationError)):
-        standby.read_all(tmp_path / "absent.txt", 1e-9)
+        spice.read_wrdata(tmp_path / "absent.txt", None, 1e-9)
 
 
 def test_garbled_record_fails(tmp_path):
     path = tmp_path / "hold.txt"
     path.write_text("time xtop.r1\n0 0.1\n1e-9 garbage\n")
     with pytest.raises((standby.StandbyError, spice.SimulationError)):
-        standby.read_all(path, 1e-9)
+        spice.read_wrdata(path, None, 1e-9)
 
 
 def test_record_that_stops_early_fails(tmp_path):
     path = tmp_path / "hold.txt"
     write_record(path, ["time", "xtop.r1"], [[0, 0.1], [0.5e-9, 0.6], [0.8e-9, 0.1]])
     with pytest.raises(spice.SimulationError):
-        standby.read_all(path, 1e-9)
+        spice.read_wrdata(path, None, 1e-9)
 
 
 def test_record_without_a_ring_node_fails(tmp_path):
     path = tmp_path / "hold.txt"
     write_record(path, ["time", "xtop.hdr_bias"], [[0, 0.33], [1e-9, 0.34]])
-    names, data = standby.read_all(path, 1e-9)
+    names, data = spice.read_wrdata(path, None, 1e-9)
     with pytest.raises(standby.StandbyError):
         standby.last_state(names, data)
 

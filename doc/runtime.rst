@@ -182,6 +182,11 @@ at once. The bench figures are each bench's own ``bench_cpu_s`` from that run.
      - 41
      - 47
 
+A last clean-clone run, of commit ebbffe4 (the same decks, with shared helpers in the scripts), gave
+every figure to the last digit again and took 19.8 minutes of wall time and 6,432 s of CPU (107
+core-minutes), with nothing else running on the machine: loop 2,666 s over its three corners,
+pfd_prop 1,335 with its twin, mismatch 944, model 829, osc 183, standby 159 and div 107.
+
 The loop bench is 55 core-minutes of the 130, pfd_prop 27 with its doubled-wire twin, the
 mismatch bench 20, the model bench 16, standby 3.4, osc 4.2 and div 2.1. The unit and logic tests,
 the logic bench, the builds and the installs take the rest, about 6 core-minutes. On two cores

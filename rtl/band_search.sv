@@ -2,10 +2,12 @@
 // cycles, and the band bits are decided from the top down, keeping a bit while the ring is still
 // fast. The result and both its neighbours are then counted again, the nearest to 128 is kept
 // and the local band step is taken from the same counts. The search fails when that step is not
-// positive or the target lies more than 0.75 of a step beyond an end band.
+// positive, or when the target lies beyond an end band by more than the fine code left from
+// mid-code can reach, converted to counts with the local step, plus one count.
 
 module band_search #(
-    parameter int SETTLE_CYCLES = 8
+    parameter int SETTLE_CYCLES      = 8,
+    parameter int FINE_PER_BAND_STEP = 53
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -102,9 +104,18 @@ module band_search #(
     end
 
     // band step and the end-band limit
+    // The fine code left is 64 units below mid-code on band 0 and 63 above it on band 15. A band
+    // step of s counts spans FINE_PER_BAND_STEP units, so both sides are scaled by that, and one
+    // count of slack covers the quantisation of the counts at the slow end.
+    localparam int          SCALE = FINE_PER_BAND_STEP;
+    localparam logic [17:0] SLACK = 18'(SCALE);
+
     logic signed [11:0] slope;
     logic [7:0]         step_found;
-    logic [11:0]        beyond;
+    logic [9:0]         beyond;
+    logic [6:0]         room;
+    logic [17:0]        beyond_scaled;
+    logic [17:0]        room_scaled;
     logic               beyond_end;
     logic               fail_found;
 
@@ -118,10 +129,16 @@ module band_search #(
         step_found = slope > 12'sd255 ? 8'd255 : slope < 12'sd0 ? 8'd0 : slope[7:0];
 
         beyond = '0;
-        if (best == 4'd0 && best_count < TARGET)  beyond = {2'b00, TARGET - best_count};
-        if (best == 4'd15 && best_count > TARGET) beyond = {2'b00, best_count - TARGET};
-        beyond_end = 4 * beyond > 3 * {4'd0, step_found};
-        fail_found = step_found == 8'd0 || beyond_end;
+        room   = 7'd64;
+        if (best == 4'd0 && best_count < TARGET) beyond = TARGET - best_count;
+        if (best == 4'd15 && best_count > TARGET) begin
+            beyond = best_count - TARGET;
+            room   = 7'd63;
+        end
+        beyond_scaled = 18'(beyond) * 18'(SCALE);
+        room_scaled   = 18'(room) * 18'(step_found) + SLACK;
+        beyond_end    = beyond_scaled > room_scaled;
+        fail_found    = step_found == 8'd0 || beyond_end;
     end
 
     // sequence

@@ -8,7 +8,8 @@ module moltick_logic #(
     parameter logic [2:0] PROP0_RESET = 3'd3,
     parameter logic [2:0] PROP1_RESET = 3'd4,
     parameter logic [2:0] PROP2_RESET = 3'd5,
-    parameter logic [2:0] PROP3_RESET = 3'd6
+    parameter logic [2:0] PROP3_RESET = 3'd6,
+    parameter int         START_WAIT_CYCLES = 350
 ) (
     input  logic         clk_ref,
     input  logic         clk_fb,
@@ -22,12 +23,16 @@ module moltick_logic #(
     input  logic [15:0]  pwdata,
     output logic [15:0]  prdata,
     output logic         pready,
+    output logic         pslverr,
     output logic [127:0] fine,
     output logic [3:0]   band,
     output logic [2:0]   weight,
     output logic [2:0]   div_n,
     output logic         pfd_en,
+    output logic         iref_en,
     output logic         hdr_off,
+    output logic         hdr_hold,
+    output logic         div_rst_n,
     output logic         cnt_rst_n,
     output logic         locked,
     output logic         fail
@@ -70,6 +75,7 @@ module moltick_logic #(
         .pwdata        (pwdata),
         .prdata        (prdata),
         .pready        (pready),
+        .pslverr       (pslverr),
         .locked        (locked),
         .fail          (fail),
         .state         (state),
@@ -236,7 +242,9 @@ module moltick_logic #(
     );
 
     // sequencer
-    sequencer sequencer (
+    sequencer #(
+        .START_WAIT_CYCLES (START_WAIT_CYCLES)
+    ) sequencer (
         .clk            (clk_ref),
         .rst_n          (ref_rst_n),
         .start          (start),
@@ -262,7 +270,10 @@ module moltick_logic #(
         .fail           (fail),
         .band           (band),
         .pfd_en         (pfd_en),
+        .iref_en        (iref_en),
         .hdr_off        (hdr_off),
+        .hdr_hold       (hdr_hold),
+        .div_rst_n      (div_rst_n),
         .cnt_rst_n      (cnt_rst_n),
         .integral_rst_n (integral_rst_n),
         .freeze         (freeze),

@@ -15,6 +15,7 @@ module regs #(
     input  logic [15:0] pwdata,
     output logic [15:0] prdata,
     output logic        pready,
+    output logic        pslverr,
     input  logic        locked,
     input  logic        fail,
     input  logic [2:0]  state,
@@ -37,10 +38,24 @@ module regs #(
     localparam logic [3:0] STATUS = 4'd7;
     localparam logic [3:0] CODES  = 4'd8;
 
+    localparam logic [15:0] DIV_LARGEST = 16'd4;
+
     logic write;
+    logic refused;
 
     assign write  = psel && penable && pwrite;
     assign pready = 1'b1;
+
+    // A DIV value above 4 is refused whole, because the counter and the sequencer would take
+    // different N from it. Writes to STATUS, CODES and unmapped addresses are refused too.
+    always_comb
+        case (paddr)
+            CTRL, BAND: refused = 1'b0;
+            DIV:        refused = pwdata > DIV_LARGEST;
+            default:    refused = paddr < PROP0 || paddr > PROP3;
+        endcase
+
+    assign pslverr = write && refused;
 
     // writes
     always_ff @(posedge clk or negedge rst_n)
@@ -54,8 +69,8 @@ module regs #(
             prop_table    <= {PROP3_RESET, PROP2_RESET, PROP1_RESET, PROP0_RESET};
         end else begin
             start     <= write && paddr == CTRL && pwdata[0];
-            div_write <= write && paddr == DIV;
-            if (write)
+            div_write <= write && paddr == DIV && !refused;
+            if (write && !refused)
                 case (paddr)
                     CTRL: begin
                         standby       <= pwdata[1];

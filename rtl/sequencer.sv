@@ -1,12 +1,15 @@
-// Sequencer on clk_ref. A cold start turns the ring on, waits until two successive counts of
-// clk_sd over 8 reference cycles differ by at most one, searches the band and acquires from
-// mid-code at gear 1. Standby freezes the accumulator before it stops the PFD and the counter,
-// and turns the header off last. Wake repeats the start test with the counter held, then
-// acquires from the held codes at gear 1/4, or searches again when the summed count is further
-// from 4N than the fine code left can correct.
+// Sequencer on clk_ref. A cold start drops iref_en so that the reference reruns its fast start,
+// waits for that to end, waits until two successive counts of clk_sd over 8 reference cycles
+// differ by at most one, searches the band and acquires from mid-code at gear 1. Standby freezes
+// the accumulator before it stops the PFD and the counter, and turns the header off and holds
+// the dividers last. Wake turns the header on, releases its bias two cycles later, repeats the
+// start test with the counter held, then acquires from the held codes at gear 1/4, or searches
+// again when the summed count is further from 4N than the fine code left can correct.
 
 module sequencer #(
-    parameter int FINE_PER_BAND_STEP = 53    // the fine range covers about 2.4 band steps
+    parameter int FINE_PER_BAND_STEP = 53,   // the fine range covers about 2.4 band steps
+    parameter int IREF_OFF_CYCLES    = 8,    // 32 ns with iref_en low, at least the 30 ns it needs
+    parameter int START_WAIT_CYCLES  = 350   // both phases of the fast start at every corner
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -33,7 +36,10 @@ module sequencer #(
     output logic       fail,
     output logic [3:0] band,
     output logic       pfd_en,
+    output logic       iref_en,
     output logic       hdr_off,
+    output logic       hdr_hold,
+    output logic       div_rst_n,
     output logic       cnt_rst_n,
     output logic       integral_rst_n,
     output logic       freeze,
@@ -55,6 +61,18 @@ module sequencer #(
 
     logic [2:0] next_state;
     logic [3:0] timer;
+    logic       entering;
+
+    assign entering = next_state != state || start;
+
+    // fast start of the reference, then its settling, before the start test
+    localparam int START_CYCLES = IREF_OFF_CYCLES + START_WAIT_CYCLES;
+    localparam int START_WIDTH  = $clog2(START_CYCLES + 1);
+
+    logic [START_WIDTH-1:0] start_cycles;
+    logic                   start_settling;
+
+    assign start_settling = state == START && start_cycles != START_WIDTH'(START_CYCLES);
 
     // ring start test, counts of clk_sd over 8 reference cycles
     logic [2:0] window_cycle;
@@ -96,8 +114,11 @@ module sequencer #(
     assign room_scaled  = 22'(room) * 22'(search_step) * 22'(ratio) + 22'(SCALE);
     assign beyond_fine  = error_scaled > room_scaled;
 
-    // loss of lock, failing only at an end band with fine at its outward rail
+    // rails and loss of lock
+    // A new search is allowed once the last one has led to a lock. Before that a rail means the
+    // band curve has a gap at the target, and searching again would find the same band.
     logic outward_rail;
+    logic unlocked;
 
     assign outward_rail = (band == 4'd15 && fine_code == 7'd127) || (band == 4'd0 && fine_code == 7'd0);
 
@@ -112,11 +133,11 @@ module sequencer #(
                 if (band_override)    next_state = ACQUIRE;
                 else if (search_done) next_state = search_fail ? FAIL : ACQUIRE;
             ACQUIRE:
-                if (rail)           next_state = outward_rail ? FAIL : SEARCH;
+                if (rail)           next_state = outward_rail || band_override || unlocked ? FAIL : SEARCH;
                 else if (div_write) next_state = SEARCH;
                 else if (lock)      next_state = TRACK;
             TRACK:
-                if (rail || lost)   next_state = outward_rail ? FAIL : SEARCH;
+                if (rail || lost)   next_state = outward_rail || (rail && band_override) ? FAIL : SEARCH;
                 else if (div_write) next_state = SEARCH;
                 else if (standby)   next_state = STANDBY;
             STANDBY:
@@ -137,6 +158,8 @@ module sequencer #(
             window_cycle <= '0;
             window_start <= '0;
             last_count   <= '0;
+            start_cycles <= '0;
+            unlocked     <= 1'b0;
             have_count   <= 1'b0;
             windows      <= '0;
             search_start <= 1'b0;
@@ -146,7 +169,15 @@ module sequencer #(
             // a DIV write restarts a search in progress
             search_start <= next_state == SEARCH && (state != SEARCH || div_write) && !band_override;
 
-            if (next_state != state || start) begin
+            if (entering)
+                start_cycles <= '0;
+            else if (start_settling)
+                start_cycles <= start_cycles + 1'b1;
+
+            if (next_state == SEARCH)     unlocked <= 1'b1;
+            else if (next_state == TRACK) unlocked <= 1'b0;
+
+            if (entering || start_settling) begin
                 timer        <= '0;
                 window_cycle <= '0;
                 window_start <= sd_count;
@@ -170,7 +201,10 @@ module sequencer #(
     // Each control is worked out in full before its flop, so an output never moves and moves
     // back within one clock edge in simulation.
     logic pfd_en_next;
+    logic iref_en_next;
     logic hdr_off_next;
+    logic hdr_off_last;
+    logic div_rst_n_next;
     logic cnt_rst_n_next;
     logic integral_rst_n_next;
     logic freeze_next;
@@ -180,10 +214,13 @@ module sequencer #(
     logic locked_next;
     logic fail_next;
     logic clock_enable_next;
+    logic hdr_hold_next;
 
     always_comb begin
         pfd_en_next         = 1'b0;
+        iref_en_next        = 1'b1;
         hdr_off_next        = 1'b0;
+        div_rst_n_next      = 1'b1;
         cnt_rst_n_next      = 1'b1;
         integral_rst_n_next = 1'b1;
         freeze_next         = 1'b0;
@@ -195,11 +232,16 @@ module sequencer #(
 
         case (next_state)
             OFF: begin
+                iref_en_next        = 1'b0;
                 hdr_off_next        = 1'b1;
+                div_rst_n_next      = 1'b0;
                 cnt_rst_n_next      = 1'b0;
                 integral_rst_n_next = 1'b0;
             end
+            // Every entry drops iref_en, from STANDBY and FAIL too, so the reference sees a
+            // rising edge and reruns its fast start.
             START: begin
+                iref_en_next        = !entering && start_cycles >= START_WIDTH'(IREF_OFF_CYCLES - 1);
                 cnt_rst_n_next      = 1'b0;
                 integral_rst_n_next = 1'b0;
             end
@@ -217,12 +259,13 @@ module sequencer #(
             end
             // The accumulator is frozen two reference cycles before the PFD and the counter
             // stop, so no decision taken while they stop reaches it, and the header goes off
-            // last.
+            // last, with the dividers held in reset from then on.
             STANDBY: begin
                 freeze_next       = 1'b1;
                 pfd_en_next       = state == TRACK || timer < 4'd1;
                 cnt_rst_n_next    = state == TRACK || timer < 4'd1;
                 hdr_off_next      = state != TRACK && timer >= 4'd3;
+                div_rst_n_next    = !hdr_off_next;
                 clock_enable_next = 1'b0;
             end
             WAKE: begin
@@ -237,6 +280,10 @@ module sequencer #(
             end
         endcase
 
+        // header bias held on the reference's diode while the header is off, and for two
+        // cycles after it turns on, so the header gate's charge lands on the diode
+        hdr_hold_next = hdr_off_next || hdr_off || hdr_off_last;
+
         // gear 1/4 and fast gear steps from standby until the next search
         relock_next = relock;
         if (next_state == STANDBY)                            relock_next = 1'b1;
@@ -246,7 +293,11 @@ module sequencer #(
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             pfd_en         <= 1'b0;
+            iref_en        <= 1'b0;
             hdr_off        <= 1'b1;
+            hdr_off_last   <= 1'b1;
+            hdr_hold       <= 1'b1;
+            div_rst_n      <= 1'b0;
             cnt_rst_n      <= 1'b0;
             integral_rst_n <= 1'b0;
             freeze         <= 1'b0;
@@ -258,7 +309,11 @@ module sequencer #(
             clock_enable   <= 1'b1;
         end else begin
             pfd_en         <= pfd_en_next;
+            iref_en        <= iref_en_next;
             hdr_off        <= hdr_off_next;
+            hdr_off_last   <= hdr_off;
+            hdr_hold       <= hdr_hold_next;
+            div_rst_n      <= div_rst_n_next;
             cnt_rst_n      <= cnt_rst_n_next;
             integral_rst_n <= integral_rst_n_next;
             freeze         <= freeze_next;

@@ -13,7 +13,7 @@ BUILD = ROOT / "build" / "logic_rtl"
 BENCH = ROOT / "tests" / "logic" / "moltick_logic_tb.sv"
 FAULTS = ROOT / "tests" / "faults"
 CASES = ("registers", "cold", "wake", "wake_n12", "slow_wake", "wake_search", "divide", "loss", "rails", "fail",
-         "end_bands")
+         "end_bands", "standby_start")
 
 
 def patched_copy(folder, patch):

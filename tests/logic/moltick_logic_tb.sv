@@ -29,12 +29,16 @@ module moltick_logic_tb;
     logic [15:0]  pwdata = '0;
     logic [15:0]  prdata;
     logic         pready;
+    logic         pslverr;
     logic [127:0] fine;
     logic [3:0]   band;
     logic [2:0]   weight;
     logic [2:0]   div_n;
     logic         pfd_en;
+    logic         iref_en;
     logic         hdr_off;
+    logic         hdr_hold;
+    logic         div_rst_n;
     logic         cnt_rst_n;
     logic         locked;
     logic         fail;
@@ -108,10 +112,15 @@ module moltick_logic_tb;
     int fb_edges = 0;
 
     task automatic ring_edge();
-        sd_edges++;
-        if (sd_edges == 2) begin
+        if (!div_rst_n) begin
             sd_edges = 0;
-            clk_sd = !clk_sd;
+            clk_sd = 1'b0;
+        end else begin
+            sd_edges++;
+            if (sd_edges == 2) begin
+                sd_edges = 0;
+                clk_sd = !clk_sd;
+            end
         end
         if (!cnt_rst_n) begin
             fb_edges = 0;
@@ -161,6 +170,8 @@ module moltick_logic_tb;
     end
 
     // APB
+    logic write_error = 1'b0;
+
     task automatic apb_write(input logic [3:0] address, input logic [15:0] data);
         @(posedge clk_ref) #1;
         psel = 1'b1;
@@ -169,6 +180,8 @@ module moltick_logic_tb;
         pwdata = data;
         @(posedge clk_ref) #1;
         penable = 1'b1;
+        #(REF_PS / 2);
+        write_error = pslverr;
         @(posedge clk_ref) #1;
         psel = 1'b0;
         penable = 1'b0;
@@ -183,9 +196,16 @@ module moltick_logic_tb;
         penable = 1'b1;
         #(REF_PS / 2);
         data = prdata;
+        expect_that(pslverr === 1'b0, $sformatf("read of address %0d answered PSLVERR", address));
         @(posedge clk_ref) #1;
         psel = 1'b0;
         penable = 1'b0;
+    endtask
+
+    task automatic expect_write(input logic [3:0] address, input logic [15:0] data, input bit error);
+        apb_write(address, data);
+        expect_that(write_error === error, $sformatf("write of %04h to address %0d: PSLVERR %b, expected %b",
+                                                     data, address, write_error, error));
     endtask
 
     task automatic expect_register(input logic [3:0] address, input logic [15:0] expected,
@@ -194,6 +214,31 @@ module moltick_logic_tb;
         apb_read(address, data);
         expect_that(data === expected, $sformatf("%s: address %0d reads %04h, expected %04h",
                                                  what, address, data, expected));
+    endtask
+
+    // iref_en pulses, each low time and the number of rises
+    realtime iref_fell = 0.0;
+    real     iref_low_ns = 0.0;
+    int      iref_rises = 0;
+
+    always @(negedge iref_en) iref_fell = $realtime;
+
+    always @(posedge iref_en) begin
+        iref_low_ns = ($realtime - iref_fell) / 1000.0;
+        iref_rises++;
+    end
+
+    // the header turns on before its bias leaves the reference's diode
+    realtime hdr_off_fell = 0.0;
+    realtime hdr_hold_fell = 0.0;
+
+    always @(negedge hdr_off) hdr_off_fell = $realtime;
+    always @(negedge hdr_hold) hdr_hold_fell = $realtime;
+
+    task automatic expect_header_order(input string what);
+        real lead_ns = (hdr_hold_fell - hdr_off_fell) / 1000.0;
+        expect_that(!hdr_off && !hdr_hold && lead_ns >= 5.0,
+                    $sformatf("%s: hdr_hold fell %.1f ns after hdr_off", what, lead_ns));
     endtask
 
     function automatic int state();
@@ -263,16 +308,22 @@ module moltick_logic_tb;
         expect_that(band === 4'd8 && weight === 3'd5 && div_n === 3'd2 && hdr_off && !pfd_en
                     && !cnt_rst_n && !locked && !fail, "outputs after reset");
 
-        apb_write(1, 16'hfff5);
-        apb_write(2, 16'hfff3);
-        apb_write(3, 16'hffff);
-        apb_write(4, 16'h0001);
-        apb_write(5, 16'h0002);
-        apb_write(6, 16'h0000);
-        apb_write(7, 16'hffff);
-        apb_write(8, 16'hffff);
-        apb_write(12, 16'hffff);
-        expect_register(1, 16'h0005, "DIV written");
+        expect_write(1, 16'h0003, 1'b0);
+        expect_write(1, 16'h0005, 1'b1);
+        expect_write(1, 16'h0007, 1'b1);
+        expect_write(1, 16'hfff4, 1'b1);
+        expect_register(1, 16'h0003, "DIV after refused writes");
+        expect_that(div_n === 3'd3, "div_n after refused writes");
+        expect_write(1, 16'h0004, 1'b0);
+        expect_write(2, 16'hfff3, 1'b0);
+        expect_write(3, 16'hffff, 1'b0);
+        expect_write(4, 16'h0001, 1'b0);
+        expect_write(5, 16'h0002, 1'b0);
+        expect_write(6, 16'h0000, 1'b0);
+        expect_write(7, 16'hffff, 1'b1);
+        expect_write(8, 16'hffff, 1'b1);
+        expect_write(12, 16'hffff, 1'b1);
+        expect_register(1, 16'h0004, "DIV written");
         expect_register(2, 16'h0003, "BAND written");
         expect_register(3, 16'h0007, "PROP0 written");
         expect_register(4, 16'h0001, "PROP1 written");
@@ -280,7 +331,8 @@ module moltick_logic_tb;
         expect_register(6, 16'h0000, "PROP3 written");
         expect_register(7, 16'h0000, "STATUS after a write");
         expect_register(12, 16'h0000, "unused address after a write");
-        expect_that(div_n === 3'd5 && weight === 3'd2, "div_n and weight after writes");
+        expect_that(div_n === 3'd4 && weight === 3'd2, "div_n and weight after writes");
+        expect_that(!pslverr, "PSLVERR outside an access");
 
         // band override chooses the weight's table entry
         apb_write(0, 16'h0004);
@@ -289,7 +341,7 @@ module moltick_logic_tb;
             apb_write(2, 16'(4 * entry + 3));
             apb_write(0, 16'h0005);
             expect_register(0, 16'h0004, "CTRL start reads 0");
-            wait_state(3, 2000.0, taken_ns);
+            wait_state(3, 3000.0, taken_ns);
             expect_that(band === 4'(4 * entry + 3)
                         && weight === (entry == 0 ? 3'd7 : entry == 3 ? 3'd0 : 3'(entry)),
                         $sformatf("band override %0d: band %0d weight %0d", 4 * entry + 3, band, weight));
@@ -298,11 +350,16 @@ module moltick_logic_tb;
         expect_that(data[11:8] === 4'd15, $sformatf("CODES band %0d after override 15", data[11:8]));
     endtask
 
+    // The start test waits 1.4 us for the reference's fast start before it counts the ring.
     task automatic cold_start(input string what, output real taken_ns);
         real searched_ns;
+        int  rises = iref_rises;
         apb_write(0, 16'h0001);
-        wait_state(2, 2000.0, searched_ns);
-        expect_that(searched_ns >= 0.0, $sformatf("%s: no SEARCH", what));
+        wait_state(2, 3000.0, searched_ns);
+        expect_that(searched_ns >= 1400.0, $sformatf("%s: SEARCH %.0f ns after the start", what, searched_ns));
+        expect_that(iref_rises == rises + 1 && iref_low_ns >= 30.0,
+                    $sformatf("%s: iref_en rose %0d times, after %.0f ns low", what, iref_rises - rises,
+                              iref_low_ns));
         wait_state(4, 12000.0, taken_ns);
         expect_that(taken_ns >= 0.0, $sformatf("%s: no lock within 12 us", what));
         taken_ns += searched_ns;
@@ -331,18 +388,21 @@ module moltick_logic_tb;
         logic [16:0] held_acc;
         bit          searched = 1'b0;
         string       what = $sformatf("wake after drift %.3f", drift_to);
+        int          rises;
 
         cold_start(what, taken_ns);
         repeat (400) @(posedge clk_ref);
         apb_write(0, 16'h0002);
         wait_state(5, 100.0, taken_ns);
         repeat (8) @(posedge clk_ref);
-        expect_that(hdr_off && !pfd_en && !cnt_rst_n && !locked, $sformatf("%s: standby outputs", what));
+        expect_that(hdr_off && hdr_hold && !div_rst_n && iref_en && !pfd_en && !cnt_rst_n && !locked,
+                    $sformatf("%s: standby outputs", what));
         held_band = band;
         held_acc = dut.acc;
         drift = drift_to;
         repeat (200) @(posedge clk_ref);
         expect_that(band === held_band && dut.acc === held_acc, $sformatf("%s: codes held", what));
+        rises = iref_rises;
         apb_write(0, 16'h0000);
         fork
             wait_state(4, 3000.0, taken_ns);
@@ -353,6 +413,8 @@ module moltick_logic_tb;
         join_any
         disable fork;
         expect_that(taken_ns >= 0.0 && !searched, $sformatf("%s: no relock from the held codes", what));
+        expect_that(iref_en && iref_rises == rises, $sformatf("%s: the fast start ran again", what));
+        expect_header_order(what);
         $display("%s: TRACK %.0f ns after the wake request, band %0d, fine %0d from %0d",
                  what, taken_ns, band, dut.acc[16:10], held_acc[16:10]);
         expect_settled(what);
@@ -450,17 +512,19 @@ module moltick_logic_tb;
     endtask
 
     // Band override on an end band with the target beyond the fine range drives fine to one
-    // rail in ACQUIRE. Only the outward rail (fine full on band 15, empty on band 0) may fail.
+    // rail in ACQUIRE. Under band override either rail fails, because a search would not be
+    // allowed to change the band.
     task automatic rail_case(input logic [3:0] end_band, input real scale, input bit outward);
         real   taken_ns;
         bit    searched = 1'b0;
-        string what = $sformatf("band %0d, fine at its %s rail", end_band, outward ? "outward" : "inward");
+        string what = $sformatf("band %0d with band_ovr, fine at its %s rail", end_band,
+                                outward ? "outward" : "inward");
 
         reset();
         base_ps = 117.5 * scale;
         apb_write(2, 16'(end_band));
         apb_write(0, 16'h0005);
-        wait_state(3, 2000.0, taken_ns);
+        wait_state(3, 3000.0, taken_ns);
         fork
             wait_state(7, 3000.0, taken_ns);
             forever begin
@@ -469,11 +533,8 @@ module moltick_logic_tb;
             end
         join_any
         disable fork;
-        if (outward)
-            expect_that(fail && taken_ns >= 0.0 && (fine === '0 || fine === '1),
-                        $sformatf("%s: no fail (state %0d)", what, state()));
-        else
-            expect_that(!fail && searched, $sformatf("%s: fail %b, searched %b", what, fail, searched));
+        expect_that(fail && !searched && taken_ns >= 0.0 && (fine === '0 || fine === '1),
+                    $sformatf("%s: fail %b, searched %b, state %0d", what, fail, searched, state()));
         $display("%s: fail %b, searched again %b, fine %0d", what, fail, searched, $countones(fine));
         base_ps = 117.5;
     endtask
@@ -485,7 +546,8 @@ module moltick_logic_tb;
         rail_case(4'd0, 1.2, 1'b0);
     endtask
 
-    // A target half a band step beyond an end band is reached with fine, one step beyond fails.
+    // A target half a band step beyond an end band is reached with fine, 1.5 steps beyond (87
+    // fine units from mid-code here) fails.
     task automatic end_band_case(input real base, input bit expect_fail, input string what);
         real taken_ns;
         reset();
@@ -502,9 +564,9 @@ module moltick_logic_tb;
     task automatic case_end_bands();
         // base for 250 ps at mid-code on a band that does not exist
         end_band_case(250.0 / (1.0 - 0.5 * BAND_STEP + 64 * FINE_STEP), 1'b0, "half a step beyond band 0");
-        end_band_case(250.0 / (1.0 - 1.0 * BAND_STEP + 64 * FINE_STEP), 1'b1, "a step beyond band 0");
+        end_band_case(250.0 / (1.0 - 1.5 * BAND_STEP + 64 * FINE_STEP), 1'b1, "1.5 steps beyond band 0");
         end_band_case(250.0 / (1.0 + 15.5 * BAND_STEP + 64 * FINE_STEP), 1'b0, "half a step beyond band 15");
-        end_band_case(250.0 / (1.0 + 16.0 * BAND_STEP + 64 * FINE_STEP), 1'b1, "a step beyond band 15");
+        end_band_case(250.0 / (1.0 + 16.5 * BAND_STEP + 64 * FINE_STEP), 1'b1, "1.5 steps beyond band 15");
     endtask
 
     // A 10% step of the ring in TRACK slips cycles, so the lock is lost and found again.
@@ -522,6 +584,7 @@ module moltick_logic_tb;
         drift = 1.0;
     endtask
 
+    // After FAIL a new start reruns the reference's fast start and locks on a healthy ring.
     task automatic case_fail(input real scale, input string what);
         real taken_ns;
         base_ps = 117.5 * scale;
@@ -530,6 +593,23 @@ module moltick_logic_tb;
         expect_that(fail && !locked && taken_ns >= 0.0, $sformatf("%s: no fail", what));
         $display("%s: FAIL %.0f ns after start, band %0d", what, taken_ns, band);
         base_ps = 117.5;
+        cold_start({what, ", then a start from FAIL"}, taken_ns);
+        expect_that(locked && !fail, $sformatf("%s: no lock after a start from FAIL", what));
+    endtask
+
+    // A start written in standby leaves STANDBY for START, so the fast start runs again and the
+    // header turns on before its bias leaves the reference's diode.
+    task automatic case_standby_start();
+        real taken_ns;
+        cold_start("start in standby", taken_ns);
+        repeat (200) @(posedge clk_ref);
+        apb_write(0, 16'h0002);
+        wait_state(5, 100.0, taken_ns);
+        repeat (100) @(posedge clk_ref);
+        expect_that(hdr_off && hdr_hold && iref_en, "start in standby: standby outputs");
+        cold_start("start in standby", taken_ns);
+        expect_that(locked && !fail, "start in standby: no lock");
+        expect_header_order("start in standby");
     endtask
 
     initial begin
@@ -558,6 +638,8 @@ module moltick_logic_tb;
             case_loss();
         end else if (name == "wake_search") begin
             case_wake_search();
+        end else if (name == "standby_start") begin
+            case_standby_start();
         end else if (name == "divide") begin
             case_divide();
         end else if (name == "fail") begin

@@ -19,7 +19,7 @@ BUILD = ROOT / "build" / "harness"
 TOPLEVEL = "moltick_logic"
 
 REGISTERS = {"CTRL": 0, "DIV": 1, "BAND": 2, "PROP0": 3, "PROP1": 4, "PROP2": 5, "PROP3": 6,
-             "STATUS": 7, "CODES": 8}
+             "STATUS": 7, "CODES": 8, "UNMAPPED": 12}
 STATES = ("OFF", "START", "SEARCH", "ACQUIRE", "TRACK", "STANDBY", "WAKE", "FAIL")
 CTRL_START = 1
 CTRL_STANDBY = 2
@@ -33,6 +33,7 @@ RESET_CYCLES = 4
 STOP_MARGIN_CYCLES = 20
 PROBE_RUNS = (3, 12)              # shortest and longest run of equal decisions in the latency probe
 PROBE_EARLY_DELAY_S = 50e-12      # where a probe decision is latched when the PFD gives none
+IREF_LOW_S = 30e-9                # iref_en low before each fast start of the reference
 
 JOBS_VARIABLE = "MOLTICK_HARNESS_JOBS"
 RESULTS_VARIABLE = "MOLTICK_HARNESS_RESULTS"
@@ -146,6 +147,7 @@ class Event:
     after_us: float | None = None     # after the previous event
     after_lock_us: float | None = None  # after locked is first high following the previous event
     name: str = ""
+    error: bool = False               # the write must be refused with PSLVERR
 
 
 @dataclass
@@ -162,14 +164,17 @@ class Case:
     parameters: dict = field(default_factory=dict)
     events: list = field(default_factory=list)
     expect: dict = field(default_factory=dict)
+    listed_miss: str = ""             # the reason a known miss does not count as a failure
 
 
 CASE_KEYS = {"description", "divide", "duration_us", "seed", "noise", "stop_when_settled",
-             "band_curve", "proportional", "parameters", "events", "expect"}
+             "band_curve", "proportional", "parameters", "events", "expect", "listed_miss"}
 EVENT_KEYS = {"at_us", "after_us", "after_lock_us", "name", "write", "read", "drift_c", "drift_pct",
               "ramp_us", "probe_cycles"}
 EXPECT_KEYS = {"cold_start_us", "relock_us", "locked", "fail", "state", "band", "weight_from_prop",
-               "lock_kept", "latency"}
+               "lock_kept", "latency", "fast_start", "no_fast_start", "lock_kept_after", "kept_us"}
+CURVE_FORMS = ({"shift_pct"}, {"place_band", "place_fine"}, {"codes", "hz"}, {"gap_below_band", "gap_pct"},
+               {"end_band", "end_step_pct", "beyond_steps"}, set())
 
 
 def _number(table, key, where, kind=float, low=None, high=None):
@@ -182,7 +187,8 @@ def _number(table, key, where, kind=float, low=None, high=None):
 
 
 def _register(table, where):
-    if not isinstance(table, dict) or set(table) - {"register", "value", "expect", "mask"} or "register" not in table:
+    if (not isinstance(table, dict) or set(table) - {"register", "value", "expect", "mask", "error"}
+            or "register" not in table):
         raise CaseError(f"{where}: a register access needs register and value or expect")
     name = table["register"]
     if name not in REGISTERS:
@@ -211,11 +217,14 @@ def _event(table, where):
         if "value" not in access or "expect" in access:
             raise CaseError(f"{where}: a write needs a value and no expect")
         event.value = _number(access, "value", where, int, 0, 0xFFFF)
+        event.error = access.get("error", False)
+        if not isinstance(event.error, bool):
+            raise CaseError(f"{where}: error must be true or false")
     elif event.action == "read":
         access = table["read"]
         event.register = _register(access, where)
-        if "expect" not in access or "value" in access:
-            raise CaseError(f"{where}: a read needs expect and no value")
+        if "expect" not in access or "value" in access or "error" in access:
+            raise CaseError(f"{where}: a read needs expect and no value or error")
         event.expect = _number(access, "expect", where, int, 0, 0xFFFF)
         if "mask" in access:
             event.mask = _number(access, "mask", where, int, 1, 0xFFFF)
@@ -233,16 +242,21 @@ def _event(table, where):
 def parse_case(text, name="case"):
     """A case from the text of its TOML file, checked key by key.
 
-    A case gives description, divide and duration_us, and may give seed, noise and
-    stop_when_settled. [band_curve] scales the model's tuning by shift_pct, or places the target at
-    place_band and place_fine, or replaces it with codes and hz. [proportional] shift_pct scales
-    both gains so that the weight applied at the target band shifts by that much, and [parameters]
-    overrides any scalar of the model. Each [[events]] entry fires at_us after the start, after_us
-    after the previous event or after_lock_us after locked next rises, and does one thing: a write
-    or read (register, value or expect, mask), a drift in drift_c or drift_pct with an optional
-    ramp_us, or probe_cycles of early driven by the bench. [expect] takes cold_start_us (from the
-    event named start), relock_us (from the event named wake), and the state at the end: locked,
-    fail, state, band, weight_from_prop, lock_kept and latency."""
+    A case gives description, divide and duration_us, and may give seed, noise,
+    stop_when_settled and listed_miss (the reason a known miss is kept without counting as a
+    failure). [band_curve] scales the model's tuning by shift_pct, or places the target at
+    place_band and place_fine, or replaces it with codes and hz, or opens a gap of gap_pct below
+    gap_below_band, or compresses end_band's step to end_step_pct with the target beyond_steps of
+    it outward. [proportional] shift_pct scales both gains so that the weight applied at the target
+    band shifts by that much, and [parameters] overrides any scalar of the model. Each [[events]]
+    entry fires at_us after the start, after_us after the previous event or after_lock_us after
+    locked next rises, and does one thing: a write or read (register, value or expect, mask, and
+    error for a write that PSLVERR must refuse), a drift in drift_c or drift_pct with an optional
+    ramp_us, or probe_cycles of early driven by the bench. Every access must answer PSLVERR as
+    expected. [expect] takes cold_start_us (from the event named start), relock_us (from the event
+    named wake), fast_start and no_fast_start (iref_en after the event so named),
+    lock_kept_after with kept_us, and the state at the end: locked, fail, state, band,
+    weight_from_prop, lock_kept and latency."""
     try:
         table = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
@@ -263,12 +277,17 @@ def parse_case(text, name="case"):
             raise CaseError(f"{name}: {key} must be true or false")
 
     curve = table.get("band_curve", {})
-    if not isinstance(curve, dict) or set(curve) - {"shift_pct", "place_band", "place_fine", "codes", "hz"}:
-        raise CaseError(f"{name}: band_curve takes shift_pct, place_band and place_fine, or codes and hz")
-    forms = [set(curve) == {"shift_pct"}, set(curve) == {"place_band", "place_fine"},
-             set(curve) == {"codes", "hz"}, not curve]
-    if not any(forms):
-        raise CaseError(f"{name}: band_curve must be one shift, one placement or one table")
+    if not isinstance(curve, dict) or set(curve) not in CURVE_FORMS:
+        raise CaseError(f"{name}: band_curve must be one of the forms " + ", ".join(
+            " and ".join(sorted(form)) for form in CURVE_FORMS if form))
+    if "gap_below_band" in curve:
+        _number(curve, "gap_below_band", name, int, 1, 15)
+        _number(curve, "gap_pct", name, low=0.1, high=50)
+    if "end_band" in curve:
+        if curve["end_band"] not in (0, 15) or isinstance(curve["end_band"], bool):
+            raise CaseError(f"{name}: end_band must be 0 or 15")
+        _number(curve, "end_step_pct", name, low=10, high=200)
+        _number(curve, "beyond_steps", name, low=0, high=5)
     if "shift_pct" in curve:
         _number(curve, "shift_pct", name, low=-90, high=900)
     if "place_band" in curve:
@@ -319,13 +338,23 @@ def parse_case(text, name="case"):
         _number(expect, "band", name, int, 0, 15)
     if expect.get("latency") and not any(event.action == "probe" for event in events):
         raise CaseError(f"{name}: expect.latency needs a probe event")
+    for key in ("fast_start", "no_fast_start", "lock_kept_after"):
+        if key in expect and expect[key] not in names:
+            raise CaseError(f"{name}: expect.{key} must name an event")
+    if ("kept_us" in expect) != ("lock_kept_after" in expect):
+        raise CaseError(f"{name}: expect.lock_kept_after and kept_us go together")
+    if "kept_us" in expect:
+        _number(expect, "kept_us", name, low=0)
+    listed_miss = table.get("listed_miss", "")
+    if not isinstance(listed_miss, str) or ("listed_miss" in table and not listed_miss.strip()):
+        raise CaseError(f"{name}: listed_miss must give its reason as text")
 
     return Case(name=name, description=table["description"].strip(), divide=divide,
                 duration_us=_number(table, "duration_us", name, low=0.1, high=1000),
                 seed=_number(table, "seed", name, int, 0) if "seed" in table else 1,
                 noise=table.get("noise", True), stop_when_settled=table.get("stop_when_settled", False),
                 band_curve=curve, proportional=proportional, parameters=parameters, events=events,
-                expect=expect)
+                expect=expect, listed_miss=listed_miss.strip())
 
 
 def load_case(path):
@@ -366,6 +395,8 @@ def case_parameters(case, base):
     elif "codes" in curve:
         params = replace(params, tuning_codes=np.asarray(curve["codes"], dtype=float),
                          tuning_hz=np.asarray(curve["hz"], dtype=float))
+    elif "gap_below_band" in curve or "end_band" in curve:
+        params = replace(params, tuning_hz=_reshaped_curve(params, curve, target, case.name))
 
     if case.proportional:
         weight = params.prop_table[target_band(params, case.divide) >> 2]
@@ -375,6 +406,36 @@ def case_parameters(case, base):
         params = replace(params, up_shift=np.asarray(params.up_shift) * scale,
                          dn_shift=np.asarray(params.dn_shift) * scale)
     return params
+
+
+def _reshaped_curve(params, curve, target_hz, name):
+    """Tuning with a gap below one band or a compressed end band, scaled to put the target in it.
+
+    A gap moves every band from gap_below_band on slower by one period, so that its fine code 0
+    runs gap_pct slower than the band below at fine code 128, and the target sits in the middle of
+    the gap. An end band has its period step to its neighbour scaled to end_step_pct, and the target
+    lies beyond_steps of that step outward of its mid-code."""
+    codes = params.tuning_codes
+    periods = 1 / np.asarray(params.tuning_hz, dtype=float)
+
+    def period(band, code):
+        return float(np.interp(code, codes, periods[band]))
+
+    if "gap_below_band" in curve:
+        band = curve["gap_below_band"]
+        slowest_below = period(band - 1, codes[-1])
+        move = slowest_below * (1 + curve["gap_pct"] / 100) - period(band, codes[0])
+        if move <= 0:
+            raise CaseError(f"{name}: band {band} already lies more than gap_pct below band {band - 1}")
+        periods[band:] += move
+        target_period = math.sqrt(slowest_below * period(band, codes[0]))
+    else:
+        end = curve["end_band"]
+        neighbour = 1 if end == 0 else 14
+        periods[end] = periods[neighbour] + curve["end_step_pct"] / 100 * (periods[end] - periods[neighbour])
+        middle = FINE_UNITS / 2
+        target_period = period(end, middle) + curve["beyond_steps"] * (period(end, middle) - period(neighbour, middle))
+    return target_hz * target_period / periods
 
 
 # Judging a run
@@ -429,7 +490,75 @@ def judge(case, record):
             latency_of(record)
         except HarnessError as error:
             misses.append(str(error))
+
+    for access in record.get("accesses", []):
+        if access["error"] != access["expect_error"]:
+            misses.append(f"{access['register']} {'write' if access['write'] else 'read'} at "
+                          f"{access['time_s'] * 1e6:.3f} us answered PSLVERR {int(access['error'])}, "
+                          f"expected {int(access['expect_error'])}")
+    if "fast_start" in expect:
+        misses += _fast_start_misses(record, expect["fast_start"])
+    if "no_fast_start" in expect:
+        since = _mark(record, expect["no_fast_start"])
+        iref = _flag(record, "iref_en")
+        if since is not None and np.any(iref[np.asarray(times) >= since] == 0):
+            misses.append(f"iref_en fell after {expect['no_fast_start']}, so the fast start ran again")
+    if "lock_kept_after" in expect:
+        misses += _kept_misses(record, expect["lock_kept_after"], expect["kept_us"] * 1e-6)
     return misses
+
+
+def _mark(record, name):
+    return record["marks"].get(name)
+
+
+def _flag(record, key):
+    """A recorded output as 0 and 1, one a reference edge; raise when it is missing or garbled."""
+    if key not in record:
+        raise HarnessError(f"the record holds no {key}")
+    values = np.asarray(record[key], dtype=float)
+    if values.shape != np.shape(record["time_s"]) or not np.all(np.isin(values, (0.0, 1.0))):
+        raise HarnessError(f"{key} must be 0 or 1 at every recorded edge")
+    return values
+
+
+def _fast_start_misses(record, name):
+    """iref_en must fall after the mark, stay low for IREF_LOW_S and rise again."""
+    since = _mark(record, name)
+    if since is None:
+        return []
+    times = np.asarray(record["time_s"])
+    iref = _flag(record, "iref_en")
+    after = times >= since
+    falls = np.flatnonzero(after & (iref == 0))
+    if falls.size == 0:
+        return [f"iref_en never fell after {name}"]
+    rises = np.flatnonzero((np.arange(times.size) > falls[0]) & (iref == 1))
+    if rises.size == 0:
+        return [f"iref_en fell after {name} and never rose"]
+    low = times[rises[0]] - times[falls[0]]
+    if low < IREF_LOW_S * (1 - 1e-9):
+        return [f"iref_en was low for {low * 1e9:.0f} ns after {name}, at least {IREF_LOW_S * 1e9:.0f} ns needed"]
+    return []
+
+
+def _kept_misses(record, name, kept_s):
+    """locked must rise after the mark and stay high to the end, which lies kept_s past that."""
+    since = _mark(record, name)
+    if since is None:
+        return []
+    times = np.asarray(record["time_s"])
+    locked = _flag(record, "locked")
+    hits = np.flatnonzero((times >= since) & (locked == 1))
+    if hits.size == 0:
+        return [f"never locked after {name}"]
+    drops = np.flatnonzero(locked[hits[0]:] == 0)
+    if drops.size:
+        return [f"lock lost at {times[hits[0] + drops[0]] * 1e6:.3f} us after the lock following {name}"]
+    if times[-1] - times[hits[0]] < kept_s:
+        return [f"the run ended {(times[-1] - times[hits[0]]) * 1e6:.2f} us after the lock following {name}, "
+                f"{kept_s * 1e6:.2f} us needed"]
+    return []
 
 
 def cold_start_seconds(record, since):
@@ -610,9 +739,9 @@ class _Driver:
         phase = "idle"
         access = None
         record = {key: [] for key in ("time_s", "phase_error_s", "fine_mean", "band", "weight", "div_n",
-                                      "pfd_en", "hdr_off", "cnt_rst_n", "locked", "fail", "early",
-                                      "early_offset_s", "probe")}
-        record.update(reads=[], marks={}, period_s=period_s, name=case.name)
+                                      "pfd_en", "iref_en", "hdr_off", "hdr_hold", "div_rst_n", "cnt_rst_n",
+                                      "locked", "fail", "early", "early_offset_s", "probe")}
+        record.update(reads=[], accesses=[], marks={}, period_s=period_s, name=case.name)
         prop_table = list(params.prop_table)
         first_case_event = len(events) - len(case.events)
         next_event, last_fired, lock_at = 0, 0.0, None
@@ -665,11 +794,14 @@ class _Driver:
                 if int(dut.pready.value) != 1:
                     raise HarnessError("pready low in the access phase; the bus has no wait states")
                 event, is_read = access
+                record["accesses"].append(dict(register=event.register, write=not is_read,
+                                               error=bool(int(dut.pslverr.value)),
+                                               expect_error=event.error, time_s=cycle * period_s))
                 if is_read:
                     data = int(dut.prdata.value)
                     record["reads"].append(dict(register=event.register, data=data, expect=event.expect,
                                                 mask=event.mask, time_s=cycle * period_s))
-                elif event.register.startswith("PROP"):
+                elif event.register.startswith("PROP") and not event.error:
                     prop_table[int(event.register[-1])] = int(event.value) & 7
                 if event.name:
                     record["marks"][event.name] = cycle * period_s
@@ -682,7 +814,8 @@ class _Driver:
             dut.clk_ref.value = 1
             await self.read_only_phase()
             outputs = {name: int(getattr(dut, name).value)
-                       for name in ("band", "weight", "div_n", "pfd_en", "hdr_off", "cnt_rst_n", "locked", "fail")}
+                       for name in ("band", "weight", "div_n", "pfd_en", "iref_en", "hdr_off", "hdr_hold",
+                                    "div_rst_n", "cnt_rst_n", "locked", "fail")}
             if finishing is not None and 0 <= finishing <= cycle:
                 break
             time_s = cycle * period_s
@@ -743,6 +876,10 @@ class _Driver:
             else:
                 events_out = plant.run(period_s, *controls, pfd_on, *switches)
             pfd_was_on = pfd_on
+            # both div2 stages held in reset: no clk_sd and no clock for the counter
+            if not outputs["div_rst_n"]:
+                events_out.sd_rise.clear()
+                events_out.fb_rise.clear()
             errors = list(events_out.phase_error_s)
             record["phase_error_s"].append(errors[0] if errors else math.nan)
 
@@ -837,8 +974,9 @@ class _Driver:
         record["codes"] = codes
         record["unfired"] = [event.name or event.action for event in events[max(next_event, first_case_event):]]
         record["prop_table"] = prop_table
-        arrays = ("time_s", "phase_error_s", "fine_mean", "band", "weight", "div_n", "pfd_en", "hdr_off",
-                  "cnt_rst_n", "locked", "fail", "early", "early_offset_s", "probe")
+        arrays = ("time_s", "phase_error_s", "fine_mean", "band", "weight", "div_n", "pfd_en", "iref_en",
+                  "hdr_off", "hdr_hold", "div_rst_n", "cnt_rst_n", "locked", "fail", "early", "early_offset_s",
+                  "probe")
         size = min(len(record[key]) for key in arrays)
         for key in arrays:
             record[key] = np.asarray(record[key][:size])

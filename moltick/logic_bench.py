@@ -54,15 +54,24 @@ def main():
         print(f"logic: {error}", file=sys.stderr)
         return 1
 
+    # A listed miss is a case kept with the reason it fails; it is printed and counted apart. A
+    # case that could not run or be measured is a failure all the same.
     failures = 0
+    listed = 0
     latencies = []
     for case, record in zip(cases, records):
+        measured = not record.get("error")
         try:
             misses = harness.judge(case, record)
         except harness.HarnessError as error:
-            misses = [f"not measured: {error}"]
-        failures += bool(misses)
-        print(f"{case.name}: {'miss' if misses else 'pass'}{timings(case, record)}", file=sys.stderr)
+            misses, measured = [f"not measured: {error}"], False
+        if misses and case.listed_miss and measured:
+            listed += 1
+            verdict = f"listed miss ({case.listed_miss})"
+        else:
+            failures += bool(misses)
+            verdict = "miss" if misses else "pass"
+        print(f"{case.name}: {verdict}{timings(case, record)}", file=sys.stderr)
         for miss in misses:
             print(f"    {miss}", file=sys.stderr)
         if any(event.action == "probe" for event in case.events) and not record.get("error"):
@@ -72,6 +81,7 @@ def main():
                 print(f"    no latency: {error}", file=sys.stderr)
 
     print(f"failures = {failures}")
+    print(f"listed_misses = {listed}")
     print(f"cases = {len(cases)}")
     status = 0
     if len(latencies) == 1:

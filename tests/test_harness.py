@@ -292,3 +292,163 @@ def test_latency_needs_the_probe():
               "fine_mean": np.zeros(100), "period_s": PERIOD}
     with pytest.raises(HarnessError):
         harness.latency_of(record)
+
+
+# band curves with a gap or a compressed end band
+
+def curve_case(lines, divide=16):
+    return harness.parse_case(MINIMAL.replace("divide = 16", f"divide = {divide}") + "\n[band_curve]\n" + lines)
+
+
+def test_gap_sits_below_its_band_with_the_target_in_the_middle():
+    case = curve_case("gap_below_band = 8\ngap_pct = 3.6\n")
+    params = harness.case_parameters(case, model.Parameters.typical())
+    below, above = model.frequency(params, 7, 128), model.frequency(params, 8, 0)
+    assert below / above == pytest.approx(1.036, rel=1e-9)
+    assert math.sqrt(below * above) == pytest.approx(4e9, rel=1e-9)
+    # every band from 8 on moved by one period, the bands below kept their shape
+    base = model.Parameters.typical()
+    moved = 1 / params.tuning_hz - (base.tuning_hz[0, 0] / params.tuning_hz[0, 0]) / base.tuning_hz
+    assert np.allclose(moved[:8], 0, atol=1e-24)
+    assert np.allclose(moved[8:], moved[8, 0], rtol=1e-9, atol=0)
+    assert moved[8, 0] > 0
+
+
+def test_gap_that_the_curve_already_overlaps_is_refused():
+    case = curve_case("gap_below_band = 8\ngap_pct = 0.1\n")
+    params = harness.case_parameters(case, model.Parameters.typical())
+    assert model.frequency(params, 7, 128) > model.frequency(params, 8, 0)
+    overlapping = replace_tuning(model.Parameters.typical(), scale_band=8, factor=0.5)
+    with pytest.raises(CaseError):
+        harness.case_parameters(case, overlapping)
+
+
+def replace_tuning(params, scale_band, factor):
+    from dataclasses import replace
+    hz = np.array(params.tuning_hz)
+    hz[scale_band:] *= factor
+    return replace(params, tuning_hz=hz)
+
+
+@pytest.mark.parametrize("band, neighbour, divide", [(0, 1, 20), (15, 14, 12)])
+def test_compressed_end_band_places_the_target_beyond_it(band, neighbour, divide):
+    base = model.Parameters.typical()
+    case = curve_case(f"end_band = {band}\nend_step_pct = 70\nbeyond_steps = 0.95\n", divide)
+    params = harness.case_parameters(case, base)
+    period = 1 / params.tuning_hz
+    base_period = (period[7, 0] * base.tuning_hz[7, 0]) / base.tuning_hz
+    # the end band's step is 70% of what it was, the others are untouched
+    assert np.allclose(period[band] - period[neighbour], 0.7 * (base_period[band] - base_period[neighbour]),
+                       rtol=1e-9, atol=0)
+    assert np.allclose(period[2:14], base_period[2:14], rtol=1e-9, atol=0)
+    # the target lies 0.95 of that step outward of the end band's mid-code
+    middle_end = 1 / model.frequency(params, band, 64)
+    middle_neighbour = 1 / model.frequency(params, neighbour, 64)
+    target = params.reference_period_s / divide
+    assert (target - middle_end) / (middle_end - middle_neighbour) == pytest.approx(0.95, rel=1e-9)
+
+
+@pytest.mark.parametrize("lines", [
+    "gap_below_band = 8\n",
+    "gap_below_band = 0\ngap_pct = 3\n",
+    "gap_below_band = 8\ngap_pct = -3\n",
+    "end_band = 7\nend_step_pct = 70\nbeyond_steps = 0.95\n",
+    "end_band = true\nend_step_pct = 70\nbeyond_steps = 0.95\n",
+    "end_band = 0\nend_step_pct = 70\n",
+    "end_band = 0\nend_step_pct = 70\nbeyond_steps = 0.95\nshift_pct = 3\n",
+])
+def test_garbled_reshaped_curve_fails(lines):
+    with pytest.raises(CaseError):
+        curve_case(lines)
+
+
+# refused writes, fast starts and kept locks
+
+def test_write_may_expect_an_error_and_a_read_may_not():
+    case = harness.parse_case(MINIMAL.replace("value = 1 }", "value = 1, error = true }"))
+    assert case.events[0].error is True
+    assert harness.parse_case(MINIMAL).events[0].error is False
+    with pytest.raises(CaseError):
+        harness.parse_case(MINIMAL.replace("value = 1 }", "value = 1, error = 1 }"))
+    with pytest.raises(CaseError):
+        harness.parse_case(MINIMAL.replace("[expect]", "[[events]]\nafter_us = 0\n"
+                                           "read = { register = \"DIV\", expect = 2, error = false }\n\n[expect]"))
+
+
+@pytest.mark.parametrize("text", [
+    MINIMAL.replace("locked = true", "fast_start = \"wake\""),                # no such event
+    MINIMAL.replace("locked = true", "lock_kept_after = \"start\""),          # kept_us missing
+    MINIMAL.replace("locked = true", "kept_us = 3"),                          # lock_kept_after missing
+    MINIMAL.replace("locked = true", "lock_kept_after = \"start\"\nkept_us = -1"),
+    "listed_miss = \"\"\n" + MINIMAL,
+    "listed_miss = 1\n" + MINIMAL,
+])
+def test_garbled_new_expectations_fail(text):
+    with pytest.raises(CaseError):
+        harness.parse_case(text, "garbled")
+
+
+def test_listed_miss_keeps_its_reason():
+    assert harness.parse_case("listed_miss = \"gear too slow\"\n" + MINIMAL).listed_miss == "gear too slow"
+    assert harness.parse_case(MINIMAL).listed_miss == ""
+
+
+def access(error, expect_error):
+    return {"register": "DIV", "write": True, "error": error, "expect_error": expect_error, "time_s": 0.0}
+
+
+def test_judge_checks_every_answer_in_both_directions():
+    assert judged("locked = true", accesses=[access(True, True), access(False, False)]) == []
+    assert judged("locked = true", accesses=[access(False, True)])
+    assert judged("locked = true", accesses=[access(True, False)])
+
+
+def iref_low(first, cycles, count=100):
+    iref = np.ones(count)
+    iref[first:first + cycles] = 0
+    return iref
+
+
+def test_fast_start_needs_thirty_nanoseconds_low_then_a_rise():
+    expect = "fast_start = \"start\""
+    # 8 cycles of 4 ns pass, 7 do not
+    assert judged(expect, iref_en=iref_low(10, 8)) == []
+    assert judged(expect, iref_en=iref_low(10, 7))
+    assert judged(expect, iref_en=np.ones(100))
+    assert judged(expect, iref_en=iref_low(10, 90))
+    # a drop before the mark does not count
+    assert judged(expect, iref_en=iref_low(2, 8), marks={"start": 20 * PERIOD})
+
+
+def test_fast_start_fails_on_a_missing_or_garbled_record():
+    with pytest.raises(HarnessError):
+        judged("fast_start = \"start\"")
+    with pytest.raises(HarnessError):
+        judged("fast_start = \"start\"", iref_en=np.full(100, 0.5))
+    with pytest.raises(HarnessError):
+        judged("fast_start = \"start\"", iref_en=np.ones(99))
+
+
+def test_no_fast_start_after_the_mark():
+    expect = "no_fast_start = \"start\""
+    assert judged(expect, iref_en=np.ones(100)) == []
+    assert judged(expect, iref_en=iref_low(50, 8))
+    assert judged(expect, iref_en=iref_low(5, 8), marks={"start": 20 * PERIOD}) == []
+
+
+def test_lock_kept_after_a_mark():
+    expect = "lock_kept_after = \"start\"\nkept_us = 0.3"
+    locked = np.zeros(100)
+    locked[20:] = 1
+    assert judged(expect, locked=locked) == []                   # 79 cycles, 316 ns kept
+    dropped = locked.copy()
+    dropped[70] = 0
+    assert judged(expect, locked=dropped)
+    late = np.zeros(100)
+    late[30:] = 1
+    assert judged(expect, locked=late)                           # 276 ns kept, 300 needed
+    assert judged(expect, locked=np.zeros(100))
+    # a loss before the mark does not count
+    early_loss = locked.copy()
+    early_loss[:10] = 1
+    assert judged(expect, locked=early_loss, marks={"start": 12 * PERIOD}) == []

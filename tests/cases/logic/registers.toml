@@ -37,11 +37,11 @@ read = { register = "CODES", expect = 0x0800, mask = 0x0f00 }
 
 [[events]]
 after_us = 0
-write = { register = "DIV", value = 0xffff }
+write = { register = "DIV", value = 0xffff, error = true }
 
 [[events]]
 after_us = 0
-read = { register = "DIV", expect = 7 }
+read = { register = "DIV", expect = 2 }
 
 [[events]]
 after_us = 0

@@ -1,27 +1,32 @@
 // Integral path of the loop. We capture the PFD's latched early decision on the falling edge of
 // clk_fb, about 2 ns after the arbiter decided, and carry it into clk_sd with an update toggle.
-// Each update adds or subtracts the gear's step in a saturating 7.10 accumulator, and the gear
-// steps down after 8 changes of the decision, or after 2 on a relock. A first-order sigma-delta
-// with one dither bit turns the fraction into a fine code of 0 to 128 units.
+// Each update adds or subtracts the gear's step (1 to 1/1024 LSB) in a saturating 7.10
+// accumulator. The gear steps down after 8 changes of the decision, or after 2 on a relock, until
+// it reaches the tracking gear, where 32 equal decisions in a row step it back up by one. A
+// first-order sigma-delta with one dither bit turns the fraction into a fine code of 0 to 128 units.
 
-module integral (
+module integral #(
+    parameter logic [2:0] TRACK_GEAR = 3'd5
+) (
     input  logic         clk_fb,
     input  logic         clk_sd,
     input  logic         rst_n,
     input  logic         early,
     input  logic         freeze,
     input  logic         relock,
+    input  logic         relock_rule,
     input  logic [16:0]  preset,
-    input  logic [1:0]   gear_start,
+    input  logic [2:0]   gear_start,
     output logic [127:0] fine,
     output logic [16:0]  acc,
-    output logic [1:0]   gear,
+    output logic [2:0]   gear,
     output logic         update,
     output logic         decision_change
 );
 
     localparam logic [14:0] DITHER_SEED = 15'h2b4d;
-    localparam logic [1:0]  RELOCK_GEAR = 2'd1;
+    localparam logic [2:0]  RELOCK_GEAR = 3'd1;
+    localparam logic [4:0]  RUN_LIMIT   = 5'd30;
 
     // reset synchronisers
     logic [1:0] fb_reset_sync;
@@ -85,54 +90,69 @@ module integral (
     // freeze and relock synchronisers
     logic [1:0] freeze_sync;
     logic [1:0] relock_sync;
+    logic [1:0] rule_sync;
     logic       frozen;
     logic       relocking;
+    logic       quick_steps;
 
     always_ff @(posedge clk_sd or negedge sd_rst_n)
         if (!sd_rst_n) begin
             freeze_sync <= '0;
             relock_sync <= '0;
+            rule_sync   <= '0;
         end else begin
             freeze_sync <= {freeze_sync[0], freeze};
             relock_sync <= {relock_sync[0], relock};
+            rule_sync   <= {rule_sync[0], relock_rule};
         end
 
-    assign frozen    = freeze_sync[1];
-    assign relocking = relock_sync[1];
+    assign frozen      = freeze_sync[1];
+    assign relocking   = relock_sync[1];
+    assign quick_steps = relocking || rule_sync[1];
 
     // gear control
     logic [2:0] toggles;
     logic [2:0] toggle_limit;
+    logic [4:0] equal_run;
     logic       last_early;
     logic       have_last;
     logic       changed;
+    logic       tracking;
     logic       shift_gear;
+    logic       raise_gear;
     logic       apply;
     logic       load_relock;
 
     assign apply        = pending && !frozen;
     assign load_relock  = frozen && relocking;
     assign changed      = have_last && (early_sd != last_early);
-    assign toggle_limit = relocking ? 3'd1 : 3'd7;
-    assign shift_gear   = changed && (toggles == toggle_limit) && (gear != 2'd3);
+    assign tracking     = gear >= TRACK_GEAR;
+    assign toggle_limit = quick_steps ? 3'd1 : 3'd7;
+    assign shift_gear   = changed && (toggles == toggle_limit) && !tracking;
+    assign raise_gear   = have_last && !changed && (equal_run == RUN_LIMIT) && tracking;
 
     assign decision_change = apply && changed;
 
     // A relock starts from the held code at RELOCK_GEAR, so the gear is loaded while frozen and
-    // the first decision after the freeze does not count as a change.
+    // the first decision after the freeze does not count as a change. equal_run counts the
+    // decisions after the first of a run, so the 32nd equal decision raises the gear.
     always_ff @(posedge clk_sd or negedge sd_rst_n)
         if (!sd_rst_n) begin
             toggles    <= '0;
+            equal_run  <= '0;
             last_early <= 1'b0;
             have_last  <= 1'b0;
         end else if (load_relock) begin
             toggles    <= '0;
+            equal_run  <= '0;
             have_last  <= 1'b0;
         end else if (apply) begin
             last_early <= early_sd;
             have_last  <= 1'b1;
-            if (shift_gear)                   toggles <= '0;
-            else if (changed && gear != 2'd3) toggles <= toggles + 3'd1;
+            if (shift_gear || raise_gear)  toggles <= '0;
+            else if (changed && !tracking) toggles <= toggles + 3'd1;
+            if (!have_last || changed || raise_gear) equal_run <= '0;
+            else if (equal_run != 5'd31)             equal_run <= equal_run + 5'd1;
         end
 
     // accumulator
@@ -155,7 +175,8 @@ module integral (
         end else if (apply) begin
             if (early_sd) acc <= raised[17]  ? '1 : raised[16:0];
             else          acc <= lowered[17] ? '0 : lowered[16:0];
-            if (shift_gear) gear <= gear + 2'd1;
+            if (shift_gear)      gear <= gear + 3'd1;
+            else if (raise_gear) gear <= TRACK_GEAR - 3'd1;
         end
 
     // sigma-delta

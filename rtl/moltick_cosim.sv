@@ -13,6 +13,7 @@ module moltick_cosim (
     logic       rst_n;
     logic [3:0] band_preset;
     logic [3:0] band;
+    logic       gear_msb;
 
     assign clk_fb = din[1];
     assign clk_sd = din[2];
@@ -27,11 +28,12 @@ module moltick_cosim (
         .early           (din[3]),
         .freeze          (din[28]),
         .relock          (1'b0),
+        .relock_rule     (1'b0),
         .preset          (din[23:7]),
-        .gear_start      (din[6:5]),
+        .gear_start      ({1'b0, din[6:5]}),
         .fine            (dout[127:0]),
         .acc             (dout[148:132]),
-        .gear            (dout[150:149]),
+        .gear            ({gear_msb, dout[150:149]}),
         .update          (dout[151]),
         .decision_change ()
     );

@@ -9,6 +9,7 @@ module integral_tb;
     localparam int  DEPTH     = 64;
     localparam int  SD_WINDOW = 32767;
     localparam logic [16:0] FULL = '1;
+    localparam logic [2:0]  TRACK_GEAR = 3'd5;
 
     logic         clk_fb = 1'b0;
     logic         clk_sd = 1'b0;
@@ -17,11 +18,12 @@ module integral_tb;
     logic         early = 1'b0;
     logic         freeze = 1'b0;
     logic         relock = 1'b0;
+    logic         relock_rule = 1'b0;
     logic [16:0]  preset = 17'h10000;
-    logic [1:0]   gear_start = 2'd0;
+    logic [2:0]   gear_start = 3'd0;
     logic [127:0] fine;
     logic [16:0]  acc;
-    logic [1:0]   gear;
+    logic [2:0]   gear;
     logic         update;
     logic         decision_change;
 
@@ -32,6 +34,7 @@ module integral_tb;
         .early           (early),
         .freeze          (freeze),
         .relock          (relock),
+        .relock_rule     (relock_rule),
         .preset          (preset),
         .gear_start      (gear_start),
         .fine            (fine),
@@ -70,8 +73,9 @@ module integral_tb;
 
     // reference model, updated at every capture
     logic [16:0] model_acc;
-    logic [1:0]  model_gear;
+    logic [2:0]  model_gear;
     int          model_toggles;
+    int          model_run;
     bit          model_last;
     bit          model_have_last;
     int          model_changes;
@@ -79,7 +83,7 @@ module integral_tb;
 
     // expected updates, oldest first
     logic [16:0] expected_acc [DEPTH];
-    logic [1:0]  expected_gear [DEPTH];
+    logic [2:0]  expected_gear [DEPTH];
     int          expected_step [DEPTH];
     longint      expected_rise [DEPTH];
     longint      capture_fall [DEPTH];
@@ -92,23 +96,24 @@ module integral_tb;
     bit          checking = 1'b0;
     bit          recording = 1'b0;
     bit          relock_case = 1'b0;
+    bit          rule_case = 1'b0;
     int          late_change = 0;
     int          early_mode = 0;
     int          early_count = 0;
     int          ratio = 16;
     logic [16:0] seen_acc;
-    logic [1:0]  seen_gear;
+    logic [2:0]  seen_gear;
     int          seen_code;
     bit          gear_trace_on = 1'b0;
-    int          gear_trace [64];
+    int          gear_trace [128];
     int          gear_trace_length = 0;
 
     // sweep settings
     int          sweep_cases;
-    int          gear_cases [4];
+    int          gear_cases [6];
     int          ratios [5];
     int          offsets [44];
-    logic [1:0]  sweep_gear;
+    logic [2:0]  sweep_gear;
     logic [16:0] sweep_preset;
     int          expected;
     int          early_step;
@@ -148,7 +153,8 @@ module integral_tb;
             2: value = 1'b0;
             3: value = early_count[0];
             4: value = early_count < 6;
-            default: value = early_count >= 6;
+            5: value = early_count >= 6;
+            default: value = early_count < 50 ? 1'b1 : early_count[0];
         endcase
         early_count++;
         return value;
@@ -162,6 +168,7 @@ module integral_tb;
     task automatic capture(input bit decision, input longint rise, input longint fall);
         int step = 1024 >> (2 * model_gear);
         int widened = int'(model_acc);
+        bit changed = model_have_last && decision != model_last;
 
         capture_early[tail % DEPTH] = decision;
         if (freeze) begin
@@ -177,12 +184,22 @@ module integral_tb;
         widened = decision ? widened + step : widened - step;
         if (widened < 0) widened = 0;
         if (widened > int'(FULL)) widened = int'(FULL);
-        if (model_have_last && decision != model_last) model_changes++;
-        if (model_have_last && decision != model_last && model_gear != 2'd3) begin
+        if (changed) model_changes++;
+        if (changed && model_gear < TRACK_GEAR) begin
             model_toggles++;
-            if (model_toggles == (relock_case ? 2 : 8)) begin
+            if (model_toggles == (relock_case || rule_case ? 2 : 8)) begin
                 model_gear++;
                 model_toggles = 0;
+            end
+        end
+        if (!model_have_last || changed) begin
+            model_run = 1;
+        end else begin
+            model_run++;
+            if (model_run == 32 && model_gear >= TRACK_GEAR) begin
+                model_gear = TRACK_GEAR - 3'd1;
+                model_toggles = 0;
+                model_run = 1;
             end
         end
         model_last = decision;
@@ -205,7 +222,7 @@ module integral_tb;
     // Clocks of one case: clk_fb rises at start + k * N * 250 ps and early takes its new
     // value at early_delay from that edge, clk_sd rises at start + offset + m * 1000 ps.
     task automatic run_case(input int n, input int offset, input int early_delay,
-                            input logic [16:0] preset_value, input logic [1:0] gear_value,
+                            input logic [16:0] preset_value, input logic [2:0] gear_value,
                             input int mode, input int fb_cycles, input bit frozen);
         longint start = $time + 2000;
         longint period = longint'(n) * FOUT_PS;
@@ -220,6 +237,7 @@ module integral_tb;
         rst_n = 1'b0;
         freeze = frozen || relock_case;
         relock = relock_case;
+        relock_rule = rule_case;
         preset = preset_value;
         gear_start = gear_value;
         head = 0;
@@ -227,11 +245,12 @@ module integral_tb;
         read_head = 0;
         fine_head = 0;
         fine_tail = 0;
-        fine_tracking = !frozen && !relock_case && gear_value == 2'd0 && preset_value[9:0] == 10'd0
+        fine_tracking = !frozen && !relock_case && gear_value == 3'd0 && preset_value[9:0] == 10'd0
                         && mode == 0;
         model_acc = preset_value;
-        model_gear = relock_case ? 2'd1 : gear_value;
+        model_gear = relock_case ? 3'd1 : gear_value;
         model_toggles = 0;
+        model_run = 0;
         model_have_last = 1'b0;
         model_changes = 0;
         changes_seen = 0;
@@ -443,7 +462,7 @@ module integral_tb;
         rst_n = 1'b0;
         freeze = 1'b1;
         preset = 17'(integer_part * 1024 + fraction);
-        gear_start = 2'd0;
+        gear_start = 3'd0;
         repeat (2) begin
             #(SD_PS / 2) clk_sd = 1'b1;
             #(SD_PS / 2) clk_sd = 1'b0;
@@ -487,7 +506,7 @@ module integral_tb;
 
         checking = 1'b0;
         freeze = 1'b1;
-        gear_start = 2'd0;
+        gear_start = 3'd0;
         for (int integer_part = 0; integer_part < 128; integer_part++) begin
             for (int fraction = 0; fraction < 1024; fraction += 1023) begin
                 rst_n = 1'b0;
@@ -530,58 +549,95 @@ module integral_tb;
         for (int r = 0; r < 5; r++) begin
             for (int o = 0; o < 44; o++) begin
                 for (int early_delay = -100; early_delay <= 100; early_delay += early_step) begin
-                    sweep_gear = 2'(sweep_cases);
+                    sweep_gear = 3'(sweep_cases % 6);
                     sweep_preset = 17'h10000;
-                    if (sweep_gear != 2'd0) sweep_preset[9:0] = 10'(random_word());
+                    if (sweep_gear != 3'd0) sweep_preset[9:0] = 10'(random_word());
                     run_case(ratios[r], offsets[o], early_delay, sweep_preset, sweep_gear, 0, 10, 1'b0);
                     gear_cases[sweep_gear]++;
                     sweep_cases++;
                 end
             end
         end
-        $display("sweep: %0d cases of 8 updates at N = 12 to 20, early every %0d ps, %0d %0d %0d %0d in gears 0 to 3",
-                 sweep_cases, early_step, gear_cases[0], gear_cases[1], gear_cases[2], gear_cases[3]);
+        $display("sweep: %0d cases of 8 updates at N = 12 to 20, early every %0d ps, %0d %0d %0d %0d %0d %0d in gears 0 to 5",
+                 sweep_cases, early_step, gear_cases[0], gear_cases[1], gear_cases[2], gear_cases[3],
+                 gear_cases[4], gear_cases[5]);
         expect_that(sweep_cases == sweep_total, "sweep incomplete");
 
         // saturation at both rails
-        run_case(16, 300, 40, FULL - 17'd1500, 2'd0, 4, 7, 1'b0);
+        run_case(16, 300, 40, FULL - 17'd1500, 3'd0, 4, 7, 1'b0);
         expect_that(acc == FULL - 17'd1024, $sformatf("upper rail: acc %05h after leaving it", acc));
-        run_case(16, 300, 40, 17'd1500, 2'd0, 5, 7, 1'b0);
+        run_case(16, 300, 40, 17'd1500, 3'd0, 5, 7, 1'b0);
         expect_that(acc == 17'd1024, $sformatf("lower rail: acc %05h after leaving it", acc));
-        run_case(12, 0, 0, FULL - 17'd10, 2'd3, 1, 8, 1'b0);
+        run_case(12, 0, 0, FULL - 17'd10, 3'd3, 1, 8, 1'b0);
         expect_that(acc == FULL, $sformatf("upper rail at 1/64: acc %05h", acc));
-        run_case(12, 0, 0, 17'd10, 2'd3, 2, 8, 1'b0);
+        run_case(12, 0, 0, 17'd10, 3'd3, 2, 8, 1'b0);
         expect_that(acc == 17'd0, $sformatf("lower rail at 1/64: acc %05h", acc));
 
         // gear steps after 8 toggles in each gear, counted from the second update
         gear_trace_length = 0;
         gear_trace_on = 1'b1;
-        run_case(16, 650, 30, 17'h10000, 2'd0, 3, 40, 1'b0);
+        run_case(16, 650, 30, 17'h10000, 3'd0, 3, 56, 1'b0);
         gear_trace_on = 1'b0;
-        expect_that(gear_trace_length == 38, $sformatf("gear trace has %0d updates", gear_trace_length));
+        expect_that(gear_trace_length == 54, $sformatf("gear trace has %0d updates", gear_trace_length));
         for (int i = 0; i < gear_trace_length; i++) begin
-            expected = i / 8 > 3 ? 3 : i / 8;
+            expected = i / 8 > 5 ? 5 : i / 8;
             expect_that(gear_trace[i] == expected,
                         $sformatf("update %0d of alternating early: gear %0d, expected %0d",
                                   i + 1, gear_trace[i], expected));
         end
-        run_case(16, 650, 30, 17'h10000, 2'd1, 1, 30, 1'b0);
-        expect_that(gear == 2'd1, $sformatf("constant early moved the gear to %0d", gear));
+        run_case(16, 650, 30, 17'h10000, 3'd1, 1, 30, 1'b0);
+        expect_that(gear == 3'd1, $sformatf("constant early moved the gear to %0d", gear));
+
+        // at the tracking gear the 32nd equal decision in a row raises the gear to 1/256, and 8
+        // toggles bring it back
+        gear_trace_length = 0;
+        gear_trace_on = 1'b1;
+        run_case(16, 650, 30, 17'h10000, 3'd5, 6, 62, 1'b0);
+        gear_trace_on = 1'b0;
+        expect_that(gear_trace_length == 60, $sformatf("step-up trace has %0d updates", gear_trace_length));
+        for (int i = 0; i < gear_trace_length; i++) begin
+            expected = i < 31 ? 5 : i < 55 ? 4 : 5;
+            expect_that(gear_trace[i] == expected,
+                        $sformatf("update %0d of 48 equal decisions then alternating: gear %0d, expected %0d",
+                                  i + 1, gear_trace[i], expected));
+        end
+        run_case(18, 100, 30, 17'h10000, 3'd5, 4, 42, 1'b0);
+        expect_that(gear == 3'd4, $sformatf("36 equal decisions after a change left gear %0d", gear));
+        run_case(18, 100, 30, 17'h10000, 3'd5, 4, 36, 1'b0);
+        expect_that(gear == 3'd5, $sformatf("30 equal decisions after a change moved the gear to %0d", gear));
+
+        // relock rule without the relock load: from gear 3, a step after every 2 toggles
+        rule_case = 1'b1;
+        gear_trace_length = 0;
+        gear_trace_on = 1'b1;
+        run_case(16, 650, 30, 17'h0c000, 3'd3, 3, 14, 1'b0);
+        gear_trace_on = 1'b0;
+        expect_that(gear_trace_length == 12, $sformatf("relock-rule trace has %0d updates", gear_trace_length));
+        for (int i = 0; i < gear_trace_length; i++) begin
+            expected = 3 + i / 2 > 5 ? 5 : 3 + i / 2;
+            expect_that(gear_trace[i] == expected,
+                        $sformatf("relock-rule update %0d of alternating early: gear %0d, expected %0d",
+                                  i + 1, gear_trace[i], expected));
+        end
+        run_case(14, 200, 20, 17'h0c123, 3'd3, 0, 16, 1'b1);
+        expect_that(acc == 17'h0c123 && gear == 3'd3,
+                    $sformatf("relock rule while frozen: acc %05h gear %0d", acc, gear));
+        rule_case = 1'b0;
 
         // relock: gear 1/4 loaded while frozen, then a step after every 2 toggles
         relock_case = 1'b1;
         gear_trace_length = 0;
         gear_trace_on = 1'b1;
-        run_case(16, 650, 30, 17'h0c000, 2'd3, 3, 14, 1'b0);
+        run_case(16, 650, 30, 17'h0c000, 3'd3, 3, 14, 1'b0);
         gear_trace_on = 1'b0;
         expect_that(gear_trace_length == 12, $sformatf("relock gear trace has %0d updates", gear_trace_length));
         for (int i = 0; i < gear_trace_length; i++) begin
-            expected = 1 + i / 2 > 3 ? 3 : 1 + i / 2;
+            expected = 1 + i / 2 > 5 ? 5 : 1 + i / 2;
             expect_that(gear_trace[i] == expected,
                         $sformatf("relock update %0d of alternating early: gear %0d, expected %0d",
                                   i + 1, gear_trace[i], expected));
         end
-        run_case(12, 300, 30, 17'h0c000, 2'd0, 0, 24, 1'b0);
+        run_case(12, 300, 30, 17'h0c000, 3'd0, 0, 24, 1'b0);
         relock_case = 1'b0;
 
         // R20: early changes after its capture on the falling clk_fb edge and before the clk_sd
@@ -591,7 +647,7 @@ module integral_tb;
         for (int r = 3; r < 5; r++) begin
             for (int o = 0; o < 40; o += 8) begin
                 for (late_change = 10; late_change < 2 * SD_PS; late_change += 40) begin
-                    run_case(ratios[r], offsets[o], 0, 17'h10000, 2'd0, 0, 8, 1'b0);
+                    run_case(ratios[r], offsets[o], 0, 17'h10000, 3'd0, 0, 8, 1'b0);
                     late_cases++;
                 end
             end
@@ -601,8 +657,8 @@ module integral_tb;
                  late_cases, 2 * SD_PS - 30);
 
         // freeze holds the accumulator and the gear
-        run_case(14, 200, 20, 17'h0c123, 2'd1, 0, 16, 1'b1);
-        expect_that(acc == 17'h0c123 && gear == 2'd1,
+        run_case(14, 200, 20, 17'h0c123, 3'd1, 0, 16, 1'b1);
+        expect_that(acc == 17'h0c123 && gear == 3'd1,
                     $sformatf("frozen acc %05h gear %0d", acc, gear));
 
         // sigma-delta and thermometer

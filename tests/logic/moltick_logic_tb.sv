@@ -224,11 +224,11 @@ module moltick_logic_tb;
     task automatic expect_settled(input string what);
         real worst = 0.0;
         int  waited = 0;
-        while (dut.integral.gear != 2'd3 && waited < 2000) begin
+        while (dut.integral.gear < 3'd3 && waited < 2000) begin
             @(posedge clk_ref);
             waited++;
         end
-        expect_that(dut.integral.gear == 2'd3, $sformatf("%s: gear %0d after 2000 cycles", what,
+        expect_that(dut.integral.gear >= 3'd3, $sformatf("%s: gear %0d after 2000 cycles", what,
                                                          dut.integral.gear));
         repeat (100) @(posedge clk_ref);
         repeat (20) begin

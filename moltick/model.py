@@ -17,6 +17,9 @@ RING_CYCLES_PER_SD = 4            # clk_sd is the ring divided by 4
 NOISE_OFFSET_HZ = 1e6             # white_dbc_hz is given at this offset
 PINK_ROWS = 20                    # Voss-McCartney rows, 1/f from about 40 MHz down to below 100 Hz
 NOISE_SOURCES = ("white", "flicker", "detector")
+GEARS = 6                         # 1 to 1/1024 LSB
+EQUAL_RUN_LIMIT = 32              # equal decisions at the tracking gear that raise the gear by one
+TRANSFER_SEGMENT = 1024           # cycles per Welch segment of the closed-loop transfer, 244 kHz bins
 
 
 # Parameters
@@ -33,7 +36,11 @@ class Parameters:
     reset_pulse_s: float = 36e-12
     dead_zone_s: float = 0.0
     latency_cycles: float = 1.5     # early decision to fine change, reference cycles
+    tracking_gear: int = 5          # gear where decision changes stop stepping it down
     restart_s: float = 0.0
+    start_offset: float = 0.0       # fractional ring frequency error as the start test begins, + fast
+    wake_step: float = 0.0          # fractional ring frequency error right after wake, + fast
+    bias_tau_s: float = 1.0         # the bias filter's time constant, with which both decay
     white_dbc_hz: float = -95.0     # ring L(1 MHz), white part
     flicker_corner_hz: float = 1e6
     detector_noise_s: float = 0.0   # rms timing noise of PFD and divider per edge
@@ -80,11 +87,18 @@ class Parameters:
             raise ValueError("prop_table must hold four weights of 0 to 7")
         scalars = [self.reference_period_s, self.drift_per_c, self.kick_s, self.reset_pulse_s,
                    self.dead_zone_s, self.latency_cycles, self.restart_s, self.white_dbc_hz,
-                   self.flicker_corner_hz, self.detector_noise_s]
+                   self.flicker_corner_hz, self.detector_noise_s, self.start_offset, self.wake_step,
+                   self.bias_tau_s]
         if not all(math.isfinite(value) for value in scalars):
             raise ValueError("every scalar parameter must be finite")
         if self.reference_period_s <= 0 or self.latency_cycles < 0 or self.dead_zone_s < 0:
             raise ValueError("reference period, latency and dead zone must not be negative")
+        if not self.bias_tau_s > 0:
+            raise ValueError("bias_tau_s must be positive")
+        if not -0.5 < self.start_offset < 0.5 or not -0.5 < self.wake_step < 0.5:
+            raise ValueError("start_offset and wake_step must be fractions well inside -0.5 to 0.5")
+        if isinstance(self.tracking_gear, bool) or self.tracking_gear not in range(1, GEARS):
+            raise ValueError(f"tracking_gear must be 1 to {GEARS - 1}")
 
     @classmethod
     def typical(cls) -> "Parameters":
@@ -292,7 +306,10 @@ class Plant:
         # ring and dividers, phases in ring cycles
         self.ring_phase = 0.0
         self.ring_was_on = False
+        self.ring_started = False
         self.restart_end = 0.0
+        self.bias_offset = 0.0
+        self.bias_since = 0.0
         self.sd_next = float(RING_CYCLES_PER_SD)
         self.counter_phase = None
         self.fb_next = 0.0
@@ -305,6 +322,7 @@ class Plant:
         self.dn_since = 0.0
         self.reset_end = None
         self.reference_edge = 0.0
+        self.reference_done = -1       # index of the last reference edge the PFD has taken
 
         # noise, one sample of each ring source a call
         sources = noise_sources(noise)
@@ -312,6 +330,17 @@ class Plant:
         self.flicker = PinkNoise(1.0 if "flicker" in sources else 0.0, seed + 1)
         rms = params.detector_noise_s if "detector" in sources else 0.0
         self.detector = WhiteNoise(rms, seed + 2)
+
+    def bias_step(self, time, offset):
+        """Set the ring's bias error to offset at time, from where it decays with bias_tau_s."""
+        self.bias_offset = offset
+        self.bias_since = time
+
+    def bias_error(self, time):
+        """Fractional frequency error that the bias filter adds at time, positive when fast."""
+        if self.bias_offset == 0.0 or time < self.bias_since:
+            return 0.0
+        return self.bias_offset * math.exp(-(time - self.bias_since) / self.params.bias_tau_s)
 
     def advance(self, cycles):
         self.ring_phase += cycles
@@ -333,7 +362,9 @@ class Plant:
         self.advance((pulse_advance(params, weight, width, not early) + params.kick_s) * base)
         self.reset_end = time + params.reset_pulse_s
 
-    def run(self, duration_s, band, fine, weight, pfd_on, ring_on, counter_on) -> Events:
+    def run(self, duration_s, band, fine, weight, pfd_on, ring_on, counter_on, stop_at_sd=False) -> Events:
+        """Events of the next duration_s, or up to and including the next clk_sd edge with stop_at_sd,
+        which lets a caller change the fine code at every clk_sd edge as the logic does."""
         if not duration_s > 0:
             raise ValueError("duration_s must be positive")
         params = self.params
@@ -343,8 +374,12 @@ class Plant:
         period = params.reference_period_s
 
         # ring header
+        # The first turn-on is the cold start, whose bias error starts as the ring runs; every
+        # later one is a wake, which replaces what is left of the earlier error by its own step.
         if ring_on and not self.ring_was_on:
             self.restart_end = start + params.restart_s
+            self.bias_step(self.restart_end, params.wake_step if self.ring_started else params.start_offset)
+            self.ring_started = True
         self.ring_was_on = ring_on
 
         # counter reset
@@ -362,10 +397,16 @@ class Plant:
             self.up = self.dn = False
             self.reset_end = None
 
-        # base frequency with the ring noise of this interval
+        # base frequency with the ring noise of this interval, which with stop_at_sd is the time
+        # to the next clk_sd edge at the nominal rate
         base = frequency(params, band, fine, self.drift_c)
+        span = duration_s
+        if stop_at_sd and ring_on:
+            ahead = (self.sd_next - self.ring_phase) / base + max(self.restart_end - start, 0.0)
+            span = min(duration_s, max(ahead, 1e-12))
+        base *= 1 + self.bias_error(start + span / 2)
         white_level = ring_white_level(params, base)
-        noise = (math.sqrt(white_level / (2 * duration_s)) * self.white.sample()
+        noise = (math.sqrt(white_level / (2 * span)) * self.white.sample()
                  + math.sqrt(white_level * params.flicker_corner_hz) * self.flicker.sample())
         base *= 1 + noise
 
@@ -374,8 +415,8 @@ class Plant:
         first = math.ceil(start / period - 1e-6)
         for index in range(first, first + int(duration_s / period) + 2):
             edge = index * period
-            if start - 1e-18 <= edge < end - 1e-18:
-                references.append((edge, edge + self.detector.sample()))
+            if start - 1e-18 <= edge < end - 1e-18 and index > self.reference_done:
+                references.append((edge, edge + self.detector.sample(), index))
 
         time = start
         while True:
@@ -404,6 +445,8 @@ class Plant:
                 self.ring_phase = self.sd_next
                 self.sd_next += RING_CYCLES_PER_SD
                 events.sd_rise.append(time)
+                if stop_at_sd:
+                    break
 
             elif kind == "fb":
                 self.counter_phase = self.fb_next
@@ -420,7 +463,7 @@ class Plant:
                         self.both_high(time, 0, time, base, weight, events)
 
             elif kind == "reference":
-                nominal, seen = references.pop(0)
+                nominal, seen, self.reference_done = references.pop(0)
                 if self.reset_end is not None or self.up:
                     continue
                 self.up = True
@@ -433,7 +476,7 @@ class Plant:
                 self.up = self.dn = False
                 self.reset_end = None
 
-        self.time = end
+        self.time = time
         return events
 
 
@@ -445,7 +488,7 @@ class Run:
     codes: np.ndarray         # accumulator at each reference edge, fine units with fraction
     fine: np.ndarray          # mean thermometer count from this feedback edge to the next
     early: np.ndarray         # arbiter decisions, True when fb came first
-    gear: np.ndarray          # gear in use at each reference edge, 0 to 3 for 1 to 1/64
+    gear: np.ndarray          # gear in use at each reference edge, 0 to 5 for 1 to 1/1024
     pulse_s: np.ndarray       # ring advance from the net proportional pulse, kick left out
     pattern: np.ndarray       # reference-rate coefficient of the fine code within each cycle
     band: int
@@ -455,16 +498,19 @@ class Run:
     kick_s: float
     reference_period_s: float
     noise: frozenset
+    ring_s: np.ndarray = field(default_factory=lambda: np.zeros(0))  # feedback edge's shift by ring noise
 
 
 class Integral:
     """Accumulator, gears and sigma-delta of the integral path, as rtl/integral.sv."""
 
-    def __init__(self, preset, gear, toggles_per_gear):
+    def __init__(self, preset, gear, toggles_per_gear, tracking_gear=5):
         self.accumulator = min(max(int(round(preset * (1 << FRACTION_BITS))), 0), ACCUMULATOR_MAX)
         self.gear = gear
         self.toggles_per_gear = toggles_per_gear
+        self.tracking_gear = tracking_gear
         self.toggles = 0
+        self.equal_run = 0             # decisions since the first of the present run
         self.last = None
         self.modulator = SigmaDelta()
 
@@ -475,11 +521,20 @@ class Integral:
             self.accumulator = min(self.accumulator + step, ACCUMULATOR_MAX)
         else:
             self.accumulator = max(self.accumulator - step, 0)
-        if changed and self.gear != 3:
+        tracking = self.gear >= self.tracking_gear
+        if changed and not tracking:
             self.toggles += 1
             if self.toggles == self.toggles_per_gear:
                 self.toggles = 0
                 self.gear += 1
+        if self.last is None or changed:
+            self.equal_run = 0
+        elif tracking and self.equal_run == EQUAL_RUN_LIMIT - 2:
+            self.gear = self.tracking_gear - 1
+            self.toggles = 0
+            self.equal_run = 0
+        else:
+            self.equal_run = min(self.equal_run + 1, EQUAL_RUN_LIMIT - 1)
         self.last = early
 
     def code(self):
@@ -505,19 +560,23 @@ def fine_pattern(segments, mean_code, lsb, divide, first):
     return -lsb * coefficient / (2j * math.pi)
 
 
-def simulate(params, divide, cycles, start_error_s=100e-12, gear=3, preset=None, band=None,
+def simulate(params, divide, cycles, start_error_s=100e-12, gear=None, preset=None, band=None,
              weight=None, noise=True, seed=1, relock=False, drift_c=0.0, start_s=None):
     """Phase error and fine code per reference cycle, with the PFD on and the counter running.
 
     The reference rises at k T. Edge k of the feedback comes N ring cycles after edge k-1, at
-    the mean fine code over those cycles, less the ring advance of the proportional pulse and
-    the kick that followed edge k-1, plus the ring's own noise. Given start_s, the time of the
-    first reference edge since the ring's cold start, the ring also follows its settling table.
+    the fine code of each clk_sd period over those cycles, less the ring advance of the
+    proportional pulse and the kick that followed edge k-1, plus the ring's own noise. Given
+    start_s, the time of the first reference edge since the ring's cold start, the ring also
+    follows its settling table. The run starts at the tracking gear unless gear is given, and
+    relock selects the 2-change rule.
     """
     if divide % 2 or not 12 <= divide <= 20:
         raise ValueError(f"divide {divide} is not one of 12 to 20 in steps of 2")
-    if cycles < 1 or gear not in (0, 1, 2, 3):
-        raise ValueError("cycles must be positive and gear 0 to 3")
+    if gear is None:
+        gear = params.tracking_gear
+    if cycles < 1 or gear not in range(GEARS):
+        raise ValueError(f"cycles must be positive and gear 0 to {GEARS - 1}")
     if band is None or preset is None:
         found_band, found_fine = operating_point(params, divide)
         band = found_band if band is None else band
@@ -543,7 +602,7 @@ def simulate(params, divide, cycles, start_error_s=100e-12, gear=3, preset=None,
     periods_table = 1 / (params.tuning_hz[band] * (1 + params.drift_per_c * drift_c))
     lsb = fine_step(params, band, preset)
 
-    integral = Integral(preset, gear, 2 if relock else 8)
+    integral = Integral(preset, gear, 2 if relock else 8, params.tracking_gear)
     decisions = deque()
     delay = params.latency_cycles * divide
     code = integral.code()
@@ -556,6 +615,7 @@ def simulate(params, divide, cycles, start_error_s=100e-12, gear=3, preset=None,
     gears = np.empty(cycles, dtype=int)
     pulses = np.empty(cycles)
     pattern = np.empty(cycles, dtype=complex)
+    ring_shift = np.empty(cycles)
 
     error = start_error_s
     for k in range(cycles):
@@ -593,11 +653,12 @@ def simulate(params, divide, cycles, start_error_s=100e-12, gear=3, preset=None,
 
         # next feedback edge
         ring_period = np.interp(mean_code, codes_table, periods_table)
-        error += divide * ring_period * (1 - ring_noise[k]) - period - pulses[k] - params.kick_s
+        ring_shift[k] = -divide * ring_period * ring_noise[k]
+        error += divide * ring_period - period + ring_shift[k] - pulses[k] - params.kick_s
 
     return Run(errors_s=errors, codes=accumulator, fine=fine, early=early, gear=gears,
                pulse_s=pulses, pattern=pattern, band=band, weight=weight, divide=divide, lsb=lsb,
-               kick_s=params.kick_s, reference_period_s=period, noise=frozenset(sources))
+               kick_s=params.kick_s, reference_period_s=period, noise=frozenset(sources), ring_s=ring_shift)
 
 
 # Figures
@@ -690,6 +751,122 @@ def spur_dbc(run, settle=2000):
         return 20 * math.log10(magnitude) if magnitude > 0 else -math.inf
 
     return {name: level(value) for name, value in parts.items()}
+
+
+def cross_spectrum(inputs, outputs, segment=TRANSFER_SEGMENT):
+    """Welch estimates of the input's auto-spectrum and of the cross-spectrum from input to output.
+
+    Hann window, half overlap and each segment's mean removed, on bins of 1/segment of the sample
+    rate. Their ratio is the transfer from input to output, whatever else adds to the output."""
+    inputs = np.asarray(inputs, dtype=float)
+    outputs = np.asarray(outputs, dtype=float)
+    if inputs.ndim != 1 or inputs.shape != outputs.shape:
+        raise ValueError("input and output must be 1-D sequences of one length")
+    if not (np.all(np.isfinite(inputs)) and np.all(np.isfinite(outputs))):
+        raise ValueError("input and output must be finite")
+    if segment < 16 or inputs.size < 4 * segment:
+        raise ValueError(f"{inputs.size} samples are too few for segments of {segment}")
+    window = np.hanning(segment)
+    auto = np.zeros(segment // 2 + 1)
+    cross = np.zeros(segment // 2 + 1, dtype=complex)
+    for start in range(0, inputs.size - segment + 1, segment // 2):
+        piece_in = inputs[start:start + segment]
+        piece_out = outputs[start:start + segment]
+        spectrum_in = np.fft.rfft((piece_in - piece_in.mean()) * window)
+        spectrum_out = np.fft.rfft((piece_out - piece_out.mean()) * window)
+        auto += np.abs(spectrum_in) ** 2
+        cross += np.conj(spectrum_in) * spectrum_out
+    if not np.all(auto[1:] > 0):
+        raise ValueError("the input has no power in some bins")
+    return auto, cross
+
+
+def closed_loop_transfer(run, settle=2000, segment=TRANSFER_SEGMENT):
+    """Frequencies (Hz) and the closed-loop phase transfer H from the ring's noise to the output.
+
+    Ring noise moves feedback edge k+1 by ring_s[k]. With the loop open the phase error would step
+    by exactly that, so the cross-spectrum from ring_s to the error's steps over the auto-spectrum
+    of ring_s is the error transfer 1 - H. The proportional and integral paths both act in the run,
+    and the loop's other noise and limit cycle drop out of the cross-spectrum."""
+    if run.ring_s.size != run.errors_s.size:
+        raise ValueError("the run holds no ring noise record")
+    if not {"white", "flicker"} & run.noise:
+        raise ValueError("a run without ring noise has no transfer to measure")
+    if run.errors_s.size <= settle + 1:
+        raise ValueError("the run has no cycles after settling")
+    steps = np.diff(run.errors_s[settle:])
+    auto, cross = cross_spectrum(run.ring_s[settle:-1], steps, segment)
+    frequencies = np.fft.rfftfreq(segment, run.reference_period_s)
+    return frequencies[1:], 1 - cross[1:] / auto[1:]
+
+
+def loop_response(frequencies, transfer):
+    """-3 dB point (Hz), peaking (dB) and the peak's frequency (Hz) of a closed-loop transfer.
+
+    The -3 dB point is the first frequency where |H| falls below 1/sqrt(2), interpolated between
+    bins, and the peaking is the largest |H| in dB, which is negative for a loop with no peak."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    gain = np.abs(np.asarray(transfer))
+    if frequencies.ndim != 1 or gain.shape != frequencies.shape or frequencies.size < 4:
+        raise ValueError("frequencies and transfer must be 1-D and of one length")
+    if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(gain))) or np.any(np.diff(frequencies) <= 0):
+        raise ValueError("frequencies must rise and the transfer be finite")
+    below = np.flatnonzero(gain < 1 / math.sqrt(2))
+    if below.size == 0 or below[0] == 0:
+        raise ValueError("the transfer has no -3 dB point inside its frequencies")
+    index = below[0]
+    share = (gain[index - 1] - 1 / math.sqrt(2)) / (gain[index - 1] - gain[index])
+    corner = frequencies[index - 1] + share * (frequencies[index] - frequencies[index - 1])
+    peak = int(np.argmax(gain))
+    return float(corner), float(20 * math.log10(gain[peak])), float(frequencies[peak])
+
+
+def flat_top(count):
+    """Flat-top window, whose gain at a tone is flat to 0.01 dB across a bin."""
+    phase = 2 * math.pi * np.arange(count) / (count - 1)
+    terms = (0.21557895, -0.41663158, 0.277263158, -0.083578947, 0.006947368)
+    return sum(weight * np.cos(order * phase) for order, weight in enumerate(terms))
+
+
+def largest_tone(errors_s, reference_period_s, carrier_hz, lowest_bin=8):
+    """Largest tone of the output at any offset up to half the reference, as (dBc, offset in Hz).
+
+    A tone of A seconds peak in the time error is a phase modulation of 2 pi f0 A, whose sidebands
+    lie at 20 log10(pi f0 A) dBc. We remove the mean and slope, take a flat-top window, and leave out
+    the lowest bins, which hold the window's own spread of what the slope left."""
+    errors = np.asarray(errors_s, dtype=float)
+    if errors.ndim != 1 or errors.size < 256 or not np.all(np.isfinite(errors)):
+        raise ValueError("the time error must be a finite record of at least 256 cycles")
+    if not (reference_period_s > 0 and carrier_hz > 0):
+        raise ValueError("reference period and carrier must be positive")
+    ramp = np.arange(errors.size)
+    errors = errors - np.polyval(np.polyfit(ramp, errors, 1), ramp)
+    window = flat_top(errors.size)
+    amplitude = 2 * np.abs(np.fft.rfft(errors * window)) / window.sum()
+    frequencies = np.fft.rfftfreq(errors.size, reference_period_s)
+    amplitude[:lowest_bin] = 0.0
+    index = int(np.argmax(amplitude))
+    if amplitude[index] <= 0:
+        return -math.inf, float(frequencies[index])
+    return float(20 * math.log10(math.pi * carrier_hz * amplitude[index])), float(frequencies[index])
+
+
+def longest_equal_run(early, gears=None, gear=None):
+    """Most decisions in a row with one value, counting only those made at gear when it is given."""
+    early = np.asarray(early, dtype=bool)
+    if early.ndim != 1 or early.size == 0:
+        raise ValueError("no decisions")
+    keep = np.ones(early.size, dtype=bool) if gear is None else np.asarray(gears) == gear
+    longest = run = 0
+    previous = None
+    for value, counted in zip(early, keep):
+        if not counted:
+            run, previous = 0, None
+            continue
+        run = run + 1 if value == previous else 1
+        previous = value
+        longest = max(longest, run)
+    return longest
 
 
 def bandwidth_mhz(params, divide, weight=None, band=None, gear=3, error_rms_s=None):

@@ -301,7 +301,7 @@ def test_plant_and_loop_model_agree(typical):
             fine += (1 if pending.pop(0)[1] else -1) / 64
         errors += events.phase_error_s
     assert errors[0] == pytest.approx(100 * PS, abs=0.1 * PS)
-    loop = simulate(typical, 16, 60, start_error_s=100 * PS, noise=False)
+    loop = simulate(dataclasses.replace(typical, tracking_gear=3), 16, 60, start_error_s=100 * PS, noise=False)
     assert model_error_pct(errors, loop.errors_s, 100 * PS) < 4
 
 
@@ -325,12 +325,46 @@ def test_latency_and_direction_of_the_integral_path(typical):
 
 
 def test_gear_steps_after_eight_toggles_or_two(typical):
-    normal = simulate(typical, 16, 400, start_error_s=100 * PS, gear=0, noise=False)
-    relock = simulate(typical, 16, 400, start_error_s=100 * PS, gear=0, noise=False, relock=True)
-    assert normal.gear[-1] == 3 and relock.gear[-1] == 3
+    normal = simulate(typical, 16, 1000, start_error_s=100 * PS, gear=0, noise=False)
+    relock = simulate(typical, 16, 1000, start_error_s=100 * PS, gear=0, noise=False, relock=True)
+    assert normal.gear[-1] == 5 and relock.gear[-1] == 5
     toggles = np.flatnonzero(np.diff(relock.early.astype(int)))
     assert relock.gear[toggles[1] + 3] >= 1
     assert normal.gear[toggles[1] + 3] == 0
+    held = simulate(dataclasses.replace(typical, tracking_gear=3), 16, 400, start_error_s=100 * PS, gear=0,
+                    noise=False)
+    assert held.gear[-1] == 3 and held.gear.max() == 3
+
+
+def test_integral_gears_as_the_logic():
+    # alternating decisions step the gear every 8 changes, or every 2 with the relock rule
+    normal = model.Integral(64.0, 0, 8)
+    gears = []
+    for index in range(60):
+        gears.append(normal.gear)
+        normal.decide(index % 2 == 0)
+    assert gears == [min(max(index - 1, 0) // 8, 5) for index in range(60)]
+    quick = model.Integral(64.0, 3, 2)
+    gears = []
+    for index in range(10):
+        gears.append(quick.gear)
+        quick.decide(index % 2 == 0)
+    assert gears == [3, 3, 3, 4, 4, 5, 5, 5, 5, 5]
+
+    # at the tracking gear the 32nd equal decision raises the gear to 1/256, and 8 changes lower it
+    tracking = model.Integral(64.0, 5, 8)
+    gears = []
+    for index in range(60):
+        tracking.decide(index < 40 or index % 2 == 0)
+        gears.append(tracking.gear)
+    assert gears[30] == 5 and gears[31] == 4 and gears[39] == 4
+    assert gears[47] == 4 and gears[48] == 5
+
+    # with the tracking gear at 4 the raise goes to 1/64
+    four = model.Integral(64.0, 4, 8, tracking_gear=4)
+    for _ in range(32):
+        four.decide(False)
+    assert four.gear == 3
 
 
 def test_loop_locks_from_a_step(typical):
@@ -514,3 +548,184 @@ def test_first_reference_edge_of_the_loop_record(tmp_path):
     path.write_text("cycle,phase_error_ps,code\n0,100.6639,78.50098\n")
     with pytest.raises(ValueError):
         model_bench.first_reference_edge(path)
+
+
+# closed-loop transfer, tones and runs
+
+def second_order_loop(proportional, integral, cycles=200_000, seed=3):
+    """A linear type-II loop driven by white ring steps, as a Run, and its H(z) = G / (z - 1 + G)
+    with G = proportional + integral / (z - 1)."""
+    generator = np.random.default_rng(seed)
+    ring = 1 * PS * generator.standard_normal(cycles)
+    detector = 0.5 * PS * generator.standard_normal(cycles)
+    errors = np.empty(cycles)
+    error = accumulated = 0.0
+    for k in range(cycles):
+        errors[k] = error
+        seen = error + detector[k]
+        correction = proportional * seen + accumulated
+        accumulated += integral * seen
+        error += ring[k] - correction
+    run = synthetic_run(cycles=cycles)
+    return dataclasses.replace(run, errors_s=errors, ring_s=ring, noise=frozenset({"white"}))
+
+
+def second_order_response(proportional, integral):
+    frequencies = np.linspace(1e3, REFERENCE_RATE / 2, 400_001)
+    z = np.exp(2j * math.pi * frequencies / REFERENCE_RATE)
+    gain = proportional + integral / (z - 1)
+    response = np.abs(gain / (z - 1 + gain))
+    corner = frequencies[np.flatnonzero(response < 1 / math.sqrt(2))[0]]
+    return corner, 20 * math.log10(response.max()), frequencies[np.argmax(response)]
+
+
+@pytest.mark.parametrize("proportional, integral", [(0.12, 0.01), (0.2, 0.002), (0.06, 0.004)])
+def test_closed_loop_transfer_of_a_second_order_loop(proportional, integral):
+    corner, peaking, peak = second_order_response(proportional, integral)
+    run = second_order_loop(proportional, integral)
+    measured_corner, measured_peaking, measured_peak = model.loop_response(*model.closed_loop_transfer(run))
+    assert measured_corner == pytest.approx(corner, rel=0.05)
+    assert measured_peaking == pytest.approx(peaking, abs=0.3)
+    assert measured_peak == pytest.approx(peak, abs=0.6e6)
+
+
+def test_second_order_answers_by_hand():
+    # a proportional path alone is g z^-1 / (1 - (1 - g) z^-1), flat to its -3 dB point with no peak
+    corner, peaking, _ = second_order_response(0.136, 0.0)
+    assert corner / 1e6 == pytest.approx(5.83, abs=0.01)
+    assert peaking == pytest.approx(0.0, abs=0.01)
+    assert second_order_response(0.12, 0.01)[1] > 2
+
+
+def test_closed_loop_transfer_catches_a_factor_of_two_and_a_sign():
+    run = second_order_loop(0.12, 0.01)
+    corner, peaking, _ = model.loop_response(*model.closed_loop_transfer(run))
+    frequencies, transfer = model.closed_loop_transfer(run)
+    # taking the cross-spectrum itself for H finds no -3 dB point at all
+    with pytest.raises(ValueError):
+        model.loop_response(frequencies, 1 - transfer)
+    doubled = dataclasses.replace(run, ring_s=2 * run.ring_s)
+    assert model.loop_response(*model.closed_loop_transfer(doubled))[1] != pytest.approx(peaking, abs=1)
+    faster = second_order_loop(0.24, 0.01)
+    assert model.loop_response(*model.closed_loop_transfer(faster))[0] > 1.5 * corner
+
+
+def test_closed_loop_transfer_of_the_model_loop(typical):
+    # the model's own loop at gear 1/64 peaks as the design review found it, and less at 1/1024
+    fast = simulate(dataclasses.replace(typical, tracking_gear=3), 16, 60_000, start_error_s=0.0, seed=2)
+    slow = simulate(typical, 16, 60_000, start_error_s=0.0, seed=2)
+    _, fast_peaking, _ = model.loop_response(*model.closed_loop_transfer(fast))
+    corner, slow_peaking, _ = model.loop_response(*model.closed_loop_transfer(slow))
+    assert fast_peaking > 8 and slow_peaking < 4
+    assert 3e6 < corner < 10e6
+
+
+def test_closed_loop_transfer_fails_on_bad_input(typical):
+    run = second_order_loop(0.12, 0.01, cycles=20_000)
+    with pytest.raises(ValueError):
+        model.closed_loop_transfer(dataclasses.replace(run, ring_s=np.zeros(0)))
+    with pytest.raises(ValueError):
+        model.closed_loop_transfer(dataclasses.replace(run, noise=frozenset()))
+    with pytest.raises(ValueError):
+        model.closed_loop_transfer(run, settle=19_000)
+    garbled = run.errors_s.copy()
+    garbled[5000] = np.nan
+    with pytest.raises(ValueError):
+        model.closed_loop_transfer(dataclasses.replace(run, errors_s=garbled))
+    with pytest.raises(ValueError):
+        model.closed_loop_transfer(dataclasses.replace(run, ring_s=np.zeros(run.errors_s.size)))
+    frequencies = np.linspace(1e5, 1e8, 100)
+    with pytest.raises(ValueError):
+        model.loop_response(frequencies, np.ones(100))
+    with pytest.raises(ValueError):
+        model.loop_response(frequencies[::-1], np.linspace(1, 0, 100))
+    with pytest.raises(ValueError):
+        model.loop_response(frequencies, np.linspace(1, 0, 99))
+
+
+def test_largest_tone_level_and_offset():
+    time = np.arange(4000) * 4e-9
+    # 1 ps peak at 4 GHz is 2 pi 4e9 1e-12 = 0.0251 rad, sidebands at -38.0 dBc
+    for offset in (8.3e6, 10e6, 47.1e6):
+        tone = 1 * PS * np.sin(2 * math.pi * offset * time + 0.3)
+        level, found = model.largest_tone(tone, 4e-9, 4e9)
+        assert level == pytest.approx(20 * math.log10(math.pi * 4e9 * 1e-12), abs=0.05)
+        assert level == pytest.approx(-38.06, abs=0.05)
+        assert found == pytest.approx(offset, abs=70e3)
+    small = 0.5 * PS * np.sin(2 * math.pi * 9e6 * time)
+    large = 1.5 * PS * np.sin(2 * math.pi * 21e6 * time)
+    for first, second in ((small, large), (large, small)):
+        level, found = model.largest_tone(first + second + 3 * PS * time / time[-1], 4e-9, 4e9)
+        assert found == pytest.approx(21e6, abs=70e3)
+        assert level == pytest.approx(20 * math.log10(math.pi * 4e9 * 1.5e-12), abs=0.05)
+    assert model.largest_tone(np.zeros(4000), 4e-9, 4e9)[0] == -math.inf
+    with pytest.raises(ValueError):
+        model.largest_tone(np.zeros(100), 4e-9, 4e9)
+    with pytest.raises(ValueError):
+        model.largest_tone(np.full(4000, np.nan), 4e-9, 4e9)
+
+
+def test_longest_equal_run():
+    early = [1, 1, 0, 0, 0, 1, 0, 0, 0, 0, 1]
+    assert model.longest_equal_run(early) == 4
+    assert model.longest_equal_run(early[::-1]) == 4
+    gears = [5, 5, 5, 5, 5, 5, 4, 4, 5, 5, 5]
+    assert model.longest_equal_run(early, gears, 5) == 3
+    assert model.longest_equal_run(early, gears, 4) == 2
+    with pytest.raises(ValueError):
+        model.longest_equal_run([])
+
+
+def test_bias_error_decays_from_the_start_and_the_wake(typical):
+    params = dataclasses.replace(typical, start_offset=0.01, wake_step=-0.004, bias_tau_s=40e-9)
+    plant = Plant(params, 16, noise=False)
+    plant.run(4e-9, 4, 50, 4, False, False, False)
+    assert plant.bias_error(plant.time) == 0.0
+    plant.run(4e-9, 4, 50, 4, False, True, False)
+    assert plant.bias_error(4e-9) == pytest.approx(0.01)
+    assert plant.bias_error(44e-9) == pytest.approx(0.01 / math.e)
+
+    # the ring runs fast by the offset at the middle of each interval
+    for _ in range(10):
+        plant.run(4e-9, 4, 50, 4, False, True, False)
+    events = plant.run(4e-9, 4, 50, 4, False, True, False)
+    expected = 4 / (frequency(params, 4, 50) * (1 + 0.01 * math.exp(-(46e-9 - 4e-9) / 40e-9)))
+    assert np.diff(events.sd_rise) == pytest.approx([expected] * 3, rel=1e-9)
+
+    # a wake replaces what is left with its own step
+    plant.run(4e-9, 4, 50, 4, False, False, False)
+    plant.run(4e-9, 4, 50, 4, False, True, False)
+    assert plant.bias_error(plant.time - 4e-9) == pytest.approx(-0.004)
+    slow = Plant(dataclasses.replace(params, start_offset=-0.01), 16, noise=False)
+    slow.run(4e-9, 4, 50, 4, False, True, False)
+    assert slow.bias_error(0.0) == pytest.approx(-0.01)
+
+    for name, value in (("bias_tau_s", 0.0), ("bias_tau_s", -1.0), ("start_offset", math.nan),
+                        ("wake_step", 0.7), ("tracking_gear", 6), ("tracking_gear", 0)):
+        with pytest.raises(ValueError):
+            dataclasses.replace(typical, **{name: value})
+
+
+def test_plant_steps_at_each_clk_sd_edge(typical):
+    # stopping at every clk_sd edge gives the same edges as one run when the code holds
+    whole = Plant(typical, 16, noise=False)
+    whole.run(4e-9, 4, 50, 4, False, True, True)
+    expected = whole.run(8e-9, 4, 50, 4, False, True, True)
+    stepped = Plant(typical, 16, noise=False)
+    stepped.run(4e-9, 4, 50, 4, False, True, True)
+    rises, falls = [], []
+    while stepped.time < 12e-9 - 1e-15:
+        events = stepped.run(12e-9 - stepped.time, 4, 50, 4, False, True, True, stop_at_sd=True)
+        assert len(events.sd_rise) <= 1
+        rises += events.sd_rise
+        falls += events.fb_fall
+    assert rises == pytest.approx(expected.sd_rise, abs=1e-16)
+    assert falls == pytest.approx(expected.fb_fall, abs=1e-16)
+
+    # a code that changes at an edge moves only the edges after it
+    changed = Plant(typical, 16, noise=False)
+    changed.run(4e-9, 4, 50, 4, False, True, True)
+    first = changed.run(8e-9, 4, 50, 4, False, True, True, stop_at_sd=True)
+    later = changed.run(12e-9 - changed.time, 4, 60, 4, False, True, True, stop_at_sd=True)
+    assert first.sd_rise[0] == pytest.approx(expected.sd_rise[0], abs=1e-16)
+    assert later.sd_rise[0] - first.sd_rise[0] == pytest.approx(4 / frequency(typical, 4, 60), rel=1e-9)

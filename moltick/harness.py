@@ -32,7 +32,9 @@ SETTLE_CYCLES = 20
 RESET_CYCLES = 4
 STOP_MARGIN_CYCLES = 20
 PROBE_RUNS = (3, 12)              # shortest and longest run of equal decisions in the latency probe
-PROBE_EARLY_DELAY_S = 50e-12      # where a probe decision is latched when the PFD gives none
+PROBE_EARLY_DELAY_S = 50e-12      # where a probe decision is latched, after the reference edge
+ACC_FRACTION_BITS = 10
+FINE_PIPELINE_SD = 2              # clk_sd edges from the accumulator to the fine code
 
 JOBS_VARIABLE = "MOLTICK_HARNESS_JOBS"
 RESULTS_VARIABLE = "MOLTICK_HARNESS_RESULTS"
@@ -426,7 +428,7 @@ def judge(case, record):
             misses.append(f"lock lost at {times[drop] * 1e6:.3f} us")
     if expect.get("latency"):
         try:
-            latency_of(record)
+            latency_of(record, case.divide)
         except HarnessError as error:
             misses.append(str(error))
     return misses
@@ -438,12 +440,23 @@ def cold_start_seconds(record, since):
                settle_time(record["time_s"], record["phase_error_s"], since))
 
 
-def latency_of(record):
+def latency_of(record, divide):
+    """Latency in reference cycles from a probe decision to the fine code, and its gain per decision.
+
+    At the tracking gear a decision moves the accumulator by 1/1024 of a unit, far below the
+    sigma-delta's own noise on the fine code, so we fit the accumulator's period means and add the
+    two clk_sd edges from the accumulator to the fine code (4 ring cycles each)."""
+    missing = {"probe", "early_offset_s", "early", "acc_mean", "period_s"} - set(record)
+    if missing:
+        raise HarnessError(f"the record holds no {', '.join(sorted(missing))}")
     probe = np.asarray(record["probe"], dtype=bool)
     if probe.sum() < 50:
         raise HarnessError(f"the latency probe ran {probe.sum()} cycles")
-    return fit_latency(np.asarray(record["early_offset_s"])[probe], np.asarray(record["early"])[probe],
-                       np.asarray(record["fine_mean"])[probe], record["period_s"])
+    if divide not in DIVIDES:
+        raise HarnessError(f"divide {divide} is not one of {DIVIDES}")
+    latency, gain = fit_latency(np.asarray(record["early_offset_s"])[probe], np.asarray(record["early"])[probe],
+                                np.asarray(record["acc_mean"])[probe], record["period_s"])
+    return latency + FINE_PIPELINE_SD * 4 / divide, gain
 
 
 # Running jobs on Verilator
@@ -587,6 +600,9 @@ class _Driver:
     def fine_count(self):
         return int(self.dut.fine.value).bit_count()
 
+    def accumulator(self):
+        return int(self.dut.integral.acc.value)
+
     async def run(self, case, params):
         from moltick import model
         dut = self.dut
@@ -609,7 +625,7 @@ class _Driver:
         bus = []                     # pending APB accesses: (event, is_read)
         phase = "idle"
         access = None
-        record = {key: [] for key in ("time_s", "phase_error_s", "fine_mean", "band", "weight", "div_n",
+        record = {key: [] for key in ("time_s", "phase_error_s", "fine_mean", "acc_mean", "band", "weight", "div_n",
                                       "pfd_en", "hdr_off", "cnt_rst_n", "locked", "fail", "early",
                                       "early_offset_s", "probe")}
         record.update(reads=[], marks={}, period_s=period_s, name=case.name)
@@ -620,8 +636,8 @@ class _Driver:
         ramp = (0, 0)                # cycles of the running drift ramp: first, last
         probe_left, probe_value, probe_run = 0, 1, 0
         pfd_was_on = False
-        fine_area, segment_start, fine_value = 0, start_ps, 0.0
-        count, sd_rose = self.fine_count(), None
+        fine_area, acc_area, segment_start = 0, 0, start_ps
+        count, accumulator, sd_rose = self.fine_count(), self.accumulator(), None
         handles = {name: getattr(dut, name) for name in ("clk_ref", "clk_fb", "clk_sd", "early", "psel",
                                                           "penable", "pwrite", "paddr", "pwdata")}
         sd_high_since = None
@@ -629,6 +645,27 @@ class _Driver:
 
         def stamp(seconds, edge):
             return max(edge + 1, start_ps + int(round(seconds * 1e12)))
+
+        # fine changes only on a rising clk_sd edge, so it is read once after each
+        def settle_fine():
+            nonlocal fine_area, acc_area, count, accumulator, segment_start, sd_rose
+            if sd_rose is not None:
+                fine_area += count * (sd_rose - segment_start)
+                acc_area += accumulator * (sd_rose - segment_start)
+                count, accumulator, segment_start, sd_rose = (self.fine_count(), self.accumulator(),
+                                                              sd_rose, None)
+
+        async def drain(limit_ps, inclusive):
+            """Apply the queued edges before limit_ps, or up to it when inclusive."""
+            nonlocal sd_rose
+            queue.sort()
+            while queue and (queue[0][0] <= limit_ps if inclusive else queue[0][0] < limit_ps):
+                time_ps, _, signal, value = queue.pop(0)
+                await self.wait_until(time_ps)
+                settle_fine()
+                handles[signal].value = value
+                if signal == "clk_sd" and value == 1:
+                    sd_rose = time_ps
         settled_at = None
         finishing = None
 
@@ -637,28 +674,15 @@ class _Driver:
             edge = start_ps + cycle * period_ps
 
             # plant edges up to this reference edge
-            # fine changes only on a rising clk_sd edge, so it is read once after each
-            queue.sort()
-            while queue and queue[0][0] < edge:
-                time_ps, _, signal, value = queue.pop(0)
-                await self.wait_until(time_ps)
-                if sd_rose is not None:
-                    fine_area += count * (sd_rose - segment_start)
-                    count, segment_start, sd_rose = self.fine_count(), sd_rose, None
-                handles[signal].value = value
-                if signal == "clk_sd" and value == 1:
-                    sd_rose = time_ps
+            await drain(edge, False)
             await self.wait_until(edge)
-            if sd_rose is not None:
-                fine_area += count * (sd_rose - segment_start)
-                count, segment_start, sd_rose = self.fine_count(), sd_rose, None
+            settle_fine()
             fine_area += count * (edge - segment_start)
+            acc_area += accumulator * (edge - segment_start)
             if cycle > 0:
-                fine_value = fine_area / period_ps
-                record["fine_mean"].append(fine_value)
-            else:
-                fine_value = float(count)
-            fine_area, segment_start = 0, edge
+                record["fine_mean"].append(fine_area / period_ps)
+                record["acc_mean"].append(acc_area / period_ps / 2 ** ACC_FRACTION_BITS)
+            fine_area, acc_area, segment_start = 0, 0, edge
 
             # APB access phase completes on this edge
             if phase == "access":
@@ -724,72 +748,9 @@ class _Driver:
                 share = min(1.0, (cycle - ramp[0] + 1) / (ramp[1] - ramp[0]))
                 plant.drift_c = drift_from + (drift_to - drift_from) * share
 
-            # plant over the coming reference period
-            divide = 12 + 2 * outputs["div_n"]
-            if divide != plant.divide:
-                plant.divide = divide
-            fine_in = min(max(fine_value, 0.0), float(FINE_UNITS))
-            controls = (outputs["band"], fine_in, outputs["weight"])
-            switches = (not outputs["hdr_off"], bool(outputs["cnt_rst_n"]))
-            pfd_on = bool(outputs["pfd_en"])
-
-            # pfd_en rises just after this reference edge, so the PFD must not see the edge itself.
-            # We run the plant for a picosecond with the PFD still off, then for the rest.
-            if pfd_on and not pfd_was_on:
-                events_out = plant.run(1e-12, *controls, False, *switches)
-                rest = plant.run(period_s - 1e-12, *controls, True, *switches)
-                for name in ("fb_rise", "fb_fall", "sd_rise", "early", "phase_error_s"):
-                    getattr(events_out, name).extend(getattr(rest, name))
-            else:
-                events_out = plant.run(period_s, *controls, pfd_on, *switches)
-            pfd_was_on = pfd_on
-            errors = list(events_out.phase_error_s)
-            record["phase_error_s"].append(errors[0] if errors else math.nan)
-
-            early = list(events_out.early)
-            probing = probe_left > 0
-            if probing:
-                if probe_run == 0:
-                    probe_value = 1 - probe_value
-                    probe_run = int(rng.integers(PROBE_RUNS[0], PROBE_RUNS[1] + 1))
-                probe_run -= 1
-                probe_left -= 1
-                latch = early[0][0] if early else time_s + PROBE_EARLY_DELAY_S
-                early = [(latch, probe_value)]
-            record["probe"].append(probing)
-            if early:
-                record["early"].append(int(early[-1][1]))
-                record["early_offset_s"].append(early[-1][0] - time_s)
-            else:
-                record["early"].append(-1)
-                record["early_offset_s"].append(math.nan)
-
+            # APB phases change at the falling reference edge
             # ties go by cycle, then bus and clk_ref, plant clocks, early
             order = cycle * 4
-            for seconds in events_out.fb_rise:
-                queue.append((stamp(seconds, edge), order + 1, "clk_fb", 1))
-            for seconds in events_out.fb_fall:
-                queue.append((stamp(seconds, edge), order + 1, "clk_fb", 0))
-            for seconds, value in early:
-                queue.append((stamp(seconds, edge), order + 2, "early", int(value)))
-            rises = [stamp(seconds, edge) for seconds in events_out.sd_rise]
-            if rises:
-                # a fall still waiting from the last period moves before the first new rise
-                for index, item in enumerate(queue):
-                    if item[2] == "clk_sd" and item[3] == 0 and item[0] >= rises[0]:
-                        queue[index] = (max(edge + 1, (sd_high_since + rises[0]) // 2), item[1], "clk_sd", 0)
-                for index, rise in enumerate(rises):
-                    if index + 1 < len(rises):
-                        half = (rises[index + 1] - rise) // 2
-                    elif index > 0:
-                        half = (rise - rises[index - 1]) // 2
-                    else:
-                        half = period_ps // 8         # half a clk_sd period at 4 GHz
-                    queue.append((rise, order + 1, "clk_sd", 1))
-                    queue.append((rise + max(1, half), order + 1, "clk_sd", 0))
-                sd_high_since = rises[-1]
-
-            # APB phases change at the falling reference edge
             half_edge = edge + period_ps // 2
             queue.append((half_edge, order, "clk_ref", 0))
             if phase == "setup":
@@ -807,6 +768,72 @@ class _Driver:
             else:
                 queue.append((half_edge, order, "psel", 0))
                 queue.append((half_edge, order, "penable", 0))
+
+            # plant over the coming reference period, stopped at every clk_sd edge so that each
+            # piece runs at the fine code that the logic set on the edge before it
+            divide = 12 + 2 * outputs["div_n"]
+            if divide != plant.divide:
+                plant.divide = divide
+            band, weight = outputs["band"], outputs["weight"]
+            switches = (not outputs["hdr_off"], bool(outputs["cnt_rst_n"]))
+            pfd_on = bool(outputs["pfd_en"])
+            period_end = (cycle + 1) * period_s
+
+            probing = probe_left > 0
+            if probing:
+                if probe_run == 0:
+                    probe_value = 1 - probe_value
+                    probe_run = int(rng.integers(PROBE_RUNS[0], PROBE_RUNS[1] + 1))
+                probe_run -= 1
+                probe_left -= 1
+                queue.append((stamp(time_s + PROBE_EARLY_DELAY_S, edge), order + 2, "early", probe_value))
+            record["probe"].append(probing)
+
+            # pfd_en rises just after this reference edge, so the PFD must not see the edge itself.
+            # We run the plant for a picosecond with the PFD still off, then for the rest.
+            errors, early = [], []
+            first_piece = pfd_on and not pfd_was_on
+            while plant.time < period_end - 1e-15:
+                span = 1e-12 if first_piece else period_end - plant.time
+                piece = plant.run(span, band, float(count), weight, pfd_on and not first_piece, *switches,
+                                  stop_at_sd=True)
+                first_piece = False
+                errors += piece.phase_error_s
+                early += piece.early
+                for seconds in piece.fb_rise:
+                    queue.append((stamp(seconds, edge), order + 1, "clk_fb", 1))
+                for seconds in piece.fb_fall:
+                    queue.append((stamp(seconds, edge), order + 1, "clk_fb", 0))
+                if not probing:
+                    for seconds, value in piece.early:
+                        queue.append((stamp(seconds, edge), order + 2, "early", int(value)))
+                if not piece.sd_rise:
+                    continue
+
+                # clk_sd rises, after a fall still waiting from the last rise
+                rise = stamp(piece.sd_rise[0], edge)
+                for index, item in enumerate(queue):
+                    if item[2] == "clk_sd" and item[3] == 0 and item[0] >= rise:
+                        queue[index] = (max(edge + 1, (sd_high_since + rise) // 2), item[1], "clk_sd", 0)
+                half = (rise - sd_high_since) // 2 if sd_high_since is not None else period_ps // 8
+                queue.append((rise, order + 1, "clk_sd", 1))
+                queue.append((rise + max(1, min(half, period_ps // 2)), order + 1, "clk_sd", 0))
+                sd_high_since = rise
+                await drain(rise, True)
+                await self.read_only_phase()
+                settle_fine()
+            pfd_was_on = pfd_on
+            record["phase_error_s"].append(errors[0] if errors else math.nan)
+            if probing:
+                latch = time_s + PROBE_EARLY_DELAY_S
+                record["early"].append(probe_value)
+                record["early_offset_s"].append(latch - time_s)
+            elif early:
+                record["early"].append(int(early[-1][1]))
+                record["early_offset_s"].append(early[-1][0] - time_s)
+            else:
+                record["early"].append(-1)
+                record["early_offset_s"].append(math.nan)
 
             # end of the run: the final reads, then stop
             if finishing is None:
@@ -837,7 +864,7 @@ class _Driver:
         record["codes"] = codes
         record["unfired"] = [event.name or event.action for event in events[max(next_event, first_case_event):]]
         record["prop_table"] = prop_table
-        arrays = ("time_s", "phase_error_s", "fine_mean", "band", "weight", "div_n", "pfd_en", "hdr_off",
+        arrays = ("time_s", "phase_error_s", "fine_mean", "acc_mean", "band", "weight", "div_n", "pfd_en", "hdr_off",
                   "cnt_rst_n", "locked", "fail", "early", "early_offset_s", "probe")
         size = min(len(record[key]) for key in arrays)
         for key in arrays:

@@ -67,7 +67,7 @@ def main():
             print(f"    {miss}", file=sys.stderr)
         if any(event.action == "probe" for event in case.events) and not record.get("error"):
             try:
-                latencies.append(harness.latency_of(record)[0])
+                latencies.append(harness.latency_of(record, case.divide)[0])
             except harness.HarnessError as error:
                 print(f"    no latency: {error}", file=sys.stderr)
 

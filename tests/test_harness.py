@@ -289,6 +289,43 @@ def test_judge_reports_each_miss():
 
 def test_latency_needs_the_probe():
     record = {"probe": np.zeros(100, dtype=bool), "early_offset_s": np.zeros(100), "early": np.zeros(100),
-              "fine_mean": np.zeros(100), "period_s": PERIOD}
+              "fine_mean": np.zeros(100), "acc_mean": np.zeros(100), "period_s": PERIOD}
     with pytest.raises(HarnessError):
-        harness.latency_of(record)
+        harness.latency_of(record, 16)
+
+
+def probe_record(latency, cycles=600, seed=4):
+    """A probe of runs of 3 to 12 equal decisions whose accumulator moves 1/1024 a decision."""
+    generator = np.random.default_rng(seed)
+    early, value = [], 1
+    while len(early) < cycles:
+        value = 1 - value
+        early += [value] * int(generator.integers(3, 13))
+    early = np.array(early[:cycles], dtype=float)
+    offsets = np.full(cycles, 50e-12)
+    accumulator = 64 + harness._response(offsets, 2 * early - 1, PERIOD, latency) / 1024
+    fine = np.round(accumulator + generator.uniform(-0.5, 0.5, cycles))
+    return {"probe": np.ones(cycles, dtype=bool), "early_offset_s": offsets, "early": early,
+            "fine_mean": fine, "acc_mean": accumulator, "period_s": PERIOD}
+
+
+def test_latency_from_the_accumulator_plus_the_fine_pipeline():
+    # two clk_sd edges of 4 ring cycles each follow the accumulator: 0.5 cycles at N = 16, 0.4 at 20
+    for latency, divide, expected in ((1.13, 16, 1.63), (1.25, 20, 1.65), (0.83, 12, 1.5)):
+        measured, gain = harness.latency_of(probe_record(latency), divide)
+        assert measured == pytest.approx(expected, abs=0.011)
+        assert gain == pytest.approx(1 / 1024, rel=0.01)
+
+
+def test_latency_fails_on_garbled_probes():
+    record = probe_record(1.13)
+    with pytest.raises(HarnessError):
+        harness.latency_of({key: value for key, value in record.items() if key != "acc_mean"}, 16)
+    backwards = dict(record, acc_mean=128 - record["acc_mean"])
+    with pytest.raises(HarnessError):
+        harness.latency_of(backwards, 16)
+    with pytest.raises(HarnessError):
+        harness.latency_of(record, 15)
+    garbled = dict(record, acc_mean=np.where(np.arange(600) == 300, np.nan, record["acc_mean"]))
+    with pytest.raises(HarnessError):
+        harness.latency_of(garbled, 16)

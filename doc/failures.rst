@@ -445,3 +445,16 @@ Zero points landed on one side
 Arbiter runs failed at ss_hot with doubled wires
    The history edge arrived before the PFD had left reset. It moved to 0.6 ns, and the inputs are
    held for 2 ns, as in the loop.
+
+Logic sequences
+---------------
+
+Lock lost after a wake with a decaying step
+   The logic bench's wake from a long standby at N = 12, with the ring 0.4% fast at wake and the
+   step decaying with 9 us, relocks in 0.44 us and loses the lock 1.2 us later with the phase
+   error within 5 ps (case ``wake_long_standby``, Verilator around the model at typical). The
+   integral path follows the decay with long runs of equal decisions. At the 32nd the gear rises
+   from 1/1024 to 1/256, but the lock detector counts the same run on, and its 64-decision loss
+   of lock ends TRACK 32 decisions later, before 1/256 has moved the fine code 0.13 LSB. The case
+   stays as a listed miss. Restarting the count at the gear change, or a longer count at the
+   tracking gear, are the two fixes in view; neither is tried yet.

@@ -35,6 +35,7 @@ PROBE_RUNS = (3, 12)              # shortest and longest run of equal decisions 
 PROBE_EARLY_DELAY_S = 50e-12      # where a probe decision is latched, after the reference edge
 ACC_FRACTION_BITS = 10
 FINE_PIPELINE_SD = 2              # clk_sd edges from the accumulator to the fine code
+PROBE_SETTLE = 100                # probe cycles left out of the fit while a raised gear steps back
 
 JOBS_VARIABLE = "MOLTICK_HARNESS_JOBS"
 RESULTS_VARIABLE = "MOLTICK_HARNESS_RESULTS"
@@ -445,13 +446,16 @@ def latency_of(record, divide):
 
     At the tracking gear a decision moves the accumulator by 1/1024 of a unit, far below the
     sigma-delta's own noise on the fine code, so we fit the accumulator's period means and add the
-    two clk_sd edges from the accumulator to the fine code (4 ring cycles each)."""
+    two clk_sd edges from the accumulator to the fine code (4 ring cycles each). The first cycles of
+    the probe are left out, because a gear raised just before it takes 8 changes to step back."""
     missing = {"probe", "early_offset_s", "early", "acc_mean", "period_s"} - set(record)
     if missing:
         raise HarnessError(f"the record holds no {', '.join(sorted(missing))}")
     probe = np.asarray(record["probe"], dtype=bool)
+    probe[np.flatnonzero(probe)[:PROBE_SETTLE]] = False
     if probe.sum() < 50:
-        raise HarnessError(f"the latency probe ran {probe.sum()} cycles")
+        raise HarnessError(f"the latency probe ran {probe.sum() + PROBE_SETTLE} cycles, "
+                           f"{PROBE_SETTLE + 50} needed")
     if divide not in DIVIDES:
         raise HarnessError(f"divide {divide} is not one of {DIVIDES}")
     latency, gain = fit_latency(np.asarray(record["early_offset_s"])[probe], np.asarray(record["early"])[probe],

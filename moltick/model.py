@@ -499,6 +499,7 @@ class Run:
     reference_period_s: float
     noise: frozenset
     ring_s: np.ndarray = field(default_factory=lambda: np.zeros(0))  # feedback edge's shift by ring noise
+    acc_mean: np.ndarray = field(default_factory=lambda: np.zeros(0))  # accumulator's mean over each cycle
 
 
 class Integral:
@@ -561,7 +562,7 @@ def fine_pattern(segments, mean_code, lsb, divide, first):
 
 
 def simulate(params, divide, cycles, start_error_s=100e-12, gear=None, preset=None, band=None,
-             weight=None, noise=True, seed=1, relock=False, drift_c=0.0, start_s=None):
+             weight=None, noise=True, seed=1, relock=False, drift_c=0.0, start_s=None, decisions=None):
     """Phase error and fine code per reference cycle, with the PFD on and the counter running.
 
     The reference rises at k T. Edge k of the feedback comes N ring cycles after edge k-1, at
@@ -569,7 +570,8 @@ def simulate(params, divide, cycles, start_error_s=100e-12, gear=None, preset=No
     proportional pulse and the kick that followed edge k-1, plus the ring's own noise. Given
     start_s, the time of the first reference edge since the ring's cold start, the ring also
     follows its settling table. The run starts at the tracking gear unless gear is given, and
-    relock selects the 2-change rule.
+    relock selects the 2-change rule. decisions, one a cycle, take the arbiter's place in the
+    integral path, as the latency probe drives early.
     """
     if divide % 2 or not 12 <= divide <= 20:
         raise ValueError(f"divide {divide} is not one of 12 to 20 in steps of 2")
@@ -577,6 +579,10 @@ def simulate(params, divide, cycles, start_error_s=100e-12, gear=None, preset=No
         gear = params.tracking_gear
     if cycles < 1 or gear not in range(GEARS):
         raise ValueError(f"cycles must be positive and gear 0 to {GEARS - 1}")
+    if decisions is not None:
+        decisions = np.asarray(decisions)
+        if decisions.shape != (cycles,) or not np.all(np.isin(decisions, (0, 1))):
+            raise ValueError("decisions must hold one 0 or 1 a cycle")
     if band is None or preset is None:
         found_band, found_fine = operating_point(params, divide)
         band = found_band if band is None else band
@@ -603,10 +609,12 @@ def simulate(params, divide, cycles, start_error_s=100e-12, gear=None, preset=No
     lsb = fine_step(params, band, preset)
 
     integral = Integral(preset, gear, 2 if relock else 8, params.tracking_gear)
-    decisions = deque()
+    pending = deque()
     delay = params.latency_cycles * divide
     code = integral.code()
-    sd_edge = 0
+    # clk_sd edges fall where the decision lands, so the latency reaches the code unrounded, to
+    # the ring cycle. The real phase between the counter and the div2 stages is set at power-up.
+    sd_edge = math.ceil(delay - 1e-9) % RING_CYCLES_PER_SD
 
     errors = np.empty(cycles)
     accumulator = np.empty(cycles)
@@ -616,6 +624,7 @@ def simulate(params, divide, cycles, start_error_s=100e-12, gear=None, preset=No
     pulses = np.empty(cycles)
     pattern = np.empty(cycles, dtype=complex)
     ring_shift = np.empty(cycles)
+    acc_mean = np.empty(cycles)
 
     error = start_error_s
     for k in range(cycles):
@@ -630,24 +639,28 @@ def simulate(params, divide, cycles, start_error_s=100e-12, gear=None, preset=No
         pulses[k] = pulse_advance(params, weight, width, seen > 0)
 
         # integral path, the decision arriving after the latency
-        decisions.append((k * divide + delay, early[k]))
+        pending.append((k * divide + delay, early[k] if decisions is None else bool(decisions[k])))
 
         # fine code over ring cycles kN to (k+1)N, changing at each clk_sd edge
         first = k * divide
         last = first + divide
         position = first
         segments = []
+        held = 0.0
         while sd_edge < last:
             if sd_edge > position:
                 segments.append((position, sd_edge, code))
+                held += (sd_edge - position) * integral.accumulator
             position = sd_edge
-            while decisions and decisions[0][0] <= sd_edge:
-                integral.decide(decisions.popleft()[1])
+            while pending and pending[0][0] <= sd_edge:
+                integral.decide(pending.popleft()[1])
             code = integral.code()
             sd_edge += RING_CYCLES_PER_SD
         segments.append((position, last, code))
+        held += (last - position) * integral.accumulator
         mean_code = sum((stop - begin) * value for begin, stop, value in segments) / divide
         fine[k] = mean_code
+        acc_mean[k] = held / divide / (1 << FRACTION_BITS)
 
         pattern[k] = fine_pattern(segments, mean_code, lsb, divide, first)
 
@@ -658,7 +671,8 @@ def simulate(params, divide, cycles, start_error_s=100e-12, gear=None, preset=No
 
     return Run(errors_s=errors, codes=accumulator, fine=fine, early=early, gear=gears,
                pulse_s=pulses, pattern=pattern, band=band, weight=weight, divide=divide, lsb=lsb,
-               kick_s=params.kick_s, reference_period_s=period, noise=frozenset(sources), ring_s=ring_shift)
+               kick_s=params.kick_s, reference_period_s=period, noise=frozenset(sources), ring_s=ring_shift,
+               acc_mean=acc_mean)
 
 
 # Figures

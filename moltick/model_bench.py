@@ -11,6 +11,7 @@ import numpy as np
 from moltick import harness, loop, model, osc, pfd_prop, ring_noise
 
 DIVIDES = (12, 14, 16, 18, 20)
+MEASURED_DIVIDES = (12, 16, 20)    # the detector is run at these and interpolated between them
 DESIGN_DIVIDE = 16
 DRIFT_C = 20.0
 TEMPERATURE_RANGE = (-40.0, 125.0)
@@ -19,6 +20,9 @@ SPUR_CYCLES = 6_000
 SEED = 1
 BANDWIDTH_LIMITS = (3.0, 10.0)
 TUNING_CODES = (0, 128)            # 1/f is linear in the added capacitance
+PROBE_CYCLES = 1100                 # the harness leaves the first 100 out
+PROBE_RUNS = (3, 12)               # as the harness's latency probe
+DETECTOR_SCALARS = ("kick_s", "reset_pulse_s", "dead_zone_s")
 
 
 def drift_directions(temperature):
@@ -27,21 +31,11 @@ def drift_directions(temperature):
     return [drift for drift in (DRIFT_C, -DRIFT_C) if low <= temperature + drift <= high]
 
 
-def scaled_for(params, divide, shift_hz):
-    """Parameters with the proportional shifts moved to the frequency of this N.
-
-    A unit's capacitance is fixed while the node's falls as 1/f, so the shift grows in proportion
-    to f. The shifts were measured at shift_hz.
-    """
-    ratio = divide / params.reference_period_s / shift_hz
-    return dataclasses.replace(params, up_shift=params.up_shift * ratio, dn_shift=params.dn_shift * ratio)
-
-
-def detector_values(env, band, fine, weights, weight=None, settling=False):
-    detector = pfd_prop.model_detector(env, band, fine, divide=DESIGN_DIVIDE, weights=weights, weight=weight)
+def detector_values(env, band, fine, weights, weight=None, settling=False, divide=DESIGN_DIVIDE):
+    detector = pfd_prop.model_detector(env, band, fine, divide=divide, weights=weights, weight=weight)
     names = ("up_shift", "dn_shift", "kick_s", "reset_pulse_s", "dead_zone_s",
              "up_widths_s", "up_scale", "dn_widths_s", "dn_scale") + (("settling_s", "settling") if settling else ())
-    print("pulse tables: " + ", ".join(
+    print(f"pulse tables at N = {divide}: " + ", ".join(
         f"{side} " + " ".join(f"{width * 1e12:.1f} ps x{scale:.3f}"
                               for width, scale in zip(detector[f"{side}_widths_s"], detector[f"{side}_scale"]))
         for side in ("up", "dn")), file=sys.stderr)
@@ -51,19 +45,73 @@ def detector_values(env, band, fine, weights, weight=None, settling=False):
     return {name: detector[name] for name in names}
 
 
+def interpolated(low, high, share):
+    """Detector values a share of the way from low to high.
+
+    Shifts and scalars are linear in the share. The pulse tables are taken onto the widths of
+    both, each held beyond its own ends as the model holds it, and their scales interpolated."""
+    values = {name: (1 - share) * np.asarray(low[name]) + share * np.asarray(high[name])
+              for name in ("up_shift", "dn_shift")}
+    for name in DETECTOR_SCALARS:
+        values[name] = (1 - share) * low[name] + share * high[name]
+    for side in ("up", "dn"):
+        widths = np.union1d(low[f"{side}_widths_s"], high[f"{side}_widths_s"])
+        scales = [np.interp(widths, source[f"{side}_widths_s"], source[f"{side}_scale"]) for source in (low, high)]
+        values[f"{side}_widths_s"] = widths
+        values[f"{side}_scale"] = (1 - share) * scales[0] + share * scales[1]
+    return values
+
+
+def detector_by_divide(measured):
+    """Detector values at every N from those measured at MEASURED_DIVIDES, linear in N between them."""
+    if sorted(measured) != sorted(MEASURED_DIVIDES):
+        raise ValueError(f"the detector must be measured at N = {MEASURED_DIVIDES}, not {sorted(measured)}")
+    values = {}
+    for divide in DIVIDES:
+        if divide in measured:
+            values[divide] = measured[divide]
+            continue
+        low = max(known for known in MEASURED_DIVIDES if known < divide)
+        high = min(known for known in MEASURED_DIVIDES if known > divide)
+        values[divide] = interpolated(measured[low], measured[high], (divide - low) / (high - low))
+    return values
+
+
+def held_weights(params):
+    """The weights the logic applies at each N, and those that each measured N must hold so that
+    the N beside it can be interpolated."""
+    applied = {divide: params.prop_table[model.operating_point(params, divide)[0] >> 2] for divide in DIVIDES}
+    holds = {}
+    for divide in MEASURED_DIVIDES:
+        near = [other for other in DIVIDES if abs(other - divide) <= 2]
+        holds[divide] = tuple(sorted({applied[other] for other in near}))
+    return applied, holds
+
+
 def corner_parameters(env):
-    """Model parameters from the block runs at this corner, and the operating point at 4.0 GHz."""
+    """Model parameters at each N from the block runs at this corner, and the 4.0 GHz operating point.
+
+    The ring's tuning, drift, noise and restart are measured once. The detector is measured at
+    N = 12, 16 and 20, each at its own operating point and with the weight the logic applies there,
+    and interpolated for N = 14 and 18."""
     band, fine, lsb = osc.operating_point(env)
     print(f"operating point band {band} fine {fine:.3f} lsb {lsb * 100:.4f}%", file=sys.stderr)
     tuning = osc.model_tuning(env, codes=TUNING_CODES)
     levels = ring_noise.model_noise(env, band, fine)
-    params = model.Parameters(tuning_codes=tuning["tuning_codes"], tuning_hz=tuning["tuning_hz"],
-                              drift_per_c=osc.model_drift(env, band, fine),
-                              restart_s=ring_noise.model_restart(env, band, fine),
-                              white_dbc_hz=levels["white_dbc_hz"],
-                              flicker_corner_hz=levels["flicker_corner_hz"],
-                              **detector_values(env, band, fine, model.Parameters.prop_table))
-    return params, band, fine
+    ring = model.Parameters(tuning_codes=tuning["tuning_codes"], tuning_hz=tuning["tuning_hz"],
+                            drift_per_c=osc.model_drift(env, band, fine),
+                            restart_s=ring_noise.model_restart(env, band, fine),
+                            white_dbc_hz=levels["white_dbc_hz"],
+                            flicker_corner_hz=levels["flicker_corner_hz"],
+                            up_shift=np.zeros(8), dn_shift=np.zeros(8))
+    applied, holds = held_weights(ring)
+    measured = {}
+    for divide in MEASURED_DIVIDES:
+        here_band, here_fine = model.operating_point(ring, divide)
+        measured[divide] = detector_values(env, here_band, here_fine, holds[divide], applied[divide],
+                                           divide=divide)
+    by_divide = detector_by_divide(measured)
+    return {divide: dataclasses.replace(ring, **by_divide[divide]) for divide in DIVIDES}, band, fine
 
 
 def loop_parameters(env, transistor):
@@ -90,39 +138,122 @@ def worst_bandwidth(values):
     return min(values, key=lambda value: min(value / low, high / value))
 
 
-def model_figures(env, params, shift_hz):
+def worst_tone(tones):
+    """The loudest of (dBc, offset) pairs."""
+    return max(tones, key=lambda tone: tone[0])
+
+
+def largest_error(values):
+    """The value furthest from zero, sign kept."""
+    return max(values, key=abs)
+
+
+# Latency of the integral path
+
+def probe_decisions(cycles, seed):
+    """Runs of 3 to 12 equal decisions, as the harness's latency probe drives early."""
+    generator = np.random.default_rng(seed)
+    decisions, value = [], 1
+    while len(decisions) < cycles:
+        value = 1 - value
+        decisions += [value] * int(generator.integers(PROBE_RUNS[0], PROBE_RUNS[1] + 1))
+    return np.array(decisions[:cycles])
+
+
+def probe_case(divide):
+    return harness.Case(name=f"latency probe at N = {divide}", description="latency probe", divide=divide,
+                        duration_us=22.0, seed=SEED, noise=True, expect={"latency": True}, events=[
+                            harness.Event("write", "CTRL", harness.CTRL_START, at_us=0.1, name="start"),
+                            harness.Event("probe", value=PROBE_CYCLES, after_lock_us=4.0)])
+
+
+def logic_latencies(at_divides, folder):
+    """Latency in reference cycles of the logic at each N, by the harness's probe."""
+    records = harness.run_jobs([(probe_case(divide), at_divides[divide]) for divide in DIVIDES], folder)
+    latencies = {}
+    for divide, record in zip(DIVIDES, records):
+        if record.get("error"):
+            raise harness.HarnessError(f"latency probe at N = {divide}: {record['error']}")
+        latencies[divide] = harness.latency_of(record, divide)[0]
+    return latencies
+
+
+def model_latency(params, divide):
+    """Latency of the model's integral path from a decision to the fine code, by the same fit."""
+    decisions = probe_decisions(PROBE_CYCLES, SEED)
+    run = model.simulate(params, divide, PROBE_CYCLES, start_error_s=0.0, noise=False, decisions=decisions)
+    return harness.fit_latency(run.errors_s, decisions, run.acc_mean, params.reference_period_s)[0]
+
+
+def fitted_latency(params, divide, target):
+    """Parameters whose integral path shows the target latency, and what is left of the difference.
+
+    The model applies a decision at the first clk_sd edge after its latency, to the ring cycle at
+    N = 12, 16 and 20 and half the time 2 ring cycles later at N = 14 and 18, so we correct
+    latency_cycles once by what the fit shows."""
+    first = dataclasses.replace(params, latency_cycles=target)
+    corrected = first.latency_cycles + target - model_latency(first, divide)
+    if corrected < 0:
+        raise ValueError(f"no latency of the model gives {target:.2f} cycles at N = {divide}")
+    fitted = dataclasses.replace(params, latency_cycles=corrected)
+    return fitted, model_latency(fitted, divide) - target
+
+
+# Figures
+
+def divide_figures(params, divide):
+    """Figures of one N from the model's own runs: the noise run's jitter, closed-loop transfer and
+    longest run of equal decisions, and the noiseless run's spur and largest tone."""
+    band, fine = model.operating_point(params, divide)
+    noisy = model.simulate(params, divide, JITTER_CYCLES, start_error_s=0.0, noise=True, seed=SEED)
+    corner, peaking, peak = model.loop_response(*model.closed_loop_transfer(noisy))
+    quiet = model.simulate(params, divide, SPUR_CYCLES, start_error_s=0.0, noise=False, seed=SEED)
+    tone, offset = model.largest_tone(quiet.errors_s[2000:], params.reference_period_s,
+                                      model.frequency(params, band, fine))
+    settled = slice(2000, None)
+    return dict(band=band, fine=fine, weight=params.prop_table[band >> 2],
+                bandwidth=corner / 1e6, peaking=peaking, peak=peak / 1e6,
+                jitter=model.jitter_ps(noisy), spur=model.spur_dbc(quiet)["total"], tone=tone, offset=offset / 1e6,
+                run=model.longest_equal_run(noisy.early[settled]),
+                raised=float(np.mean(noisy.gear[settled] < params.tracking_gear)))
+
+
+def model_figures(env, at_divides):
     """The model rows, each the worst over the five N settings with the weight the logic applies."""
     figures = {}
-    bandwidths, spurs, jitters, relocks, starts = [], [], [], [], []
     drifts = drift_directions(float(env["temp"]))
-    at_divides = {divide: scaled_for(params, divide, shift_hz) for divide in DIVIDES}
+    latencies = logic_latencies(at_divides, env["folder"] / "probe")
     timings = harness.time_many(at_divides, DIVIDES, drifts, seed=SEED, folder=env["folder"] / "harness")
-    for divide, at_divide in at_divides.items():
-        band, fine = model.operating_point(at_divide, divide)
-        weight = at_divide.prop_table[band >> 2]
-        bandwidth = model.bandwidth_mhz(at_divide, divide, weight=weight, band=band)
-        run = model.simulate(at_divide, divide, SPUR_CYCLES, start_error_s=0.0, noise=False, seed=SEED)
-        spur = model.spur_dbc(run)["total"]
-        jitter = model.jitter_ps(model.simulate(at_divide, divide, JITTER_CYCLES, start_error_s=0.0,
-                                                noise=True, seed=SEED))
+    rows = {}
+    for divide in DIVIDES:
+        at_divides[divide], latency_error = fitted_latency(at_divides[divide], divide, latencies[divide])
+        row = divide_figures(at_divides[divide], divide)
         cold, relock_by_drift = timings[divide]
-        relock = max(relock_by_drift.values())
-        print(f"divide {divide}: band {band} fine {fine:.1f} weight {weight} bandwidth {bandwidth:.2f} MHz "
-              f"spur {spur:.1f} dBc jitter {jitter:.2f} ps cold start {cold * 1e6:.2f} us "
-              f"relock {relock * 1e9:.0f} ns", file=sys.stderr)
-        bandwidths.append(bandwidth)
-        spurs.append(spur)
-        jitters.append(jitter)
-        starts.append(cold)
-        relocks.append(relock)
-        figures[f"bandwidth_n{divide}_mhz"] = bandwidth
-    figures["bandwidth_mhz"] = worst_bandwidth(bandwidths)
-    figures["bandwidth_min_mhz"] = min(bandwidths)
-    figures["bandwidth_max_mhz"] = max(bandwidths)
-    figures["spur_dbc"] = max(spurs)
-    figures["jitter_ps"] = max(jitters)
-    figures["relock_ns"] = max(relocks) * 1e9
-    figures["cold_start_us"] = max(starts) * 1e6
+        row.update(latency=latencies[divide], latency_error=latency_error, cold=cold,
+                   relock=max(relock_by_drift.values()))
+        rows[divide] = row
+        print(f"divide {divide}: band {row['band']} fine {row['fine']:.1f} weight {row['weight']} "
+              f"bandwidth {row['bandwidth']:.2f} MHz peaking {row['peaking']:+.2f} dB at {row['peak']:.2f} MHz "
+              f"jitter {row['jitter']:.2f} ps spur {row['spur']:.1f} dBc tone {row['tone']:.1f} dBc at "
+              f"{row['offset']:.2f} MHz latency {row['latency']:.2f} cycles (model {row['latency_error']:+.3f}) "
+              f"longest run {row['run']} raised {100 * row['raised']:.1f}% cold start {row['cold'] * 1e6:.2f} us "
+              f"relock {row['relock'] * 1e9:.0f} ns", file=sys.stderr)
+        figures[f"bandwidth_n{divide}_mhz"] = row["bandwidth"]
+        figures[f"peaking_n{divide}_db"] = row["peaking"]
+        figures[f"tone_n{divide}_dbc"] = row["tone"]
+        figures[f"latency_n{divide}_cycles"] = row["latency"]
+    values = list(rows.values())
+    figures["bandwidth_mhz"] = worst_bandwidth([row["bandwidth"] for row in values])
+    figures["bandwidth_min_mhz"] = min(row["bandwidth"] for row in values)
+    figures["bandwidth_max_mhz"] = max(row["bandwidth"] for row in values)
+    figures["peaking_db"] = max(row["peaking"] for row in values)
+    figures["tone_dbc"], figures["tone_offset_mhz"] = worst_tone([(row["tone"], row["offset"]) for row in values])
+    figures["spur_dbc"] = max(row["spur"] for row in values)
+    figures["jitter_ps"] = max(row["jitter"] for row in values)
+    figures["relock_ns"] = max(row["relock"] for row in values) * 1e9
+    figures["cold_start_us"] = max(row["cold"] for row in values) * 1e6
+    figures["latency_error_cycles"] = largest_error([row["latency_error"] for row in values])
+    figures["equal_run_max"] = max(row["run"] for row in values)
     return figures
 
 
@@ -181,15 +312,14 @@ def main(argv):
     started = time.process_time()
 
     if mode == "model":
-        params, band, fine = corner_parameters(env)
-        shift_hz = model.frequency(params, band, fine)
-        figures = model_figures(env, params, shift_hz)
-        figures.update(ring_white_dbc_hz=params.white_dbc_hz,
-                       ring_flicker_corner_khz=params.flicker_corner_hz / 1e3,
-                       restart_ns=params.restart_s * 1e9)
+        at_divides, band, fine = corner_parameters(env)
+        figures = model_figures(env, at_divides)
+        design = at_divides[DESIGN_DIVIDE]
+        figures.update(ring_white_dbc_hz=design.white_dbc_hz,
+                       ring_flicker_corner_khz=design.flicker_corner_hz / 1e3,
+                       restart_ns=design.restart_s * 1e9)
         if env["corner"] == "tt":
-            figures.update(write_noise_record(env["folder"] / "phase_noise.csv",
-                                              scaled_for(params, DESIGN_DIVIDE, shift_hz)))
+            figures.update(write_noise_record(env["folder"] / "phase_noise.csv", design))
     else:
         transistor = loop.run(env)
         params = loop_parameters(env, transistor)

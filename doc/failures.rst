@@ -455,6 +455,8 @@ Lock lost after a wake with a decaying step
    error within 5 ps (case ``wake_long_standby``, Verilator around the model at typical). The
    integral path follows the decay with long runs of equal decisions. At the 32nd the gear rises
    from 1/1024 to 1/256, but the lock detector counts the same run on, and its 64-decision loss
-   of lock ends TRACK 32 decisions later, before 1/256 has moved the fine code 0.13 LSB. The case
-   stays as a listed miss. Restarting the count at the gear change, or a longer count at the
-   tracking gear, are the two fixes in view; neither is tried yet.
+   of lock ends TRACK 32 decisions later, before 1/256 has moved the fine code 0.13 LSB. On a copy
+   of the logic with that count at 96 or 127 the case keeps its lock, and with 127 the cases
+   ``tracking_noise``, ``standby_drift_20c`` and ``wake_n12_faster`` still pass. The count is left
+   at 64 here, because it also sets how soon a real loss is seen, and the case stays as a listed
+   miss. Restarting the count at the gear change is the other fix in view, not tried yet.

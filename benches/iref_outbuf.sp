@@ -33,8 +33,8 @@ Vbuf vdd_buf 0 {vdd}
 
 ** DUT
 Vmeter vdd_ref vdd_iref 0
-Xrefa en_a hdr_a vdd_iref 0 iref
-Xrefb en_b hdr_b vdd_ref 0 iref
+Xrefa en_a hdr_a ref_a vdd_iref 0 iref
+Xrefb en_b hdr_b ref_b vdd_ref 0 iref
 Xbuf in out tap vdd_buf 0 outbuf
 
 * loads: ring header drawing about 2 mA, first divider, clk_out

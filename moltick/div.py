@@ -225,6 +225,8 @@ def extremes_deck(env):
         "en": f"ren supply en {DRIVER_OHMS}\n",
         "iref_en": f"riref_en supply iref_en {DRIVER_OHMS}\n",
         "hdr_off": f"rhdr_off 0 hdr_off {DRIVER_OHMS}\n",
+        "hdr_hold": f"rhdr_hold 0 hdr_hold {DRIVER_OHMS}\n",
+        "div_rst_n": f"rdiv_rst_n supply div_rst_n {DRIVER_OHMS}\n",
     }
     for index in range(3):
         drives[f"w{index}"] = f"rw{index} supply w{index} {DRIVER_OHMS}\n"
@@ -369,6 +371,7 @@ vsupply supply 0 pwl(0 0 {SUPPLY_RAMP:.3e} {vdd})
             "vss": "",
             "clk_out": f"cload{suffix} clk_out{suffix} 0 20f\n",
             "cnt_rst_n": f"rreset{suffix} reset_src cnt_rst_n{suffix} {DRIVER_OHMS}\n",
+            "div_rst_n": f"rdiv_rst_n{suffix} supply div_rst_n{suffix} {DRIVER_OHMS}\n",
             "fb": f"xfb_load{suffix} fb{suffix} fb_load{suffix} supply 0 load\n",
             "clk_sd": f"xsd_load{suffix} clk_sd{suffix} sd_load{suffix} supply 0 load\n",
         }

@@ -73,10 +73,10 @@ def bits(value, width):
 
 def top_instance(fine_nodes, band_nodes):
     """The moltick instance with the port order of spice/moltick.sp."""
-    ports = ["ref_pin", "en", "hdr_off", "iref_en", "cnt_rst_n", "clk_out", "fb", "clk_sd", "early",
-             "n0", "n1", "n2", "w0", "w1", "w2"] + band_nodes + fine_nodes + ["supply", "0"]
-    lines = ["xtop " + " ".join(ports[:15])]
-    rest = ports[15:]
+    ports = ["ref_pin", "en", "hdr_off", "hdr_hold", "iref_en", "div_rst_n", "cnt_rst_n", "clk_out", "fb",
+             "clk_sd", "early", "n0", "n1", "n2", "w0", "w1", "w2"] + band_nodes + fine_nodes + ["supply", "0"]
+    lines = ["xtop " + " ".join(ports[:17])]
+    rest = ports[17:]
     for start in range(0, len(rest), 16):
         lines.append("+ " + " ".join(rest[start:start + 16]))
     lines[-1] += " moltick"
@@ -119,6 +119,8 @@ def static_controls(vdd, counter_reset_end=None, pfd_on=True):
     text = "\n* Static controls\n"
     text += static_input("iref_en", True)
     text += static_input("hdr_off", False)
+    text += static_input("hdr_hold", False)
+    text += static_input("div_rst_n", True)
     if pfd_on is True or pfd_on is False:
         text += static_input("en", pfd_on)
     else:

@@ -152,6 +152,8 @@ def kick_deck(env, band, fine, cells, rises, stop, tag, seed_nodes, probes):
     drives = {"r1": "", "half": "", "vdda": "", "vss": "", "early": "", "clk_out": "cload clk_out 0 20f\n",
               "iref_en": f"r_iref_en vctl iref_en {DRIVER_OHMS}\n",
               "hdr_off": f"r_hdr_off 0 hdr_off {DRIVER_OHMS}\n",
+              "hdr_hold": f"r_hdr_hold 0 hdr_hold {DRIVER_OHMS}\n",
+              "div_rst_n": f"r_div_rst_n vctl div_rst_n {DRIVER_OHMS}\n",
               "en": (f"v_en en_src 0 pwl(0 0 {ENABLE:.4e} 0 {ENABLE + 15e-12:.4e} {vdd})\n"
                      f"r_en en_src en {DRIVER_OHMS}\n")}
     for index in range(3):

@@ -39,7 +39,7 @@ TEMPERATURE_RANGE_C = (-40.0, 125.0)
 START = (8, 64)                    # settling point, mid-range at every corner
 
 ROOT = Path.cwd()
-CONTROL_NODES = ("supply", "iref_en", "hdr_off", "up", "dn", "w0", "w1", "w2")
+CONTROL_NODES = ("supply", "iref_en", "hdr_off", "hdr_hold", "up", "dn", "w0", "w1", "w2")
 
 
 class OscError(RuntimeError):
@@ -234,7 +234,7 @@ def dco_deck(env, segments, tag, seed, step, temperature=None, keep_all=0.0):
         deck += f".temp {temperature:g}\n"
     deck += spice.SHUNTS
     deck += f"\n* Supply\nvsupply supply 0 {vdd}\n\n* Controls\n"
-    static = {"iref_en": 1, "hdr_off": 0, "up": 0, "dn": 0}
+    static = {"iref_en": 1, "hdr_off": 0, "hdr_hold": 0, "up": 0, "dn": 0}
     static.update({f"w{index}": value for index, value in enumerate(bits(WEIGHT, 3))})
     for name, value in static.items():
         deck += f"r_{name} {'supply' if value else '0'} {name} {DRIVER_OHMS}\n"
@@ -245,9 +245,9 @@ def dco_deck(env, segments, tag, seed, step, temperature=None, keep_all=0.0):
     for index, name in enumerate(band_names):
         deck += line_source(name, [bits(segment.band, 4)[index] for segment in segments], times, vdd)
 
-    deck += "\n* DUT\nxiref iref_en hdr_bias supply 0 iref\n"
+    deck += "\n* DUT\nxiref iref_en hdr_bias hdr_ref supply 0 iref\n"
     deck += wrapped("xdco r1 r2 r3 up dn w0 w1 w2 " + " ".join(fine_names + band_names)
-                 + " hdr_bias hdr_off supply 0 dco")
+                 + " hdr_bias hdr_ref hdr_off hdr_hold supply 0 dco")
     deck += "\n* Loads\n"
     deck += "xout r1 clk_out tap supply 0 outbuf\ncload clk_out 0 20f\n"
     deck += "xhalf tap supply half half_b supply 0 div2\nxquarter half supply clk_sd clk_sd_b supply 0 div2\n"

@@ -331,6 +331,7 @@ def dco_deck(env, band, fine, divide, weights, counter, enable, rises, stop, tag
     deck += spice.SHUNTS
     deck += "\n* Controls\n"
     deck += control("iref_en", [(0, 1)], vdd) + control("hdr_off", [(0, 0)], vdd)
+    deck += control("hdr_hold", [(0, 0)], vdd) + control("div_rst_n", [(0, 1)], vdd)
     for index, value in enumerate(loop.bits((divide - 12) // 2, 3)):
         deck += control(f"n{index}", [(0, value)], vdd)
     for index in range(3):

@@ -92,6 +92,7 @@ vcontrol vctl 0 {vdd}
     for index, value in enumerate(bits(WEIGHT, 3)):
         deck += static_input(f"w{index}", value)
     deck += static_input("up", False) + static_input("dn", False) + static_input("iref_en", True)
+    deck += static_input("hdr_hold", False)
     if standby_until is None:
         deck += static_input("hdr_off", False)
     else:
@@ -99,10 +100,11 @@ vcontrol vctl 0 {vdd}
                  f"{standby_until + EDGE:.6e} 0)\n")
         deck += f"r_hdr_off hdr_off_src hdr_off {DRIVER_OHMS}\n"
 
-    deck += "\n* DUT\nxiref iref_en hdr_bias supply 0 iref\n"
+    deck += "\n* DUT\nxiref iref_en hdr_bias hdr_ref supply 0 iref\n"
     deck += wrapped(" ".join(["xdco", "r1", "r2", "r3", "up", "dn", "w0", "w1", "w2"]
                     + [f"fine{index}" for index in range(FINE_UNITS)]
-                    + ["band0", "band1", "band2", "band3", "hdr_bias", "hdr_off", "dco_supply", "0", "dco"]))
+                    + ["band0", "band1", "band2", "band3", "hdr_bias", "hdr_ref", "hdr_off", "hdr_hold", "dco_supply",
+                       "0", "dco"]))
     deck += "xout r1 clk_out tap supply 0 outbuf\ncload clk_out 0 20f\n"
     if dividers:
         deck += "xhalf tap supply half half_b supply 0 div2\n"

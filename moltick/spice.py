@@ -170,8 +170,8 @@ def bias_seed(env, temperature=None):
 {'' if temperature is None else f'.temp {temperature:g}'}
 vsupply supply 0 {vdd}
 vstandby standby 0 0
-xiref supply hdr_bias supply 0 iref
-xring r1 r2 r3 hdr_bias standby supply 0 ring
+xiref supply hdr_bias hdr_ref supply 0 iref
+xring r1 r2 r3 hdr_bias hdr_ref standby standby supply 0 ring
 """
     deck = f"""moltick bias operating point
 {common}vr1 r1 0 0
@@ -185,7 +185,7 @@ print all
 """
     found = operating_values(run(deck, env["folder"], tag), tag)
     seed = {"iref": {name[len("xiref."):]: value for name, value in found.items() if name.startswith("xiref.")}}
-    for name in ("hdr_bias", "xring.gate"):
+    for name in ("hdr_bias", "hdr_ref", "xring.gate", "xring.mid"):
         if name not in found:
             raise SimulationError(f"no operating point for {name} in {tag}")
         seed[name.split(".")[-1]] = found[name]
@@ -221,7 +221,9 @@ def bias_values(seed, top="", ring="xdco.xring", uic=False):
     hdr_bias, with the ring at ring below it, the filter's for a start from uic or from an
     operating point."""
     values = {f"{top}xiref.{name}": value for name, value in seed["iref"].items()}
+    values[f"{top}hdr_ref"] = seed["hdr_ref"]
     values[f"{top}hdr_bias"] = seed["start"] if uic else seed["hdr_bias"]
+    values[f"{top}{ring}.mid"] = seed["mid"]
     values[f"{top}{ring}.gate"] = seed["gate"]
     return values
 

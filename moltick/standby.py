@@ -174,7 +174,7 @@ def deck(env, band, code, tag, controls, reference, start, analysis, saved, opti
     text += spice.SHUNTS + options
 
     text += "\n* Controls\n"
-    for name, points in controls.items():
+    for name, points in {"hdr_hold": [(0, 0)], "div_rst_n": [(0, 1)], **controls}.items():
         text += pfd_prop.control(name, points, vdd)
     text += pfd_prop.control("iref_en", [(0, 1)], vdd) + pfd_prop.control("en", [(0, 0)], vdd)
     for index, value in enumerate(loop.bits(loop.DIVIDER_SETTING, 3)):
@@ -274,8 +274,8 @@ def long_standby_bias(env):
 .include {env['netlist']}
 vsupply supply 0 {vdd}
 vcontrol vctl 0 {vdd}
-{pfd_prop.control("hdr_off", [(0, standby)], vdd)}xiref supply hdr_bias supply 0 iref
-xring r1 r2 r3 hdr_bias hdr_off supply 0 ring
+{pfd_prop.control("hdr_off", [(0, standby)], vdd)}xiref supply hdr_bias hdr_ref supply 0 iref
+xring r1 r2 r3 hdr_bias hdr_ref hdr_off 0 supply 0 ring
 vr1 r1 0 0
 vr2 r2 0 {vdd}
 vr3 r3 0 0

@@ -11,9 +11,9 @@
 + fine94 fine95 fine96 fine97 fine98 fine99 fine100 fine101 fine102 fine103 fine104 fine105 fine106
 + fine107 fine108 fine109 fine110 fine111 fine112 fine113 fine114 fine115 fine116 fine117 fine118
 + fine119 fine120 fine121 fine122 fine123 fine124 fine125 fine126 fine127 band0 band1 band2 band3
-+ hdr_bias hdr_off vdda vss
++ hdr_bias hdr_ref hdr_off hdr_hold vdda vss
 
-Xring n1 n2 n3 hdr_bias hdr_off vdda vss ring
+Xring n1 n2 n3 hdr_bias hdr_ref hdr_off hdr_hold vdda vss ring
 Xprop n1 n2 n3 up dn w0 w1 w2 vdda vss prop_bank
 Xfine n1 n2 n3 fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12
 + fine13 fine14 fine15 fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23 fine24 fine25 fine26

@@ -1,5 +1,5 @@
 * moltick current reference: MOS-resistor beta multiplier with diode start-up and a filtered output for the ring header
-.subckt iref en hdr_bias vdd vss
+.subckt iref en hdr_bias hdr_ref vdd vss
 
 * core
 Npa a a vdd vdd pmos_lvt l=40n nfin=2 asej=4.4e-16 adej=4.4e-16 psej=136n pdej=136n  $ 2x length holds the mirror ratio against DIBL
@@ -14,17 +14,17 @@ Nres x en vss vss nmos_lvt l=600n nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68n pdej
 Nst a a st vss nmos_lvt l=60n nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68n pdej=68n  $ 3x length cuts its leak once running
 Nsten st en b vss nmos_lvt l=20n nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68n pdej=68n  $ small switch, no start path while disabled
 
-* output diode
-Nno diode b vss vss nmos_lvt l=40n nfin=14 asej=3.08e-15 adej=3.08e-15 psej=952n pdej=952n  $ 7x Nn1, about 10 uA
-Npo diode diode vdd vdd pmos_lvt l=20n nfin=2 asej=4.4e-16 adej=4.4e-16 psej=136n pdej=136n  $ reference side of the header mirror
-Npoff diode en vdd vdd pmos_lvt l=20n nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68n pdej=68n  $ minimum size, holds the diode at vdd while disabled
+* output diode, brought out as hdr_ref for the ring's standby hold
+Nno hdr_ref b vss vss nmos_lvt l=40n nfin=14 asej=3.08e-15 adej=3.08e-15 psej=952n pdej=952n  $ 7x Nn1, about 10 uA
+Npo hdr_ref hdr_ref vdd vdd pmos_lvt l=20n nfin=2 asej=4.4e-16 adej=4.4e-16 psej=136n pdej=136n  $ reference side of the header mirror
+Npoff hdr_ref en vdd vdd pmos_lvt l=20n nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68n pdej=68n  $ minimum size, holds the diode at vdd while disabled
 
 * filter
 * The header mirrors the diode about 300:1, so unfiltered its noise set the ring's phase noise.
 * The pole sits near 8 kHz at tt. Gate leakage of the NMOS plates pulls the node down, and that of
 * the PMOS plates and the header's gate pushes it up. With 12,000 and 500 fins the node sits
 * -1.3 mV (tt), +4.3 mV (ss_hot) and -0.6 mV (ff_cold) from the diode.
-Nfilt1 diode vdd filter vss nmos_lvt l=1u nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68n pdej=68n  $ triode, about 480 kohm at tt; 1 um is the longest gate used here
+Nfilt1 hdr_ref vdd filter vss nmos_lvt l=1u nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68n pdej=68n  $ triode, about 480 kohm at tt; 1 um is the longest gate used here
 Nfilt2 filter vdd hdr_bias vss nmos_lvt l=1u nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68n pdej=68n  $ as Nfilt1, in series; the pair's own noise sits below the stages'
 Ncap_n vss hdr_bias vss vss nmos_lvt l=1u nfin=12000 asej=2.64e-12 adej=2.64e-12 psej=816u pdej=816u  $ 19 pF at tt, inverted by the 0.35 to 0.4 V on its gate
 Ncap_p vdd hdr_bias vdd vdd pmos_lvt l=1u nfin=500 asej=1.1e-13 adej=1.1e-13 psej=34u pdej=34u  $ 0.7 pF to vdd, sized for the leakage balance over the corners
@@ -48,23 +48,23 @@ Ninv_n fast fast_b vss vss nmos_lvt l=20n nfin=2 asej=4.4e-16 adej=4.4e-16 psej=
 Ninv_p fast fast_b vdd vdd pmos_lvt l=20n nfin=2 asej=4.4e-16 adej=4.4e-16 psej=136n pdej=136n  $ as Ninv_n
 
 * The copies are switched at their gates, so neither carries a series device and the ratio holds.
-Nnof diode gate_n vss vss nmos_lvt l=40n nfin=224 asej=4.93e-14 adej=4.93e-14 psej=15232n pdej=15232n  $ 16x Nno
-Npof diode gate_p vdd vdd pmos_lvt l=20n nfin=32 asej=7.04e-15 adej=7.04e-15 psej=2176n pdej=2176n  $ 16x Npo
+Nnof hdr_ref gate_n vss vss nmos_lvt l=40n nfin=224 asej=4.93e-14 adej=4.93e-14 psej=15232n pdej=15232n  $ 16x Nno
+Npof hdr_ref gate_p vdd vdd pmos_lvt l=20n nfin=32 asej=7.04e-15 adej=7.04e-15 psej=2176n pdej=2176n  $ 16x Npo
 Nsw_n1 gate_n fast b vss nmos_lvt l=20n nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68n pdej=68n  $ gate switch, carries no DC current
 Nsw_p1 gate_n fast_b b vdd pmos_lvt l=20n nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68n pdej=68n  $ as Nsw_n1
 Noff_n gate_n fast_b vss vss nmos_lvt l=20n nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68n pdej=68n  $ holds Nnof off
-Nsw_n2 gate_p fast diode vss nmos_lvt l=20n nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68n pdej=68n  $ gate switch, carries no DC current
-Nsw_p2 gate_p fast_b diode vdd pmos_lvt l=20n nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68n pdej=68n  $ as Nsw_n2
+Nsw_n2 gate_p fast hdr_ref vss nmos_lvt l=20n nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68n pdej=68n  $ gate switch, carries no DC current
+Nsw_p2 gate_p fast_b hdr_ref vdd pmos_lvt l=20n nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68n pdej=68n  $ as Nsw_n2
 Noff_p gate_p fast vdd vdd pmos_lvt l=20n nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68n pdej=68n  $ holds Npof off
-Nby_n hdr_bias fast diode vss nmos_lvt l=20n nfin=16 asej=3.52e-15 adej=3.52e-15 psej=1088n pdej=1088n  $ bypass of the filter resistors, a few hundred ohms with its twin at the 0.35 V of the node
-Nby_p hdr_bias fast_b diode vdd pmos_lvt l=20n nfin=16 asej=3.52e-15 adej=3.52e-15 psej=1088n pdej=1088n  $ as Nby_n
+Nby_n hdr_bias fast hdr_ref vss nmos_lvt l=20n nfin=16 asej=3.52e-15 adej=3.52e-15 psej=1088n pdej=1088n  $ bypass of the filter resistors, a few hundred ohms with its twin at the 0.35 V of the node
+Nby_p hdr_bias fast_b hdr_ref vdd pmos_lvt l=20n nfin=16 asej=3.52e-15 adej=3.52e-15 psej=1088n pdej=1088n  $ as Nby_n
 
 * wires
 Cw_a a vss {0.15f*wire_scale}
 Cw_b b vss {0.15f*wire_scale}
 Cw_x x vss {0.15f*wire_scale}
 Cw_st st vss {0.15f*wire_scale}
-Cw_diode diode vss {0.15f*wire_scale}
+Cw_hdr_ref hdr_ref vss {0.15f*wire_scale}
 Cw_filter filter vss {0.15f*wire_scale}
 Cw_hdr_bias hdr_bias vss {0.15f*wire_scale}
 Cw_timer timer vss {0.15f*wire_scale}

@@ -1,6 +1,6 @@
 * moltick analog top level
 
-.subckt moltick ref en hdr_off iref_en cnt_rst_n clk_out fb clk_sd early
+.subckt moltick ref en hdr_off hdr_hold iref_en div_rst_n cnt_rst_n clk_out fb clk_sd early
 + n0 n1 n2 w0 w1 w2 band0 band1 band2 band3
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15
 + fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23 fine24 fine25 fine26 fine27 fine28 fine29 fine30 fine31
@@ -19,7 +19,7 @@
 xpfd ref fb en up dn early vdda vss pfd
 
 * oscillator with its banks
-xiref iref_en hdr_bias vdda vss iref
+xiref iref_en hdr_bias hdr_ref vdda vss iref
 xdco r1 r2 r3 up dn w0 w1 w2
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 fine10 fine11 fine12 fine13 fine14 fine15
 + fine16 fine17 fine18 fine19 fine20 fine21 fine22 fine23 fine24 fine25 fine26 fine27 fine28 fine29 fine30 fine31
@@ -29,14 +29,15 @@ xdco r1 r2 r3 up dn w0 w1 w2
 + fine80 fine81 fine82 fine83 fine84 fine85 fine86 fine87 fine88 fine89 fine90 fine91 fine92 fine93 fine94 fine95
 + fine96 fine97 fine98 fine99 fine100 fine101 fine102 fine103 fine104 fine105 fine106 fine107 fine108 fine109 fine110 fine111
 + fine112 fine113 fine114 fine115 fine116 fine117 fine118 fine119 fine120 fine121 fine122 fine123 fine124 fine125 fine126 fine127
-+ band0 band1 band2 band3 hdr_bias hdr_off vdda vss dco
++ band0 band1 band2 band3 hdr_bias hdr_ref hdr_off hdr_hold vdda vss dco
 
 * output and divider chain
-* Both div2 stages run whenever the ring runs, so clk_sd can be counted while the counter is
-* held in its own reset (wake, band search).
+* The div2 stages have their own reset, so clk_sd can be counted while the counter is held
+* (wake, band search). Standby holds them too, because with the ring stopped their dynamic
+* nodes would drift through mid-rail.
 xout r1 clk_out tap vdda vss outbuf
-xhalf tap vdda half half_b vdda vss div2
-xquarter half vdda clk_sd clk_sd_b vdda vss div2
+xhalf tap div_rst_n half half_b vdda vss div2
+xquarter half div_rst_n clk_sd clk_sd_b vdda vss div2
 xcount half n0 n1 n2 cnt_rst_n fb vdda vss divcount
 
 .ends moltick

@@ -1,18 +1,24 @@
 * three-stage inverter ring with a PMOS header that also cuts the ring in standby
-.subckt ring n1 n2 n3 hdr_bias hdr_off vdd vss
+.subckt ring n1 n2 n3 hdr_bias hdr_ref hdr_off hdr_hold vdd vss
 
 * header
 Nheader vring gate vdd vdd pmos_lvt l=20n nfin=650 asej=1.43e-13 adej=1.43e-13 psej=44200n pdej=44200n  $ same length as the 2-fin iref diode; starves the fast corner more than the slow one, which narrows the spread of the range over corners
 
 * standby
-* In standby the header's gate leaves hdr_bias and is pulled to vdd, so the iref diode keeps its
-* current and its voltage, and wake only has to recharge the header's gate.
-* On wake that gate's charge lands on the reference's filter and slows the ring by 0.07 to 0.09%,
-* which fades with the filter's time constant of about 20 us.
-Nsb_inv_n hdr_on hdr_off vss vss nmos_lvt l=20n nfin=8 asej=1.76e-15 adej=1.76e-15 psej=544n pdej=544n  $ drives the wide transmission gate within the restart
+* The header's gate reaches hdr_bias through a T-switch. In standby hdr_off pulls the gate to vdd
+* and opens the gate-side half, and hdr_hold opens the filter-side half and holds the middle node
+* on hdr_ref, the reference's diode. The gate-side leak then lands on the diode's low impedance
+* instead of the filter. On wake hdr_off falls first, so the gate's charge also goes to the diode,
+* and hdr_hold falls once the gate has settled.
+Nsb_inv_n hdr_on hdr_off vss vss nmos_lvt l=20n nfin=8 asej=1.76e-15 adej=1.76e-15 psej=544n pdej=544n  $ drives the gate-side switch and the pull within the restart
 Nsb_inv_p hdr_on hdr_off vdd vdd pmos_lvt l=20n nfin=8 asej=1.76e-15 adej=1.76e-15 psej=544n pdej=544n  $ as Nsb_inv_n
-Npass_n gate hdr_on hdr_bias vss nmos_lvt l=20n nfin=96 asej=2.112e-14 adej=2.112e-14 psej=6528n pdej=6528n  $ transmission gate to the header's gate; its thermal noise reaches the header unfiltered, and 96 fins put it below the header's own
-Npass_p gate hdr_off hdr_bias vdd pmos_lvt l=20n nfin=96 asej=2.112e-14 adej=2.112e-14 psej=6528n pdej=6528n  $ as Npass_n; the gate sits near vdd/2, where both halves conduct
+Nhold_inv_n hold_b hdr_hold vss vss nmos_lvt l=20n nfin=4 asej=8.8e-16 adej=8.8e-16 psej=272n pdej=272n  $ drives the filter-side switch, which has no restart to meet
+Nhold_inv_p hold_b hdr_hold vdd vdd pmos_lvt l=20n nfin=4 asej=8.8e-16 adej=8.8e-16 psej=272n pdej=272n  $ as Nhold_inv_n
+Ngate_n gate hdr_on mid vss nmos_lvt l=20n nfin=192 asej=4.224e-14 adej=4.224e-14 psej=13056n pdej=13056n  $ NMOS alone, because in standby its gate sits 0.34 V below its source and it leaks far less than a PMOS half would; 192 fins match the old 96-fin pair's resistance
+Nfilt_n mid hold_b hdr_bias vss nmos_lvt l=20n nfin=96 asej=2.112e-14 adej=2.112e-14 psej=6528n pdej=6528n  $ filter-side half; its thermal noise reaches the header unfiltered, as the gate side's does
+Nfilt_p mid hdr_hold hdr_bias vdd pmos_lvt l=20n nfin=96 asej=2.112e-14 adej=2.112e-14 psej=6528n pdej=6528n  $ as Nfilt_n; both sides sit near 0.34 V, where both halves conduct
+Nhold_n mid hdr_hold hdr_ref vss nmos_lvt l=20n nfin=16 asej=3.52e-15 adej=3.52e-15 psej=1088n pdej=1088n  $ holds the middle node on the diode; with the gate's 30 fF it settles within 2 ns on wake
+Nhold_p mid hold_b hdr_ref vdd pmos_lvt l=20n nfin=16 asej=3.52e-15 adej=3.52e-15 psej=1088n pdej=1088n  $ as Nhold_n
 Npull gate hdr_on vdd vdd pmos_lvt l=20n nfin=2 asej=4.4e-16 adej=4.4e-16 psej=136n pdej=136n  $ pulls the gate to vdd within 1 ns of standby
 
 * stages
@@ -30,5 +36,7 @@ Cw_n3 n3 vss {0.15f*wire_scale}
 Cw_vring vring vss {0.15f*wire_scale}
 Cw_gate gate vss {0.15f*wire_scale}
 Cw_hdr_on hdr_on vss {0.15f*wire_scale}
+Cw_hold_b hold_b vss {0.15f*wire_scale}
+Cw_mid mid vss {0.15f*wire_scale}
 
 .ends ring

@@ -11,7 +11,8 @@ VDD = 0.7
 EDGE = 15e-12
 
 # settled bias nodes as moltick.spice.bias_seed keeps them, so deck builders run no ngspice
-BIAS_SEEDS = {None: {"iref": {"diode": 0.337}, "hdr_bias": 0.336, "gate": 0.336, "start": 0.330}}
+BIAS_SEEDS = {None: {"iref": {"a": 0.424}, "hdr_ref": 0.337, "hdr_bias": 0.336, "mid": 0.336, "gate": 0.336,
+                      "start": 0.330}}
 START = 2.5e-9                     # half a period in, so the first reference edge is judged
 
 
@@ -284,3 +285,20 @@ def test_guard_fails_when_a_merged_line_moves():
         loop.check_guard(np.array([0.0, 1.0, 0.0]))
     with pytest.raises(loop.spice.SimulationError):
         loop.check_guard(np.array([]))
+
+
+def test_top_instance_follows_the_top_level_ports():
+    text = (loop.ROOT / "spice" / "moltick.sp").read_text().replace("\n+", " ")
+    declared = next(line.split()[2:] for line in text.splitlines() if line.startswith(".subckt moltick "))
+    fine = [f"fine{index}" for index in range(128)]
+    band = [f"band{index}" for index in range(4)]
+    used = " ".join(loop.top_instance(fine, band).replace("\n+", " ").split()).split()[1:-1]
+    renamed = {"ref_pin": "ref", "supply": "vdda", "0": "vss"}
+    assert [renamed.get(net, net) for net in used] == declared
+    assert declared[:7] == ["ref", "en", "hdr_off", "hdr_hold", "iref_en", "div_rst_n", "cnt_rst_n"]
+
+
+def test_static_controls_are_the_running_mode():
+    text = loop.static_controls(VDD)
+    assert "r_hdr_off 0 hdr_off " in text and "r_hdr_hold 0 hdr_hold " in text
+    assert "r_div_rst_n vctl div_rst_n " in text and "r_iref_en vctl iref_en " in text

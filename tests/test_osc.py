@@ -9,7 +9,8 @@ from moltick.osc import OscError
 VDD = 0.7
 
 # settled bias nodes as moltick.spice.bias_seed keeps them, so deck builders run no ngspice
-BIAS_SEEDS = {None: {"iref": {"diode": 0.337}, "hdr_bias": 0.336, "gate": 0.336, "start": 0.330}}
+BIAS_SEEDS = {None: {"iref": {"a": 0.424}, "hdr_ref": 0.337, "hdr_bias": 0.336, "mid": 0.336, "gate": 0.336,
+                      "start": 0.330}}
 
 
 def ring_wave(frequency_hz, stop, start=0.0, step=3e-12, seed=5):

@@ -336,10 +336,11 @@ def test_truncated_transient_fails(tmp_path, monkeypatch):
 SEED_LOG = """
 No. of Data Rows : 1
 hdr_bias = 3.412000e-01
+hdr_ref = 3.371438e-01
 xiref.a = 4.241661e-01
-xiref.diode = 3.371438e-01
 xiref.timer = 1.062599e-05
 xring.gate = 3.418000e-01
+xring.mid = 3.415000e-01
 xring.vring = 6.104920e-01
 vsupply#branch = -2.08023e-03
 """
@@ -367,8 +368,9 @@ def test_bias_seed_reads_the_operating_point(monkeypatch, tmp_path):
     env = {"header": "/run/header.spice", "netlist": "/run/cells.spice", "vdd": 0.7, "folder": tmp_path}
     seed = spice.bias_seed(env)
     assert seed["hdr_bias"] == pytest.approx(0.3412) and seed["gate"] == pytest.approx(0.3418)
-    assert seed["iref"] == pytest.approx({"a": 0.4241661, "diode": 0.3371438, "timer": 1.062599e-05})
-    assert ".temp" not in decks[0] and "xring r1 r2 r3 hdr_bias standby supply 0 ring" in decks[0]
+    assert seed["iref"] == pytest.approx({"a": 0.4241661, "timer": 1.062599e-05})
+    assert seed["hdr_ref"] == pytest.approx(0.3371438) and seed["mid"] == pytest.approx(0.3415)
+    assert ".temp" not in decks[0] and "xring r1 r2 r3 hdr_bias hdr_ref standby standby supply 0 ring" in decks[0]
 
     # the uic run ends 7 mV high, so a uic start begins 7 mV low
     assert seed["start"] == pytest.approx(0.3342)
@@ -376,7 +378,8 @@ def test_bias_seed_reads_the_operating_point(monkeypatch, tmp_path):
     assert ".ic v(xtop.hdr_bias)=0.334200\n" in spice.bias_lines(seed, "xtop.", uic=True)
 
     lines = spice.bias_lines(seed, "xtop.")
-    assert ".ic v(xtop.xiref.diode)=0.337144\n" in lines
+    assert ".ic v(xtop.hdr_ref)=0.337144\n" in lines and ".ic v(xtop.xiref.a)=0.424166\n" in lines
+    assert ".ic v(xtop.xdco.xring.mid)=0.341500\n" in lines
     assert ".ic v(xtop.hdr_bias)=0.341200\n" in lines
     assert ".ic v(xtop.xdco.xring.gate)=0.341800\n" in lines
     assert "vring" not in lines and "branch" not in lines
@@ -391,7 +394,7 @@ def test_bias_seed_runs_once_a_temperature(monkeypatch, tmp_path):
     assert len(decks) == 4 and ".temp 45\n" in decks[2] and ".temp 45\n" in decks[3]
 
 
-@pytest.mark.parametrize("missing", ["hdr_bias =", "xring.gate =", "xiref."])
+@pytest.mark.parametrize("missing", ["hdr_bias =", "hdr_ref =", "xring.gate =", "xring.mid =", "xiref."])
 def test_bias_seed_without_a_node_fails(monkeypatch, tmp_path, missing):
     log = "\n".join(line for line in SEED_LOG.splitlines() if not line.startswith(missing))
     fake_runs(monkeypatch, log)
@@ -413,7 +416,7 @@ def test_transients_start_the_bias_settled(monkeypatch, tmp_path):
     assert ".ic v(r1)=0 v(r2)=0.7 v(r3)=0\n" in kicked and ".ic v(hdr_bias)=0.334200\n" in kicked
     assert ".ic v(xdco.xring.gate)=0.341800\n" in kicked and " uic" in kicked
     still = ring_noise.transient_control(env, 5e-12, 3e-9, "t", ["v(r1)"], kick=False)
-    assert "v(r2)" not in still and ".ic v(xiref.diode)=0.337144\n" in still
+    assert "v(r2)" not in still and ".ic v(hdr_ref)=0.337144\n" in still
 
 
 def test_bias_seed_with_a_short_uic_record_fails(monkeypatch, tmp_path):
@@ -431,6 +434,6 @@ def test_noise_deck_guesses_the_bias_from_its_operating_point(monkeypatch, tmp_p
     fake_runs(monkeypatch, SEED_LOG)
     env = {"header": "h", "netlist": cells, "vdd": 0.7, "folder": tmp_path}
     deck = ring_noise.noise_deck(env, 4, 64, [(0.1, 0.6, 0.3), (0.2, 0.5, 0.4)], 4e9, "bias")
-    assert ".nodeset v(hdr_bias)=0.341200\n" in deck and ".nodeset v(xiref.diode)=0.337144\n" in deck
+    assert ".nodeset v(hdr_bias)=0.341200\n" in deck and ".nodeset v(hdr_ref)=0.337144\n" in deck
     assert ".nodeset v(xdco.xring.gate)=0.341800\n" in deck and ".ic " not in deck
     assert ".option sparse noopiter rshunt=1e10\n" in deck

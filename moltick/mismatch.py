@@ -8,11 +8,12 @@ import sys
 
 import numpy as np
 
-from moltick import div, lock, loop, netlist, pfd_prop, spice
+from moltick import div, lock, loop, netlist, pfd_prop, spice, startup
 
 SEEDS = tuple(range(1, 31))
 SIGMA_ONE_FIN = 20e-3              # threshold sigma of a one-fin device, V
 MISMATCHED = ("pfd", "prop_bank")
+FILTER_MISMATCHED = ("iref",)
 TARGET_HZ = 4e9
 DIVIDE = 16
 STEP = 5e-12
@@ -282,6 +283,55 @@ def seed_case(env, band, fine, keys, place, seed):
     return case
 
 
+# The bias filter after the fast start
+
+def filter_deck(env, cells):
+    """Two operating points of the reference and the ring's header: running, and as the fast start's
+    second phase leaves it, the bypass still on and the copies off. The second holds the two timers
+    through the .ic of a transient's first point."""
+    vdd = env["vdd"]
+    return f"""moltick filter after the fast start
+
+* Include
+.include {env['header']}
+.include {cells}
+{startup.blocks().replace("* DUT", "* Supply and DUT")}vsupply supply 0 {vdd}
+r_en supply iref_en {startup.DRIVER_OHMS}
+.ic v(xiref.timer)=0 v(xiref.settle_timer)={vdd}
+
+.control
+op
+print hdr_bias
+tran 1p 2p
+let started = v(hdr_bias)[0]
+print started
+.endc
+.end
+"""
+
+
+def filter_offset(env, seed):
+    """The filter's value as the fast start leaves it against its running value, in volts, for one
+    seed's draws on the current reference."""
+    text, _ = netlist.with_mismatch(open(env["netlist"]).read(), FILTER_MISMATCHED, seed, SIGMA_ONE_FIN)
+    cells = env["folder"] / f"filter_s{seed}_cells.spice"
+    cells.write_text(text)
+    found = spice.operating_values(spice.run(filter_deck(env, cells), env["folder"], f"filter_s{seed}"),
+                                   f"filter_s{seed}")
+    missing = [name for name in ("hdr_bias", "started") if name not in found]
+    if missing:
+        raise MismatchError(f"filter_s{seed}: no {', '.join(missing)} in the log")
+    return found["started"] - found["hdr_bias"]
+
+
+def filter_figures(offsets):
+    """3 sigma, mean and the worst of the filter's offsets after the start, in mV."""
+    values = 1e3 * np.asarray(offsets, dtype=float)
+    worst = int(np.argmax(np.abs(values))) if values.size else 0
+    return {"start_offset_3sigma_mv": three_sigma(values), "start_offset_mean_mv": float(np.mean(values)),
+            "start_offset_worst_mv": float(values[worst])}
+
+
 def write_cases(path, cases):
     with open(path, "w", newline="") as table:
         writer = csv.DictWriter(table, fieldnames=["seed", "offset_ps", "kick_ps", "spur_dbc"])
@@ -330,6 +380,14 @@ def main(argv=None):
         offsets = [case["offset_ps"] for case in cases]
         results = {"offset_3sigma_ps": three_sigma(offsets), "offset_mean_ps": float(np.mean(offsets)),
                    **results}
+    if not doubled:
+        before = pfd_prop.child_cpu()
+        offsets = [filter_offset(env, seed) for seed in seeds]
+        if len(offsets) >= 3:
+            results.update(filter_figures(offsets))
+        for seed, offset in zip(seeds, offsets):
+            print(f"{seed}: filter {offset * 1e3:+.3f} mV after the start", file=sys.stderr)
+        results["filter_cpu_s"] = pfd_prop.child_cpu() - before
     results["bench_cpu_s"] = pfd_prop.child_cpu()
     for name, value in results.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")

@@ -112,3 +112,38 @@ def test_kick_deck_drives_every_port(cells, tmp_path):
     assert "r_fine63 vctl fine63" in deck and "r_fine64 0 fine64" in deck
     cold = mismatch.kick_deck(env, 4, 64.3, cells_path, None, 6e-9, "kick_settle", None, [])
     assert " uic" in cold and ".ic v(r1)=0 v(xkick.r2)=0.7 v(xkick.r3)=0" in cold and "r_ref 0 ref 200" in cold
+
+
+# The bias filter after the fast start
+
+def test_filter_figures_in_millivolts_with_the_worst_by_size():
+    found = mismatch.filter_figures([1e-3, 2e-3, 3e-3, -6e-3])
+    assert found["start_offset_mean_mv"] == pytest.approx(0.0)
+    assert found["start_offset_worst_mv"] == pytest.approx(-6.0)
+    assert found["start_offset_3sigma_mv"] == pytest.approx(3 * np.std([1, 2, 3, -6], ddof=1))
+    assert mismatch.filter_figures([-6e-3, 3e-3, 2e-3, 1e-3])["start_offset_worst_mv"] == pytest.approx(-6.0)
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.filter_figures([1e-3, 2e-3])
+
+
+def test_filter_offset_is_the_start_against_the_running_value(monkeypatch, tmp_path, cells):
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        return "hdr_bias = 3.358000e-01\nstarted = 3.371000e-01\n"
+    monkeypatch.setattr(mismatch.spice, "run", run)
+    env = {"header": "h.spice", "netlist": cells, "vdd": 0.7, "folder": tmp_path}
+    assert mismatch.filter_offset(env, 3) == pytest.approx(1.3e-3)
+    assert ".ic v(xiref.timer)=0 v(xiref.settle_timer)=0.7" in decks[0]
+    assert "xring r1 r2 r3 hdr_bias hdr_ref hdr_off hdr_hold supply 0 ring" in decks[0]
+    drawn = (tmp_path / "filter_s3_cells.spice").read_text()
+    iref = drawn[drawn.index(".subckt iref"):drawn.index(".ends iref")]
+    ring = drawn[drawn.index(".subckt ring"):drawn.index(".ends ring")]
+    assert "delvtrand=" in iref and "delvtrand=" not in ring
+
+
+def test_filter_offset_needs_both_values(monkeypatch, tmp_path, cells):
+    monkeypatch.setattr(mismatch.spice, "run", lambda deck, folder, name: "hdr_bias = 3.358000e-01\n")
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.filter_offset({"header": "h", "netlist": cells, "vdd": 0.7, "folder": tmp_path}, 3)

@@ -1,0 +1,231 @@
+"""Start-up bench: the current reference's fast start from a supply ramp, and where it leaves the ring."""
+
+import sys
+
+import numpy as np
+
+from moltick import loop, osc, spice
+
+RAMP = 100e-9                      # supply from 0 to vdd
+ENABLE_AT = 200e-9                 # iref_en rises after the ramp, as the logic raises it in START
+ENABLE_EDGE = 15e-12
+ENABLE_LOAD = "10f"                # the logic's wire on en; without it the run stopped at the end of the fast start
+DRIVER_OHMS = 1000
+START_STOP = 2.5e-6                # after en; both phases end within 1.7 us at every corner by the timers' sizing
+# At the end of the first phase a 1 ns or even a 0.1 ns largest step stopped on 'timestep too small'
+# (at iref_en, then at whichever node was next) with trapezoidal and with Gear steps alike; 50 ps ran
+# through.
+START_STEP = 50e-12
+AFTER_END = 20e-9                  # the bypass's own charge has landed by then
+
+# time constant of the filter
+TAU_KICK = 10e-3
+TAU_STOP = 60e-6
+TAU_STEP = 50e-9
+TAU_WINDOW = (0.8, 0.1)            # share of the kick between which the decay is fitted
+
+# ring sensitivity to the header's bias
+SHIFT = 5e-3
+TARGET_HZ = 4.0e9
+
+
+class StartupError(RuntimeError):
+    """A record that cannot give the figure it was run for."""
+
+
+# Measurement
+
+def crossing_after(time_axis, values, level, after, rising):
+    """Time of the first crossing of level after the given time, rising or falling, interpolated."""
+    time_axis, values = np.asarray(time_axis, dtype=float), np.asarray(values, dtype=float)
+    if time_axis.shape != values.shape or time_axis.size < 2 or not np.all(np.isfinite(values)):
+        raise StartupError("time and values do not match or hold NaN")
+    above = values > level
+    changes = np.nonzero(above[1:] != above[:-1])[0]
+    for index in changes:
+        if time_axis[index + 1] <= after or above[index + 1] != rising:
+            continue
+        fraction = (level - values[index]) / (values[index + 1] - values[index])
+        return float(time_axis[index] + fraction * (time_axis[index + 1] - time_axis[index]))
+    raise StartupError(f"no {'rising' if rising else 'falling'} crossing of {level:.3f} V after {after * 1e9:.1f} ns")
+
+
+def value_at(time_axis, values, at):
+    time_axis = np.asarray(time_axis, dtype=float)
+    if not time_axis[0] <= at <= time_axis[-1]:
+        raise StartupError(f"{at * 1e9:.1f} ns lies outside the record")
+    return float(np.interp(at, time_axis, values))
+
+
+def decay_time_constant(time_axis, values, final, window=TAU_WINDOW):
+    """Time constant of an exponential approach to final, fitted where the distance lies between
+    the two shares of its first value."""
+    time_axis, values = np.asarray(time_axis, dtype=float), np.asarray(values, dtype=float)
+    if time_axis.shape != values.shape or time_axis.size < 2 or not np.all(np.isfinite(values)):
+        raise StartupError("time and values do not match or hold NaN")
+    distance = values - final
+    first = distance[0]
+    if first == 0:
+        raise StartupError("the record starts at its final value")
+    share = distance / first
+    chosen = (share <= window[0]) & (share >= window[1])
+    if np.count_nonzero(chosen) < 5:
+        raise StartupError(f"{np.count_nonzero(chosen)} points between {window[0]:.0%} and {window[1]:.0%} "
+                           "of the kick; the record is too short or does not decay")
+    slope = np.polyfit(time_axis[chosen], np.log(share[chosen]), 1)[0]
+    if not slope < 0:
+        raise StartupError("the distance to the final value grows")
+    return float(-1 / slope)
+
+
+def sensitivity(low_hz, high_hz, shift):
+    """Fractional frequency change per volt of the header's bias, from runs at -shift and +shift."""
+    if not low_hz > 0 or not high_hz > 0 or not shift > 0:
+        raise StartupError("frequencies and shift must be positive")
+    return float((high_hz - low_hz) / (2 * shift) / (0.5 * (low_hz + high_hz)))
+
+
+# Decks
+
+def head(env, title):
+    return f"""{title}
+
+* Include
+.include {env['header']}
+.include {env['netlist']}
+"""
+
+
+def blocks():
+    """The reference and the ring's header in running mode, the ring's nodes held as a stopped
+    ring holds them, so the run costs little over microseconds."""
+    return f"""
+* DUT
+r_hdr_off 0 hdr_off {DRIVER_OHMS}
+r_hdr_hold 0 hdr_hold {DRIVER_OHMS}
+xiref iref_en hdr_bias hdr_ref supply 0 iref
+xring r1 r2 r3 hdr_bias hdr_ref hdr_off hdr_hold supply 0 ring
+vr1 r1 0 0
+vr2 r2 supply 0
+vr3 r3 0 0
+"""
+
+
+def start_deck(env, tag="start"):
+    vdd = env["vdd"]
+    stop = ENABLE_AT + START_STOP
+    saved = "v(hdr_bias) v(hdr_ref) v(iref_en) v(xiref.fast) v(xiref.bypass)"
+    text = head(env, "moltick start-up, supply ramp and fast start")
+    text += f"""
+* Supply and enable
+vsupply supply 0 pwl(0 0 {RAMP:.4e} {vdd})
+v_en en_src 0 pwl(0 0 {ENABLE_AT:.6e} 0 {ENABLE_AT + ENABLE_EDGE:.6e} {vdd})
+r_en en_src iref_en {DRIVER_OHMS}
+c_en iref_en 0 {ENABLE_LOAD}
+"""
+    text += blocks()
+    return text + spice.transient_control(f"tran {START_STEP:.3e} {stop:.6e} 0 {START_STEP:.3e}", saved, tag)
+
+
+def running_deck(env, tag="running", kick=None):
+    """The running reference from its operating point: printed, or with the filter kicked by kick
+    volts and left to decay."""
+    vdd = env["vdd"]
+    text = head(env, "moltick start-up, running reference")
+    text += f"\n* Supply and enable\nvsupply supply 0 {vdd}\nr_en supply iref_en {DRIVER_OHMS}\n"
+    text += blocks()
+    if kick is None:
+        return text + "\n.control\nop\nprint hdr_bias hdr_ref\n.endc\n.end\n"
+    text += f".ic v(hdr_bias)={kick:.6f}\n"
+    return text + spice.transient_control(f"tran {TAU_STEP:.3e} {TAU_STOP:.6e} 0 {TAU_STEP:.3e}",
+                                          "v(hdr_bias)", tag)
+
+
+# Runs
+
+def running_bias(env):
+    text = spice.run(running_deck(env), env["folder"], "start_running")
+    found = spice.operating_values(text, "start_running")
+    if "hdr_bias" not in found:
+        raise StartupError("the operating point printed no hdr_bias")
+    return found["hdr_bias"]
+
+
+def fast_start(env):
+    """Times of both phases' ends from en's rise, and hdr_bias after the second."""
+    spice.run(start_deck(env), env["folder"], "start")
+    names, data = spice.read_wrdata(env["folder"] / "start.txt", None, ENABLE_AT + START_STOP)
+    time_axis = data[:, 0]
+    level = env["vdd"] / 2
+
+    def column(name):
+        if name not in names:
+            raise StartupError(f"the record keeps no {name}")
+        return data[:, names.index(name)]
+
+    enabled = crossing_after(time_axis, column("v(iref_en)"), level, RAMP, True)
+    first = crossing_after(time_axis, column("v(xiref.fast)"), level, enabled, False)
+    second = crossing_after(time_axis, column("v(xiref.bypass)"), level, enabled, False)
+    if not enabled < first < second:
+        raise StartupError(f"phases out of order: en {enabled * 1e9:.1f}, copies off {first * 1e9:.1f}, "
+                           f"bypass off {second * 1e9:.1f} ns")
+    bias = value_at(time_axis, column("v(hdr_bias)"), second + AFTER_END)
+    return first - enabled, second - enabled, bias
+
+
+def filter_time_constant(env, running):
+    spice.run(running_deck(env, "start_tau", running + TAU_KICK), env["folder"], "start_tau")
+    _, data = spice.read_wrdata(env["folder"] / "start_tau.txt", 1, TAU_STOP)
+    return decay_time_constant(data[:, 0], data[:, 1], running)
+
+
+def ring_sensitivity(env):
+    """Fractional frequency change per volt of hdr_bias, from two cold starts of the DCO near
+    4.0 GHz with the filter started 5 mV either side of its seed."""
+    timer = osc.Timer()
+    _, hz = osc.settle(env, timer, tag="start_guess")
+    band = osc.guess_band(osc.PeriodGuess(*osc.START, hz), TARGET_HZ)
+    found = []
+    for sign in (-1, 1):
+        seed = dict(spice.bias_seed(env))
+        for name in ("start", "hdr_bias", "mid", "gate"):
+            seed[name] += sign * SHIFT
+        shifted = {**env, "bias_seeds": {None: seed}}
+        _, hz = osc.settle(shifted, timer, band, osc.FINE_UNITS // 2, tag=f"start_shift{'+' if sign > 0 else '-'}")
+        found.append(hz)
+    return band, sensitivity(found[0], found[1], SHIFT), 0.5 * (found[0] + found[1])
+
+
+def measure(env):
+    running = running_bias(env)
+    first, second, bias = fast_start(env)
+    tau = filter_time_constant(env, running)
+    band, per_volt, hz = ring_sensitivity(env)
+    error = bias - running
+    return {"copies_ns": first * 1e9, "fast_start_ns": second * 1e9, "bias_running_mv": running * 1e3,
+            "bias_error_mv": error * 1e3, "bias_tau_us": tau * 1e6, "band": band, "ring_ghz": hz * 1e-9,
+            "sensitivity_pct_mv": per_volt * 1e-1, "start_offset_pct": per_volt * error * 100}
+
+
+def model_start(env):
+    """The fast start's figures for the model at the corner in env: the ring's fractional frequency
+    error when the start test begins (positive = fast), the filter's time constant with which it
+    decays, and the fast start's length."""
+    found = measure(env)
+    return {"start_offset": found["start_offset_pct"] / 100, "bias_tau_s": found["bias_tau_us"] * 1e-6,
+            "fast_start_s": found["fast_start_ns"] * 1e-9}
+
+
+def main():
+    env = loop.environment()
+    env["folder"].mkdir(parents=True, exist_ok=True)
+    started = loop.cpu_now()
+    found = measure(env)
+    for name, value in found.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"bench_cpu_s = {loop.cpu_now() - started:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

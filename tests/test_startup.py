@@ -1,0 +1,146 @@
+"""Tests of the start-up bench's measures and decks."""
+
+import numpy as np
+import pytest
+
+from moltick import spice, startup
+
+VDD = 0.7
+
+
+def test_crossing_after_finds_the_edge_asked_for():
+    time = np.linspace(0, 10e-9, 11)
+    pulse = np.array([0, 0, 0.7, 0.7, 0.7, 0, 0, 0.7, 0.7, 0, 0])
+    assert startup.crossing_after(time, pulse, 0.35, 0, True) == pytest.approx(1.5e-9)
+    assert startup.crossing_after(time, pulse, 0.35, 0, False) == pytest.approx(4.5e-9)
+    assert startup.crossing_after(time, pulse, 0.35, 2e-9, True) == pytest.approx(6.5e-9)
+    with pytest.raises(startup.StartupError):
+        startup.crossing_after(time, pulse, 0.35, 9e-9, True)
+
+
+@pytest.mark.parametrize("broken", [np.full(11, np.nan), np.zeros(10)])
+def test_crossing_after_refuses_a_garbled_record(broken):
+    with pytest.raises(startup.StartupError):
+        startup.crossing_after(np.linspace(0, 1e-8, 11), broken, 0.35, 0, True)
+
+
+def test_value_at_stays_inside_the_record():
+    time = np.array([0, 1e-9, 2e-9])
+    assert startup.value_at(time, [0.1, 0.2, 0.4], 1.5e-9) == pytest.approx(0.3)
+    with pytest.raises(startup.StartupError):
+        startup.value_at(time, [0.1, 0.2, 0.4], 2.5e-9)
+
+
+@pytest.mark.parametrize("tau", [9e-6, 4.5e-6])
+@pytest.mark.parametrize("kick", [10e-3, -10e-3])
+def test_decay_time_constant_reads_a_known_exponential(tau, kick):
+    time = np.linspace(0, 60e-6, 1201)
+    values = 0.336 + kick * np.exp(-time / tau)
+    assert startup.decay_time_constant(time, values, 0.336) == pytest.approx(tau, rel=1e-3)
+
+
+def test_decay_time_constant_refuses_a_record_that_does_not_decay():
+    time = np.linspace(0, 60e-6, 1201)
+    with pytest.raises(startup.StartupError):
+        startup.decay_time_constant(time, 0.336 + 1e-3 * np.exp(time / 9e-6), 0.336)
+    with pytest.raises(startup.StartupError):
+        startup.decay_time_constant(time[:20], 0.336 + 1e-2 * np.exp(-time[:20] / 9e-6), 0.336)
+    with pytest.raises(startup.StartupError):
+        startup.decay_time_constant(time, np.full_like(time, 0.336), 0.336)
+
+
+def test_sensitivity_has_its_sign_and_size():
+    assert startup.sensitivity(3.99e9, 4.01e9, 5e-3) == pytest.approx(0.5)
+    assert startup.sensitivity(4.01e9, 3.99e9, 5e-3) == pytest.approx(-0.5)
+    with pytest.raises(startup.StartupError):
+        startup.sensitivity(0, 4e9, 5e-3)
+
+
+def start_record(copies_off, bypass_off, bias_after):
+    """A start record with en rising at ENABLE_AT, the copies and the bypass turning off at the
+    given times after it, and the filter at bias_after once the bypass is off."""
+    stop = startup.ENABLE_AT + startup.START_STOP
+    time = np.linspace(0, stop, 20001)
+    enabled = startup.ENABLE_AT
+    step = lambda at, rising: np.where(time > at, VDD, 0.0) if rising else np.where(time > at, 0.0, VDD)
+    fast = np.where(time < enabled, 0.0, step(enabled + copies_off, False))
+    bypass = np.where(time < enabled, 0.0, step(enabled + bypass_off, False))
+    bias = np.where(time > enabled + bypass_off, bias_after, 0.3371)
+    names = ["time", "v(hdr_bias)", "v(hdr_ref)", "v(iref_en)", "v(xiref.fast)", "v(xiref.bypass)"]
+    return names, np.column_stack([time, bias, np.full_like(time, 0.3371), step(enabled, True), fast, bypass])
+
+
+def fake_start(monkeypatch, names, data):
+    decks = []
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name: decks.append(deck) or "")
+    monkeypatch.setattr(spice, "read_wrdata", lambda path, columns, stop=None: (names, data))
+    return decks
+
+
+def test_fast_start_times_both_phases(monkeypatch, tmp_path, cells):
+    fake_start(monkeypatch, *start_record(270e-9, 1300e-9, 0.3375))
+    env = {"header": "h.spice", "netlist": cells, "vdd": VDD, "folder": tmp_path}
+    first, second, bias = startup.fast_start(env)
+    assert first == pytest.approx(270e-9, abs=0.5e-9) and second == pytest.approx(1300e-9, abs=0.5e-9)
+    assert bias == pytest.approx(0.3375)
+
+
+def test_fast_start_refuses_phases_out_of_order(monkeypatch, tmp_path, cells):
+    fake_start(monkeypatch, *start_record(1300e-9, 270e-9, 0.3375))
+    with pytest.raises(startup.StartupError):
+        startup.fast_start({"header": "h", "netlist": cells, "vdd": VDD, "folder": tmp_path})
+
+
+def test_fast_start_refuses_a_record_without_the_bypass(monkeypatch, tmp_path, cells):
+    names, data = start_record(270e-9, 1300e-9, 0.3375)
+    fake_start(monkeypatch, names[:-1], data[:, :-1])
+    with pytest.raises(startup.StartupError):
+        startup.fast_start({"header": "h", "netlist": cells, "vdd": VDD, "folder": tmp_path})
+
+
+def test_fast_start_refuses_a_bypass_that_never_opens(monkeypatch, tmp_path, cells):
+    fake_start(monkeypatch, *start_record(270e-9, 3e-6, 0.3375))
+    with pytest.raises(startup.StartupError):
+        startup.fast_start({"header": "h", "netlist": cells, "vdd": VDD, "folder": tmp_path})
+
+
+def test_start_deck_ramps_the_supply_and_loads_en():
+    deck = startup.start_deck({"header": "/run/h.spice", "netlist": "/run/cells.spice", "vdd": VDD})
+    assert "vsupply supply 0 pwl(0 0 1.0000e-07 0.7)" in deck and "c_en iref_en 0 10f" in deck
+    assert "xiref iref_en hdr_bias hdr_ref supply 0 iref" in deck
+    assert "xring r1 r2 r3 hdr_bias hdr_ref hdr_off hdr_hold supply 0 ring" in deck
+    assert "r_hdr_off 0 hdr_off" in deck and "r_hdr_hold 0 hdr_hold" in deck
+    assert "asap7" not in deck and ".pm" not in deck
+
+
+def test_running_deck_kicks_the_filter_only_for_the_decay():
+    env = {"header": "h", "netlist": "n", "vdd": VDD}
+    assert ".ic " not in startup.running_deck(env) and "\nop\n" in startup.running_deck(env)
+    assert ".ic v(hdr_bias)=0.346000" in startup.running_deck(env, "tau", 0.346)
+
+
+def test_running_bias_needs_its_line(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name: "hdr_bias = 3.358e-01\n")
+    env = {"header": "h", "netlist": "n", "vdd": VDD, "folder": tmp_path}
+    assert startup.running_bias(env) == pytest.approx(0.3358)
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name: "hdr_ref = 3.371e-01\n")
+    with pytest.raises(startup.StartupError):
+        startup.running_bias(env)
+
+
+def test_model_start_gives_the_model_its_units(monkeypatch):
+    monkeypatch.setattr(startup, "measure", lambda env: {"start_offset_pct": -0.25, "bias_tau_us": 9.0,
+                                                         "fast_start_ns": 1300.0})
+    assert startup.model_start({}) == pytest.approx({"start_offset": -0.0025, "bias_tau_s": 9e-6,
+                                                     "fast_start_s": 1.3e-6})
+
+
+def test_measure_turns_a_high_filter_into_a_slow_ring(monkeypatch):
+    monkeypatch.setattr(startup, "running_bias", lambda env: 0.3358)
+    monkeypatch.setattr(startup, "fast_start", lambda env: (270e-9, 1300e-9, 0.3371))
+    monkeypatch.setattr(startup, "filter_time_constant", lambda env, running: 9e-6)
+    monkeypatch.setattr(startup, "ring_sensitivity", lambda env: (4, -1.4, 4.0e9))
+    found = startup.measure({})
+    assert found["bias_error_mv"] == pytest.approx(1.3)
+    assert found["sensitivity_pct_mv"] == pytest.approx(-0.14)
+    assert found["start_offset_pct"] == pytest.approx(-0.182)

@@ -445,3 +445,70 @@ Zero points landed on one side
 Arbiter runs failed at ss_hot with doubled wires
    The history edge arrived before the PFD had left reset. It moved to 0.6 ns, and the inputs are
    held for 2 ns, as in the loop.
+
+Start-up and standby
+--------------------
+
+The fast start leaves the filter at the diode, not at its running value
+   The bypass ties hdr_bias to the diode, but running, the filter sits off the diode by the gate
+   leakage that reaches it through the filter's resistance. The startup bench finds the filter
+   +1.29 mV from its running value when the second phase ends at tt, -4.23 mV at ss_hot, +0.59 mV at
+   ff_cold and -1.39 mV with ss at -40 C, which moves the ring by -0.33%, +0.43%, -0.25% and +0.56%
+   until it decays with the filter's time constant of 7 to 9 us. Over the mismatch bench's 30 seeds
+   at tt the same offset spreads to 25 mV (3 sigma) with a worst seed at +29.7 mV, because the
+   reference's own mismatch moves the diode from 171 to 433 mV and the leakage of the NMOS plates
+   grows steeply above about 350 mV (two operating points a seed, a scratch run of the mismatch
+   bench's function at tt). The copies' mismatch, which the second phase removes, is no longer the
+   largest term. Not fixed. A second phase through the filter's own resistors would land on the
+   running value but take five of its 8 us time constants, and plates that leak less at the upper
+   end of the diode's spread would shrink the spread.
+
+The fast start's length follows the reference's current
+   Both timers are discharged by copies of the core's current, so the second phase tracks the
+   running branch's time constant, but the whole start moves with the current too. Over the
+   corners the two phases take 917 to 1547 ns, against the 0.3 us that the cold-start budget
+   carries. With the mismatch seeds whose diode sits at 415 and 433 mV at tt the first phase alone
+   took 1446 and 925 ns, and the second phase had not ended 2.3 us after en (scratch runs of the
+   startup deck with those seeds' draws on the reference). Open.
+
+A 1 ns step stopped at the end of the fast start
+   The startup deck runs the reference and the ring's header for 2.7 us. With a largest step of
+   1 ns or 0.1 ns, trapezoidal or Gear, ngspice stopped on 'timestep too small' where the first phase
+   ends, first at iref_en, then at hdr_off once en came from a source without a resistor, then at a
+   core node once hdr_off was tied down. 50 ps ran through at every corner, at about 30 s of CPU.
+
+The wake step came from the filter's leak balance, not from the header's gate charge
+   With the T-switch, the gate-side NMOS alone (so that its gate sits 0.34 V below its source in
+   standby), the ring's supply shunted in standby and both div2 stages reset, the standby bench ran
+   each standby until the filter projected less than 20 uV of movement left (40 us at tt and
+   ff_cold, 120 us at ss_hot). Three attempts, each run in the standby bench:
+
+   1. T-switch alone: the filter moved -0.74 mV (tt), -7.71 mV (ss_hot) and -0.38 mV (ff_cold) in
+      standby, and the ring came back -0.22%, -0.84% and -0.18% against its held period. The wake
+      itself moved the filter by less than 0.03 mV, so the header's gate charge landed on the diode
+      as planned. Running, the off current of Npull (the pull-up of the header's gate) flows through
+      the T-switch into hdr_bias, and in standby it does not: an operating point without Npull moved
+      the running filter by 6.4 mV at ss_hot.
+   2. A replica of the header's gate (650 fins, source and drain at vdd) and a 1-fin pull-up off in
+      standby, both switched onto hdr_bias by hdr_hold: -4.08 mV and -0.45% at ss_hot.
+   3. A 2-fin replica of Npull alone, off in standby and switched onto hdr_bias by an NMOS, kept.
+      Operating points of the reference and the ring, running and in standby, gave a filter
+      movement of -0.14, -0.35 and -0.05 mV at tt, ss_hot and ff_cold for this one and +0.03, +0.07
+      and 0.00 mV with the header's gate replica of attempt 2 added. Both are small against the
+      0.1%, so the 650-fin gate replica was left out. In the
+      standby bench the filter moves -0.14 mV (tt), -0.35 mV (ss_hot), -0.05 mV (ff_cold) and
+      -0.09 mV (ss at -40 C), and the ring comes back -0.066%, -0.030%, -0.039% and -0.077% against
+      its held period, within the project's 0.1%.
+
+   Attempts 1 and 2 were read against a held period whose filter sat 0.5 mV (tt), 0.9 mV (ss_hot)
+   and 0.3 mV (ff_cold) above its operating point, because a start from uic lands more charge on
+   the filter in the whole deck than the bias seed's correction takes off, so their figures lean
+   by about that much. The bench now repeats the hold, started lower by what is left, until the
+   held filter is within 50 uV of its operating point (two runs at tt and ff_cold, three at
+   ss_hot and with ss at -40 C).
+
+The ring crawled with its header off (fixed)
+   A 32-fin NMOS from the ring's supply to vss, on while hdr_off is high, holds the supply at
+   0.02 mV in standby at tt, where the ring crawled at about 90 mV before. It is a shunt and carries
+   no ring current while running. With the div2 stages held in reset as well, the standby power of
+   the analog blocks fell from 15.5 to 9.2 uW at tt and from 14.8 to 14.5 uW at ss_hot.

@@ -1,13 +1,11 @@
 """Standby bench: the analog blocks' power with the header off, and the ring's restart on wake."""
 
-import os
 import sys
 
 import numpy as np
 
-from moltick import loop, netlist, osc, pfd_prop, spice
-from moltick.ring_noise import crossings, settled_period
-from moltick.ring_noise import restart_time as settled_restart
+from moltick import loop, netlist, osc, pfd_prop, spice, startup
+from moltick.ring_noise import crossings
 
 FINE_UNITS = 128
 REFERENCE_PERIOD = 4e-9
@@ -20,24 +18,23 @@ COUNTER_RELEASE = 0.3e-9
 HELD_START = 4.5e-9                # the header bias moves the ring by 0.08% until about 5 ns
 STANDBY_AT = 6.5e-9
 ENTRY_STOP = 8e-9
+HOLD_RUNS = 4
+HOLD_TOLERANCE = 50e-6
 
-# leakage decay
-# With the header off, the header's own off current holds the ring's supply near 90 mV, where the
-# three stages still crawl round once a microsecond or so, and the dividers' dynamic nodes leak
-# towards their rails. At tt the supply current peaks at 60 uA near 6 us and needs about 20 us to
-# settle. An operating point of the standby state found nothing after 74 s of Newton iterations at
-# tt, so we run the decay as a transient with long Gear steps and the reference held low, and take
-# it as settled once the mean power of its last two eighths agree within 3%. A stage that has not
-# settled is followed by a longer one. Leakage speeds up about twice every 20 C, so the first stage
-# and its steps shrink with temperature. At 125 C the dividers' nodes flip within 100 ns, and steps of
-# 1 ns or more there stopped on 'timestep too small'.
-DECAY_FIRST = 20e-6                # at 25 C
-DECAY_DOUBLING_C = 20.0
+# decay in standby
+# A long standby leaves the bias filter wherever the leakage in standby drives it, over the filter's
+# own time constant of 8 to 14 us. An operating point of the whole standby state found nothing after
+# 74 s of Newton iterations at tt, so we run the decay as a transient with long Gear steps and the
+# reference held low, until the power of its last two eighths agrees within 3% and the filter's
+# last three eighths project less than 20 uV of movement left. A stage that has not settled is
+# followed by a longer one from where it ended.
+DECAY_FIRST = 40e-6
 DECAY_STAGES = 3
-DECAY_GROWTH = 8
+DECAY_GROWTH = 2
 DECAY_POINTS = 2000                # largest step a 2000th of the stage
-DECAY_WINDOW = 1 / 8               # two windows of this share of the stage end it
+DECAY_WINDOW = 1 / 8               # the last windows of this share of the stage judge it
 SETTLED_SHARE = 0.03
+BIAS_LEFT = 20e-6
 
 # power window
 # The reference is shared, so it keeps running into the PFD's input in standby. The figure is the
@@ -47,8 +44,12 @@ POWER_START = 0.5e-9
 POWER_STEP = 50e-12
 
 # wake
+# hdr_off falls first, with the T-switch's middle node still on hdr_ref, and hdr_hold falls two
+# reference cycles later, as the logic releases it.
 WAKE_AT = 0.5e-9
-WAKE_STOP = 4.5e-9
+HOLD_RELEASE = 2 * REFERENCE_PERIOD
+SETTLE_AFTER_RELEASE = 1.5e-9
+WAKE_STOP = WAKE_AT + HOLD_RELEASE + 6e-9
 RESTART_TOLERANCE = 1e-3
 INSIDE_AT_END = 8                  # periods within the tolerance at the end of the record
 
@@ -119,27 +120,48 @@ def restart_time(edges, wake, held, tolerance=RESTART_TOLERANCE, inside_at_end=I
     return float(edges[first] - wake)
 
 
-def wake_shift(edges, wake, held, tolerance=RESTART_TOLERANCE):
-    """Fractional change of the settled period after wake against the held one; positive is slower."""
+def wake_shift(edges, start, held, tolerance=RESTART_TOLERANCE):
+    """Fractional change of the mean period after start against the held one; positive is slower.
+    The two halves of the periods after start must agree within a quarter of the tolerance, so the
+    ring has settled there."""
     edges = np.asarray(edges, dtype=float)
-    edges = edges[edges > wake]
-    if edges.size < 8:
-        raise StandbyError(f"{edges.size} ring edges after wake")
-    try:
-        settled = settled_period(edges[:-1], np.diff(edges), tolerance)
-    except ValueError as error:
-        raise StandbyError(str(error)) from error
-    return settled / held - 1
+    edges = edges[edges > start]
+    if edges.size < 9 or not np.all(np.diff(edges) > 0):
+        raise StandbyError(f"{edges.size} ring edges after {start * 1e9:.2f} ns are too few to judge the wake")
+    if not held > 0:
+        raise StandbyError("the held period must be positive")
+    half = (edges.size - 1) // 2
+    first = (edges[half] - edges[0]) / half
+    second = (edges[-1] - edges[-1 - half]) / half
+    if abs(second / first - 1) > tolerance / 4:
+        raise StandbyError(f"the ring's period still moves by {second / first - 1:.1e} after {start * 1e9:.2f} ns")
+    return float((edges[-1] - edges[0]) / (edges.size - 1) / held - 1)
 
 
-def settled_restart_time(edges, wake, tolerance=RESTART_TOLERANCE):
-    """Seconds from wake until the period stays within tolerance of its own settled value, as the
-    model bench judges it."""
-    try:
-        seconds, _ = settled_restart(edges, wake, tolerance)
-    except ValueError as error:
-        raise StandbyError(str(error)) from error
-    return seconds
+def bias_left(means):
+    """Movement still to come of a quantity that settles geometrically, from its means over three
+    equal windows in a row."""
+    if len(means) != 3 or not np.all(np.isfinite(means)):
+        raise StandbyError("three finite window means are needed")
+    first, second = means[1] - means[0], means[2] - means[1]
+    if first == 0 or second == 0 or first * second < 0 or abs(second) >= abs(first):
+        return float(second)
+    ratio = second / first
+    return float(second * ratio / (1 - ratio))
+
+
+def window_means(time_axis, values, stop, window, count):
+    """Means of values over the last count windows of the given length before stop, oldest first."""
+    time_axis, values = np.asarray(time_axis, dtype=float), np.asarray(values, dtype=float)
+    means = []
+    for index in range(count, 0, -1):
+        inside = (time_axis >= stop - index * window) & (time_axis <= stop - (index - 1) * window)
+        if np.count_nonzero(inside) < 3:
+            raise StandbyError(f"too few samples in the window ending {(index - 1) * window * 1e6:.2f} us "
+                               "before the record's end")
+        means.append(float(np.trapezoid(values[inside], time_axis[inside])
+                           / (time_axis[inside][-1] - time_axis[inside][0])))
+    return means
 
 
 def operating_values(log_text, names):
@@ -212,48 +234,58 @@ def last_state(names, data):
 
 # Runs
 
-def hold_run(env, band, code):
-    """The ring at rest with its codes held, then standby. Returns the held period and the state
-    after the standby entry."""
-    tag = "hold"
-    controls = {"hdr_off": [(0, 0), (STANDBY_AT, 1)],
+RUNNING = {"hdr_off": [(0, 0)], "hdr_hold": [(0, 0)], "div_rst_n": [(0, 1)]}
+STANDBY = {"hdr_off": [(0, 1)], "hdr_hold": [(0, 1)], "div_rst_n": [(0, 0)], "cnt_rst_n": [(0, 0)]}
+
+
+def hold_run(env, band, code, landing=0.0, attempt=0):
+    """The ring at rest with its codes held, then standby. Returns the held period, the filter's
+    mean while held and the state after the standby entry. landing lowers the filter's start by
+    what a first run showed a start from uic leaving on it."""
+    tag = f"hold{attempt}"
+    seed = dict(spice.bias_seed(env))
+    seed["start"] -= landing
+    env = {**env, "bias_seeds": {None: seed}}
+    controls = {"hdr_off": [(0, 0), (STANDBY_AT, 1)], "hdr_hold": [(0, 0), (STANDBY_AT, 1)],
+                "div_rst_n": [(0, 1), (STANDBY_AT, 0)],
                 "cnt_rst_n": [(0, 0), (COUNTER_RELEASE, 1), (STANDBY_AT, 0)]}
     analysis = f"tran {STEP:.3e} {ENTRY_STOP:.6e} {HELD_START:.6e} {STEP:.3e} uic"
     text = deck(env, band, code, tag, controls, reference_line(env["vdd"], 1e-9), None, analysis, ["all"])
     spice.run(text, env["folder"], tag)
     names, data = spice.read_wrdata(env["folder"] / f"{tag}.txt", None, ENTRY_STOP)
     edges = crossings(data[:, 0], column(names, data, "xtop.r1"), env["vdd"] / 2)
-    return mean_period(edges, HELD_START, STANDBY_AT), last_state(names, data)
+    held = data[:, 0] <= STANDBY_AT
+    bias = float(np.mean(column(names, data, "xtop.hdr_bias")[held]))
+    return mean_period(edges, HELD_START, STANDBY_AT), bias, last_state(names, data)
 
 
 def decay_run(env, band, code, state, stage, length):
-    """One stage of the leakage decay in standby, with the reference held low. Returns the power
-    over the last two windows and the state at the end."""
+    """One stage of the decay in standby, with the reference held low. Returns the power over the
+    last two windows, the filter's movement still to come, and the state at the end."""
     tag = f"decay{stage}"
     length = float(f"{length:.6e}")
-    controls = {"hdr_off": [(0, 1)], "cnt_rst_n": [(0, 0)]}
     window = DECAY_WINDOW * length
     step = length / DECAY_POINTS
-    analysis = f"tran {STEP:.3e} {length:.6e} {length - 2 * window - 2 * step:.6e} {step:.3e}"
+    analysis = f"tran {STEP:.3e} {length:.6e} {length - 3 * window - 2 * step:.6e} {step:.3e}"
     # Gear, because trapezoidal steps of tens of ns rang and stopped on 'timestep too small'.
-    text = deck(env, band, code, tag, controls, reference_line(env["vdd"]), state, analysis, ["all"],
+    text = deck(env, band, code, tag, STANDBY, reference_line(env["vdd"]), state, analysis, ["all"],
                 ".option method=gear\n")
     spice.run(text, env["folder"], tag)
     names, data = spice.read_wrdata(env["folder"] / f"{tag}.txt", None, length)
     current = column(names, data, "vsupply#branch") + column(names, data, "vcontrol#branch")
     powers = [mean_power(data[:, 0], current, env["vdd"], length - (2 - index) * window,
                          length - (1 - index) * window) for index in range(2)]
-    return powers, last_state(names, data)
+    left = bias_left(window_means(data[:, 0], column(names, data, "xtop.hdr_bias"), length, window, 3))
+    return powers, left, last_state(names, data)
 
 
 def power_run(env, band, code, state):
     """Standby power over whole reference periods, with the reference running into the PFD."""
     tag = "power"
     stop = POWER_START + (POWER_PERIODS + 0.25) * REFERENCE_PERIOD
-    controls = {"hdr_off": [(0, 1)], "cnt_rst_n": [(0, 0)]}
     analysis = f"tran {POWER_STEP:.3e} {stop:.6e} 0 {POWER_STEP:.3e}"
     saved = ["v(ref_pin)", "vsupply#branch", "vcontrol#branch"]
-    text = deck(env, band, code, tag, controls, reference_line(env["vdd"], POWER_START), state, analysis, saved,
+    text = deck(env, band, code, tag, STANDBY, reference_line(env["vdd"], POWER_START), state, analysis, saved,
                 ".option method=gear\n")
     spice.run(text, env["folder"], tag)
     _, data = spice.read_wrdata(env["folder"] / f"{tag}.txt", len(saved), stop)
@@ -263,21 +295,23 @@ def power_run(env, band, code, state):
 
 
 def long_standby_bias(env):
-    """The header bias running and after a standby long against the filter's 20 us, from operating
-    points of the current reference and the ring's header with the ring's nodes held."""
+    """The header bias running and in standby, from operating points of the current reference and
+    the ring with the ring's nodes held. The first is the filter's running value, the second a
+    check on the decay's end."""
     vdd = env["vdd"]
     values = []
     for standby in (0, 1):
         tag = f"bias_{'standby' if standby else 'running'}"
+        controls = pfd_prop.control("hdr_off", [(0, standby)], vdd) + pfd_prop.control("hdr_hold", [(0, standby)], vdd)
         text = f"""moltick header bias, {tag}
 .include {env['header']}
 .include {env['netlist']}
 vsupply supply 0 {vdd}
 vcontrol vctl 0 {vdd}
-{pfd_prop.control("hdr_off", [(0, standby)], vdd)}xiref supply hdr_bias hdr_ref supply 0 iref
-xring r1 r2 r3 hdr_bias hdr_ref hdr_off 0 supply 0 ring
+{controls}xiref supply hdr_bias hdr_ref supply 0 iref
+xring r1 r2 r3 hdr_bias hdr_ref hdr_off hdr_hold supply 0 ring
 vr1 r1 0 0
-vr2 r2 0 {vdd}
+vr2 r2 0 {0 if standby else vdd}
 vr3 r3 0 0
 .control
 op
@@ -290,61 +324,74 @@ print hdr_bias
 
 
 def wake_run(env, band, code, state):
-    """The ring's restart from the settled standby state, with the PFD and the counter still held
-    in reset as the logic holds them in WAKE."""
+    """The ring's restart from the state a long standby leaves, through the wake sequence, with the
+    PFD and the counter still held as the logic holds them while it counts clk_sd."""
     tag = "wake"
-    controls = {"hdr_off": [(0, 1), (WAKE_AT, 0)], "cnt_rst_n": [(0, 0)]}
+    controls = {"hdr_off": [(0, 1), (WAKE_AT, 0)], "hdr_hold": [(0, 1), (WAKE_AT + HOLD_RELEASE, 0)],
+                "div_rst_n": [(0, 0), (WAKE_AT, 1)], "cnt_rst_n": [(0, 0)]}
     analysis = f"tran {STEP:.3e} {WAKE_STOP:.6e} 0 {STEP:.3e}"
-    saved = ["v(xtop.r1)"]
+    saved = ["v(xtop.r1)", "v(xtop.hdr_bias)"]
     text = deck(env, band, code, tag, controls, reference_line(env["vdd"], 1e-9), state, analysis, saved)
     spice.run(text, env["folder"], tag)
     _, data = spice.read_wrdata(env["folder"] / f"{tag}.txt", len(saved), WAKE_STOP)
-    return crossings(data[:, 0], data[:, 1], env["vdd"] / 2), WAKE_AT + pfd_prop.CONTROL_EDGE / 2
+    edges = crossings(data[:, 0], data[:, 1], env["vdd"] / 2)
+    wake = WAKE_AT + pfd_prop.CONTROL_EDGE / 2
+    if not np.any(np.asarray(edges) > wake):
+        raise StandbyError("the ring gave no edge after wake")
+    bias = float(np.interp(WAKE_STOP, data[:, 0], data[:, 2]))
+    return edges, wake, bias
 
 
-def first_decay(temperature):
-    """Length of the first decay stage at a temperature in C."""
-    return DECAY_FIRST * 2 ** ((25.0 - temperature) / DECAY_DOUBLING_C)
+def measure(env, report=print):
+    """Every figure of the bench at the corner in env; report gets each as it is found."""
+    figures, spent_cpu = {}, {}
 
+    def found(name, value, text=None):
+        figures[name] = value
+        report(text or f"{name} = {value:.4f}")
 
-def main():
-    env = loop.environment()
-    try:
-        env["temperature"] = float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, ValueError):
-        raise SystemExit("standby: SIGNOFF_TEMP is missing or not a number") from None
-    env["folder"].mkdir(parents=True, exist_ok=True)
     started = loop.cpu_now()
-
     band, fine, _ = osc.operating_point(env)
     code = int(round(fine))
-    print(f"band = {band}")
-    print(f"fine = {code}")
-    spent_cpu = {"operating_point": loop.cpu_now() - started}
+    found("band", band, f"band = {band}")
+    found("fine", code, f"fine = {code}")
+    spent_cpu["operating_point"] = loop.cpu_now() - started
 
+    # The filter's running value is that of an operating point with the ring's nodes held, as in
+    # every bench. A start from uic leaves the filter 0.3 to 0.9 mV above it in the whole deck, more
+    # than the bias seed's own correction, so the hold runs again, started lower by what is left,
+    # until the held filter is within 50 uV of its running value.
+    running, standing_op = long_standby_bias(env)
+    found("bias_standby_op_mv", (standing_op - running) * 1e3)
     before = loop.cpu_now()
-    held, state = hold_run(env, band, code)
-    entry = state
+    landing = 0.0
+    for attempt in range(HOLD_RUNS):
+        held, bias, state = hold_run(env, band, code, landing, attempt)
+        if abs(bias - running) <= HOLD_TOLERANCE:
+            break
+        landing += bias - running
+    else:
+        raise StandbyError(f"the held filter stays {(bias - running) * 1e3:+.3f} mV from its running value")
     spent_cpu["hold"] = loop.cpu_now() - before
-    print(f"held_ghz = {1e-9 / held:.5f}")
+    found("bias_hold_mv", (bias - running) * 1e3)
+    found("held_ghz", 1e-9 / held, f"held_ghz = {1e-9 / held:.5f}")
 
     before = loop.cpu_now()
-    length, spent = first_decay(env["temperature"]), 0.0
+    length, spent = DECAY_FIRST, 0.0
     for stage in range(DECAY_STAGES):
-        (earlier, later), state = decay_run(env, band, code, state, stage, length)
+        (earlier, later), left, state = decay_run(env, band, code, state, stage, length)
         spent += length
-        print(f"decay {stage}: {length * 1e6:.3g} us, windows {earlier * 1e6:.3f} and {later * 1e6:.3f} uW",
-              file=sys.stderr)
-        if agree(earlier, later):
+        print(f"decay {stage}: {length * 1e6:.3g} us, windows {earlier * 1e6:.3f} and {later * 1e6:.3f} uW, "
+              f"filter {left * 1e6:+.1f} uV to go", file=sys.stderr)
+        if agree(earlier, later) and abs(left) <= BIAS_LEFT:
             break
         length *= DECAY_GROWTH
     else:
-        print(f"standby_us = {spent * 1e6:.3f}")
-        raise StandbyError(f"the standby power still moves after {spent * 1e6:.0f} us "
-                           f"({earlier * 1e6:.3f} then {later * 1e6:.3f} uW)")
+        raise StandbyError(f"the standby state still moves after {spent * 1e6:.0f} us ({earlier * 1e6:.3f} then "
+                           f"{later * 1e6:.3f} uW, filter {left * 1e6:+.1f} uV to go)")
     spent_cpu["decay"] = loop.cpu_now() - before
-    print(f"standby_us = {spent * 1e6:.3f}")
-    print(f"leakage_uw = {later * 1e6:.3f}")
+    found("standby_us", spent * 1e6)
+    found("leakage_uw", later * 1e6)
 
     before = loop.cpu_now()
     each, power = power_run(env, band, code, state)
@@ -352,28 +399,48 @@ def main():
     if not agree(min(each), max(each)):
         raise StandbyError(f"the power moves from one reference period to the next ({min(each) * 1e6:.3f} to "
                            f"{max(each) * 1e6:.3f} uW)")
-    print(f"power_uw = {power * 1e6:.3f}")
+    found("power_uw", power * 1e6)
 
-    # The transmission gate to the header's gate sits between vdd and the filter in standby and
-    # leaks into it, so the wake shift grows with the time spent in standby.
-    running, standing = long_standby_bias(env)
-    print(f"bias_wake_mv = {(state['xtop.hdr_bias'] - entry['xtop.hdr_bias']) * 1e3:.3f}")
-    print(f"bias_long_mv = {(standing - running) * 1e3:.3f}")
+    # the filter after the long standby, against its running value before standby
+    found("bias_standby_mv", (state["xtop.hdr_bias"] - running) * 1e3)
 
     before = loop.cpu_now()
-    edges, wake = wake_run(env, band, code, state)
+    edges, wake, bias = wake_run(env, band, code, state)
     spent_cpu["wake"] = loop.cpu_now() - before
-    shift = wake_shift(edges, wake, held)
-    print(f"wake_shift_pct = {shift * 100:.4f}")
-    print(f"restart_settled_ns = {settled_restart_time(edges, wake) * 1e9:.3f}")
-    # A ring that settles further than 0.1% from its held period never restarts by that measure;
-    # the wake_shift_pct row then fails, and restart_ns is left out rather than guessed.
+    found("wake_edges", int(np.count_nonzero(np.asarray(edges) > wake)),
+          f"wake_edges = {np.count_nonzero(np.asarray(edges) > wake)}")
+    found("bias_wake_mv", (bias - running) * 1e3)
+    shift = wake_shift(edges, WAKE_AT + HOLD_RELEASE + SETTLE_AFTER_RELEASE, held)
+    found("wake_shift_pct", shift * 100)
+    # the restart is judged against the period the ring settles to, because the step itself decays
+    # only over the filter's time constant
+    found("restart_ns", restart_time(edges, wake, held * (1 + shift)) * 1e9)
+    # The ring settles within 0.1% of its held period only where the wake step is smaller than that.
     try:
-        print(f"restart_ns = {restart_time(edges, wake, held) * 1e9:.3f}")
+        found("restart_held_ns", restart_time(edges, wake, held) * 1e9)
     except StandbyError as error:
         print(f"standby: no restart to the held period: {error}", file=sys.stderr)
+
     for name, seconds in spent_cpu.items():
-        print(f"{name}_cpu_s = {seconds:.1f}")
+        report(f"{name}_cpu_s = {seconds:.1f}")
+    return figures
+
+
+def model_wake(env):
+    """The wake's figures for the model at the corner in env: the ring's fractional frequency error
+    right after wake (positive = fast), the filter's time constant with which it decays, and the
+    ring's restart time."""
+    figures = measure(env, report=lambda text: print(text, file=sys.stderr))
+    tau = startup.filter_time_constant(env, startup.running_bias(env))
+    return {"wake_step": 1 / (1 + figures["wake_shift_pct"] / 100) - 1, "bias_tau_s": tau,
+            "restart_s": figures["restart_ns"] * 1e-9}
+
+
+def main():
+    env = loop.environment()
+    env["folder"].mkdir(parents=True, exist_ok=True)
+    started = loop.cpu_now()
+    measure(env)
     print(f"bench_cpu_s = {loop.cpu_now() - started:.1f}")
     return 0
 

@@ -17,9 +17,18 @@ Nhold_inv_p hold_b hdr_hold vdd vdd pmos_lvt l=20n nfin=4 asej=8.8e-16 adej=8.8e
 Ngate_n gate hdr_on mid vss nmos_lvt l=20n nfin=192 asej=4.224e-14 adej=4.224e-14 psej=13056n pdej=13056n  $ NMOS alone, because in standby its gate sits 0.34 V below its source and it leaks far less than a PMOS half would; 192 fins match the old 96-fin pair's resistance
 Nfilt_n mid hold_b hdr_bias vss nmos_lvt l=20n nfin=96 asej=2.112e-14 adej=2.112e-14 psej=6528n pdej=6528n  $ filter-side half; its thermal noise reaches the header unfiltered, as the gate side's does
 Nfilt_p mid hdr_hold hdr_bias vdd pmos_lvt l=20n nfin=96 asej=2.112e-14 adej=2.112e-14 psej=6528n pdej=6528n  $ as Nfilt_n; both sides sit near 0.34 V, where both halves conduct
-Nhold_n mid hdr_hold hdr_ref vss nmos_lvt l=20n nfin=16 asej=3.52e-15 adej=3.52e-15 psej=1088n pdej=1088n  $ holds the middle node on the diode; with the gate's 30 fF it settles within 2 ns on wake
+Nhold_n mid hdr_hold hdr_ref vss nmos_lvt l=20n nfin=16 asej=3.52e-15 adej=3.52e-15 psej=1088n pdej=1088n  $ holds the middle node on the diode; on wake the header's gate charge lifts the diode by about 150 mV at tt, and 16 fins bring it back within 4 mV in 4.5 ns
 Nhold_p mid hold_b hdr_ref vdd pmos_lvt l=20n nfin=16 asej=3.52e-15 adej=3.52e-15 psej=1088n pdej=1088n  $ as Nhold_n
 Npull gate hdr_on vdd vdd pmos_lvt l=20n nfin=2 asej=4.4e-16 adej=4.4e-16 psej=136n pdej=136n  $ pulls the gate to vdd within 1 ns of standby
+Nstop vring hdr_off vss vss nmos_lvt l=20n nfin=32 asej=7.04e-15 adej=7.04e-15 psej=2176n pdej=2176n  $ shunt that holds the ring's supply near 0 V on the header's off current, so the stages stop instead of crawling at about 90 mV; off while running, so it carries no ring current
+
+* leak replica
+* Running, Npull's off current flows from vdd through the T-switch into hdr_bias, and the filter's
+* resistance turns it into part of the filter's offset from the diode, 6.4 mV at ss_hot. In standby
+* the T-switch cuts it off, and without a stand-in the filter fell 7.7 mV over a long standby at
+* ss_hot. An equal device, off in the same way, feeds hdr_bias in standby instead.
+Nleak replica hdr_hold vdd vdd pmos_lvt l=20n nfin=2 asej=4.4e-16 adej=4.4e-16 psej=136n pdej=136n  $ as Npull; pulls the replica to vdd while running and leaks as Npull does in standby
+Nleak_sw replica hdr_hold hdr_bias vss nmos_lvt l=20n nfin=8 asej=1.76e-15 adej=1.76e-15 psej=544n pdej=544n  $ NMOS alone, so running its gate sits 0.34 V below its source and it barely leaks from vdd into the filter
 
 * stages
 Np1 n2 n1 vring vdd pmos_lvt l=40n nfin=200 asej=4.4e-14 adej=4.4e-14 psej=13600n pdej=13600n  $ 2x length for flicker; 200 fins match the NMOS edge
@@ -38,5 +47,6 @@ Cw_gate gate vss {0.15f*wire_scale}
 Cw_hdr_on hdr_on vss {0.15f*wire_scale}
 Cw_hold_b hold_b vss {0.15f*wire_scale}
 Cw_mid mid vss {0.15f*wire_scale}
+Cw_replica replica vss {0.15f*wire_scale}
 
 .ends ring

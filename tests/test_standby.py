@@ -108,15 +108,26 @@ def test_restart_fails_on_a_record_that_ends_before_the_ring_settles():
 def test_wake_shift_sign():
     slower, _ = settling_edges(HELD, 0.05, 5.0, final_share=0.0008)
     faster, _ = settling_edges(HELD, -0.03, 4.0, final_share=-0.0008)
-    assert standby.wake_shift(slower, WAKE, HELD) == pytest.approx(0.0008, abs=2e-5)
-    assert standby.wake_shift(faster, WAKE, HELD) == pytest.approx(-0.0008, abs=2e-5)
+    later = WAKE + 0.3e-9 + 35 * HELD
+    assert standby.wake_shift(slower, later, HELD) == pytest.approx(0.0008, abs=3e-5)
+    assert standby.wake_shift(faster, later, HELD) == pytest.approx(-0.0008, abs=3e-5)
 
 
-def test_settled_restart_judges_against_its_own_final_period():
+def test_wake_shift_refuses_a_ring_still_settling():
+    slower, _ = settling_edges(HELD, 0.05, 5.0, final_share=0.0008)
+    with pytest.raises(standby.StandbyError, match="still moves"):
+        standby.wake_shift(slower, WAKE, HELD)
+    with pytest.raises(standby.StandbyError):
+        standby.wake_shift(slower[:5], WAKE, HELD)
+
+
+def test_restart_judged_against_the_settled_period_after_a_step():
     edges, periods = settling_edges(HELD, 0.05, 5.0, final_share=0.002)
     final = HELD * 1.002
     first = int(np.nonzero(np.abs(periods / final - 1) <= 1e-3)[0][0])
-    assert standby.settled_restart_time(edges, WAKE) == pytest.approx(edges[first] - WAKE, rel=1e-12)
+    assert standby.restart_time(edges, WAKE, final) == pytest.approx(edges[first] - WAKE, rel=1e-12)
+    with pytest.raises(standby.StandbyError):
+        standby.restart_time(edges, WAKE, HELD)
 
 
 # Records
@@ -163,10 +174,61 @@ def test_record_without_a_ring_node_fails(tmp_path):
         standby.last_state(names, data)
 
 
-def test_first_decay_shrinks_with_temperature():
-    assert standby.first_decay(25.0) == pytest.approx(20e-6)
-    assert standby.first_decay(125.0) == pytest.approx(20e-6 / 32)
-    assert standby.first_decay(-40.0) > standby.first_decay(25.0) * 9
+# Decay of the filter
+
+def test_bias_left_projects_a_geometric_approach():
+    assert standby.bias_left([0.3400, 0.3395, 0.33925]) == pytest.approx(-0.25e-3)
+    assert standby.bias_left([0.3300, 0.3302, 0.3303]) == pytest.approx(0.1e-3)
+    # a slower approach has more to go for the same last step
+    assert abs(standby.bias_left([0.3400, 0.3398, 0.3396 + 0.04e-3])) > 0.5e-3
+
+
+def test_bias_left_takes_the_last_step_where_nothing_decays():
+    assert standby.bias_left([0.3400, 0.3401, 0.3400]) == pytest.approx(-0.1e-3)
+    assert standby.bias_left([0.3400, 0.3401, 0.3403]) == pytest.approx(0.2e-3)
+    assert standby.bias_left([0.34, 0.34, 0.34]) == 0
+
+
+@pytest.mark.parametrize("means", [[0.34, 0.34], [0.34, float("nan"), 0.34]])
+def test_bias_left_refuses_garbled_means(means):
+    with pytest.raises(standby.StandbyError):
+        standby.bias_left(means)
+
+
+def test_window_means_in_order():
+    time_axis = np.linspace(0, 3e-6, 3001)
+    values = np.where(time_axis < 1e-6, 1.0, np.where(time_axis < 2e-6, 2.0, 4.0))
+    assert standby.window_means(time_axis, values, 3e-6, 1e-6, 3) == pytest.approx([1.0, 2.0, 4.0], abs=2e-3)
+    with pytest.raises(standby.StandbyError):
+        standby.window_means(time_axis[::1500], values[::1500], 3e-6, 1e-6, 3)
+
+
+def test_wake_without_ring_edges_fails(monkeypatch, tmp_path, cells):
+    time = np.linspace(0, standby.WAKE_STOP, 2001)
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name: "")
+    monkeypatch.setattr(spice, "read_wrdata", lambda path, columns, stop=None: (
+        ["time", "v(xtop.r1)", "v(xtop.hdr_bias)"], np.column_stack([time, np.full_like(time, 0.05),
+                                                                       np.full_like(time, 0.336)])))
+    monkeypatch.setattr(standby.netlist, "reduced_cells", lambda env, keys, tag: (cells, None))
+    env = {"header": "h", "netlist": cells, "vdd": VDD, "folder": tmp_path, "bias_seeds": {}}
+    with pytest.raises(standby.StandbyError, match="no edge"):
+        standby.wake_run(env, 4, 64, {"xtop.r1": 0.0})
+
+
+def test_wake_deck_follows_the_wake_sequence(monkeypatch, tmp_path, cells):
+    decks = []
+    monkeypatch.setattr(standby.netlist, "reduced_cells", lambda env, keys, tag: (cells, None))
+    env = {"header": "h", "netlist": cells, "vdd": VDD, "folder": tmp_path}
+    controls = {"hdr_off": [(0, 1), (standby.WAKE_AT, 0)],
+                "hdr_hold": [(0, 1), (standby.WAKE_AT + standby.HOLD_RELEASE, 0)],
+                "div_rst_n": [(0, 0), (standby.WAKE_AT, 1)], "cnt_rst_n": [(0, 0)]}
+    text = standby.deck(env, 4, 64, "wake", controls, standby.reference_line(VDD, 1e-9), {"xtop.r1": 0.0},
+                        "tran 5e-12 1e-8", ["v(xtop.r1)"])
+    hold = next(line for line in text.splitlines() if line.startswith("v_hdr_hold "))
+    off = next(line for line in text.splitlines() if line.startswith("v_hdr_off "))
+    assert "5.000000e-10 0.7" in off and "8.500000e-09 0.7" in hold and "8.500000e-09 0.7" not in off
+    assert standby.HOLD_RELEASE >= 5e-9
+    assert "r_hdr_hold" in text and "r_div_rst_n" in text
 
 
 def test_operating_values_read_and_fail():
@@ -176,3 +238,28 @@ def test_operating_values_read_and_fail():
         standby.operating_values("other = 1.0\n", ["hdr_bias"])
     with pytest.raises(standby.StandbyError):
         standby.operating_values("hdr_bias = 3.4.1\n", ["hdr_bias"])
+
+
+def test_model_wake_turns_a_shorter_period_into_a_fast_step(monkeypatch):
+    monkeypatch.setattr(standby, "measure", lambda env, report=print: {"wake_shift_pct": -0.2, "restart_ns": 8.0})
+    monkeypatch.setattr(standby.startup, "running_bias", lambda env: 0.336)
+    monkeypatch.setattr(standby.startup, "filter_time_constant", lambda env, running: 8.9e-6)
+    found = standby.model_wake({})
+    assert found["wake_step"] == pytest.approx(1 / 0.998 - 1)
+    assert found["wake_step"] > 0 and found["bias_tau_s"] == 8.9e-6 and found["restart_s"] == pytest.approx(8e-9)
+
+
+def test_second_hold_starts_the_filter_lower(monkeypatch, tmp_path, cells):
+    decks = []
+    time = np.linspace(0, standby.ENTRY_STOP, 2001)
+    ring = VDD / 2 * (1 + np.sign(np.sin(2 * math.pi * time / HELD)))
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name: decks.append(deck) or "")
+    monkeypatch.setattr(spice, "read_wrdata", lambda path, columns, stop=None: (
+        ["time", "xtop.r1", "xtop.hdr_bias"], np.column_stack([time, ring, np.full_like(time, 0.3365)])))
+    monkeypatch.setattr(standby.netlist, "reduced_cells", lambda env, keys, tag: (cells, None))
+    seeds = {None: {"iref": {"a": 0.424}, "hdr_ref": 0.337, "hdr_bias": 0.336, "mid": 0.336, "gate": 0.336,
+                    "start": 0.330}}
+    env = {"header": "h", "netlist": cells, "vdd": VDD, "folder": tmp_path, "bias_seeds": seeds}
+    held, bias, _ = standby.hold_run(env, 4, 64, 0.0005)
+    assert held == pytest.approx(HELD, rel=1e-3) and bias == pytest.approx(0.3365)
+    assert ".ic v(xtop.hdr_bias)=0.329500\n" in decks[0] and seeds[None]["start"] == 0.330

@@ -497,7 +497,7 @@ The wake step came from the filter's leak balance, not from the header's gate ch
       and 0.00 mV with the header's gate replica of attempt 2 added. Both are small against the
       0.1%, so the 650-fin gate replica was left out. In the
       standby bench the filter moves -0.14 mV (tt), -0.35 mV (ss_hot), -0.05 mV (ff_cold) and
-      -0.09 mV (ss at -40 C), and the ring comes back -0.066%, -0.030%, -0.039% and -0.077% against
+      -0.09 mV (ss at -40 C), and the ring comes back -0.066%, -0.020%, -0.039% and -0.077% against
       its held period, within the project's 0.1%.
 
    Attempts 1 and 2 were read against a held period whose filter sat 0.5 mV (tt), 0.9 mV (ss_hot)
@@ -512,3 +512,13 @@ The ring crawled with its header off (fixed)
    0.02 mV in standby at tt, where the ring crawled at about 90 mV before. It is a shunt and carries
    no ring current while running. With the div2 stages held in reset as well, the standby power of
    the analog blocks fell from 15.5 to 9.2 uW at tt and from 14.8 to 14.5 uW at ss_hot.
+
+The T-switch raised the ring's noise
+   Two halves in series put twice the resistance of the old 96-fin pass gate between the filter and
+   the header's gate, and the gate-side NMOS became the largest source at tt (-99.0 dBc/Hz), which
+   took the ring's white phase noise from -91.0 to -90.4 dBc/Hz at 1 MHz (ring noise runs of the
+   model bench's script at tt, outside the sign-off). A 384-fin gate-side NMOS and a 192-fin
+   filter-side pair brought it to -91.1 dBc/Hz. With ss at -40 C the same run gives -85.4 dBc/Hz
+   (-84.8 with the smaller switch), led by the filter's two triode resistors at -93.0 dBc/Hz each,
+   because the plate gives only 10 pF there. No model run was made at that crossing, so its effect
+   on jitter is not known.

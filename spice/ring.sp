@@ -14,9 +14,9 @@ Nsb_inv_n hdr_on hdr_off vss vss nmos_lvt l=20n nfin=8 asej=1.76e-15 adej=1.76e-
 Nsb_inv_p hdr_on hdr_off vdd vdd pmos_lvt l=20n nfin=8 asej=1.76e-15 adej=1.76e-15 psej=544n pdej=544n  $ as Nsb_inv_n
 Nhold_inv_n hold_b hdr_hold vss vss nmos_lvt l=20n nfin=4 asej=8.8e-16 adej=8.8e-16 psej=272n pdej=272n  $ drives the filter-side switch, which has no restart to meet
 Nhold_inv_p hold_b hdr_hold vdd vdd pmos_lvt l=20n nfin=4 asej=8.8e-16 adej=8.8e-16 psej=272n pdej=272n  $ as Nhold_inv_n
-Ngate_n gate hdr_on mid vss nmos_lvt l=20n nfin=192 asej=4.224e-14 adej=4.224e-14 psej=13056n pdej=13056n  $ NMOS alone, because in standby its gate sits 0.34 V below its source and it leaks far less than a PMOS half would; 192 fins match the old 96-fin pair's resistance
-Nfilt_n mid hold_b hdr_bias vss nmos_lvt l=20n nfin=96 asej=2.112e-14 adej=2.112e-14 psej=6528n pdej=6528n  $ filter-side half; its thermal noise reaches the header unfiltered, as the gate side's does
-Nfilt_p mid hdr_hold hdr_bias vdd pmos_lvt l=20n nfin=96 asej=2.112e-14 adej=2.112e-14 psej=6528n pdej=6528n  $ as Nfilt_n; both sides sit near 0.34 V, where both halves conduct
+Ngate_n gate hdr_on mid vss nmos_lvt l=20n nfin=384 asej=8.448e-14 adej=8.448e-14 psej=26112n pdej=26112n  $ NMOS alone, because in standby its gate sits 0.34 V below its source and it leaks far less than a PMOS half would; 384 fins put its thermal noise below the header's own
+Nfilt_n mid hold_b hdr_bias vss nmos_lvt l=20n nfin=192 asej=4.224e-14 adej=4.224e-14 psej=13056n pdej=13056n  $ filter-side half; its thermal noise reaches the header unfiltered, as the gate side's does, and 192 fins put it below the header's own
+Nfilt_p mid hdr_hold hdr_bias vdd pmos_lvt l=20n nfin=192 asej=4.224e-14 adej=4.224e-14 psej=13056n pdej=13056n  $ as Nfilt_n; both sides sit near 0.34 V, where both halves conduct
 Nhold_n mid hdr_hold hdr_ref vss nmos_lvt l=20n nfin=16 asej=3.52e-15 adej=3.52e-15 psej=1088n pdej=1088n  $ holds the middle node on the diode; on wake the header's gate charge lifts the diode by about 150 mV at tt, and 16 fins bring it back within 4 mV in 4.5 ns
 Nhold_p mid hold_b hdr_ref vdd pmos_lvt l=20n nfin=16 asej=3.52e-15 adej=3.52e-15 psej=1088n pdej=1088n  $ as Nhold_n
 Npull gate hdr_on vdd vdd pmos_lvt l=20n nfin=2 asej=4.4e-16 adej=4.4e-16 psej=136n pdej=136n  $ pulls the gate to vdd within 1 ns of standby

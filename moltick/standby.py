@@ -412,8 +412,8 @@ def measure(env, report=print):
     found("bias_wake_mv", (bias - running) * 1e3)
     shift = wake_shift(edges, WAKE_AT + HOLD_RELEASE + SETTLE_AFTER_RELEASE, held)
     found("wake_shift_pct", shift * 100)
-    # the restart is judged against the period the ring settles to, because the step itself decays
-    # only over the filter's time constant
+    # The restart is judged against the period the ring settles to, because the step itself decays
+    # only over the filter's time constant.
     found("restart_ns", restart_time(edges, wake, held * (1 + shift)) * 1e9)
     # The ring settles within 0.1% of its held period only where the wake step is smaller than that.
     try:

@@ -513,12 +513,22 @@ The ring crawled with its header off (fixed)
    no ring current while running. With the div2 stages held in reset as well, the standby power of
    the analog blocks fell from 15.5 to 9.2 uW at tt and from 14.8 to 14.5 uW at ss_hot.
 
+The stopped ring node drifted through mid-rail with ss at -40 C
+   With the supply shunted, the ring's nodes are left where the stop finds them and discharge only
+   by leakage. With ss at -40 C the node that drives the output buffer sat near 0.33 V for
+   microseconds, the buffer's stages crept through their thresholds, and the standby bench's decay
+   stopped on 'timestep too small' 6.6 ns into its run with any largest step from 2 to 20 ns. A
+   4-fin NMOS now takes that node to vss while hdr_off is high. The standby bench then gives
+   -0.065% (tt), -0.019% (ss_hot), -0.042% (ff_cold) and -0.082% (ss at -40 C) after wake, with
+   the ring's edges counted from hdr_off falling, and 9.2, 14.5, 12.8 and 5.8 uW in standby.
+
 The T-switch raised the ring's noise
    Two halves in series put twice the resistance of the old 96-fin pass gate between the filter and
    the header's gate, and the gate-side NMOS became the largest source at tt (-99.0 dBc/Hz), which
    took the ring's white phase noise from -91.0 to -90.4 dBc/Hz at 1 MHz (ring noise runs of the
    model bench's script at tt, outside the sign-off). A 384-fin gate-side NMOS and a 192-fin
-   filter-side pair brought it to -91.1 dBc/Hz. With ss at -40 C the same run gives -85.4 dBc/Hz
+   filter-side pair brought it to -91.1 dBc/Hz, and moved the standby bench's figures by less than
+   0.005%. With ss at -40 C the same run gives -85.4 dBc/Hz
    (-84.8 with the smaller switch), led by the filter's two triode resistors at -93.0 dBc/Hz each,
    because the plate gives only 10 pF there. No model run was made at that crossing, so its effect
    on jitter is not known.

@@ -21,6 +21,7 @@ Nhold_n mid hdr_hold hdr_ref vss nmos_lvt l=20n nfin=16 asej=3.52e-15 adej=3.52e
 Nhold_p mid hold_b hdr_ref vdd pmos_lvt l=20n nfin=16 asej=3.52e-15 adej=3.52e-15 psej=1088n pdej=1088n  $ as Nhold_n
 Npull gate hdr_on vdd vdd pmos_lvt l=20n nfin=2 asej=4.4e-16 adej=4.4e-16 psej=136n pdej=136n  $ pulls the gate to vdd within 1 ns of standby
 Nstop vring hdr_off vss vss nmos_lvt l=20n nfin=32 asej=7.04e-15 adej=7.04e-15 psej=2176n pdej=2176n  $ shunt that holds the ring's supply near 0 V on the header's off current, so the stages stop instead of crawling at about 90 mV; off while running, so it carries no ring current
+Nrest n1 hdr_off vss vss nmos_lvt l=20n nfin=4 asej=8.8e-16 adej=8.8e-16 psej=272n pdej=272n  $ takes the buffered node to vss in standby; without it the stopped node drifted through mid-rail for microseconds at ss and -40 C and drew crowbar current in the output buffer
 
 * leak replica
 * Running, Npull's off current flows from vdd through the T-switch into hdr_bias, and the filter's

@@ -468,8 +468,10 @@ The fast start's length follows the reference's current
    running branch's time constant, but the whole start moves with the current too. Over the
    corners the two phases take 917 to 1547 ns, against the 0.3 us that the cold-start budget
    carries. With the mismatch seeds whose diode sits at 415 and 433 mV at tt the first phase alone
-   took 1446 and 925 ns, and the second phase had not ended 2.3 us after en (scratch runs of the
-   startup deck with those seeds' draws on the reference). Open.
+   took 1446 and 925 ns, and the second phase had not ended 2.5 us after en (scratch runs of the
+   startup deck with those seeds' draws on the reference). In the second of them the running
+   branch settled the filter with a time constant of 0.33 us once the copies were off, so the
+   second phase, four times the first, is long enough there too. Open: the cold start's budget.
 
 A 1 ns step stopped at the end of the fast start
    The startup deck runs the reference and the ring's header for 2.7 us. With a largest step of

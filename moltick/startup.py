@@ -9,9 +9,9 @@ from moltick import loop, osc, spice
 RAMP = 100e-9                      # supply from 0 to vdd
 ENABLE_AT = 200e-9                 # iref_en rises after the ramp, as the logic raises it in START
 ENABLE_EDGE = 15e-12
-ENABLE_LOAD = "10f"                # the logic's wire on en; without it the run stopped at the end of the fast start
+ENABLE_LOAD = "10f"                # the logic's wire on en
 DRIVER_OHMS = 1000
-START_STOP = 2.5e-6                # after en; both phases end within 1.7 us at every corner by the timers' sizing
+START_STOP = 2.5e-6                # after en; both phases ended within 1.55 us at every corner and at ss, -40 C
 # At the end of the first phase a 1 ns or even a 0.1 ns largest step stopped on 'timestep too small'
 # (at iref_en, then at whichever node was next) with trapezoidal and with Gear steps alike; 50 ps ran
 # through.

@@ -23,11 +23,12 @@ Npoff hdr_ref en vdd vdd pmos_lvt l=20n nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68
 * The header mirrors the diode about 300:1, so unfiltered its noise set the ring's phase noise.
 * The filter settles with a time constant of 8.9 us at tt (a pole near 18 kHz), 8.3 us at ss_hot,
 * 8.0 us at ff_cold and 7.1 us with ss at -40 C. Gate leakage of the NMOS plates pulls the node
-* down, and that of the PMOS plates and the header's gate pushes it up. With 12,000 and 500 fins the
-* node sits -1.3 mV (tt), +4.2 mV (ss_hot), -0.6 mV (ff_cold) and +1.4 mV (ss at -40 C) from the
-* diode. The balance holds only near the nominal diode voltage: a reference whose mismatch puts
-* the diode 80 mV higher leaves the node 20 to 30 mV below it.
-Nfilt1 hdr_ref vdd filter vss nmos_lvt l=1u nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68n pdej=68n  $ triode, about 480 kohm at tt; 1 um is the longest gate used here
+* down, and that of the PMOS plates and the header's gate, with the off current of the ring's gate
+* pull-up, pushes it up. With 12,000 and 500 fins the node sits -1.3 mV (tt), +4.2 mV (ss_hot),
+* -0.6 mV (ff_cold) and +1.4 mV (ss at -40 C) from the diode. The balance holds only near the
+* nominal diode voltage: a reference whose mismatch puts the diode 80 mV higher leaves the node
+* 20 to 30 mV below it.
+Nfilt1 hdr_ref vdd filter vss nmos_lvt l=1u nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68n pdej=68n  $ triode, about 260 kohm at tt by the filter's time constant and the plate's 17.1 pF; 1 um is the longest gate used here
 Nfilt2 filter vdd hdr_bias vss nmos_lvt l=1u nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68n pdej=68n  $ as Nfilt1, in series; the pair's own noise sits below the stages'
 Ncap_n vss hdr_bias vss vss nmos_lvt l=1u nfin=12000 asej=2.64e-12 adej=2.64e-12 psej=816u pdej=816u  $ its gate sits at 0.30 to 0.35 V, short of strong inversion at the slow corners, so it gives 17.1 pF at tt, 12.0 at ss_hot, 25.5 at ff_cold and 10.0 with ss at -40 C
 Ncap_p vdd hdr_bias vdd vdd pmos_lvt l=1u nfin=500 asej=1.1e-13 adej=1.1e-13 psej=34u pdej=34u  $ 0.7 pF to vdd, sized for the leakage balance over the corners
@@ -36,9 +37,10 @@ Ncap_p vdd hdr_bias vdd vdd pmos_lvt l=1u nfin=500 asej=1.1e-13 adej=1.1e-13 pse
 * For a time after en rises, a copy of the output branch at 16 times its current drives the
 * filter through a bypass of Nfilt1 and Nfilt2. The copies' mismatch against Npo and Nno would
 * stay on the filter (about 15 mV at 1 sigma), so when the first timer ends the copies turn off
-* and the bypass stays on with the running branch alone until a second timer ends, at least five
-* of that branch's time constants later. Each timer is a capacitor discharged by a copy of the
-* core's current.
+* and the bypass stays on with the running branch alone until a second timer ends, four times the
+* first phase later. Each timer is a capacitor discharged by a copy of the core's current, so both
+* follow the branch's own time constant on the filter (0.33 us after a first phase of 0.93 us in a
+* mismatch seed at tt).
 Npt timer en vdd vdd pmos_lvt l=20n nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68n pdej=68n  $ resets the timer to vdd while disabled
 Ntim timer b vss vss nmos_lvt l=40n nfin=1 asej=2.2e-16 adej=2.2e-16 psej=68n pdej=68n  $ half of Nn1, about 0.7 uA
 Ncap_t vss timer vss vss nmos_lvt l=1u nfin=300 asej=6.6e-14 adej=6.6e-14 psej=20.4u pdej=20.4u  $ 0.45 pF, 200 to 330 ns over the corners

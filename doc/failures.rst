@@ -455,11 +455,11 @@ The fast start leaves the filter at the diode, not at its running value
    +1.29 mV from its running value when the second phase ends at tt, -4.23 mV at ss_hot, +0.59 mV at
    ff_cold and -1.39 mV with ss at -40 C, which moves the ring by -0.33%, +0.43%, -0.25% and +0.56%
    until it decays with the filter's time constant of 7 to 9 us. Over the mismatch bench's 30 seeds
-   at tt the same offset spreads to 25 mV (3 sigma) with a worst seed at +29.7 mV, because the
-   reference's own mismatch moves the diode from 171 to 433 mV and the leakage of the NMOS plates
-   grows steeply above about 350 mV (two operating points a seed, a scratch run of the mismatch
-   bench's function at tt). The copies' mismatch, which the second phase removes, is no longer the
-   largest term. Not fixed. A second phase through the filter's own resistors would land on the
+   the same offset spreads to 25.0 mV (3 sigma) at tt with a worst seed at +29.7 mV, and to
+   26.1 mV at ss_hot, because the reference's own mismatch moves the diode from 171 to 433 mV at
+   tt and the leakage of the NMOS plates grows steeply above about 350 mV. At 0.25%/mV that is
+   about 2% of frequency at 1 sigma. The copies' mismatch, which the second phase removes, is no
+   longer the largest term. Not fixed. A second phase through the filter's own resistors would land on the
    running value but take five of its 8 us time constants, and plates that leak less at the upper
    end of the diode's spread would shrink the spread.
 

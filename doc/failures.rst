@@ -459,7 +459,9 @@ The fast start leaves the filter at the diode, not at its running value
    26.1 mV at ss_hot, because the reference's own mismatch moves the diode from 171 to 433 mV at
    tt and the leakage of the NMOS plates grows steeply above about 350 mV. At 0.25%/mV that is
    about 2% of frequency at 1 sigma. The copies' mismatch, which the second phase removes, is no
-   longer the largest term. Not fixed. A second phase through the filter's own resistors would land on the
+   longer the largest term. Not fixed. Two variants were tried on the mismatch bench's function at
+   tt and not kept: the filter's resistors at half their length gave 15.9 mV (3 sigma), and 8,000
+   NMOS with 2,000 PMOS plate fins gave 17.5 mV with the mean moved from +4.2 to -8.8 mV. A second phase through the filter's own resistors would land on the
    running value but take five of its 8 us time constants, and plates that leak less at the upper
    end of the diode's spread would shrink the spread.
 

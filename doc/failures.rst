@@ -461,7 +461,12 @@ The fast start leaves the filter at the diode, not at its running value
    about 2% of frequency at 1 sigma. The copies' mismatch, which the second phase removes, is no
    longer the largest term. Not fixed. Two variants were tried on the mismatch bench's function at
    tt and not kept: the filter's resistors at half their length gave 15.9 mV (3 sigma), and 8,000
-   NMOS with 2,000 PMOS plate fins gave 17.5 mV with the mean moved from +4.2 to -8.8 mV. A second phase through the filter's own resistors would land on the
+   NMOS with 2,000 PMOS plate fins gave 17.5 mV with the mean moved from +4.2 to -8.8 mV. Drawn
+   on the core alone (Npa, Npb, Nn1, Nn2, Nres, Nst, Nsten) the spread is 25.0 mV with the diode at
+   188 to 429 mV, on Nno and Npo alone 5.7 mV, and on the filter's devices alone 0.3 mV, so the
+   core's matching sets it. A core at four times the fins, with Nno at 40 fins to keep the diode at
+   tt, gave 10.5 mV, but it moved the diode from 308 to 264 mV at ss_hot and from 353 to 372 mV at
+   ff_cold, which would move the ring's range at both corners, so it was not installed. A second phase through the filter's own resistors would land on the
    running value but take five of its 8 us time constants, and plates that leak less at the upper
    end of the diode's spread would shrink the spread.
 

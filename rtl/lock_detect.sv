@@ -1,7 +1,7 @@
 // Lock detector on clk_ref. Lock is two windows of 32 reference cycles in a row in which the
 // early decision changed and the fine code stayed within 4 LSB of its value at the window's
 // start. In TRACK the lock is lost on a clk_fb count more than 2 away from 128 over 128 cycles
-// or on 64 cycles without a change of decision. A fine code held at a rail for 16 cycles is
+// or on 256 cycles without a change of decision. A fine code held at a rail for 16 cycles is
 // reported separately, because the sequencer treats the end bands' outward rails as a failure.
 
 module lock_detect (
@@ -19,6 +19,10 @@ module lock_detect (
 
     localparam logic [9:0] TARGET      = 10'd128;
     localparam logic [9:0] COUNT_SLACK = 10'd2;
+
+    // Healthy tracking at the tracking gear holds one decision for up to 73 cycles at tt and
+    // N = 12 (the model's noise run), so 64 cycles would call false losses of lock.
+    localparam logic [8:0] QUIET_LIMIT = 9'd256;
 
     // decision changes, counted in clk_sd
     logic [2:0] last_changes;
@@ -47,7 +51,7 @@ module lock_detect (
     logic [9:0] count_start;
     logic [9:0] counted;
     logic       count_error;
-    logic [6:0] quiet_cycles;
+    logic [8:0] quiet_cycles;
 
     assign at_rail     = fine_code == 7'd0 || fine_code == 7'd127;
     assign counted     = fb_count - count_start;
@@ -107,10 +111,10 @@ module lock_detect (
             end
 
             // equal decisions
-            if (!tracking || changed)       quiet_cycles <= '0;
-            else if (quiet_cycles != 7'd64) quiet_cycles <= quiet_cycles + 7'd1;
+            if (!tracking || changed)             quiet_cycles <= '0;
+            else if (quiet_cycles != QUIET_LIMIT) quiet_cycles <= quiet_cycles + 9'd1;
 
-            lost <= tracking && ((count_cycle == 7'd127 && count_error) || quiet_cycles == 7'd64);
+            lost <= tracking && ((count_cycle == 7'd127 && count_error) || quiet_cycles == QUIET_LIMIT);
         end
 
 endmodule

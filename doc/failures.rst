@@ -445,3 +445,32 @@ Zero points landed on one side
 Arbiter runs failed at ss_hot with doubled wires
    The history edge arrived before the PFD had left reset. It moved to 0.6 ns, and the inputs are
    held for 2 ns, as in the loop.
+
+Loop dynamics
+-------------
+
+The logic testbench waited for gear 1/64 that it never saw
+   With two changes a gear after wake, the integral path passes through 1/64 to the tracking gear
+   between two reference edges, and the settle check polled for exactly 1/64. It now waits for
+   1/64 or any finer gear.
+
+The latency probe read up to 2.8 cycles at the tracking gear
+   Started 1 µs after lock, the probe ran partly at gear 1/256, and at gear 1/1024 a decision moves
+   the fine code by 1/1024 of a unit, far below the sigma-delta's noise on it. The fit gave 1.97
+   to 2.80 cycles on the typical parameters where the logic's pipeline gives 1.4 to 2.0. The probe
+   now starts 4 µs after lock, leaves its first 100 cycles out and fits the accumulator's mean over
+   each cycle, adding the two clk_sd edges from the accumulator to the fine code.
+
+The model's latency came in steps of a third of a cycle at N = 12
+   Decisions reached the code at clk_sd edges on a grid fixed to the feedback edge, so at N = 12,
+   16 and 20 the model's latency moved in steps of 4 ring cycles and missed the logic's by up to
+   0.2 cycles. The clk_sd edges now fall where a decision lands, to the ring cycle, and the model
+   follows the logic within 0.03 cycles at every corner.
+
+Healthy tracking held one decision for 73 cycles
+   At the tracking gear the ring's noise wanders faster than 1/1024 of a unit a cycle follows, and
+   the raise to 1/256 after 32 equal decisions caps the runs only loosely. The model bench's noise
+   run gave a longest run of 73 cycles at tt and N = 12 (57 at ss_hot, 55 at ff_cold, 100,000
+   cycles at each N), over the lock detector's 64. Four runs of 500,000 cycles of the typical model
+   with the ring noise of tt at N = 12 held 3 runs of 64 or more, none of 80, and the count fell
+   about a hundredfold for every 16 cycles beyond 48. The lock detector now waits 256 cycles.

@@ -64,35 +64,66 @@ wide, while the divider puts 43 to 73 ps between the ring edge and the feedback 
 that starts at the reference edge cannot reach the feedback edge that is already on its way.
 
 The integral path follows ``rtl/integral.sv``, with the delays of its capture, crossing and
-registers gathered into one latency. The arbiter's decision (early when the feedback came first) reaches the 7.10 accumulator ``latency_cycles``
-reference cycles later, counted in ring cycles. The accumulator then moves by 1, 1/4, 1/16 or 1/64
-of a fine unit according to the gear, saturating at its ends, and the gear steps down after 8
-changes of the decision (2 on a relock). At every edge of clk_sd (every 4 ring cycles) the
-first-order sigma-delta adds the fraction and one bit of the 15-bit LFSR to its residue, and the
-carry raises the integer part by one. The dither bit averages one half, so the code sits half a
-fraction LSB above the accumulator, exactly as in the logic. The fine code of each clk_sd period
-is held for its 4 ring cycles, and ``c[k]`` is the mean over the N ring cycles of the cycle. At
-N = 14 and 18 a clk_sd period straddles two reference cycles, and each side gets its share.
+registers gathered into one latency. The arbiter's decision (early when the feedback came first)
+reaches the code ``latency_cycles`` reference cycles later, counted in ring cycles, at the first
+clk_sd edge after that. We place the clk_sd edges so that a decision lands on one, because the
+phase between the counter and the div2 stages is set at power-up and the latency measured on the
+logic already holds it. The 7.10 accumulator then moves by the gear's step, saturating at its ends.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gear
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+   * - Step, fine units
+     - 1
+     - 1/4
+     - 1/16
+     - 1/64
+     - 1/256
+     - 1/1024
+
+The gear steps down after 8 changes of the decision (2 on a relock, or with ``relock=True``) until
+it reaches ``tracking_gear``. There, 32 equal decisions in a row raise it by one, and 8 changes
+bring it back, which lets the loop follow a wake step that decays faster than the tracking gear
+slews. The model keeps this rule exactly as the logic does, and a test walks both through the same
+sequences. At every edge of clk_sd (every 4 ring cycles) the first-order sigma-delta adds the
+fraction and one bit of the 15-bit LFSR to its residue, and the carry raises the integer part by
+one. The dither bit averages one half, so the code sits half a fraction LSB above the accumulator,
+exactly as in the logic. The fine code of each clk_sd period is held for its 4 ring cycles, and
+``c[k]`` is the mean over the N ring cycles of the cycle. At N = 14 and 18 a clk_sd period
+straddles two reference cycles, and each side gets its share.
 
 ``simulate(params, divide, cycles, start_error_s, gear, preset, ...)`` runs this recursion from a
-start error and returns, per cycle, the phase error, the accumulator code, the mean fine code, the
-decision and the gear. Without a band and preset it starts at the operating point that the
-tuning table gives for N times the reference, on the band nearest mid-code.
+start error and returns, per cycle, the phase error, the accumulator code and its mean over the
+cycle, the mean fine code, the decision, the gear and the shift of the feedback edge by the ring's
+noise. It starts at the tracking gear unless it is given a gear. Without a band and preset it starts
+at the operating point that the tuning table gives for N times the reference, on the band nearest
+mid-code. Given ``decisions``, one a cycle, they take the arbiter's place in the integral path, as
+the latency probe does to the logic.
 
 The plant of the logic bench
 ----------------------------
 
-``Plant`` is the same analog side driven one reference interval at a time by the logic bench,
-which supplies band, fine (the mean thermometer count over the interval), weight, and the PFD,
-header and counter enables. It follows the event-driven DCO of Wen and Kwasniewski, "Phase
+``Plant`` is the same analog side driven by the logic bench, which supplies band, fine, weight,
+and the PFD, header and counter enables for each reference interval. With ``stop_at_sd`` the
+plant stops at each clk_sd edge, and the harness runs it from there at the thermometer count that
+the logic set on that edge, so the fine code reaches the ring when the logic changes it. It follows the event-driven DCO of Wen and Kwasniewski, "Phase
 Simulation and Modeling of ADPLL by SystemVerilog" (Section II.C, Listing 3): the ring period is
 computed from the controls and the noise at each interval, and edges are placed by counting ring
 cycles. The plant returns the edges of clk_fb (rising N ring cycles after the counter leaves
 reset, then high for half of each period), the edges of clk_sd, the arbiter's latched decisions
 and the phase error of each pair of edges that reset the PFD. While the header is off nothing
 toggles, and the ring restarts ``restart_s`` after it is turned on again, at the period it held.
-The standby bench finds it 1.6% (tt) to 3.1% (ss_hot) slower than that after a long standby, a
-step the plant leaves out (``failures.rst``). The PFD is a tri-state
+The bias filter's error then rides on the ring's frequency as ``offset exp(-(t - t0) / bias_tau_s)``
+(positive when fast), where the first turn-on is the cold start (``start_offset``) and every later
+one a wake (``wake_step``), each from the moment the ring runs again. A wake replaces what is left
+of the earlier error. With the current logic the start test begins as the ring is turned on. The PFD is a tri-state
 PFD, so an edge that arrives while its own output is already high is lost, as in the circuit.
 The plant's phase errors follow the recursion above exactly at any fixed fine code, and with a
 plain accumulator beside it the plant's step response stays within 2.4% of ``simulate`` (both are
@@ -129,7 +160,7 @@ benches fill them.
      - 0
    * - ``up_shift``, ``dn_shift``
      - shift while UP or DN alone is high, by weight code
-     - ``pfd_prop.model_detector``
+     - ``pfd_prop.model_detector`` at N = 12, 16 and 20
      - +13.6% and -10.5% at weight 4
    * - ``up_widths_s``, ``up_scale``, ``dn_widths_s``, ``dn_scale``
      - gain of a net pulse against the held shift, by width, at the detector run's weight
@@ -149,8 +180,17 @@ benches fill them.
      - 36 ps, 0
    * - ``latency_cycles``
      - decision to fine change, reference cycles
-     - logic bench
+     - the latency probe on the logic at each N, in the model bench
      - 1.5
+   * - ``tracking_gear``
+     - gear where decision changes stop stepping it down
+     - the peaking of the closed-loop transfer, below
+     - 5 (1/1024)
+   * - ``start_offset``, ``wake_step``, ``bias_tau_s``
+     - ring frequency error from the bias filter at the start test and right after wake, and its
+       time constant
+     - the start-up and standby benches
+     - 0, 0, 1 s
    * - ``restart_s``
      - header on to ring period within 0.1% of its held value
      - ``ring_noise.model_restart``
@@ -219,17 +259,59 @@ that the flicker level survives being drawn that way.
 Figures
 -------
 
-Bandwidth
-   ``bandwidth_mhz(params, divide)`` linearises the loop per reference cycle. The proportional
-   path has the gain ``g``, the mean of the UP and DN gains of small pulses (the shifts times the
-   first entries of the scale tables), acting on the next edge, which
-   gives ``H(z) = g / (z - 1 + g)``. Its -3 dB point is where
+Bandwidth and peaking
+   The model bench measures both on the closed-loop phase transfer of the model's own noise run,
+   with both paths acting, at each N. The ring's noise moves feedback edge k+1 by ``r[k]``, and
+   with the loop open the error would step by exactly that. The cross-spectrum from ``r`` to the
+   error's steps over the auto-spectrum of ``r`` is therefore the error transfer ``1 - H``
+   (``closed_loop_transfer``, Welch with 1,024-cycle Hann segments, 244 kHz bins). The loop's
+   other noise and its limit cycle do not correlate with ``r`` and drop out. The bandwidth is the
+   first frequency where ``|H|`` falls below 1/√2, interpolated between bins, and the peaking is
+   the largest ``|H|`` in dB (``loop_response``). The tests run a linear second-order loop with a
+   proportional and an integral gain through the same measure and find its -3 dB point within 5%
+   and its peaking within 0.3 dB of ``H(z) = G / (z - 1 + G)``, ``G = p + i / (z - 1)``. Three
+   settled seeds of the same model case agree within 0.2 MHz and 0.1 dB.
+
+   ``bandwidth_mhz(params, divide)`` is the proportional path alone, linearised per reference
+   cycle with ``g`` the mean of the UP and DN gains of small pulses, which gives
+   ``H(z) = g / (z - 1 + g)`` and a -3 dB point where
    ``cos(2π f T) = (1 + (1 - g)² - 2 g²) / (2 (1 - g))``, 5.83 MHz for g = 0.136 (a test works
-   this by hand). The integral path decides on a sign, so it has no gain of its own. Given the
-   rms phase error of a noisy run, it enters as the gain of a sign decision on a Gaussian error
-   of that rms, ``sqrt(2/π) / σ`` times the gear step, the fine step and T, delayed by the latency.
-   On a run with white ring noise alone at -85 dBc/Hz (2.7 ps rms), this linear model matches the
-   simulated noise transfer within 1 dB from 6 to 20 MHz.
+   this by hand). It is no bandwidth figure of the loop, because the bang-bang integral path
+   adds its own gain, ``sqrt(2/π) / σ`` times the gear step, the fine step and T for an error of
+   rms σ, delayed by the latency.
+
+Tracking gear
+   At gear 1/64 that integral gain is 0.03 to 0.05 a cycle against 0.12 for the proportional path,
+   and with 1.4 to 2.0 cycles of latency the loop peaks by 10 to 18 dB near 8 to 10 MHz. At 1/1024
+   it is 16 times smaller. On ``Parameters.typical()`` with the shifts of 4.0 GHz at every N,
+   gear 1/64 gave +10.4 dB (N = 12), +12.3 dB (16) and +17.9 dB (20), gear 1/256 gave +4.2, +6.1
+   and +9.6 dB, and gear 1/1024 gave +1.5, +2.0 and +3.8 dB, so the loop tracks at gear 5. The
+   corner figures of the model bench decide the row.
+
+Latency
+   The model bench drives the logic's early input with runs of 3 to 12 equal decisions for 1,100
+   cycles at each N, 4 µs after lock, and fits the delay from a decision to the accumulator's
+   mean over each cycle (``harness.latency_of``). At the tracking gear a decision moves the
+   accumulator by 1/1024 of a unit, far below the sigma-delta's noise on the fine code, so the
+   fit is made on the accumulator, the first 100 cycles are left out while a raised gear steps
+   back, and the two clk_sd edges from the accumulator to the fine code are added. The model
+   takes that latency at each N, corrected once by the same fit on a model run with the same
+   decisions, and ``latency_error_cycles`` is what is left, worst over N. On the typical
+   parameters the logic gave 2.01, 1.78, 1.51, 1.51 and 1.40 cycles at N = 12 to 20, and the
+   model followed within 0.015 cycles.
+
+Largest tone
+   ``largest_tone(errors, T, f0)`` takes the phase error of the noiseless run after 2,000 cycles,
+   removes its mean and slope, and finds the largest line of a flat-top spectrum at any offset up
+   to half the reference. A tone of ``A`` seconds peak is a phase modulation of ``2π f0 A``, with
+   sidebands at ``20 log10(π f0 A)`` dBc, -38.1 dBc for 1 ps at 4 GHz. The lowest 8 bins are left
+   out, because they hold the window's spread of the slope's remainder.
+
+Runs of equal decisions
+   The lock detector calls a loss of lock after 64 reference cycles without a change of decision.
+   ``longest_equal_run`` gives the longest run in the settled noise run at each N, and the model
+   bench prints the worst as ``equal_run_max``, together with the share of cycles spent above the
+   tracking gear after a raise.
 
 Jitter
    ``jitter_ps(run)`` integrates the spectrum of the phase error of a noisy run from 10 kHz to
@@ -269,20 +351,19 @@ Agreement with the transistors
 Run time
 --------
 
-100,000 reference cycles (400 µs of loop time) with every noise source on take 2.1 to 2.8 CPU
-seconds on one core of the development machine, 36,000 to 48,000 reference cycles per CPU second,
-measured three times with ``time.process_time()`` around::
+100,000 reference cycles (400 µs of loop time) with every noise source on took 0.92 CPU seconds
+on one core of the development machine, measured once with ``time.process_time()`` around::
 
     simulate(Parameters.typical(), 16, 100_000, start_error_s=0.0, noise=True, seed=1)
 
-while the machine's other cores were busy. The plant runs about 28,000 intervals per CPU second
-on its own, before the logic's share. The whole test file runs in under 3 seconds.
+while the machine's other cores were busy. The whole test file runs in about 5 seconds.
 
 An example at typical
 ---------------------
 
-These come from ``Parameters.typical()`` at N = 16 and show what the model does. The noise levels
-are the defaults and not the ring's, so the jitter below is not a figure of the design.
+These come from ``Parameters.typical()`` at N = 16, tracking at gear 1/1024, and show what the
+model does. The noise levels are the defaults and not the ring's, so the jitter below is not a
+figure of the design.
 
 .. list-table::
    :header-rows: 1
@@ -292,20 +373,15 @@ are the defaults and not the ring's, so the jitter below is not a figure of the 
    * - Step of +100 ps, error after 1, 2 and 3 cycles
      - 86.5, 73.2, 63.4 ps
    * - Limit cycle without noise, settled
-     - 6.7 ps peak to peak, fine code swinging 0.23 unit at gear 1/64
+     - 1.8 ps peak to peak, fine code swinging 0.25 unit
+   * - Largest tone without noise
+     - -42.8 dBc at 19.6 MHz
    * - Bandwidth, proportional path alone
      - 5.1 MHz
-   * - Bandwidth with the integral path at the noisy run's 1.7 ps rms
-     - 14.1 MHz
+   * - Closed-loop bandwidth and peaking of the noise run
+     - 7.0 MHz, +2.0 dB at 2.7 MHz (12.8 MHz and +12.3 dB at 9.5 MHz when tracking at 1/64)
    * - Reference spur (kick, net pulses, sigma-delta)
-     - -56.6 dBc (-57.1, -80.9, -104 dBc)
+     - -57.2 dBc (-57.1, -90.3, -95.5 dBc)
    * - Phase error from 10 kHz to 100 MHz with every source on, with the white part alone, and
        without noise (the limit cycle, deterministic)
-     - 1.68, 1.68, 1.49 ps rms
-
-The integral path at gear 1/64 is not small beside the proportional path once the error is a few
-ps. Its decisions then flip within a few cycles, so its linearised gain is 0.03 to 0.05 a cycle
-(for 2.7 to 1.7 ps rms) against 0.12 for the proportional path. With 1.5 cycles of latency it
-peaks the noise transfer by about 8 dB near 8 MHz and pushes the closed-loop bandwidth past
-10 MHz. At these noise levels the ring's noise only partly breaks up the limit cycle, and about
-40% of the phase error's power stays within 10% of the frequency of its peak (near 10 MHz).
+     - 0.86, 0.80, 0.50 ps rms (1.68 ps with every source on when tracking at 1/64)

@@ -729,3 +729,74 @@ def test_plant_steps_at_each_clk_sd_edge(typical):
     later = changed.run(12e-9 - changed.time, 4, 60, 4, False, True, True, stop_at_sd=True)
     assert first.sd_rise[0] == pytest.approx(expected.sd_rise[0], abs=1e-16)
     assert later.sd_rise[0] - first.sd_rise[0] == pytest.approx(4 / frequency(typical, 4, 60), rel=1e-9)
+
+
+# model bench: detector by N, latency and worst figures
+
+def detector(shift, kick, widths, scales):
+    return {"up_shift": np.full(8, shift), "dn_shift": np.full(8, -shift), "kick_s": kick,
+            "reset_pulse_s": 36 * PS, "dead_zone_s": 0.0, "up_widths_s": np.array(widths),
+            "up_scale": np.array(scales), "dn_widths_s": np.array([5 * PS]), "dn_scale": np.array([1.4])}
+
+
+def test_detector_interpolated_between_measured_divides():
+    from moltick import model_bench
+    low = detector(0.10, -0.2 * PS, [5 * PS, 50 * PS], [1.2, 1.0])
+    high = detector(0.20, 0.4 * PS, [10 * PS, 100 * PS], [0.8, 1.0])
+    middle = model_bench.interpolated(low, high, 0.5)
+    assert middle["up_shift"][4] == pytest.approx(0.15)
+    assert middle["dn_shift"][4] == pytest.approx(-0.15)
+    assert middle["kick_s"] == pytest.approx(0.1 * PS)
+    # widths of both tables, each held beyond its own ends
+    assert list(middle["up_widths_s"]) == pytest.approx([5 * PS, 10 * PS, 50 * PS, 100 * PS])
+    assert middle["up_scale"][0] == pytest.approx((1.2 + 0.8) / 2)
+    assert middle["up_scale"][1] == pytest.approx((1.2 - 0.2 * 5 / 45 + 0.8) / 2)
+    assert middle["up_scale"][3] == pytest.approx(1.0)
+    quarter = model_bench.interpolated(low, high, 0.25)
+    assert quarter["up_shift"][4] == pytest.approx(0.125)
+
+    by_divide = model_bench.detector_by_divide({12: low, 16: high, 20: low})
+    assert by_divide[12] is low and by_divide[16] is high
+    assert by_divide[14]["up_shift"][4] == pytest.approx(0.15)
+    assert by_divide[18]["kick_s"] == pytest.approx(0.1 * PS)
+    reversed_order = model_bench.detector_by_divide({12: high, 16: low, 20: high})
+    assert reversed_order[14]["kick_s"] == pytest.approx(0.1 * PS)
+    with pytest.raises(ValueError):
+        model_bench.detector_by_divide({12: low, 16: high})
+    with pytest.raises(ValueError):
+        model_bench.detector_by_divide({12: low, 14: low, 16: high, 20: low})
+
+
+def test_held_weights_cover_the_neighbours(typical):
+    from moltick import model_bench
+    applied, holds = model_bench.held_weights(typical)
+    assert applied == {12: 4, 14: 4, 16: 4, 18: 3, 20: 3}
+    assert holds == {12: (4,), 16: (3, 4), 20: (3,)}
+
+
+def test_worst_figures_in_either_order():
+    from moltick import model_bench
+    for tones in ([(-45.0, 10.0), (-38.0, 61.0)], [(-38.0, 61.0), (-45.0, 10.0)]):
+        assert model_bench.worst_tone(tones) == (-38.0, 61.0)
+    for errors in ([-0.05, 0.03], [0.03, -0.05]):
+        assert model_bench.largest_error(errors) == -0.05
+    for bandwidths in ([9.8, 3.5], [3.5, 9.8]):
+        assert model_bench.worst_bandwidth(bandwidths) == 9.8
+    for bandwidths in ([8.0, 3.2], [3.2, 8.0]):
+        assert model_bench.worst_bandwidth(bandwidths) == 3.2
+
+
+def test_model_latency_by_the_probe_fit(typical):
+    from moltick import model_bench
+    decisions = model_bench.probe_decisions(model_bench.PROBE_CYCLES, 1)
+    runs = np.diff(np.flatnonzero(np.diff(decisions)))
+    assert runs.min() >= 3 and runs.max() <= 12
+    for divide, latency in ((16, 1.5), (16, 1.75), (12, 2.0), (20, 1.4)):
+        params = dataclasses.replace(typical, latency_cycles=latency)
+        assert model_bench.model_latency(params, divide) == pytest.approx(latency, abs=0.02)
+    for divide, target in ((12, 2.11), (14, 1.78), (18, 1.45)):
+        fitted, error = model_bench.fitted_latency(typical, divide, target)
+        assert abs(error) < 0.05
+        assert model_bench.model_latency(fitted, divide) == pytest.approx(target, abs=0.05)
+    with pytest.raises(ValueError):
+        model_bench.fitted_latency(typical, 16, -1.0)

@@ -285,8 +285,9 @@ Tracking gear
    and with 1.4 to 2.0 cycles of latency the loop peaks by 10 to 18 dB near 8 to 10 MHz. At 1/1024
    it is 16 times smaller. On ``Parameters.typical()`` with the shifts of 4.0 GHz at every N,
    gear 1/64 gave +10.4 dB (N = 12), +12.3 dB (16) and +17.9 dB (20), gear 1/256 gave +4.2, +6.1
-   and +9.6 dB, and gear 1/1024 gave +1.5, +2.0 and +3.8 dB, so the loop tracks at gear 5. The
-   corner figures of the model bench decide the row.
+   and +9.6 dB, and gear 1/1024 gave +1.5, +2.0 and +3.8 dB, so the loop tracks at gear 5. With the detector
+   measured at each N, the model bench's runs of commit cd6c77a peaked by at most +2.04 dB at tt
+   (N = 18), +2.57 dB at ss_hot (N = 20) and +1.20 dB at ff_cold (N = 20).
 
 Latency
    The model bench drives the logic's early input with runs of 3 to 12 equal decisions for 1,100
@@ -311,7 +312,9 @@ Runs of equal decisions
    The lock detector calls a loss of lock after 64 reference cycles without a change of decision.
    ``longest_equal_run`` gives the longest run in the settled noise run at each N, and the model
    bench prints the worst as ``equal_run_max``, together with the share of cycles spent above the
-   tracking gear after a raise.
+   tracking gear after a raise. In the runs of commit cd6c77a the longest runs were 73 cycles at tt,
+   57 at ss_hot and 55 at ff_cold, all at N = 12, where the loop spent 16%, 7% and 5% of its cycles
+   at gear 1/256. The lock detector therefore waits 256 cycles, not 64.
 
 Jitter
    ``jitter_ps(run)`` integrates the spectrum of the phase error of a noisy run from 10 kHz to

@@ -474,3 +474,10 @@ Healthy tracking held one decision for 73 cycles
    cycles at each N), over the lock detector's 64. Four runs of 500,000 cycles of the typical model
    with the ring noise of tt at N = 12 held 3 runs of 64 or more, none of 80, and the count fell
    about a hundredfold for every 16 cycles beyond 48. The lock detector now waits 256 cycles.
+
+The closed loop's bandwidth passed 10 MHz at ff_cold
+   Measured on the closed-loop transfer instead of the proportional path alone, the bandwidth
+   at ff_cold came to 10.45 MHz at N = 14 (band 12, weight 6) and 10.15 MHz at N = 16 (band 9,
+   weight 5), where the proportional path alone had given 7.8 to 9.3 MHz. The reset weights of
+   bands 8 to 15 dropped by one, to 4 and 5, which gave 6.8 to 8.4 MHz at ff_cold. Bands 0 to 7
+   keep 3 and 4, so tt and ss_hot are unchanged.

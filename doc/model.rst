@@ -206,7 +206,7 @@ benches fill them.
    * - ``prop_table``
      - proportional weight for band[3:2] = 0 to 3
      - the logic's reset values
-     - 3, 4, 4, 5
+     - 3, 4, 5, 6
 
 Noise generators
 ----------------
@@ -288,13 +288,6 @@ Tracking gear
    and +9.6 dB, and gear 1/1024 gave +1.5, +2.0 and +3.8 dB, so the loop tracks at gear 5. With the detector
    measured at each N, the model bench's runs of commit cd6c77a peaked by at most +2.04 dB at tt
    (N = 18), +2.57 dB at ss_hot (N = 20) and +1.20 dB at ff_cold (N = 20).
-
-   The closed-loop bandwidth is 0.5 to 1.5 MHz above the proportional path's alone. At ff_cold,
-   where the ring is fast and the loop runs on bands 6 to 15, weights 5 and 6 on bands 8 to 15 put
-   it at 10.45 MHz (N = 14) and 10.15 MHz (N = 16), above the specification's 10 MHz. The reset
-   weights of those bands are therefore 4 and 5, which gave 6.8 to 8.4 MHz there, +1.20 dB of
-   peaking and a relock of 784 ns at worst (N = 12). Bands 0 to 7, which tt and ss_hot use, keep
-   3 and 4.
 
 Latency
    The model bench drives the logic's early input with runs of 3 to 12 equal decisions for 1,100

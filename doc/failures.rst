@@ -478,6 +478,11 @@ Healthy tracking held one decision for 73 cycles
 The closed loop's bandwidth passed 10 MHz at ff_cold
    Measured on the closed-loop transfer instead of the proportional path alone, the bandwidth
    at ff_cold came to 10.45 MHz at N = 14 (band 12, weight 6) and 10.15 MHz at N = 16 (band 9,
-   weight 5), where the proportional path alone had given 7.8 to 9.3 MHz. The reset weights of
-   bands 8 to 15 dropped by one, to 4 and 5, which gave 6.8 to 8.4 MHz at ff_cold. Bands 0 to 7
-   keep 3 and 4, so tt and ss_hot are unchanged.
+   weight 5), where the proportional path alone had given 7.8 to 9.3 MHz. Dropping the reset
+   weights of bands 8 to 15 by one, to 4 and 5, gave 6.8 to 8.4 MHz at ff_cold in the model bench,
+   +1.20 dB of peaking and a relock of 784 ns, with tt and ss_hot unchanged because they use bands
+   0 to 7. At weight 4 on band 9, though, the detector bench's run with doubled wires at ff_cold
+   aborted (time step too small at 26.7 ns, on hdr_off), where weight 5 runs through, and its
+   prop_gain_max read 2.05 against 1.97 at weight 5 (both over the 1.2 row). The weights went back
+   to 3, 4, 5 and 6, and the bandwidth row stands missed at ff_cold until the detector bench runs
+   at the lower weights.

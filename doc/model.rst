@@ -289,6 +289,11 @@ Tracking gear
    measured at each N, the model bench's runs of commit cd6c77a peaked by at most +2.04 dB at tt
    (N = 18), +2.57 dB at ss_hot (N = 20) and +1.20 dB at ff_cold (N = 20).
 
+   The closed-loop bandwidth lies 0.5 to 1.5 MHz above the proportional path's alone. At ff_cold,
+   where the ring is fast and the loop runs on bands 6 to 15, the reset weights 5 and 6 of bands 8
+   to 15 put it at 10.45 MHz (N = 14) and 10.15 MHz (N = 16), above the specification's 10 MHz.
+   Weights 4 and 5 there gave 6.8 to 8.4 MHz in a trial run of the model bench.
+
 Latency
    The model bench drives the logic's early input with runs of 3 to 12 equal decisions for 1,100
    cycles at each N, 4 µs after lock, and fits the delay from a decision to the accumulator's

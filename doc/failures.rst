@@ -556,3 +556,44 @@ The T-switch raised the ring's noise
    (-84.8 with the smaller switch), led by the filter's two triode resistors at -93.0 dBc/Hz each,
    because the plate gives only 10 pF there. No model run was made at that crossing, so its effect
    on jitter is not known.
+
+Loop dynamics
+-------------
+
+The logic testbench waited for gear 1/64 that it never saw
+   With two changes a gear after wake, the integral path passes through 1/64 to the tracking gear
+   between two reference edges, and the settle check polled for exactly 1/64. It now waits for
+   1/64 or any finer gear.
+
+The latency probe read up to 2.8 cycles at the tracking gear
+   Started 1 µs after lock, the probe ran partly at gear 1/256, and at gear 1/1024 a decision moves
+   the fine code by 1/1024 of a unit, far below the sigma-delta's noise on it. The fit gave 1.97
+   to 2.80 cycles on the typical parameters where the logic's pipeline gives 1.4 to 2.0. The probe
+   now starts 4 µs after lock, leaves its first 100 cycles out and fits the accumulator's mean over
+   each cycle, adding the two clk_sd edges from the accumulator to the fine code.
+
+The model's latency came in steps of a third of a cycle at N = 12
+   Decisions reached the code at clk_sd edges on a grid fixed to the feedback edge, so at N = 12,
+   16 and 20 the model's latency moved in steps of 4 ring cycles and missed the logic's by up to
+   0.2 cycles. The clk_sd edges now fall where a decision lands, to the ring cycle, and the model
+   follows the logic within 0.03 cycles at every corner.
+
+Healthy tracking held one decision for 73 cycles
+   At the tracking gear the ring's noise wanders faster than 1/1024 of a unit a cycle follows, and
+   the raise to 1/256 after 32 equal decisions caps the runs only loosely. The model bench's noise
+   run gave a longest run of 73 cycles at tt and N = 12 (57 at ss_hot, 55 at ff_cold, 100,000
+   cycles at each N), over the lock detector's 64. Four runs of 500,000 cycles of the typical model
+   with the ring noise of tt at N = 12 held 3 runs of 64 or more, none of 80, and the count fell
+   about a hundredfold for every 16 cycles beyond 48. The lock detector now waits 256 cycles.
+
+The closed loop's bandwidth passed 10 MHz at ff_cold
+   Measured on the closed-loop transfer instead of the proportional path alone, the bandwidth
+   at ff_cold came to 10.45 MHz at N = 14 (band 12, weight 6) and 10.15 MHz at N = 16 (band 9,
+   weight 5), where the proportional path alone had given 7.8 to 9.3 MHz. Dropping the reset
+   weights of bands 8 to 15 by one, to 4 and 5, gave 6.8 to 8.4 MHz at ff_cold in the model bench,
+   +1.20 dB of peaking and a relock of 784 ns, with tt and ss_hot unchanged because they use bands
+   0 to 7. At weight 4 on band 9, though, the detector bench's run with doubled wires at ff_cold
+   aborted (time step too small at 26.7 ns, on hdr_off), where weight 5 runs through, and its
+   prop_gain_max read 2.05 against 1.97 at weight 5 (both over the 1.2 row). The weights went back
+   to 3, 4, 5 and 6, and the bandwidth row stands missed at ff_cold until the detector bench runs
+   at the lower weights.

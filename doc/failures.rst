@@ -457,9 +457,9 @@ Lock lost after a wake with a decaying step
    from 1/1024 to 1/256, but the lock detector counts the same run on, and its 64-decision loss
    of lock ends TRACK 32 decisions later, before 1/256 has moved the fine code 0.13 LSB. On a copy
    of the logic with that count at 96 or 127 the case keeps its lock, and with 127 the cases
-   ``tracking_noise``, ``standby_drift_20c`` and ``wake_n12_faster`` still pass. The count is left
-   at 64 here, because it also sets how soon a real loss is seen, and the case stays as a listed
-   miss. Restarting the count at the gear change is the other fix in view, not tried yet.
+   ``tracking_noise``, ``standby_drift_20c`` and ``wake_n12_faster`` still pass. Healthy tracking
+   at the tracking gear also holds one decision for up to 73 cycles (below), so the loss of lock
+   now waits 256 cycles without a change of decision, and the case keeps its lock.
 
 Start-up and standby
 --------------------

@@ -9,7 +9,7 @@ module moltick_logic #(
     parameter logic [2:0] PROP1_RESET = 3'd4,
     parameter logic [2:0] PROP2_RESET = 3'd5,
     parameter logic [2:0] PROP3_RESET = 3'd6,
-    parameter int         START_WAIT_CYCLES = 350
+    parameter int         START_WAIT_CYCLES = 500
 ) (
     input  logic         clk_ref,
     input  logic         clk_fb,

@@ -9,7 +9,7 @@
 module sequencer #(
     parameter int FINE_PER_BAND_STEP = 53,   // the fine range covers about 2.4 band steps
     parameter int IREF_OFF_CYCLES    = 8,    // 32 ns with iref_en low, at least the 30 ns it needs
-    parameter int START_WAIT_CYCLES  = 350   // both phases of the fast start at every corner
+    parameter int START_WAIT_CYCLES  = 500   // 2 us: both phases of the fast start take up to 1.55 us (ff_cold)
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -350,13 +350,13 @@ module moltick_logic_tb;
         expect_that(data[11:8] === 4'd15, $sformatf("CODES band %0d after override 15", data[11:8]));
     endtask
 
-    // The start test waits 1.4 us for the reference's fast start before it counts the ring.
+    // The start test waits 2 us for the reference's fast start before it counts the ring.
     task automatic cold_start(input string what, output real taken_ns);
         real searched_ns;
         int  rises = iref_rises;
         apb_write(0, 16'h0001);
-        wait_state(2, 3000.0, searched_ns);
-        expect_that(searched_ns >= 1400.0, $sformatf("%s: SEARCH %.0f ns after the start", what, searched_ns));
+        wait_state(2, 4000.0, searched_ns);
+        expect_that(searched_ns >= 2000.0, $sformatf("%s: SEARCH %.0f ns after the start", what, searched_ns));
         expect_that(iref_rises == rises + 1 && iref_low_ns >= 30.0,
                     $sformatf("%s: iref_en rose %0d times, after %.0f ns low", what, iref_rises - rises,
                               iref_low_ns));

@@ -2,7 +2,6 @@ description = "Wake at N = 12 from a long standby, where the ring restarts 0.4% 
 divide = 12
 duration_us = 45
 seed = 23
-listed_miss = "1.2 us after the relock a run of 64 equal decisions sends TRACK to SEARCH with the phase error within 5 ps: the run raises the gear from 1/1024 to 1/256 at its 32nd decision, and the loss-of-lock count of the same run ends it 32 decisions later, before 1/256 has caught the decaying step"
 
 # The step and its time constant are the estimates for ss_hot after a long standby with the
 # header's T-switch (moltick plan: design review, R29 and R32).

@@ -8,7 +8,7 @@ import time
 
 import numpy as np
 
-from moltick import harness, loop, model, osc, pfd_prop, ring_noise
+from moltick import harness, loop, model, osc, pfd_prop, ring_noise, standby, startup
 
 DIVIDES = (12, 14, 16, 18, 20)
 MEASURED_DIVIDES = (12, 16, 20)    # the detector is run at these and interpolated between them
@@ -91,16 +91,26 @@ def held_weights(params):
 def corner_parameters(env):
     """Model parameters at each N from the block runs at this corner, and the 4.0 GHz operating point.
 
-    The ring's tuning, drift, noise and restart are measured once. The detector is measured at
+    The ring's tuning, drift and noise, the fast start's error and the wake step are measured once. The detector is measured at
     N = 12, 16 and 20, each at its own operating point and with the weight the logic applies there,
     and interpolated for N = 14 and 18."""
     band, fine, lsb = osc.operating_point(env)
     print(f"operating point band {band} fine {fine:.3f} lsb {lsb * 100:.4f}%", file=sys.stderr)
     tuning = osc.model_tuning(env, codes=TUNING_CODES)
     levels = ring_noise.model_noise(env, band, fine)
+    start = startup.model_start(env)
+    wake = standby.model_wake(env, point=(band, fine))
+
+    # The plant starts the bias error when the ring turns on, as iref_en rises, and the startup
+    # bench measures it when the fast start ends, so it is carried back by that time.
+    start_offset = start["start_offset"] * math.exp(start["fast_start_s"] / start["bias_tau_s"])
+    print(f"start offset {start['start_offset'] * 100:+.3f}% after {start['fast_start_s'] * 1e9:.0f} ns, "
+          f"wake step {wake['wake_step'] * 100:+.3f}%, bias tau {start['bias_tau_s'] * 1e6:.2f} us",
+          file=sys.stderr)
     ring = model.Parameters(tuning_codes=tuning["tuning_codes"], tuning_hz=tuning["tuning_hz"],
                             drift_per_c=osc.model_drift(env, band, fine),
-                            restart_s=ring_noise.model_restart(env, band, fine),
+                            restart_s=wake["restart_s"], start_offset=start_offset,
+                            wake_step=wake["wake_step"], bias_tau_s=start["bias_tau_s"],
                             white_dbc_hz=levels["white_dbc_hz"],
                             flicker_corner_hz=levels["flicker_corner_hz"],
                             up_shift=np.zeros(8), dn_shift=np.zeros(8))

@@ -342,8 +342,9 @@ def wake_run(env, band, code, state):
     return edges, wake, bias
 
 
-def measure(env, report=print):
-    """Every figure of the bench at the corner in env; report gets each as it is found."""
+def measure(env, report=print, point=None):
+    """Every figure of the bench at the corner in env; report gets each as it is found. point is
+    the 4.0 GHz band and fine code where a caller has found them already."""
     figures, spent_cpu = {}, {}
 
     def found(name, value, text=None):
@@ -351,7 +352,7 @@ def measure(env, report=print):
         report(text or f"{name} = {value:.4f}")
 
     started = loop.cpu_now()
-    band, fine, _ = osc.operating_point(env)
+    band, fine = point if point is not None else osc.operating_point(env)[:2]
     code = int(round(fine))
     found("band", band, f"band = {band}")
     found("fine", code, f"fine = {code}")
@@ -426,11 +427,11 @@ def measure(env, report=print):
     return figures
 
 
-def model_wake(env):
+def model_wake(env, point=None):
     """The wake's figures for the model at the corner in env: the ring's fractional frequency error
     right after wake (positive = fast), the filter's time constant with which it decays, and the
     ring's restart time."""
-    figures = measure(env, report=lambda text: print(text, file=sys.stderr))
+    figures = measure(env, report=lambda text: print(f"wake run: {text}", file=sys.stderr), point=point)
     tau = startup.filter_time_constant(env, startup.running_bias(env))
     return {"wake_step": 1 / (1 + figures["wake_shift_pct"] / 100) - 1, "bias_tau_s": tau,
             "restart_s": figures["restart_ns"] * 1e-9}

@@ -241,7 +241,7 @@ def test_operating_values_read_and_fail():
 
 
 def test_model_wake_turns_a_shorter_period_into_a_fast_step(monkeypatch):
-    monkeypatch.setattr(standby, "measure", lambda env, report=print: {"wake_shift_pct": -0.2, "restart_ns": 8.0})
+    monkeypatch.setattr(standby, "measure", lambda env, report=print, point=None: {"wake_shift_pct": -0.2, "restart_ns": 8.0})
     monkeypatch.setattr(standby.startup, "running_bias", lambda env: 0.336)
     monkeypatch.setattr(standby.startup, "filter_time_constant", lambda env, running: 8.9e-6)
     found = standby.model_wake({})

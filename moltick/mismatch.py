@@ -24,6 +24,7 @@ DRIVER_OHMS = 1000
 # them by at most 0.08 ps against 2 ps.
 BISECTION_SPAN = 6e-12
 BISECTION_STEPS = 8                # 12 ps / 256, about 0.05 ps
+NARROW_BISECTION = (1.5e-12, 6)    # most seeds lie within it, on the same grid
 ENABLE = 0.1e-9
 TEST_EDGE = 0.35e-9
 JUDGE = 0.3e-9                     # early has settled this long after the test edges
@@ -81,10 +82,11 @@ def worst_spur(spurs):
 # Netlists of one seed
 
 def seed_cells(env, seed, keys):
-    """The cells with the fine bank merged by keys and, unless seed is None, the seed's draws on the
-    PFD and prop units, and the draws by device."""
+    """The cells with the fine bank merged by keys unless they are None and, unless seed is None,
+    the seed's draws on the PFD and prop units, and the draws by device."""
     text = open(env["netlist"]).read()
-    text, _ = netlist.merged_fine_bank(text, keys)
+    if keys is not None:
+        text, _ = netlist.merged_fine_bank(text, keys)
     draws = {}
     if seed is not None:
         text, draws = netlist.with_mismatch(text, MISMATCHED, seed, SIGMA_ONE_FIN)
@@ -120,7 +122,8 @@ def balance_point(env, cells, draws, tag):
     """Separation t_fb - t_ref at which early flips, by bisection on the detector."""
     vdd = env["vdd"]
     judge = TEST_EDGE + JUDGE
-    lines = (["let undecided = 0"] + pfd_prop.bisection(BISECTION_SPAN, BISECTION_STEPS, STEP, judge, vdd, "zero")
+    lines = (["let undecided = 0"]
+             + pfd_prop.bisection(BISECTION_SPAN, BISECTION_STEPS, STEP, judge, vdd, "zero", NARROW_BISECTION)
              + ["echo \"undecided = $&undecided\""])
     deck = pfd_prop.detector_deck(env, [(TEST_EDGE, "separation")], tag, "\n".join(lines),
                                   last_high=judge, cells=cells, load=detector_load(draws))
@@ -297,14 +300,15 @@ def main(argv=None):
 
     env = loop.environment()
     env["folder"].mkdir(parents=True, exist_ok=True)
-    band, fine = pfd_prop.operating_point(env)
-    keys = netlist.static_keys(int(round(fine)))
 
     # With doubled wires only the offsets are measured; the spur with doubled wires is pfd_prop's.
+    # The offsets come from the detector alone, which needs no operating point of the ring.
     doubled = float(os.environ.get("SIGNOFF_WIRE_SCALE", "1")) != 1.0
     if doubled:
-        place = None
+        band = fine = keys = place = None
     else:
+        band, fine = pfd_prop.operating_point(env)
+        keys = netlist.static_keys(int(round(fine)))
         delay = divider_delay(env, band, fine)
         nominal_cells, _ = seed_cells(env, None, keys)
         nodes = settled_nodes(env, band, fine, nominal_cells)
@@ -317,11 +321,10 @@ def main(argv=None):
         print(f"{case['seed']}: offset {case['offset_ps']:+.3f} ps, kick {case['kick_ps']:+.3f} ps, "
               f"spur {case['spur_dbc']:.1f} dBc", file=sys.stderr)
 
-    results = {"offset_nominal_ps": nominal["offset_ps"], "seeds": len(cases), "sigma_mv": 1e3 * SIGMA_ONE_FIN,
-               "band": band, "fine": fine}
+    results = {"offset_nominal_ps": nominal["offset_ps"], "seeds": len(cases), "sigma_mv": 1e3 * SIGMA_ONE_FIN}
     if not doubled:
         spur, worst = worst_spur([case["spur_dbc"] for case in cases])
-        results.update({"spur_worst_dbc": spur, "worst_seed": int(cases[worst]["seed"][1:]),
+        results.update({"band": band, "fine": fine, "spur_worst_dbc": spur, "worst_seed": int(cases[worst]["seed"][1:]),
                         "kick_worst_ps": cases[worst]["kick_ps"], "kick_nominal_ps": nominal["kick_ps"],
                         "spur_nominal_dbc": nominal["spur_dbc"], "divider_delay": delay})
     if len(cases) >= 3:

@@ -37,6 +37,7 @@ DRIFT_STEP_C = 20.0
 DRIFT_SETTLE = 3e-9
 TEMPERATURE_RANGE_C = (-40.0, 125.0)
 START = (8, 64)                    # settling point, mid-range at every corner
+ROUNDING_GUARD = 0.2               # code estimates closer to a half code run the precise search
 
 ROOT = Path.cwd()
 CONTROL_NODES = ("supply", "iref_en", "hdr_off", "up", "dn", "w0", "w1", "w2")
@@ -386,9 +387,13 @@ def sweep(env, timer, snapshot, guess, codes=SWEEP_CODES):
 
 # Interfaces for other benches
 
-def operating_point(env, target_hz=DESIGN_HZ):
+def operating_point(env, target_hz=DESIGN_HZ, precise=True):
     """Band and fine code (fraction included) for target_hz with the proportional bank at rest, and
-    the fractional frequency step of one fine unit there."""
+    the fractional frequency step of one fine unit there.
+
+    A bench that needs only the whole code asks for precise=False. It then gets the estimate from
+    the three codes and no unit step (None), unless the estimate lies near enough to a half code
+    that the precise runs must decide its rounding."""
     timer = Timer()
     snapshot, hz = settle(env, timer, tag="op_settle")
     env["osc_settled"] = snapshot, hz
@@ -417,6 +422,10 @@ def operating_point(env, target_hz=DESIGN_HZ):
     coarse = measure_points(env, timer, snapshot, guess, [(band, code) for code in codes], "op_fine",
                             step=PRECISE_STEP)
     estimate = code_for(codes, coarse, target_hz)
+    if not precise and 0 <= estimate <= FINE_UNITS and rounding_clear(estimate):
+        print(f"operating point: band {band}, fine {estimate:.4f} (estimate), "
+              f"{timer.seconds:.1f} s of analysis", file=sys.stderr)
+        return band, estimate, None
     below = min(max(int(math.floor(estimate)), 0), FINE_UNITS - 1)
     for attempt in range(4):
         low_hz, high_code_hz = measure_points(env, timer, snapshot, guess, [(band, below), (band, below + 1)],
@@ -435,6 +444,12 @@ def operating_point(env, target_hz=DESIGN_HZ):
     print(f"operating point: band {band}, fine {below + fraction:.4f}, lsb {lsb:.5f}, "
           f"{timer.seconds:.1f} s of analysis", file=sys.stderr)
     return band, below + fraction, lsb
+
+
+def rounding_clear(estimate):
+    """Whether a code estimate rounds to the same whole code as the precise runs would find. The
+    estimate from codes 32, 64 and 96 came within 0.01 of the precise code at tt with 1x and 2x wires."""
+    return abs(estimate - math.floor(estimate) - 0.5) >= ROUNDING_GUARD
 
 
 def guess_band(guess, target_hz):

@@ -47,6 +47,7 @@ MODEL_WIDTHS = (100e-12, 50e-12, 25e-12, -50e-12)
 DETECTOR_SEPARATIONS = (100e-12, 20e-12, 5e-12, 2e-12, 1e-12, 0.5e-12, 0.2e-12, 0.1e-12)
 BISECTION_SPAN = 0.1e-12           # the zero lies within tens of fs of equal inputs
 BISECTION_STEPS = 11
+NARROW_BISECTION = (25e-15, 9)     # the zeros after either history lay within 14 fs at tt, 1x and 2x
 SETTLE_SEPARATIONS = (1e-15, 0.2e-15)
 
 
@@ -512,6 +513,7 @@ def rest_drift(ring_edges, cycles, period):
 DETECTOR_STEP = 2e-12
 DETECTOR_PERIOD = 1e-9
 ARBITER_HOLD = 2e-9                # half the reference period
+ARBITER_JUDGE = 0.5e-9             # early settles in 0.16 ns at 0.2 fs from its zero at ss_hot
 DETECTOR_PROBES = ["v(ref_pin)", "v(fb_pin)", "v(up)", "v(dn)", "v(early)"]
 
 # The input stage of prop_bank (an inverter of 6 and 6 fins into a NAND of 36 and 24 fins an
@@ -534,7 +536,7 @@ Np out in vdd vdd pmos_lvt l=20n nfin=24 asej=5.28e-15 adej=5.28e-15 psej=1632n 
 
 
 def detector_deck(env, pairs, tag, control_text=None, last_high=DETECTOR_PERIOD / 2, cells=None,
-                  load=DETECTOR_LOAD):
+                  load=DETECTOR_LOAD, nodeset=""):
     """The PFD with the prop units' input stage as its load, both inputs from equal 200 ohm sources.
 
     pairs holds one (reference rise, separation) a cycle. A separation given as a name becomes a
@@ -582,17 +584,30 @@ vcontrol vctl 0 {vdd}
 set wr_singlescale
 set wr_vecnames
 wrdata {tag}.txt {' '.join(DETECTOR_PROBES)}"""
-    return deck + f"\n.control\n{control_text}\n.endc\n.end\n"
+    return deck + nodeset + f"\n.control\n{control_text}\n.endc\n.end\n"
 
 
-def detector_ladder(env):
+def detector_nodeset(env, tag, cells=None, load=DETECTOR_LOAD):
+    """.nodeset lines at the detector's operating point with both inputs low, for its later runs.
+
+    Every transient of the detector starts with an operating point. From a cold guess it takes
+    about 270 Newton iterations, a third of a short run, and from these lines a handful."""
+    deck = detector_deck(env, [(DETECTOR_PERIOD, "separation")], tag, "op\nprint all", cells=cells, load=load)
+    values = spice.operating_values(spice.run(deck, env["folder"], tag), tag)
+    for name in ("ref_pin", "fb_pin", "up", "dn", "early"):
+        if name not in values:
+            raise MeasureError(f"{tag}: the operating point printed no {name}")
+    return "".join(f".nodeset v({name})={value:.6g}\n" for name, value in sorted(values.items()))
+
+
+def detector_ladder(env, nodeset=""):
     """Output pulses for separations of both signs: the reset pulse and the detector's dead zone."""
     pairs, start = [], 0.5e-9
     for separation in DETECTOR_SEPARATIONS:
         for sign in (1, -1):
             pairs.append((start, sign * separation))
             start += DETECTOR_PERIOD
-    spice.run(detector_deck(env, pairs, "ladder"), env["folder"], "ladder")
+    spice.run(detector_deck(env, pairs, "ladder", nodeset=nodeset), env["folder"], "ladder")
     _, data = spice.read_wrdata(env["folder"] / "ladder.txt", len(DETECTOR_PROBES))
     time, up, down = data[:, 0], data[:, 3], data[:, 4]
     threshold = env["vdd"] / 2
@@ -607,32 +622,49 @@ def detector_ladder(env):
     return np.array(separations), np.array(nets), np.array(resets)
 
 
-def bisection(span, steps, step, judge, vdd, name):
+def bisection(span, steps, step, judge, vdd, name, narrow=None):
     """Control lines that bisect the separation at which early flips, within +-span, into name. A
-    run that leaves early between 10% and 90% of vdd counts in 'undecided'."""
-    return [f"let low = {-span:.3e}", f"let high = {span:.3e}", "let step = 0",
-            f"while step < {steps}",
-            "  let middle = (low + high)/2",
-            "  alterparam separation = $&middle",
-            "  reset",
-            f"  tran {step:.1e} {judge:.6e}",
-            "  let last = v(early)[length(v(early))-1]",
-            f"  if last > {0.9 * vdd:.4f}",
-            "    let low = middle",
-            "  else",
-            f"    if last > {0.1 * vdd:.4f}",
-            "      let undecided = undecided + 1",
-            "    end",
-            "    let high = middle",
-            "  end",
-            "  destroy all",
-            "  let step = step + 1",
-            "end",
-            f"let {name} = (low + high)/2",
-            f"echo \"{name} = $&{name}\""]
+    run that leaves early between 10% and 90% of vdd counts in 'undecided'.
+
+    With narrow = (span, steps) on the same grid, the bisection tries the narrow span first and
+    goes over the whole span only when it ends in the narrow span's outermost cell. Each tested
+    separation is decided as in the whole bisection, so both end in the same cell."""
+    cell = 2 * span / 2 ** steps
+    if narrow is not None:
+        offset = (span - narrow[0]) / cell
+        if not math.isclose(2 * narrow[0] / 2 ** narrow[1], cell) or not math.isclose(offset, round(offset)):
+            raise MeasureError(f"a narrow span of {narrow[0]:.3e} in {narrow[1]} steps is off the whole span's grid")
+
+    def search(half, count):
+        return [f"let low = {-half:.6e}", f"let high = {half:.6e}", "let step = 0",
+                f"while step < {count}",
+                "  let middle = (low + high)/2",
+                "  alterparam separation = $&middle",
+                "  reset",
+                f"  tran {step:.1e} {judge:.6e}",
+                "  let last = v(early)[length(v(early))-1]",
+                f"  if last > {0.9 * vdd:.4f}",
+                "    let low = middle",
+                "  else",
+                f"    if last > {0.1 * vdd:.4f}",
+                "      let undecided = undecided + 1",
+                "    end",
+                "    let high = middle",
+                "  end",
+                "  destroy all",
+                "  let step = step + 1",
+                "end",
+                f"let {name} = (low + high)/2"]
+
+    if narrow is None:
+        lines = search(span, steps)
+    else:
+        lines = search(*narrow) + [f"if abs({name}) > {narrow[0] * (1 - 2.0 ** (1 - narrow[1])):.6e}"]
+        lines += ["  " + line for line in search(span, steps)] + ["end"]
+    return lines + [f"echo \"{name} = $&{name}\""]
 
 
-def arbiter_runs(env):
+def arbiter_runs(env, nodeset=""):
     """The arbiter's zero by bisection after a 50 ps lag and after a 50 ps lead, then early's
     settling at tiny separations either side of each.
 
@@ -644,11 +676,12 @@ def arbiter_runs(env):
     pairs = [(0.6e-9, "history"), (0.6e-9 + DETECTOR_PERIOD, "separation")]
     test = pairs[-1][0]
     stop = test + ARBITER_HOLD - 0.1e-9
-    judge = test + 0.8e-9
+    judge = test + ARBITER_JUDGE
     lines, cases = ["let undecided = 0"], []
     for label, history in (("lag", 50e-12), ("lead", -50e-12)):
         lines += [f"alterparam history = {history:.3e}"]
-        lines += bisection(BISECTION_SPAN, BISECTION_STEPS, DETECTOR_STEP, judge, vdd, f"zero_{label}")
+        lines += bisection(BISECTION_SPAN, BISECTION_STEPS, DETECTOR_STEP, judge, vdd, f"zero_{label}",
+                           NARROW_BISECTION)
         before = 0 if history > 0 else 1
         for offset in SETTLE_SEPARATIONS:
             # only the side on which early must flip; the bisection has shown the other
@@ -671,7 +704,7 @@ def arbiter_runs(env):
                           f"echo \"final_{case} = $&last\"",
                           "destroy all"]
     lines.append("echo \"arbiter_undecided = $&undecided\"")
-    deck = detector_deck(env, pairs, "arbiter", "\n".join(lines), ARBITER_HOLD)
+    deck = detector_deck(env, pairs, "arbiter", "\n".join(lines), ARBITER_HOLD, nodeset=nodeset)
     log = spice.run(deck, env["folder"], "arbiter")
     found = spice.figures(log)
     if found.get("arbiter_undecided", 1) != 0:
@@ -700,8 +733,9 @@ def arbiter_runs(env):
 # Figures
 
 def operating_point(env):
-    """Band and fine code for 4.0 GHz at this corner."""
-    band, fine, _ = osc.operating_point(env, TARGET_HZ)
+    """Band and fine code for 4.0 GHz at this corner. The decks take the whole code, so the
+    fraction is the estimate unless the rounding needs the precise search."""
+    band, fine, _ = osc.operating_point(env, TARGET_HZ, precise=False)
     return band, fine
 
 
@@ -843,8 +877,9 @@ def main():
              "gain_sweep_max": sweep_max, "gain_lock_up": lock_up, "gain_lock_dn": lock_down}
 
     # the detector alone
-    separations, nets, resets = detector_ladder(env)
-    zeros_alone, settle = arbiter_runs(env)
+    nodeset = detector_nodeset(env, "detector_op")
+    separations, nets, resets = detector_ladder(env, nodeset)
+    zeros_alone, settle = arbiter_runs(env, nodeset)
 
     frequency = 1 / figures["period"]
     results = {

@@ -288,3 +288,10 @@ def test_seed_follows_merged_plates():
     assert "xdco.xfine.platem64" not in seed
     assert osc.unit_keys([osc.Segment(4, 2, 1e-9, 1e-9), osc.Segment(4, 1, 1e-9, 1e-9)])[:3] == \
         [(1, 1), (1, 0), (0, 0)]
+
+
+def test_rounding_clear_either_side_of_a_half_code():
+    assert osc.rounding_clear(65.0648) and osc.rounding_clear(58.19)
+    assert osc.rounding_clear(64.70) and osc.rounding_clear(65.30)
+    assert not osc.rounding_clear(65.31) and not osc.rounding_clear(64.69)
+    assert not osc.rounding_clear(65.5) and not osc.rounding_clear(0.45)

@@ -1,6 +1,8 @@
 """Tests of the detector and proportional path measurements."""
 
 import math
+import shutil
+import subprocess
 
 import numpy as np
 import pytest
@@ -302,3 +304,75 @@ def test_rest_drift_garbled():
         pfd_prop.rest_drift(edges, cycles, 0.0)
     with pytest.raises(MeasureError):
         pfd_prop.rest_drift(edges[edges < 2e-9], cycles, period)     # no edges in the gap
+
+
+# Operating point of the detector as .nodeset lines
+
+def test_detector_nodeset_from_the_operating_point(tmp_path, monkeypatch):
+    printed = "\n".join(["Circuit: moltick detector, detector_op", "ref_pin = 0.000000e+00",
+                         "fb_pin = 0.000000e+00", "up = 0.000000e+00", "dn = 0.000000e+00",
+                         "early = 7.000000e-01", "xpfd.n3 = 3.412346e-01", "v_ref#branch = 1.0e-12"])
+    decks = []
+
+    def canned(deck, folder, name):
+        decks.append(deck)
+        return printed
+
+    monkeypatch.setattr(spice, "run", canned)
+    env = {"header": "header.spice", "netlist": "cells.spice", "folder": tmp_path, "vdd": 0.7}
+    lines = pfd_prop.detector_nodeset(env, "detector_op")
+    assert ".nodeset v(early)=0.7\n" in lines and ".nodeset v(xpfd.n3)=0.341235\n" in lines
+    assert lines.count(".nodeset") == 6 and "branch" not in lines
+    assert "\nop\nprint all\n" in decks[0]
+
+    # the lines go ahead of the control part of a later deck
+    deck = pfd_prop.detector_deck(env, [(1e-9, "separation")], "ladder", "tran 2e-12 2e-9", nodeset=lines)
+    assert deck.index(".nodeset v(early)") < deck.index(".control")
+
+
+@pytest.mark.parametrize("printed", ["ref_pin = 0\nfb_pin = 0\nup = 0\ndn = 0", "",
+                                     "ref_pin = 0\nfb_pin = 0\nup = 0\ndn = 0\nearly = 0.7 V"])
+def test_detector_nodeset_missing_or_garbled(tmp_path, monkeypatch, printed):
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name: printed)
+    env = {"header": "header.spice", "netlist": "cells.spice", "folder": tmp_path, "vdd": 0.7}
+    with pytest.raises((MeasureError, spice.SimulationError)):
+        pfd_prop.detector_nodeset(env, "detector_op")
+
+
+# Bisection lines, run by ngspice on an ideal comparator
+
+def bisect_comparator(tmp_path, zero, narrow):
+    """The bisection's zero for an early that is high exactly below a separation of 'zero'."""
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        pytest.fail("ngspice is not installed")
+    lines = pfd_prop.bisection(6e-12, 8, 1e-12, 1e-11, 0.7, "found", narrow)
+    deck = (f"bisection on a comparator\n.param separation=0\n"
+            f"vearly early 0 {{separation < {zero:.6e} ? 0.7 : 0}}\nrload early 0 1k\n"
+            ".control\nlet undecided = 0\n" + "\n".join(lines) + "\n.endc\n.end\n")
+    (tmp_path / "bisection.sp").write_text(deck)
+    result = subprocess.run([ngspice, "-b", "bisection.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=120)
+    found = spice.figures(result.stdout)
+    if result.returncode != 0 or "found" not in found:
+        pytest.fail(f"ngspice ran no bisection: {result.stdout[-500:]}")
+    return found["found"], (result.stdout + result.stderr).count("No. of Data Rows")
+
+
+@pytest.mark.parametrize("zero", [0.1234e-12, -0.1234e-12, 1.47e-12, 2.1e-12, -4.0e-12])
+def test_narrow_bisection_ends_in_the_whole_span_cell(tmp_path, zero):
+    cell = 12e-12 / 256
+    expected = (math.floor(zero / cell) + 0.5) * cell
+    whole, whole_runs = bisect_comparator(tmp_path, zero, None)
+    narrow, narrow_runs = bisect_comparator(tmp_path, zero, (1.5e-12, 6))
+    # echo prints six digits
+    assert whole == pytest.approx(expected, abs=cell / 100)
+    assert narrow == pytest.approx(expected, abs=cell / 100)
+    assert whole_runs == 8
+    assert narrow_runs == (6 if abs(zero) < 1.5e-12 - cell else 14)
+
+
+def test_narrow_bisection_off_the_grid():
+    for narrow in ((1.4e-12, 6), (1.5e-12, 5), (1.5e-12 + 12e-12 / 512, 6)):
+        with pytest.raises(MeasureError):
+            pfd_prop.bisection(6e-12, 8, 1e-12, 1e-11, 0.7, "found", narrow)

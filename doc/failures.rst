@@ -445,3 +445,24 @@ Zero points landed on one side
 Arbiter runs failed at ss_hot with doubled wires
    The history edge arrived before the PFD had left reset. It moved to 0.6 ns, and the inputs are
    held for 2 ns, as in the loop.
+
+Bench run time
+--------------
+
+A coarser step in the gain sweeps moved the gains
+   Running the landing-phase sweeps at N = 12 and 20 at 7.5 ps instead of 5 ps (pfd_prop at tt,
+   both wire scales, against the unchanged bench) moved single sweep gains by up to 0.03, and
+   through the N = 12 kick estimate, which places the N = 16 zero points, the in-lock gain with
+   doubled wires by 0.03 and the spur by 0.55 dB. Those are the rows' own resolutions, so every
+   DCO run stays at 5 ps.
+
+The balance point follows the detector's starting operating point
+   Starting the mismatch bench's bisection runs from .nodeset lines cut the operating point of each
+   run from about 270 Newton iterations to a handful, but moved the balance point of 9 of the 30
+   seeds at tt by 0.09 to 0.14 ps, and of 10 seeds with doubled wires by 0.28 to 0.33 ps, even with
+   each seed's own operating point as the nodeset. The detector's latches settle to slightly
+   different states within ngspice's tolerances, and at a 5 ps step the arbiter's decision moves
+   with them. The 3 sigma offset moved by +0.003 and +0.10 ps, and with the nominal operating point
+   as every seed's nodeset the worst spur moved by 0.65 dB. The mismatch runs keep the cold
+   operating point. In pfd_prop, at a 2 ps step, the same nodeset moved the arbiter's zero and
+   memory by 0.05 and 0.1 fs, so its detector runs take it.

@@ -112,3 +112,13 @@ def test_kick_deck_drives_every_port(cells, tmp_path):
     assert "r_fine63 vctl fine63" in deck and "r_fine64 0 fine64" in deck
     cold = mismatch.kick_deck(env, 4, 64.3, cells_path, None, 6e-9, "kick_settle", None, [])
     assert " uic" in cold and ".ic v(r1)=0 v(xkick.r2)=0.7 v(xkick.r3)=0" in cold and "r_ref 0 ref 200" in cold
+
+
+def test_seed_cells_merge_only_with_keys(cells, tmp_path):
+    env = {"netlist": cells, "folder": tmp_path}
+    whole = mismatch.seed_cells(env, None, None)[0].read_text()
+    assert whole == Path(cells).read_text() and whole.count("\nNfine") == 128
+    merged = mismatch.seed_cells(env, None, netlist.static_keys(64))[0].read_text()
+    assert merged.count("\nNfine") == 6
+    drawn, draws = mismatch.seed_cells(env, 3, None)
+    assert draws and drawn.read_text().count("delvtrand=") == 172

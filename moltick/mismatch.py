@@ -324,9 +324,10 @@ def main(argv=None):
     results = {"offset_nominal_ps": nominal["offset_ps"], "seeds": len(cases), "sigma_mv": 1e3 * SIGMA_ONE_FIN}
     if not doubled:
         spur, worst = worst_spur([case["spur_dbc"] for case in cases])
-        results.update({"band": band, "fine": fine, "spur_worst_dbc": spur, "worst_seed": int(cases[worst]["seed"][1:]),
-                        "kick_worst_ps": cases[worst]["kick_ps"], "kick_nominal_ps": nominal["kick_ps"],
-                        "spur_nominal_dbc": nominal["spur_dbc"], "divider_delay": delay})
+        results.update({"band": band, "fine": fine, "spur_worst_dbc": spur,
+                        "worst_seed": int(cases[worst]["seed"][1:]), "kick_worst_ps": cases[worst]["kick_ps"],
+                        "kick_nominal_ps": nominal["kick_ps"], "spur_nominal_dbc": nominal["spur_dbc"],
+                        "divider_delay": delay})
     if len(cases) >= 3:
         offsets = [case["offset_ps"] for case in cases]
         results = {"offset_3sigma_ps": three_sigma(offsets), "offset_mean_ps": float(np.mean(offsets)),

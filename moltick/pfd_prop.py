@@ -47,7 +47,7 @@ MODEL_WIDTHS = (100e-12, 50e-12, 25e-12, -50e-12)
 DETECTOR_SEPARATIONS = (100e-12, 20e-12, 5e-12, 2e-12, 1e-12, 0.5e-12, 0.2e-12, 0.1e-12)
 BISECTION_SPAN = 0.1e-12           # the zero lies within tens of fs of equal inputs
 BISECTION_STEPS = 11
-NARROW_BISECTION = (25e-15, 9)     # the zeros after either history lay within 14 fs at tt, 1x and 2x
+NARROW_BISECTION = (25e-15, 9)     # the zeros after either history lay within 21 fs at every corner
 SETTLE_SEPARATIONS = (1e-15, 0.2e-15)
 
 
@@ -590,8 +590,8 @@ wrdata {tag}.txt {' '.join(DETECTOR_PROBES)}"""
 def detector_nodeset(env, tag, cells=None, load=DETECTOR_LOAD):
     """.nodeset lines at the detector's operating point with both inputs low, for its later runs.
 
-    Every transient of the detector starts with an operating point. From a cold guess it takes
-    about 270 Newton iterations, a third of a short run, and from these lines a handful."""
+    Every transient of the detector starts with an operating point, which takes about 270 Newton
+    iterations from a cold guess and a handful from these lines."""
     deck = detector_deck(env, [(DETECTOR_PERIOD, "separation")], tag, "op\nprint all", cells=cells, load=load)
     values = spice.operating_values(spice.run(deck, env["folder"], tag), tag)
     for name in ("ref_pin", "fb_pin", "up", "dn", "early"):

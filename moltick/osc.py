@@ -448,7 +448,7 @@ def operating_point(env, target_hz=DESIGN_HZ, precise=True):
 
 def rounding_clear(estimate):
     """Whether a code estimate rounds to the same whole code as the precise runs would find. The
-    estimate from codes 32, 64 and 96 came within 0.01 of the precise code at tt with 1x and 2x wires."""
+    estimate from codes 32, 64 and 96 came within 0.03 of the precise code at tt and ss_hot."""
     return abs(estimate - math.floor(estimate) - 0.5) >= ROUNDING_GUARD
 
 

@@ -147,3 +147,13 @@ def test_filter_offset_needs_both_values(monkeypatch, tmp_path, cells):
     monkeypatch.setattr(mismatch.spice, "run", lambda deck, folder, name: "hdr_bias = 3.358000e-01\n")
     with pytest.raises(mismatch.MismatchError):
         mismatch.filter_offset({"header": "h", "netlist": cells, "vdd": 0.7, "folder": tmp_path}, 3)
+
+
+def test_seed_cells_merge_only_with_keys(cells, tmp_path):
+    env = {"netlist": cells, "folder": tmp_path}
+    whole = mismatch.seed_cells(env, None, None)[0].read_text()
+    assert whole == Path(cells).read_text() and whole.count("\nNfine") == 128
+    merged = mismatch.seed_cells(env, None, netlist.static_keys(64))[0].read_text()
+    assert merged.count("\nNfine") == 6
+    drawn, draws = mismatch.seed_cells(env, 3, None)
+    assert draws and drawn.read_text().count("delvtrand=") == 172

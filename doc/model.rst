@@ -187,13 +187,15 @@ benches fill them.
      - the peaking of the closed-loop transfer, below
      - 5 (1/1024)
    * - ``start_offset``, ``wake_step``, ``bias_tau_s``
-     - ring frequency error from the bias filter at the start test and right after wake, and its
+     - ring frequency error from the bias filter as iref_en rises and right after wake, and its
        time constant
-     - the start-up and standby benches
+     - ``startup.model_start`` (its error at the end of the fast start, carried back over the
+       fast start by the time constant) and ``standby.model_wake``, in the model bench
      - 0, 0, 1 s
    * - ``restart_s``
-     - header on to ring period within 0.1% of its held value
-     - ``ring_noise.model_restart``
+     - hdr_off falling to the ring's period within 0.1% of the one it settles to, through the
+       real wake sequence after a long standby
+     - ``standby.model_wake``
      - 0
    * - ``white_dbc_hz``, ``flicker_corner_hz``
      - ring L(1 MHz) of the white part, and the corner of the 1/f\ :sup:`3` part

@@ -600,12 +600,6 @@ def restart_run(env, band, fine):
     return restart_time(edges, wake)
 
 
-def model_restart(env, band, fine):
-    """Seconds from hdr_off falling until the ring's period is within 0.1% of its held value."""
-    seconds, _ = restart_run(env, band, fine)
-    return seconds
-
-
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m moltick.ring_noise")
     parser.add_argument("--band", type=int, help="band code; found for 4.0 GHz when left out")

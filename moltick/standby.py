@@ -352,7 +352,7 @@ def measure(env, report=print, point=None):
         report(text or f"{name} = {value:.4f}")
 
     started = loop.cpu_now()
-    band, fine = point if point is not None else osc.operating_point(env)[:2]
+    band, fine = point if point is not None else osc.operating_point(env, precise=False)[:2]
     code = int(round(fine))
     found("band", band, f"band = {band}")
     found("fine", code, f"fine = {code}")

@@ -595,8 +595,11 @@ The closed loop's bandwidth passed 10 MHz at ff_cold
    0 to 7. At weight 4 on band 9, though, the detector bench's run with doubled wires at ff_cold
    aborted (time step too small at 26.7 ns, on hdr_off), where weight 5 runs through, and its
    prop_gain_max read 2.05 against 1.97 at weight 5 (both over the 1.2 row). The weights went back
-   to 3, 4, 5 and 6, and the bandwidth row stands missed at ff_cold until the detector bench runs
-   at the lower weights.
+   to 3, 4, 5 and 6 at first. Once the detector bench's runs started from its own operating point
+   and the ring had its T-switch, the same run at weight 4 ran through (``signoff sim`` of pfd_prop
+   at ff_cold with doubled wires: spur -51.8 dBc, zero offset +2.71 ps, gain 0.92 to 1.64), so the
+   reset weights are now 3, 4, 4 and 5. The model bench at ff_cold then gives 7.09 to 8.49 MHz with
+   at most +1.16 dB of peaking, a relock of 656 ns and a cold start of 6.86 us.
 
 Bench run time
 --------------

@@ -44,7 +44,7 @@ class Parameters:
     white_dbc_hz: float = -95.0     # ring L(1 MHz), white part
     flicker_corner_hz: float = 1e6
     detector_noise_s: float = 0.0   # rms timing noise of PFD and divider per edge
-    prop_table: tuple = (3, 4, 5, 6)  # PROP0 to PROP3 reset weights, indexed by band[3:2]
+    prop_table: tuple = (3, 4, 4, 5)  # PROP0 to PROP3 reset weights, indexed by band[3:2]
     up_widths_s: np.ndarray = field(default_factory=lambda: np.zeros(0))  # (M,) net UP pulse widths
     up_scale: np.ndarray = field(default_factory=lambda: np.zeros(0))  # (M,) advance / (up_shift * width)
     dn_widths_s: np.ndarray = field(default_factory=lambda: np.zeros(0))  # (L,) net DN pulse widths

@@ -7,8 +7,8 @@
 module moltick_logic #(
     parameter logic [2:0] PROP0_RESET = 3'd3,
     parameter logic [2:0] PROP1_RESET = 3'd4,
-    parameter logic [2:0] PROP2_RESET = 3'd5,
-    parameter logic [2:0] PROP3_RESET = 3'd6,
+    parameter logic [2:0] PROP2_RESET = 3'd4,
+    parameter logic [2:0] PROP3_RESET = 3'd5,
     parameter int         START_WAIT_CYCLES = 500
 ) (
     input  logic         clk_ref,

@@ -3,8 +3,8 @@
 module regs #(
     parameter logic [2:0] PROP0_RESET = 3'd3,
     parameter logic [2:0] PROP1_RESET = 3'd4,
-    parameter logic [2:0] PROP2_RESET = 3'd5,
-    parameter logic [2:0] PROP3_RESET = 3'd6
+    parameter logic [2:0] PROP2_RESET = 3'd4,
+    parameter logic [2:0] PROP3_RESET = 3'd5
 ) (
     input  logic        clk,
     input  logic        rst_n,

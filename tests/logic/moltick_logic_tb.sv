@@ -298,14 +298,14 @@ module moltick_logic_tb;
         expect_register(2, 16'h0008, "BAND reset");
         expect_register(3, 16'h0003, "PROP0 reset");
         expect_register(4, 16'h0004, "PROP1 reset");
-        expect_register(5, 16'h0005, "PROP2 reset");
-        expect_register(6, 16'h0006, "PROP3 reset");
+        expect_register(5, 16'h0004, "PROP2 reset");
+        expect_register(6, 16'h0005, "PROP3 reset");
         expect_register(7, 16'h0000, "STATUS reset");
         expect_register(9, 16'h0000, "unused address");
         apb_read(8, data);
         expect_that(data[11:8] === 4'd8 && data[15:12] === '0 && data[7] === 1'b0,
                     $sformatf("CODES after reset reads %04h", data));
-        expect_that(band === 4'd8 && weight === 3'd5 && div_n === 3'd2 && hdr_off && !pfd_en
+        expect_that(band === 4'd8 && weight === 3'd4 && div_n === 3'd2 && hdr_off && !pfd_en
                     && !cnt_rst_n && !locked && !fail, "outputs after reset");
 
         expect_write(1, 16'h0003, 1'b0);

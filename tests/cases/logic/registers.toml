@@ -21,11 +21,11 @@ read = { register = "PROP1", expect = 4 }
 
 [[events]]
 after_us = 0
-read = { register = "PROP2", expect = 5 }
+read = { register = "PROP2", expect = 4 }
 
 [[events]]
 after_us = 0
-read = { register = "PROP3", expect = 6 }
+read = { register = "PROP3", expect = 5 }
 
 [[events]]
 after_us = 0

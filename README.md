@@ -13,15 +13,16 @@ and an accumulator of early/late decisions drives a unary fine bank of 128 units
 ```
             +------+ up/dn  +----------------------- dco ---------------------------+
  ref ------>| pfd  |------->| prop_bank (w) | fine_bank 128 | band_bank 4 bit      |
- (250 MHz)  |      |        |   3-stage ring, PMOS header <- iref                  |--> outbuf --> clk_out (20 fF)
+ (250 MHz)  |      |        |   3-stage ring, PMOS header, T-switch <- iref        |--> outbuf --> clk_out (20 fF)
         +-->|      |--+     +------------------------------------------------------+
         |   +------+  | early (latched)   ^ fine[127:0], band[3:0]        | tap
         |             v                   |                               v
-        |        +---------------------------+                      div2 --+--> div2 = clk_sd (fout/4)
+        |        +---------------------------+  div_rst_n ------->  div2 --+--> div2 = clk_sd (fout/4)
         |        | logic (rtl/): registers,  |<-- clk_sd ------------------+
         |        | sequencer, band search,   |<-- clk_fb (fout/N) --+   divcount (/6 to /10)
         |        | lock detect, integral     |--- cnt_rst_n --------|------->|
         |        +---------------------------+                      |        |
+        |          iref_en, hdr_off, hdr_hold, pfd_en to the blocks |        |
         +------------------------------------------------------ fb -+--------+
 ```
 
@@ -77,25 +78,25 @@ and 2x wire loads are in `doc/wire_loads.rst`, and the runs at the crossings of 
 
 | Block | File | Function |
 |---|---|---|
-| Ring | `spice/ring.sp` | 3-stage inverter ring, l = 40 nm, 650-fin PMOS header biased from iref through a 96-fin transmission gate; standby pulls the header's own gate to vdd |
+| Ring | `spice/ring.sp` | 3-stage inverter ring, l = 40 nm, 650-fin PMOS header biased from iref through a T-switch; standby pulls the header's own gate to vdd, opens both halves of the T-switch and holds its middle node on the reference's diode (hdr_ref), and a shunt stops the ring's supply; a replica of the gate pull-up's leak feeds the filter in standby |
 | Proportional units | `spice/prop_bank.sp` | per node an UP and a DN unit of NMOS and PMOS gate capacitors, weights 1, 2, 4, equal units with a trailing-edge stretch on DN |
 | Fine bank | `spice/fine_bank.sp` | 128 unary units of 1.6 fF and an NMOS switch, line i on node i mod 3 |
 | Band bank | `spice/band_bank.sp` | binary units of 29.5 fF times 1, 2, 4, 8 on each node |
 | PFD | `spice/pfd.sp` | TSPC tri-state PFD with an arbiter on up and dn, latched until the next reset, giving early |
-| Divide-by-2 | `spice/div2.sp` | TSPC toggle stage, used for fout/2 and fout/4 (clk_sd); both always run |
+| Divide-by-2 | `spice/div2.sp` | TSPC toggle stage, used for fout/2 and fout/4 (clk_sd); both run whenever the ring runs and are held in reset (div_rst_n) in standby |
 | Counter | `spice/divcount.sp` | TSPC Johnson counter dividing fout/2 by 6 to 10, with its own reset |
-| Current reference | `spice/iref.sp` | beta multiplier with a triode NMOS in place of the resistor, with start-up; its output reaches the header through a filter with its pole near 8 kHz (two triode NMOS of about 480 kOhm, 19.5 pF of gate capacitance) and a self-timed fast start |
+| Current reference | `spice/iref.sp` | beta multiplier with a triode NMOS in place of the resistor, with start-up; its output reaches the header through a filter with a time constant of 7 to 9 us over the corners (two triode NMOS of about 480 kOhm, 12 to 25.5 pF of gate capacitance), and a self-timed fast start in two phases on every rising en: a 16x copy slews the filter, then the bypass holds it on the running branch alone; the diode comes out as hdr_ref |
 | Output buffer | `spice/outbuf.sp` | tapered inverters into 20 fF, with a tap to the divider |
 | DCO, top level | `spice/dco.sp`, `spice/moltick.sp` | the levels above, included by the benches |
 
 | Logic module | File | Function |
 |---|---|---|
 | Top | `rtl/moltick_logic.sv` | the modules below; crossings by two-flop synchronisers, the early toggle and Gray counts |
-| Registers | `rtl/regs.sv` | APB on clk_ref: CTRL, DIV, BAND, PROP0 to PROP3 (weight by band[3:2]), STATUS, CODES |
-| Sequencer | `rtl/sequencer.sv` | OFF, START, SEARCH, ACQUIRE, TRACK, STANDBY, WAKE and FAIL |
-| Band search | `rtl/band_search.sv` | binary search over 128-cycle counts of clk_fb, then the result and both neighbours |
-| Lock detector | `rtl/lock_detect.sv` | lock after two 32-cycle windows; loss on a count error, a fine rail or 64 equal decisions |
-| Integral path | `rtl/integral.sv` | 7.10 accumulator with gears 1 to 1/64, stepped after 8 early toggles (2 on a relock), first-order sigma-delta with dither, thermometer decode |
+| Registers | `rtl/regs.sv` | APB on clk_ref: CTRL, DIV, BAND, PROP0 to PROP3 (weight by band[3:2], reset 3, 4, 4, 5), STATUS, CODES; PSLVERR on a DIV value above 4 and on writes to STATUS, CODES or unmapped addresses, which change nothing |
+| Sequencer | `rtl/sequencer.sv` | OFF, START, SEARCH, ACQUIRE, TRACK, STANDBY, WAKE and FAIL; drives iref_en (low for 32 ns on every entry to START, then a 2 us wait for the fast start), hdr_off, hdr_hold, div_rst_n, cnt_rst_n and pfd_en; a rail or loss of lock before the first lock after a search, or a rail under band_ovr, goes to FAIL |
+| Band search | `rtl/band_search.sv` | binary search over 128-cycle counts of clk_fb, then the result and both neighbours; fails when the target lies beyond an end band by more than the fine code left, in counts |
+| Lock detector | `rtl/lock_detect.sv` | lock after two 32-cycle windows; loss on a count error, a fine rail or 256 cycles without a change of decision |
+| Integral path | `rtl/integral.sv` | 7.10 accumulator with gears 1 to 1/1024, stepped after 8 early toggles (2 on a relock) down to the tracking gear 1/1024, where 32 equal decisions raise it to 1/256; first-order sigma-delta with dither, thermometer decode |
 
 `rtl/moltick_cosim.sv` wraps the integral path for the loop deck's d_cosim. Behavioural stand-ins
 with the same ports are in `spice/behavioural/`, used by `benches/loop_behavioural.sp`.
@@ -112,8 +113,9 @@ point.
 | div | `python3 -m moltick.div` | miscounts at N = 12 and 20 over the ring's span, clk_sd with the counter held |
 | pfd_prop | `python3 -m moltick.pfd_prop` | spur, dead zone, reset pulse, zero offset, kick, gain over the ring cycle, shifts, early's settling |
 | mismatch | `python3 -m moltick.mismatch` | over 30 fixed seeds: 3 sigma of the arbiter's balance point, the worst spur at it (`--seed N` reruns one seed) |
-| standby | `python3 -m moltick.standby` | standby power of the analog blocks, the ring's restart from wake |
-| model | `python3 -m moltick.model_bench model` | bandwidth, jitter, spur, relock, cold start (model, filled from block runs) |
+| startup | `python3 -m moltick.startup` | from a supply ramp and a rising iref_en: the fast start's length, the filter's error from its running value when it ends, the filter's time constant and the ring's frequency error |
+| standby | `python3 -m moltick.standby` | standby power of the analog blocks, then from the bias a long standby leaves, the wake through the real sequence: the ring's settled period against its held one and its restart |
+| model | `python3 -m moltick.model_bench model` | closed-loop bandwidth and peaking, the largest tone, jitter, spur, relock, cold start and the latency against the logic's, at every N (model, filled from block runs) |
 | loop | `python3 -m moltick.model_bench loop` | the transistor loop: lock, phase error, power, and model_error_pct |
 | logic | `python3 -m moltick.logic_bench` | the cocotb cases of `tests/cases/logic/` around the model, the reset test, the integral latency |
 

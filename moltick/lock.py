@@ -23,6 +23,7 @@ class Lock:
     phase_errors: np.ndarray       # t_fb - t_ref of each judged cycle (s)
     phase_error: float             # mean of the last 20 (s)
     worst_last20: float            # largest |error| of the last 20 (s)
+    peak_to_peak_last40: float     # largest less least error of the last 40 (s)
     slope_ppm: float
     locked: bool
 
@@ -90,6 +91,7 @@ def judge(reference_edges, errors, period):
 
     # least-squares slope over the last 40 cycles, in seconds per cycle
     tail = errors[-SLOPE_CYCLES:]
+    peak_to_peak = np.max(tail) - np.min(tail)
     k = np.arange(SLOPE_CYCLES, dtype=float)
     slope = np.sum((k - k.mean()) * (tail - tail.mean())) / np.sum((k - k.mean()) ** 2)
     slope_ppm = slope / period * 1e6
@@ -98,6 +100,7 @@ def judge(reference_edges, errors, period):
                 phase_errors=errors,
                 phase_error=float(np.mean(window)),
                 worst_last20=float(worst),
+                peak_to_peak_last40=float(peak_to_peak),
                 slope_ppm=float(slope_ppm),
                 locked=bool(worst <= WINDOW_LIMIT and abs(slope_ppm) <= SLOPE_LIMIT_PPM))
 
@@ -233,6 +236,7 @@ def main(argv=None):
     print(f"phase_error_ps = {round(result.phase_error * 1e12, 3) + 0.0:.3f}")
     print(f"slope_ppm = {round(result.slope_ppm, 2) + 0.0:.2f}")
     print(f"worst_last20_ps = {result.worst_last20 * 1e12:.3f}")
+    print(f"error_pp40_ps = {result.peak_to_peak_last40 * 1e12:.3f}")
     print(f"cycles = {result.cycles}")
     return 0
 

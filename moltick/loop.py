@@ -380,6 +380,7 @@ def summarize(time_axis, reference, feedback, code, supply_current, vdd, cycles=
         "first_error_ps": result.phase_errors[0] * 1e12,
         "slope_ppm": result.slope_ppm,
         "worst_last20_ps": result.worst_last20 * 1e12,
+        "error_pp40_ps": result.peak_to_peak_last40 * 1e12,
         "locked": 1 if result.locked else 0,
         "phase_error_ps": result.phase_error * 1e12,
         "power_mw": power * 1e3,
@@ -436,7 +437,7 @@ def run(env):
 
 
 PRINTED = ["band", "preset_code", "step_ps", "cycles", "first_error_ps", "slope_ppm", "worst_last20_ps",
-           "locked", "phase_error_ps", "power_mw", "search_cpu_s", "loop_cpu_s", "bench_cpu_s"]
+           "error_pp40_ps", "locked", "phase_error_ps", "power_mw", "search_cpu_s", "loop_cpu_s", "bench_cpu_s"]
 
 
 def main():

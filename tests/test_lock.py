@@ -135,6 +135,34 @@ def test_window_fails_in_either_order(first, second):
     assert not result.locked
 
 
+# peak to peak of the last 40 cycles
+
+def test_peak_to_peak_of_a_limit_cycle():
+    # 3 ps amplitude over a 30-cycle period: the last 40 cycles hold both peaks
+    k = np.arange(80)
+    result = lock_of(2 * PS + 3 * PS * np.sin(2 * math.pi * (k + 0.25) / 30))
+    assert result.peak_to_peak_last40 / PS == pytest.approx(6.0, abs=0.05)
+
+
+@pytest.mark.parametrize("high, low", [(4, -3), (-3, 4)])
+def test_peak_to_peak_in_either_order(high, low):
+    result = lock_of(spikes({30: high * PS, 50: low * PS}))
+    assert result.peak_to_peak_last40 / PS == pytest.approx(7.0, abs=0.05)
+
+
+def test_peak_to_peak_is_last_40_cycles():
+    inside = lock_of(spikes({20: 9 * PS, 21: -2 * PS}))
+    outside = lock_of(spikes({19: 9 * PS, 21: -2 * PS}))
+    assert inside.peak_to_peak_last40 / PS == pytest.approx(11.0, abs=0.05)
+    assert outside.peak_to_peak_last40 / PS == pytest.approx(2.0, abs=0.05)
+
+
+def test_peak_to_peak_of_one_sign():
+    # an offset alone gives no swing, so the figure is not the largest |error|
+    result = lock_of(spikes({40: 6 * PS, 45: 2 * PS}) + 10 * PS)
+    assert result.peak_to_peak_last40 / PS == pytest.approx(6.0, abs=0.05)
+
+
 # edges and sign
 
 def test_swapped_clocks_flip_the_sign():
@@ -260,7 +288,7 @@ def test_ngspice_files(name, capsys):
     assert main([str(CASES / name), "--ref", "1", "--fb", "2", "--vdd", "0.7", "--period", "4n"]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert lines == ["locked = 1", "phase_error_ps = 12.500", "slope_ppm = 0.00",
-                     "worst_last20_ps = 12.500", "cycles = 44"]
+                     "worst_last20_ps = 12.500", "error_pp40_ps = 0.000", "cycles = 44"]
 
 
 def test_header_names_pick_signals(capsys):

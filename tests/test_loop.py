@@ -44,6 +44,7 @@ def test_phase_error_off_the_grid(offset_ps):
     figures, _ = loop.summarize(*record(offset_ps * 1e-12, steady(-1e-3)), VDD)
     assert figures["phase_error_ps"] == pytest.approx(offset_ps, abs=0.01)
     assert figures["worst_last20_ps"] == pytest.approx(abs(offset_ps), abs=0.01)
+    assert figures["error_pp40_ps"] == pytest.approx(0.0, abs=0.01)
     assert figures["cycles"] == loop.CYCLES
 
 

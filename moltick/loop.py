@@ -30,6 +30,8 @@ NEVER = 1e-6                       # beyond the end of any run
 FINE_DRIVER_OHMS = 1000
 EDGE = 15e-12
 STEP_VARIABLE = "MOLTICK_STEP_PS"  # largest time step of every run of the bench, in ps
+DIVIDE_VARIABLE = "MOLTICK_DIVIDE"
+LEAD_VARIABLE = "MOLTICK_REFERENCE_LEAD_PS"  # negative puts the reference behind
 STEP_DEFAULT_PS = 5.0              # 50 points a cycle at 4 GHz
 OPEN_LOOP_STOP = 4.5e-9            # coarse runs, band and fine slope
 OPEN_LOOP_SETTLED = 2.5e-9         # the ring still reads 0.1% slow, which the precise runs take up
@@ -65,6 +67,26 @@ def time_step():
     if not 0.5 <= step_ps <= 10:
         raise SystemExit(f"loop: {STEP_VARIABLE}={text!r} is outside 0.5 to 10 ps")
     return step_ps * 1e-12
+
+
+def loop_case():
+    """N and the reference's lead over fb at the start, from the environment. The bench's own case
+    is N = 16 with the reference 100 ps ahead."""
+    text = os.environ.get(DIVIDE_VARIABLE, "").strip() or str(DIVIDE)
+    if text not in [str(divide) for divide in range(12, 21, 2)]:
+        raise SystemExit(f"loop: {DIVIDE_VARIABLE}={text!r} is not one of 12 to 20 in steps of 2")
+    lead_text = os.environ.get(LEAD_VARIABLE, "").strip() or str(REFERENCE_LEAD * 1e12)
+    try:
+        lead_ps = float(lead_text)
+    except ValueError:
+        raise SystemExit(f"loop: {LEAD_VARIABLE}={lead_text!r} is not a number of picoseconds") from None
+    if not (math.isfinite(lead_ps) and 10 <= abs(lead_ps) <= 500):
+        raise SystemExit(f"loop: {LEAD_VARIABLE}={lead_text!r} is not 10 to 500 ps either way")
+    return {"divide": int(text), "reference_lead": lead_ps * 1e-12}
+
+
+def target_hz(env):
+    return env.get("divide", DIVIDE) / REFERENCE_PERIOD
 
 
 def bits(value, width):
@@ -115,7 +137,7 @@ def step_input(name, vdd, at, rising=True):
             f"r_{name} {name}_src {name} {FINE_DRIVER_OHMS}\n")
 
 
-def static_controls(vdd, counter_reset_end=None, pfd_on=True):
+def static_controls(vdd, counter_reset_end=None, pfd_on=True, divide=DIVIDE):
     text = "\n* Static controls\n"
     text += static_input("iref_en", True)
     text += static_input("hdr_off", False)
@@ -123,7 +145,7 @@ def static_controls(vdd, counter_reset_end=None, pfd_on=True):
         text += static_input("en", pfd_on)
     else:
         text += step_input("en", vdd, pfd_on)
-    for index, value in enumerate(bits(DIVIDER_SETTING, 3)):
+    for index, value in enumerate(bits((divide - 12) // 2, 3)):
         text += static_input(f"n{index}", value)
     for index, value in enumerate(bits(WEIGHT, 3)):
         text += static_input(f"w{index}", value)
@@ -149,7 +171,7 @@ def open_loop_frequency(env, band, code, tag, precise=False):
     band_nodes = [f"band{index}" for index in range(4)]
     cells, _ = netlist.reduced_cells(env, netlist.static_keys(code), tag)
     deck = common_part(env, f"moltick open-loop tuning, band {band}, fine {code}", cells)
-    deck += static_controls(env["vdd"], pfd_on=False)
+    deck += static_controls(env["vdd"], pfd_on=False, divide=env.get("divide", DIVIDE))
     deck += "r_ref 0 ref_pin 200\n"
     deck += "\n* Codes\n"
     for index in range(FINE_UNITS):
@@ -189,10 +211,10 @@ def preset_fraction(period_below, period_above, target_period):
 
 def find_codes(env):
     """Band, accumulator (fraction included) and the fractional step of one fine unit there, for
-    4.0 GHz, from open-loop runs at this corner.
+    the target (4.0 GHz at N = 16), from open-loop runs at this corner.
 
     1/f is close to linear in the added capacitance, so the coarse runs fit lines in 1/f and the
-    precise runs measure the two codes either side of 4.0 GHz."""
+    precise runs measure the two codes either side of it."""
     periods = {}
 
     def period(band, code, precise=False):
@@ -205,7 +227,7 @@ def find_codes(env):
             periods[key] = 1 / frequency
         return periods[key]
 
-    target = 1 / TARGET_HZ
+    target = 1 / target_hz(env)
     middle = FINE_UNITS // 2
 
     # band, from bands 0 and 4, because band 8 runs at 1.8 GHz at ss_hot and gives too few edges
@@ -229,11 +251,11 @@ def find_codes(env):
         shift = shift if shift != 0 else (1 if code > middle else -1)
         band = min(max(band + shift, 0), 15)
     else:
-        raise spice.SimulationError("no band holds 4.0 GHz with fine away from its rails")
+        raise spice.SimulationError("no band holds the target with fine away from its rails")
     if not 0 <= code <= FINE_UNITS - 1:
         raise spice.SimulationError(f"band {band} needs fine code {code:.1f}, outside the bank")
 
-    # the pair of codes either side of 4.0 GHz, once the bias has settled
+    # the pair of codes either side of the target, once the bias has settled
     nearest = min(max(int(round(code)), 0), FINE_UNITS - 1)
     slower = period(band, nearest, True) > target
     below = min(max(nearest - 1 if slower else nearest, 0), FINE_UNITS - 2)
@@ -243,14 +265,14 @@ def find_codes(env):
             break
         moved = min(max(below + int(math.floor(fraction)), 0), FINE_UNITS - 2)
         if moved == below:
-            raise spice.SimulationError(f"4.0 GHz lies {fraction:+.2f} units beyond fine codes {below} and "
+            raise spice.SimulationError(f"the target lies {fraction:+.2f} units beyond fine codes {below} and "
                                         f"{below + 1} on band {band}, at the end of the bank")
         below = moved
     else:
-        raise spice.SimulationError(f"4.0 GHz not found between two fine codes on band {band}")
+        raise spice.SimulationError(f"the target lies between no two fine codes on band {band}")
 
     accumulator = below * 2 ** FRACTION_BITS + int(round(fraction * 2 ** FRACTION_BITS))
-    lsb = (1 / period(band, below, True) - 1 / period(band, below + 1, True)) / TARGET_HZ
+    lsb = (1 / period(band, below, True) - 1 / period(band, below + 1, True)) * target
     return band, accumulator, lsb
 
 
@@ -327,7 +349,8 @@ def closed_loop_deck(env, band, accumulator, reference_start, stop, tag, probes)
     if reference_start is None:
         reference_start = NEVER + PFD_LEAD
     enable = reference_start - PFD_LEAD
-    deck += static_controls(env["vdd"], counter_reset_end=COUNTER_RESET_END, pfd_on=enable)
+    deck += static_controls(env["vdd"], counter_reset_end=COUNTER_RESET_END, pfd_on=enable,
+                            divide=env.get("divide", DIVIDE))
     deck += "\n* Reference\n"
     deck += (f"vref ref_src 0 pulse(0 {env['vdd']} {reference_start:.6e} {REFERENCE_RISE:.3e} "
              f"{REFERENCE_RISE:.3e} {REFERENCE_PERIOD / 2 - REFERENCE_RISE:.6e} {REFERENCE_PERIOD:.6e})\n")
@@ -352,7 +375,7 @@ rusage all
 
 def first_feedback_edge(env, band, accumulator):
     """Time of the first fb edge after the start has settled, with the reference and the PFD off."""
-    stop = SETTLED + (DIVIDE + 8) / TARGET_HZ
+    stop = SETTLED + (env.get("divide", DIVIDE) + 8) / target_hz(env)
     probes = ["v(fb)"]
     spice.run(closed_loop_deck(env, band, accumulator, None, stop, "prerun", probes), env["folder"], "prerun")
     _, data = spice.read_wrdata(env["folder"] / "prerun.txt", 1, stop)
@@ -413,7 +436,7 @@ def run(env):
     searched = cpu_now()
 
     fb_first = first_feedback_edge(env, band, accumulator)
-    reference_start = fb_first - REFERENCE_LEAD - REFERENCE_RISE / 2
+    reference_start = fb_first - env.get("reference_lead", REFERENCE_LEAD) - REFERENCE_RISE / 2
     stop = reference_start + CYCLES * REFERENCE_PERIOD + 0.5e-9
     probes = ["v(ref_pin)", "v(fb)", "v(code)", "i(vsupply)", "v(guard)"]
     closing = cpu_now()
@@ -432,7 +455,7 @@ def run(env):
     result["bench_cpu_s"] = cpu_now() - started
     result.update(errors_s=np.array([error for _, error, _ in cycles]),
                   codes=np.array([value for _, _, value in cycles]),
-                  accumulator=accumulator, lsb=lsb, divide=DIVIDE)
+                  accumulator=accumulator, lsb=lsb, divide=env.get("divide", DIVIDE))
     return result
 
 

@@ -37,8 +37,8 @@ def scaled_for(params, divide, shift_hz):
     return dataclasses.replace(params, up_shift=params.up_shift * ratio, dn_shift=params.dn_shift * ratio)
 
 
-def detector_values(env, band, fine, weights, weight=None, settling=False):
-    detector = pfd_prop.model_detector(env, band, fine, divide=DESIGN_DIVIDE, weights=weights, weight=weight)
+def detector_values(env, band, fine, weights, weight=None, settling=False, divide=DESIGN_DIVIDE):
+    detector = pfd_prop.model_detector(env, band, fine, divide=divide, weights=weights, weight=weight)
     names = ("up_shift", "dn_shift", "kick_s", "reset_pulse_s", "dead_zone_s",
              "up_widths_s", "up_scale", "dn_widths_s", "dn_scale") + (("settling_s", "settling") if settling else ())
     print("pulse tables: " + ", ".join(
@@ -81,7 +81,7 @@ def loop_parameters(env, transistor):
     tuning_hz = np.tile(1 / periods, (16, 1))
     return model.Parameters(tuning_codes=np.array(TUNING_CODES, dtype=float), tuning_hz=tuning_hz,
                             **detector_values(env, transistor["band"], preset, (loop.WEIGHT,), loop.WEIGHT,
-                                              settling=True))
+                                              settling=True, divide=transistor["divide"]))
 
 
 def worst_bandwidth(values):
@@ -178,6 +178,8 @@ def main(argv):
     if not env["temp"]:
         raise SystemExit("model_bench: SIGNOFF_TEMP is missing")
     env["folder"].mkdir(parents=True, exist_ok=True)
+    if mode == "loop":
+        env.update(loop.loop_case())
     started = time.process_time()
 
     if mode == "model":

@@ -143,6 +143,38 @@ def test_closed_loop_deck_uses_the_step(monkeypatch, tmp_path, cells, value, tex
     assert [line for line in deck.splitlines() if line.startswith("tran ")] == [text + "2.000000e-08 uic"]
 
 
+# Case of the run
+
+@pytest.mark.parametrize("divide, lead, expected", [
+    (None, None, (16, 100e-12)), ("12", "-60", (12, -60e-12)), (" 20 ", "35.5", (20, 35.5e-12)), ("", "", (16, 100e-12))])
+def test_loop_case(monkeypatch, divide, lead, expected):
+    for name, value in ((loop.DIVIDE_VARIABLE, divide), (loop.LEAD_VARIABLE, lead)):
+        if value is None:
+            monkeypatch.delenv(name, raising=False)
+        else:
+            monkeypatch.setenv(name, value)
+    case = loop.loop_case()
+    assert case["divide"] == expected[0]
+    assert case["reference_lead"] == pytest.approx(expected[1])
+
+
+@pytest.mark.parametrize("divide, lead", [("13", "100"), ("22", "100"), ("10", "100"), ("sixteen", "100"),
+                                          ("16", "5"), ("16", "-5"), ("16", "600"), ("16", "nan"), ("16", "60ps")])
+def test_bad_loop_case_fails(monkeypatch, divide, lead):
+    monkeypatch.setenv(loop.DIVIDE_VARIABLE, divide)
+    monkeypatch.setenv(loop.LEAD_VARIABLE, lead)
+    with pytest.raises(SystemExit):
+        loop.loop_case()
+
+
+@pytest.mark.parametrize("divide, levels", [(12, (0, 0, 0)), (16, (0, 1, 0)), (18, (1, 1, 0)), (20, (0, 0, 1))])
+def test_divider_setting_follows_the_case(divide, levels):
+    text = loop.static_controls(VDD, divide=divide)
+    lines = {line.split()[0]: line.split()[1] for line in text.splitlines() if line.startswith("r_n")}
+    assert [lines[f"r_n{index}"] == "vctl" for index in range(3)] == [bool(level) for level in levels]
+    assert f"{VDD}" not in lines.values()
+
+
 # Code search
 
 def test_fraction_between_codes():
@@ -179,14 +211,14 @@ class Ring:
         error = 1 if precise else 1 + self.coarse_ppm * 1e-6
         return 1 / (self.period(band, code) * error)
 
-    def expected(self, band):
-        """Accumulator and fractional unit step for 4.0 GHz on the given band."""
-        target = 1 / loop.TARGET_HZ
+    def expected(self, band, target_hz=loop.TARGET_HZ):
+        """Accumulator and fractional unit step for the target on the given band."""
+        target = 1 / target_hz
         for code in range(loop.FINE_UNITS - 1):
             low, high = self.period(band, code), self.period(band, code + 1)
             if low <= target < high:
                 fraction = (target - low) / (high - low)
-                return code * 1024 + int(round(fraction * 1024)), (1 / low - 1 / high) / loop.TARGET_HZ
+                return code * 1024 + int(round(fraction * 1024)), (1 / low - 1 / high) / target_hz
         raise AssertionError(f"band {band} does not hold the target")
 
 
@@ -199,6 +231,17 @@ def test_code_search_known_answer(monkeypatch, coarse_ppm):
     assert (band, accumulator) == (3, expected_accumulator)
     assert lsb == pytest.approx(expected_lsb, rel=1e-9)
     assert len(ring.runs) == len(set(ring.runs))
+
+
+@pytest.mark.parametrize("divide, band", [(12, 6), (20, 1)])
+def test_code_search_at_other_divides(monkeypatch, divide, band):
+    # the same ring holds 3.0 GHz on band 6 and 5.0 GHz on band 1, against 4.0 GHz on band 3
+    ring = Ring()
+    monkeypatch.setattr(loop, "open_loop_frequency", ring.frequency)
+    found_band, accumulator, lsb = loop.find_codes({"divide": divide})
+    expected_accumulator, expected_lsb = ring.expected(found_band, divide / loop.REFERENCE_PERIOD)
+    assert (found_band, accumulator) == (band, expected_accumulator)
+    assert lsb == pytest.approx(expected_lsb, rel=1e-9)
 
 
 @pytest.mark.parametrize("coarse_ppm", [5000, -5000])

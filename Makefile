@@ -6,7 +6,7 @@ CORNER ?= tt
 
 include rtl/cosim.mk
 
-.PHONY: all setup test loop loop-fine timing signoff plots clean
+.PHONY: all setup test loop loop-fine loop-n12 timing signoff plots clean
 
 all: cosim
 
@@ -23,6 +23,11 @@ loop: setup cosim
 # the same at a 2.5 ps step, to check the bench's 5 ps step against (about twice the CPU)
 loop-fine: setup cosim
 	MOLTICK_STEP_PS=2.5 $(SIGNOFF) sim signoff/moltick.toml loop --corner $(CORNER) --out build/loop-fine/$(CORNER)
+
+# the loop at N = 12 with the reference 60 ps behind, so DN acts, and the model's agreement on it
+loop-n12: setup cosim
+	MOLTICK_DIVIDE=12 MOLTICK_REFERENCE_LEAD_PS=-60 $(SIGNOFF) sim signoff/moltick.toml loop --corner $(CORNER) \
+	    --out build/loop-n12/$(CORNER)
 
 # 2 ns of the whole deck at one corner, for the CPU budget
 timing: cosim

@@ -15,7 +15,7 @@
 .param vdd=0.7 cap_scale=1.0 wire_scale=1.0
 .temp 25
 .param ref_period=4n ref_edge=15p ref_resistance=100
-.param preset_acc={64*1024} preset_band=7 gear_start=3
+.param preset_acc={64*1024} preset_band=7 gear_start=3 relock_rule=0
 
 * Force
 * The supply net is not called vdd because ngspice reads a node past the 99th of an X line as a
@@ -62,6 +62,8 @@ Vband_preset2 band_preset2 vss {vdd*(floor(preset_band/4) - 2*floor(preset_band/
 Vband_preset3 band_preset3 vss {vdd*(floor(preset_band/8) - 2*floor(preset_band/16))}
 Vgear_start0 gear_start0 vss {vdd*(floor(gear_start/1) - 2*floor(gear_start/2))}
 Vgear_start1 gear_start1 vss {vdd*(floor(gear_start/2) - 2*floor(gear_start/4))}
+Vgear_start2 gear_start2 vss {vdd*(floor(gear_start/4) - 2*floor(gear_start/8))}
+Vrelock_rule relock_rule vss {vdd*relock_rule}
 
 * DUT
 Xiref avdd hdr_bias avdd vss iref_behavioural
@@ -91,22 +93,22 @@ Cw_clk_sd_b clk_sd_b vss {0.15f*wire_scale}
 
 * Logic
 Alogic_in
-+ [ freeze band_preset3 band_preset2 band_preset1 band_preset0 preset16 preset15 preset14 preset13
++ [ freeze relock_rule band_preset3 band_preset2 band_preset1 band_preset0 preset16 preset15 preset14 preset13
 + preset12 preset11 preset10 preset9 preset8 preset7 preset6 preset5 preset4 preset3 preset2
-+ preset1 preset0 gear_start1 gear_start0 logic_rst_n early clk_sd fb ref ]
-+ [ freeze_d band_preset3_d band_preset2_d band_preset1_d band_preset0_d preset16_d preset15_d
++ preset1 preset0 gear_start2 gear_start1 gear_start0 logic_rst_n early clk_sd fb ref ]
++ [ freeze_d relock_rule_d band_preset3_d band_preset2_d band_preset1_d band_preset0_d preset16_d preset15_d
 + preset14_d preset13_d preset12_d preset11_d preset10_d preset9_d preset8_d preset7_d preset6_d
-+ preset5_d preset4_d preset3_d preset2_d preset1_d preset0_d gear_start1_d gear_start0_d
++ preset5_d preset4_d preset3_d preset2_d preset1_d preset0_d gear_start2_d gear_start1_d gear_start0_d
 + logic_rst_n_d early_d clk_sd_d fb_d ref_d ]
 + logic_input
 .model logic_input adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)
 
 Alogic
-+ [ freeze_d band_preset3_d band_preset2_d band_preset1_d band_preset0_d preset16_d preset15_d
++ [ freeze_d relock_rule_d band_preset3_d band_preset2_d band_preset1_d band_preset0_d preset16_d preset15_d
 + preset14_d preset13_d preset12_d preset11_d preset10_d preset9_d preset8_d preset7_d preset6_d
-+ preset5_d preset4_d preset3_d preset2_d preset1_d preset0_d gear_start1_d gear_start0_d
++ preset5_d preset4_d preset3_d preset2_d preset1_d preset0_d gear_start2_d gear_start1_d gear_start0_d
 + logic_rst_n_d early_d clk_sd_d fb_d ref_d ]
-+ [ update_d gear1_d gear0_d acc16_d acc15_d acc14_d acc13_d acc12_d acc11_d acc10_d acc9_d acc8_d
++ [ update_d gear2_d gear1_d gear0_d acc16_d acc15_d acc14_d acc13_d acc12_d acc11_d acc10_d acc9_d acc8_d
 + acc7_d acc6_d acc5_d acc4_d acc3_d acc2_d acc1_d acc0_d band3_d band2_d band1_d band0_d fine127_d
 + fine126_d fine125_d fine124_d fine123_d fine122_d fine121_d fine120_d fine119_d fine118_d
 + fine117_d fine116_d fine115_d fine114_d fine113_d fine112_d fine111_d fine110_d fine109_d
@@ -431,9 +433,9 @@ Cw_band3 band3 vss {0.15f*wire_scale}
 * Probe
 Aprobe
 + [ acc0_d acc1_d acc2_d acc3_d acc4_d acc5_d acc6_d acc7_d acc8_d acc9_d acc10_d acc11_d acc12_d
-+ acc13_d acc14_d acc15_d acc16_d gear0_d gear1_d update_d ]
++ acc13_d acc14_d acc15_d acc16_d gear0_d gear1_d gear2_d update_d ]
 + [ acc0 acc1 acc2 acc3 acc4 acc5 acc6 acc7 acc8 acc9 acc10 acc11 acc12 acc13 acc14 acc15 acc16
-+ gear0 gear1 update ]
++ gear0 gear1 gear2 update ]
 + probe_bridge
 .model probe_bridge dac_bridge(out_low=0 out_high=1 t_rise=15p t_fall=15p)
 Bacc acc_value vss v = 0.000976562*v(acc0) + 0.00195312*v(acc1) + 0.00390625*v(acc2) + 0.0078125*v(acc3) + 0.015625*v(acc4) + 0.03125*v(acc5) + 0.0625*v(acc6) + 0.125*v(acc7) + 0.25*v(acc8) + 0.5*v(acc9) + 1*v(acc10) + 2*v(acc11) + 4*v(acc12) + 8*v(acc13) + 16*v(acc14) + 32*v(acc15) + 64*v(acc16)
@@ -449,14 +451,19 @@ else
 end
 
 * Case
-* -D acquire starts 12 fine LSB low at gear 1 (gain 1 LSB) and runs 480 cycles, which covers
-* the three gear steps. -D run_cycles=N sets the length of either case.
+* -D acquire starts 12 fine LSB low at gear 0 (1 LSB a decision) and runs 480 cycles. -D rule
+* takes the relock rule (2 decision changes a gear) from gear_start down to the tracking gear, as
+* the transistor loop does. -D run_cycles=N sets the length of any case.
 let cycles = 80
 if $?acquire
   alterparam preset_acc = 53248
   alterparam gear_start = 0
   reset
   let cycles = 480
+end
+if $?rule
+  alterparam relock_rule = 1
+  reset
 end
 if $?run_cycles
   let cycles = $run_cycles
@@ -465,7 +472,7 @@ let stop_time = 20n + cycles*4n + 1n
 
 * Start-up
 * The ring starts with the logic in reset and runs until the preset codes reach the banks.
-save ref fb up dn avdd acc_value gear0 gear1 acc0 acc1 acc2 acc3 acc4 acc5 acc6 acc7 acc8 acc9
+save ref fb up dn avdd acc_value gear0 gear1 gear2 acc0 acc1 acc2 acc3 acc4 acc5 acc6 acc7 acc8 acc9
 + acc10 acc11 acc12 acc13 acc14 acc15 acc16
 stop when time > 14n
 tran 5p $&stop_time 0 1p
@@ -511,9 +518,10 @@ while k <= cycles
   let window = t_ref - 2n
   meas tran t_fb when v(fb)=$&vth rise=1 td=$&window
   meas tran acc_now find v(acc_value) at=$&t_ref
-  meas tran gear_now find v(gear1) at=$&t_ref
+  meas tran gear_now find v(gear2) at=$&t_ref
+  meas tran gear_middle find v(gear1) at=$&t_ref
   meas tran gear_low find v(gear0) at=$&t_ref
-  let gear_now = 2*gear_now + gear_low
+  let gear_now = 4*gear_now + 2*gear_middle + gear_low
   if t_ref = 0 | t_fb = 0
     echo loop_behavioural: no edge pair in cycle $&k
     break
@@ -551,10 +559,10 @@ rusage all
 set wr_singlescale
 set wr_vecnames
 linearize v(ref) v(fb) v(acc0) v(acc1) v(acc2) v(acc3) v(acc4) v(acc5) v(acc6) v(acc7) v(acc8)
-+ v(acc9) v(acc10) v(acc11) v(acc12) v(acc13) v(acc14) v(acc15) v(acc16) v(gear0) v(gear1)
++ v(acc9) v(acc10) v(acc11) v(acc12) v(acc13) v(acc14) v(acc15) v(acc16) v(gear0) v(gear1) v(gear2)
 wrdata $outdir/loop_waves.txt v(ref) v(fb) v(acc0) v(acc1) v(acc2) v(acc3) v(acc4) v(acc5)
 + v(acc6) v(acc7) v(acc8) v(acc9) v(acc10) v(acc11) v(acc12) v(acc13) v(acc14) v(acc15) v(acc16)
-+ v(gear0) v(gear1)
++ v(gear0) v(gear1) v(gear2)
 .endc
 
 .end

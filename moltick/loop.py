@@ -14,10 +14,11 @@ DIVIDE = 16
 TARGET_HZ = DIVIDE / REFERENCE_PERIOD
 DIVIDER_SETTING = 2                # N = 12 + 2n
 WEIGHT = 4                         # proportional weight at the design point
-GEAR_TRACK = 3                     # 1/64 LSB
+GEAR_START = 3                     # 1/64 LSB, then 2 decision changes a gear down to the tracking gear
+TRACKING_GEAR = 5                  # 1/1024 LSB, TRACK_GEAR of rtl/integral.sv
 REFERENCE_LEAD = 100e-12
 REFERENCE_RISE = 20e-12
-CYCLES = 80
+CYCLES = 112                       # the model's run of the loop's case reaches the tracking gear and locks
 FRACTION_BITS = 10
 FINE_UNITS = 128
 WINDOW_UNITS = 8                   # fine units either side of the preset kept single in the loop
@@ -28,11 +29,12 @@ SETTLED = 6e-9                     # fine code loaded and ring steady before the
 PFD_LEAD = 1e-9                    # the PFD leaves reset this long before the first reference edge
 NEVER = 1e-6                       # beyond the end of any run
 FINE_DRIVER_OHMS = 1000
+LOGIC_OUTPUTS = 153                # fine 128, band 4, accumulator 17, gear 3, update
 EDGE = 15e-12
 STEP_VARIABLE = "MOLTICK_STEP_PS"  # largest time step of every run of the bench, in ps
 DIVIDE_VARIABLE = "MOLTICK_DIVIDE"
 LEAD_VARIABLE = "MOLTICK_REFERENCE_LEAD_PS"  # negative puts the reference behind
-STEP_DEFAULT_PS = 5.0              # 50 points a cycle at 4 GHz
+STEP_DEFAULT_PS = 7.5              # 33 points a cycle at 4 GHz
 OPEN_LOOP_STOP = 4.5e-9            # coarse runs, band and fine slope
 OPEN_LOOP_SETTLED = 2.5e-9         # the ring still reads 0.1% slow, which the precise runs take up
 PRECISE_STOP = 8e-9                # the runs that set the preset
@@ -58,7 +60,7 @@ def environment():
 
 def time_step():
     """The bench's largest time step. The preset is found at the same step, because the ring's
-    simulated frequency moves by about 0.09% between 2.5 and 5 ps."""
+    simulated frequency moves by about 0.09% between 2.5 and 5 ps and 0.14% between 5 and 7.5 ps."""
     text = os.environ.get(STEP_VARIABLE, "").strip() or str(STEP_DEFAULT_PS)
     try:
         step_ps = float(text)
@@ -285,10 +287,10 @@ def logic_part(vdd, band, accumulator, enable):
 
     The shim gives the first node of a d_cosim vector to the most significant bit, so both vectors
     are listed from the top bit down."""
-    constants = bits(GEAR_TRACK, 2) + bits(accumulator, 17) + bits(band, 4)
+    constants = bits(GEAR_START, 3) + bits(accumulator, 17) + bits(band, 4) + [1]
     inputs = (["ref_d", "fb_d", "sd_d", "early_d", "rst_d"] + ["one" if value else "zero" for value in constants]
               + ["freeze_d"])
-    outputs = [f"dout{index}" for index in range(152)]
+    outputs = [f"dout{index}" for index in range(LOGIC_OUTPUTS)]
 
     text = "\n* Logic\n"
     text += (f"vrst rst_src 0 pwl(0 0 {LOGIC_RESET_END:.4e} 0 "
@@ -302,7 +304,7 @@ def logic_part(vdd, band, accumulator, enable):
     text += "ahigh one high\n.model high d_pullup\nalow zero low\n.model low d_pulldown\n"
     text += wrapped("alogic [" + " ".join(reversed(inputs)) + "]\n+ [" + " ".join(reversed(outputs)) + "] moltick_logic")
     text += f".model moltick_logic d_cosim simulation=\"{COSIM_LIBRARY}\" delay={EDGE:.0e}\n"
-    text += wrapped("aout [" + " ".join(outputs) + "]\n+ [" + " ".join(f"drive{index}" for index in range(152))
+    text += wrapped("aout [" + " ".join(outputs) + "]\n+ [" + " ".join(f"drive{index}" for index in range(LOGIC_OUTPUTS))
                     + "] fromlogic")
     text += (f".model fromlogic dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} "
              f"t_rise={EDGE:.0e} t_fall={EDGE:.0e}\n")
@@ -311,9 +313,10 @@ def logic_part(vdd, band, accumulator, enable):
     for index in range(4):
         text += f"r_band{index} drive{128 + index} band{index} {FINE_DRIVER_OHMS}\n"
 
-    # accumulator readback for the record, outside the IP
+    # accumulator and gear readback for the record, outside the IP
     terms = " + ".join(f"v(drive{132 + index})*{2.0 ** (index - FRACTION_BITS):.10g}" for index in range(17))
     text += wrapped(f"bcode code 0 v = ({terms})/{vdd}")
+    text += f"bgear gear 0 v = (v(drive149) + 2*v(drive150) + 4*v(drive151))/{vdd}\n"
     return text
 
 
@@ -388,8 +391,9 @@ def first_feedback_edge(env, band, accumulator):
     return edges[0]
 
 
-def summarize(time_axis, reference, feedback, code, supply_current, vdd, cycles=CYCLES):
-    """Lock figures, analog power over the last 40 cycles and the per-cycle record of one run."""
+def summarize(time_axis, reference, feedback, code, gear, supply_current, vdd, cycles=CYCLES):
+    """Lock figures, analog power over the last 40 cycles and the per-cycle record of one run.
+    The gear of a cycle is the one in use just before its reference edge."""
     result = lock.measure_waveforms(time_axis, reference, feedback, vdd, REFERENCE_PERIOD)
     if result.cycles != cycles:
         raise lock.LockError(f"the record holds {result.cycles} of the run's {cycles} reference cycles")
@@ -400,6 +404,9 @@ def summarize(time_axis, reference, feedback, code, supply_current, vdd, cycles=
     drawn = -np.trapezoid(supply_current[window], time_axis[window])
     power = vdd * drawn / (time_axis[window][-1] - time_axis[window][0])
     codes = np.interp(edges, time_axis, code)
+    gears = np.rint(np.asarray(gear, dtype=float)[np.searchsorted(time_axis, edges) - 1]).astype(int)
+    if np.any((gears < 0) | (gears > 5)):
+        raise lock.LockError(f"gear readback of {gears.min()} to {gears.max()}, outside 0 to 5")
     figures = {
         "cycles": result.cycles,
         "first_error_ps": result.phase_errors[0] * 1e12,
@@ -409,8 +416,10 @@ def summarize(time_axis, reference, feedback, code, supply_current, vdd, cycles=
         "locked": 1 if result.locked else 0,
         "phase_error_ps": result.phase_error * 1e12,
         "power_mw": power * 1e3,
+        "gear_end": int(gears[-1]),
+        "tracking_cycles": int(np.count_nonzero(gears >= TRACKING_GEAR)),
     }
-    cycles = list(zip(edges, result.phase_errors, codes))
+    cycles = list(zip(edges, result.phase_errors, codes, gears))
     return figures, cycles
 
 
@@ -424,9 +433,9 @@ def check_guard(guard):
 
 def write_cycles(path, cycles):
     with open(path, "w") as table:
-        table.write("cycle,reference_s,phase_error_ps,code\n")
-        for index, (edge, error, code) in enumerate(cycles):
-            table.write(f"{index},{edge:.6e},{error * 1e12:.4f},{code:.5f}\n")
+        table.write("cycle,reference_s,phase_error_ps,code,gear\n")
+        for index, (edge, error, code, gear) in enumerate(cycles):
+            table.write(f"{index},{edge:.6e},{error * 1e12:.4f},{code:.5f},{gear}\n")
 
 
 def run(env):
@@ -440,14 +449,14 @@ def run(env):
     fb_first = first_feedback_edge(env, band, accumulator)
     reference_start = fb_first - env.get("reference_lead", REFERENCE_LEAD) - REFERENCE_RISE / 2
     stop = reference_start + CYCLES * REFERENCE_PERIOD + 0.5e-9
-    probes = ["v(ref_pin)", "v(fb)", "v(code)", "i(vsupply)", "v(guard)"]
+    probes = ["v(ref_pin)", "v(fb)", "v(code)", "v(gear)", "i(vsupply)", "v(guard)"]
     closing = cpu_now()
     spice.run(closed_loop_deck(env, band, accumulator, reference_start, stop, "loop", probes),
               env["folder"], "loop")
     closed = cpu_now()
     _, data = spice.read_wrdata(env["folder"] / "loop.txt", len(probes), stop)
-    check_guard(data[:, 5])
-    figures, cycles = summarize(data[:, 0], data[:, 1], data[:, 2], data[:, 3], data[:, 4], env["vdd"])
+    check_guard(data[:, 6])
+    figures, cycles = summarize(*(data[:, column] for column in range(6)), env["vdd"])
     write_cycles(env["folder"] / "loop_cycles.csv", cycles)
 
     result = {"band": band, "preset_code": accumulator / 2 ** FRACTION_BITS, "step_ps": time_step() * 1e12}
@@ -455,14 +464,15 @@ def run(env):
     result["search_cpu_s"] = searched - started
     result["loop_cpu_s"] = closed - closing
     result["bench_cpu_s"] = cpu_now() - started
-    result.update(errors_s=np.array([error for _, error, _ in cycles]),
-                  codes=np.array([value for _, _, value in cycles]),
+    result.update(errors_s=np.array([error for _, error, _, _ in cycles]),
+                  codes=np.array([value for _, _, value, _ in cycles]),
+                  gears=np.array([gear for _, _, _, gear in cycles]),
                   accumulator=accumulator, lsb=lsb, divide=env.get("divide", DIVIDE))
     return result
 
 
 PRINTED = ["band", "preset_code", "step_ps", "cycles", "first_error_ps", "slope_ppm", "worst_last20_ps",
-           "error_pp40_ps", "locked", "phase_error_ps", "power_mw", "search_cpu_s", "loop_cpu_s", "bench_cpu_s"]
+           "error_pp40_ps", "locked", "phase_error_ps", "power_mw", "gear_end", "tracking_cycles", "search_cpu_s", "loop_cpu_s", "bench_cpu_s"]
 
 
 def main():

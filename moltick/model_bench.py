@@ -157,13 +157,14 @@ def loop_comparison(env, transistor, params):
     band, divide = transistor["band"], transistor["divide"]
     preset = transistor["accumulator"] / 2 ** model.FRACTION_BITS
     errors = np.asarray(transistor["errors_s"], dtype=float)
-    run = model.simulate(params, divide, errors.size, start_error_s=errors[0], gear=loop.GEAR_TRACK,
-                         preset=preset, band=band, weight=loop.WEIGHT, noise=False, seed=SEED,
+    run = model.simulate(params, divide, errors.size, start_error_s=errors[0], gear=loop.GEAR_START,
+                         preset=preset, band=band, weight=loop.WEIGHT, noise=False, seed=SEED, relock=True,
                          start_s=first_reference_edge(env["folder"] / "loop_cycles.csv"))
     with open(env["folder"] / "model_loop.csv", "w") as table:
-        table.write("cycle,transistor_ps,model_ps\n")
-        for index, (measured, modelled) in enumerate(zip(errors, run.errors_s)):
-            table.write(f"{index},{measured * 1e12:.4f},{modelled * 1e12:.4f}\n")
+        table.write("cycle,transistor_ps,model_ps,transistor_gear,model_gear\n")
+        for index, (measured, modelled, gear, model_gear) in enumerate(
+                zip(errors, run.errors_s, transistor["gears"], run.gear)):
+            table.write(f"{index},{measured * 1e12:.4f},{modelled * 1e12:.4f},{gear},{model_gear}\n")
     return model.model_error_pct(run.errors_s, errors, errors[0])
 
 

@@ -16,8 +16,9 @@ BIAS_SEEDS = {None: {"iref": {"a": 0.424}, "hdr_ref": 0.337, "hdr_bias": 0.336, 
 START = 2.5e-9                     # half a period in, so the first reference edge is judged
 
 
-def record(offset, current, cycles=80, code_slope=0.0, seed=3):
-    """Reference and feedback clocks with fb 'offset' after ref, a supply current and a code ramp.
+def record(offset, current, cycles=loop.CYCLES, code_slope=0.0, seed=3, gear_steps=(30, 50)):
+    """Reference and feedback clocks with fb 'offset' after ref, a code ramp, the gear stepping from
+    3 a quarter period after the given reference edges, and a supply current.
 
     Samples are a 5 ps grid plus random times, so edges fall between samples as in ngspice."""
     stop = START + cycles * PERIOD + 0.5e-9
@@ -31,7 +32,8 @@ def record(offset, current, cycles=80, code_slope=0.0, seed=3):
         return np.interp(time, corners, np.tile([0.0, VDD, VDD, 0.0], rises.size))
 
     code = 50 + code_slope * time / PERIOD
-    return time, clock(0.0), clock(offset), code, current(time)
+    gear = 3.0 + sum(np.where(time > START + (edge + 0.25) * PERIOD, 1.0, 0.0) for edge in gear_steps)
+    return time, clock(0.0), clock(offset), code, gear, current(time)
 
 
 def steady(level):
@@ -59,32 +61,51 @@ def test_power_sign_and_window():
     # the supply's current is negative in ngspice, and a step half-way through the last 40 cycles
     # must be averaged over that window only
     def current(t):
-        return np.where(t < 61 * PERIOD, -1e-3, -3e-3)
+        return np.where(t < (loop.CYCLES - 19) * PERIOD, -1e-3, -3e-3)
 
-    time, reference, feedback, code, supply = record(0.0, current)
-    figures, _ = loop.summarize(time, reference, feedback, code, supply, VDD)
+    time, reference, feedback, code, gear, supply = record(0.0, current)
+    figures, _ = loop.summarize(time, reference, feedback, code, gear, supply, VDD)
     edges = loop.lock.measure_waveforms(time, reference, feedback, VDD, PERIOD).reference_edges
     start, stop = edges[-41], edges[-1]
-    split = 61 * PERIOD
+    split = (loop.CYCLES - 19) * PERIOD
     expected = VDD * (1e-3 * (split - start) + 3e-3 * (stop - split)) / (stop - start)
     assert figures["power_mw"] == pytest.approx(expected * 1e3, rel=1e-3)
 
 
 def test_codes_follow_reference_edges():
     _, cycles = loop.summarize(*record(0.0, steady(-1e-3), code_slope=0.01), VDD)
-    edges = np.array([edge for edge, _, _ in cycles])
-    codes = np.array([value for _, _, value in cycles])
+    edges = np.array([edge for edge, _, _, _ in cycles])
+    codes = np.array([value for _, _, value, _ in cycles])
     assert np.allclose(codes, 50 + 0.01 * edges / PERIOD, atol=1e-6)
     assert edges[0] == pytest.approx(START, abs=0.1e-12)
 
 
+def test_gear_of_each_cycle():
+    # the gear steps a quarter period after edges 30 and 50, so edge 31 is the first at gear 4
+    figures, cycles = loop.summarize(*record(0.0, steady(-1e-3)), VDD)
+    gears = [gear for _, _, _, gear in cycles]
+    assert gears[:31] == [3] * 31 and gears[31:51] == [4] * 20 and gears[51:] == [5] * (loop.CYCLES - 51)
+    assert (figures["gear_end"], figures["tracking_cycles"]) == (5, loop.CYCLES - 51)
+
+
+def test_gear_never_tracking():
+    figures, _ = loop.summarize(*record(0.0, steady(-1e-3), gear_steps=(loop.CYCLES - 10,)), VDD)
+    assert (figures["gear_end"], figures["tracking_cycles"]) == (4, 0)
+
+
+def test_gear_readback_out_of_range_fails():
+    time, reference, feedback, code, gear, supply = record(0.0, steady(-1e-3))
+    with pytest.raises(LockError, match="gear readback"):
+        loop.summarize(time, reference, feedback, code, gear + 1.0, supply, VDD)
+
+
 def test_cycle_table(tmp_path):
     path = tmp_path / "cycles.csv"
-    loop.write_cycles(path, [(1e-9, 5e-12, 50.25), (5e-9, -2e-12, 50.5)])
+    loop.write_cycles(path, [(1e-9, 5e-12, 50.25, 3), (5e-9, -2e-12, 50.5, 4)])
     lines = path.read_text().splitlines()
-    assert lines[0] == "cycle,reference_s,phase_error_ps,code"
-    assert lines[1] == "0,1.000000e-09,5.0000,50.25000"
-    assert lines[2] == "1,5.000000e-09,-2.0000,50.50000"
+    assert lines[0] == "cycle,reference_s,phase_error_ps,code,gear"
+    assert lines[1] == "0,1.000000e-09,5.0000,50.25000,3"
+    assert lines[2] == "1,5.000000e-09,-2.0000,50.50000,4"
 
 
 # Record checks
@@ -95,29 +116,29 @@ def test_too_short_record_fails():
 
 
 def test_record_cut_after_45_cycles_fails():
-    time, reference, feedback, code, current = record(0.0, steady(-1e-3))
+    time, reference, feedback, code, gear, current = record(0.0, steady(-1e-3))
     kept = time < START + 45 * PERIOD
-    with pytest.raises(LockError, match="45 of the run's 80"):
-        loop.summarize(time[kept], reference[kept], feedback[kept], code[kept], current[kept], VDD)
+    with pytest.raises(LockError, match=f"45 of the run's {loop.CYCLES}"):
+        loop.summarize(time[kept], reference[kept], feedback[kept], code[kept], gear[kept], current[kept], VDD)
 
 
 def test_record_missing_its_first_cycle_fails():
-    time, reference, feedback, code, current = record(0.0, steady(-1e-3))
+    time, reference, feedback, code, gear, current = record(0.0, steady(-1e-3))
     kept = time > START + 0.6 * PERIOD
     with pytest.raises(LockError):
-        loop.summarize(time[kept], reference[kept], feedback[kept], code[kept], current[kept], VDD)
+        loop.summarize(time[kept], reference[kept], feedback[kept], code[kept], gear[kept], current[kept], VDD)
 
 
 def test_missing_feedback_edge_fails():
-    time, reference, feedback, code, current = record(0.0, steady(-1e-3))
+    time, reference, feedback, code, gear, current = record(0.0, steady(-1e-3))
     feedback[(time > START + 29.75 * PERIOD) & (time < START + 30.75 * PERIOD)] = 0
     with pytest.raises(LockError):
-        loop.summarize(time, reference, feedback, code, current, VDD)
+        loop.summarize(time, reference, feedback, code, gear, current, VDD)
 
 
 # Time step
 
-@pytest.mark.parametrize("value, step", [(None, 5e-12), ("", 5e-12), ("2.5", 2.5e-12), (" 5 ", 5e-12)])
+@pytest.mark.parametrize("value, step", [(None, 7.5e-12), ("", 7.5e-12), ("2.5", 2.5e-12), (" 5 ", 5e-12)])
 def test_time_step(monkeypatch, value, step):
     if value is None:
         monkeypatch.delenv(loop.STEP_VARIABLE, raising=False)
@@ -133,7 +154,7 @@ def test_bad_time_step_fails(monkeypatch, value):
         loop.time_step()
 
 
-@pytest.mark.parametrize("value, text", [(None, "tran 5.000e-12 "), ("2.5", "tran 2.500e-12 ")])
+@pytest.mark.parametrize("value, text", [(None, "tran 7.500e-12 "), ("2.5", "tran 2.500e-12 ")])
 def test_closed_loop_deck_uses_the_step(monkeypatch, tmp_path, cells, value, text):
     if value is None:
         monkeypatch.delenv(loop.STEP_VARIABLE, raising=False)
@@ -294,8 +315,8 @@ def test_run_returns_figures_and_record(monkeypatch, tmp_path, cells):
     monkeypatch.setattr(loop, "find_codes", lambda env: (4, 50 * 1024 + 100, 0.0017))
     monkeypatch.setattr(loop, "first_feedback_edge", lambda env, band, accumulator: 6.3e-9)
     monkeypatch.setattr(loop.spice, "run", lambda deck, folder, name: "")
-    time, reference, feedback, code, current = record(3e-12, steady(-2e-3), code_slope=0.01)
-    data = np.column_stack([time, reference, feedback, code, current, np.zeros_like(time)])
+    time, reference, feedback, code, gear, current = record(3e-12, steady(-2e-3), code_slope=0.01)
+    data = np.column_stack([time, reference, feedback, code, gear, current, np.zeros_like(time)])
     monkeypatch.setattr(loop.spice, "read_wrdata", lambda path, columns, stop: (None, data))
 
     result = loop.run({"header": "h", "netlist": cells, "vdd": VDD, "folder": tmp_path / "run",
@@ -303,7 +324,7 @@ def test_run_returns_figures_and_record(monkeypatch, tmp_path, cells):
     assert (result["band"], result["accumulator"], result["divide"]) == (4, 50 * 1024 + 100, 16)
     assert result["preset_code"] == pytest.approx(50 + 100 / 1024)
     assert result["lsb"] == 0.0017
-    assert result["errors_s"].shape == result["codes"].shape == (loop.CYCLES,)
+    assert result["errors_s"].shape == result["codes"].shape == result["gears"].shape == (loop.CYCLES,)
     assert np.allclose(result["errors_s"], 3e-12, atol=0.01e-12)
     assert result["codes"][1] - result["codes"][0] == pytest.approx(0.01)
     assert result["power_mw"] == pytest.approx(1.4, rel=1e-6)

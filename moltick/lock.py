@@ -105,6 +105,17 @@ def judge(reference_edges, errors, period):
                 locked=bool(worst <= WINDOW_LIMIT and abs(slope_ppm) <= SLOPE_LIMIT_PPM))
 
 
+def settle_cycle(errors, limit=WINDOW_LIMIT):
+    """First cycle from which every phase error (s) stays within +-limit."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise LockError("phase errors must be a finite 1-D sequence")
+    outside = np.flatnonzero(np.abs(errors) > limit)
+    if outside.size and outside[-1] == errors.size - 1:
+        raise LockError(f"the last cycle's error of {errors[-1]:.4g} s is outside +-{limit:.4g} s")
+    return int(outside[-1] + 1) if outside.size else 0
+
+
 def measure_waveforms(time, ref, fb, vdd, period, time_fb=None):
     """Lock verdict from sampled reference and feedback clocks.
 

@@ -416,11 +416,21 @@ def summarize(time_axis, reference, feedback, code, gear, supply_current, vdd, c
         "locked": 1 if result.locked else 0,
         "phase_error_ps": result.phase_error * 1e12,
         "power_mw": power * 1e3,
+        "settle_cycle": settle_or_nan(result.phase_errors),
         "gear_end": int(gears[-1]),
         "tracking_cycles": int(np.count_nonzero(gears >= TRACKING_GEAR)),
     }
     cycles = list(zip(edges, result.phase_errors, codes, gears))
     return figures, cycles
+
+
+def settle_or_nan(errors):
+    """The cycle from which the error stays in the lock window, NaN for a run that ends outside it,
+    so that the bench prints its other figures and fails."""
+    try:
+        return lock.settle_cycle(errors)
+    except lock.LockError:
+        return math.nan
 
 
 def check_guard(guard):
@@ -472,7 +482,7 @@ def run(env):
 
 
 PRINTED = ["band", "preset_code", "step_ps", "cycles", "first_error_ps", "slope_ppm", "worst_last20_ps",
-           "error_pp40_ps", "locked", "phase_error_ps", "power_mw", "gear_end", "tracking_cycles", "search_cpu_s", "loop_cpu_s", "bench_cpu_s"]
+           "error_pp40_ps", "locked", "phase_error_ps", "power_mw", "settle_cycle", "gear_end", "tracking_cycles", "search_cpu_s", "loop_cpu_s", "bench_cpu_s"]
 
 
 def main():

@@ -153,7 +153,8 @@ def first_reference_edge(path):
 
 
 def loop_comparison(env, transistor, params):
-    """The model run from the transistor loop's own start, and model_error_pct against it."""
+    """The model run from the transistor loop's own start: model_error_pct against the transistors,
+    and the cycle from which the model's error stays within the lock window."""
     band, divide = transistor["band"], transistor["divide"]
     preset = transistor["accumulator"] / 2 ** model.FRACTION_BITS
     errors = np.asarray(transistor["errors_s"], dtype=float)
@@ -165,7 +166,9 @@ def loop_comparison(env, transistor, params):
         for index, (measured, modelled, gear, model_gear) in enumerate(
                 zip(errors, run.errors_s, transistor["gears"], run.gear)):
             table.write(f"{index},{measured * 1e12:.4f},{modelled * 1e12:.4f},{gear},{model_gear}\n")
-    return model.model_error_pct(run.errors_s, errors, errors[0])
+    return {"model_error_pct": model.model_error_pct(run.errors_s, errors, errors[0]),
+            "model_settle_cycle": loop.settle_or_nan(run.errors_s),
+            "model_tracking_cycles": int(np.count_nonzero(run.gear >= params.tracking_gear))}
 
 
 def main(argv):
@@ -197,7 +200,7 @@ def main(argv):
         transistor = loop.run(env)
         params = loop_parameters(env, transistor)
         figures = {name: transistor[name] for name in loop.PRINTED if name != "bench_cpu_s"}
-        figures["model_error_pct"] = loop_comparison(env, transistor, params)
+        figures.update(loop_comparison(env, transistor, params))
 
     # A relock or start that never settles is printed as missing, and the bench fails.
     missing = [name for name, value in figures.items() if not math.isfinite(value)]

@@ -12,7 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from moltick.lock import LockError, main, measure_waveforms, read_wrdata  # noqa: E402
+from moltick.lock import LockError, main, measure_waveforms, read_wrdata, settle_cycle  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 
@@ -161,6 +161,32 @@ def test_peak_to_peak_of_one_sign():
     # an offset alone gives no swing, so the figure is not the largest |error|
     result = lock_of(spikes({40: 6 * PS, 45: 2 * PS}) + 10 * PS)
     assert result.peak_to_peak_last40 / PS == pytest.approx(6.0, abs=0.05)
+
+
+# cycle from which the error stays in the window
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settle_cycle_of_a_decay(sign):
+    errors = sign * 100 * PS * 0.9 ** np.arange(60)
+    # 100 * 0.9^k first falls to 25 ps or below at k = 14
+    assert settle_cycle(errors) == 14
+
+
+@pytest.mark.parametrize("first, second", [(30, -26), (-26, 30)])
+def test_settle_cycle_after_the_last_excursion(first, second):
+    assert settle_cycle(spikes({10: first * PS, 20: second * PS})) == 21
+    assert settle_cycle(spikes({10: second * PS, 20: first * PS})) == 21
+
+
+def test_settle_cycle_at_the_start():
+    assert settle_cycle(np.full(40, 24 * PS)) == 0
+
+
+@pytest.mark.parametrize("errors", [np.full(40, 30 * PS), np.array([]), np.array([0.0, np.nan, 0.0]),
+                                    np.zeros((4, 10))])
+def test_settle_cycle_fails_without_an_answer(errors):
+    with pytest.raises(LockError):
+        settle_cycle(errors)
 
 
 # edges and sign

@@ -1,5 +1,7 @@
 """Tests of the loop bench's own figures, its record checks and its open-loop code search."""
 
+import math
+
 import numpy as np
 import pytest
 
@@ -86,6 +88,13 @@ def test_gear_of_each_cycle():
     gears = [gear for _, _, _, gear in cycles]
     assert gears[:31] == [3] * 31 and gears[31:51] == [4] * 20 and gears[51:] == [5] * (loop.CYCLES - 51)
     assert (figures["gear_end"], figures["tracking_cycles"]) == (5, loop.CYCLES - 51)
+
+
+def test_settle_cycle_of_the_run():
+    figures, _ = loop.summarize(*record(5e-12, steady(-1e-3)), VDD)
+    assert figures["settle_cycle"] == 0
+    assert loop.settle_or_nan(np.array([40e-12, 30e-12, 20e-12, 10e-12])) == 2
+    assert math.isnan(loop.settle_or_nan(np.array([10e-12, 20e-12, 30e-12])))
 
 
 def test_gear_never_tracking():

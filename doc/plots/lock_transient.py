@@ -1,4 +1,4 @@
-"""Lock transient of the transistor loop: phase error and fine code per reference cycle.
+"""Lock transient of the transistor loop: phase error, fine code and gear per reference cycle.
 
 Reads loop_cycles.csv, which the loop bench writes in its run folder, and writes a small PNG."""
 
@@ -12,12 +12,13 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 
 def main(table, picture, title):
-    cycles, errors, codes = [], [], []
+    cycles, errors, codes, gears = [], [], [], []
     with open(table) as handle:
         for row in csv.DictReader(handle):
             cycles.append(int(row["cycle"]))
             errors.append(float(row["phase_error_ps"]))
             codes.append(float(row["code"]))
+            gears.append(int(row["gear"]))
     if len(cycles) < 40:
         raise SystemExit(f"{table}: {len(cycles)} cycles, too few for a lock transient")
 
@@ -29,6 +30,10 @@ def main(table, picture, title):
     top.grid(True, linewidth=0.3)
     bottom.plot(cycles, codes, marker=".", linewidth=0.8, color="tab:green")
     bottom.set_ylabel("fine code (LSB)")
+    steps = bottom.twinx()
+    steps.step(cycles, [1024 >> (2 * gear) for gear in gears], where="post", linewidth=0.8, color="tab:gray")
+    steps.set_yscale("log", base=4)
+    steps.set_ylabel("gear (1/1024 LSB)", fontsize=8)
     bottom.set_xlabel("reference cycle")
     bottom.grid(True, linewidth=0.3)
     figure.tight_layout()

@@ -350,6 +350,9 @@ def closed_loop_deck(env, band, accumulator, reference_start, stop, tag, probes)
     # XSPICE devices make ngspice cut trtol to 1. We keep 7, as in the open-loop runs, because 1
     # costs a third more CPU here and moved no lock figure by more than 0.5 ps at tt.
     deck += ".option xtrtol=7\n"
+    # At ff_cold and a 7.5 ps step the run stopped on singular internal nodes of the prop units'
+    # gate capacitors 5 ns after the reference started, as the other benches did before the shunt.
+    deck += spice.SHUNTS
     # the pre-run has the same netlist, with the reference and the enable beyond its end
     if reference_start is None:
         reference_start = NEVER + PFD_LEAD

@@ -353,6 +353,12 @@ def test_loop_deck_merges_the_far_fine_units_under_a_guard(tmp_path, cells):
     assert "v(drive60)" not in guard
 
 
+def test_loop_deck_shunts_every_node(tmp_path, cells):
+    env = {"header": "header.spice", "netlist": cells, "vdd": VDD, "bias_seeds": BIAS_SEEDS, "folder": tmp_path}
+    deck = loop.closed_loop_deck(env, 4, 50 * 1024, 10e-9, 20e-9, "loop", ["v(fb)"])
+    assert spice.SHUNTS in deck
+
+
 def test_guard_fails_when_a_merged_line_moves():
     loop.check_guard(np.array([0.0, 0.01, 0.0]))
     with pytest.raises(loop.spice.SimulationError):

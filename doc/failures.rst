@@ -445,3 +445,24 @@ Zero points landed on one side
 Arbiter runs failed at ss_hot with doubled wires
    The history edge arrived before the PFD had left reset. It moved to 0.6 ns, and the inputs are
    held for 2 ns, as in the loop.
+
+Loop bench with the gear schedule
+---------------------------------
+
+The loop took 85 cycles to reach the tracking gear
+   Started at gear 1/64 with the reference 100 ps ahead, the accumulator climbs by a quarter of an
+   LSB while the proportional path pulls the phase in, so the first decision change comes after
+   about 16 cycles and the second only after the 1/64 limit cycle's half period, near cycle 50. At
+   1/256 the next two changes take another 35 cycles. The tt run stepped to 1/256 at cycle 50 and
+   to 1/1024 at cycle 85, and the model's run of the same case at 48 and 86. With 80 cycles the
+   model at its typical parameters missed the 100 ppm slope for presets 0.3 and 0.5 LSB low (127
+   and 203 ppm), and ended at the tracking gear for one preset of seven. The run now lasts 112
+   cycles, at which every preset within 0.7 LSB of the target locks in that model, with 41 ppm or
+   less.
+
+The ff_cold loop stopped at a 7.5 ps step
+   At a 7.5 ps step the closed loop at ff_cold aborted ("timestep too small") 4.1 ns after the
+   reference started, with singular-matrix warnings on the internal drain nodes of the prop units'
+   gate capacitors. With the 1 TOhm shunt on every node that the other benches carry, it aborted
+   at the first PFD reset instead, 0.15 ns after the first reference edge, with no warning. The
+   loop deck keeps the shunt, and the bench runs ff_cold at a 5 ps step, which ran through.

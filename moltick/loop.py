@@ -35,6 +35,8 @@ STEP_VARIABLE = "MOLTICK_STEP_PS"  # largest time step of every run of the bench
 DIVIDE_VARIABLE = "MOLTICK_DIVIDE"
 LEAD_VARIABLE = "MOLTICK_REFERENCE_LEAD_PS"  # negative puts the reference behind
 STEP_DEFAULT_PS = 7.5              # 33 points a cycle at 4 GHz
+# At ff_cold a 7.5 ps step stopped the closed loop at its first PFD reset ("timestep too small").
+STEP_BY_CORNER_PS = {"ff_cold": 5.0}
 OPEN_LOOP_STOP = 4.5e-9            # coarse runs, band and fine slope
 OPEN_LOOP_SETTLED = 2.5e-9         # the ring still reads 0.1% slow, which the precise runs take up
 PRECISE_STOP = 8e-9                # the runs that set the preset
@@ -61,7 +63,8 @@ def environment():
 def time_step():
     """The bench's largest time step. The preset is found at the same step, because the ring's
     simulated frequency moves by about 0.09% between 2.5 and 5 ps and 0.14% between 5 and 7.5 ps."""
-    text = os.environ.get(STEP_VARIABLE, "").strip() or str(STEP_DEFAULT_PS)
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    text = os.environ.get(STEP_VARIABLE, "").strip() or str(STEP_BY_CORNER_PS.get(corner, STEP_DEFAULT_PS))
     try:
         step_ps = float(text)
     except ValueError:

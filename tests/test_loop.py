@@ -149,6 +149,18 @@ def test_missing_feedback_edge_fails():
 
 @pytest.mark.parametrize("value, step", [(None, 7.5e-12), ("", 7.5e-12), ("2.5", 2.5e-12), (" 5 ", 5e-12)])
 def test_time_step(monkeypatch, value, step):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    if value is None:
+        monkeypatch.delenv(loop.STEP_VARIABLE, raising=False)
+    else:
+        monkeypatch.setenv(loop.STEP_VARIABLE, value)
+    assert loop.time_step() == pytest.approx(step)
+
+
+@pytest.mark.parametrize("corner, value, step", [("ff_cold", None, 5e-12), ("ss_hot", None, 7.5e-12),
+                                                 ("ff_cold", "7.5", 7.5e-12), ("", None, 7.5e-12)])
+def test_time_step_by_corner(monkeypatch, corner, value, step):
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
     if value is None:
         monkeypatch.delenv(loop.STEP_VARIABLE, raising=False)
     else:
@@ -165,6 +177,7 @@ def test_bad_time_step_fails(monkeypatch, value):
 
 @pytest.mark.parametrize("value, text", [(None, "tran 7.500e-12 "), ("2.5", "tran 2.500e-12 ")])
 def test_closed_loop_deck_uses_the_step(monkeypatch, tmp_path, cells, value, text):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     if value is None:
         monkeypatch.delenv(loop.STEP_VARIABLE, raising=False)
     else:

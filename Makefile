@@ -16,11 +16,11 @@ setup:
 test: setup cosim
 	$(PYTHON) -m pytest -q tests
 
-# typical closed loop on transistors, printing its figures
+# closed loop on transistors at CORNER, printing its figures
 loop: setup cosim
 	$(SIGNOFF) sim signoff/moltick.toml loop --corner $(CORNER)
 
-# the same at a 2.5 ps step, to check the bench's 5 ps step against (about twice the CPU)
+# the same at a 2.5 ps step, to check the bench's own step against (two to three times the CPU)
 loop-fine: setup cosim
 	MOLTICK_STEP_PS=2.5 $(SIGNOFF) sim signoff/moltick.toml loop --corner $(CORNER) --out build/loop-fine/$(CORNER)
 

@@ -37,10 +37,11 @@ alow zero low
 .model low d_pulldown
 
 * DUT
-* The shim numbers each vector from its most significant bit, so din28 and dout151 come first.
-alogic [zero one zero zero zero zero one one one one zero zero zero zero zero zero zero zero zero
-+ zero zero zero zero zero rst_d early_d sd_d fb_d ref_d]
-+ [update gear1 gear0 acc16 acc15 acc14 acc13 acc12 acc11 acc10 acc9 acc8 acc7 acc6 acc5 acc4 acc3
+* The shim numbers each vector from its most significant bit, so din30 and dout152 come first.
+* din30 is freeze, din29 the relock rule, then band, preset and the 3-bit gear_start.
+alogic [zero zero one zero zero zero zero one one one one zero zero zero zero zero zero zero zero
++ zero zero zero zero zero zero zero rst_d early_d sd_d fb_d ref_d]
++ [update gear2 gear1 gear0 acc16 acc15 acc14 acc13 acc12 acc11 acc10 acc9 acc8 acc7 acc6 acc5 acc4 acc3
 + acc2 acc1 acc0 band3 band2 band1 band0 fine127 fine126 fine125 fine124 fine123 fine122 fine121
 + fine120 fine119 fine118 fine117 fine116 fine115 fine114 fine113 fine112 fine111 fine110 fine109
 + fine108 fine107 fine106 fine105 fine104 fine103 fine102 fine101 fine100 fine99 fine98 fine97

@@ -499,7 +499,9 @@ The loop took 85 cycles to reach the tracking gear
    model at its typical parameters missed the 100 ppm slope for presets 0.3 and 0.5 LSB low (127
    and 203 ppm), and ended at the tracking gear for one preset of seven. The run now lasts 112
    cycles, at which every preset within 0.7 LSB of the target locks in that model, with 41 ppm or
-   less.
+   less. With the doubled T-switch halves, tt reached 1/1024 at cycle 49, went back to 1/256 at
+   cycle 80 after 32 equal decisions and returned to 1/1024 at cycle 111 (the model: 47, 49, 80
+   and 101), so its last 40 cycles ran mostly at 1/256. It still locked, at +0.49 ps and -36 ppm.
 
 The ff_cold loop stopped at a 7.5 ps step
    At a 7.5 ps step the closed loop at ff_cold aborted ("timestep too small") 4.1 ns after the

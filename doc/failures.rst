@@ -621,3 +621,26 @@ The balance point follows the detector's starting operating point
    as every seed's nodeset the worst spur moved by 0.65 dB. The mismatch runs keep the cold
    operating point. In pfd_prop, at a 2 ps step, the same nodeset moved the arbiter's zero and
    memory by 0.05 and 0.1 fs, so its detector runs take it.
+
+Loop bench with the gear schedule
+---------------------------------
+
+The loop took 85 cycles to reach the tracking gear
+   Started at gear 1/64 with the reference 100 ps ahead, the accumulator climbs by a quarter of an
+   LSB while the proportional path pulls the phase in, so the first decision change comes after
+   about 16 cycles and the second only after the 1/64 limit cycle's half period, near cycle 50. At
+   1/256 the next two changes take another 35 cycles. The tt run stepped to 1/256 at cycle 50 and
+   to 1/1024 at cycle 85, and the model's run of the same case at 48 and 86. With 80 cycles the
+   model at its typical parameters missed the 100 ppm slope for presets 0.3 and 0.5 LSB low (127
+   and 203 ppm), and ended at the tracking gear for one preset of seven. The run now lasts 112
+   cycles, at which every preset within 0.7 LSB of the target locks in that model, with 41 ppm or
+   less. With the doubled T-switch halves, tt reached 1/1024 at cycle 49, went back to 1/256 at
+   cycle 80 after 32 equal decisions and returned to 1/1024 at cycle 111 (the model: 47, 49, 80
+   and 101), so its last 40 cycles ran mostly at 1/256. It still locked, at +0.49 ps and -36 ppm.
+
+The ff_cold loop stopped at a 7.5 ps step
+   At a 7.5 ps step the closed loop at ff_cold aborted ("timestep too small") 4.1 ns after the
+   reference started, with singular-matrix warnings on the internal drain nodes of the prop units'
+   gate capacitors. With the 1 TOhm shunt on every node that the other benches carry, it aborted
+   at the first PFD reset instead, 0.15 ns after the first reference edge, with no warning. The
+   loop deck keeps the shunt, and the bench runs ff_cold at a 5 ps step, which ran through.

@@ -14,10 +14,11 @@ DIVIDE = 16
 TARGET_HZ = DIVIDE / REFERENCE_PERIOD
 DIVIDER_SETTING = 2                # N = 12 + 2n
 WEIGHT = 4                         # proportional weight at the design point
-GEAR_TRACK = 3                     # 1/64 LSB
+GEAR_START = 3                     # 1/64 LSB, then 2 decision changes a gear down to the tracking gear
+TRACKING_GEAR = 5                  # 1/1024 LSB, TRACK_GEAR of rtl/integral.sv
 REFERENCE_LEAD = 100e-12
 REFERENCE_RISE = 20e-12
-CYCLES = 80
+CYCLES = 112                       # the model's run of the loop's case reaches the tracking gear and locks
 FRACTION_BITS = 10
 FINE_UNITS = 128
 WINDOW_UNITS = 8                   # fine units either side of the preset kept single in the loop
@@ -28,9 +29,14 @@ SETTLED = 6e-9                     # fine code loaded and ring steady before the
 PFD_LEAD = 1e-9                    # the PFD leaves reset this long before the first reference edge
 NEVER = 1e-6                       # beyond the end of any run
 FINE_DRIVER_OHMS = 1000
+LOGIC_OUTPUTS = 153                # fine 128, band 4, accumulator 17, gear 3, update
 EDGE = 15e-12
 STEP_VARIABLE = "MOLTICK_STEP_PS"  # largest time step of every run of the bench, in ps
-STEP_DEFAULT_PS = 5.0              # 50 points a cycle at 4 GHz
+DIVIDE_VARIABLE = "MOLTICK_DIVIDE"
+LEAD_VARIABLE = "MOLTICK_REFERENCE_LEAD_PS"  # negative puts the reference behind
+STEP_DEFAULT_PS = 7.5              # 33 points a cycle at 4 GHz
+# At ff_cold a 7.5 ps step stopped the closed loop at its first PFD reset ("timestep too small").
+STEP_BY_CORNER_PS = {"ff_cold": 5.0}
 OPEN_LOOP_STOP = 4.5e-9            # coarse runs, band and fine slope
 OPEN_LOOP_SETTLED = 2.5e-9         # the ring still reads 0.1% slow, which the precise runs take up
 PRECISE_STOP = 8e-9                # the runs that set the preset
@@ -56,8 +62,9 @@ def environment():
 
 def time_step():
     """The bench's largest time step. The preset is found at the same step, because the ring's
-    simulated frequency moves by about 0.09% between 2.5 and 5 ps."""
-    text = os.environ.get(STEP_VARIABLE, "").strip() or str(STEP_DEFAULT_PS)
+    simulated frequency moves by about 0.09% between 2.5 and 5 ps and 0.14% between 5 and 7.5 ps."""
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    text = os.environ.get(STEP_VARIABLE, "").strip() or str(STEP_BY_CORNER_PS.get(corner, STEP_DEFAULT_PS))
     try:
         step_ps = float(text)
     except ValueError:
@@ -65,6 +72,26 @@ def time_step():
     if not 0.5 <= step_ps <= 10:
         raise SystemExit(f"loop: {STEP_VARIABLE}={text!r} is outside 0.5 to 10 ps")
     return step_ps * 1e-12
+
+
+def loop_case():
+    """N and the reference's lead over fb at the start, from the environment. The bench's own case
+    is N = 16 with the reference 100 ps ahead."""
+    text = os.environ.get(DIVIDE_VARIABLE, "").strip() or str(DIVIDE)
+    if text not in [str(divide) for divide in range(12, 21, 2)]:
+        raise SystemExit(f"loop: {DIVIDE_VARIABLE}={text!r} is not one of 12 to 20 in steps of 2")
+    lead_text = os.environ.get(LEAD_VARIABLE, "").strip() or str(REFERENCE_LEAD * 1e12)
+    try:
+        lead_ps = float(lead_text)
+    except ValueError:
+        raise SystemExit(f"loop: {LEAD_VARIABLE}={lead_text!r} is not a number of picoseconds") from None
+    if not (math.isfinite(lead_ps) and 10 <= abs(lead_ps) <= 500):
+        raise SystemExit(f"loop: {LEAD_VARIABLE}={lead_text!r} is not 10 to 500 ps either way")
+    return {"divide": int(text), "reference_lead": lead_ps * 1e-12}
+
+
+def target_hz(env):
+    return env.get("divide", DIVIDE) / REFERENCE_PERIOD
 
 
 def bits(value, width):
@@ -115,7 +142,7 @@ def step_input(name, vdd, at, rising=True):
             f"r_{name} {name}_src {name} {FINE_DRIVER_OHMS}\n")
 
 
-def static_controls(vdd, counter_reset_end=None, pfd_on=True):
+def static_controls(vdd, counter_reset_end=None, pfd_on=True, divide=DIVIDE):
     text = "\n* Static controls\n"
     text += static_input("iref_en", True)
     text += static_input("hdr_off", False)
@@ -125,7 +152,7 @@ def static_controls(vdd, counter_reset_end=None, pfd_on=True):
         text += static_input("en", pfd_on)
     else:
         text += step_input("en", vdd, pfd_on)
-    for index, value in enumerate(bits(DIVIDER_SETTING, 3)):
+    for index, value in enumerate(bits((divide - 12) // 2, 3)):
         text += static_input(f"n{index}", value)
     for index, value in enumerate(bits(WEIGHT, 3)):
         text += static_input(f"w{index}", value)
@@ -151,7 +178,7 @@ def open_loop_frequency(env, band, code, tag, precise=False):
     band_nodes = [f"band{index}" for index in range(4)]
     cells, _ = netlist.reduced_cells(env, netlist.static_keys(code), tag)
     deck = common_part(env, f"moltick open-loop tuning, band {band}, fine {code}", cells)
-    deck += static_controls(env["vdd"], pfd_on=False)
+    deck += static_controls(env["vdd"], pfd_on=False, divide=env.get("divide", DIVIDE))
     deck += "r_ref 0 ref_pin 200\n"
     deck += "\n* Codes\n"
     for index in range(FINE_UNITS):
@@ -191,10 +218,10 @@ def preset_fraction(period_below, period_above, target_period):
 
 def find_codes(env):
     """Band, accumulator (fraction included) and the fractional step of one fine unit there, for
-    4.0 GHz, from open-loop runs at this corner.
+    the target (4.0 GHz at N = 16), from open-loop runs at this corner.
 
     1/f is close to linear in the added capacitance, so the coarse runs fit lines in 1/f and the
-    precise runs measure the two codes either side of 4.0 GHz."""
+    precise runs measure the two codes either side of it."""
     periods = {}
 
     def period(band, code, precise=False):
@@ -207,7 +234,7 @@ def find_codes(env):
             periods[key] = 1 / frequency
         return periods[key]
 
-    target = 1 / TARGET_HZ
+    target = 1 / target_hz(env)
     middle = FINE_UNITS // 2
 
     # band, from bands 0 and 4, because band 8 runs at 1.8 GHz at ss_hot and gives too few edges
@@ -231,11 +258,11 @@ def find_codes(env):
         shift = shift if shift != 0 else (1 if code > middle else -1)
         band = min(max(band + shift, 0), 15)
     else:
-        raise spice.SimulationError("no band holds 4.0 GHz with fine away from its rails")
+        raise spice.SimulationError("no band holds the target with fine away from its rails")
     if not 0 <= code <= FINE_UNITS - 1:
         raise spice.SimulationError(f"band {band} needs fine code {code:.1f}, outside the bank")
 
-    # the pair of codes either side of 4.0 GHz, once the bias has settled
+    # the pair of codes either side of the target, once the bias has settled
     nearest = min(max(int(round(code)), 0), FINE_UNITS - 1)
     slower = period(band, nearest, True) > target
     below = min(max(nearest - 1 if slower else nearest, 0), FINE_UNITS - 2)
@@ -245,14 +272,14 @@ def find_codes(env):
             break
         moved = min(max(below + int(math.floor(fraction)), 0), FINE_UNITS - 2)
         if moved == below:
-            raise spice.SimulationError(f"4.0 GHz lies {fraction:+.2f} units beyond fine codes {below} and "
+            raise spice.SimulationError(f"the target lies {fraction:+.2f} units beyond fine codes {below} and "
                                         f"{below + 1} on band {band}, at the end of the bank")
         below = moved
     else:
-        raise spice.SimulationError(f"4.0 GHz not found between two fine codes on band {band}")
+        raise spice.SimulationError(f"the target lies between no two fine codes on band {band}")
 
     accumulator = below * 2 ** FRACTION_BITS + int(round(fraction * 2 ** FRACTION_BITS))
-    lsb = (1 / period(band, below, True) - 1 / period(band, below + 1, True)) / TARGET_HZ
+    lsb = (1 / period(band, below, True) - 1 / period(band, below + 1, True)) * target
     return band, accumulator, lsb
 
 
@@ -263,10 +290,10 @@ def logic_part(vdd, band, accumulator, enable):
 
     The shim gives the first node of a d_cosim vector to the most significant bit, so both vectors
     are listed from the top bit down."""
-    constants = bits(GEAR_TRACK, 2) + bits(accumulator, 17) + bits(band, 4)
+    constants = bits(GEAR_START, 3) + bits(accumulator, 17) + bits(band, 4) + [1]
     inputs = (["ref_d", "fb_d", "sd_d", "early_d", "rst_d"] + ["one" if value else "zero" for value in constants]
               + ["freeze_d"])
-    outputs = [f"dout{index}" for index in range(152)]
+    outputs = [f"dout{index}" for index in range(LOGIC_OUTPUTS)]
 
     text = "\n* Logic\n"
     text += (f"vrst rst_src 0 pwl(0 0 {LOGIC_RESET_END:.4e} 0 "
@@ -280,7 +307,7 @@ def logic_part(vdd, band, accumulator, enable):
     text += "ahigh one high\n.model high d_pullup\nalow zero low\n.model low d_pulldown\n"
     text += wrapped("alogic [" + " ".join(reversed(inputs)) + "]\n+ [" + " ".join(reversed(outputs)) + "] moltick_logic")
     text += f".model moltick_logic d_cosim simulation=\"{COSIM_LIBRARY}\" delay={EDGE:.0e}\n"
-    text += wrapped("aout [" + " ".join(outputs) + "]\n+ [" + " ".join(f"drive{index}" for index in range(152))
+    text += wrapped("aout [" + " ".join(outputs) + "]\n+ [" + " ".join(f"drive{index}" for index in range(LOGIC_OUTPUTS))
                     + "] fromlogic")
     text += (f".model fromlogic dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} "
              f"t_rise={EDGE:.0e} t_fall={EDGE:.0e}\n")
@@ -289,9 +316,10 @@ def logic_part(vdd, band, accumulator, enable):
     for index in range(4):
         text += f"r_band{index} drive{128 + index} band{index} {FINE_DRIVER_OHMS}\n"
 
-    # accumulator readback for the record, outside the IP
+    # accumulator and gear readback for the record, outside the IP
     terms = " + ".join(f"v(drive{132 + index})*{2.0 ** (index - FRACTION_BITS):.10g}" for index in range(17))
     text += wrapped(f"bcode code 0 v = ({terms})/{vdd}")
+    text += f"bgear gear 0 v = (v(drive149) + 2*v(drive150) + 4*v(drive151))/{vdd}\n"
     return text
 
 
@@ -325,11 +353,15 @@ def closed_loop_deck(env, band, accumulator, reference_start, stop, tag, probes)
     # XSPICE devices make ngspice cut trtol to 1. We keep 7, as in the open-loop runs, because 1
     # costs a third more CPU here and moved no lock figure by more than 0.5 ps at tt.
     deck += ".option xtrtol=7\n"
+    # At ff_cold and a 7.5 ps step the run stopped on singular internal nodes of the prop units'
+    # gate capacitors 5 ns after the reference started, as the other benches did before the shunt.
+    deck += spice.SHUNTS
     # the pre-run has the same netlist, with the reference and the enable beyond its end
     if reference_start is None:
         reference_start = NEVER + PFD_LEAD
     enable = reference_start - PFD_LEAD
-    deck += static_controls(env["vdd"], counter_reset_end=COUNTER_RESET_END, pfd_on=enable)
+    deck += static_controls(env["vdd"], counter_reset_end=COUNTER_RESET_END, pfd_on=enable,
+                            divide=env.get("divide", DIVIDE))
     deck += "\n* Reference\n"
     deck += (f"vref ref_src 0 pulse(0 {env['vdd']} {reference_start:.6e} {REFERENCE_RISE:.3e} "
              f"{REFERENCE_RISE:.3e} {REFERENCE_PERIOD / 2 - REFERENCE_RISE:.6e} {REFERENCE_PERIOD:.6e})\n")
@@ -354,7 +386,7 @@ rusage all
 
 def first_feedback_edge(env, band, accumulator):
     """Time of the first fb edge after the start has settled, with the reference and the PFD off."""
-    stop = SETTLED + (DIVIDE + 8) / TARGET_HZ
+    stop = SETTLED + (env.get("divide", DIVIDE) + 8) / target_hz(env)
     probes = ["v(fb)"]
     spice.run(closed_loop_deck(env, band, accumulator, None, stop, "prerun", probes), env["folder"], "prerun")
     _, data = spice.read_wrdata(env["folder"] / "prerun.txt", 1, stop)
@@ -365,8 +397,9 @@ def first_feedback_edge(env, band, accumulator):
     return edges[0]
 
 
-def summarize(time_axis, reference, feedback, code, supply_current, vdd, cycles=CYCLES):
-    """Lock figures, analog power over the last 40 cycles and the per-cycle record of one run."""
+def summarize(time_axis, reference, feedback, code, gear, supply_current, vdd, cycles=CYCLES):
+    """Lock figures, analog power over the last 40 cycles and the per-cycle record of one run.
+    The gear of a cycle is the one in use just before its reference edge."""
     result = lock.measure_waveforms(time_axis, reference, feedback, vdd, REFERENCE_PERIOD)
     if result.cycles != cycles:
         raise lock.LockError(f"the record holds {result.cycles} of the run's {cycles} reference cycles")
@@ -377,17 +410,33 @@ def summarize(time_axis, reference, feedback, code, supply_current, vdd, cycles=
     drawn = -np.trapezoid(supply_current[window], time_axis[window])
     power = vdd * drawn / (time_axis[window][-1] - time_axis[window][0])
     codes = np.interp(edges, time_axis, code)
+    gears = np.rint(np.asarray(gear, dtype=float)[np.searchsorted(time_axis, edges) - 1]).astype(int)
+    if np.any((gears < 0) | (gears > 5)):
+        raise lock.LockError(f"gear readback of {gears.min()} to {gears.max()}, outside 0 to 5")
     figures = {
         "cycles": result.cycles,
         "first_error_ps": result.phase_errors[0] * 1e12,
         "slope_ppm": result.slope_ppm,
         "worst_last20_ps": result.worst_last20 * 1e12,
+        "error_pp40_ps": result.peak_to_peak_last40 * 1e12,
         "locked": 1 if result.locked else 0,
         "phase_error_ps": result.phase_error * 1e12,
         "power_mw": power * 1e3,
+        "settle_cycle": settle_or_nan(result.phase_errors),
+        "gear_end": int(gears[-1]),
+        "tracking_cycles": int(np.count_nonzero(gears >= TRACKING_GEAR)),
     }
-    cycles = list(zip(edges, result.phase_errors, codes))
+    cycles = list(zip(edges, result.phase_errors, codes, gears))
     return figures, cycles
+
+
+def settle_or_nan(errors):
+    """The cycle from which the error stays in the lock window, NaN for a run that ends outside it,
+    so that the bench prints its other figures and fails."""
+    try:
+        return lock.settle_cycle(errors)
+    except lock.LockError:
+        return math.nan
 
 
 def check_guard(guard):
@@ -400,9 +449,9 @@ def check_guard(guard):
 
 def write_cycles(path, cycles):
     with open(path, "w") as table:
-        table.write("cycle,reference_s,phase_error_ps,code\n")
-        for index, (edge, error, code) in enumerate(cycles):
-            table.write(f"{index},{edge:.6e},{error * 1e12:.4f},{code:.5f}\n")
+        table.write("cycle,reference_s,phase_error_ps,code,gear\n")
+        for index, (edge, error, code, gear) in enumerate(cycles):
+            table.write(f"{index},{edge:.6e},{error * 1e12:.4f},{code:.5f},{gear}\n")
 
 
 def run(env):
@@ -414,16 +463,16 @@ def run(env):
     searched = cpu_now()
 
     fb_first = first_feedback_edge(env, band, accumulator)
-    reference_start = fb_first - REFERENCE_LEAD - REFERENCE_RISE / 2
+    reference_start = fb_first - env.get("reference_lead", REFERENCE_LEAD) - REFERENCE_RISE / 2
     stop = reference_start + CYCLES * REFERENCE_PERIOD + 0.5e-9
-    probes = ["v(ref_pin)", "v(fb)", "v(code)", "i(vsupply)", "v(guard)"]
+    probes = ["v(ref_pin)", "v(fb)", "v(code)", "v(gear)", "i(vsupply)", "v(guard)"]
     closing = cpu_now()
     spice.run(closed_loop_deck(env, band, accumulator, reference_start, stop, "loop", probes),
               env["folder"], "loop")
     closed = cpu_now()
     _, data = spice.read_wrdata(env["folder"] / "loop.txt", len(probes), stop)
-    check_guard(data[:, 5])
-    figures, cycles = summarize(data[:, 0], data[:, 1], data[:, 2], data[:, 3], data[:, 4], env["vdd"])
+    check_guard(data[:, 6])
+    figures, cycles = summarize(*(data[:, column] for column in range(6)), env["vdd"])
     write_cycles(env["folder"] / "loop_cycles.csv", cycles)
 
     result = {"band": band, "preset_code": accumulator / 2 ** FRACTION_BITS, "step_ps": time_step() * 1e12}
@@ -431,14 +480,15 @@ def run(env):
     result["search_cpu_s"] = searched - started
     result["loop_cpu_s"] = closed - closing
     result["bench_cpu_s"] = cpu_now() - started
-    result.update(errors_s=np.array([error for _, error, _ in cycles]),
-                  codes=np.array([value for _, _, value in cycles]),
-                  accumulator=accumulator, lsb=lsb, divide=DIVIDE)
+    result.update(errors_s=np.array([error for _, error, _, _ in cycles]),
+                  codes=np.array([value for _, _, value, _ in cycles]),
+                  gears=np.array([gear for _, _, _, gear in cycles]),
+                  accumulator=accumulator, lsb=lsb, divide=env.get("divide", DIVIDE))
     return result
 
 
 PRINTED = ["band", "preset_code", "step_ps", "cycles", "first_error_ps", "slope_ppm", "worst_last20_ps",
-           "locked", "phase_error_ps", "power_mw", "search_cpu_s", "loop_cpu_s", "bench_cpu_s"]
+           "error_pp40_ps", "locked", "phase_error_ps", "power_mw", "settle_cycle", "gear_end", "tracking_cycles", "search_cpu_s", "loop_cpu_s", "bench_cpu_s"]
 
 
 def main():

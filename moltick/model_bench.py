@@ -139,7 +139,7 @@ def loop_parameters(env, transistor):
     tuning_hz = np.tile(1 / periods, (16, 1))
     return model.Parameters(tuning_codes=np.array(TUNING_CODES, dtype=float), tuning_hz=tuning_hz,
                             **detector_values(env, transistor["band"], preset, (loop.WEIGHT,), loop.WEIGHT,
-                                              settling=True))
+                                              settling=True, divide=transistor["divide"]))
 
 
 def worst_bandwidth(values):
@@ -294,18 +294,22 @@ def first_reference_edge(path):
 
 
 def loop_comparison(env, transistor, params):
-    """The model run from the transistor loop's own start, and model_error_pct against it."""
+    """The model run from the transistor loop's own start: model_error_pct against the transistors,
+    and the cycle from which the model's error stays within the lock window."""
     band, divide = transistor["band"], transistor["divide"]
     preset = transistor["accumulator"] / 2 ** model.FRACTION_BITS
     errors = np.asarray(transistor["errors_s"], dtype=float)
-    run = model.simulate(params, divide, errors.size, start_error_s=errors[0], gear=loop.GEAR_TRACK,
-                         preset=preset, band=band, weight=loop.WEIGHT, noise=False, seed=SEED,
+    run = model.simulate(params, divide, errors.size, start_error_s=errors[0], gear=loop.GEAR_START,
+                         preset=preset, band=band, weight=loop.WEIGHT, noise=False, seed=SEED, relock=True,
                          start_s=first_reference_edge(env["folder"] / "loop_cycles.csv"))
     with open(env["folder"] / "model_loop.csv", "w") as table:
-        table.write("cycle,transistor_ps,model_ps\n")
-        for index, (measured, modelled) in enumerate(zip(errors, run.errors_s)):
-            table.write(f"{index},{measured * 1e12:.4f},{modelled * 1e12:.4f}\n")
-    return model.model_error_pct(run.errors_s, errors, errors[0])
+        table.write("cycle,transistor_ps,model_ps,transistor_gear,model_gear\n")
+        for index, (measured, modelled, gear, model_gear) in enumerate(
+                zip(errors, run.errors_s, transistor["gears"], run.gear)):
+            table.write(f"{index},{measured * 1e12:.4f},{modelled * 1e12:.4f},{gear},{model_gear}\n")
+    return {"model_error_pct": model.model_error_pct(run.errors_s, errors, errors[0]),
+            "model_settle_cycle": loop.settle_or_nan(run.errors_s),
+            "model_tracking_cycles": int(np.count_nonzero(run.gear >= params.tracking_gear))}
 
 
 def main(argv):
@@ -319,6 +323,8 @@ def main(argv):
     if not env["temp"]:
         raise SystemExit("model_bench: SIGNOFF_TEMP is missing")
     env["folder"].mkdir(parents=True, exist_ok=True)
+    if mode == "loop":
+        env.update(loop.loop_case())
     started = time.process_time()
 
     if mode == "model":
@@ -334,7 +340,7 @@ def main(argv):
         transistor = loop.run(env)
         params = loop_parameters(env, transistor)
         figures = {name: transistor[name] for name in loop.PRINTED if name != "bench_cpu_s"}
-        figures["model_error_pct"] = loop_comparison(env, transistor, params)
+        figures.update(loop_comparison(env, transistor, params))
 
     # A relock or start that never settles is printed as missing, and the bench fails.
     missing = [name for name, value in figures.items() if not math.isfinite(value)]

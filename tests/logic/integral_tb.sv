@@ -325,6 +325,23 @@ module integral_tb;
         recording = 1'b0;
     endtask
 
+    // Alternating early from gear 3, where the gear must step once every 2 toggles from first
+    // up to the tracking gear.
+    task automatic check_two_change_steps(input int first, input string what);
+        int stepped;
+        gear_trace_length = 0;
+        gear_trace_on = 1'b1;
+        run_case(16, 650, 30, 17'h0c000, 3'd3, 3, 14, 1'b0);
+        gear_trace_on = 1'b0;
+        expect_that(gear_trace_length == 12, $sformatf("%s trace has %0d updates", what, gear_trace_length));
+        for (int i = 0; i < gear_trace_length; i++) begin
+            stepped = first + i / 2 > 5 ? 5 : first + i / 2;
+            expect_that(gear_trace[i] == stepped,
+                        $sformatf("%s update %0d of alternating early: gear %0d, expected %0d",
+                                  what, i + 1, gear_trace[i], stepped));
+        end
+    endtask
+
     // update checker
     task automatic check_update();
         longint edge_time = $time;
@@ -608,17 +625,7 @@ module integral_tb;
 
         // relock rule without the relock load: from gear 3, a step after every 2 toggles
         rule_case = 1'b1;
-        gear_trace_length = 0;
-        gear_trace_on = 1'b1;
-        run_case(16, 650, 30, 17'h0c000, 3'd3, 3, 14, 1'b0);
-        gear_trace_on = 1'b0;
-        expect_that(gear_trace_length == 12, $sformatf("relock-rule trace has %0d updates", gear_trace_length));
-        for (int i = 0; i < gear_trace_length; i++) begin
-            expected = 3 + i / 2 > 5 ? 5 : 3 + i / 2;
-            expect_that(gear_trace[i] == expected,
-                        $sformatf("relock-rule update %0d of alternating early: gear %0d, expected %0d",
-                                  i + 1, gear_trace[i], expected));
-        end
+        check_two_change_steps(3, "relock-rule");
         run_case(14, 200, 20, 17'h0c123, 3'd3, 0, 16, 1'b1);
         expect_that(acc == 17'h0c123 && gear == 3'd3,
                     $sformatf("relock rule while frozen: acc %05h gear %0d", acc, gear));
@@ -626,17 +633,7 @@ module integral_tb;
 
         // relock: gear 1/4 loaded while frozen, then a step after every 2 toggles
         relock_case = 1'b1;
-        gear_trace_length = 0;
-        gear_trace_on = 1'b1;
-        run_case(16, 650, 30, 17'h0c000, 3'd3, 3, 14, 1'b0);
-        gear_trace_on = 1'b0;
-        expect_that(gear_trace_length == 12, $sformatf("relock gear trace has %0d updates", gear_trace_length));
-        for (int i = 0; i < gear_trace_length; i++) begin
-            expected = 1 + i / 2 > 5 ? 5 : 1 + i / 2;
-            expect_that(gear_trace[i] == expected,
-                        $sformatf("relock update %0d of alternating early: gear %0d, expected %0d",
-                                  i + 1, gear_trace[i], expected));
-        end
+        check_two_change_steps(1, "relock");
         run_case(12, 300, 30, 17'h0c000, 3'd0, 0, 24, 1'b0);
         relock_case = 1'b0;
 

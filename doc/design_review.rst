@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and calculation against the specification, and
-the first closed loop was reviewed again once it had landed. Each finding is a failing case worked
+The plan was reviewed before design work by reading and calculation against the specification,
+the first closed loop was reviewed again once it had landed, and the landed corners, model and
+logic a third time. Each finding is a failing case worked
 through the plan or the built loop, and the plan now carries the fix. The tables keep the findings,
 their fixes and what covers them today. "Not built yet" means that the part or bench that covers the
 finding is on the pending list (``signoff/pending``), so nothing has checked it yet.
@@ -41,7 +42,7 @@ First review
        100 ps around the clk_fb edge and sweeps the fb-to-sd offset over one clk_sd period at
        N = 12 to 20, and requires every update to be exactly one gear step (R20 adds the capture
        case). The pfd_prop bench prints early's settling time (early_settle_ps). lock_detect drops
-       lock after 64 equal decisions in TRACK.
+       lock after 256 cycles without a change of decision in TRACK (R34).
    * - R3
      - A 4-step binary band search never counts its own result, and a fixed fail threshold is wrong
        at both ends.
@@ -50,7 +51,7 @@ First review
        than 0.75 of the measured band step beyond the end bands.
      - Built: ``rtl/band_search.sv``. Logic bench cases ``no_band_slow`` and ``no_band_fast`` (the
        band curve shifted beyond each end, fail rises) and the cold starts at N = 12, 16 and 20.
-       The cases with the ss_hot band curve at N = 16 and 20 are not written yet.
+       Cases ``ss_hot_curve_n16`` and ``ss_hot_curve_n20`` lock with no fail.
    * - R4
      - At ff_cold 3.0 GHz needed every unit, so the loop cycled between search and loss of lock with
        neither locked nor fail raised.
@@ -77,8 +78,8 @@ First review
        the ring runs, then enters ACQUIRE at gear 1/4 (see case 2 of the second review for the start
        test).
      - Built: ``rtl/sequencer.sv`` (iref on in standby, WAKE with the counter held and the
-       accumulator frozen, ACQUIRE at gear 1/4) and the ring restart run
-       (``moltick/ring_noise.py``), which the model bench adds to relock. Relock row in the model
+       accumulator frozen, ACQUIRE at gear 1/4) and the wake run of the standby bench
+       (``standby.model_wake``), whose restart and wake step the model bench adds to relock. Relock row in the model
        bench at three corners and five N; logic bench cases ``standby_drift_20c``,
        ``wake_n12_faster``, ``wake_n12_slower``.
    * - R7
@@ -89,7 +90,7 @@ First review
      - Built: the dither bit in ``rtl/integral.sv``, the spur_dbc of the pfd_prop bench at the
        arbiter's balance point and the model's spur with every tone (model bench). The mismatch
        bench gives the arbiter's offset over 30 seeds, 3 sigma of 1.8 to 3.2 ps at 1x and 1.9 to
-       3.7 ps at 2x wire loads, and the worst spur at each seed's balance point, -51.8 dBc.
+       3.7 ps at 2x wire loads, and the worst spur at each seed's balance point, -51.3 dBc.
    * - R8
      - A 60-cycle transistor run cannot settle, its lock test flips, and a longer run exceeds 30
        minutes.
@@ -122,9 +123,10 @@ First review
      - The budget carries 1.2 ps for the ring and 2.5 ps for quantisation and limit cycle.
      - Built: the model's jitter with noise by source (``doc/phase_noise.png``). The ring's noise
        is measured from its .noise and impulse sensitivity at each corner. With the header's bias
-       filtered, the ring gives 1.72 ps and its flicker 1.04 ps at tt and N = 16, against the
-       budget's 1.2 ps, and the noiseless loop 0.80 ps; the total is 1.74 ps (2.27 ps worst over N,
-       model bench at tt).
+       filtered and the loop tracking at gear 1/1024, the ring's white noise alone gives 1.04 ps and
+       its flicker alone 0.50 ps at tt and N = 16, against the budget's 1.2 ps, and the noiseless
+       loop 0.46 ps; the run with every source gives 1.05 ps (1.47 ps worst over N, model bench at
+       tt in the clean-clone run of ``doc/runtime.rst``).
 
 Second review
 -------------
@@ -148,7 +150,8 @@ calculation that shows it. All four hold, and the rule below went into the part 
        noise. With 1.2 ps rms of phase noise, runs of 18 (14%) and 21 (9%) occur within 100 us.
      - High
      - Loss of lock on 64 equal decisions in TRACK.
-     - Built: loss of lock on 64 equal decisions in ``rtl/lock_detect.sv``. Logic bench case
+     - Built: loss of lock on 64 equal decisions in ``rtl/lock_detect.sv``, raised to 256 cycles
+       without a change of decision at the tracking gear 1/1024 (R34). Logic bench case
        ``tracking_noise``: 100 us of tracking with the model's noise at a 9% shift, no loss of
        lock.
    * - S2
@@ -255,12 +258,10 @@ plan.
      - The header's gate leaves hdr_bias through a transmission gate and is pulled to vdd in
        standby, and the series device is gone. Since the header's bias was filtered, the gate has
        96 fins a half, because its thermal noise reaches the header unfiltered.
-     - The ring restart in the model bench (``moltick/ring_noise.py``, printed as restart_ns) and
-       the standby bench: 15.5 uW at tt with the header off, and a restart within 0.5 ns to the
-       ring's own settled period. After a long standby that period is 1.6% (tt) and 3.1%
-       (ss_hot) slower than the held one, because the transmission gate leaks into the bias
-       filter while the header's gate is at vdd; the project's 0.1% row is open
-       (``signoff/pending``), and the model's relock leaves the step out.
+     - The standby bench: 9.2 uW at tt with the header off, and after a long standby a wake
+       through the real sequence that brings the ring within 0.07% of its held period at every
+       corner, met by the project's 0.1% row. The transmission gate became a T-switch (R29). The
+       model bench takes the restart and the wake step from the same wake run.
    * - R18
      - The loop bench reported a truncated run as locked.
      - Medium
@@ -305,3 +306,183 @@ plan.
        and the two gains apply to the net pulse only.
      - The model (``simulate`` and ``Plant``) and the model and loop benches, which fill the kick
        from ``pfd_prop.model_detector``.
+
+Review of the corners, the model and the logic
+----------------------------------------------
+
+The landed design was run through CI on a clean clone of a second machine and read as netlists,
+decks, records and logic. Single benches were rerun at one corner, the model was run on its own
+typical parameters, and the logic was run around the model on new cases. R33 to R37 came from a
+second reading of the plan as changed for R24 to R32.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - CI failed on a slower machine of the same kind: every bench ran 1.3 to 2.6 times slower, the
+       loop bench at ff_cold passed its 30-minute time-out, and on 2 cores CI would need about 110
+       minutes before the flow.
+     - High
+     - Every bench's time-out is at least twice its wall time in a clean-clone run, and CI's CPU is
+       cut to 0.65 of the run of 034bace, measured side by side on one machine.
+     - Not met. Every bench's time-out is at least twice its wall time in the clean-clone run
+       recorded in ``doc/runtime.rst``. Side by side with 034bace on one machine, CI took 1.27
+       times its CPU, against the 0.65 asked: the model bench measures the detector at three N and
+       runs the start-up and wake, and the loop runs 112 cycles to reach the tracking gear. The
+       cuts and their figures are in ``doc/runtime.rst``, and the item stands in
+       ``signoff/pending``.
+   * - R25
+     - With bands 8 to 15 two band steps slow, 4.0 GHz falls in a 3.6% gap, and the sequencer cycled
+       between SEARCH and ACQUIRE for ever with neither locked nor fail raised. BAND = 0 with
+       band_ovr at N = 12 cycled the same way.
+     - High
+     - A rail or a loss of lock before the first lock after a search goes to FAIL, and so does a
+       rail with band_ovr set.
+     - Logic bench cases ``band_gap_n16`` (bands 8 to 15 slow, a 3.6% gap at 4.0 GHz) and
+       ``band_override_rail_n12`` (BAND = 0 with band_ovr), both ending in FAIL; the Icarus
+       ``fail`` case of ``tests/logic/moltick_logic_tb.sv``.
+   * - R26
+     - The bandwidth row was the proportional path alone. The model's own noise run at typical
+       peaked by 10.5 to 14.2 dB at 7 to 9 MHz, because at gear 1/64 the bang-bang integral path
+       is as fast as the proportional path.
+     - High
+     - Gears 1/256 and 1/1024, tracking at the gear where the closed loop peaks by at most 3 dB.
+       Bandwidth and peaking are measured on the closed-loop transfer of the model's own noise run.
+     - ``rtl/integral.sv`` and the model have gears down to 1/1024, which is the tracking gear.
+       The model bench measures bandwidth_mhz and peaking_db on the cross-spectrum from the ring's
+       noise to the phase error at every N, held by loop_bandwidth and the project's loop_peaking
+       row (at most 3 dB). ``tests/test_model.py`` checks the measure on a second-order loop with a
+       known -3 dB point and peaking, and fails a factor of 2 and a swapped sign. The PROP reset
+       weights of bands 8 to 15 dropped by one, because at ff_cold the closed loop reached
+       10.45 MHz (``doc/failures.rst``).
+   * - R27
+     - The integral path's latency in the model (1.5 cycles) was not the logic's (1.71), and the
+       harness fed the plant the last period's mean code, which added about a cycle.
+     - Medium
+     - The model takes the latency measured on the real logic, and the harness steps the plant at
+       each clk_sd edge.
+     - The harness runs the plant to each clk_sd edge at the fine code the logic set there. The
+       model bench runs the latency probe on the logic at every N and corner, fills the model with
+       it and prints latency_error_cycles, the model against the logic by the same fit, held to
+       ±0.1 cycles by the project's latency_error row.
+   * - R28
+     - A reachable target was failed when the end band's step was compressed to 70%.
+     - Low
+     - The band search compares the target with the fine range left in counts.
+     - Logic bench cases ``end_band0_compressed_n20`` and ``end_band15_compressed_n12`` lock; the
+       old search fails both on a copy (run once while building).
+   * - R29
+     - After a long standby at ss_hot the transmission gate's leak drove hdr_bias 248 mV high and
+       the ring did not restart.
+     - High
+     - A T-switch whose middle node is held on the reference's diode (hdr_ref) in standby, and a
+       wake sequence that closes the gate-side half first.
+     - The standby bench holds standby by transient until the filter moves by under 20 uV, wakes
+       through the real sequence (hdr_hold falls 8 ns after hdr_off), counts the ring's edges and
+       fails when there are none. It prints wake_shift_pct, held to ±0.1% by the project's
+       standby_wake_shift row, and restart_ns. The model's relock carries the wake step measured
+       by the same runs at its corner (``standby.model_wake``). The Icarus ``wake`` case checks the
+       order and the hold time.
+   * - R30
+     - Nothing drove iref_en, so the fast start never ran at power-up and the ring ran fast through
+       the band search.
+     - High
+     - The logic drives iref_en, and a start-up bench measures the fast start at every corner.
+     - The logic drives iref_en (Icarus reset test and ``fail`` and ``standby_start`` cases). The
+       startup bench ramps the supply and raises iref_en with 10 fF on en at every corner, and
+       prints fast_start_ns, the filter's error from its running value when the second phase ends,
+       its time constant and the ring's frequency error. The model's cold start starts from that
+       error (``startup.model_start``).
+   * - R31
+     - The header gate's charge on wake alone stepped the ring by 0.14 to 0.19%.
+     - Medium
+     - The wake sequence lands that charge on the diode through the T-switch's middle node.
+     - The standby bench's wake through the T-switch sequence: the filter moves by under 0.03 mV
+       on wake.
+   * - R32
+     - The bias filter's plate sat at 0.30 to 0.35 V, not where the comments put it, and gave
+       10 to 25.5 pF over the corners instead of 19.5 pF.
+     - Medium
+     - The iref comments give the figures per corner. The filter settles with 8.9 us at tt,
+       8.4 us at ss_hot, 8.0 us at ff_cold and 7.1 us with ss at -40 C (startup bench).
+     - The startup bench's bias_tau_us at every corner. The ring's noise from the bias with ss at
+       -40 C, run once outside CI with ``moltick/ring_noise.py``: -85.4 dBc/Hz at 1 MHz, led by the
+       filter's two resistors, against -91.1 dBc/Hz at tt. No model run was made at that crossing,
+       so its jitter is not known.
+   * - R33
+     - The fast start left the copies' mismatch on the filter, about 15 mV at one sigma, a 2 to 5%
+       step.
+     - High
+     - A second phase of the fast start keeps the bypass on the running branch alone for five of
+       its time constants.
+     - The second phase is built. The mismatch bench prints the filter's offset from its running
+       value after the start over its 30 seeds: 25 mV at 3 sigma at tt and 26 mV at ss_hot, which
+       now comes from the reference core's matching and the plates' leakage, not the copies. That
+       spread is a finding of its own and stands in ``signoff/pending``.
+   * - R34
+     - The tracking gear could not follow a wake step that decays faster than it slews, so every
+       decision was equal for about 4 us.
+     - High
+     - At the tracking gear 32 equal decisions step the gear back up to 1/256.
+     - ``tests/logic/integral_tb.sv`` checks the step-up at the 32nd equal decision. The model's
+       noise runs hold one decision for up to 73 cycles at the tracking gear (55 to 73 over the
+       corners), so the lock detector waits 256 cycles without a change instead of 64. Logic bench
+       case ``wake_long_standby`` (a 0.4% wake step decaying with 9 us) relocks and keeps its lock
+       for three time constants.
+   * - R35
+     - At the tracking gear the loop run would measure the preset's error (15 to 18 ps at ss_hot),
+       not the loop's.
+     - Medium
+     - The loop run starts at gear 1/64 and steps down by the relock rule to the tracking gear.
+     - The loop bench starts at gear 1/64 with the relock rule (``relock_rule`` of
+       ``rtl/integral.sv``, wired in ``rtl/moltick_cosim.sv``) and runs 112 cycles, so that the
+       tracking gear is reached at cycle 49 to 75 at the three corners. It records the gear of
+       every cycle and locks at every corner.
+   * - R36
+     - The CPU cuts named for R24 did not add up to the 80 to 90 core-minutes needed.
+     - Medium
+     - The closed-loop run under 12 CPU-minutes a corner, the rest cut bench by bench, and the
+       two-run form where the closed loop can't get there.
+     - Partly. The closed-loop run takes 6.4 to 10.1 CPU-minutes a corner, under 12, so the
+       two-run form was not taken. A 7.5 ps step saves about 20% (5 ps stays at ff_cold, where
+       7.5 ps stopped the run), the block benches' repeated runs were cut (pfd_prop about 0.93 and
+       mismatch 0.82 of their CPU side by side), and the model bench reuses its operating point
+       for the wake run. The total is still over the budget (R24).
+   * - R37
+     - A cold start written in standby got no fast start, because iref_en had no rising edge.
+     - Medium
+     - Every entry to START drops iref_en for at least 30 ns first.
+     - Logic bench case ``start_in_standby`` (iref_en drops for at least 30 ns and rises) and the
+       Icarus ``standby_start`` case.
+   * - R38
+     - The model's figures at N = 12 to 20 came from the detector measured at N = 16, which missed a
+       transistor step at N = 12 by 28.7%.
+     - High
+     - The model bench measures the detector at N = 12, 16 and 20 and interpolates between them.
+     - The model bench measures the detector at N = 12, 16 and 20, each at its own operating
+       point and weight, and interpolates N = 14 and 18. ``make loop-n12`` runs the transistor
+       loop at N = 12 with the reference 60 ps behind and prints the model's agreement: locked at
+       +0.34 ps, model_error_pct 10.8% (run once at tt while building, not part of CI).
+   * - R39
+     - No figure carried the integral path's limit-cycle tones (about -29 dBc at 8 to 12 MHz in the
+       transistor loop).
+     - Medium
+     - The model bench prints the largest tone of its noiseless run, and the loop bench the
+       peak-to-peak error of its last 40 cycles.
+     - The model bench prints tone_dbc and its offset, worst over N, at every corner. The loop
+       bench prints error_pp40_ps, the peak-to-peak error of its last 40 cycles, beside the mean
+       of the last 20.
+   * - R40
+     - A DIV write of 5 to 7 was kept, so the counter divided by 10 while the sequencer aimed at
+       N = 22 to 26.
+     - Medium
+     - A DIV write outside 0 to 4, or a write to an unmapped or read-only address, answers PSLVERR
+       and changes nothing.
+     - Logic bench case ``refused_writes`` (DIV 5 and 7 and a write to STATUS answer PSLVERR and
+       change nothing), the ``registers`` case and the Icarus reset test, which covers pslverr.

@@ -13,8 +13,10 @@ Closed loop
 -----------
 
 The loop bench finds the codes for 4.0 GHz open-loop at its corner and runs the whole transistor
-loop for 80 reference cycles from them, with the reference 100 ps ahead and the integral path at
-gear 1/64, at a 5 ps step. The lock transient at tt is in ``lock_transient.png``.
+loop for 112 reference cycles from them, with the reference 100 ps ahead, at a 7.5 ps step (5 ps at
+ff_cold). The integral path starts at gear 1/64 and steps down by the relock rule, two decision
+changes a gear, to the tracking gear of 1/1024. The lock transient at tt is in
+``lock_transient.png``.
 
 .. list-table::
    :header-rows: 1
@@ -25,9 +27,9 @@ gear 1/64, at a 5 ps step. The lock transient at tt is in ``lock_transient.png``
      - ff_cold
      - Limit
    * - Band and preset code for 4.0 GHz
-     - 4, 63.71
-     - 1, 76.02
-     - 9, 77.45
+     - 4, 62.74
+     - 1, 75.34
+     - 9, 77.30
      -
    * - Locked
      - yes
@@ -35,39 +37,62 @@ gear 1/64, at a 5 ps step. The lock transient at tt is in ``lock_transient.png``
      - yes
      - locked
    * - Static phase error (mean of the last 20 cycles)
-     - -0.28 ps
-     - +0.14 ps
-     - +1.40 ps
+     - +0.49 ps
+     - -0.32 ps
+     - +0.90 ps
      - ±20 ps
    * - Largest phase error of the last 20 cycles
-     - 2.55 ps
-     - 2.88 ps
-     - 2.01 ps
+     - 2.32 ps
+     - 1.40 ps
+     - 1.29 ps
      - 25 ps
+   * - Peak-to-peak phase error of the last 40 cycles
+     - 5.33 ps
+     - 3.45 ps
+     - 1.27 ps
+     -
    * - Phase slope over the last 40 cycles
-     - -7.4 ppm
-     - -13.2 ppm
-     - +18.1 ppm
+     - -36.0 ppm
+     - -6.3 ppm
+     - -4.2 ppm
      - 100 ppm
+   * - Cycle from which the error stays within ±25 ps
+     - 10
+     - 12
+     - 12
+     -
+   * - Cycles at the tracking gear at the end
+     - 32
+     - 37
+     - 47
+     -
    * - Analog power at 4.0 GHz
      - 1.59 mW
-     - 1.06 mW
+     - 1.07 mW
      - 2.46 mW
      - 12 mW with the logic, tt
    * - Model against transistors on the step (model_error_pct)
-     - 6.4%
-     - 19.7%
-     - 10.1%
+     - 7.5%
+     - 12.5%
+     - 9.1%
      - 20%
+
+At tt the gear reached 1/1024 at cycle 49, went back to 1/256 after 32 equal decisions at cycle
+80 and returned to 1/1024 at cycle 111, so its last 40 cycles ran mostly at 1/256
+(``doc/failures.rst``). The model comparison runs the model at its typical integral latency of
+1.5 cycles (``signoff/pending``). ``make loop-n12`` ran the transistor loop once at tt with N = 12
+and the reference 60 ps behind: locked at +0.34 ps, model_error_pct 10.8%.
 
 Model figures
 -------------
 
 The model bench measures the blocks at its corner (tuning of all 16 bands, drift over 20 °C, the
-detector and proportional path, the ring's noise and impulse sensitivity, the ring's restart), fills
-the model and runs it at N = 12 to 20 with the weight the PROP table gives. Cold start and relock
-are timed with the real logic on Verilator closed around the model. Each figure is the worst over
-the five N settings. The reference's own noise is left out of the jitter.
+ring's noise and impulse sensitivity, the fast start, the wake after a long standby, and the
+detector and proportional path at N = 12, 16 and 20, interpolated for 14 and 18), fills the model
+and runs it at N = 12 to 20 with the weight the PROP table gives. The latency of the integral path
+is measured on the logic by the latency probe at each N. Cold start and relock are timed with the
+real logic on Verilator closed around the model. Each figure is the worst over the five N
+settings. The reference's own noise is left out of the jitter.
 
 .. list-table::
    :header-rows: 1
@@ -78,58 +103,78 @@ the five N settings. The reference's own noise is left out of the jitter.
      - ff_cold
      - Limit
    * - Loop bandwidth, least to most over N
-     - 3.99 to 5.42 MHz
-     - 3.64 to 6.27 MHz
-     - 7.80 to 9.28 MHz
+     - 5.55 to 8.28 MHz
+     - 5.82 to 8.23 MHz
+     - 7.09 to 8.49 MHz
      - 3 to 10 MHz
+   * - Peaking of the closed loop, worst over N
+     - 1.93 dB
+     - 2.93 dB
+     - 1.16 dB
+     - 3 dB (own row)
+   * - Largest tone of the noiseless loop, and its offset
+     - -43.7 dBc, 67 MHz
+     - -39.2 dBc, 42 MHz
+     - -48.9 dBc, 116 MHz
+     -
    * - Reference spur, every tone
-     - -50.1 dBc
-     - -55.0 dBc
-     - -63.5 dBc
+     - -59.9 dBc
+     - -51.0 dBc
+     - -52.9 dBc
      - -35 dBc
    * - Integrated jitter, 10 kHz to 100 MHz (estimate)
-     - 2.26 ps
-     - 3.18 ps
-     - 1.45 ps
+     - 1.47 ps
+     - 1.69 ps
+     - 1.30 ps
      - 5 ps at tt
    * - Relock after a 20 °C drift
      - 0.58 us
-     - 0.69 us
-     - 0.64 us
+     - 0.40 us
+     - 0.66 us
      - 1 us
    * - Cold start with band search
-     - 5.6 us
-     - 6.3 us
-     - 4.9 us
+     - 7.3 us
+     - 7.5 us
+     - 6.9 us
      - 10 us
+   * - Integral latency of the logic at N = 12 and 20, and the model's error
+     - 2.03, 1.41, -0.027 cycles
+     - 1.85, 1.30, -0.017 cycles
+     - 1.94, 1.35, -0.021 cycles
+     - ±0.1 cycles (own row)
+   * - Longest run of equal decisions in tracking with noise
+     - 62
+     - 60
+     - 61
+     - 256 (lock detector)
    * - Ring white phase noise at 1 MHz (``.noise`` and ISF)
-     - -91.0 dBc/Hz
-     - -91.3 dBc/Hz
-     - -89.8 dBc/Hz
+     - -91.1 dBc/Hz
+     - -91.4 dBc/Hz
+     - -90.0 dBc/Hz
      -
    * - Flicker corner of the ring's phase noise
-     - 130 kHz
-     - 167 kHz
-     - 91 kHz
+     - 137 kHz
+     - 172 kHz
+     - 96 kHz
      -
-   * - Ring restart from standby, to 0.1% of the held period
-     - 0.71 ns
-     - 0.67 ns
-     - 0.69 ns
+   * - Ring restart through the wake sequence
+     - 7.9 ns
+     - 8.1 ns
+     - 8.0 ns
      - 0.1 us budget
 
-The bandwidth is that of the proportional path with both gains, acting on the next edge, so it is the
-figure the specification's rule of thumb describes. The integral path is a bang-bang path whose
-linear gain grows as the error shrinks; at gear 1/64 and an rms error of 1.7 ps it would lift the
-closed loop at tt to about 14 MHz with peaking (``doc/model.rst``).
+The bandwidth is the -3 dB point of the closed-loop phase transfer, measured on the model's own
+noise run with both paths as the cross-spectrum from the ring's noise to the phase error over its
+auto-spectrum, and the peaking is that transfer's largest gain over 1 (``doc/model.rst``). The
+tracking gear of 1/1024 keeps the peaking under 3 dB at every corner and N, where gear 1/64 gave
+10 to 14 dB. The restart is counted from hdr_off falling, and the wake sequence keeps hdr_hold
+high for the first 8 ns of it.
 
-At N = 16 and tt the jitter is 1.76 ps, of which the ring's white noise gives 1.75 ps, its flicker
-1.30 ps and the noiseless loop (limit cycle and sigma-delta) 0.93 ps. The detector and divider add
-no noise of their own in the model yet, because their noise has not been measured. The ring's white
-noise is -91 dBc/Hz at 1 MHz: the current reference reaches the header through a filter with its
-pole near 8 kHz. The largest sources left at tt are the header (-99.0 dBc/Hz), the transmission
-gate's NMOS (-99.4) and a stage NMOS (-100.0), from one run of ``python3 -m moltick.ring_noise`` at
-tt outside CI. ``phase_noise.png`` shows the phase noise by source.
+At N = 16 and tt the jitter is 1.05 ps, of which the ring's white noise alone gives 1.04 ps, its
+flicker alone 0.50 ps and the noiseless loop (limit cycle and sigma-delta) 0.46 ps. The detector and
+divider add no noise of their own in the model yet, because their noise has not been measured. The
+ring's white noise is -91 dBc/Hz at 1 MHz, because the current reference reaches the header through
+a filter with a time constant of 8.9 us at tt. ``phase_noise.png`` shows the phase noise by source.
 
 Oscillator
 ----------
@@ -186,8 +231,8 @@ bands at the three corners.
      - 10%
    * - Rail margin at 3.0 and 5.0 GHz, worst
      - 32.1%
-     - 33.5%
-     - 38.0%
+     - 33.6%
+     - 37.9%
      - 25%
    * - Band step and fine LSB near 4 GHz
      - 9.76%, 0.164%
@@ -195,9 +240,9 @@ bands at the three corners.
      - 5.76%, 0.094%
      -
    * - Band and fine code for 4.0 GHz
-     - 4, 64.69
-     - 1, 76.69
-     - 9, 79.21
+     - 4, 64.58
+     - 1, 76.58
+     - 9, 79.08
      -
 
 The fine range is 2.1 to 2.2 band steps, a little short of the 2.25 planned. The oscillator,
@@ -217,29 +262,29 @@ Detector and proportional path
      - ff_cold
      - Limit
    * - Reference spur at the arbiter's balance point
-     - -56.7 dBc
-     - -57.4 dBc
-     - -60.2 dBc
+     - -60.5 dBc
+     - -57.9 dBc
+     - -65.3 dBc
      - -35 dBc
    * - The same with every wire load doubled
-     - -59.2 dBc
-     - -53.8 dBc
-     - -52.2 dBc
+     - -59.3 dBc
+     - -54.0 dBc
+     - -51.8 dBc
      - -35 dBc
    * - Kick at the arbiter's zero (ring advance a cycle)
-     - +0.37 ps
-     - -0.34 ps
-     - -0.24 ps
+     - +0.24 ps
+     - -0.32 ps
+     - +0.14 ps
      -
    * - Zero of the proportional path from the arbiter's zero
-     - -2.63 ps
-     - +2.61 ps
-     - +1.08 ps
+     - -1.63 ps
+     - +2.46 ps
+     - -0.31 ps
      - ±3 ps (own row)
    * - Dead zone
      - 0
      - 0
-     - 0.34 ps
+     - 0
      - 2 ps (own row)
    * - Reset pulse
      - 33.0 ps
@@ -247,13 +292,18 @@ Detector and proportional path
      - 26.0 ps
      -
    * - Gain over the ring cycle, least and most against the mean
-     - 0.98, 1.39
+     - 0.97, 1.39
      - 0.94, 1.20
-     - 0.93, 1.97
+     - 0.90, 2.04
      - 0.8 to 1.2 (own rows)
-   * - Shift while UP or DN is held, weight 4
+   * - Band, weight from the PROP table
+     - 4, 4
+     - 1, 3
+     - 9, 4
+     -
+   * - Shift while UP or DN is held at that weight
      - +13.3%, -10.3%
-     - +15.8%, -11.6%
+     - +15.7%, -11.6%
      - +12.2%, -9.7%
      -
    * - early settled after a 0.2 fs separation
@@ -263,7 +313,7 @@ Detector and proportional path
      -
 
 The gain's largest value is the slope in lock, near the arbiter's zero; the landing-phase sweeps
-alone stay within 0.93 to 1.10. It misses the project's own 1.2 row at tt and ff_cold, because the
+alone stay within 0.90 to 1.12. It misses the project's own 1.2 row at tt and ff_cold, because the
 ring's advance per ps of pulse ripples with its stage delay (``doc/failures.rst``).
 
 Mismatch
@@ -275,7 +325,9 @@ over 30 fixed seeds (1 to 30, each rerun alone by ``python3 -m moltick.mismatch 
 each seed it finds the arbiter's balance point by bisection on the detector with the prop units'
 input stage as its load, and then the ring's kick at that point on the DCO at the corner's
 operating point. There ref and fb come from equal 200 Ohm sources, fb placed at the ring phase
-that the real divider gives, and the counter is left out.
+that the real divider gives, and the counter is left out. The reference, with the same draws on its
+own devices, is run from a start with iref_en rising and from its operating point, and the
+difference of the bias filter between the two is its offset after the fast start.
 
 .. list-table::
    :header-rows: 1
@@ -296,26 +348,77 @@ that the real divider gives, and the counter is left out.
      - 1.92 ps
      - 20 ps
    * - Reference spur at the balance point, worst seed
-     - -52.9 dBc
-     - -51.8 dBc
-     - -52.9 dBc
+     - -53.4 dBc
+     - -51.3 dBc
+     - -54.4 dBc
      - -35 dBc
    * - Kick of the worst seed, and with no mismatch
-     - +0.57, +0.34 ps
-     - -0.64, -0.32 ps
-     - -0.57, -0.11 ps
+     - +0.53, +0.32 ps
+     - -0.68, -0.36 ps
+     - -0.48, -0.05 ps
+     -
+   * - Bias filter against its running value after the fast start, 3 sigma and worst seed
+     - 25.0, 29.7 mV
+     - 26.1, 27.6 mV
+     - 17.3, 19.7 mV
      -
 
-The static phase error with mismatch, the loop's own error plus 3 sigma, is 4.56 ps at worst
+The static phase error with mismatch, the loop's own error plus 3 sigma, is 4.06 ps at worst
 against 20 ps. ``wire_loads.rst`` gives every margin of the detector and proportional path at 1x
-and 2x wire loads.
+and 2x wire loads. The filter's offset after the fast start comes from the reference core's
+matching and the plates' leakage, and its 3 sigma moves the ring by about 6% (``signoff/pending``).
+
+Start-up
+--------
+
+The startup bench ramps the supply with iref_en low, raises iref_en through 10 fF and follows the
+reference's fast start: a 16x copy of the output branch slews the bias filter, then the bypass
+holds the filter on the running branch alone for five of its time constants. It then compares the
+filter with its running value and turns the difference into the ring's frequency error at the
+4.0 GHz codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (startup bench, schematic)
+     - tt
+     - ss_hot
+     - ff_cold
+     - Limit
+   * - Fast start, both phases, from iref_en rising
+     - @FS_TT ns
+     - @FS_SS ns
+     - @FS_FF ns
+     - 2,000 ns (own row)
+   * - Bias filter against its running value when it ends
+     - @BE_TT mV
+     - @BE_SS mV
+     - @BE_FF mV
+     -
+   * - Ring frequency error that follows
+     - @SO_TT%
+     - @SO_SS%
+     - @SO_FF%
+     -
+   * - Time constant of the bias filter
+     - @TAU_TT us
+     - @TAU_SS us
+     - @TAU_FF us
+     -
+
+The logic's start test counts the ring 2 us after iref_en rises, so the fast start ends before it
+at every corner. The model's cold start begins from this error, which decays with the filter's
+time constant. Run once outside CI with ss at -40 °C, the fast start took 1,423 ns and left the ring
+0.56% fast.
 
 Standby
 -------
 
-The standby bench holds the codes for 4.0 GHz, turns the header off, resets the PFD, holds the
-counter in reset and leaves the current reference on, with the 250 MHz reference still running
-into the PFD. It runs until the supply power has settled, then wakes the ring.
+The standby bench holds the codes for 4.0 GHz, enters standby as the logic does (hdr_hold and
+hdr_off high, the PFD off, the counter and both div2 stages in reset, the current reference on) with
+the 250 MHz reference still running into the PFD, and runs the standby by transient until the bias
+filter moves by less than 20 uV. It then wakes through the real sequence, hdr_off falling 8 ns
+before hdr_hold, and counts the ring's edges.
 
 .. list-table::
    :header-rows: 1
@@ -326,30 +429,32 @@ into the PFD. It runs until the supply power has settled, then wakes the ring.
      - ff_cold
      - Limit
    * - Standby power of the analog blocks
-     - 15.5 uW
-     - 14.8 uW
-     - 13.5 uW
+     - 9.2 uW
+     - 14.5 uW
+     - 12.8 uW
      - 50 uW at tt (stretch)
-   * - Time in standby before the figure settled
-     - 20 us
-     - 0.6 us
-     - 190 us
-     -
-   * - Restart to within 0.1% of the ring's own settled period
-     - 0.46 ns
-     - 0.55 ns
-     - 0.33 ns
+   * - Bias filter after the long standby, against its running value
+     - -0.14 mV
+     - -0.34 mV
+     - -0.07 mV
      -
    * - Settled period after wake against the held one
-     - +1.60%
-     - +3.08%
-     - +0.13%
-     - 0.1% (own row, missed)
+     - -0.065%
+     - -0.019%
+     - -0.042%
+     - 0.1% (own row)
+   * - Restart from hdr_off falling to within 0.1% of the settled period
+     - 7.9 ns
+     - 8.1 ns
+     - 8.0 ns
+     -
 
-After a long standby the ring comes back slower than it was, because the transmission gate to the
-header's gate leaks into the bias filter while the gate is pulled to vdd (``failures.rst``). The
-model's restart and relock leave that step out. At ff_cold the power was still rising slowly after
-190 us, so 13.5 uW is the figure at that time.
+In standby the header's gate sits at vdd and leaves the filter through a T-switch whose middle
+node is held on the reference's diode (hdr_ref), so the switch's leak lands on the diode's low
+impedance. A replica of the gate pull-up's off current feeds the filter in standby, as the pull-up
+does while running. A shunt holds the ring's supply near 0 V, so the stages stop instead of
+crawling. The model's relock carries the wake step measured by the same runs. Run once with ss at
+-40 °C, the wake came back within 0.082% and the standby power was 5.8 uW.
 
 Dividers, reference and buffer
 ------------------------------
@@ -364,21 +469,30 @@ The current reference gives 10.0, 9.5 and 13.5 uA and the output buffer 34, 47 t
 20 fF at tt, ss_hot and ff_cold (``benches/iref_outbuf.sp``, run once by hand with each corner's
 header, schematic, before the reference's output filter was added; the filter carries no DC
 current). The reference draws 12.8, 12.3 and 17.3 uA from the supply in all (8.97 uW at tt), from
-an operating point of the reference alone with the filter, run once outside CI. Its filter holds
-19.5 pF of gate capacitance, 12,500 fin-um at 1.56 fF per fin-um at tt, which is about 340 um² of
-gate at 58 fF/um² on the 27 nm fin pitch (an estimate from the device sizes).
+an operating point of the reference alone with the filter, run once outside CI before the fast
+start's second phase was added. Its filter plate sits at 0.30 to 0.35 V, far from strong inversion
+at the slow corners, and gives 17.1 pF at tt, 12.0 pF at ss_hot, 25.5 pF at ff_cold and 10.0 pF
+with ss at -40 °C (AC run of the plate).
 
 Logic
 -----
 
 The logic bench closes ``moltick_logic`` on Verilator around the model with typical parameters, one
-case a file in ``tests/cases/logic/``. All 17 cases pass: cold starts at N = 12, 16 and 20 (5.3 to
-5.6 us), standby and wake after a 20 °C drift (0.61 us), wakes after a 2% drift at N = 12 (0.68 and
-0.71 us), a wake after a 10% drift that searches again, both no-band cases (fail rises), the four
-rail cases (FAIL only at the outward rails), 100 us of tracking with noise at a 9% shift, a DIV write
-while locked, register readback and the latency probe (1.71 reference cycles from an early change
-to the fine code, against 1.5 in the model). The Icarus reset test finds no unknown output. Yosys
-maps the logic to 3,724 generic cells with 498 flops. The ORFS flow is not run yet.
+case a file in ``tests/cases/logic/``. All 26 cases pass:
+
+- cold starts at N = 12, 16 and 20 (7.0 to 7.2 us, of which 2 us is the wait for the fast start);
+- standby and wake after a 20 °C drift (0.57 us), wakes after a 2% drift at N = 12 (0.66 and
+  0.67 us), a wake after a 10% drift that searches again, and a wake from a long standby with a
+  0.4% step decaying over 9 us, which relocks in 0.44 us and keeps its lock for 27 us;
+- both no-band cases, a 3.6% gap between bands 7 and 8 at N = 16 and a rail under band_ovr at
+  N = 12, each ending in FAIL, and compressed end bands at N = 12 and 20 and the ss_hot band curve
+  at N = 16 and 20, each locking;
+- the four rail cases (FAIL only at the outward rails), 100 us of tracking with noise at a 9%
+  shift, a DIV write while locked, a start written in standby (iref_en drops and rises), refused
+  writes answered by PSLVERR, register readback and the latency probe (1.73 reference cycles at
+  N = 16 from an early change to the fine code).
+
+The Icarus reset test finds no unknown output. The ORFS flow is not run yet.
 
 Area
 ----

@@ -2,11 +2,103 @@ Run time
 ========
 
 CI runs every bench at every corner, so its CPU time is the sum of what the benches and tests take.
-A later machine may have only two cores, and CI stops after 120 minutes, so the whole of CI must stay
-within 135 core-minutes with the mismatch, doubled-wire and standby benches in it, leaving room for
-the flow (110 before those benches). The figures here are CPU seconds of one core, measured on the 8-core development machine
-while other simulations ran beside them. CPU times on these shared machines vary by up to 1.5 times
-from run to run, so two settings are only compared in runs made side by side.
+A later machine may have only two cores, and CI stops after 120 minutes. The same clean-clone CI of
+034bace took 107 core-minutes on one machine and 216 on a second of the same kind, where every bench
+ran 1.3 to 2.6 times slower. So every bench's time-out is at least twice its wall time in a
+clean-clone run, and CI's CPU is held against that of 034bace measured side by side on one machine:
+at most 0.65 of it, so that the flow still fits in 0.7. The figures here are CPU seconds of one core.
+CPU times on these shared machines vary by up to 1.5 times from run to run and with the number of
+runs beside them, so two settings are only compared in runs made side by side.
+
+CI against 034bace
+------------------
+
+The clean clone of 57957a6 and one of 034bace ran ``bash .ci/run`` side by side, at the same time,
+each with an empty HOME and held to four cores of the 8-core machine (``taskset``), so that signoff
+ran four benches at once in each. The new run took 4,788 s of CPU (4,770 s user, 18 s system) in
+21.4 minutes, and 034bace 3,784 s in 17.0 minutes, a ratio of 1.27 against the 0.65 asked. The
+budget is not met (``signoff/pending``). The table gives each bench's ``bench_cpu_s`` summed over
+its corners and wire scales.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - 034bace
+     - now
+     - Ratio
+     - Why
+   * - loop
+     - 1,449
+     - 1,721
+     - 1.19
+     - 112 cycles instead of 80 to reach the tracking gear, at 7.5 ps (5 ps at ff_cold)
+   * - model
+     - 467
+     - 1,168
+     - 2.50
+     - the detector at N = 12, 16 and 20, the fast start, the wake after a long standby, and the
+       latency probe at five N
+   * - pfd_prop, both wire scales
+     - 871
+     - 874
+     - 1.00
+     - narrower bisections first and one operating point for the detector runs, against weight 4
+       on band 9 at ff_cold
+   * - mismatch, both wire scales
+     - 565
+     - 507
+     - 0.90
+     - narrower bisections first, no ring operating point with doubled wires, and the bias
+       filter's offset after the start over the 30 seeds
+   * - standby
+     - 111
+     - 161
+     - 1.45
+     - the standby held until the filter settles, then the wake through the real sequence
+   * - osc
+     - 137
+     - 141
+     - 1.03
+     -
+   * - div
+     - 77
+     - 77
+     - 1.00
+     -
+   * - startup
+     - 
+     - @ST
+     -
+     - new; it had no row in this run, so it ran in the next one only
+   * - tests, logic bench, builds and installs
+     - about 110
+     - about 140
+     -
+     - 531 tests against 399, 26 logic cases against 17
+
+The loop bench's closed-loop run took 426, 386 and 607 s at tt, ss_hot and ff_cold, under the
+12 CPU-minutes a corner asked, so the two-run form was not taken and no full-loop make target is
+needed. Its code search and model comparison take the rest. Cutting the record at 80 cycles still
+judged every corner locked in a run made while building, at about 0.75 of the closed-loop CPU, but
+the last 40 cycles then run mostly above the tracking gear.
+
+The loop bench was also run against 034bace's one corner at a time, the two side by side while
+building: 498 s against 463 s at tt (closed loop 411 s against 364 s) and 716 s against 531 s at
+ff_cold (594 s against 412 s). On 034bace's 80-cycle setup at tt, a 7.5 ps step took the closed
+loop from 454 s to 358 s and the bench from 573 s to 460 s, with the phase error at -0.14 ps against
+-0.28 ps and the preset code 62.85 against 63.71 (the ring 0.14% slow at the larger step, which the
+code search takes up because it runs at the same step).
+
+pfd_prop's arbiter bisections try ±25 fs before ±100 fs, and mismatch's try ±1.5 ps before ±6 ps,
+each on the whole span's grid, so they end in the same cell. Early is judged 0.5 ns after the test
+edge, the detector runs start from one operating point, the benches that use only the whole fine
+code skip the precise search, and mismatch with doubled wires runs no ring operating point. Side by
+side with 034bace's benches, three pairs at tt and two at ss_hot, pfd_prop took 0.90 to 0.99 and
+mismatch 0.56 to 0.93 of their CPU, with every row's figure the same to its last printed digit.
+
+On two cores the new CI needs about 40 minutes of wall time on this machine, and on a machine 2.6
+times slower about 105 minutes before the flow is added, against CI's 120.
 
 Nearly all of it is ngspice evaluating the BSIM-CMG devices. In the closed loop the matrix load
 takes over 90% of a run, the 5 ps step binds at almost every time point, and a time point takes
@@ -266,7 +358,19 @@ Levers tried and not taken
      - locked, +0.88 ps, -7.6 ppm, 2.93 ps worst of the last 20, closed loop 742 s against 1,022 s
      - the plan holds 80 cycles and a slope over the last 40 (moltick plan: design review, R8),
        and at 60 the model's run of the same case locks fewer than 40 cycles before the end
-   * - a 7.5 ps step
+   * - a 7.5 ps step in the loop
      - the loop at tt above
      - 19% less CPU for the closed loop, the ring 0.14% slow
-     - not needed once the bank was merged
+     - taken since at tt and ss_hot; at ff_cold the closed loop stopped on "timestep too small",
+       with and without the 1 TOhm shunts, so that corner stays at 5 ps
+   * - a 7.5 ps step for pfd_prop's sweeps at N = 12 and 20
+     - pfd_prop at tt, side by side
+     - single gains moved by up to 0.03, the in-lock gain with doubled wires by 0.03 and the spur by
+       0.55 dB
+     - moves rows by their own resolution
+   * - ``.nodeset`` starts for the mismatch bench's balance runs
+     - mismatch at tt, side by side
+     - 9 of 30 seeds moved by 0.09 to 0.14 ps (10 seeds by 0.28 to 0.33 ps with doubled wires), and
+       with the nominal operating point as every seed's nodeset the worst spur by 0.65 dB
+     - moves rows; pfd_prop's detector runs take the nodeset, where it moved the arbiter's zero by
+       0.05 fs

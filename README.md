@@ -39,40 +39,50 @@ figures. Rows not met, and parts not built, are listed in `signoff/pending`.
 | Lowest frequency, band 15, all fine on | 1.81 GHz | 1.16 GHz | 2.87 GHz | at most 3.0 | osc | schematic |
 | Highest frequency, band 0, no fine | 7.57 GHz | 5.95 GHz | 9.32 GHz | at least 5.0 | osc | schematic |
 | Overlap of adjacent bands, worst | 47.5% | 47.4% | 47.8% | at least 10% | osc | schematic |
-| Fine code at 3.0 and 5.0 GHz, distance from a rail | 32.1% | 33.5% | 38.0% | at least 25% | osc | schematic |
+| Fine code at 3.0 and 5.0 GHz, distance from a rail | 32.1% | 33.6% | 37.9% | at least 25% | osc | schematic |
 | Miscounts at N = 12 and 20 over the whole span | 0 | 0 | 0 | 0 | div | schematic |
 | Locked at 4.0 GHz from 100 ps off | yes | yes | yes | locked | loop | schematic |
-| Static phase error (mean of the last 20 cycles) | -0.28 ps | +0.14 ps | +1.40 ps | ±20 ps | loop | schematic |
-| Analog power at 4.0 GHz | 1.59 mW | 1.06 mW | 2.46 mW | 12 mW with the logic, tt | loop | schematic |
-| Model against transistors on the phase step | 6.4% | 19.7% | 10.1% | at most 20% | loop | model and schematic |
-| Reference spur at the arbiter's balance point | -56.7 dBc | -57.4 dBc | -60.2 dBc | at most -35 | pfd_prop | schematic |
-| The same with every wire load doubled | -59.2 dBc | -53.8 dBc | -52.2 dBc | at most -35 | pfd_prop, wire_scale 2 | schematic |
+| Static phase error (mean of the last 20 cycles) | +0.49 ps | -0.32 ps | +0.90 ps | ±20 ps | loop | schematic |
+| Peak-to-peak phase error, last 40 cycles | 5.33 ps | 3.45 ps | 1.27 ps | | loop | schematic |
+| Analog power at 4.0 GHz | 1.59 mW | 1.07 mW | 2.46 mW | 12 mW with the logic, tt | loop | schematic |
+| Model against transistors on the phase step | 7.5% | 12.5% | 9.1% | at most 20% | loop | model and schematic |
+| Reference spur at the arbiter's balance point | -60.5 dBc | -57.9 dBc | -65.3 dBc | at most -35 | pfd_prop | schematic |
+| The same with every wire load doubled | -59.3 dBc | -54.0 dBc | -51.8 dBc | at most -35 | pfd_prop, wire_scale 2 | schematic |
 | Static offset from mismatch, 3 sigma over 30 seeds | 2.22 ps | 3.16 ps | 1.83 ps | at most 20 ps | mismatch | schematic |
 | The same with every wire load doubled | 2.47 ps | 3.71 ps | 1.92 ps | at most 20 ps | mismatch, wire_scale 2 | schematic |
-| Reference spur, worst of the mismatch seeds | -52.9 dBc | -51.8 dBc | -52.9 dBc | at most -35 | mismatch | schematic |
-| Standby power of the analog blocks | 15.5 uW | 14.8 uW | 13.5 uW | 50 uW at tt (stretch) | standby | schematic |
-| Ring after wake against its held period | +1.60% | +3.08% | +0.13% | 0.1% (own row, missed) | standby | schematic |
-| Loop bandwidth, least and most over N | 3.99 to 5.42 MHz | 3.64 to 6.27 MHz | 7.80 to 9.28 MHz | 3 to 10 MHz | model | model |
-| Reference spur, every tone, worst over N | -50.1 dBc | -55.0 dBc | -63.5 dBc | at most -35 | model | model |
-| Ring white phase noise at 1 MHz | -91.0 dBc/Hz | -91.3 dBc/Hz | -89.8 dBc/Hz | | model | schematic (.noise and ISF) |
-| Jitter 10 kHz to 100 MHz, worst over N | 2.26 ps | 3.18 ps | 1.45 ps | 5 ps at tt | model | model, estimate |
-| Relock after a 20 °C drift, worst over N | 0.58 us | 0.69 us | 0.64 us | 1 us | model | model |
-| Cold start with band search, worst over N | 5.7 us | 6.3 us | 4.9 us | 10 us | model | model |
-| Logic bench cases, failed of run | 0 of 17 | | | 0 failed, at least 6 run | logic | Verilator around the model |
+| Reference spur, worst of the mismatch seeds | -53.4 dBc | -51.3 dBc | -54.4 dBc | at most -35 | mismatch | schematic |
+| Bias filter after the fast start, 3 sigma over 30 seeds | 25.0 mV | 26.1 mV | 17.3 mV | | mismatch | schematic |
+| Fast start, both phases | @FS_TT | @FS_SS | @FS_FF | 2 us (own row) | startup | schematic |
+| Standby power of the analog blocks | 9.2 uW | 14.5 uW | 12.8 uW | 50 uW at tt (stretch) | standby | schematic |
+| Ring after wake against its held period | -0.065% | -0.019% | -0.042% | 0.1% (own row) | standby | schematic |
+| Loop bandwidth, least and most over N | 5.55 to 8.28 MHz | 5.82 to 8.23 MHz | 7.09 to 8.49 MHz | 3 to 10 MHz | model | model |
+| Peaking of the closed loop, worst over N | 1.93 dB | 2.93 dB | 1.16 dB | 3 dB (own row) | model | model |
+| Largest tone of the noiseless loop, any offset | -43.7 dBc | -39.2 dBc | -48.9 dBc | | model | model |
+| Reference spur, every tone, worst over N | -59.9 dBc | -51.0 dBc | -52.9 dBc | at most -35 | model | model |
+| Integral latency, model against logic, worst over N | -0.027 | -0.017 | -0.021 | ±0.1 cycles (own row) | model | model and Verilator |
+| Ring white phase noise at 1 MHz | -91.1 dBc/Hz | -91.4 dBc/Hz | -90.0 dBc/Hz | | model | schematic (.noise and ISF) |
+| Jitter 10 kHz to 100 MHz, worst over N | 1.47 ps | 1.69 ps | 1.30 ps | 5 ps at tt | model | model, estimate |
+| Relock after a 20 °C drift, worst over N | 0.58 us | 0.40 us | 0.66 us | 1 us | model | model |
+| Cold start with band search, worst over N | 7.3 us | 7.5 us | 6.9 us | 10 us | model | model |
+| Logic bench cases, failed of run | 0 of 26 | | | 0 failed, at least 6 run | logic | Verilator around the model |
 | Unknown outputs after reset | 0 | | | 0 | logic | Icarus |
 
-The ring's header takes its bias from the current reference through a filter with its pole near
-8 kHz, so the ring's phase noise is its own (`doc/failures.rst`). The proportional gain in lock
-reaches 1.4 to 2.0 times its mean over the ring cycle at tt and ff_cold, against the project's 1.2
-(`signoff/pending`). No random noise is simulated on transistors, so no schematic figure is a jitter
-figure. The limit cycle of the integral path moves the static phase error by about a picosecond
-from run to run (`doc/runtime.rst`). The benches merge the fine units that hold one drive through a
-run into one unit a ring node, an exact reduction that cuts a third of the CPU. The lock transient
-at tt is `doc/lock_transient.png`, the tuning curves `doc/tuning_curves.png` and the phase noise by
-source `doc/phase_noise.png`. After a long standby the ring wakes up to 3% slow, because the bias
-filter drifts in standby (`doc/failures.rst`). The detector and proportional path's margins at 1x
-and 2x wire loads are in `doc/wire_loads.rst`, and the runs at the crossings of the ranges in
-`doc/crossings.rst`.
+The ring's header takes its bias from the current reference through a filter with a time constant
+of 7 to 9 us, so the ring's phase noise is its own. The integral path tracks at 1/1024 of a fine
+unit a decision, so the closed loop peaks by under 3 dB (`doc/model.rst`). The loop bandwidth is
+the -3 dB point of the closed-loop phase transfer measured on the model's own noise run with both
+paths. The proportional gain in lock reaches 1.4 to 2.0 times its mean over the ring cycle at tt
+and ff_cold, against the project's 1.2 (`signoff/pending`). No random noise is simulated on
+transistors, so no schematic figure is a jitter figure. The limit cycle of the integral path moves
+the static phase error by about a picosecond from run to run (`doc/runtime.rst`). The benches merge
+the fine units that hold one drive through a run into one unit a ring node, an exact reduction that
+cuts a third of the CPU. The lock transient at tt is `doc/lock_transient.png`, the tuning curves
+`doc/tuning_curves.png` and the phase noise by source `doc/phase_noise.png`. In standby the header's
+gate leaves the filter through a T-switch whose middle node sits on the reference's diode, so the
+filter keeps its running value and the ring wakes within 0.07% of its held period. The fast start
+leaves the filter up to 25 mV off its running value at 3 sigma of mismatch (`signoff/pending`). The
+detector and proportional path's margins at 1x and 2x wire loads are in `doc/wire_loads.rst`, and
+the runs at the crossings of the ranges in `doc/crossings.rst`.
 
 ## Blocks
 
@@ -121,12 +131,16 @@ point.
 
 The loop bench finds, open-loop on the transistors at its corner, the band and accumulator code
 (fraction included) for 4.0 GHz, then runs the whole transistor deck with the integral path through
-d_cosim, tracking at gear 1/64 from those codes with the reference 100 ps ahead, for 80 reference
-cycles at a 5 ps step. The phase error is t_fb - t_ref at the PFD inputs. It counts as locked when
-the phase error stays within ±25 ps over the last 20 cycles and the least-squares phase slope over
-the last 40 cycles is within 100 ppm. It then runs the model from the same start with the detector
-measured at that point, and prints model_error_pct, the larger of the largest difference over 40
-cycles as a share of the start and the relative difference of the fitted initial decay rates.
+d_cosim from those codes with the reference 100 ps ahead, for 112 reference cycles at a 7.5 ps step
+(5 ps at ff_cold, where 7.5 ps stops the run). The integral path starts at gear 1/64 and takes the
+relock rule, two decision changes a gear, down to the tracking gear of 1/1024, which it reaches at
+cycle 49 to 75. The phase error is t_fb - t_ref at the PFD inputs. It counts as locked when the
+phase error stays within ±25 ps over the last 20 cycles and the least-squares phase slope over the
+last 40 cycles is within 100 ppm. It prints the mean of the last 20 cycles and the peak-to-peak
+error of the last 40 (error_pp40_ps), and writes each cycle's gear to its record. It then runs the
+model from the same start with the detector measured at that point, and prints model_error_pct,
+the larger of the largest difference over 40 cycles as a share of the start and the relative
+difference of the fitted initial decay rates.
 
 ## Tools
 
@@ -144,8 +158,9 @@ The project needs these on the machine:
     bash .ci/run
 
 runs the tests and the whole sign-off as CI does. `make test` runs the unit and logic tests,
-`make loop CORNER=ss_hot` runs the loop bench at one corner (about 15 minutes of one core),
-`make loop-fine` the same at a 2.5 ps step (`MOLTICK_STEP_PS=2.5`), and `make timing CORNER=tt`
+`make loop CORNER=ss_hot` runs the loop bench at one corner (8 to 12 minutes of one core),
+`make loop-fine` the same at a 2.5 ps step (`MOLTICK_STEP_PS=2.5`), `make loop-n12` the loop at
+N = 12 with the reference 60 ps behind, with the model's agreement, and `make timing CORNER=tt`
 times 2 ns of the whole deck. `make plots` redraws the pictures in `doc/` from the last runs.
 Run times are in `doc/runtime.rst`, design failures in `doc/failures.rst` and the design review in
 `doc/design_review.rst`.

@@ -374,8 +374,9 @@ Start-up
 The startup bench ramps the supply with iref_en low, raises iref_en through 10 fF and follows the
 reference's fast start: a 16x copy of the output branch slews the bias filter, then the bypass
 holds the filter on the running branch alone for five of its time constants. It then compares the
-filter with its running value and turns the difference into the ring's frequency error at the
-4.0 GHz codes.
+filter with its running value and turns the difference into the ring's frequency error with the
+ring's sensitivity to the bias, measured at mid-code on the band that a first run puts nearest
+4.0 GHz (band 4 at 4.00 GHz, band 0 at 4.84 GHz and band 9 at 4.05 GHz).
 
 .. list-table::
    :header-rows: 1
@@ -386,24 +387,24 @@ filter with its running value and turns the difference into the ring's frequency
      - ff_cold
      - Limit
    * - Fast start, both phases, from iref_en rising
-     - @FS_TT ns
-     - @FS_SS ns
-     - @FS_FF ns
+     - 1,325 ns
+     - 917 ns
+     - 1,547 ns
      - 2,000 ns (own row)
    * - Bias filter against its running value when it ends
-     - @BE_TT mV
-     - @BE_SS mV
-     - @BE_FF mV
+     - +1.31 mV
+     - -4.20 mV
+     - +0.60 mV
      -
    * - Ring frequency error that follows
-     - @SO_TT%
-     - @SO_SS%
-     - @SO_FF%
+     - -0.33%
+     - +0.42%
+     - -0.25%
      -
    * - Time constant of the bias filter
-     - @TAU_TT us
-     - @TAU_SS us
-     - @TAU_FF us
+     - 8.94 us
+     - 8.36 us
+     - 8.02 us
      -
 
 The logic's start test counts the ring 2 us after iref_en rises, so the fast start ends before it

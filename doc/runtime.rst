@@ -67,10 +67,10 @@ its corners and wire scales.
      - 1.00
      -
    * - startup
-     - 
-     - @ST
      -
-     - new; it had no row in this run, so it ran in the next one only
+     - (126)
+     -
+     - new; it had no row in this run, so it ran only in the next, whose figure this is
    * - tests, logic bench, builds and installs
      - about 110
      - about 140
@@ -82,6 +82,58 @@ The loop bench's closed-loop run took 426, 386 and 607 s at tt, ss_hot and ff_co
 needed. Its code search and model comparison take the rest. Cutting the record at 80 cycles still
 judged every corner locked in a run made while building, at about 0.75 of the closed-loop CPU, but
 the last 40 cycles then run mostly above the tracking gear.
+
+A second clean-clone run, of ffa5609 (the same code with the startup bench's row added), used the
+whole machine as CI does, with signoff running six benches at once. It took 4,989 s of CPU and
+14.9 minutes, and every figure but the startup bench's new ones matched the first run to its last
+digit. Each bench's time-out is at least twice its longest wall time there:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Longest wall time
+     - Corner
+     - Time-out
+   * - loop
+     - 736 s
+     - ff_cold
+     - 40 min
+   * - model
+     - 390 s
+     - ff_cold
+     - 20 min
+   * - pfd_prop
+     - 186 s
+     - ff_cold
+     - 20 min
+   * - mismatch
+     - 158 s
+     - ff_cold
+     - 15 min
+   * - standby
+     - 65 s
+     - ss_hot
+     - 10 min
+   * - osc
+     - 45 s
+     - ss_hot
+     - 10 min
+   * - startup
+     - 44 s
+     - ff_cold
+     - 4 min
+   * - logic
+     - 41 s
+     - tt
+     - 10 min
+   * - div
+     - 23 s
+     - ss_hot
+     - 10 min
+
+On a machine 2.6 times slower the loop bench at ff_cold would take about 32 minutes and the model
+bench about 17, still inside their time-outs.
 
 The loop bench was also run against 034bace's one corner at a time, the two side by side while
 building: 498 s against 463 s at tt (closed loop 411 s against 364 s) and 716 s against 531 s at

@@ -52,7 +52,7 @@ figures. Rows not met, and parts not built, are listed in `signoff/pending`.
 | The same with every wire load doubled | 2.47 ps | 3.71 ps | 1.92 ps | at most 20 ps | mismatch, wire_scale 2 | schematic |
 | Reference spur, worst of the mismatch seeds | -53.4 dBc | -51.3 dBc | -54.4 dBc | at most -35 | mismatch | schematic |
 | Bias filter after the fast start, 3 sigma over 30 seeds | 25.0 mV | 26.1 mV | 17.3 mV | | mismatch | schematic |
-| Fast start, both phases | @FS_TT | @FS_SS | @FS_FF | 2 us (own row) | startup | schematic |
+| Fast start, both phases | 1.33 us | 0.92 us | 1.55 us | 2 us (own row) | startup | schematic |
 | Standby power of the analog blocks | 9.2 uW | 14.5 uW | 12.8 uW | 50 uW at tt (stretch) | standby | schematic |
 | Ring after wake against its held period | -0.065% | -0.019% | -0.042% | 0.1% (own row) | standby | schematic |
 | Loop bandwidth, least and most over N | 5.55 to 8.28 MHz | 5.82 to 8.23 MHz | 7.09 to 8.49 MHz | 3 to 10 MHz | model | model |

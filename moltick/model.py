@@ -733,7 +733,10 @@ def jitter_breakdown(params, divide, cycles=100_000, seed=1, settle=2000, low_hz
 
     Each entry holds the integrated figure in ps and the spectrum of the time error for a plot.
     """
-    cases = {"total": True, **{source: (source,) for source in NOISE_SOURCES}, "deterministic": False}
+    # A source at zero level would only repeat the noiseless run under its own name.
+    levels = {"white": params.white_dbc_hz, "flicker": params.flicker_corner_hz, "detector": params.detector_noise_s}
+    sources = [source for source in NOISE_SOURCES if levels[source]]
+    cases = {"total": True, **{source: (source,) for source in sources}, "deterministic": False}
     result = {}
     for name, noise in cases.items():
         run = simulate(params, divide, cycles, start_error_s=0.0, noise=noise, seed=seed)

@@ -800,3 +800,13 @@ def test_model_latency_by_the_probe_fit(typical):
         assert model_bench.model_latency(fitted, divide) == pytest.approx(target, abs=0.05)
     with pytest.raises(ValueError):
         model_bench.fitted_latency(typical, 16, -1.0)
+
+
+def test_jitter_breakdown_leaves_out_a_silent_source():
+    params = model.Parameters.typical()
+    assert params.detector_noise_s == 0
+    quiet = model.jitter_breakdown(params, 16, cycles=4000, settle=500, low_hz=1e6)
+    assert set(quiet) == {"total", "white", "flicker", "deterministic"}
+    noisy = model.jitter_breakdown(dataclasses.replace(params, detector_noise_s=1e-12), 16, cycles=4000, settle=500,
+                                   low_hz=1e6)
+    assert "detector" in noisy and noisy["detector"]["ps"] > noisy["deterministic"]["ps"]

@@ -102,6 +102,19 @@ The largest gain is the slope in lock on DN at crossings 2, 3 and 4 (1.34, 1.24 
 the landing-phase sweeps stay within 0.90 to 1.12. This is the same ripple of the ring's advance per ps
 of pulse that keeps the gain_max row open at tt and ff_cold.
 
+Start-up and standby
+--------------------
+
+The startup and standby benches, added after the runs above, were run once outside CI at crossing 1
+only, on the netlists with the T-switch and the two-phase fast start, with the commands ``startup
+--corner ss_hot --at temp=-40`` and ``standby --corner ss_hot --at temp=-40``. The fast start took
+1,423 ns, inside the logic's 2 us wait, and left the filter -1.39 mV from its running value, which
+moves the ring +0.56%, with a filter time constant of 7.09 us. The standby power was 5.8 uW, and the
+ring came back within -0.082% of its held period, inside the project's 0.1% row, with a restart of
+8.1 ns. The ring's white phase noise there is -85.4 dBc/Hz at 1 MHz (``moltick/ring_noise.py`` run
+outside signoff), 6 dB above tt, because the filter plate gives only 10 pF; no model run was made at
+this crossing, so its jitter is not known.
+
 Stopped cases
 -------------
 

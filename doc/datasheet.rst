@@ -174,7 +174,9 @@ At N = 16 and tt the jitter is 1.05 ps, of which the ring's white noise alone gi
 flicker alone 0.50 ps and the noiseless loop (limit cycle and sigma-delta) 0.46 ps. The detector and
 divider add no noise of their own in the model yet, because their noise has not been measured. The
 ring's white noise is -91 dBc/Hz at 1 MHz, because the current reference reaches the header through
-a filter with a time constant of 8.9 us at tt. ``phase_noise.png`` shows the phase noise by source.
+a filter with a time constant of 8.9 us at tt. ``phase_noise.png`` shows the phase noise by source,
+from a run of the model bench at tt after the breakdown stopped listing the detector, whose noise
+is zero in the model (every figure of that run matched the clean-clone run's).
 
 Oscillator
 ----------

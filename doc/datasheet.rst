@@ -298,12 +298,12 @@ Detector and proportional path
      - 0.94, 1.20
      - 0.90, 2.04
      - 0.8 to 1.2 (own rows)
-   * - Band, weight from the PROP table
+   * - Band, and the weight that the PROP table gives it
      - 4, 4
      - 1, 3
      - 9, 4
      -
-   * - Shift while UP or DN is held at that weight
+   * - Shift while UP or DN is held, weight 4
      - +13.3%, -10.3%
      - +15.7%, -11.6%
      - +12.2%, -9.7%

@@ -4,7 +4,7 @@ Wire loads
 Nothing analog is drawn on ASAP7, so we take the layout's effect on the detector and proportional
 path by doubling every wire load: each local net carries 0.30 fF instead of 0.15 fF
 (``wire_scale = 2``). CI runs the pfd_prop and mismatch benches at both loads at every corner, and
-every figure below comes from the clean-clone CI run of commit 08932ef, from the schematic. Each
+every figure below comes from the clean-clone CI run of commit ffa5609, from the schematic. Each
 cell gives the figure at 1x and then at 2x wire loads. With doubled wires pfd_prop sweeps the gain
 over the ring cycle at N = 16 alone (at 1x at N = 12, 16 and 20), and the mismatch bench measures
 the offsets but not the spur, whose doubled-wire row is pfd_prop's.
@@ -18,9 +18,9 @@ the offsets but not the spur, whose doubled-wire row is pfd_prop's.
      - ff_cold, 1x / 2x
      - Limit
    * - Reference spur at the arbiter's balance point (pfd_prop)
-     - -56.7 / -59.2 dBc
-     - -57.4 / -53.8 dBc
-     - -60.2 / -52.2 dBc
+     - -60.5 / -59.3 dBc
+     - -57.9 / -54.0 dBc
+     - -65.3 / -51.8 dBc
      - -35 dBc
    * - 3 sigma of the balance point over 30 seeds (mismatch)
      - 2.22 / 2.47 ps
@@ -28,38 +28,38 @@ the offsets but not the spur, whose doubled-wire row is pfd_prop's.
      - 1.83 / 1.92 ps
      - 20 ps
    * - Arbiter's zero in the loop, the static offset (pfd_prop)
-     - +1.30 / +0.23 ps
-     - +0.42 / -0.86 ps
-     - +1.20 / +2.09 ps
+     - +0.34 / +0.28 ps
+     - +0.54 / -0.69 ps
+     - +2.61 / +1.63 ps
      -
    * - Zero of the proportional path from the arbiter's (pfd_prop)
-     - -2.62 / +1.93 ps
-     - +2.61 / +4.52 ps
-     - +1.08 / +1.84 ps
+     - -1.63 / +1.98 ps
+     - +2.46 / +4.40 ps
+     - -0.31 / +2.71 ps
      - ±3 ps (own row, 1x)
    * - Kick at the arbiter's zero (pfd_prop)
-     - +0.37 / -0.27 ps
-     - -0.34 / -0.51 ps
-     - -0.24 / -0.61 ps
+     - +0.24 / -0.27 ps
+     - -0.32 / -0.50 ps
+     - +0.14 / -0.64 ps
      -
    * - Dead zone (pfd_prop)
      - 0 / 0
      - 0 / 0
-     - 0.34 / 0 ps
+     - 0 / 0
      - 2 ps (own row)
    * - Reset pulse (pfd_prop)
-     - 33.0 / 37.3 ps
+     - 33.0 / 37.4 ps
      - 44.1 / 50.4 ps
-     - 26.0 / 29.4 ps
+     - 26.0 / 29.3 ps
      -
    * - Gain over the ring cycle, least and most against the mean (pfd_prop)
-     - 0.98, 1.39 / 0.94, 1.38
-     - 0.94, 1.20 / 0.98, 1.39
-     - 0.93, 1.97 / 0.92, 1.59
+     - 0.97, 1.39 / 0.92, 1.39
+     - 0.94, 1.20 / 0.98, 1.30
+     - 0.90, 2.04 / 0.92, 1.64
      - 0.8 to 1.2 (own rows)
    * - UP and DN shift while held, weight 4 (pfd_prop)
      - +13.3%, -10.3% / the same
-     - +15.8%, -11.6% / the same
+     - +15.7%, -11.6% / the same
      - +12.2%, -9.7% / the same
      -
    * - early settled after a 0.2 fs separation (pfd_prop)
@@ -69,24 +69,23 @@ the offsets but not the spur, whose doubled-wire row is pfd_prop's.
      -
 
 Doubling the wires slows every edge of the detector by a few ps. The reset pulse grows by 3 to
-6 ps (13 to 14%) and early settles 15 to 32 ps (21%) later. The held shifts do not move, because
-they come from the units' gate capacitance, which the wires do not touch. The dead zone stays at
-zero, and the 0.34 ps of ff_cold at 1x is gone at 2x, where the reset pulse is 3.4 ps longer.
+6 ps (10 to 14%) and early settles 15 to 32 ps (about 20%) later. The held shifts do not move,
+because they come from the units' gate capacitance, which the wires do not touch. The dead zone
+stays at zero.
 
-The zero of the proportional path moves by +4.5 ps at tt, +1.9 ps at ss_hot and +0.8 ps at
+The zero of the proportional path moves by +3.6 ps at tt, +1.9 ps at ss_hot and +3.0 ps at
 ff_cold. The DN stretch that balances the units is two small inverters, whose own wire loads
 double too, which would release DN later; no run has separated that from the other nets. At
-ss_hot the zero then sits 4.5 ps from the arbiter's, outside the project's own ±3 ps, which no row
-judges at doubled wires. The trim was centred between tt and ss_hot at 1x and would be set again
-on the extracted layout. The kick at the zero follows the shift, so the spur falls by 2.5 dB at tt
-and rises by 3.6 dB at ss_hot and 8.0 dB at ff_cold, to -52.2 dBc at worst, still 17 dB inside
-the specification's -35 dBc.
+ss_hot the zero then sits 4.4 ps from the arbiter's, outside the project's own ±3 ps, which no row
+judges at doubled wires. The trim would be set again on the extracted layout. The kick at the zero
+follows the shift, so the spur rises by 1.2 dB at tt, 3.9 dB at ss_hot and 13.5 dB at ff_cold, to
+-51.8 dBc at worst, still 17 dB inside the specification's -35 dBc.
 
-The largest gain over the ring cycle rises at ss_hot from 1.20 to 1.39 and falls at ff_cold from
-1.97 to 1.59. Its row misses the project's 1.2 at tt and ff_cold already at 1x, and with doubled
+The largest gain over the ring cycle rises at ss_hot from 1.20 to 1.30 and falls at ff_cold from
+2.04 to 1.64. Its row misses the project's 1.2 at tt and ff_cold already at 1x, and with doubled
 wires it would miss at ss_hot too. Both margins broken by the doubled loads, the zero and the gain
 at ss_hot, are listed in ``signoff/pending``; no row of the specification is broken.
 
 Mismatch spreads the balance point by 3 sigma of 1.8 to 3.2 ps at 1x and 1.9 to 3.7 ps at 2x,
 about a sixth of the 20 ps limit. With the loop's own static phase error the total comes to
-4.56 ps at worst, against the specification's 20 ps.
+4.06 ps at worst, against the specification's 20 ps.

@@ -80,7 +80,7 @@ cuts a third of the CPU. The lock transient at tt is `doc/lock_transient.png`, t
 `doc/tuning_curves.png` and the phase noise by source `doc/phase_noise.png`. In standby the header's
 gate leaves the filter through a T-switch whose middle node sits on the reference's diode, so the
 filter keeps its running value and the ring wakes within 0.07% of its held period. The fast start
-leaves the filter up to 25 mV off its running value at 3 sigma of mismatch (`signoff/pending`). The
+leaves the filter up to 26 mV off its running value at 3 sigma of mismatch (`signoff/pending`). The
 detector and proportional path's margins at 1x and 2x wire loads are in `doc/wire_loads.rst`, and
 the runs at the crossings of the ranges in `doc/crossings.rst`.
 

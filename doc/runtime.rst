@@ -132,6 +132,10 @@ digit. Each bench's time-out is at least twice its longest wall time there:
      - ss_hot
      - 10 min
 
+A third clean-clone run, of 4221678 (the code of this release, after the jitter breakdown left
+out the detector's zero-level entry), took 4,524 s of CPU and 13.7 minutes with six benches at once,
+every row's figure the same as in the second run and the longest wall time 656 s (loop, ff_cold).
+
 On a machine 2.6 times slower the loop bench at ff_cold would take about 32 minutes and the model
 bench about 17, still inside their time-outs.
 

@@ -90,7 +90,9 @@ The model bench measures the blocks at its corner (tuning of all 16 bands, drift
 ring's noise and impulse sensitivity, the fast start, the wake after a long standby, and the
 detector and proportional path at N = 12, 16 and 20, interpolated for 14 and 18), fills the model
 and runs it at N = 12 to 20 with the weight the PROP table gives. The latency of the integral path
-is measured on the logic by the latency probe at each N. Cold start and relock are timed with the
+is measured on the logic by the latency probe at each N, and the model's latency is set to it with
+one correction by the model's own fit of the same probe, so the model's error in the table is what
+that correction leaves. Cold start and relock are timed with the
 real logic on Verilator closed around the model. Each figure is the worst over the five N
 settings. The reference's own noise is left out of the jitter.
 

@@ -79,9 +79,9 @@ First review
        test).
      - Built: ``rtl/sequencer.sv`` (iref on in standby, WAKE with the counter held and the
        accumulator frozen, ACQUIRE at gear 1/4) and the wake run of the standby bench
-       (``standby.model_wake``), whose restart and wake step the model bench adds to relock. Relock row in the model
-       bench at three corners and five N; logic bench cases ``standby_drift_20c``,
-       ``wake_n12_faster``, ``wake_n12_slower``.
+       (``standby.model_wake``), whose restart and wake step the model bench adds to relock.
+       Relock row in the model bench at three corners and five N; logic bench cases
+       ``standby_drift_20c``, ``wake_n12_faster``, ``wake_n12_slower``.
    * - R7
      - The spur budget left out the arbiter's offset and the sigma-delta tone, which add to -32 dBc.
      - High

@@ -91,14 +91,14 @@ def held_weights(params):
 def corner_parameters(env):
     """Model parameters at each N from the block runs at this corner, and the 4.0 GHz operating point.
 
-    The ring's tuning, drift and noise, the fast start's error and the wake step are measured once. The detector is measured at
-    N = 12, 16 and 20, each at its own operating point and with the weight the logic applies there,
-    and interpolated for N = 14 and 18."""
+    The ring's tuning, drift and noise, the fast start's error and the wake step are measured once.
+    The detector is measured at N = 12, 16 and 20, each at its own operating point and with the
+    weight the logic applies there, and interpolated for N = 14 and 18."""
     band, fine, lsb = osc.operating_point(env)
     print(f"operating point band {band} fine {fine:.3f} lsb {lsb * 100:.4f}%", file=sys.stderr)
     tuning = osc.model_tuning(env, codes=TUNING_CODES)
     levels = ring_noise.model_noise(env, band, fine)
-    start = startup.model_start(env)
+    start = startup.model_start(env, point=(band, fine))
     wake = standby.model_wake(env, point=(band, fine))
 
     # The plant starts the bias error when the ring turns on, as iref_en rises, and the startup

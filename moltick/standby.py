@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from moltick import loop, netlist, osc, pfd_prop, spice, startup
+from moltick import loop, netlist, osc, pfd_prop, spice
 from moltick.ring_noise import crossings
 
 FINE_UNITS = 128
@@ -429,12 +429,9 @@ def measure(env, report=print, point=None):
 
 def model_wake(env, point=None):
     """The wake's figures for the model at the corner in env: the ring's fractional frequency error
-    right after wake (positive = fast), the filter's time constant with which it decays, and the
-    ring's restart time."""
+    right after wake (positive = fast) and the ring's restart time."""
     figures = measure(env, report=lambda text: print(f"wake run: {text}", file=sys.stderr), point=point)
-    tau = startup.filter_time_constant(env, startup.running_bias(env))
-    return {"wake_step": 1 / (1 + figures["wake_shift_pct"] / 100) - 1, "bias_tau_s": tau,
-            "restart_s": figures["restart_ns"] * 1e-9}
+    return {"wake_step": 1 / (1 + figures["wake_shift_pct"] / 100) - 1, "restart_s": figures["restart_ns"] * 1e-9}
 
 
 def main():

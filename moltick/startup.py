@@ -26,7 +26,6 @@ TAU_WINDOW = (0.8, 0.1)            # share of the kick between which the decay i
 
 # ring sensitivity to the header's bias
 SHIFT = 5e-3
-TARGET_HZ = 4.0e9
 
 
 class StartupError(RuntimeError):
@@ -179,39 +178,42 @@ def filter_time_constant(env, running):
     return decay_time_constant(data[:, 0], data[:, 1], running)
 
 
-def ring_sensitivity(env):
-    """Fractional frequency change per volt of hdr_bias, from two cold starts of the DCO near
-    4.0 GHz with the filter started 5 mV either side of its seed."""
+def ring_sensitivity(env, band, code):
+    """Fractional frequency change per volt of hdr_bias, from two cold starts of the DCO at the
+    4.0 GHz codes with the filter started 5 mV either side of its seed."""
     timer = osc.Timer()
-    _, hz = osc.settle(env, timer, tag="start_guess")
-    band = osc.guess_band(osc.PeriodGuess(*osc.START, hz), TARGET_HZ)
     found = []
     for sign in (-1, 1):
         seed = dict(spice.bias_seed(env))
         for name in ("start", "hdr_bias", "mid", "gate"):
             seed[name] += sign * SHIFT
         shifted = {**env, "bias_seeds": {None: seed}}
-        _, hz = osc.settle(shifted, timer, band, osc.FINE_UNITS // 2, tag=f"start_shift{'+' if sign > 0 else '-'}")
+        _, hz = osc.settle(shifted, timer, band, code, tag=f"start_shift{'+' if sign > 0 else '-'}")
         found.append(hz)
-    return band, sensitivity(found[0], found[1], SHIFT), 0.5 * (found[0] + found[1])
+    return sensitivity(found[0], found[1], SHIFT), 0.5 * (found[0] + found[1])
 
 
-def measure(env):
+def measure(env, point=None):
+    """Every figure of the bench at the corner in env. point is the 4.0 GHz band and fine code where
+    a caller has found them already."""
+    band, fine = point if point is not None else osc.operating_point(env, precise=False)[:2]
+    code = int(round(fine))
     running = running_bias(env)
     first, second, bias = fast_start(env)
     tau = filter_time_constant(env, running)
-    band, per_volt, hz = ring_sensitivity(env)
+    per_volt, hz = ring_sensitivity(env, band, code)
     error = bias - running
     return {"copies_ns": first * 1e9, "fast_start_ns": second * 1e9, "bias_running_mv": running * 1e3,
-            "bias_error_mv": error * 1e3, "bias_tau_us": tau * 1e6, "band": band, "ring_ghz": hz * 1e-9,
-            "sensitivity_pct_mv": per_volt * 1e-1, "start_offset_pct": per_volt * error * 100}
+            "bias_error_mv": error * 1e3, "bias_tau_us": tau * 1e6, "band": band, "fine": code,
+            "ring_ghz": hz * 1e-9, "sensitivity_pct_mv": per_volt * 1e-1,
+            "start_offset_pct": per_volt * error * 100}
 
 
-def model_start(env):
+def model_start(env, point=None):
     """The fast start's figures for the model at the corner in env: the ring's fractional frequency
-    error when the start test begins (positive = fast), the filter's time constant with which it
+    error when the fast start ends (positive = fast), the filter's time constant with which it
     decays, and the fast start's length."""
-    found = measure(env)
+    found = measure(env, point)
     return {"start_offset": found["start_offset_pct"] / 100, "bias_tau_s": found["bias_tau_us"] * 1e-6,
             "fast_start_s": found["fast_start_ns"] * 1e-9}
 

@@ -242,11 +242,9 @@ def test_operating_values_read_and_fail():
 
 def test_model_wake_turns_a_shorter_period_into_a_fast_step(monkeypatch):
     monkeypatch.setattr(standby, "measure", lambda env, report=print, point=None: {"wake_shift_pct": -0.2, "restart_ns": 8.0})
-    monkeypatch.setattr(standby.startup, "running_bias", lambda env: 0.336)
-    monkeypatch.setattr(standby.startup, "filter_time_constant", lambda env, running: 8.9e-6)
     found = standby.model_wake({})
     assert found["wake_step"] == pytest.approx(1 / 0.998 - 1)
-    assert found["wake_step"] > 0 and found["bias_tau_s"] == 8.9e-6 and found["restart_s"] == pytest.approx(8e-9)
+    assert found["wake_step"] > 0 and found["restart_s"] == pytest.approx(8e-9)
 
 
 def test_second_hold_starts_the_filter_lower(monkeypatch, tmp_path, cells):

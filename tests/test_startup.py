@@ -129,8 +129,8 @@ def test_running_bias_needs_its_line(monkeypatch, tmp_path):
 
 
 def test_model_start_gives_the_model_its_units(monkeypatch):
-    monkeypatch.setattr(startup, "measure", lambda env: {"start_offset_pct": -0.25, "bias_tau_us": 9.0,
-                                                         "fast_start_ns": 1300.0})
+    monkeypatch.setattr(startup, "measure", lambda env, point=None: {"start_offset_pct": -0.25, "bias_tau_us": 9.0,
+                                                                     "fast_start_ns": 1300.0})
     assert startup.model_start({}) == pytest.approx({"start_offset": -0.0025, "bias_tau_s": 9e-6,
                                                      "fast_start_s": 1.3e-6})
 
@@ -139,8 +139,9 @@ def test_measure_turns_a_high_filter_into_a_slow_ring(monkeypatch):
     monkeypatch.setattr(startup, "running_bias", lambda env: 0.3358)
     monkeypatch.setattr(startup, "fast_start", lambda env: (270e-9, 1300e-9, 0.3371))
     monkeypatch.setattr(startup, "filter_time_constant", lambda env, running: 9e-6)
-    monkeypatch.setattr(startup, "ring_sensitivity", lambda env: (4, -1.4, 4.0e9))
-    found = startup.measure({})
+    monkeypatch.setattr(startup, "ring_sensitivity", lambda env, band, code: (-1.4, 4.0e9))
+    found = startup.measure({}, point=(4, 64.6))
+    assert found["band"] == 4 and found["fine"] == 65
     assert found["bias_error_mv"] == pytest.approx(1.3)
     assert found["sensitivity_pct_mv"] == pytest.approx(-0.14)
     assert found["start_offset_pct"] == pytest.approx(-0.182)

@@ -106,47 +106,47 @@ settings. The reference's own noise is left out of the jitter.
      - Limit
    * - Loop bandwidth, least to most over N
      - 5.55 to 8.28 MHz
-     - 5.82 to 8.23 MHz
+     - 5.91 to 7.89 MHz
      - 7.09 to 8.49 MHz
      - 3 to 10 MHz
    * - Peaking of the closed loop, worst over N
      - 1.93 dB
-     - 2.93 dB
+     - 2.69 dB
      - 1.16 dB
      - 3 dB (own row)
    * - Largest tone of the noiseless loop, and its offset
      - -43.7 dBc, 67 MHz
-     - -39.2 dBc, 42 MHz
+     - -39.6 dBc, 42 MHz
      - -48.9 dBc, 116 MHz
      -
    * - Reference spur, every tone
      - -59.9 dBc
-     - -51.0 dBc
+     - -51.8 dBc
      - -52.9 dBc
      - -35 dBc
    * - Integrated jitter, 10 kHz to 100 MHz (estimate)
      - 1.47 ps
-     - 1.69 ps
+     - 1.75 ps
      - 1.30 ps
      - 5 ps at tt
    * - Relock after a 20 °C drift
      - 0.58 us
-     - 0.40 us
+     - 0.42 us
      - 0.66 us
      - 1 us
    * - Cold start with band search
      - 7.3 us
-     - 7.5 us
+     - 7.6 us
      - 6.9 us
      - 10 us
    * - Integral latency of the logic at N = 12 and 20, and the model's error
      - 2.03, 1.41, -0.027 cycles
-     - 1.85, 1.30, -0.017 cycles
-     - 1.94, 1.35, -0.021 cycles
+     - 2.10, 1.45, -0.017 cycles
+     - 1.94, 1.35, -0.017 cycles
      - ±0.1 cycles (own row)
    * - Longest run of equal decisions in tracking with noise
      - 62
-     - 60
+     - 58
      - 61
      - 256 (lock detector)
    * - Ring white phase noise at 1 MHz (``.noise`` and ISF)
@@ -379,8 +379,8 @@ The startup bench ramps the supply with iref_en low, raises iref_en through 10 f
 reference's fast start: a 16x copy of the output branch slews the bias filter, then the bypass
 holds the filter on the running branch alone for five of its time constants. It then compares the
 filter with its running value and turns the difference into the ring's frequency error with the
-ring's sensitivity to the bias, measured at mid-code on the band that a first run puts nearest
-4.0 GHz (band 4 at 4.00 GHz, band 0 at 4.84 GHz and band 9 at 4.05 GHz).
+ring's sensitivity to the bias, measured at the corner's 4.0 GHz codes (band 4 and fine 65, band 1
+and fine 77, band 9 and fine 80).
 
 .. list-table::
    :header-rows: 1
@@ -402,7 +402,7 @@ ring's sensitivity to the bias, measured at mid-code on the band that a first ru
      -
    * - Ring frequency error that follows
      - -0.33%
-     - +0.42%
+     - +0.45%
      - -0.25%
      -
    * - Time constant of the bias filter

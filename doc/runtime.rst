@@ -132,9 +132,13 @@ digit. Each bench's time-out is at least twice its longest wall time there:
      - ss_hot
      - 10 min
 
-A third clean-clone run, of 4221678 (the code of this release, after the jitter breakdown left
-out the detector's zero-level entry), took 4,524 s of CPU and 13.7 minutes with six benches at once,
-every row's figure the same as in the second run and the longest wall time 656 s (loop, ff_cold).
+A third clean-clone run, of 4221678 (after the jitter breakdown left out the detector's zero-level
+entry), took 4,524 s of CPU and 13.7 minutes with six benches at once, every row's figure the same
+as in the second run and the longest wall time 656 s (loop, ff_cold). A fourth, of 631f4e1 (the
+code of this release, whose startup bench measures the ring's bias sensitivity at the corner's
+4.0 GHz codes instead of at a guessed band), took 5,038 s and 14.9 minutes, with the longest wall
+time 724 s (loop, ff_cold). Of the rows only the model's at ss_hot and ff_cold moved, because their
+start error did.
 
 On a machine 2.6 times slower the loop bench at ff_cold would take about 32 minutes and the model
 bench about 17, still inside their time-outs.

@@ -55,15 +55,15 @@ figures. Rows not met, and parts not built, are listed in `signoff/pending`.
 | Fast start, both phases | 1.33 us | 0.92 us | 1.55 us | 2 us (own row) | startup | schematic |
 | Standby power of the analog blocks | 9.2 uW | 14.5 uW | 12.8 uW | 50 uW at tt (stretch) | standby | schematic |
 | Ring after wake against its held period | -0.065% | -0.019% | -0.042% | 0.1% (own row) | standby | schematic |
-| Loop bandwidth, least and most over N | 5.55 to 8.28 MHz | 5.82 to 8.23 MHz | 7.09 to 8.49 MHz | 3 to 10 MHz | model | model |
-| Peaking of the closed loop, worst over N | 1.93 dB | 2.93 dB | 1.16 dB | 3 dB (own row) | model | model |
-| Largest tone of the noiseless loop, any offset | -43.7 dBc | -39.2 dBc | -48.9 dBc | | model | model |
-| Reference spur, every tone, worst over N | -59.9 dBc | -51.0 dBc | -52.9 dBc | at most -35 | model | model |
-| Integral latency, model against logic, worst over N | -0.027 | -0.017 | -0.021 | ±0.1 cycles (own row) | model | model and Verilator |
+| Loop bandwidth, least and most over N | 5.55 to 8.28 MHz | 5.91 to 7.89 MHz | 7.09 to 8.49 MHz | 3 to 10 MHz | model | model |
+| Peaking of the closed loop, worst over N | 1.93 dB | 2.69 dB | 1.16 dB | 3 dB (own row) | model | model |
+| Largest tone of the noiseless loop, any offset | -43.7 dBc | -39.6 dBc | -48.9 dBc | | model | model |
+| Reference spur, every tone, worst over N | -59.9 dBc | -51.8 dBc | -52.9 dBc | at most -35 | model | model |
+| Integral latency, model against logic, worst over N | -0.027 | -0.017 | -0.017 | ±0.1 cycles (own row) | model | model and Verilator |
 | Ring white phase noise at 1 MHz | -91.1 dBc/Hz | -91.4 dBc/Hz | -90.0 dBc/Hz | | model | schematic (.noise and ISF) |
-| Jitter 10 kHz to 100 MHz, worst over N | 1.47 ps | 1.69 ps | 1.30 ps | 5 ps at tt | model | model, estimate |
-| Relock after a 20 °C drift, worst over N | 0.58 us | 0.40 us | 0.66 us | 1 us | model | model |
-| Cold start with band search, worst over N | 7.3 us | 7.5 us | 6.9 us | 10 us | model | model |
+| Jitter 10 kHz to 100 MHz, worst over N | 1.47 ps | 1.75 ps | 1.30 ps | 5 ps at tt | model | model, estimate |
+| Relock after a 20 °C drift, worst over N | 0.58 us | 0.42 us | 0.66 us | 1 us | model | model |
+| Cold start with band search, worst over N | 7.3 us | 7.6 us | 6.9 us | 10 us | model | model |
 | Logic bench cases, failed of run | 0 of 26 | | | 0 failed, at least 6 run | logic | Verilator around the model |
 | Unknown outputs after reset | 0 | | | 0 | logic | Icarus |
 

@@ -12,14 +12,26 @@ REFERENCE_PERIOD = 4e-9
 REFERENCE_RISE = 20e-12
 REFERENCE_OHMS = 200
 STEP = 5e-12                       # 50 points a ring cycle while the ring runs
+# The held and the woken period come from runs at one step, so the step's own bias on the ring's
+# frequency cancels in the wake shift. At ff_cold 7.5 ps stopped on 'timestep too small' at hdr_hold
+# 1.7 ns into the hold run, so that corner, and any corner not listed, runs at 5 ps.
+STEP_BY_CORNER = {"tt": 7.5e-12, "ss_hot": 7.5e-12}
 COUNTER_RELEASE = 0.3e-9
 
 # hold run
 HELD_START = 4.5e-9                # the header bias moves the ring by 0.08% until about 5 ns
 STANDBY_AT = 6.5e-9
 ENTRY_STOP = 8e-9
-HOLD_RUNS = 4
+HOLD_RUNS = 3
 HOLD_TOLERANCE = 50e-6
+
+# landing probes
+# A start from uic lands the filter within 1 ns, and the filter's mean from 1 to 2 ns was within
+# 2 uV of its mean over the held window. It moves by about 0.9 of a change in its start, so two
+# short probes give the slope for the first full hold run.
+PROBES = 2
+PROBE_FROM = 1e-9
+PROBE_STOP = 2e-9
 
 # decay in standby
 # A long standby leaves the bias filter wherever the leakage in standby drives it, over the filter's
@@ -31,7 +43,7 @@ HOLD_TOLERANCE = 50e-6
 DECAY_FIRST = 40e-6
 DECAY_STAGES = 3
 DECAY_GROWTH = 2
-DECAY_POINTS = 2000                # largest step a 2000th of the stage
+DECAY_POINTS = 500                 # largest step a 500th of the stage
 DECAY_WINDOW = 1 / 8               # the last windows of this share of the stage judge it
 SETTLED_SHARE = 0.03
 BIAS_LEFT = 20e-6
@@ -49,13 +61,18 @@ POWER_STEP = 50e-12
 WAKE_AT = 0.5e-9
 HOLD_RELEASE = 2 * REFERENCE_PERIOD
 SETTLE_AFTER_RELEASE = 1.5e-9
-WAKE_STOP = WAKE_AT + HOLD_RELEASE + 6e-9
+WAKE_STOP = WAKE_AT + HOLD_RELEASE + 4.5e-9
 RESTART_TOLERANCE = 1e-3
 INSIDE_AT_END = 8                  # periods within the tolerance at the end of the record
 
 
 class StandbyError(RuntimeError):
     """A record that cannot give the figure it was run for."""
+
+
+def ring_step(env):
+    """Largest time step of the runs in which the ring runs, by corner."""
+    return STEP_BY_CORNER.get(env.get("corner"), STEP)
 
 
 # Measurement
@@ -150,6 +167,25 @@ def bias_left(means):
     return float(second * ratio / (1 - ratio))
 
 
+def next_landing(tried):
+    """The next correction of the filter's start from the (landing, offset) pairs tried so far: the
+    last offset added after one try, the secant through the last two after more."""
+    if not tried:
+        raise StandbyError("no landing tried yet")
+    landing, offset = tried[-1]
+    if not np.isfinite(landing) or not np.isfinite(offset):
+        raise StandbyError(f"landing {landing} and offset {offset} must be finite")
+    if len(tried) == 1:
+        return float(landing + offset)
+    earlier_landing, earlier_offset = tried[-2]
+    if landing == earlier_landing:
+        return float(landing + offset)
+    slope = (earlier_offset - offset) / (landing - earlier_landing)
+    if not slope > 0:
+        return float(landing + offset)
+    return float(landing + offset / slope)
+
+
 def window_means(time_axis, values, stop, window, count):
     """Means of values over the last count windows of the given length before stop, oldest first."""
     time_axis, values = np.asarray(time_axis, dtype=float), np.asarray(values, dtype=float)
@@ -238,19 +274,38 @@ RUNNING = {"hdr_off": [(0, 0)], "hdr_hold": [(0, 0)], "div_rst_n": [(0, 1)]}
 STANDBY = {"hdr_off": [(0, 1)], "hdr_hold": [(0, 1)], "div_rst_n": [(0, 0)], "cnt_rst_n": [(0, 0)]}
 
 
-def hold_run(env, band, code, landing=0.0, attempt=0):
-    """The ring at rest with its codes held, then standby. Returns the held period, the filter's
-    mean while held and the state after the standby entry. landing lowers the filter's start by
-    what a first run showed a start from uic leaving on it."""
-    tag = f"hold{attempt}"
+def hold_deck(env, band, code, landing, tag, stop, record_from, saved):
+    """The ring from a kick with its codes held, the filter started lower by landing, and standby
+    entered at STANDBY_AT."""
     seed = dict(spice.bias_seed(env))
     seed["start"] -= landing
     env = {**env, "bias_seeds": {None: seed}}
     controls = {"hdr_off": [(0, 0), (STANDBY_AT, 1)], "hdr_hold": [(0, 0), (STANDBY_AT, 1)],
                 "div_rst_n": [(0, 1), (STANDBY_AT, 0)],
                 "cnt_rst_n": [(0, 0), (COUNTER_RELEASE, 1), (STANDBY_AT, 0)]}
-    analysis = f"tran {STEP:.3e} {ENTRY_STOP:.6e} {HELD_START:.6e} {STEP:.3e} uic"
-    text = deck(env, band, code, tag, controls, reference_line(env["vdd"], 1e-9), None, analysis, ["all"])
+    step = ring_step(env)
+    analysis = f"tran {step:.3e} {stop:.6e} {record_from:.6e} {step:.3e} uic"
+    return deck(env, band, code, tag, controls, reference_line(env["vdd"], 1e-9), None, analysis, saved)
+
+
+def probe_run(env, band, code, landing=0.0, attempt=0):
+    """The filter's mean over a short start of the hold run, which shows where the start lands it."""
+    tag = f"probe{attempt}"
+    saved = ["v(xtop.hdr_bias)"]
+    spice.run(hold_deck(env, band, code, landing, tag, PROBE_STOP, PROBE_FROM, saved), env["folder"], tag)
+    _, data = spice.read_wrdata(env["folder"] / f"{tag}.txt", len(saved), PROBE_STOP)
+    inside = data[:, 0] >= PROBE_FROM
+    if np.count_nonzero(inside) < 10 or not np.all(np.isfinite(data[inside, 1])):
+        raise StandbyError(f"the probe {tag} kept too few finite samples of the filter")
+    return float(np.mean(data[inside, 1]))
+
+
+def hold_run(env, band, code, landing=0.0, attempt=0):
+    """The ring at rest with its codes held, then standby. Returns the held period, the filter's
+    mean while held and the state after the standby entry. landing lowers the filter's start by
+    what the probes showed a start from uic leaving on it."""
+    tag = f"hold{attempt}"
+    text = hold_deck(env, band, code, landing, tag, ENTRY_STOP, HELD_START, ["all"])
     spice.run(text, env["folder"], tag)
     names, data = spice.read_wrdata(env["folder"] / f"{tag}.txt", None, ENTRY_STOP)
     edges = crossings(data[:, 0], column(names, data, "xtop.r1"), env["vdd"] / 2)
@@ -329,7 +384,8 @@ def wake_run(env, band, code, state):
     tag = "wake"
     controls = {"hdr_off": [(0, 1), (WAKE_AT, 0)], "hdr_hold": [(0, 1), (WAKE_AT + HOLD_RELEASE, 0)],
                 "div_rst_n": [(0, 0), (WAKE_AT, 1)], "cnt_rst_n": [(0, 0)]}
-    analysis = f"tran {STEP:.3e} {WAKE_STOP:.6e} 0 {STEP:.3e}"
+    step = ring_step(env)
+    analysis = f"tran {step:.3e} {WAKE_STOP:.6e} 0 {step:.3e}"
     saved = ["v(xtop.r1)", "v(xtop.hdr_bias)"]
     text = deck(env, band, code, tag, controls, reference_line(env["vdd"], 1e-9), state, analysis, saved)
     spice.run(text, env["folder"], tag)
@@ -360,17 +416,23 @@ def measure(env, report=print, point=None):
 
     # The filter's running value is that of an operating point with the ring's nodes held, as in
     # every bench. A start from uic leaves the filter 0.3 to 0.9 mV above it in the whole deck, more
-    # than the bias seed's own correction, so the hold runs again, started lower by what is left,
-    # until the held filter is within 50 uV of its running value.
+    # than the bias seed's own correction, so two short probes find how far to start it lower, and
+    # the hold runs, corrected again by what is left, until the held filter is within 50 uV of its
+    # running value.
     running, standing_op = long_standby_bias(env)
     found("bias_standby_op_mv", (standing_op - running) * 1e3)
     before = loop.cpu_now()
-    landing = 0.0
+    tried, landing = [], 0.0
+    for attempt in range(PROBES):
+        tried.append((landing, probe_run(env, band, code, landing, attempt) - running))
+        print(f"probe {attempt}: filter {tried[-1][1] * 1e6:+.1f} uV from its running value", file=sys.stderr)
+        landing = next_landing(tried)
     for attempt in range(HOLD_RUNS):
         held, bias, state = hold_run(env, band, code, landing, attempt)
         if abs(bias - running) <= HOLD_TOLERANCE:
             break
-        landing += bias - running
+        tried.append((landing, bias - running))
+        landing = next_landing(tried)
     else:
         raise StandbyError(f"the held filter stays {(bias - running) * 1e3:+.3f} mV from its running value")
     spent_cpu["hold"] = loop.cpu_now() - before

@@ -11,11 +11,12 @@ ENABLE_AT = 200e-9                 # iref_en rises after the ramp, as the logic 
 ENABLE_EDGE = 15e-12
 ENABLE_LOAD = "10f"                # the logic's wire on en
 DRIVER_OHMS = 1000
-START_STOP = 2.5e-6                # after en; both phases ended within 1.55 us at every corner and at ss, -40 C
-# At the end of the first phase a 1 ns or even a 0.1 ns largest step stopped on 'timestep too small'
-# (at iref_en, then at whichever node was next) with trapezoidal and with Gear steps alike; 50 ps ran
-# through.
-START_STEP = 50e-12
+START_STOP = 1.75e-6               # after en; both phases ended within 1.55 us at every corner and at ss, -40 C
+LONGEST_STOP = 2.05e-6             # a start that runs past the first record is timed up to the 2 us row
+# At the end of either phase a 0.1 ns or 0.2 ns largest step stopped on 'timestep too small' at
+# iref_en, with trapezoidal and with Gear steps alike and with 20 or 40 fF on en. 50 ps and 75 ps ran
+# through at every corner and gave the same phase ends within 0.03 ns.
+START_STEP = 75e-12
 AFTER_END = 20e-9                  # the bypass's own charge has landed by then
 
 # time constant of the filter
@@ -25,11 +26,20 @@ TAU_STEP = 50e-9
 TAU_WINDOW = (0.8, 0.1)            # share of the kick between which the decay is fitted
 
 # ring sensitivity to the header's bias
+# Both runs settle from a cold start alike, so the settling that a single frequency has to wait for
+# cancels in their difference.
 SHIFT = 5e-3
+SHIFT_SETTLE = 1.5e-9
+SHIFT_MEASURE = 1.5e-9
+SHIFT_STEP = 5e-12
 
 
 class StartupError(RuntimeError):
     """A record that cannot give the figure it was run for."""
+
+
+class StillStarting(StartupError):
+    """A start record that ends before the fast start's second phase and the bias after it."""
 
 
 # Measurement
@@ -110,9 +120,9 @@ vr3 r3 0 0
 """
 
 
-def start_deck(env, tag="start"):
+def start_deck(env, after_enable=START_STOP, tag="start"):
     vdd = env["vdd"]
-    stop = ENABLE_AT + START_STOP
+    stop = ENABLE_AT + after_enable
     saved = "v(hdr_bias) v(hdr_ref) v(iref_en) v(xiref.fast) v(xiref.bypass)"
     text = head(env, "moltick start-up, supply ramp and fast start")
     text += f"""
@@ -150,12 +160,10 @@ def running_bias(env):
     return found["hdr_bias"]
 
 
-def fast_start(env):
-    """Times of both phases' ends from en's rise, and hdr_bias after the second."""
-    spice.run(start_deck(env), env["folder"], "start")
-    names, data = spice.read_wrdata(env["folder"] / "start.txt", None, ENABLE_AT + START_STOP)
+def phase_ends(names, data, vdd):
+    """Times of en's rise and of both phases' ends, and hdr_bias after the second, from a start record."""
     time_axis = data[:, 0]
-    level = env["vdd"] / 2
+    level = vdd / 2
 
     def column(name):
         if name not in names:
@@ -164,11 +172,31 @@ def fast_start(env):
 
     enabled = crossing_after(time_axis, column("v(iref_en)"), level, RAMP, True)
     first = crossing_after(time_axis, column("v(xiref.fast)"), level, enabled, False)
-    second = crossing_after(time_axis, column("v(xiref.bypass)"), level, enabled, False)
+    try:
+        second = crossing_after(time_axis, column("v(xiref.bypass)"), level, enabled, False)
+    except StartupError as error:
+        raise StillStarting(str(error)) from None
     if not enabled < first < second:
         raise StartupError(f"phases out of order: en {enabled * 1e9:.1f}, copies off {first * 1e9:.1f}, "
                            f"bypass off {second * 1e9:.1f} ns")
-    bias = value_at(time_axis, column("v(hdr_bias)"), second + AFTER_END)
+    if second + AFTER_END > time_axis[-1]:
+        raise StillStarting(f"the record ends {(time_axis[-1] - second) * 1e9:.1f} ns after the bypass opens")
+    return enabled, first, second, value_at(time_axis, column("v(hdr_bias)"), second + AFTER_END)
+
+
+def fast_start(env):
+    """Times of both phases' ends from en's rise, and hdr_bias after the second. A start still running
+    at the end of the first record is run again up to the longest stop."""
+    for after_enable in (START_STOP, LONGEST_STOP):
+        spice.run(start_deck(env, after_enable), env["folder"], "start")
+        names, data = spice.read_wrdata(env["folder"] / "start.txt", None, ENABLE_AT + after_enable)
+        try:
+            enabled, first, second, bias = phase_ends(names, data, env["vdd"])
+            break
+        except StillStarting as error:
+            if after_enable == LONGEST_STOP:
+                raise
+            print(f"startup: {error}; running again to {LONGEST_STOP * 1e6:.2f} us", file=sys.stderr)
     return first - enabled, second - enabled, bias
 
 
@@ -178,18 +206,25 @@ def filter_time_constant(env, running):
     return decay_time_constant(data[:, 0], data[:, 1], running)
 
 
+def shifted_frequency(env, band, code, sign):
+    """Frequency of the DCO at the given codes from a cold start with the filter started 5 mV to one
+    side of its seed."""
+    seed = dict(spice.bias_seed(env))
+    for name in ("start", "hdr_bias", "mid", "gate"):
+        seed[name] += sign * SHIFT
+    shifted = {**env, "bias_seeds": {None: seed}}
+    tag = f"start_shift{'+' if sign > 0 else '-'}"
+    deck, times = osc.dco_deck(shifted, [osc.Segment(band, code, SHIFT_SETTLE, SHIFT_MEASURE)], tag, {}, SHIFT_STEP)
+    spice.run(deck, env["folder"], tag)
+    _, begin, end = times[0]
+    _, data = spice.read_wrdata(env["folder"] / f"{tag}.txt", 1, end)
+    return osc.frequency(data[:, 0], data[:, 1], env["vdd"] / 2, begin, end)
+
+
 def ring_sensitivity(env, band, code):
     """Fractional frequency change per volt of hdr_bias, from two cold starts of the DCO at the
     4.0 GHz codes with the filter started 5 mV either side of its seed."""
-    timer = osc.Timer()
-    found = []
-    for sign in (-1, 1):
-        seed = dict(spice.bias_seed(env))
-        for name in ("start", "hdr_bias", "mid", "gate"):
-            seed[name] += sign * SHIFT
-        shifted = {**env, "bias_seeds": {None: seed}}
-        _, hz = osc.settle(shifted, timer, band, code, tag=f"start_shift{'+' if sign > 0 else '-'}")
-        found.append(hz)
+    found = [shifted_frequency(env, band, code, sign) for sign in (-1, 1)]
     return sensitivity(found[0], found[1], SHIFT), 0.5 * (found[0] + found[1])
 
 

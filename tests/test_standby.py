@@ -261,3 +261,62 @@ def test_second_hold_starts_the_filter_lower(monkeypatch, tmp_path, cells):
     held, bias, _ = standby.hold_run(env, 4, 64, 0.0005)
     assert held == pytest.approx(HELD, rel=1e-3) and bias == pytest.approx(0.3365)
     assert ".ic v(xtop.hdr_bias)=0.329500\n" in decks[0] and seeds[None]["start"] == 0.330
+
+
+# Landing of the filter
+
+def test_next_landing_adds_the_first_offset():
+    assert standby.next_landing([(0.0, 500e-6)]) == pytest.approx(500e-6)
+    assert standby.next_landing([(0.0, -300e-6)]) == pytest.approx(-300e-6)
+
+
+@pytest.mark.parametrize("slope", [0.9, 1.1])
+def test_next_landing_lands_a_linear_filter_exactly(slope):
+    offset = lambda landing: 940e-6 - slope * landing
+    tried = [(0.0, offset(0.0))]
+    tried.append((standby.next_landing(tried), offset(tried[-1][0] + tried[-1][1])))
+    assert offset(standby.next_landing(tried)) == pytest.approx(0.0, abs=1e-9)
+    assert offset(standby.next_landing(tried[::-1])) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_next_landing_falls_back_where_the_slope_is_unusable():
+    assert standby.next_landing([(0.0, 500e-6), (500e-6, 600e-6)]) == pytest.approx(1100e-6)
+    assert standby.next_landing([(500e-6, 40e-6), (500e-6, 40e-6)]) == pytest.approx(540e-6)
+    with pytest.raises(standby.StandbyError):
+        standby.next_landing([])
+    with pytest.raises(standby.StandbyError):
+        standby.next_landing([(0.0, float("nan"))])
+
+
+def fake_probe(monkeypatch, tmp_path, cells, time, bias):
+    decks = []
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name: decks.append(deck) or "")
+    monkeypatch.setattr(spice, "read_wrdata", lambda path, columns, stop=None: (
+        ["time", "v(xtop.hdr_bias)"], np.column_stack([time, bias])))
+    monkeypatch.setattr(standby.netlist, "reduced_cells", lambda env, keys, tag: (cells, None))
+    seeds = {None: {"iref": {"a": 0.424}, "hdr_ref": 0.337, "hdr_bias": 0.336, "mid": 0.336, "gate": 0.336,
+                    "start": 0.330}}
+    return decks, {"header": "h", "netlist": cells, "vdd": VDD, "folder": tmp_path, "bias_seeds": seeds,
+                   "corner": "tt"}
+
+
+def test_probe_reads_the_filter_over_its_window(monkeypatch, tmp_path, cells):
+    time = np.arange(standby.PROBE_FROM, standby.PROBE_STOP, 7.5e-12)
+    decks, env = fake_probe(monkeypatch, tmp_path, cells, time, 0.3310 + 50e-6 * np.sin(2 * math.pi * time / HELD))
+    assert standby.probe_run(env, 4, 64, 0.0004) == pytest.approx(0.3310, abs=5e-6)
+    assert ".ic v(xtop.hdr_bias)=0.329600\n" in decks[0]
+    assert f"tran 7.500e-12 {standby.PROBE_STOP:.6e} {standby.PROBE_FROM:.6e} 7.500e-12 uic" in decks[0]
+
+
+def test_probe_refuses_a_short_record(monkeypatch, tmp_path, cells):
+    time = np.linspace(standby.PROBE_FROM, standby.PROBE_STOP, 5)
+    _, env = fake_probe(monkeypatch, tmp_path, cells, time, np.full_like(time, 0.331))
+    with pytest.raises(standby.StandbyError):
+        standby.probe_run(env, 4, 64)
+
+
+def test_ring_step_by_corner():
+    assert standby.ring_step({"corner": "tt"}) == pytest.approx(7.5e-12)
+    assert standby.ring_step({"corner": "ff_cold"}) == pytest.approx(5e-12)
+    assert standby.ring_step({"corner": "ss_cold"}) == pytest.approx(5e-12)
+    assert standby.ring_step({}) == pytest.approx(5e-12)

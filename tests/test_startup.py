@@ -56,10 +56,10 @@ def test_sensitivity_has_its_sign_and_size():
         startup.sensitivity(0, 4e9, 5e-3)
 
 
-def start_record(copies_off, bypass_off, bias_after):
+def start_record(copies_off, bypass_off, bias_after, after_enable=None):
     """A start record with en rising at ENABLE_AT, the copies and the bypass turning off at the
     given times after it, and the filter at bias_after once the bypass is off."""
-    stop = startup.ENABLE_AT + startup.START_STOP
+    stop = startup.ENABLE_AT + (after_enable or startup.START_STOP)
     time = np.linspace(0, stop, 20001)
     enabled = startup.ENABLE_AT
     step = lambda at, rising: np.where(time > at, VDD, 0.0) if rising else np.where(time > at, 0.0, VDD)
@@ -71,9 +71,11 @@ def start_record(copies_off, bypass_off, bias_after):
 
 
 def fake_start(monkeypatch, names, data):
+    """Runs that record nothing and a reader that hands back the record up to the run's stop."""
     decks = []
     monkeypatch.setattr(spice, "run", lambda deck, folder, name: decks.append(deck) or "")
-    monkeypatch.setattr(spice, "read_wrdata", lambda path, columns, stop=None: (names, data))
+    monkeypatch.setattr(spice, "read_wrdata", lambda path, columns, stop=None: (
+        names, data[data[:, 0] <= stop * (1 + 1e-9)]))
     return decks
 
 
@@ -82,6 +84,24 @@ def test_fast_start_times_both_phases(monkeypatch, tmp_path, cells):
     env = {"header": "h.spice", "netlist": cells, "vdd": VDD, "folder": tmp_path}
     first, second, bias = startup.fast_start(env)
     assert first == pytest.approx(270e-9, abs=0.5e-9) and second == pytest.approx(1300e-9, abs=0.5e-9)
+    assert bias == pytest.approx(0.3375)
+
+
+def test_fast_start_runs_once_when_the_start_ends_in_the_record(monkeypatch, tmp_path, cells):
+    decks = fake_start(monkeypatch, *start_record(316e-9, 1547e-9, 0.3531, startup.LONGEST_STOP))
+    env = {"header": "h.spice", "netlist": cells, "vdd": VDD, "folder": tmp_path}
+    first, second, bias = startup.fast_start(env)
+    assert len(decks) == 1 and second == pytest.approx(1547e-9, abs=0.5e-9) and bias == pytest.approx(0.3531)
+    assert f"tran 7.500e-11 {startup.ENABLE_AT + startup.START_STOP:.6e} " in decks[0]
+
+
+@pytest.mark.parametrize("bypass_off", [1.9e-6, startup.START_STOP - 10e-9])
+def test_fast_start_runs_again_for_a_late_end(monkeypatch, tmp_path, cells, bypass_off):
+    decks = fake_start(monkeypatch, *start_record(400e-9, bypass_off, 0.3375, startup.LONGEST_STOP))
+    env = {"header": "h.spice", "netlist": cells, "vdd": VDD, "folder": tmp_path}
+    first, second, bias = startup.fast_start(env)
+    assert len(decks) == 2 and f" {startup.ENABLE_AT + startup.LONGEST_STOP:.6e} " in decks[1]
+    assert first == pytest.approx(400e-9, abs=0.5e-9) and second == pytest.approx(bypass_off, abs=0.5e-9)
     assert bias == pytest.approx(0.3375)
 
 
@@ -99,8 +119,15 @@ def test_fast_start_refuses_a_record_without_the_bypass(monkeypatch, tmp_path, c
 
 
 def test_fast_start_refuses_a_bypass_that_never_opens(monkeypatch, tmp_path, cells):
-    fake_start(monkeypatch, *start_record(270e-9, 3e-6, 0.3375))
-    with pytest.raises(startup.StartupError):
+    decks = fake_start(monkeypatch, *start_record(270e-9, 3e-6, 0.3375, startup.LONGEST_STOP))
+    with pytest.raises(startup.StartupError, match="no falling crossing"):
+        startup.fast_start({"header": "h", "netlist": cells, "vdd": VDD, "folder": tmp_path})
+    assert len(decks) == 2
+
+
+def test_fast_start_refuses_a_bias_past_the_longest_record(monkeypatch, tmp_path, cells):
+    fake_start(monkeypatch, *start_record(270e-9, startup.LONGEST_STOP - 5e-9, 0.3375, startup.LONGEST_STOP))
+    with pytest.raises(startup.StartupError, match="after the bypass opens"):
         startup.fast_start({"header": "h", "netlist": cells, "vdd": VDD, "folder": tmp_path})
 
 
@@ -111,6 +138,46 @@ def test_start_deck_ramps_the_supply_and_loads_en():
     assert "xring r1 r2 r3 hdr_bias hdr_ref hdr_off hdr_hold supply 0 ring" in deck
     assert "r_hdr_off 0 hdr_off" in deck and "r_hdr_hold 0 hdr_hold" in deck
     assert "asap7" not in deck and ".pm" not in deck
+
+
+def test_start_runs_cover_the_row():
+    assert startup.START_STOP - startup.AFTER_END > 1.55e-6
+    assert startup.LONGEST_STOP - startup.AFTER_END >= 2.0e-6
+
+
+def fake_shift(monkeypatch, tmp_path, hz_per_volt):
+    """DCO runs whose ring runs at 4 GHz plus hz_per_volt times the filter's shift from its seed."""
+    seed = {"iref": {"a": 0.424}, "hdr_ref": 0.337, "hdr_bias": 0.336, "mid": 0.336, "gate": 0.336, "start": 0.330}
+    monkeypatch.setattr(spice, "bias_seed", lambda env: seed)
+    runs = []
+
+    def deck(env, segments, tag, start, step):
+        runs.append((tag, env["bias_seeds"][None]["start"] - seed["start"], segments[0], step))
+        return tag, [(0.0, segments[0].settle, segments[0].settle + segments[0].measure)]
+
+    def record(path, columns, stop=None):
+        hz = 4e9 + hz_per_volt * runs[-1][1]
+        time = np.arange(0, stop, 1e-12)
+        return ["time", "v(r1)"], np.column_stack([time, VDD / 2 * (1 + np.sin(2 * np.pi * hz * time + 0.3))])
+
+    monkeypatch.setattr(startup.osc, "dco_deck", deck)
+    monkeypatch.setattr(spice, "run", lambda text, folder, name: "")
+    monkeypatch.setattr(spice, "read_wrdata", record)
+    return {"header": "h", "netlist": "n", "vdd": VDD, "folder": tmp_path}, seed, runs
+
+
+def test_ring_sensitivity_from_runs_either_side(monkeypatch, tmp_path):
+    env, seed, runs = fake_shift(monkeypatch, tmp_path, -4e9 * 2.5)
+    per_volt, hz = startup.ring_sensitivity(env, 4, 65)
+    assert per_volt == pytest.approx(-2.5, rel=2e-3) and hz == pytest.approx(4e9, rel=1e-4)
+    assert [run[1] for run in runs] == pytest.approx([-startup.SHIFT, startup.SHIFT])
+    assert [run[0] for run in runs] == ["start_shift-", "start_shift+"] and seed["start"] == 0.330
+    assert runs[0][2].band == 4 and runs[0][2].code == 65 and runs[0][3] == startup.SHIFT_STEP
+
+
+def test_ring_sensitivity_has_the_sign_of_the_ring(monkeypatch, tmp_path):
+    env, _, _ = fake_shift(monkeypatch, tmp_path, 4e9 * 1.0)
+    assert startup.ring_sensitivity(env, 4, 65)[0] == pytest.approx(1.0, rel=2e-3)
 
 
 def test_running_deck_kicks_the_filter_only_for_the_decay():

@@ -14,8 +14,8 @@ REFERENCE_OHMS = 200
 STEP = 5e-12                       # 50 points a ring cycle while the ring runs
 # The held and the woken period come from runs at one step, so the step's own bias on the ring's
 # frequency cancels in the wake shift. At ff_cold 7.5 ps stopped on 'timestep too small' at hdr_hold
-# 1.7 ns into the hold run, so that corner, and any corner not listed, runs at 5 ps.
-STEP_BY_CORNER = {"tt": 7.5e-12, "ss_hot": 7.5e-12}
+# 1.7 ns into the hold run, so that corner runs at 6 ps, and any corner not listed at 5 ps.
+STEP_BY_CORNER = {"tt": 7.5e-12, "ss_hot": 7.5e-12, "ff_cold": 6e-12}
 COUNTER_RELEASE = 0.3e-9
 
 # hold run
@@ -26,12 +26,12 @@ HOLD_RUNS = 3
 HOLD_TOLERANCE = 50e-6
 
 # landing probes
-# A start from uic lands the filter within 1 ns, and the filter's mean from 1 to 2 ns was within
+# A start from uic lands the filter within 1 ns, and the filter's mean from 1 to 1.5 ns was within
 # 2 uV of its mean over the held window. It moves by about 0.9 of a change in its start, so two
 # short probes give the slope for the first full hold run.
 PROBES = 2
 PROBE_FROM = 1e-9
-PROBE_STOP = 2e-9
+PROBE_STOP = 1.5e-9
 
 # decay in standby
 # A long standby leaves the bias filter wherever the leakage in standby drives it, over the filter's
@@ -43,7 +43,7 @@ PROBE_STOP = 2e-9
 DECAY_FIRST = 40e-6
 DECAY_STAGES = 3
 DECAY_GROWTH = 2
-DECAY_POINTS = 500                 # largest step a 500th of the stage
+DECAY_POINTS = 250                 # largest step a 250th of the stage
 DECAY_WINDOW = 1 / 8               # the last windows of this share of the stage judge it
 SETTLED_SHARE = 0.03
 BIAS_LEFT = 20e-6
@@ -61,7 +61,7 @@ POWER_STEP = 50e-12
 WAKE_AT = 0.5e-9
 HOLD_RELEASE = 2 * REFERENCE_PERIOD
 SETTLE_AFTER_RELEASE = 1.5e-9
-WAKE_STOP = WAKE_AT + HOLD_RELEASE + 4.5e-9
+WAKE_STOP = WAKE_AT + HOLD_RELEASE + 4e-9
 RESTART_TOLERANCE = 1e-3
 INSIDE_AT_END = 8                  # periods within the tolerance at the end of the record
 

@@ -11,7 +11,7 @@ ENABLE_AT = 200e-9                 # iref_en rises after the ramp, as the logic 
 ENABLE_EDGE = 15e-12
 ENABLE_LOAD = "10f"                # the logic's wire on en
 DRIVER_OHMS = 1000
-START_STOP = 1.75e-6               # after en; both phases ended within 1.55 us at every corner and at ss, -40 C
+START_STOP = 1.6e-6                # after en; both phases ended within 1.55 us at every corner and at ss, -40 C
 LONGEST_STOP = 2.05e-6             # a start that runs past the first record is timed up to the 2 us row
 # At the end of either phase a 0.1 ns or 0.2 ns largest step stopped on 'timestep too small' at
 # iref_en, with trapezoidal and with Gear steps alike and with 20 or 40 fF on en. 50 ps and 75 ps ran

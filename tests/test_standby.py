@@ -301,7 +301,7 @@ def fake_probe(monkeypatch, tmp_path, cells, time, bias):
 
 
 def test_probe_reads_the_filter_over_its_window(monkeypatch, tmp_path, cells):
-    time = np.arange(standby.PROBE_FROM, standby.PROBE_STOP, 7.5e-12)
+    time = np.arange(standby.PROBE_FROM, standby.PROBE_STOP + 1e-13, 7.5e-12)
     decks, env = fake_probe(monkeypatch, tmp_path, cells, time, 0.3310 + 50e-6 * np.sin(2 * math.pi * time / HELD))
     assert standby.probe_run(env, 4, 64, 0.0004) == pytest.approx(0.3310, abs=5e-6)
     assert ".ic v(xtop.hdr_bias)=0.329600\n" in decks[0]
@@ -317,6 +317,6 @@ def test_probe_refuses_a_short_record(monkeypatch, tmp_path, cells):
 
 def test_ring_step_by_corner():
     assert standby.ring_step({"corner": "tt"}) == pytest.approx(7.5e-12)
-    assert standby.ring_step({"corner": "ff_cold"}) == pytest.approx(5e-12)
+    assert standby.ring_step({"corner": "ff_cold"}) == pytest.approx(6e-12)
     assert standby.ring_step({"corner": "ss_cold"}) == pytest.approx(5e-12)
     assert standby.ring_step({}) == pytest.approx(5e-12)

@@ -1,6 +1,7 @@
 """Start-up bench: the current reference's fast start from a supply ramp, and where it leaves the ring."""
 
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -11,13 +12,27 @@ ENABLE_AT = 200e-9                 # iref_en rises after the ramp, as the logic 
 ENABLE_EDGE = 15e-12
 ENABLE_LOAD = "10f"                # the logic's wire on en
 DRIVER_OHMS = 1000
+AFTER_END = 20e-9                  # the bypass's own charge has landed by then
+
+# pieces of the start run
+# At the end of either phase a 0.1 ns or 0.2 ns largest step stopped on 'timestep too small' at
+# iref_en, with trapezoidal and with Gear steps alike and with 20 or 40 fF on en, and whether 50 ps
+# or 75 ps ran through changed from corner to corner. Between the ends nothing switches, so the run
+# is cut into pieces: 0.5 ns steps until a timer is 0.1 vdd above its inverter, then fine steps
+# until its switch has fallen. A piece starts from the node voltages at the end of the one before,
+# through an operating point with them held.
+COARSE_STEP = 0.5e-9
+FINE_STEPS = (75e-12, 25e-12)      # a piece that stops on 'timestep too small' runs again at the next
+HANDOVER = 0.62                    # share of vdd; the timers speed up, so the coarse run ends near 0.6
+LOOK = 100e-9                      # coarse run from which a timer's slope is read
+FINE_PIECE = 60e-9
+FINE_PIECES = 12
+HELD_NODES = ("time", "supply", "en_src", "r1", "r2", "r3")
+
+# whole start run, where the pieces fail
 START_STOP = 1.6e-6                # after en; both phases ended within 1.55 us at every corner and at ss, -40 C
 LONGEST_STOP = 2.05e-6             # a start that runs past the first record is timed up to the 2 us row
-# At the end of either phase a 0.1 ns or 0.2 ns largest step stopped on 'timestep too small' at
-# iref_en, with trapezoidal and with Gear steps alike and with 20 or 40 fF on en. 50 ps and 75 ps ran
-# through at every corner and gave the same phase ends within 0.03 ns.
 START_STEP = 75e-12
-AFTER_END = 20e-9                  # the bypass's own charge has landed by then
 
 # time constant of the filter
 TAU_KICK = 10e-3
@@ -120,6 +135,29 @@ vr3 r3 0 0
 """
 
 
+def piece_deck(env, tag, step, length, state):
+    """One piece of the start run: from t = 0 with the supply ramp and en, or from the node voltages
+    of state with the supply and en settled."""
+    vdd = env["vdd"]
+    text = head(env, f"moltick start-up, {tag}")
+    if state is None:
+        supply = f"pwl(0 0 {RAMP:.4e} {vdd})"
+        enable = f"pwl(0 0 {ENABLE_AT:.6e} 0 {ENABLE_AT + ENABLE_EDGE:.6e} {vdd})"
+    else:
+        supply = enable = f"{vdd}"
+    text += f"""
+* Supply and enable
+vsupply supply 0 {supply}
+v_en en_src 0 {enable}
+r_en en_src iref_en {DRIVER_OHMS}
+c_en iref_en 0 {ENABLE_LOAD}
+"""
+    text += blocks()
+    if state is not None:
+        text += "\n* Start\n" + "".join(f".ic v({node})={value:.9g}\n" for node, value in state.items())
+    return text + spice.transient_control(f"tran {step:.3e} {length:.6e} 0 {step:.3e}", "all", tag)
+
+
 def start_deck(env, after_enable=START_STOP, tag="start"):
     vdd = env["vdd"]
     stop = ENABLE_AT + after_enable
@@ -184,19 +222,111 @@ def phase_ends(names, data, vdd):
     return enabled, first, second, value_at(time_axis, column("v(hdr_bias)"), second + AFTER_END)
 
 
-def fast_start(env):
-    """Times of both phases' ends from en's rise, and hdr_bias after the second. A start still running
-    at the end of the first record is run again up to the longest stop."""
+def run_piece(env, pieces, tag, steps, length, state):
+    """Run one piece and append its record, shifted to the end of the pieces before it. Returns the
+    state at its end. Each step is tried in turn while ngspice stops on 'timestep too small'."""
+    for step in steps:
+        try:
+            spice.run(piece_deck(env, tag, step, length, state), env["folder"], tag)
+            break
+        except spice.SimulationError:
+            log = Path(env["folder"]) / f"{tag}.log"
+            if step == steps[-1] or not log.is_file() or "timestep too small" not in log.read_text().lower():
+                raise
+            print(f"startup: {tag} stopped on 'timestep too small' at {step * 1e12:g} ps", file=sys.stderr)
+    names, data = spice.read_wrdata(env["folder"] / f"{tag}.txt", None, length)
+    start = pieces[-1][0][-1] if pieces else 0.0
+    pieces.append((start + data[:, 0], {name: data[:, index] for index, name in enumerate(names) if index}))
+    return {name: float(values[-1]) for name, values in pieces[-1][1].items()
+            if "#" not in name and name not in HELD_NODES}
+
+
+def node(pieces, name):
+    """Time and one node's voltage over all pieces so far, each piece's first point left out after
+    the first piece, because it repeats the last point of the one before."""
+    if any(name not in piece[1] for piece in pieces):
+        raise StartupError(f"the start run keeps no {name}")
+    time_axis = np.concatenate([piece[0][1 if index else 0:] for index, piece in enumerate(pieces)])
+    values = np.concatenate([piece[1][name][1 if index else 0:] for index, piece in enumerate(pieces)])
+    if np.any(np.diff(time_axis) <= 0):
+        raise StartupError("the pieces of the start run do not follow one another")
+    return time_axis, values
+
+
+def handover_time(time_axis, values, level):
+    """When a falling timer reaches level, extrapolated from the slope over the second half of the
+    record."""
+    time_axis, values = np.asarray(time_axis, dtype=float), np.asarray(values, dtype=float)
+    half = time_axis >= 0.5 * (time_axis[0] + time_axis[-1])
+    if np.count_nonzero(half) < 5 or not np.all(np.isfinite(values)):
+        raise StartupError("too few finite samples to read a timer's slope")
+    slope, offset = np.polyfit(time_axis[half] - time_axis[-1], values[half], 1)
+    if not slope < 0:
+        raise StartupError("the timer does not fall")
+    if values[-1] <= level:
+        raise StartupError(f"the timer is already at {values[-1]:.3f} V, below the handover at {level:.3f} V")
+    return float(time_axis[-1] + (level - values[-1]) / slope)
+
+
+def coarse_then_fine(env, pieces, state, name, timer, switch, after):
+    """Run coarse until timer nears its inverter, with switch still high, then fine until switch has
+    fallen and after seconds more. The record so far must end with the timer falling."""
+    vdd = env["vdd"]
+    time_axis, values = node(pieces, timer)
+    recent = time_axis >= time_axis[-1] - LOOK
+    reach = handover_time(time_axis[recent], values[recent], HANDOVER * vdd)
+    if reach - time_axis[-1] > 2 * COARSE_STEP:
+        state = run_piece(env, pieces, f"start_{name}_coarse", [COARSE_STEP], reach - time_axis[-1], state)
+    time_axis, values = node(pieces, switch)
+    handover = time_axis[-1]
+    if not np.all(values[time_axis > handover - LOOK] > vdd / 2):
+        raise StartupError(f"{switch} fell during the coarse run")
+    for index in range(FINE_PIECES):
+        state = run_piece(env, pieces, f"start_{name}_fine{index}", FINE_STEPS, FINE_PIECE, state)
+        time_axis, values = node(pieces, switch)
+        if values[-1] < vdd / 2:
+            fall = crossing_after(time_axis, values, vdd / 2, handover, False)
+            if fall + after <= time_axis[-1]:
+                return state
+    raise StartupError(f"{switch} still high {FINE_PIECES * FINE_PIECE * 1e9:.0f} ns after the handover")
+
+
+def pieced_start(env):
+    """The start record from pieces: coarse up to each phase's end and fine through it."""
+    pieces = []
+    state = run_piece(env, pieces, "start_ramp", [COARSE_STEP], ENABLE_AT + LOOK, None)
+    state = coarse_then_fine(env, pieces, state, "first", "xiref.timer", "xiref.fast", FINE_PIECE / 10)
+    state = run_piece(env, pieces, "start_settling", [COARSE_STEP], LOOK, state)
+    coarse_then_fine(env, pieces, state, "second", "xiref.settle_timer", "xiref.bypass", 2 * AFTER_END)
+    names = ["hdr_bias", "hdr_ref", "iref_en", "xiref.fast", "xiref.bypass"]
+    columns = [node(pieces, name) for name in names]
+    return ["time"] + [f"v({name})" for name in names], np.column_stack([columns[0][0]] + [c[1] for c in columns])
+
+
+def whole_start(env):
+    """The start record from one run. A start still running at the end of the first record is run
+    again up to the longest stop."""
     for after_enable in (START_STOP, LONGEST_STOP):
         spice.run(start_deck(env, after_enable), env["folder"], "start")
         names, data = spice.read_wrdata(env["folder"] / "start.txt", None, ENABLE_AT + after_enable)
         try:
-            enabled, first, second, bias = phase_ends(names, data, env["vdd"])
-            break
+            phase_ends(names, data, env["vdd"])
+            return names, data
         except StillStarting as error:
             if after_enable == LONGEST_STOP:
                 raise
             print(f"startup: {error}; running again to {LONGEST_STOP * 1e6:.2f} us", file=sys.stderr)
+
+
+def fast_start(env):
+    """Times of both phases' ends from en's rise, and hdr_bias after the second, from the pieced run,
+    or from one run where a piece fails."""
+    try:
+        names, data = pieced_start(env)
+    except (StartupError, spice.SimulationError) as error:
+        print(f"startup: the pieced start failed ({error}); running it whole", file=sys.stderr)
+        names, data = whole_start(env)
+    enabled, first, second, bias = phase_ends(names, data, env["vdd"])
     return first - enabled, second - enabled, bias
 
 

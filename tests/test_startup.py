@@ -71,8 +71,14 @@ def start_record(copies_off, bypass_off, bias_after, after_enable=None):
 
 
 def fake_start(monkeypatch, names, data):
-    """Runs that record nothing and a reader that hands back the record up to the run's stop."""
+    """Runs that record nothing and a reader that hands back the record up to the run's stop, with
+    the pieced start failing so that the whole run is taken."""
     decks = []
+
+    def failing(env):
+        raise startup.StartupError("no pieces here")
+
+    monkeypatch.setattr(startup, "pieced_start", failing)
     monkeypatch.setattr(spice, "run", lambda deck, folder, name: decks.append(deck) or "")
     monkeypatch.setattr(spice, "read_wrdata", lambda path, columns, stop=None: (
         names, data[data[:, 0] <= stop * (1 + 1e-9)]))
@@ -212,3 +218,132 @@ def test_measure_turns_a_high_filter_into_a_slow_ring(monkeypatch):
     assert found["bias_error_mv"] == pytest.approx(1.3)
     assert found["sensitivity_pct_mv"] == pytest.approx(-0.14)
     assert found["start_offset_pct"] == pytest.approx(-0.182)
+
+
+# Pieces of the start run
+
+def test_handover_time_extrapolates_a_falling_timer():
+    time = np.linspace(0, 100e-9, 201)
+    timer = 0.7 - 1.5e6 * time
+    assert startup.handover_time(time, timer, 0.434) == pytest.approx((0.7 - 0.434) / 1.5e6, rel=1e-6)
+    with pytest.raises(startup.StartupError, match="does not fall"):
+        startup.handover_time(time, 0.3 + 1.5e6 * time, 0.434)
+    with pytest.raises(startup.StartupError, match="already"):
+        startup.handover_time(time, timer, 0.6)
+    with pytest.raises(startup.StartupError):
+        startup.handover_time(time[:4], timer[:4], 0.434)
+
+
+def test_node_joins_pieces_without_their_repeated_first_points():
+    pieces = [(np.array([0.0, 1.0, 2.0]), {"a": np.array([0.0, 1.0, 2.0])}),
+              (np.array([2.0, 2.5, 3.0]), {"a": np.array([2.0, 2.5, 3.0])})]
+    time, values = startup.node(pieces, "a")
+    assert list(time) == [0.0, 1.0, 2.0, 2.5, 3.0] and list(values) == [0.0, 1.0, 2.0, 2.5, 3.0]
+    with pytest.raises(startup.StartupError, match="keeps no b"):
+        startup.node(pieces, "b")
+    pieces.append((np.array([2.5, 2.6]), {"a": np.array([0.0, 0.0])}))
+    with pytest.raises(startup.StartupError, match="do not follow"):
+        startup.node(pieces, "a")
+
+
+def analytic_pieces(monkeypatch, slope, threshold, runs):
+    """run_piece standing in for ngspice: a timer falling from vdd at slope from t = 0 and a switch that
+    falls 2 ns after the timer crosses threshold."""
+    def run_piece(env, pieces, tag, steps, length, state):
+        start = pieces[-1][0][-1] if pieces else 0.0
+        time = np.linspace(start, start + length, 201)
+        timer = np.maximum(VDD - slope * time, 0.0)
+        crossing = (VDD - threshold) / slope + 2e-9
+        pieces.append((time, {"timer": timer, "switch": np.where(time < crossing, VDD, 0.0)}))
+        runs.append((tag, steps[0], length))
+        return {"timer": float(timer[-1])}
+
+    monkeypatch.setattr(startup, "run_piece", run_piece)
+
+
+@pytest.mark.parametrize("slope", [1.3e6, 0.33e6])
+def test_coarse_run_stops_short_of_the_switch(monkeypatch, slope):
+    runs = []
+    analytic_pieces(monkeypatch, slope, 0.35, runs)
+    pieces = []
+    startup.run_piece({}, pieces, "look", [startup.COARSE_STEP], startup.LOOK, None)
+    startup.coarse_then_fine({"vdd": VDD}, pieces, {}, "first", "timer", "switch", 40e-9)
+    coarse = [run for run in runs if run[0].endswith("_coarse")]
+    fine = [run for run in runs if "_fine" in run[0]]
+    handover = startup.LOOK + coarse[0][2]
+    assert VDD - slope * handover == pytest.approx(startup.HANDOVER * VDD, abs=1e-6)
+    assert all(run[1] == startup.FINE_STEPS[0] for run in fine)
+    end = handover + len(fine) * startup.FINE_PIECE
+    switch = (VDD - 0.35) / slope + 2e-9
+    assert switch + 40e-9 <= end < switch + 40e-9 + startup.FINE_PIECE
+
+
+def test_coarse_then_fine_refuses_a_switch_that_falls_while_coarse(monkeypatch):
+    runs = []
+    analytic_pieces(monkeypatch, 1.3e6, 0.5, runs)
+    pieces = []
+    startup.run_piece({}, pieces, "look", [startup.COARSE_STEP], startup.LOOK, None)
+    with pytest.raises(startup.StartupError, match="fell during the coarse run"):
+        startup.coarse_then_fine({"vdd": VDD}, pieces, {}, "first", "timer", "switch", 40e-9)
+
+
+def test_coarse_then_fine_refuses_a_switch_that_never_falls(monkeypatch):
+    runs = []
+    analytic_pieces(monkeypatch, 1.3e6, -1.0, runs)
+    pieces = []
+    startup.run_piece({}, pieces, "look", [startup.COARSE_STEP], startup.LOOK, None)
+    with pytest.raises(startup.StartupError, match="still high"):
+        startup.coarse_then_fine({"vdd": VDD}, pieces, {}, "first", "timer", "switch", 40e-9)
+
+
+def test_run_piece_tries_the_finer_step_after_timestep_too_small(monkeypatch, tmp_path):
+    tried = []
+
+    def run(deck, folder, name):
+        step = float(next(line for line in deck.splitlines() if line.startswith("tran ")).split()[1])
+        tried.append(step)
+        if step > 50e-12:
+            (tmp_path / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 4.59e-08\n")
+            raise spice.SimulationError("exited with 1")
+        return ""
+
+    time = np.linspace(0, 60e-9, 101)
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(spice, "read_wrdata", lambda path, columns, stop=None: (
+        ["time", "time", "xiref.timer", "xiref.b#dint", "supply"],
+        np.column_stack([time, time, np.full_like(time, 0.4), time, np.full_like(time, VDD)])))
+    env = {"header": "h", "netlist": "n", "vdd": VDD, "folder": tmp_path}
+    pieces = [(np.array([0.0, 100e-9]), {})]
+    state = startup.run_piece(env, pieces, "start_first_fine0", startup.FINE_STEPS, 60e-9, {"xiref.timer": 0.41})
+    assert tried == pytest.approx([75e-12, 25e-12]) and state == {"xiref.timer": 0.4}
+    assert pieces[-1][0][0] == pytest.approx(100e-9) and pieces[-1][0][-1] == pytest.approx(160e-9)
+
+
+def test_run_piece_stops_on_other_failures(monkeypatch, tmp_path):
+    def run(deck, folder, name):
+        (tmp_path / f"{name}.log").write_text("Error: unknown subckt\n")
+        raise spice.SimulationError("exited with 1")
+
+    monkeypatch.setattr(spice, "run", run)
+    env = {"header": "h", "netlist": "n", "vdd": VDD, "folder": tmp_path}
+    with pytest.raises(spice.SimulationError):
+        startup.run_piece(env, [], "start_ramp", startup.FINE_STEPS, 60e-9, None)
+
+
+def test_piece_deck_starts_from_the_ramp_or_from_a_state():
+    env = {"header": "h", "netlist": "n", "vdd": VDD}
+    first = startup.piece_deck(env, "start_ramp", 0.5e-9, 300e-9, None)
+    later = startup.piece_deck(env, "start_first_fine0", 75e-12, 60e-9, {"hdr_bias": 0.3371})
+    assert "vsupply supply 0 pwl(0 0 1.0000e-07 0.7)" in first and ".ic" not in first
+    assert "vsupply supply 0 0.7\n" in later and "v_en en_src 0 0.7\n" in later
+    assert ".ic v(hdr_bias)=0.3371\n" in later and "uic" not in later and "c_en iref_en 0 10f" in later
+
+
+def test_fast_start_takes_the_whole_run_where_the_pieces_fail(monkeypatch, tmp_path):
+    names, data = start_record(316e-9, 1547e-9, 0.3531, startup.LONGEST_STOP)
+    monkeypatch.setattr(startup, "pieced_start", lambda env: (names, data))
+    first, second, bias = startup.fast_start({"vdd": VDD})
+    assert first == pytest.approx(316e-9, abs=0.5e-9) and second == pytest.approx(1547e-9, abs=0.5e-9)
+    decks = fake_start(monkeypatch, names, data)
+    env = {"header": "h.spice", "netlist": "n", "vdd": VDD, "folder": tmp_path}
+    assert startup.fast_start(env)[1] == pytest.approx(1547e-9, abs=0.5e-9) and len(decks) == 1

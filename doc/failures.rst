@@ -644,3 +644,38 @@ The ff_cold loop stopped at a 7.5 ps step
    gate capacitors. With the 1 TOhm shunt on every node that the other benches carry, it aborted
    at the first PFD reset instead, 0.15 ns after the first reference edge, with no warning. The
    loop deck keeps the shunt, and the bench runs ff_cold at a 5 ps step, which ran through.
+
+Standby and startup run time
+----------------------------
+
+The start run stops at the phases' ends with any step we would like
+   The startup deck stopped on 'timestep too small' at iref_en, at the end of the first phase or of
+   the second, with largest steps of 0.1, 0.2 and 0.09 ns at tt, trapezoidal or Gear, and with 20 or
+   40 fF on en instead of 10. The time step falls to about 1e-22 s there, so the Newton iteration
+   fails at any step and not the truncation error. Whether a step runs through changes from corner
+   to corner and with where the steps fall: the whole run passed at 75 ps at every corner, but a
+   piece started from an operating point 46 ns before the first phase's end stopped at 75 and 50 ps
+   at tt and at 75 ps at ff_cold, and ran at 25 ps. A run cut at 0.5 ns steps between the ends
+   passed the second end at ss_hot, while 0.2 ns stopped there. The bench now runs the start in
+   pieces, coarse while only the timers move and fine through each end, retries a fine piece at
+   25 ps, and runs the start whole at 75 ps where a piece still fails. The pieces move the second
+   phase's end by +0.10 to +0.14 ns and the filter after it by under 1 uV against one run at 50 ps.
+
+A stop condition cannot end a piece
+   ngspice's 'stop when' halts a transient where a node crosses a level, but it reports
+   'doAnalyses: pause requested', which the run helper reads as a failed run, and a condition that
+   holds at t = 0 halts there. The pieces therefore end at a time extrapolated from the timer's
+   slope over the last 50 ns of the record.
+
+The held filter was left up to 99 uV off its running value
+   The hold run started the filter lower by the offset that the run before it left, but the filter
+   lands only about 0.9 of a change in its start (0.92 at tt, 0.89 at ss_hot, 0.93 at ff_cold), so
+   the second run stayed 41.5 uV high at tt and 99 uV at ss_hot, where a third run was needed.
+   At -0.25%/mV the 41.5 uV made the held period 0.010% long, and the wake shift read -0.065%
+   where it is -0.053%. Two short probes now give the slope, and the one hold run lands within
+   2 uV at every corner.
+
+A 7.5 ps step stopped the standby bench at ff_cold
+   At ff_cold the first probe stopped on 'timestep too small' at hdr_hold, 1.7 ns into the run,
+   with a 7.5 ps step. A 6 ps step ran through the probes, the hold and the wake, and moved the
+   wake shift by 0.0006% against 5 ps, so ff_cold runs at 6 ps and tt and ss_hot at 7.5 ps.

@@ -655,8 +655,8 @@ The start run stops at the phases' ends with any step we would like
    fails at any step and not the truncation error. Whether a step runs through changes from corner
    to corner and with where the steps fall: the whole run passed at 75 ps at every corner, but a
    piece started from an operating point 46 ns before the first phase's end stopped at 75 and 50 ps
-   at tt and at 75 ps at ff_cold, and ran at 25 ps. A run cut at 0.5 ns steps between the ends
-   passed the second end at ss_hot, while 0.2 ns stopped there. The bench now runs the start in
+   at tt and at 75 ps at ff_cold, and ran at 25 ps. A run continued at tt from 0.52 us passed the
+   second end at 0.5 ns steps, while 0.2 ns stopped there. The bench now runs the start in
    pieces, coarse while only the timers move and fine through each end, retries a fine piece at
    25 ps, and runs the start whole at 75 ps where a piece still fails. The pieces move the second
    phase's end by +0.10 to +0.14 ns and the filter after it by under 1 uV against one run at 50 ps.

@@ -18,7 +18,7 @@ AFTER_END = 20e-9                  # the bypass's own charge has landed by then
 # At the end of either phase a 0.1 ns or 0.2 ns largest step stopped on 'timestep too small' at
 # iref_en, with trapezoidal and with Gear steps alike and with 20 or 40 fF on en, and whether 50 ps
 # or 75 ps ran through changed from corner to corner. Between the ends nothing switches, so the run
-# is cut into pieces: 0.5 ns steps until a timer is 0.1 vdd above its inverter, then fine steps
+# is cut into pieces: 0.5 ns steps until a timer is about 0.1 vdd above its inverter, then fine steps
 # until its switch has fallen. A piece starts from the node voltages at the end of the one before,
 # through an operating point with them held.
 COARSE_STEP = 0.5e-9
@@ -260,7 +260,7 @@ def handover_time(time_axis, values, level):
     half = time_axis >= 0.5 * (time_axis[0] + time_axis[-1])
     if np.count_nonzero(half) < 5 or not np.all(np.isfinite(values)):
         raise StartupError("too few finite samples to read a timer's slope")
-    slope, offset = np.polyfit(time_axis[half] - time_axis[-1], values[half], 1)
+    slope = np.polyfit(time_axis[half] - time_axis[-1], values[half], 1)[0]
     if not slope < 0:
         raise StartupError("the timer does not fall")
     if values[-1] <= level:

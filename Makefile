@@ -6,7 +6,7 @@ CORNER ?= tt
 
 include rtl/cosim.mk
 
-.PHONY: all setup test loop loop-fine loop-n12 timing signoff plots clean
+.PHONY: all setup test loop loop-full loop-fine loop-n12 timing signoff plots clean
 
 all: cosim
 
@@ -19,6 +19,10 @@ test: setup cosim
 # closed loop on transistors at CORNER, printing its figures
 loop: setup cosim
 	$(SIGNOFF) sim signoff/moltick.toml loop --corner $(CORNER)
+
+# the whole closed loop on transistors at CORNER, where the bench takes the two-run form
+loop-full: setup cosim
+	MOLTICK_LOOP_FORM=full $(SIGNOFF) sim signoff/moltick.toml loop --corner $(CORNER) --out build/loop-full/$(CORNER)
 
 # the same at a 2.5 ps step, to check the bench's own step against (two to three times the CPU)
 loop-fine: setup cosim

@@ -34,6 +34,9 @@ EDGE = 15e-12
 STEP_VARIABLE = "MOLTICK_STEP_PS"  # largest time step of every run of the bench, in ps
 DIVIDE_VARIABLE = "MOLTICK_DIVIDE"
 LEAD_VARIABLE = "MOLTICK_REFERENCE_LEAD_PS"  # negative puts the reference behind
+FORM_VARIABLE = "MOLTICK_LOOP_FORM"  # "full" runs the whole closed loop at any corner
+# The closed loop takes over 12 CPU-minutes at these corners, so they take the two-run form.
+TWO_RUN_CORNERS = ("ss_hot", "ff_cold")
 STEP_DEFAULT_PS = 7.5              # 33 points a cycle at 4 GHz
 # At ff_cold a 7.5 ps step stopped the closed loop at its first PFD reset ("timestep too small").
 STEP_BY_CORNER_PS = {"ff_cold": 5.0}
@@ -88,6 +91,17 @@ def loop_case():
     if not (math.isfinite(lead_ps) and 10 <= abs(lead_ps) <= 500):
         raise SystemExit(f"loop: {LEAD_VARIABLE}={lead_text!r} is not 10 to 500 ps either way")
     return {"divide": int(text), "reference_lead": lead_ps * 1e-12}
+
+
+def loop_form(corner):
+    """'full' for the whole closed loop on transistors, 'two-run' for the settling run with the
+    behavioural DCO and dividers followed by ten reference cycles on transistors."""
+    text = os.environ.get(FORM_VARIABLE, "").strip()
+    if text not in ("", "full", "two-run"):
+        raise SystemExit(f"loop: {FORM_VARIABLE}={text!r} is neither 'full' nor 'two-run'")
+    if text:
+        return text
+    return "two-run" if corner in TWO_RUN_CORNERS else "full"
 
 
 def target_hz(env):

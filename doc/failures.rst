@@ -644,3 +644,31 @@ The ff_cold loop stopped at a 7.5 ps step
    gate capacitors. With the 1 TOhm shunt on every node that the other benches carry, it aborted
    at the first PFD reset instead, 0.15 ns after the first reference edge, with no warning. The
    loop deck keeps the shunt, and the bench runs ff_cold at a 5 ps step, which ran through.
+
+Loop bench in the two-run form
+------------------------------
+
+The transistor PFD stalled the settling run at large time steps
+   With the behavioural DCO and dividers nothing in the settling run moves between the reference's
+   edges but the PFD's idle nodes, so it was first run with a 100 ps largest step. ngspice stopped
+   with "timestep too small" at the PFD's first edges, 0.35 to 8 ns into the run, and with the
+   PFD alone between ideal clocks it stopped the same way at 20 ps and above, naming the enable or
+   the reference input ("trouble with node"). Neither the gear method, itl4, gmin nor a tighter
+   trtol helped. A ripple on a bench capacitor that held the step near 10 ps around every edge of
+   the reference let a 200-cycle run at ss_hot through at 30 ps (35 CPU-s against 53 at 10 ps),
+   but the same deck with the dividers' measured delay stopped at its first PFD edge again. The
+   settling run therefore takes a 10 ps step everywhere, which has run through at ss_hot and
+   ff_cold.
+
+A function argument named like a node read garbage
+   The DCO stand-in calls the bench's pulse response functions with the age of the net pulse,
+   and with the functions' argument called age, as the subcircuit's node is, the run stopped on
+   its first time step. ngspice renames a subcircuit's node names inside the functions it calls,
+   so the argument is now named elapsed, which no node of the stand-in uses.
+
+The behavioural fb moved within the cycle of its own pulse
+   With fb taken straight from the stand-in's phase, an UP pulse advanced the fb edge of the same
+   cycle at once, and the settling run started from a 90 ps error instead of the 100 ps of the
+   transistor loop. On transistors the fb edge follows the ring edge that makes it by 57 to 93 ps
+   (ff_cold and ss_hot, the precise open-loop runs), so the stand-in's fb now follows the phase
+   through a lag of that delay.

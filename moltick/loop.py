@@ -202,17 +202,18 @@ def open_loop_frequency(env, band, code, tag, precise=False):
     deck += "\n* DUT\n" + top_instance(fine_nodes, band_nodes) + "\n"
     deck += "\n* Control\n" + ring_start(env)
     stop = PRECISE_STOP if precise else OPEN_LOOP_STOP
+    probes = "v(xtop.r1) v(fb) v(clk_sd)" if precise else "v(xtop.r1)"
     deck += f"""
 .control
 tran {time_step():.3e} {stop:.3e} uic
 set wr_singlescale
 set wr_vecnames
-wrdata {tag}.txt v(xtop.r1)
+wrdata {tag}.txt {probes}
 .endc
 .end
 """
     spice.run(deck, env["folder"], tag)
-    _, data = spice.read_wrdata(env["folder"] / f"{tag}.txt", 1, stop)
+    _, data = spice.read_wrdata(env["folder"] / f"{tag}.txt", 3 if precise else 1, stop)
     time_axis, ring = data[:, 0], data[:, 1]
     edges = lock.rising_edges(time_axis, ring, env["vdd"] / 2)
     edges = edges[edges > (PRECISE_SETTLED if precise else OPEN_LOOP_SETTLED)]
@@ -299,12 +300,13 @@ def find_codes(env):
 
 # Closed loop
 
-def logic_part(vdd, band, accumulator, enable):
+def logic_part(vdd, band, accumulator, enable, gear=GEAR_START, lines=True, line_edge=EDGE):
     """The integral path through d_cosim, with 15 ps bridges and the driving cells' resistance.
+    Without lines the bank lines are left at the bridges' outputs (drive0 to drive131).
 
     The shim gives the first node of a d_cosim vector to the most significant bit, so both vectors
     are listed from the top bit down."""
-    constants = bits(GEAR_START, 3) + bits(accumulator, 17) + bits(band, 4) + [1]
+    constants = bits(gear, 3) + bits(accumulator, 17) + bits(band, 4) + [1]
     inputs = (["ref_d", "fb_d", "sd_d", "early_d", "rst_d"] + ["one" if value else "zero" for value in constants]
               + ["freeze_d"])
     outputs = [f"dout{index}" for index in range(LOGIC_OUTPUTS)]
@@ -324,11 +326,12 @@ def logic_part(vdd, band, accumulator, enable):
     text += wrapped("aout [" + " ".join(outputs) + "]\n+ [" + " ".join(f"drive{index}" for index in range(LOGIC_OUTPUTS))
                     + "] fromlogic")
     text += (f".model fromlogic dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} "
-             f"t_rise={EDGE:.0e} t_fall={EDGE:.0e}\n")
-    for index in range(FINE_UNITS):
-        text += f"r_fine{index} drive{index} fine{index} {FINE_DRIVER_OHMS}\n"
-    for index in range(4):
-        text += f"r_band{index} drive{128 + index} band{index} {FINE_DRIVER_OHMS}\n"
+             f"t_rise={line_edge:.0e} t_fall={line_edge:.0e}\n")
+    if lines:
+        for index in range(FINE_UNITS):
+            text += f"r_fine{index} drive{index} fine{index} {FINE_DRIVER_OHMS}\n"
+        for index in range(4):
+            text += f"r_band{index} drive{128 + index} band{index} {FINE_DRIVER_OHMS}\n"
 
     # accumulator and gear readback for the record, outside the IP
     terms = " + ".join(f"v(drive{132 + index})*{2.0 ** (index - FRACTION_BITS):.10g}" for index in range(17))
@@ -356,12 +359,13 @@ def wrapped(line, width=100):
     return "\n".join(lines) + "\n"
 
 
-def closed_loop_deck(env, band, accumulator, reference_start, stop, tag, probes):
+def closed_loop_deck(env, band, accumulator, reference_start, stop, tag, probes, gear=GEAR_START,
+                     window=WINDOW_UNITS):
     fine_nodes = [f"fine{index}" for index in range(FINE_UNITS)]
     band_nodes = [f"band{index}" for index in range(4)]
     # The code stays within a unit of the preset, so the units further than WINDOW_UNITS from it are
     # merged by ring node, and a guard on their lines shows that they moved together.
-    keys = netlist.window_keys(accumulator / 2 ** FRACTION_BITS, WINDOW_UNITS)
+    keys = netlist.window_keys(accumulator / 2 ** FRACTION_BITS, window)
     cells, groups = netlist.reduced_cells(env, keys, tag)
     deck = common_part(env, f"moltick closed loop, band {band}, accumulator {accumulator}", cells)
     # XSPICE devices make ngspice cut trtol to 1. We keep 7, as in the open-loop runs, because 1
@@ -380,7 +384,7 @@ def closed_loop_deck(env, band, accumulator, reference_start, stop, tag, probes)
     deck += (f"vref ref_src 0 pulse(0 {env['vdd']} {reference_start:.6e} {REFERENCE_RISE:.3e} "
              f"{REFERENCE_RISE:.3e} {REFERENCE_PERIOD / 2 - REFERENCE_RISE:.6e} {REFERENCE_PERIOD:.6e})\n")
     deck += "r_ref ref_src ref_pin 200\n"
-    deck += logic_part(env["vdd"], band, accumulator, enable)
+    deck += logic_part(env["vdd"], band, accumulator, enable, gear)
     deck += guard_source(env["vdd"], groups)
     deck += "\n* DUT\n" + top_instance(fine_nodes, band_nodes) + "\n"
     deck += "\n* Control\n" + ring_start(env)
@@ -398,14 +402,16 @@ rusage all
     return deck
 
 
-def first_feedback_edge(env, band, accumulator):
+def first_feedback_edge(env, band, accumulator, gear=GEAR_START, settled=SETTLED, tag="prerun",
+                        window=WINDOW_UNITS):
     """Time of the first fb edge after the start has settled, with the reference and the PFD off."""
-    stop = SETTLED + (env.get("divide", DIVIDE) + 8) / target_hz(env)
+    stop = settled + (env.get("divide", DIVIDE) + 4) / target_hz(env)
     probes = ["v(fb)"]
-    spice.run(closed_loop_deck(env, band, accumulator, None, stop, "prerun", probes), env["folder"], "prerun")
-    _, data = spice.read_wrdata(env["folder"] / "prerun.txt", 1, stop)
+    spice.run(closed_loop_deck(env, band, accumulator, None, stop, tag, probes, gear, window),
+              env["folder"], tag)
+    _, data = spice.read_wrdata(env["folder"] / f"{tag}.txt", 1, stop)
     edges = lock.rising_edges(data[:, 0], data[:, 1], env["vdd"] / 2)
-    edges = edges[edges > SETTLED]
+    edges = edges[edges > settled]
     if len(edges) == 0:
         raise spice.SimulationError("no fb edge once the start had settled")
     return edges[0]
@@ -418,11 +424,7 @@ def summarize(time_axis, reference, feedback, code, gear, supply_current, vdd, c
     if result.cycles != cycles:
         raise lock.LockError(f"the record holds {result.cycles} of the run's {cycles} reference cycles")
     edges = result.reference_edges
-    window = (time_axis >= edges[-41]) & (time_axis <= edges[-1])
-    if np.count_nonzero(window) < 100:
-        raise spice.SimulationError("too few samples for the supply power")
-    drawn = -np.trapezoid(supply_current[window], time_axis[window])
-    power = vdd * drawn / (time_axis[window][-1] - time_axis[window][0])
+    power = math.nan if supply_current is None else supply_power(time_axis, supply_current, vdd, edges[-41], edges[-1])
     codes = np.interp(edges, time_axis, code)
     gears = np.rint(np.asarray(gear, dtype=float)[np.searchsorted(time_axis, edges) - 1]).astype(int)
     if np.any((gears < 0) | (gears > 5)):
@@ -442,6 +444,15 @@ def summarize(time_axis, reference, feedback, code, gear, supply_current, vdd, c
     }
     cycles = list(zip(edges, result.phase_errors, codes, gears))
     return figures, cycles
+
+
+def supply_power(time_axis, supply_current, vdd, start, stop):
+    """Mean power drawn from the supply between start and stop."""
+    window = (time_axis >= start) & (time_axis <= stop)
+    if np.count_nonzero(window) < 100:
+        raise spice.SimulationError("too few samples for the supply power")
+    drawn = -np.trapezoid(supply_current[window], time_axis[window])
+    return vdd * drawn / (time_axis[window][-1] - time_axis[window][0])
 
 
 def settle_or_nan(errors):
@@ -499,6 +510,359 @@ def run(env):
                   gears=np.array([gear for _, _, _, gear in cycles]),
                   accumulator=accumulator, lsb=lsb, divide=env.get("divide", DIVIDE))
     return result
+
+
+# Two-run form: the settling run with the behavioural DCO and dividers
+
+SETTLING_CYCLES = 200              # gear 1/64 down to the tracking gear, then the lock measure's 40
+# The transistor PFD stalled the run ("timestep too small") at its edges whenever it came to them
+# with steps of 20 ps or more, with or without a guard that held the step small near the edges.
+SETTLING_STEP = 10e-12
+RESPONSE_EDGE = 0.5e-12            # steps of the stand-in's pulse response
+SETTLING_HOLD = 6e-9               # the behavioural ring runs at f0 until the logic has loaded its codes
+LINE_EDGE = 50e-12                 # the behavioural bank's lines, slower than the IP's to spare time points
+UNIT_LOAD = "0.8f"                 # the prop units' input inverter on up and on dn
+TRANSISTOR_CYCLES = 10
+TRANSISTOR_SETTLED = 5e-9          # the header bias moves the ring by under 0.1% after 5 ns
+TRANSISTOR_WINDOW = 2              # fine units either side of the settled code kept single
+CORRECTION_SHARE = 0.25            # least share of the step taken up over the ten cycles
+GEARS_ON_THE_WAY = (GEAR_START, GEAR_START + 1, TRACKING_GEAR)
+
+
+def divider_timing(time_axis, ring, feedback, clock_sd, vdd, frequency, after=1e-9):
+    """Delay from a ring edge to the fb edge it makes, and the ring cycles from each fb rising edge
+    to the next clk_sd rising edge, as the transistor dividers place them. Edges before after are
+    left out, because the counter's first edge follows its start."""
+    ring_edges = lock.rising_edges(time_axis, ring, vdd / 2)
+    fb_edges = lock.rising_edges(time_axis, feedback, vdd / 2)
+    sd_edges = lock.rising_edges(time_axis, clock_sd, vdd / 2)
+    delays, offsets = [], []
+    for edge in fb_edges[fb_edges > after]:
+        earlier, later = ring_edges[ring_edges < edge], sd_edges[sd_edges > edge]
+        if earlier.size and later.size:
+            delays.append(edge - earlier[-1])
+            offsets.append((later[0] - edge) * frequency)
+    if not delays:
+        raise spice.SimulationError("no fb edge with a ring edge before it and a clk_sd edge after it")
+    delay, offset = float(np.median(delays)), float(np.median(offsets))
+    if max(delays) - min(delays) > 0.1 / frequency or max(offsets) - min(offsets) > 0.25:
+        raise spice.SimulationError(f"fb follows the ring by {min(delays) * 1e12:.1f} to {max(delays) * 1e12:.1f} ps "
+                                    f"and clk_sd follows fb by {min(offsets):.2f} to {max(offsets):.2f} ring cycles")
+    if not 0 <= offset < 4.5:
+        raise spice.SimulationError(f"clk_sd follows fb by {offset:.2f} ring cycles, beyond its own period")
+    return delay, offset % 4
+
+
+def precise_timing(env, band, accumulator):
+    """The dividers' timing from the precise open-loop run at the preset's lower code."""
+    code = accumulator // 2 ** FRACTION_BITS
+    for candidate in (code, code - 1, code + 1):
+        path = env["folder"] / f"open_b{band}_f{candidate}_precise.txt"
+        if path.is_file():
+            _, data = spice.read_wrdata(path, 3, PRECISE_STOP)
+            return divider_timing(data[:, 0], data[:, 1], data[:, 2], data[:, 3], env["vdd"], target_hz(env))
+    raise spice.SimulationError(f"no precise open-loop run near fine code {code} on band {band}")
+
+
+def response_function(name, shift, widths, scales, dead_zone):
+    """The DCO stand-in's fractional frequency shift at each age of a net pulse, as a .func.
+
+    The model advances fb by shift * scale(w) * w for a net pulse w seconds beyond the dead zone,
+    with the scale linear between the table's widths and held beyond its ends. Between two widths
+    the shift here is constant, so the advance matches the model's at every width of the table.
+    Each step is a tanh of RESPONSE_EDGE, which keeps the advance and lets Newton converge.
+    """
+    widths = np.asarray(widths, dtype=float)
+    scales = np.asarray(scales, dtype=float)
+    if not (math.isfinite(shift) and math.isfinite(dead_zone) and dead_zone >= 0):
+        raise ValueError(f"{name}: shift {shift} and dead zone {dead_zone} must be finite")
+    if widths.shape != scales.shape or np.any(np.diff(widths) <= 0) or np.any(widths <= 0) \
+            or not np.all(np.isfinite(scales)):
+        raise ValueError(f"{name}: the pulse table must hold increasing positive widths and finite scales")
+    if widths.size == 0:
+        widths, scales = np.array([1e-12]), np.array([1.0])
+    advances = scales * widths
+    levels = np.diff(np.concatenate(([0.0], advances))) / np.diff(np.concatenate(([0.0], widths)))
+    levels = np.concatenate(([0.0], levels, [scales[-1]])) * shift
+    bounds = np.concatenate(([first_step(dead_zone)], dead_zone + widths))
+    terms = [f"{(high - low) / 2:.6g} * (1 + tanh((elapsed - {bound:.6g}) / {RESPONSE_EDGE:.1e}))"
+             for low, high, bound in zip(levels[:-1], levels[1:], bounds)]
+    # The argument must not share a name with a node of the subcircuit that calls the function, or
+    # ngspice renames it there and the function reads garbage.
+    return f".func {name}(elapsed) {{{' + '.join(terms)}}}\n"
+
+
+def first_step(dead_zone, edge=RESPONSE_EDGE):
+    """Centre of the first tanh step, so that its integral from the pulse's start equals that of a
+    hard step at the dead zone. A step centred at zero would lose half its edge."""
+    def excess(centre):
+        return centre / 2 + edge / 2 * math.log(2 * math.cosh(centre / edge)) - dead_zone
+    low, high = dead_zone - 10 * edge, dead_zone
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if excess(middle) < 0 else (low, middle)
+    return (low + high) / 2
+
+
+def drift_source(times, changes):
+    """The ring's settling since its cold start, as a fractional frequency on the drift node."""
+    times = np.asarray(times, dtype=float)
+    changes = np.asarray(changes, dtype=float)
+    if times.size == 0:
+        return "vdrift drift 0 0\n"
+    if times.shape != changes.shape or np.any(np.diff(times) <= 0) or not np.all(np.isfinite(changes)):
+        raise ValueError("the ring's settling needs increasing times and finite changes")
+    points = " ".join(f"{time:.6e} {change:.6e}" for time, change in zip(times, changes))
+    return wrapped(f"vdrift drift 0 pwl(0 {changes[0]:.6e} {points})")
+
+
+def behavioural_fit(env, search, detector):
+    """The DCO stand-in's parameters at this corner: the code search's preset and fine step, and the
+    detector run's shifts at the loop's weight, kick, dead zone, pulse tables and ring settling."""
+    preset = search["accumulator"] / 2 ** FRACTION_BITS
+    fit = {"f0": target_hz(env), "preset": preset, "lsb": search["lsb"], "sd_offset": search["sd_offset"],
+           "fb_delay": search["fb_delay"],
+           "kick": float(detector["kick_s"]),
+           "up": response_function("up_response", float(detector["up_shift"][WEIGHT]), detector["up_widths_s"],
+                                   detector["up_scale"], float(detector["dead_zone_s"])),
+           "dn": response_function("dn_response", float(detector["dn_shift"][WEIGHT]), detector["dn_widths_s"],
+                                   detector["dn_scale"], float(detector["dead_zone_s"])),
+           "drift": drift_source(detector["settling_s"], detector["settling"])}
+    if not (fit["lsb"] > 0 and math.isfinite(fit["kick"])):
+        raise ValueError(f"fine step {fit['lsb']} and kick {fit['kick']} do not fit a DCO")
+    return fit
+
+
+def settling_deck(env, fit, band, accumulator, reference_start, stop, tag, probes):
+    vdd = env["vdd"]
+    enable = reference_start - PFD_LEAD
+    deck = f"""moltick settling run, behavioural DCO and dividers, band {band}, accumulator {accumulator}
+
+* Include
+.include {env['header']}
+.include {env['netlist']}
+.include {ROOT / 'spice/behavioural/dco.sp'}
+.include {ROOT / 'spice/behavioural/divider.sp'}
+
+* Options
+.option method=trap
+.option xtrtol=7
+{spice.SHUNTS}
+* Proportional path of the DCO stand-in
+{fit['up']}{fit['dn']}
+* Supply
+vsupply supply 0 {vdd}
+vcontrol vctl 0 {vdd}
+"""
+    deck += "\n* Controls\n" + step_input("en", vdd, enable)
+    deck += "\n* Reference\n"
+    deck += (f"vref ref_src 0 pulse(0 {vdd} {reference_start:.6e} {REFERENCE_RISE:.3e} "
+             f"{REFERENCE_RISE:.3e} {REFERENCE_PERIOD / 2 - REFERENCE_RISE:.6e} {REFERENCE_PERIOD:.6e})\n")
+    deck += "r_ref ref_src ref_pin 200\n"
+    deck += logic_part(vdd, band, accumulator, enable, GEAR_START, lines=False, line_edge=LINE_EDGE)
+    deck += wrapped("bline line 0 v = (" + " + ".join(f"v(drive{index})" for index in range(FINE_UNITS))
+                    + f")/{vdd}")
+    deck += "\n* Ring settling\n" + fit["drift"]
+    deck += f"""
+* DUT
+xpfd ref_pin fb en up dn early supply 0 pfd
+cunit_up up 0 {UNIT_LOAD}
+cunit_dn dn 0 {UNIT_LOAD}
+xdco up dn line drift phase supply 0 dco_behavioural f0={fit['f0']:.9e} preset={fit['preset']:.6f}
++ lsb={fit['lsb']:.6e} kick={fit['kick']:.6e} hold={SETTLING_HOLD:.3e} period={REFERENCE_PERIOD:.3e}
+xdivider phase fb clk_sd supply 0 divider_behavioural f0={fit['f0']:.9e} divide={env.get('divide', DIVIDE)}
++ sd_offset={fit['sd_offset']:.6f} delay={fit['fb_delay']:.4e} edge={EDGE:.3e}
+
+* Control
+.control
+save {' '.join(probes)}
+tran {SETTLING_STEP:.3e} {stop:.6e}
+set wr_singlescale
+set wr_vecnames
+wrdata {tag}.txt {' '.join(probes)}
+rusage all
+.endc
+.end
+"""
+    return deck
+
+
+def gear_path(gears):
+    """The gears in the order the run took them, each once."""
+    path = []
+    for gear in np.asarray(gears, dtype=int):
+        if not path or path[-1] != gear:
+            path.append(int(gear))
+    return path
+
+
+def through_every_gear(gears):
+    """True when the gears step down from GEAR_START through every gear to the tracking gear."""
+    path = gear_path(gears)
+    if not path or path[0] != GEAR_START:
+        return False
+    reached = [gear for gear in path if gear in GEARS_ON_THE_WAY]
+    order = [GEARS_ON_THE_WAY.index(gear) for gear in reached]
+    first_down = [order.index(rank) if rank in order else None for rank in range(len(GEARS_ON_THE_WAY))]
+    return None not in first_down and first_down == sorted(first_down)
+
+
+def settling_run(env, fit, band, accumulator):
+    """The closed loop with the behavioural DCO and dividers, the transistor PFD and the logic,
+    from the preset codes with the reference ahead, as the transistor loop starts."""
+    divide = env.get("divide", DIVIDE)
+    fb_first = math.ceil(SETTLING_HOLD * fit["f0"] / divide + 1e-9) * divide / fit["f0"]
+    reference_start = fb_first - env.get("reference_lead", REFERENCE_LEAD) - REFERENCE_RISE / 2
+    stop = reference_start + SETTLING_CYCLES * REFERENCE_PERIOD + 0.5e-9
+    probes = ["v(ref_pin)", "v(fb)", "v(code)", "v(gear)"]
+    spice.run(settling_deck(env, fit, band, accumulator, reference_start, stop, "settling", probes),
+              env["folder"], "settling")
+    _, data = spice.read_wrdata(env["folder"] / "settling.txt", len(probes), stop)
+    figures, cycles = summarize(data[:, 0], data[:, 1], data[:, 2], data[:, 3], data[:, 4], None, env["vdd"],
+                                cycles=SETTLING_CYCLES)
+    figures.pop("power_mw")
+    gears = [gear for _, _, _, gear in cycles]
+    figures["every_gear"] = 1 if through_every_gear(gears) else 0
+    end_code = float(data[-1, 3])
+    end_gear = int(round(float(data[-1, 4])))
+    if not (0 <= end_code < FINE_UNITS and 0 <= end_gear <= TRACKING_GEAR):
+        raise lock.LockError(f"the settling run ended at code {end_code:.3f}, gear {end_gear}")
+    figures["end_accumulator"] = int(round(end_code * 2 ** FRACTION_BITS))
+    figures["end_gear"] = end_gear
+    return figures, cycles
+
+
+# Two-run form: ten reference cycles on transistors, started in lock
+
+def ring_counts(ring_edges, feedback_edges):
+    """Ring rising edges in each interval between consecutive fb rising edges."""
+    ring_edges = np.asarray(ring_edges, dtype=float)
+    feedback_edges = np.asarray(feedback_edges, dtype=float)
+    if feedback_edges.size < 2:
+        raise lock.LockError(f"{feedback_edges.size} fb edges, at least 2 needed to count the ring")
+    if ring_edges.size == 0 or ring_edges[0] > feedback_edges[0] or ring_edges[-1] < feedback_edges[-1]:
+        raise lock.LockError("the ring record does not cover the fb edges")
+    counts = np.searchsorted(ring_edges, feedback_edges[1:], side="right") - \
+        np.searchsorted(ring_edges, feedback_edges[:-1], side="right")
+    return counts.astype(int)
+
+
+def correction_share(errors):
+    """Share of the starting phase error taken up by the last three cycles, positive toward zero."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < 4 or not np.all(np.isfinite(errors)):
+        raise lock.LockError("the correction needs at least 4 finite phase errors")
+    if abs(errors[0]) < 5e-12:
+        raise lock.LockError(f"a starting error of {errors[0] * 1e12:.2f} ps is too small to show a sign")
+    return float((errors[0] - np.mean(errors[-3:])) / errors[0])
+
+
+def transistor_cycles(env, band, accumulator, gear):
+    """Ten reference cycles of the whole deck from the settling run's end codes and gear, with the
+    reference ahead of fb by the loop case's lead.
+
+    The step is the transistor loop's own, 100 ps. With 30 ps the fine code's dither, which moves
+    fb by up to 1.6 ps a cycle at ss_hot in a pattern that the model's sigma-delta does not share,
+    was a twentieth of the step every cycle, and the model's decay rate read 55% off; with 100 ps
+    it read 13%, as the whole closed loop's did."""
+    divide = env.get("divide", DIVIDE)
+    fb_first = first_feedback_edge(env, band, accumulator, gear, settled=TRANSISTOR_SETTLED, tag="cycles_prerun",
+                                   window=TRANSISTOR_WINDOW)
+    reference_start = fb_first - env.get("reference_lead", REFERENCE_LEAD) - REFERENCE_RISE / 2
+    stop = reference_start + TRANSISTOR_CYCLES * REFERENCE_PERIOD + 0.5e-9
+    probes = ["v(ref_pin)", "v(fb)", "v(xtop.r1)", "i(vsupply)", "v(code)", "v(gear)", "v(guard)"]
+    spice.run(closed_loop_deck(env, band, accumulator, reference_start, stop, "cycles", probes, gear,
+                               TRANSISTOR_WINDOW), env["folder"], "cycles")
+    _, data = spice.read_wrdata(env["folder"] / "cycles.txt", len(probes), stop)
+    check_guard(data[:, 7])
+    time_axis, vdd = data[:, 0], env["vdd"]
+    ref_edges = lock.rising_edges(time_axis, data[:, 1], vdd / 2)
+    fb_edges = lock.rising_edges(time_axis, data[:, 2], vdd / 2)
+    judged, errors = lock.phase_errors(ref_edges, fb_edges, REFERENCE_PERIOD, time_axis[0], time_axis[-1])
+    if judged.size != TRANSISTOR_CYCLES:
+        raise lock.LockError(f"the record holds {judged.size} of the run's {TRANSISTOR_CYCLES} reference cycles")
+    partners = np.array([fb_edges[np.argmin(np.abs(fb_edges - edge - error))] for edge, error in zip(judged, errors)])
+    earlier = fb_edges[fb_edges < partners[0]]
+    if earlier.size == 0:
+        raise lock.LockError("no fb edge before the first judged cycle to count the ring from")
+    counts = ring_counts(lock.rising_edges(time_axis, data[:, 3], vdd / 2),
+                         np.concatenate(([earlier[-1]], partners)))
+    share = correction_share(errors)
+    gears = np.rint(data[np.searchsorted(time_axis, judged) - 1, 6]).astype(int)
+    figures = {
+        "transistor_cycles": judged.size,
+        "transistor_first_error_ps": errors[0] * 1e12,
+        "transistor_last_error_ps": errors[-1] * 1e12,
+        "transistor_correction": share,
+        "transistor_count_min": int(counts.min()),
+        "transistor_count_max": int(counts.max()),
+        "transistor_count_ok": 1 if np.all(counts == divide) else 0,
+        "transistor_sign_ok": 1 if share >= CORRECTION_SHARE else 0,
+        "power_mw": supply_power(time_axis, data[:, 4], vdd, judged[2], judged[-1]) * 1e3,
+    }
+    return figures, {"errors_s": errors, "reference_s": judged, "counts": counts, "gears": gears,
+                     "codes": np.interp(judged, time_axis, data[:, 5])}
+
+
+def write_transistor_cycles(path, record):
+    with open(path, "w") as table:
+        table.write("cycle,reference_s,phase_error_ps,ring_cycles,code,gear\n")
+        for index, (edge, error, count, code, gear) in enumerate(zip(
+                record["reference_s"], record["errors_s"], record["counts"], record["codes"], record["gears"])):
+            table.write(f"{index},{edge:.6e},{error * 1e12:.4f},{count},{code:.5f},{gear}\n")
+
+
+def search(env):
+    """The code search of both forms, with the dividers' offset for the DCO stand-in."""
+    check_cosim()
+    env["folder"].mkdir(parents=True, exist_ok=True)
+    started = cpu_now()
+    band, accumulator, lsb = find_codes(env)
+    fb_delay, sd_offset = precise_timing(env, band, accumulator)
+    return {"band": band, "accumulator": accumulator, "lsb": lsb, "divide": env.get("divide", DIVIDE),
+            "fb_delay": fb_delay, "sd_offset": sd_offset, "search_cpu_s": cpu_now() - started}
+
+
+def two_run(env, found, detector):
+    """The settling run, then ten cycles on transistors from its end. locked needs the settling run
+    locked after passing through every gear, and the transistor cycles' count and sign right."""
+    fit = behavioural_fit(env, found, detector)
+    started = cpu_now()
+    settling, cycles = settling_run(env, fit, found["band"], found["accumulator"])
+    write_cycles(env["folder"] / "settling_cycles.csv", cycles)
+    settled = cpu_now()
+    transistor, record = transistor_cycles(env, found["band"], settling["end_accumulator"], settling["end_gear"])
+    write_transistor_cycles(env["folder"] / "transistor_cycles.csv", record)
+    result = {"band": found["band"], "preset_code": found["accumulator"] / 2 ** FRACTION_BITS,
+              "step_ps": time_step() * 1e12, "search_cpu_s": found["search_cpu_s"]}
+    result.update({f"settling_{name}": value for name, value in settling.items()
+                   if name not in ("end_accumulator", "end_gear", "every_gear")})
+    result["settling_every_gear"] = settling["every_gear"]
+    result["settling_end_code"] = settling["end_accumulator"] / 2 ** FRACTION_BITS
+    result["settling_end_gear"] = settling["end_gear"]
+    result["phase_error_ps"] = settling["phase_error_ps"]
+    result.update(transistor)
+    result["locked"] = int(settling["locked"] == 1 and settling["every_gear"] == 1
+                           and transistor["transistor_count_ok"] == 1 and transistor["transistor_sign_ok"] == 1)
+    result["settling_cpu_s"] = settled - started
+    result["transistor_cpu_s"] = cpu_now() - settled
+    result.update(record=record, end_accumulator=settling["end_accumulator"], end_gear=settling["end_gear"])
+    return result
+
+
+TWO_RUN_PRINTED = {
+    "code search, open loop on transistors": ["band", "preset_code", "step_ps", "search_cpu_s"],
+    "settling run, behavioural DCO and dividers with the transistor PFD and the logic": [
+        "settling_cycles", "settling_first_error_ps", "settling_slope_ppm", "settling_worst_last20_ps",
+        "settling_error_pp40_ps", "settling_locked", "phase_error_ps", "settling_settle_cycle",
+        "settling_every_gear", "settling_gear_end", "settling_tracking_cycles", "settling_end_code",
+        "settling_cpu_s"],
+    "ten reference cycles on transistors": [
+        "transistor_cycles", "transistor_first_error_ps", "transistor_last_error_ps", "transistor_correction",
+        "transistor_count_min", "transistor_count_max", "transistor_count_ok", "transistor_sign_ok", "power_mw",
+        "transistor_cpu_s"],
+    "both runs": ["locked"],
+}
 
 
 PRINTED = ["band", "preset_code", "step_ps", "cycles", "first_error_ps", "slope_ppm", "worst_last20_ps",

@@ -312,6 +312,44 @@ def loop_comparison(env, transistor, params):
             "model_tracking_cycles": int(np.count_nonzero(run.gear >= params.tracking_gear))}
 
 
+DETECTOR_FIELDS = ("up_shift", "dn_shift", "kick_s", "dead_zone_s", "up_widths_s", "up_scale", "dn_widths_s",
+                   "dn_scale", "settling_s", "settling")
+
+
+def cycles_comparison(env, result, params):
+    """model_error_pct on the ten transistor cycles of the two-run form: the model run from their
+    start, with the settling run's end codes and gear and the same step."""
+    record = result["record"]
+    errors = np.asarray(record["errors_s"], dtype=float)
+    run = model.simulate(params, env.get("divide", loop.DIVIDE), errors.size,
+                         start_error_s=errors[0], gear=result["end_gear"],
+                         preset=result["end_accumulator"] / 2 ** model.FRACTION_BITS, band=result["band"],
+                         weight=loop.WEIGHT, noise=False, seed=SEED, relock=True, start_s=record["reference_s"][0])
+    with open(env["folder"] / "model_cycles.csv", "w") as table:
+        table.write("cycle,transistor_ps,model_ps,transistor_gear,model_gear\n")
+        for index, (measured, modelled, gear, model_gear) in enumerate(
+                zip(errors, run.errors_s, record["gears"], run.gear)):
+            table.write(f"{index},{measured * 1e12:.4f},{modelled * 1e12:.4f},{gear},{model_gear}\n")
+    return {"model_error_pct": model.model_error_pct(run.errors_s, errors, errors[0], cycles=errors.size,
+                                                     fit_cycles=errors.size)}
+
+
+def two_run_figures(env):
+    """The loop bench's two-run form, each figure printed under the run it comes from."""
+    found = loop.search(env)
+    params = loop_parameters(env, found)
+    result = loop.two_run(env, found, {name: getattr(params, name) for name in DETECTOR_FIELDS})
+    comparison = cycles_comparison(env, result, params)
+    figures = {}
+    for run, names in loop.TWO_RUN_PRINTED.items():
+        print(f"from the {run}: {', '.join(names)}", file=sys.stderr)
+        figures.update({name: result[name] for name in names})
+    print("from the ten transistor cycles against the model run from their start: model_error_pct",
+          file=sys.stderr)
+    figures.update(comparison)
+    return figures
+
+
 def main(argv):
     if len(argv) != 1 or argv[0] not in ("model", "loop"):
         raise SystemExit("usage: python3 -m moltick.model_bench model|loop")
@@ -336,6 +374,8 @@ def main(argv):
                        restart_ns=design.restart_s * 1e9)
         if env["corner"] == "tt":
             figures.update(write_noise_record(env["folder"] / "phase_noise.csv", design))
+    elif loop.loop_form(env["corner"]) == "two-run":
+        figures = two_run_figures(env)
     else:
         transistor = loop.run(env)
         params = loop_parameters(env, transistor)

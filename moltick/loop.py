@@ -300,9 +300,10 @@ def find_codes(env):
 
 # Closed loop
 
-def logic_part(vdd, band, accumulator, enable, gear=GEAR_START, lines=True, line_edge=EDGE):
+def logic_part(vdd, band, accumulator, enable, gear=GEAR_START, lines=True, line_edge=EDGE, bridged=None):
     """The integral path through d_cosim, with 15 ps bridges and the driving cells' resistance.
-    Without lines the bank lines are left at the bridges' outputs (drive0 to drive131).
+    Without lines the bank lines are left at the bridges' outputs (drive0 to drive131), and only
+    the outputs in bridged reach the analog side.
 
     The shim gives the first node of a d_cosim vector to the most significant bit, so both vectors
     are listed from the top bit down."""
@@ -323,8 +324,9 @@ def logic_part(vdd, band, accumulator, enable, gear=GEAR_START, lines=True, line
     text += "ahigh one high\n.model high d_pullup\nalow zero low\n.model low d_pulldown\n"
     text += wrapped("alogic [" + " ".join(reversed(inputs)) + "]\n+ [" + " ".join(reversed(outputs)) + "] moltick_logic")
     text += f".model moltick_logic d_cosim simulation=\"{COSIM_LIBRARY}\" delay={EDGE:.0e}\n"
-    text += wrapped("aout [" + " ".join(outputs) + "]\n+ [" + " ".join(f"drive{index}" for index in range(LOGIC_OUTPUTS))
-                    + "] fromlogic")
+    bridged = range(LOGIC_OUTPUTS) if lines or bridged is None else sorted(bridged)
+    text += wrapped("aout [" + " ".join(f"dout{index}" for index in bridged) + "]\n+ ["
+                    + " ".join(f"drive{index}" for index in bridged) + "] fromlogic")
     text += (f".model fromlogic dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} "
              f"t_rise={line_edge:.0e} t_fall={line_edge:.0e}\n")
     if lines:
@@ -515,12 +517,16 @@ def run(env):
 # Two-run form: the settling run with the behavioural DCO and dividers
 
 SETTLING_CYCLES = 200              # gear 1/64 down to the tracking gear, then the lock measure's 40
-# The transistor PFD stalled the run ("timestep too small") at its edges whenever it came to them
-# with steps of 20 ps or more, with or without a guard that held the step small near the edges.
+# The transistor PFD stalled the run ("timestep too small") at its edges with steps of 20 ps and
+# more at ss_hot, and of 7.5 ps and more at ff_cold, where the closed loop on transistors also
+# needs 5 ps.
 SETTLING_STEP = 10e-12
+SETTLING_STEP_BY_CORNER = {"ff_cold": 5e-12}
 RESPONSE_EDGE = 0.5e-12            # steps of the stand-in's pulse response
 SETTLING_HOLD = 6e-9               # the behavioural ring runs at f0 until the logic has loaded its codes
+EN_RAMP = 200e-12
 LINE_EDGE = 50e-12                 # the behavioural bank's lines, slower than the IP's to spare time points
+LINE_WINDOW = 8                    # fine lines either side of the preset bridged to the DCO stand-in
 UNIT_LOAD = "0.8f"                 # the prop units' input inverter on up and on dn
 TRANSISTOR_CYCLES = 10
 TRANSISTOR_SETTLED = 5e-9          # the header bias moves the ring by under 0.1% after 5 ns
@@ -633,7 +639,7 @@ def behavioural_fit(env, search, detector):
     return fit
 
 
-def settling_deck(env, fit, band, accumulator, reference_start, stop, tag, probes):
+def settling_deck(env, fit, band, accumulator, reference_start, stop, tag, probes, start=0.0):
     vdd = env["vdd"]
     enable = reference_start - PFD_LEAD
     deck = f"""moltick settling run, behavioural DCO and dividers, band {band}, accumulator {accumulator}
@@ -654,13 +660,20 @@ def settling_deck(env, fit, band, accumulator, reference_start, stop, tag, probe
 vsupply supply 0 {vdd}
 vcontrol vctl 0 {vdd}
 """
-    deck += "\n* Controls\n" + step_input("en", vdd, enable)
+    # The enable rises over EN_RAMP, because with a 15 ps edge the PFD stalled the run at ff_cold.
+    deck += (f"\n* Controls\nv_en en_src 0 pwl(0 0 {enable:.6e} 0 {enable + EN_RAMP:.6e} {vdd})\n"
+             f"r_en en_src en {FINE_DRIVER_OHMS}\n")
     deck += "\n* Reference\n"
     deck += (f"vref ref_src 0 pulse(0 {vdd} {reference_start:.6e} {REFERENCE_RISE:.3e} "
              f"{REFERENCE_RISE:.3e} {REFERENCE_PERIOD / 2 - REFERENCE_RISE:.6e} {REFERENCE_PERIOD:.6e})\n")
     deck += "r_ref ref_src ref_pin 200\n"
-    deck += logic_part(vdd, band, accumulator, enable, GEAR_START, lines=False, line_edge=LINE_EDGE)
-    deck += wrapped("bline line 0 v = (" + " + ".join(f"v(drive{index})" for index in range(FINE_UNITS))
+    # Only the lines within LINE_WINDOW units of the preset reach the analog side, because the
+    # bridges cost a quarter of the run; the lines below stand for units that are on.
+    low, high = line_window(accumulator)
+    readback = range(FINE_UNITS + 4, LOGIC_OUTPUTS - 1)
+    deck += logic_part(vdd, band, accumulator, enable, GEAR_START, lines=False, line_edge=LINE_EDGE,
+                       bridged=list(range(low, high)) + list(readback))
+    deck += wrapped(f"bline line 0 v = {low} + (" + " + ".join(f"v(drive{index})" for index in range(low, high))
                     + f")/{vdd}")
     deck += "\n* Ring settling\n" + fit["drift"]
     deck += f"""
@@ -671,12 +684,12 @@ cunit_dn dn 0 {UNIT_LOAD}
 xdco up dn line drift phase supply 0 dco_behavioural f0={fit['f0']:.9e} preset={fit['preset']:.6f}
 + lsb={fit['lsb']:.6e} kick={fit['kick']:.6e} hold={SETTLING_HOLD:.3e} period={REFERENCE_PERIOD:.3e}
 xdivider phase fb clk_sd supply 0 divider_behavioural f0={fit['f0']:.9e} divide={env.get('divide', DIVIDE)}
-+ sd_offset={fit['sd_offset']:.6f} delay={fit['fb_delay']:.4e} edge={EDGE:.3e}
++ sd_offset={fit['sd_offset']:.6f} start={start:.3f} delay={fit['fb_delay']:.4e} edge={EDGE:.3e}
 
 * Control
 .control
 save {' '.join(probes)}
-tran {SETTLING_STEP:.3e} {stop:.6e}
+tran {settling_step(env['corner']):.3e} {stop:.6e}
 set wr_singlescale
 set wr_vecnames
 wrdata {tag}.txt {' '.join(probes)}
@@ -685,6 +698,38 @@ rusage all
 .end
 """
     return deck
+
+
+def divider_start(divide, sd_offset, resolution=0.125):
+    """The behavioural dividers' phase at time zero, in ring cycles, as far as it can be from every
+    edge of fb and clk_sd."""
+    def clearance(phase):
+        from_fb = min(abs((phase - edge + divide / 2) % divide - divide / 2) for edge in (0, divide / 2))
+        from_sd = min(abs((phase - edge + 2) % 4 - 2) for edge in (sd_offset, sd_offset + 2))
+        return min(from_fb, from_sd)
+    return max(np.arange(0, divide, resolution), key=clearance)
+
+
+def settling_step(corner):
+    return SETTLING_STEP_BY_CORNER.get(corner, SETTLING_STEP)
+
+
+def line_window(accumulator):
+    """The fine lines of the settling run that reach the analog side, low to high - 1."""
+    code = accumulator // 2 ** FRACTION_BITS
+    return max(code - LINE_WINDOW, 0), min(code + LINE_WINDOW + 1, FINE_UNITS)
+
+
+def check_line_window(codes, accumulator):
+    """The lines outside the window stand for their units only while the code's integer part stays
+    inside it (the dither adds at most one line)."""
+    low, high = line_window(accumulator)
+    codes = np.asarray(codes, dtype=float)
+    if codes.size == 0 or not np.all(np.isfinite(codes)):
+        raise spice.SimulationError("no code readback from the settling run")
+    if (low > 0 and math.floor(codes.min()) < low) or (high < FINE_UNITS and math.floor(codes.max()) > high - 1):
+        raise spice.SimulationError(f"the code reached {codes.min():.3f} to {codes.max():.3f}, outside the bridged "
+                                    f"lines {low} to {high - 1}")
 
 
 def gear_path(gears):
@@ -711,13 +756,16 @@ def settling_run(env, fit, band, accumulator):
     """The closed loop with the behavioural DCO and dividers, the transistor PFD and the logic,
     from the preset codes with the reference ahead, as the transistor loop starts."""
     divide = env.get("divide", DIVIDE)
-    fb_first = math.ceil(SETTLING_HOLD * fit["f0"] / divide + 1e-9) * divide / fit["f0"]
+    start = divider_start(divide, fit["sd_offset"])
+    fb_first = (math.ceil((SETTLING_HOLD * fit["f0"] + start) / divide + 1e-9) * divide - start) / fit["f0"]
     reference_start = fb_first - env.get("reference_lead", REFERENCE_LEAD) - REFERENCE_RISE / 2
     stop = reference_start + SETTLING_CYCLES * REFERENCE_PERIOD + 0.5e-9
     probes = ["v(ref_pin)", "v(fb)", "v(code)", "v(gear)"]
-    spice.run(settling_deck(env, fit, band, accumulator, reference_start, stop, "settling", probes),
+    spice.run(settling_deck(env, fit, band, accumulator, reference_start, stop, "settling", probes, start),
               env["folder"], "settling")
     _, data = spice.read_wrdata(env["folder"] / "settling.txt", len(probes), stop)
+    # the readback holds zero until the logic leaves reset, and the lines act only after the hold
+    check_line_window(data[data[:, 0] >= SETTLING_HOLD, 3], accumulator)
     figures, cycles = summarize(data[:, 0], data[:, 1], data[:, 2], data[:, 3], data[:, 4], None, env["vdd"],
                                 cycles=SETTLING_CYCLES)
     figures.pop("power_mw")
@@ -861,7 +909,7 @@ TWO_RUN_PRINTED = {
         "transistor_cycles", "transistor_first_error_ps", "transistor_last_error_ps", "transistor_correction",
         "transistor_count_min", "transistor_count_max", "transistor_count_ok", "transistor_sign_ok", "power_mw",
         "transistor_cpu_s"],
-    "both runs": ["locked"],
+    "settling run and the ten transistor cycles together": ["locked"],
 }
 
 

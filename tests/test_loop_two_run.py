@@ -161,14 +161,14 @@ def fit():
 
 
 def test_settling_deck_keeps_the_pfd_as_transistors(tmp_path, cells):
-    env = {"header": "header.spice", "netlist": cells, "vdd": VDD, "folder": tmp_path}
-    deck = loop.settling_deck(env, fit(), 1, 77146, 7.89e-9, 800e-9, "settling", ["v(fb)"])
+    env = {"header": "header.spice", "netlist": cells, "vdd": VDD, "folder": tmp_path, "corner": "ss_hot"}
+    deck = loop.settling_deck(env, fit(), 1, 77146, 7.89e-9, 800e-9, "settling", ["v(fb)"], 1.0)
     assert f".include {cells}\n" in deck
     assert "\nxpfd ref_pin fb en up dn early supply 0 pfd\n" in deck
     assert "dco_behavioural" in deck and "divider_behavioural" in deck
     assert "xtop" not in deck and "moltick\n" not in deck
-    assert "preset=75.300000" in deck and "sd_offset=3.980000" in deck and "delay=5.7000e-11" in deck
-    assert "d_cosim" in deck and f"tran {loop.SETTLING_STEP:.3e} " in deck
+    assert "preset=75.300000" in deck and "sd_offset=3.980000 start=1.000" in deck and "delay=5.7000e-11" in deck
+    assert "d_cosim" in deck and "tran 1.000e-11 " in deck
 
 
 # Transistor cycles
@@ -286,3 +286,83 @@ def test_locked_needs_both_runs(monkeypatch, tmp_path, settling_locked, every, c
     assert result["phase_error_ps"] == 1.5 and result["end_accumulator"] == 77100 and result["end_gear"] == 5
     printed = [name for names in loop.TWO_RUN_PRINTED.values() for name in names]
     assert set(printed) <= set(result) and "locked" in printed and "phase_error_ps" in printed
+
+
+def test_settling_deck_bridges_the_lines_near_the_preset(tmp_path, cells):
+    env = {"header": "header.spice", "netlist": cells, "vdd": VDD, "folder": tmp_path, "corner": "ff_cold"}
+    deck = loop.settling_deck(env, fit(), 1, 75 * 1024 + 300, 7.89e-9, 800e-9, "settling", ["v(fb)"])
+    bridge = deck[deck.index("aout ["):deck.index("fromlogic\n")]
+    assert "dout67 " in bridge and "dout83 " in bridge and "dout66 " not in bridge and "dout84 " not in bridge
+    assert "dout132 " in bridge and "dout151]" in bridge and "dout152" not in bridge
+    line = deck[deck.index("bline"):deck.index("* Ring settling")]
+    assert line.startswith("bline line 0 v = 67 + (v(drive67)") and "v(drive83))/0.7" in line
+    assert "tran 5.000e-12 " in deck
+
+
+@pytest.mark.parametrize("codes, fails", [([75.3, 67.0, 83.9], False), ([66.9, 75.0], True), ([75.0, 84.0], True),
+                                          ([], True), ([75.0, math.nan], True)])
+def test_code_must_stay_within_the_bridged_lines(codes, fails):
+    if fails:
+        with pytest.raises(loop.spice.SimulationError):
+            loop.check_line_window(codes, 75 * 1024 + 300)
+    else:
+        loop.check_line_window(codes, 75 * 1024 + 300)
+
+
+@pytest.mark.parametrize("divide, offset", [(16, 3.985), (16, 1.0), (12, 0.5), (20, 2.2)])
+def test_divider_start_clears_every_edge(divide, offset):
+    start = loop.divider_start(divide, offset)
+    edges = [0, divide / 2] + [offset + k for k in range(0, divide, 2)]
+    clearance = min(abs((start - edge + divide / 2) % divide - divide / 2) for edge in edges)
+    assert clearance >= 0.75
+
+
+def settling_record(fit_values, offset, divide=16, cycles=loop.SETTLING_CYCLES, steps=(40, 90)):
+    """Reference, fb, code and gear as the settling run writes them, with fb offset after ref, the
+    code's readback at zero until the logic leaves reset and the gear stepping at the given cycles."""
+    start = loop.divider_start(divide, fit_values["sd_offset"])
+    fb_first = (math.ceil((loop.SETTLING_HOLD * fit_values["f0"] + start) / divide + 1e-9) * divide - start) \
+        / fit_values["f0"]
+    reference_start = fb_first - loop.REFERENCE_LEAD - loop.REFERENCE_RISE / 2
+    stop = reference_start + cycles * PERIOD + 0.5e-9
+    time = np.arange(0, stop, 5e-12)
+    references = reference_start + PERIOD * np.arange(cycles + 1)
+    code = np.where(time < loop.LOGIC_RESET_END, 0.0, 75.3)
+    gear = 3.0 + sum(np.where(time > references[0] + (cycle + 0.25) * PERIOD, 1.0, 0.0) for cycle in steps)
+    return np.column_stack([time, square(time, references, PERIOD / 2), square(time, references + offset, PERIOD / 2),
+                            code, gear]), stop
+
+
+def test_settling_run_known_answer(monkeypatch, tmp_path):
+    data, stop = settling_record(fit(), 2e-12)
+    decks = []
+    monkeypatch.setattr(loop.spice, "run", lambda deck, folder, name: decks.append(deck) or "")
+    monkeypatch.setattr(loop.spice, "read_wrdata", lambda path, columns, end: (None, data))
+    env = {"header": "header.spice", "netlist": "cells.spice", "vdd": VDD, "folder": tmp_path, "corner": "ss_hot"}
+    figures, cycles = loop.settling_run(env, fit(), 1, 75 * 1024 + 300)
+    assert f"{stop:.6e}" in decks[0]
+    assert figures["cycles"] == loop.SETTLING_CYCLES and figures["locked"] == 1
+    assert figures["phase_error_ps"] == pytest.approx(2.0, abs=0.01)
+    assert figures["every_gear"] == 1 and figures["gear_end"] == 5 and figures["end_gear"] == 5
+    assert figures["end_accumulator"] == round(75.3 * 1024)
+    assert figures["tracking_cycles"] == loop.SETTLING_CYCLES - 91
+    assert len(cycles) == loop.SETTLING_CYCLES
+
+
+def test_settling_run_that_skips_a_gear_is_not_through_every_gear(monkeypatch, tmp_path):
+    data, _ = settling_record(fit(), 2e-12)
+    data[:, 4] = np.where(data[:, 4] > 3, 5.0, 3.0)
+    monkeypatch.setattr(loop.spice, "run", lambda deck, folder, name: "")
+    monkeypatch.setattr(loop.spice, "read_wrdata", lambda path, columns, end: (None, data))
+    env = {"header": "header.spice", "netlist": "cells.spice", "vdd": VDD, "folder": tmp_path, "corner": "ss_hot"}
+    figures, _ = loop.settling_run(env, fit(), 1, 75 * 1024 + 300)
+    assert figures["every_gear"] == 0
+
+
+def test_settling_run_cut_short_fails(monkeypatch, tmp_path):
+    data, _ = settling_record(fit(), 2e-12)
+    monkeypatch.setattr(loop.spice, "run", lambda deck, folder, name: "")
+    monkeypatch.setattr(loop.spice, "read_wrdata", lambda path, columns, end: (None, data[: data.shape[0] // 2]))
+    env = {"header": "header.spice", "netlist": "cells.spice", "vdd": VDD, "folder": tmp_path, "corner": "ss_hot"}
+    with pytest.raises(LockError):
+        loop.settling_run(env, fit(), 1, 75 * 1024 + 300)

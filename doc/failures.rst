@@ -651,14 +651,17 @@ Loop bench in the two-run form
 The transistor PFD stalled the settling run at large time steps
    With the behavioural DCO and dividers nothing in the settling run moves between the reference's
    edges but the PFD's idle nodes, so it was first run with a 100 ps largest step. ngspice stopped
-   with "timestep too small" at the PFD's first edges, 0.35 to 8 ns into the run, and with the
-   PFD alone between ideal clocks it stopped the same way at 20 ps and above, naming the enable or
-   the reference input ("trouble with node"). Neither the gear method, itl4, gmin nor a tighter
-   trtol helped. A ripple on a bench capacitor that held the step near 10 ps around every edge of
-   the reference let a 200-cycle run at ss_hot through at 30 ps (35 CPU-s against 53 at 10 ps),
-   but the same deck with the dividers' measured delay stopped at its first PFD edge again. The
-   settling run therefore takes a 10 ps step everywhere, which has run through at ss_hot and
-   ff_cold.
+   with "timestep too small" at the PFD's first edges. The PFD alone between ideal clocks stopped
+   the same way, naming its enable or reference input ("trouble with node"), at 20 ps and above
+   at ss_hot and at 10 ps at ff_cold. Neither the gear method, xmu, itl4, gmin nor a tighter trtol
+   helped. A ripple on a bench capacitor that held the step near 10 ps around every edge of the
+   reference let a 200-cycle run at ss_hot through at 30 ps (35 s against 53 s at 10 ps), but the
+   same deck with the dividers' measured delay stopped at its first PFD edge again. At ff_cold the
+   settling run stopped at 10 ps on the enable's 15 ps edge, at an fb edge that the behavioural
+   divider put at time zero, and, with both mended (a 200 ps enable ramp and a divider phase clear
+   of every edge at the start), after 56 ns. At 7.5 ps it stopped after 32 ns. The settling run
+   therefore takes 10 ps at ss_hot and 5 ps at ff_cold, the step at which the closed loop on
+   transistors runs there too.
 
 A function argument named like a node read garbage
    The DCO stand-in calls the bench's pulse response functions with the age of the net pulse,
@@ -671,4 +674,4 @@ The behavioural fb moved within the cycle of its own pulse
    cycle at once, and the settling run started from a 90 ps error instead of the 100 ps of the
    transistor loop. On transistors the fb edge follows the ring edge that makes it by 57 to 93 ps
    (ff_cold and ss_hot, the precise open-loop runs), so the stand-in's fb now follows the phase
-   through a lag of that delay.
+   through a lag of that delay, and the settling run starts from 95 ps at both corners.

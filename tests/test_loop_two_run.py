@@ -366,3 +366,32 @@ def test_settling_run_cut_short_fails(monkeypatch, tmp_path):
     env = {"header": "header.spice", "netlist": "cells.spice", "vdd": VDD, "folder": tmp_path, "corner": "ss_hot"}
     with pytest.raises(LockError):
         loop.settling_run(env, fit(), 1, 75 * 1024 + 300)
+
+
+# Model comparison on the ten transistor cycles
+
+def comparison_case(tmp_path, scale):
+    """The model's own run from a 100 ps step as the transistor record, its error scaled by scale
+    after the first cycle, and the comparison of the two."""
+    from moltick import model_bench
+    params = model.Parameters.typical()
+    band, fine = model.operating_point(params, 16)
+    accumulator = int(round(fine * 1024))
+    reference = 8e-9 + PERIOD * np.arange(10)
+    own = model.simulate(params, 16, 10, start_error_s=100e-12, gear=5, preset=accumulator / 1024, band=band,
+                         weight=loop.WEIGHT, noise=False, seed=model_bench.SEED, relock=True, start_s=reference[0])
+    errors = own.errors_s.copy()
+    errors[1:] *= scale
+    result = {"band": band, "end_gear": 5, "end_accumulator": accumulator,
+              "record": {"errors_s": errors, "reference_s": reference, "gears": np.full(10, 5)}}
+    return model_bench.cycles_comparison({"folder": tmp_path, "divide": 16}, result, params)
+
+
+def test_model_comparison_of_the_cycles_known_answer(tmp_path):
+    assert comparison_case(tmp_path, 1.0)["model_error_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert (tmp_path / "model_cycles.csv").read_text().count("\n") == 11
+
+
+def test_model_comparison_of_the_cycles_sees_a_slower_decay(tmp_path):
+    # a transistor record that keeps 1.3 times the model's error from the second cycle on
+    assert comparison_case(tmp_path, 1.3)["model_error_pct"] > 20

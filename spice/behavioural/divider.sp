@@ -1,10 +1,5 @@
 * Divider stand-in for the settling run: fb (fout/N) and clk_sd (fout/4) from the DCO's phase
 
-* The ring's phase is start plus f0 time plus the DCO stand-in's phase node. fb rises as the phase
-* passes a multiple of N, and clk_sd sd_offset ring cycles later, modulo 4, as the transistor
-* dividers place it. The edges last about edge seconds at f0. The bench sets start so that no edge
-* falls near time zero, where an edge from the operating point stalled the first time steps.
-
 .subckt divider_behavioural phase fb clk_sd vdd vss
 + params: f0=4e9 divide=16 sd_offset=0 start=0 delay=50p edge=15p source_resistance=1k
 
@@ -17,6 +12,9 @@ Rlag copy lagged {delay / 1p}
 Clag lagged vss 1p
 
 * Outputs
+* The ring's phase is start + f0 time + the phase node. fb rises as it passes a multiple of N and
+* clk_sd sd_offset ring cycles later, modulo 4, as the transistor dividers place them. The bench
+* sets start so that no edge falls near time zero, where one stalled the first time steps.
 Bfb fb_source vss v = 0.5 * v(vdd,vss) * (1 + tanh(2.2 * divide / (2 * pi * f0 * edge)
 + * sin(2 * pi * (start + f0 * time + v(lagged,vss)) / divide)))
 Rfb fb_source fb {source_resistance}

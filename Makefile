@@ -16,17 +16,17 @@ setup:
 test: setup cosim
 	$(PYTHON) -m pytest -q tests
 
-# closed loop on transistors at CORNER, printing its figures
+# the loop bench at CORNER, printing its figures (the two-run form at ss_hot and ff_cold)
 loop: setup cosim
 	$(SIGNOFF) sim signoff/moltick.toml loop --corner $(CORNER)
-
-# the whole closed loop on transistors at CORNER, where the bench takes the two-run form
-loop-full: setup cosim
-	MOLTICK_LOOP_FORM=full $(SIGNOFF) sim signoff/moltick.toml loop --corner $(CORNER) --out build/loop-full/$(CORNER)
 
 # the same at a 2.5 ps step, to check the bench's own step against (two to three times the CPU)
 loop-fine: setup cosim
 	MOLTICK_STEP_PS=2.5 $(SIGNOFF) sim signoff/moltick.toml loop --corner $(CORNER) --out build/loop-fine/$(CORNER)
+
+# the whole closed loop on transistors at CORNER, where the bench takes the two-run form
+loop-full: setup cosim
+	MOLTICK_LOOP_FORM=full $(SIGNOFF) sim signoff/moltick.toml loop --corner $(CORNER) --out build/loop-full/$(CORNER)
 
 # the loop at N = 12 with the reference 60 ps behind, so DN acts, and the model's agreement on it
 loop-n12: setup cosim

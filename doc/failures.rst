@@ -679,3 +679,42 @@ A 7.5 ps step stopped the standby bench at ff_cold
    At ff_cold the first probe stopped on 'timestep too small' at hdr_hold, 1.7 ns into the run,
    with a 7.5 ps step. A 6 ps step ran through the probes, the hold and the wake, and moved the
    wake shift by 0.0006% against 5 ps, so ff_cold runs at 6 ps and tt and ss_hot at 7.5 ps.
+
+Loop bench in the two-run form
+------------------------------
+
+The transistor PFD stalled the settling run at large time steps
+   With the behavioural DCO and dividers nothing in the settling run moves between the reference's
+   edges but the PFD's idle nodes, so it was first run with a 100 ps largest step. ngspice stopped
+   with "timestep too small" at the PFD's first edges. The PFD alone between ideal clocks stopped
+   the same way, naming its enable or reference input ("trouble with node"), at 20 ps and above
+   at ss_hot and at 10 ps at ff_cold. Neither the gear method, xmu, itl4, gmin nor a tighter trtol
+   helped. A ripple on a bench capacitor that held the step near 10 ps around every edge of the
+   reference let a 200-cycle run at ss_hot through at 30 ps (35 s against 53 s at 10 ps), but the
+   same deck with the dividers' measured delay stopped at its first PFD edge again. At ff_cold the
+   settling run stopped at 10 ps on the enable's 15 ps edge, at an fb edge that the behavioural
+   divider put at time zero, and, with both mended (a 200 ps enable ramp and a divider phase clear
+   of every edge at the start), after 56 ns. At 7.5 ps it stopped after 32 ns. The settling run
+   therefore takes 10 ps at ss_hot and 5 ps at ff_cold, the step at which the closed loop on
+   transistors runs there too.
+
+A function argument named like a node read garbage
+   The DCO stand-in calls the bench's pulse response functions with the age of the net pulse,
+   and with the functions' argument called age, as the subcircuit's node is, the run stopped on
+   its first time step. ngspice renames a subcircuit's node names inside the functions it calls,
+   so the argument is now named elapsed, which no node of the stand-in uses.
+
+The behavioural fb moved within the cycle of its own pulse
+   With fb taken straight from the stand-in's phase, an UP pulse advanced the fb edge of the same
+   cycle at once, and the settling run started from a 90 ps error instead of the 100 ps of the
+   transistor loop. On transistors the fb edge follows the ring edge that makes it by 57 to 93 ps
+   (ff_cold and ss_hot, the precise open-loop runs), so the stand-in's fb now follows the phase
+   through a lag of that delay, and the settling run starts from 95 ps at both corners.
+
+The model read 55% off on a 30 ps step
+   The ten transistor cycles first started with the reference 30 ps ahead. At ss_hot the error
+   went from 30.7 to 6.6 ps and the model's run from the same start to 3.7 ps, and the
+   comparison read 55% against the row's 20%, nearly all of it in the decay rate. The fine code's
+   dither moves fb by up to 1.6 ps a cycle there, a twentieth of that step, in a pattern that the
+   model's sigma-delta does not share. With the transistor loop's own 100 ps step the same
+   comparison read 13.2% at ss_hot and 7.4% at ff_cold, so the ten cycles start from 100 ps.

@@ -3,14 +3,16 @@
 import math
 import os
 import sys
+from pathlib import Path
 
 import numpy as np
 
 from moltick import lock, loop, netlist, osc, spice
 
 TARGET_HZ = 4e9
+REFERENCE_PERIOD = 4e-9
 DIVIDE = 16
-DIVIDES = (12, 16, 20)
+DIVIDES = (12, 16)
 SHIFT_WEIGHT = 4
 PROP_TABLE = (3, 4, 4, 5)          # PROP0 to PROP3 reset weights, indexed by band[3:2]
 FINE_UNITS = 128
@@ -24,12 +26,17 @@ SETTLE_STOP = 6e-9                 # floating plates of the banks pump up for ab
 FIRST_PULSE = 1e-9                 # after a settled start
 RING_SETTLED = 0.1e-9
 PLATE_SETTLE_PERIODS = 2           # ring periods after the last PFD edge before the ring is judged
-HOLD_WINDOW = 1e-9
+FIT_PERIODS = 5                    # ring periods either side of a cycle for its straight-line fits
+HOLD_SETTLE = 0.15e-9              # from a change of UP, DN or weight to the start of its window
+HOLD_PERIODS = 3                   # ring periods a held window lasts, two of them whole at the slowest
+RESET_SPAN = 0.45e-9               # PFD reset by en, clear of the next fb edge
 
 # Landing phases of the gain sweep, as fractions of a ring period either side of the zero. Every
-# reference cycle of the whole deck costs about 6 s of CPU, so N = 12 takes the fine sweep (its
-# cycles are the shortest) and N = 16 and 20 a coarse one.
-SWEEP_FRACTIONS = {12: (1 / 3, 2 / 3, 1.0), 16: (0.5, 1.0), 20: (0.5, 1.0)}
+# reference cycle of the whole deck costs about 4 s of CPU, so N = 12 takes the fine sweep (its
+# cycles are the shortest) and N = 16 a coarse one. The ring runs at 4.0 GHz at every N, so a sweep
+# at N = 20 lands where N = 16's does; in the clean-clone run of 631f4e1 its advances matched
+# N = 16's within 0.02 ps and it set no worst gain at any corner, so it is not run.
+SWEEP_FRACTIONS = {12: (1 / 3, 2 / 3, 1.0), 16: (0.5, 1.0)}
 # Separations around the arbiter's zero for the kick and the balance point. An enabled PFD delays
 # fb by about 0.7 ps, and an error in the kick estimate moves later cycles further, by up to 5 ps
 # at ss_hot with doubled wires, so the set is wide and its small members come first. Without
@@ -41,7 +48,7 @@ NEAR = 16e-12                      # zero points and anchors lie within this of 
 # Cycles of the model's detector run. There is no kick estimate before them, so the zero points
 # come first and drift by at most a few kicks. The wide pulses follow in the order a step decays.
 MODEL_ZERO_OFFSETS = (0.5e-12, -1.5e-12, 2e-12, -4e-12, 6e-12, -8e-12)
-MODEL_WIDTHS = (100e-12, 50e-12, 25e-12, -50e-12)
+MODEL_WIDTHS = (100e-12, 25e-12, -50e-12)
 
 # Detector-only runs
 DETECTOR_SEPARATIONS = (100e-12, 20e-12, 5e-12, 2e-12, 1e-12, 0.5e-12, 0.2e-12, 0.1e-12)
@@ -294,20 +301,64 @@ def reference_source(rises, period, vdd):
     return loop.wrapped(f"v_ref ref_src 0 pwl({text})") + f"r_ref ref_src ref_pin {SOURCE_OHMS}\n"
 
 
-def settled_state(env, band, fine, weight):
-    """Node voltages of the IP after a cold start has settled at N = 16 with the PFD off.
+def settled_state(env, band, fine, weight, divide=DIVIDE, timed=False):
+    """Node voltages of the IP after a cold start has settled at this N with the PFD off, and if
+    timed, the ring period and last fb edge of its end.
 
-    Every later run starts from them, so none of them waits for the bank plates to pump up."""
-    seed = {"cold": True}
-    deck = dco_deck(env, band, fine, DIVIDE, [(0, weight)], [(0, 0), (COUNTER_RELEASE, 1)], [(0, 0)], [],
-                    SETTLE_STOP, "settle", seed, [])
+    Every later run starts from them, so none of them waits for the bank plates to pump up, and a
+    timed state lets a run at the same N place its reference edges without a run at rest."""
+    window = 1.15 * REFERENCE_PERIOD if timed else STEP
+    deck = dco_deck(env, band, fine, divide, [(0, weight)], [(0, 0), (COUNTER_RELEASE, 1)], [(0, 0)], [],
+                    SETTLE_STOP, "settle", {"cold": True, "window": window}, [])
     spice.run(deck, env["folder"], "settle")
-    names, data = spice.read_wrdata(env["folder"] / "settle.txt", None)
-    nodes = {name: float(value) for name, value in zip(names[1:], data[-1, 1:])
+    names, rows = window_rows(env["folder"] / "settle.txt", ("xtop.r1", "fb"))
+    nodes = {name: float(value) for name, value in zip(names[1:], rows["last"][1:])
              if name.startswith("xtop.") and "#" not in name}
-    if "xtop.r1" not in nodes:
-        raise MeasureError("the settling run kept no ring node")
-    return {"nodes": nodes}
+    if not timed:
+        return {"nodes": nodes}
+    threshold = env["vdd"] / 2
+    ring = lock.rising_edges(rows["time"], rows["xtop.r1"], threshold)
+    fb = lock.rising_edges(rows["time"], rows["fb"], threshold)
+    if ring.size < 8 or fb.size < 1:
+        raise MeasureError(f"settle: {ring.size} ring edges and {fb.size} fb edges at its end")
+    return {"nodes": nodes, "divide": divide, "period": (ring[-1] - ring[-7]) / 6, "last_fb": fb[-1] - SETTLE_STOP}
+
+
+def window_rows(path, columns):
+    """Time and the named columns of a wrdata record, and its last row whole.
+
+    The settling run writes every node over its last reference period, so only the columns that
+    are needed are converted."""
+    path = Path(path)
+    if not path.is_file() or path.stat().st_size == 0:
+        raise MeasureError(f"{path} is missing or empty")
+    with open(path) as handle:
+        names = handle.readline().split()
+        lines = [line.split() for line in handle if line.strip()]
+    missing = [name for name in columns if name not in names]
+    if missing or len(lines) < 2 or any(len(words) != len(names) for words in lines):
+        raise MeasureError(f"{path}: no column {', '.join(missing)}" if missing else f"{path}: garbled rows")
+    try:
+        last = np.array([float(word) for word in lines[-1]])
+        rows = {name: np.array([float(words[names.index(name)]) for words in lines])
+                for name in ("time",) + tuple(columns)}
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable data ({error})") from error
+    if not np.all(np.isfinite(last)) or np.any(np.diff(rows["time"]) <= 0):
+        raise MeasureError(f"{path}: unreadable data")
+    rows["last"] = last
+    return names, rows
+
+
+def rest_timing(seed, divide, lead):
+    """First fb edge after the restart from a settled state, from its last fb edge and period.
+
+    The counter keeps its count across the restart, so the fb edges go on every N ring periods."""
+    if seed.get("divide") != divide or not seed.get("period", 0) > 0:
+        raise MeasureError(f"the settled state was not taken at N = {divide}")
+    period_fb = divide * seed["period"]
+    first_fb = seed["last_fb"] + period_fb * max(1, math.ceil((lead - seed["last_fb"]) / period_fb))
+    return first_fb, seed["period"]
 
 
 def held_codes(band, code, vdd):
@@ -348,7 +399,8 @@ def dco_deck(env, band, fine, divide, weights, counter, enable, rises, stop, tag
         analysis, saved = f"tran {STEP:.3e} {stop:.6e} uic", " ".join(probes)
     elif seed.get("cold"):
         deck += loop.ring_start(env)
-        analysis, saved = f"tran {STEP:.3e} {stop:.6e} {stop - STEP:.6e} {STEP:.3e} uic", "all"
+        begin = stop - seed.get("window", STEP)
+        analysis, saved = f"tran {STEP:.3e} {stop:.6e} {begin:.6e} {STEP:.3e} uic", "all"
     else:
         deck += "".join(f".ic v({node})={value:.6g}\n" for node, value in seed["nodes"].items())
         analysis, saved = f"tran {STEP:.3e} {stop:.6e}", " ".join(probes)
@@ -402,41 +454,100 @@ def plan_cycles(first_fb, period_fb, targets, weight, kick=0.0):
     return rises, first_fb + len(targets) * period_fb - shift
 
 
+def first_lead(period):
+    """Earliest first fb edge after a restart that leaves the first cycle its fit before the pulse."""
+    return max(FIRST_PULSE, RING_SETTLED + (PLATE_SETTLE_PERIODS + FIT_PERIODS - 0.5) * period)
+
+
+def hold_plan(last_fb, next_fb, period, last_target, ref_clear, hold_weights):
+    """Reference rises, control points and windows that hold UP and DN alone at each weight.
+
+    UP holds from a reference edge once the last cycle's ring has been fitted and its reference
+    has fallen (ref_clear), for as many weights as end before the next fb edge, which would reset
+    it. The PFD is then reset, and DN holds from that fb edge, which meets no reference edge.
+    Weights left over hold UP after it, with the counter held so that fb stays away."""
+    span = HOLD_SETTLE + HOLD_PERIODS * period
+    pulse_end = last_fb + max(0.0, -last_target) + 0.1e-9
+    start = max(pulse_end + FIT_PERIODS * period, ref_clear + 0.05e-9)
+    rest = (pulse_end + PLATE_SETTLE_PERIODS * period, start - 0.1e-9)
+    room = max(0, int((next_fb - RESET_SPAN - start) // span))
+    early_up, late_up = hold_weights[:room], hold_weights[room:]
+    rises, enable, counter, windows = [], [], [], []
+    weights = [(last_fb + 0.3e-9, hold_weights[0])]
+
+    def hold(sign, chosen, now):
+        for index, hold_weight in enumerate(chosen):
+            if index:
+                weights.append((now, hold_weight))
+            windows.append((sign, hold_weight, rest, (now + HOLD_SETTLE, now + span)))
+            now += span
+        return now
+
+    now = next_fb
+    if early_up:
+        rises.append(start)
+        reset_at = hold(1, early_up, start) + 0.05e-9
+        enable += [(reset_at, 0), (reset_at + 0.25e-9, 1)]
+        weights.append((reset_at, hold_weights[0]))
+    now = hold(-1, hold_weights, now)
+    if late_up:
+        reset_at = now + 0.05e-9
+        enable += [(reset_at, 0), (reset_at + 0.25e-9, 1)]
+        counter.append((reset_at, 0))
+        weights.append((reset_at, late_up[0]))
+        now = reset_at + 0.35e-9
+        rises.append(now)
+        now = hold(1, late_up, now)
+    return rises, enable, counter, weights, windows, now + 0.05e-9
+
+
 def sweep_run(env, band, fine, divide, weight, seed, targets, tag, hold_weights=(), kick=0.0):
-    """Reference cycles at the target separations, then DN and UP held at each of hold_weights."""
-    first_fb, period = prerun(env, band, fine, divide, weight, seed)
+    """Reference cycles at the target separations, then UP and DN held at each of hold_weights.
+
+    A settled state taken at this N places the reference edges by itself; from any other, a run
+    at rest finds the fb edges first."""
+    timed = seed.get("divide") == divide
+    if timed:
+        first_fb, period = rest_timing(seed, divide, first_lead(seed["period"]))
+    else:
+        first_fb, period = prerun(env, band, fine, divide, weight, seed)
     period_fb = divide * period
     rises, next_fb = plan_cycles(first_fb, period_fb, targets, weight, kick)
     last_fb = next_fb - period_fb
-    enable = [(0, 0), (first_fb - 0.5 * period_fb, 1)]
+    enable = [(0, 0), (max(first_fb - 0.5 * period_fb, RING_SETTLED / 2), 1)]
     counter = [(0, 1)]
     weights = [(0, weight)]
     stop = last_fb + 0.6 * period_fb
     windows = []
     if hold_weights:
-        # DN holds from the next fb edge, which meets no reference edge. Then the counter is held
-        # so that one reference edge holds UP.
-        now = next_fb
-        rest = (last_fb + 0.6e-9, now - 0.1e-9)
-        weights.append((last_fb + 0.3e-9, hold_weights[0]))
-        for sign in (-1, 1):
-            for index, hold_weight in enumerate(hold_weights):
-                if index:
-                    weights.append((now, hold_weight))
-                length = HOLD_WINDOW if len(hold_weights) == 1 else 0.75 * HOLD_WINDOW
-                windows.append((sign, hold_weight, rest, (now + 0.15e-9, now + 0.15e-9 + length)))
-                now = windows[-1][3][1]
-            if sign < 0:
-                reset_at = now + 0.05e-9
-                enable += [(reset_at, 0), (reset_at + 0.25e-9, 1)]
-                counter.append((reset_at, 0))
-                weights.append((reset_at, hold_weights[0]))
-                now = reset_at + 0.35e-9
-                rises.append(now)
-        stop = now + 0.05e-9
+        more_rises, more_enable, more_counter, more_weights, windows, stop = hold_plan(
+            last_fb, next_fb, period, targets[-1], rises[-1] + SOURCE_EDGE / 2 + divide / TARGET_HZ / 2,
+            tuple(hold_weights))
+        rises += more_rises
+        enable += more_enable
+        counter += more_counter
+        weights += more_weights
+        for points in (enable, counter, weights):
+            points.sort(key=lambda point: point[0])
+        rises.sort()
     deck = dco_deck(env, band, fine, divide, weights, counter, enable, rises, stop, tag, seed, PROBES)
     spice.run(deck, env["folder"], tag)
-    return read_record(env, tag), period, windows
+    record = read_record(env, tag)
+    if timed:
+        # the settled state's period is that of its last ns, tens of ppm from the rest before the
+        # first cycle, from which the cycles' settling is judged
+        ring = lock.rising_edges(record["time"], record["ring"], env["vdd"] / 2)
+        period = lead_period(ring, min(rises[0], first_fb), period)
+    return record, period, windows
+
+
+def lead_period(ring_edges, first, period):
+    """Ring period at rest from the restart to the first cycle, by a straight-line fit."""
+    edges = np.asarray(ring_edges, dtype=float)
+    chosen = edges[(edges > RING_SETTLED + period) & (edges < first - 0.3 * period)]
+    if chosen.size < 4:
+        raise MeasureError(f"{chosen.size} ring edges before the first cycle at {first:.4e} s")
+    return float(np.polyfit(np.arange(chosen.size), chosen, 1)[0])
 
 
 def held_shifts(record, vdd, windows):
@@ -475,9 +586,14 @@ def measure_cycles(record, vdd, period, count):
         end = max(up[1], down[1])
         cycles.append(dict(ref=t_ref, fb=t_fb, first=first, end=end, up=up, dn=down,
                            separation=t_fb - t_ref, reset=reset_pulse(up, down)))
+    # the last cycle's fit ends where the holds begin
+    beyond = np.concatenate([refs[count:], fbs[fbs > cycles[-1]["fb"] + 0.5 * period]])
     for index, cycle in enumerate(cycles):
         before_start = cycles[index - 1]["end"] if index else RING_SETTLED
-        after_stop = cycles[index + 1]["first"] if index + 1 < count else cycle["end"] + 10 * period
+        if index + 1 < count:
+            after_stop = cycles[index + 1]["first"]
+        else:
+            after_stop = min([cycle["end"] + 10 * period] + [at for at in beyond if at > cycle["end"]])
         settle = PLATE_SETTLE_PERIODS * period
         cycle["advance"] = phase_jump(ring, (before_start + settle, cycle["first"] - 0.3 * period),
                                       (cycle["end"] + settle, after_stop - 0.3 * period),
@@ -817,7 +933,7 @@ def model_detector(env, band, fine, divide=16, weights=tuple(range(1, 8)), weigh
     weight = weight_for(band) if weight is None else weight
     if weight not in weights:
         raise MeasureError(f"the cycles' weight {weight} is not among the held weights {weights}")
-    seed = settled_state(env, band, fine, weight)
+    seed = settled_state(env, band, fine, weight, divide, timed=True)
     figures = detector_figures(env, band, fine, divide, seed, 0.0, weights, False, weight,
                                list(MODEL_ZERO_OFFSETS) + list(MODEL_WIDTHS))
     up = np.zeros(8)
@@ -848,6 +964,11 @@ def main():
     env["folder"].mkdir(parents=True, exist_ok=True)
     band, fine = operating_point(env)
     weight = weight_for(band)
+
+    # Every run here finds its fb edges at rest first. Placed from a timed settled state instead,
+    # the zero points at N = 16 landed up to 2.5 ps from where the run at rest puts them, because
+    # the ring's period still moves by tens of ppm after the settling run, and the kick, the zero offset
+    # and the in-lock gains moved with them (2.6 dB of spur and 0.06 of gain with doubled wires).
     seed = settled_state(env, band, fine, weight)
 
     # With doubled wires the gain over the ring cycle is swept at N = 16 alone, because every
@@ -859,8 +980,6 @@ def main():
     found = {12: gain_sweep(env, band, fine, 12, seed, weight, fractions=() if doubled else None)}
     figures = detector_figures(env, band, fine, DIVIDE, seed, found[12][2], (SHIFT_WEIGHT,), True)
     found[DIVIDE] = figures["cycles"], figures["zero"], figures["kick"]
-    if not doubled:
-        found[20] = gain_sweep(env, band, fine, 20, seed, weight)
 
     # gain over the ring cycle at every N, and in lock, where the net pulse is a few ps
     sweeps, means = [], {}
@@ -877,10 +996,10 @@ def main():
     gains = {"gain_min": gain_min, "gain_max": gain_max, "gain_sweep_min": sweep_min,
              "gain_sweep_max": sweep_max, "gain_lock_up": lock_up, "gain_lock_dn": lock_down}
 
-    # the detector alone
+    # the detector alone; the arbiter's own figures are taken at 1x only, because no row reads them
     nodeset = detector_nodeset(env, "detector_op")
     separations, nets, resets = detector_ladder(env, nodeset)
-    zeros_alone, settle = arbiter_runs(env, nodeset)
+    arbiter = {} if doubled else dict(zip(("zeros", "settle"), arbiter_runs(env, nodeset)))
 
     frequency = 1 / figures["period"]
     results = {
@@ -893,19 +1012,22 @@ def main():
         "gain_max": gains["gain_max"],
         "up_shift_pct": 100 * figures["shifts"][(1, SHIFT_WEIGHT)],
         "dn_shift_pct": 100 * figures["shifts"][(-1, SHIFT_WEIGHT)],
-        "early_settle_ps": 1e12 * settle,
         "band": band,
         "fine": fine,
         "weight": weight,
         "ring_ghz": frequency / 1e9,
         "arbiter_zero_ps": 1e12 * figures["zero"],
         "arbiter_bracket_ps": 1e12 * figures["bracket"],
-        "arbiter_zero_alone_fs": 0.5e15 * (zeros_alone["lag"] + zeros_alone["lead"]),
-        "arbiter_memory_fs": 1e15 * (zeros_alone["lag"] - zeros_alone["lead"]),
         **{name: value for name, value in gains.items() if name not in ("gain_min", "gain_max")},
         "reset_pulse_alone_ps": 1e12 * float(np.mean(resets)),
-        "bench_cpu_s": child_cpu(),
     }
+    if arbiter:
+        results.update({
+            "early_settle_ps": 1e12 * arbiter["settle"],
+            "arbiter_zero_alone_fs": 0.5e15 * (arbiter["zeros"]["lag"] + arbiter["zeros"]["lead"]),
+            "arbiter_memory_fs": 1e15 * (arbiter["zeros"]["lag"] - arbiter["zeros"]["lead"]),
+        })
+    results["bench_cpu_s"] = child_cpu()
     for name, value in results.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     return 0

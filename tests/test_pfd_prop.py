@@ -271,6 +271,105 @@ def test_side_sweep_anchor_and_points():
         pfd_prop.side_sweep(cycles[:4], 0.5e-12, 1)
 
 
+
+# placement from the settled state
+
+def write_window(path, ring_period, fb_period, stop, step=5e-12):
+    """A settling record of ring and fb square waves, each rising at whole periods from zero."""
+    time = np.arange(0, stop + step / 2, step)
+    ring = VDD * ((time / ring_period) % 1 < 0.5)
+    fb = VDD * ((time / fb_period) % 1 < 0.5)
+    lines = ["time xtop.r1 fb xtop.other"] + [f"{t:.6e} {r:g} {f:g} {0.3 + t * 1e6:.6g}"
+                                             for t, r, f in zip(time, ring, fb)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_window_rows_known_answer(tmp_path):
+    write_window(tmp_path / "settle.txt", PERIOD, 16 * PERIOD, 6e-9)
+    names, rows = pfd_prop.window_rows(tmp_path / "settle.txt", ("xtop.r1", "fb"))
+    assert names == ["time", "xtop.r1", "fb", "xtop.other"]
+    assert rows["last"] == pytest.approx([6e-9, VDD, 0.0, 0.3 + 6e-3])
+    assert rows["time"].size == rows["fb"].size == 1201
+
+
+@pytest.mark.parametrize("text", ["", "time xtop.r1\n0 0.1\n1e-12 0.2\n", "time xtop.r1 fb\n0 0.1 0\n1e-12 0.2\n",
+                                  "time xtop.r1 fb\n0 0.1 0\n1e-12 zz 0\n", "time xtop.r1 fb\n0 0.1 0\n0 0.2 0\n"])
+def test_window_rows_garbled(tmp_path, text):
+    (tmp_path / "settle.txt").write_text(text)
+    with pytest.raises(MeasureError):
+        pfd_prop.window_rows(tmp_path / "settle.txt", ("xtop.r1", "fb"))
+    with pytest.raises(MeasureError):
+        pfd_prop.window_rows(tmp_path / "absent.txt", ("xtop.r1", "fb"))
+
+
+def test_rest_timing_continues_the_count():
+    seed = {"divide": 16, "period": PERIOD, "last_fb": -0.7e-9}
+    first_fb, period = pfd_prop.rest_timing(seed, 16, 1.5e-9)
+    assert period == PERIOD
+    assert first_fb == pytest.approx(3.3e-9)                 # one count of 16 after -0.7 ns
+    assert pfd_prop.rest_timing(seed, 16, 3.5e-9)[0] == pytest.approx(7.3e-9)
+    assert pfd_prop.rest_timing(dict(seed, period=2 * PERIOD), 16, 1.5e-9)[0] == pytest.approx(7.3e-9)
+    with pytest.raises(MeasureError):
+        pfd_prop.rest_timing(seed, 12, 1.5e-9)
+    with pytest.raises(MeasureError):
+        pfd_prop.rest_timing(dict(seed, period=0.0), 16, 1.5e-9)
+
+
+def test_first_lead_leaves_the_first_fit_its_edges():
+    assert pfd_prop.first_lead(PERIOD) == pytest.approx(pfd_prop.RING_SETTLED + 6.5 * PERIOD)
+    assert pfd_prop.first_lead(0.05e-9) == pfd_prop.FIRST_PULSE
+
+
+def test_lead_period_known_answer():
+    edges = 0.05e-9 + np.arange(12) * PERIOD
+    assert pfd_prop.lead_period(edges, 2.2e-9, 1.01 * PERIOD) == pytest.approx(PERIOD, rel=1e-9)
+    with pytest.raises(MeasureError):
+        pfd_prop.lead_period(edges, 1.0e-9, PERIOD)
+
+
+def level_at(points, at):
+    level = points[0][1]
+    for time, value in points:
+        if time <= at:
+            level = value
+    return level
+
+
+def test_hold_plan_up_before_the_next_fb_then_dn():
+    last_fb, next_fb = 40e-9, 44e-9
+    rises, enable, counter, weights, windows, stop = pfd_prop.hold_plan(
+        last_fb, next_fb, PERIOD, -50e-12, 41e-9, (3, 4))
+    assert [(sign, weight) for sign, weight, _, _ in windows] == [(1, 3), (1, 4), (-1, 3), (-1, 4)]
+    assert len(rises) == 1 and counter == []
+    up_windows, dn_windows = windows[:2], windows[2:]
+    assert all(held[1] < next_fb - 0.3e-9 for _, _, _, held in up_windows)
+    assert all(held[0] > rises[0] for _, _, _, held in up_windows)
+    assert dn_windows[0][3][0] == pytest.approx(next_fb + pfd_prop.HOLD_SETTLE)
+    assert stop > dn_windows[-1][3][1]
+    enable = [(0.0, 1)] + enable
+    assert level_at(enable, next_fb - 0.1e-9) == 1 and level_at(enable, rises[0]) == 1
+    assert any(level == 0 for at, level in enable if up_windows[-1][3][1] < at < next_fb)
+    for _, weight, rest, held in windows:
+        assert level_at(weights, held[0]) == weight == level_at(weights, held[1] - 1e-12)
+        assert rest[0] > last_fb + 50e-12 + 2 * PERIOD and rest[1] < rises[0]
+
+
+def test_hold_plan_late_up_holds_the_counter():
+    last_fb, next_fb = 40e-9, 44e-9
+    rises, enable, counter, weights, windows, stop = pfd_prop.hold_plan(
+        last_fb, next_fb, PERIOD, -250e-12, 41.5e-9, (3, 4, 5, 6))
+    signs = [(sign, weight) for sign, weight, _, _ in windows]
+    assert rises[0] > 41.5e-9
+    assert signs[:2] == [(1, 3), (1, 4)]
+    assert signs[2:6] == [(-1, 3), (-1, 4), (-1, 5), (-1, 6)]
+    assert signs[6:] == [(1, 5), (1, 6)]
+    assert len(rises) == 2 and rises[1] > windows[5][3][1]
+    assert len(counter) == 1 and windows[5][3][1] < counter[0][0] < rises[1] and counter[0][1] == 0
+    for _, weight, _, held in windows:
+        assert level_at(weights, held[0]) == weight == level_at(weights, held[1] - 1e-12)
+    assert stop > windows[-1][3][1]
+
+
 # ring settling between cycles
 
 def settling_edges(period, slow_per_s, stop):

@@ -644,3 +644,32 @@ The ff_cold loop stopped at a 7.5 ps step
    gate capacitors. With the 1 TOhm shunt on every node that the other benches carry, it aborted
    at the first PFD reset instead, 0.15 ns after the first reference edge, with no warning. The
    loop deck keeps the shunt, and the bench runs ff_cold at a 5 ps step, which ran through.
+
+Detector bench run time
+-----------------------
+
+Zero points placed from the settled state landed elsewhere
+   To drop the run at rest before each run of reference cycles, the settling run recorded its
+   last reference period, and the first fb edge after the restart was predicted from its last fb
+   edge and its ring period. At tt with doubled wires the N = 16 zero points then landed up to
+   2.5 ps from where the run at rest puts them, because the ring's period at the end of the
+   settling run is about 50 ppm off the one in the cycles. The spur moved from -59.3 to -61.9 dBc,
+   the zero offset from +1.98 to +1.50 ps and the gain from 0.92 and 1.39 to 0.87 and 1.45. In the
+   model's run at ss_hot and N = 12 the period was about 300 ppm off, the zero points drifted by
+   1.2 ps a cycle, all landed on one side of the arbiter's zero and gave no kick. Taking the
+   period from N = 12's run at rest instead, pfd_prop at ss_hot read a zero offset of +3.29 ps
+   against +2.46 ps and the project's ±3 ps. Every run of cycles keeps its own run at rest.
+
+The UP hold started while the last reference was still high
+   The first layout of the holds put the UP hold's reference edge about 1.5 ns after the last
+   cycle, while that cycle's reference stays high for 2 ns, so the source's points went back in
+   time and UP was not held alone. The UP hold now starts after the last reference has fallen.
+
+A 0.5 ns hold window held one ring edge
+   DN at weight 4 slows the 4 GHz ring to 0.28 ns a period, so a 0.5 ns window could hold a single
+   rising edge and gave no frequency. Each window now lasts three ring periods at rest.
+
+A 7.5 ps step moved the model's detector figures
+   The model's detector run at tt and N = 16 at a 7.5 ps step, beside the same run at 5 ps, took
+   0.81 of its CPU but moved the kick from 0.210 to 0.304 ps, the reset pulse from 33.0 to
+   34.6 ps and the DN scale of the smallest pulses from 1.37 to 1.58. The runs stay at 5 ps.

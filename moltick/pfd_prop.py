@@ -3,20 +3,20 @@
 import math
 import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from moltick import lock, loop, netlist, osc, spice
 
 TARGET_HZ = 4e9
-REFERENCE_PERIOD = 4e-9
 DIVIDE = 16
 DIVIDES = (12, 16)
 SHIFT_WEIGHT = 4
 PROP_TABLE = (3, 4, 4, 5)          # PROP0 to PROP3 reset weights, indexed by band[3:2]
 FINE_UNITS = 128
-STEP = 5e-12                       # 50 points a ring cycle; 10 ps aborts, 2.5 ps moved the kick 0.02 ps
+# 50 points a ring cycle. Against 5 ps, 2.5 ps moved the kick by 0.02 ps and 7.5 ps by 0.09 ps
+# (the model's run at tt and N = 16), and 10 ps aborts.
+STEP = 5e-12
 SOURCE_OHMS = 200
 SOURCE_EDGE = 20e-12
 DRIVER_OHMS = 1000
@@ -35,7 +35,9 @@ RESET_SPAN = 0.45e-9               # PFD reset by en, clear of the next fb edge
 # reference cycle of the whole deck costs about 4 s of CPU, so N = 12 takes the fine sweep (its
 # cycles are the shortest) and N = 16 a coarse one. The ring runs at 4.0 GHz at every N, so a sweep
 # at N = 20 lands where N = 16's does; in the clean-clone run of 631f4e1 its advances matched
-# N = 16's within 0.02 ps and it set no worst gain at any corner, so it is not run.
+# N = 16's within 0.02 ps and it set no worst gain at any corner, so it is not run. N = 12's wide
+# pulses advance the ring by up to 0.6 ps less than N = 16's, so the coarse sweep, which also
+# divides the in-lock gains, stays at N = 16.
 SWEEP_FRACTIONS = {12: (1 / 3, 2 / 3, 1.0), 16: (0.5, 1.0)}
 # Separations around the arbiter's zero for the kick and the balance point. An enabled PFD delays
 # fb by about 0.7 ps, and an error in the kick estimate moves later cycles further, by up to 5 ps
@@ -47,6 +49,9 @@ NEAR = 16e-12                      # zero points and anchors lie within this of 
 
 # Cycles of the model's detector run. There is no kick estimate before them, so the zero points
 # come first and drift by at most a few kicks. The wide pulses follow in the order a step decays.
+# A 50 ps UP pulse is not run: in the clean-clone run of 631f4e1 its scale lay within 9% of the
+# line between the 25 and 100 ps scales at every corner and N, well inside their ripple with the
+# landing phase.
 MODEL_ZERO_OFFSETS = (0.5e-12, -1.5e-12, 2e-12, -4e-12, 6e-12, -8e-12)
 MODEL_WIDTHS = (100e-12, 25e-12, -50e-12)
 
@@ -301,64 +306,20 @@ def reference_source(rises, period, vdd):
     return loop.wrapped(f"v_ref ref_src 0 pwl({text})") + f"r_ref ref_src ref_pin {SOURCE_OHMS}\n"
 
 
-def settled_state(env, band, fine, weight, divide=DIVIDE, timed=False):
-    """Node voltages of the IP after a cold start has settled at this N with the PFD off, and if
-    timed, the ring period and last fb edge of its end.
+def settled_state(env, band, fine, weight):
+    """Node voltages of the IP after a cold start has settled at N = 16 with the PFD off.
 
-    Every later run starts from them, so none of them waits for the bank plates to pump up, and a
-    timed state lets a run at the same N place its reference edges without a run at rest."""
-    window = 1.15 * REFERENCE_PERIOD if timed else STEP
-    deck = dco_deck(env, band, fine, divide, [(0, weight)], [(0, 0), (COUNTER_RELEASE, 1)], [(0, 0)], [],
-                    SETTLE_STOP, "settle", {"cold": True, "window": window}, [])
+    Every later run starts from them, so none of them waits for the bank plates to pump up."""
+    seed = {"cold": True}
+    deck = dco_deck(env, band, fine, DIVIDE, [(0, weight)], [(0, 0), (COUNTER_RELEASE, 1)], [(0, 0)], [],
+                    SETTLE_STOP, "settle", seed, [])
     spice.run(deck, env["folder"], "settle")
-    names, rows = window_rows(env["folder"] / "settle.txt", ("xtop.r1", "fb"))
-    nodes = {name: float(value) for name, value in zip(names[1:], rows["last"][1:])
+    names, data = spice.read_wrdata(env["folder"] / "settle.txt", None)
+    nodes = {name: float(value) for name, value in zip(names[1:], data[-1, 1:])
              if name.startswith("xtop.") and "#" not in name}
-    if not timed:
-        return {"nodes": nodes}
-    threshold = env["vdd"] / 2
-    ring = lock.rising_edges(rows["time"], rows["xtop.r1"], threshold)
-    fb = lock.rising_edges(rows["time"], rows["fb"], threshold)
-    if ring.size < 8 or fb.size < 1:
-        raise MeasureError(f"settle: {ring.size} ring edges and {fb.size} fb edges at its end")
-    return {"nodes": nodes, "divide": divide, "period": (ring[-1] - ring[-7]) / 6, "last_fb": fb[-1] - SETTLE_STOP}
-
-
-def window_rows(path, columns):
-    """Time and the named columns of a wrdata record, and its last row whole.
-
-    The settling run writes every node over its last reference period, so only the columns that
-    are needed are converted."""
-    path = Path(path)
-    if not path.is_file() or path.stat().st_size == 0:
-        raise MeasureError(f"{path} is missing or empty")
-    with open(path) as handle:
-        names = handle.readline().split()
-        lines = [line.split() for line in handle if line.strip()]
-    missing = [name for name in columns if name not in names]
-    if missing or len(lines) < 2 or any(len(words) != len(names) for words in lines):
-        raise MeasureError(f"{path}: no column {', '.join(missing)}" if missing else f"{path}: garbled rows")
-    try:
-        last = np.array([float(word) for word in lines[-1]])
-        rows = {name: np.array([float(words[names.index(name)]) for words in lines])
-                for name in ("time",) + tuple(columns)}
-    except ValueError as error:
-        raise MeasureError(f"{path}: unreadable data ({error})") from error
-    if not np.all(np.isfinite(last)) or np.any(np.diff(rows["time"]) <= 0):
-        raise MeasureError(f"{path}: unreadable data")
-    rows["last"] = last
-    return names, rows
-
-
-def rest_timing(seed, divide, lead):
-    """First fb edge after the restart from a settled state, from its last fb edge and period.
-
-    The counter keeps its count across the restart, so the fb edges go on every N ring periods."""
-    if seed.get("divide") != divide or not seed.get("period", 0) > 0:
-        raise MeasureError(f"the settled state was not taken at N = {divide}")
-    period_fb = divide * seed["period"]
-    first_fb = seed["last_fb"] + period_fb * max(1, math.ceil((lead - seed["last_fb"]) / period_fb))
-    return first_fb, seed["period"]
+    if "xtop.r1" not in nodes:
+        raise MeasureError("the settling run kept no ring node")
+    return {"nodes": nodes}
 
 
 def held_codes(band, code, vdd):
@@ -399,8 +360,7 @@ def dco_deck(env, band, fine, divide, weights, counter, enable, rises, stop, tag
         analysis, saved = f"tran {STEP:.3e} {stop:.6e} uic", " ".join(probes)
     elif seed.get("cold"):
         deck += loop.ring_start(env)
-        begin = stop - seed.get("window", STEP)
-        analysis, saved = f"tran {STEP:.3e} {stop:.6e} {begin:.6e} {STEP:.3e} uic", "all"
+        analysis, saved = f"tran {STEP:.3e} {stop:.6e} {stop - STEP:.6e} {STEP:.3e} uic", "all"
     else:
         deck += "".join(f".ic v({node})={value:.6g}\n" for node, value in seed["nodes"].items())
         analysis, saved = f"tran {STEP:.3e} {stop:.6e}", " ".join(probes)
@@ -454,11 +414,6 @@ def plan_cycles(first_fb, period_fb, targets, weight, kick=0.0):
     return rises, first_fb + len(targets) * period_fb - shift
 
 
-def first_lead(period):
-    """Earliest first fb edge after a restart that leaves the first cycle its fit before the pulse."""
-    return max(FIRST_PULSE, RING_SETTLED + (PLATE_SETTLE_PERIODS + FIT_PERIODS - 0.5) * period)
-
-
 def hold_plan(last_fb, next_fb, period, last_target, ref_clear, hold_weights):
     """Reference rises, control points and windows that hold UP and DN alone at each weight.
 
@@ -502,19 +457,12 @@ def hold_plan(last_fb, next_fb, period, last_target, ref_clear, hold_weights):
 
 
 def sweep_run(env, band, fine, divide, weight, seed, targets, tag, hold_weights=(), kick=0.0):
-    """Reference cycles at the target separations, then UP and DN held at each of hold_weights.
-
-    A settled state taken at this N places the reference edges by itself; from any other, a run
-    at rest finds the fb edges first."""
-    timed = seed.get("divide") == divide
-    if timed:
-        first_fb, period = rest_timing(seed, divide, first_lead(seed["period"]))
-    else:
-        first_fb, period = prerun(env, band, fine, divide, weight, seed)
+    """Reference cycles at the target separations, then UP and DN held at each of hold_weights."""
+    first_fb, period = prerun(env, band, fine, divide, weight, seed)
     period_fb = divide * period
     rises, next_fb = plan_cycles(first_fb, period_fb, targets, weight, kick)
     last_fb = next_fb - period_fb
-    enable = [(0, 0), (max(first_fb - 0.5 * period_fb, RING_SETTLED / 2), 1)]
+    enable = [(0, 0), (first_fb - 0.5 * period_fb, 1)]
     counter = [(0, 1)]
     weights = [(0, weight)]
     stop = last_fb + 0.6 * period_fb
@@ -532,22 +480,7 @@ def sweep_run(env, band, fine, divide, weight, seed, targets, tag, hold_weights=
         rises.sort()
     deck = dco_deck(env, band, fine, divide, weights, counter, enable, rises, stop, tag, seed, PROBES)
     spice.run(deck, env["folder"], tag)
-    record = read_record(env, tag)
-    if timed:
-        # the settled state's period is that of its last ns, tens of ppm from the rest before the
-        # first cycle, from which the cycles' settling is judged
-        ring = lock.rising_edges(record["time"], record["ring"], env["vdd"] / 2)
-        period = lead_period(ring, min(rises[0], first_fb), period)
-    return record, period, windows
-
-
-def lead_period(ring_edges, first, period):
-    """Ring period at rest from the restart to the first cycle, by a straight-line fit."""
-    edges = np.asarray(ring_edges, dtype=float)
-    chosen = edges[(edges > RING_SETTLED + period) & (edges < first - 0.3 * period)]
-    if chosen.size < 4:
-        raise MeasureError(f"{chosen.size} ring edges before the first cycle at {first:.4e} s")
-    return float(np.polyfit(np.arange(chosen.size), chosen, 1)[0])
+    return read_record(env, tag), period, windows
 
 
 def held_shifts(record, vdd, windows):
@@ -933,7 +866,7 @@ def model_detector(env, band, fine, divide=16, weights=tuple(range(1, 8)), weigh
     weight = weight_for(band) if weight is None else weight
     if weight not in weights:
         raise MeasureError(f"the cycles' weight {weight} is not among the held weights {weights}")
-    seed = settled_state(env, band, fine, weight, divide, timed=True)
+    seed = settled_state(env, band, fine, weight)
     figures = detector_figures(env, band, fine, divide, seed, 0.0, weights, False, weight,
                                list(MODEL_ZERO_OFFSETS) + list(MODEL_WIDTHS))
     up = np.zeros(8)
@@ -964,11 +897,6 @@ def main():
     env["folder"].mkdir(parents=True, exist_ok=True)
     band, fine = operating_point(env)
     weight = weight_for(band)
-
-    # Every run here finds its fb edges at rest first. Placed from a timed settled state instead,
-    # the zero points at N = 16 landed up to 2.5 ps from where the run at rest puts them, because
-    # the ring's period still moves by tens of ppm after the settling run, and the kick, the zero offset
-    # and the in-lock gains moved with them (2.6 dB of spur and 0.06 of gain with doubled wires).
     seed = settled_state(env, band, fine, weight)
 
     # With doubled wires the gain over the ring cycle is swept at N = 16 alone, because every

@@ -272,60 +272,7 @@ def test_side_sweep_anchor_and_points():
 
 
 
-# placement from the settled state
-
-def write_window(path, ring_period, fb_period, stop, step=5e-12):
-    """A settling record of ring and fb square waves, each rising at whole periods from zero."""
-    time = np.arange(0, stop + step / 2, step)
-    ring = VDD * ((time / ring_period) % 1 < 0.5)
-    fb = VDD * ((time / fb_period) % 1 < 0.5)
-    lines = ["time xtop.r1 fb xtop.other"] + [f"{t:.6e} {r:g} {f:g} {0.3 + t * 1e6:.6g}"
-                                             for t, r, f in zip(time, ring, fb)]
-    path.write_text("\n".join(lines) + "\n")
-
-
-def test_window_rows_known_answer(tmp_path):
-    write_window(tmp_path / "settle.txt", PERIOD, 16 * PERIOD, 6e-9)
-    names, rows = pfd_prop.window_rows(tmp_path / "settle.txt", ("xtop.r1", "fb"))
-    assert names == ["time", "xtop.r1", "fb", "xtop.other"]
-    assert rows["last"] == pytest.approx([6e-9, VDD, 0.0, 0.3 + 6e-3])
-    assert rows["time"].size == rows["fb"].size == 1201
-
-
-@pytest.mark.parametrize("text", ["", "time xtop.r1\n0 0.1\n1e-12 0.2\n", "time xtop.r1 fb\n0 0.1 0\n1e-12 0.2\n",
-                                  "time xtop.r1 fb\n0 0.1 0\n1e-12 zz 0\n", "time xtop.r1 fb\n0 0.1 0\n0 0.2 0\n"])
-def test_window_rows_garbled(tmp_path, text):
-    (tmp_path / "settle.txt").write_text(text)
-    with pytest.raises(MeasureError):
-        pfd_prop.window_rows(tmp_path / "settle.txt", ("xtop.r1", "fb"))
-    with pytest.raises(MeasureError):
-        pfd_prop.window_rows(tmp_path / "absent.txt", ("xtop.r1", "fb"))
-
-
-def test_rest_timing_continues_the_count():
-    seed = {"divide": 16, "period": PERIOD, "last_fb": -0.7e-9}
-    first_fb, period = pfd_prop.rest_timing(seed, 16, 1.5e-9)
-    assert period == PERIOD
-    assert first_fb == pytest.approx(3.3e-9)                 # one count of 16 after -0.7 ns
-    assert pfd_prop.rest_timing(seed, 16, 3.5e-9)[0] == pytest.approx(7.3e-9)
-    assert pfd_prop.rest_timing(dict(seed, period=2 * PERIOD), 16, 1.5e-9)[0] == pytest.approx(7.3e-9)
-    with pytest.raises(MeasureError):
-        pfd_prop.rest_timing(seed, 12, 1.5e-9)
-    with pytest.raises(MeasureError):
-        pfd_prop.rest_timing(dict(seed, period=0.0), 16, 1.5e-9)
-
-
-def test_first_lead_leaves_the_first_fit_its_edges():
-    assert pfd_prop.first_lead(PERIOD) == pytest.approx(pfd_prop.RING_SETTLED + 6.5 * PERIOD)
-    assert pfd_prop.first_lead(0.05e-9) == pfd_prop.FIRST_PULSE
-
-
-def test_lead_period_known_answer():
-    edges = 0.05e-9 + np.arange(12) * PERIOD
-    assert pfd_prop.lead_period(edges, 2.2e-9, 1.01 * PERIOD) == pytest.approx(PERIOD, rel=1e-9)
-    with pytest.raises(MeasureError):
-        pfd_prop.lead_period(edges, 1.0e-9, PERIOD)
-
+# holds after the cycles
 
 def level_at(points, at):
     level = points[0][1]
@@ -368,6 +315,7 @@ def test_hold_plan_late_up_holds_the_counter():
     for _, weight, _, held in windows:
         assert level_at(weights, held[0]) == weight == level_at(weights, held[1] - 1e-12)
     assert stop > windows[-1][3][1]
+
 
 
 # ring settling between cycles

@@ -462,7 +462,9 @@ def sweep_run(env, band, fine, divide, weight, seed, targets, tag, hold_weights=
     period_fb = divide * period
     rises, next_fb = plan_cycles(first_fb, period_fb, targets, weight, kick)
     last_fb = next_fb - period_fb
-    enable = [(0, 0), (first_fb - 0.5 * period_fb, 1)]
+    # At N = 20 half a period before the first fb edge falls before the restart, where the source
+    # cannot start, so en rises at once then.
+    enable = [(0, 0), (max(first_fb - 0.5 * period_fb, CONTROL_EDGE), 1)]
     counter = [(0, 1)]
     weights = [(0, weight)]
     stop = last_fb + 0.6 * period_fb

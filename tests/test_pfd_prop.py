@@ -318,6 +318,31 @@ def test_hold_plan_late_up_holds_the_counter():
 
 
 
+
+def pulses(time, rises, width, ramp=10e-12):
+    """A level of VDD between each rise and rise + width, with linear ramps centred on the edges."""
+    level = np.zeros_like(time)
+    for rise in rises:
+        level += np.clip((time - rise) / ramp + 0.5, 0, 1) - np.clip((time - rise - width) / ramp + 0.5, 0, 1)
+    return VDD * level
+
+
+def test_last_cycle_fit_ends_where_the_holds_begin():
+    time = np.arange(0, 9e-9, 1e-12)
+    ring = list(0.1e-9 + PERIOD * np.arange(30))
+    ring = [edge - (1e-12 if edge > 2.1e-9 else 0) - (0.5e-12 if edge > 6.1e-9 else 0) for edge in ring]
+    ring = [edge for edge in ring if edge < 7.6e-9]
+    ring += list(ring[-1] + 0.8 * PERIOD * np.arange(1, 8))      # the UP hold speeds the ring up
+    record = dict(time=time, ring=pulses(time, ring, PERIOD / 2),
+                  ref=pulses(time, [2.0e-9, 6.005e-9, 7.5e-9], 1e-9), fb=pulses(time, [2.005e-9, 6.0e-9], 2e-9),
+                  up=pulses(time, [2.0e-9], 35e-12) + pulses(time, [6.005e-9], 30e-12) + pulses(time, [7.5e-9], 1e-9),
+                  dn=pulses(time, [2.005e-9, 6.0e-9], 30e-12), early=pulses(time, [6.1e-9], 3e-9))
+    cycles = pfd_prop.measure_cycles(record, VDD, PERIOD, 2)
+    assert [cycle["separation"] for cycle in cycles] == pytest.approx([5e-12, -5e-12], abs=1e-15)
+    assert [cycle["early"] for cycle in cycles] == [0, 1]
+    assert [cycle["advance"] for cycle in cycles] == pytest.approx([1e-12, 0.5e-12], abs=2e-15)
+
+
 # ring settling between cycles
 
 def settling_edges(period, slow_per_s, stop):

@@ -10,11 +10,13 @@ from moltick import lock, loop, netlist, osc, spice
 
 TARGET_HZ = 4e9
 DIVIDE = 16
-DIVIDES = (12, 16, 20)
+DIVIDES = (12, 16)
 SHIFT_WEIGHT = 4
 PROP_TABLE = (3, 4, 4, 5)          # PROP0 to PROP3 reset weights, indexed by band[3:2]
 FINE_UNITS = 128
-STEP = 5e-12                       # 50 points a ring cycle; 10 ps aborts, 2.5 ps moved the kick 0.02 ps
+# 50 points a ring cycle. Against 5 ps, 2.5 ps moved the kick by 0.02 ps and 7.5 ps by 0.09 ps
+# (the model's run at tt and N = 16), and 10 ps aborts.
+STEP = 5e-12
 SOURCE_OHMS = 200
 SOURCE_EDGE = 20e-12
 DRIVER_OHMS = 1000
@@ -24,12 +26,19 @@ SETTLE_STOP = 6e-9                 # floating plates of the banks pump up for ab
 FIRST_PULSE = 1e-9                 # after a settled start
 RING_SETTLED = 0.1e-9
 PLATE_SETTLE_PERIODS = 2           # ring periods after the last PFD edge before the ring is judged
-HOLD_WINDOW = 1e-9
+FIT_PERIODS = 5                    # ring periods either side of a cycle for its straight-line fits
+HOLD_SETTLE = 0.15e-9              # from a change of UP, DN or weight to the start of its window
+HOLD_PERIODS = 3                   # ring periods a held window lasts, two of them whole at the slowest
+RESET_SPAN = 0.45e-9               # PFD reset by en, clear of the next fb edge
 
 # Landing phases of the gain sweep, as fractions of a ring period either side of the zero. Every
-# reference cycle of the whole deck costs about 6 s of CPU, so N = 12 takes the fine sweep (its
-# cycles are the shortest) and N = 16 and 20 a coarse one.
-SWEEP_FRACTIONS = {12: (1 / 3, 2 / 3, 1.0), 16: (0.5, 1.0), 20: (0.5, 1.0)}
+# reference cycle of the whole deck costs about 4 s of CPU, so N = 12 takes the fine sweep (its
+# cycles are the shortest) and N = 16 a coarse one. The ring runs at 4.0 GHz at every N, so a sweep
+# at N = 20 lands where N = 16's does; in the clean-clone run of 631f4e1 its advances matched
+# N = 16's within 0.02 ps and it set no worst gain at any corner, so it is not run. N = 12's wide
+# pulses advance the ring by up to 0.6 ps less than N = 16's, so the coarse sweep, which also
+# divides the in-lock gains, stays at N = 16.
+SWEEP_FRACTIONS = {12: (1 / 3, 2 / 3, 1.0), 16: (0.5, 1.0)}
 # Separations around the arbiter's zero for the kick and the balance point. An enabled PFD delays
 # fb by about 0.7 ps, and an error in the kick estimate moves later cycles further, by up to 5 ps
 # at ss_hot with doubled wires, so the set is wide and its small members come first. Without
@@ -40,8 +49,11 @@ NEAR = 16e-12                      # zero points and anchors lie within this of 
 
 # Cycles of the model's detector run. There is no kick estimate before them, so the zero points
 # come first and drift by at most a few kicks. The wide pulses follow in the order a step decays.
+# A 50 ps UP pulse is not run: in the clean-clone run of 631f4e1 its scale lay within 9% of the
+# line between the 25 and 100 ps scales at every corner and N, well inside their ripple with the
+# landing phase.
 MODEL_ZERO_OFFSETS = (0.5e-12, -1.5e-12, 2e-12, -4e-12, 6e-12, -8e-12)
-MODEL_WIDTHS = (100e-12, 50e-12, 25e-12, -50e-12)
+MODEL_WIDTHS = (100e-12, 25e-12, -50e-12)
 
 # Detector-only runs
 DETECTOR_SEPARATIONS = (100e-12, 20e-12, 5e-12, 2e-12, 1e-12, 0.5e-12, 0.2e-12, 0.1e-12)
@@ -402,38 +414,72 @@ def plan_cycles(first_fb, period_fb, targets, weight, kick=0.0):
     return rises, first_fb + len(targets) * period_fb - shift
 
 
+def hold_plan(last_fb, next_fb, period, last_target, ref_clear, hold_weights):
+    """Reference rises, control points and windows that hold UP and DN alone at each weight.
+
+    UP holds from a reference edge once the last cycle's ring has been fitted and its reference
+    has fallen (ref_clear), for as many weights as end before the next fb edge, which would reset
+    it. The PFD is then reset, and DN holds from that fb edge, which meets no reference edge.
+    Weights left over hold UP after it, with the counter held so that fb stays away."""
+    span = HOLD_SETTLE + HOLD_PERIODS * period
+    pulse_end = last_fb + max(0.0, -last_target) + 0.1e-9
+    start = max(pulse_end + FIT_PERIODS * period, ref_clear + 0.05e-9)
+    rest = (pulse_end + PLATE_SETTLE_PERIODS * period, start - 0.1e-9)
+    room = max(0, int((next_fb - RESET_SPAN - start) // span))
+    early_up, late_up = hold_weights[:room], hold_weights[room:]
+    rises, enable, counter, windows = [], [], [], []
+    weights = [(last_fb + 0.3e-9, hold_weights[0])]
+
+    def hold(sign, chosen, now):
+        for index, hold_weight in enumerate(chosen):
+            if index:
+                weights.append((now, hold_weight))
+            windows.append((sign, hold_weight, rest, (now + HOLD_SETTLE, now + span)))
+            now += span
+        return now
+
+    now = next_fb
+    if early_up:
+        rises.append(start)
+        reset_at = hold(1, early_up, start) + 0.05e-9
+        enable += [(reset_at, 0), (reset_at + 0.25e-9, 1)]
+        weights.append((reset_at, hold_weights[0]))
+    now = hold(-1, hold_weights, now)
+    if late_up:
+        reset_at = now + 0.05e-9
+        enable += [(reset_at, 0), (reset_at + 0.25e-9, 1)]
+        counter.append((reset_at, 0))
+        weights.append((reset_at, late_up[0]))
+        now = reset_at + 0.35e-9
+        rises.append(now)
+        now = hold(1, late_up, now)
+    return rises, enable, counter, weights, windows, now + 0.05e-9
+
+
 def sweep_run(env, band, fine, divide, weight, seed, targets, tag, hold_weights=(), kick=0.0):
-    """Reference cycles at the target separations, then DN and UP held at each of hold_weights."""
+    """Reference cycles at the target separations, then UP and DN held at each of hold_weights."""
     first_fb, period = prerun(env, band, fine, divide, weight, seed)
     period_fb = divide * period
     rises, next_fb = plan_cycles(first_fb, period_fb, targets, weight, kick)
     last_fb = next_fb - period_fb
-    enable = [(0, 0), (first_fb - 0.5 * period_fb, 1)]
+    # At N = 20 half a period before the first fb edge falls before the restart, where the source
+    # cannot start, so en rises at once then.
+    enable = [(0, 0), (max(first_fb - 0.5 * period_fb, CONTROL_EDGE), 1)]
     counter = [(0, 1)]
     weights = [(0, weight)]
     stop = last_fb + 0.6 * period_fb
     windows = []
     if hold_weights:
-        # DN holds from the next fb edge, which meets no reference edge. Then the counter is held
-        # so that one reference edge holds UP.
-        now = next_fb
-        rest = (last_fb + 0.6e-9, now - 0.1e-9)
-        weights.append((last_fb + 0.3e-9, hold_weights[0]))
-        for sign in (-1, 1):
-            for index, hold_weight in enumerate(hold_weights):
-                if index:
-                    weights.append((now, hold_weight))
-                length = HOLD_WINDOW if len(hold_weights) == 1 else 0.75 * HOLD_WINDOW
-                windows.append((sign, hold_weight, rest, (now + 0.15e-9, now + 0.15e-9 + length)))
-                now = windows[-1][3][1]
-            if sign < 0:
-                reset_at = now + 0.05e-9
-                enable += [(reset_at, 0), (reset_at + 0.25e-9, 1)]
-                counter.append((reset_at, 0))
-                weights.append((reset_at, hold_weights[0]))
-                now = reset_at + 0.35e-9
-                rises.append(now)
-        stop = now + 0.05e-9
+        more_rises, more_enable, more_counter, more_weights, windows, stop = hold_plan(
+            last_fb, next_fb, period, targets[-1], rises[-1] + SOURCE_EDGE / 2 + divide / TARGET_HZ / 2,
+            tuple(hold_weights))
+        rises += more_rises
+        enable += more_enable
+        counter += more_counter
+        weights += more_weights
+        for points in (enable, counter, weights):
+            points.sort(key=lambda point: point[0])
+        rises.sort()
     deck = dco_deck(env, band, fine, divide, weights, counter, enable, rises, stop, tag, seed, PROBES)
     spice.run(deck, env["folder"], tag)
     return read_record(env, tag), period, windows
@@ -475,9 +521,14 @@ def measure_cycles(record, vdd, period, count):
         end = max(up[1], down[1])
         cycles.append(dict(ref=t_ref, fb=t_fb, first=first, end=end, up=up, dn=down,
                            separation=t_fb - t_ref, reset=reset_pulse(up, down)))
+    # the last cycle's fit ends where the holds begin
+    beyond = np.concatenate([refs[count:], fbs[fbs > cycles[-1]["fb"] + 0.5 * period]])
     for index, cycle in enumerate(cycles):
         before_start = cycles[index - 1]["end"] if index else RING_SETTLED
-        after_stop = cycles[index + 1]["first"] if index + 1 < count else cycle["end"] + 10 * period
+        if index + 1 < count:
+            after_stop = cycles[index + 1]["first"]
+        else:
+            after_stop = min([cycle["end"] + 10 * period] + [at for at in beyond if at > cycle["end"]])
         settle = PLATE_SETTLE_PERIODS * period
         cycle["advance"] = phase_jump(ring, (before_start + settle, cycle["first"] - 0.3 * period),
                                       (cycle["end"] + settle, after_stop - 0.3 * period),
@@ -859,8 +910,6 @@ def main():
     found = {12: gain_sweep(env, band, fine, 12, seed, weight, fractions=() if doubled else None)}
     figures = detector_figures(env, band, fine, DIVIDE, seed, found[12][2], (SHIFT_WEIGHT,), True)
     found[DIVIDE] = figures["cycles"], figures["zero"], figures["kick"]
-    if not doubled:
-        found[20] = gain_sweep(env, band, fine, 20, seed, weight)
 
     # gain over the ring cycle at every N, and in lock, where the net pulse is a few ps
     sweeps, means = [], {}
@@ -877,10 +926,10 @@ def main():
     gains = {"gain_min": gain_min, "gain_max": gain_max, "gain_sweep_min": sweep_min,
              "gain_sweep_max": sweep_max, "gain_lock_up": lock_up, "gain_lock_dn": lock_down}
 
-    # the detector alone
+    # the detector alone; the arbiter's own figures are taken at 1x only, because no row reads them
     nodeset = detector_nodeset(env, "detector_op")
     separations, nets, resets = detector_ladder(env, nodeset)
-    zeros_alone, settle = arbiter_runs(env, nodeset)
+    arbiter = {} if doubled else dict(zip(("zeros", "settle"), arbiter_runs(env, nodeset)))
 
     frequency = 1 / figures["period"]
     results = {
@@ -893,19 +942,22 @@ def main():
         "gain_max": gains["gain_max"],
         "up_shift_pct": 100 * figures["shifts"][(1, SHIFT_WEIGHT)],
         "dn_shift_pct": 100 * figures["shifts"][(-1, SHIFT_WEIGHT)],
-        "early_settle_ps": 1e12 * settle,
         "band": band,
         "fine": fine,
         "weight": weight,
         "ring_ghz": frequency / 1e9,
         "arbiter_zero_ps": 1e12 * figures["zero"],
         "arbiter_bracket_ps": 1e12 * figures["bracket"],
-        "arbiter_zero_alone_fs": 0.5e15 * (zeros_alone["lag"] + zeros_alone["lead"]),
-        "arbiter_memory_fs": 1e15 * (zeros_alone["lag"] - zeros_alone["lead"]),
         **{name: value for name, value in gains.items() if name not in ("gain_min", "gain_max")},
         "reset_pulse_alone_ps": 1e12 * float(np.mean(resets)),
-        "bench_cpu_s": child_cpu(),
     }
+    if arbiter:
+        results.update({
+            "early_settle_ps": 1e12 * arbiter["settle"],
+            "arbiter_zero_alone_fs": 0.5e15 * (arbiter["zeros"]["lag"] + arbiter["zeros"]["lead"]),
+            "arbiter_memory_fs": 1e15 * (arbiter["zeros"]["lag"] - arbiter["zeros"]["lead"]),
+        })
+    results["bench_cpu_s"] = child_cpu()
     for name, value in results.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     return 0

@@ -271,6 +271,78 @@ def test_side_sweep_anchor_and_points():
         pfd_prop.side_sweep(cycles[:4], 0.5e-12, 1)
 
 
+
+# holds after the cycles
+
+def level_at(points, at):
+    level = points[0][1]
+    for time, value in points:
+        if time <= at:
+            level = value
+    return level
+
+
+def test_hold_plan_up_before_the_next_fb_then_dn():
+    last_fb, next_fb = 40e-9, 44e-9
+    rises, enable, counter, weights, windows, stop = pfd_prop.hold_plan(
+        last_fb, next_fb, PERIOD, -50e-12, 41e-9, (3, 4))
+    assert [(sign, weight) for sign, weight, _, _ in windows] == [(1, 3), (1, 4), (-1, 3), (-1, 4)]
+    assert len(rises) == 1 and counter == []
+    up_windows, dn_windows = windows[:2], windows[2:]
+    assert all(held[1] < next_fb - 0.3e-9 for _, _, _, held in up_windows)
+    assert all(held[0] > rises[0] for _, _, _, held in up_windows)
+    assert dn_windows[0][3][0] == pytest.approx(next_fb + pfd_prop.HOLD_SETTLE)
+    assert stop > dn_windows[-1][3][1]
+    enable = [(0.0, 1)] + enable
+    assert level_at(enable, next_fb - 0.1e-9) == 1 and level_at(enable, rises[0]) == 1
+    assert any(level == 0 for at, level in enable if up_windows[-1][3][1] < at < next_fb)
+    for _, weight, rest, held in windows:
+        assert level_at(weights, held[0]) == weight == level_at(weights, held[1] - 1e-12)
+        assert rest[0] > last_fb + 50e-12 + 2 * PERIOD and rest[1] < rises[0]
+
+
+def test_hold_plan_late_up_holds_the_counter():
+    last_fb, next_fb = 40e-9, 44e-9
+    rises, enable, counter, weights, windows, stop = pfd_prop.hold_plan(
+        last_fb, next_fb, PERIOD, -250e-12, 41.5e-9, (3, 4, 5, 6))
+    signs = [(sign, weight) for sign, weight, _, _ in windows]
+    assert rises[0] > 41.5e-9
+    assert signs[:2] == [(1, 3), (1, 4)]
+    assert signs[2:6] == [(-1, 3), (-1, 4), (-1, 5), (-1, 6)]
+    assert signs[6:] == [(1, 5), (1, 6)]
+    assert len(rises) == 2 and rises[1] > windows[5][3][1]
+    assert len(counter) == 1 and windows[5][3][1] < counter[0][0] < rises[1] and counter[0][1] == 0
+    for _, weight, _, held in windows:
+        assert level_at(weights, held[0]) == weight == level_at(weights, held[1] - 1e-12)
+    assert stop > windows[-1][3][1]
+
+
+
+
+def pulses(time, rises, width, ramp=10e-12):
+    """A level of VDD between each rise and rise + width, with linear ramps centred on the edges."""
+    level = np.zeros_like(time)
+    for rise in rises:
+        level += np.clip((time - rise) / ramp + 0.5, 0, 1) - np.clip((time - rise - width) / ramp + 0.5, 0, 1)
+    return VDD * level
+
+
+def test_last_cycle_fit_ends_where_the_holds_begin():
+    time = np.arange(0, 9e-9, 1e-12)
+    ring = list(0.1e-9 + PERIOD * np.arange(30))
+    ring = [edge - (1e-12 if edge > 2.1e-9 else 0) - (0.5e-12 if edge > 6.1e-9 else 0) for edge in ring]
+    ring = [edge for edge in ring if edge < 7.6e-9]
+    ring += list(ring[-1] + 0.8 * PERIOD * np.arange(1, 8))      # the UP hold speeds the ring up
+    record = dict(time=time, ring=pulses(time, ring, PERIOD / 2),
+                  ref=pulses(time, [2.0e-9, 6.005e-9, 7.5e-9], 1e-9), fb=pulses(time, [2.005e-9, 6.0e-9], 2e-9),
+                  up=pulses(time, [2.0e-9], 35e-12) + pulses(time, [6.005e-9], 30e-12) + pulses(time, [7.5e-9], 1e-9),
+                  dn=pulses(time, [2.005e-9, 6.0e-9], 30e-12), early=pulses(time, [6.1e-9], 3e-9))
+    cycles = pfd_prop.measure_cycles(record, VDD, PERIOD, 2)
+    assert [cycle["separation"] for cycle in cycles] == pytest.approx([5e-12, -5e-12], abs=1e-15)
+    assert [cycle["early"] for cycle in cycles] == [0, 1]
+    assert [cycle["advance"] for cycle in cycles] == pytest.approx([1e-12, 0.5e-12], abs=2e-15)
+
+
 # ring settling between cycles
 
 def settling_edges(period, slow_per_s, stop):

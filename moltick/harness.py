@@ -246,7 +246,8 @@ def parse_case(text, name="case"):
     """A case from the text of its TOML file, checked key by key.
 
     A case gives description, divide and duration_us, and may give seed, noise,
-    stop_when_settled and listed_miss (the reason a known miss is kept without counting as a
+    stop_when_settled (20 cycles after the last event, any probe done, and the phase error
+    settled) and listed_miss (the reason a known miss is kept without counting as a
     failure). [band_curve] scales the model's tuning by shift_pct, or places the target at
     place_band and place_fine, or replaces it with codes and hz, or opens a gap of gap_pct below
     gap_below_band, or compresses end_band's step to end_step_pct with the target beyond_steps of
@@ -674,7 +675,11 @@ def _seconds(record, mark, measure):
 
 
 def _cold(record, since):
-    return cold_start_seconds(record, since)
+    """Cold start on the part of the record before any standby, so that a relock case, which
+    starts cold, gives it too. One that has not settled by the standby write is inf."""
+    before = np.asarray(record["time_s"]) < record["marks"].get("standby", math.inf)
+    return cold_start_seconds({name: np.asarray(record[name])[before]
+                               for name in ("time_s", "locked", "phase_error_s")}, since)
 
 
 def _relock(record, since):
@@ -693,19 +698,35 @@ def time_relock(params, divide, drift_c, seed=1, folder=BUILD):
     return _seconds(record, "wake", _relock)
 
 
+def timing_jobs(params, divides, drifts_c, seed=1):
+    """A relock case for each N and drift. params may also map each N to its own Parameters."""
+    if not drifts_c:
+        raise HarnessError("timing needs at least one drift")
+    return [(relock_case(divide, drift, seed), params[divide] if isinstance(params, dict) else params)
+            for divide in divides for drift in drifts_c]
+
+
+def timing_results(records, divides, drifts_c):
+    """{divide: (cold start, {drift_c: relock})} in seconds from the records of timing_jobs.
+
+    Every relock case starts cold, so the first drift's record gives the cold start as well."""
+    if len(records) != len(divides) * len(drifts_c):
+        raise HarnessError(f"{len(records)} timing records for {len(divides)} N and {len(drifts_c)} drifts")
+    records = iter(records)
+    results = {}
+    for divide in divides:
+        relocks = {drift: next(records) for drift in drifts_c}
+        first = relocks[drifts_c[0]]
+        results[divide] = (_seconds(first, "start", _cold),
+                           {drift: _seconds(record, "wake", _relock) for drift, record in relocks.items()})
+    return results
+
+
 def time_many(params, divides, drifts_c, seed=1, folder=BUILD):
     """Cold start and relock times for several N in one simulator run, which saves a start-up for
-    each: {divide: (cold start, {drift_c: relock})} in seconds. params may also map each N to its
-    own Parameters."""
-    jobs = []
-    for divide in divides:
-        at_divide = params[divide] if isinstance(params, dict) else params
-        jobs.append((cold_start_case(divide, seed), at_divide))
-        jobs += [(relock_case(divide, drift, seed), at_divide) for drift in drifts_c]
-    records = iter(run_jobs(jobs, folder))
-    return {divide: (_seconds(next(records), "start", _cold),
-                     {drift: _seconds(next(records), "wake", _relock) for drift in drifts_c})
-            for divide in divides}
+    each: {divide: (cold start, {drift_c: relock})} in seconds."""
+    drifts_c = list(drifts_c)
+    return timing_results(run_jobs(timing_jobs(params, divides, drifts_c, seed), folder), divides, drifts_c)
 
 
 # Simulator side
@@ -980,7 +1001,7 @@ class _Driver:
             if finishing is None:
                 done = cycle + 1 >= total
                 since = record["marks"].get("wake", record["marks"].get("start"))
-                if (case.stop_when_settled and settled_at is None and next_event >= len(events)
+                if (case.stop_when_settled and settled_at is None and next_event >= len(events) and not probe_left
                         and outputs["locked"] and since is not None
                         and cycle * period_s - since >= SETTLE_CYCLES * period_s):
                     tail = np.nan_to_num(record["phase_error_s"][-SETTLE_CYCLES:], nan=1.0)

@@ -172,14 +172,16 @@ def probe_decisions(cycles, seed):
 
 def probe_case(divide):
     return harness.Case(name=f"latency probe at N = {divide}", description="latency probe", divide=divide,
-                        duration_us=22.0, seed=SEED, noise=True, expect={"latency": True}, events=[
+                        duration_us=22.0, seed=SEED, noise=True, stop_when_settled=True,
+                        expect={"latency": True}, events=[
                             harness.Event("write", "CTRL", harness.CTRL_START, at_us=0.1, name="start"),
                             harness.Event("probe", value=PROBE_CYCLES, after_lock_us=4.0)])
 
 
-def logic_latencies(at_divides, folder):
-    """Latency in reference cycles of the logic at each N, by the harness's probe."""
-    records = harness.run_jobs([(probe_case(divide), at_divides[divide]) for divide in DIVIDES], folder)
+def logic_latencies(records):
+    """Latency in reference cycles of the logic at each N, from the records of the probe cases."""
+    if len(records) != len(DIVIDES):
+        raise harness.HarnessError(f"{len(records)} latency probe records for {len(DIVIDES)} N")
     latencies = {}
     for divide, record in zip(DIVIDES, records):
         if record.get("error"):
@@ -232,8 +234,13 @@ def model_figures(env, at_divides):
     """The model rows, each the worst over the five N settings with the weight the logic applies."""
     figures = {}
     drifts = drift_directions(float(env["temp"]))
-    latencies = logic_latencies(at_divides, env["folder"] / "probe")
-    timings = harness.time_many(at_divides, DIVIDES, drifts, seed=SEED, folder=env["folder"] / "harness")
+
+    # one Verilator build and one simulator run for the probes, cold starts and relocks
+    jobs = [(probe_case(divide), at_divides[divide]) for divide in DIVIDES]
+    jobs += harness.timing_jobs(at_divides, DIVIDES, drifts, seed=SEED)
+    records = harness.run_jobs(jobs, env["folder"] / "harness")
+    latencies = logic_latencies(records[:len(DIVIDES)])
+    timings = harness.timing_results(records[len(DIVIDES):], DIVIDES, drifts)
     rows = {}
     for divide in DIVIDES:
         at_divides[divide], latency_error = fitted_latency(at_divides[divide], divide, latencies[divide])

@@ -118,6 +118,53 @@ def test_lock_time_rejects_a_garbled_flag():
         harness.lock_time(cycle_times(3), [0, 0.5, 1], 0.0)
 
 
+# cold start and relock from one relock record
+
+def relock_record(settled_from, relocked_from, count=260, locked_from=60):
+    """A relock case's record: start at cycle 10, standby at 100, wake at 130 and a large
+    error from standby until relocked_from."""
+    record = record_with(locked_from, settled_from, count)
+    record["phase_error_s"][100:relocked_from] = 300 * PS
+    record["locked"][100:relocked_from] = 0
+    record["marks"] = {"start": 10 * PERIOD, "standby": 100 * PERIOD, "wake": 130 * PERIOD}
+    record["name"] = "relock"
+    return record
+
+
+def test_timing_results_take_the_cold_start_from_the_first_relock():
+    records = [relock_record(50, 140), relock_record(30, 170), relock_record(45, 135), relock_record(45, 180)]
+    results = harness.timing_results(records, [12, 20], [20.0, -20.0])
+    assert results[12][0] == pytest.approx((69 - 10) * PERIOD)
+    assert results[12][1] == {20.0: pytest.approx((159 - 130) * PERIOD), -20.0: pytest.approx((189 - 130) * PERIOD)}
+    assert results[20][0] == pytest.approx((64 - 10) * PERIOD)
+    assert results[20][1] == {20.0: pytest.approx((154 - 130) * PERIOD), -20.0: pytest.approx((199 - 130) * PERIOD)}
+
+
+def test_cold_start_unsettled_before_standby_is_infinite():
+    record = relock_record(settled_from=90, relocked_from=140)
+    results = harness.timing_results([record], [16], [20.0])
+    assert results[16][0] == math.inf
+    assert results[16][1][20.0] == pytest.approx((159 - 130) * PERIOD)
+
+
+def test_timing_results_fail_on_missing_or_broken_records():
+    with pytest.raises(HarnessError):
+        harness.timing_results([relock_record(50, 140)], [12, 14], [20.0])
+    with pytest.raises(HarnessError):
+        harness.timing_results([{"name": "relock", "error": "crash"}], [12], [20.0])
+    with pytest.raises(HarnessError):
+        harness.timing_jobs(model.Parameters.typical(), [12], [])
+
+
+def test_timing_jobs_are_relocks_in_order_with_each_n_its_own_parameters():
+    params = {12: model.Parameters.typical(), 20: model.Parameters.typical()}
+    jobs = harness.timing_jobs(params, [12, 20], [20.0, -20.0])
+    assert [(case.divide, case.events[2].value) for case, _ in jobs] == [(12, 20.0), (12, -20.0),
+                                                                          (20, 20.0), (20, -20.0)]
+    assert jobs[0][1] is params[12] and jobs[3][1] is params[20]
+    assert all(case.stop_when_settled and case.events[1].name == "standby" for case, _ in jobs)
+
+
 # latency of the integral path
 
 def staircase(latency, gain=1 / 64, cycles=3000, seed=1, noise=0.0):

@@ -767,6 +767,35 @@ def test_detector_interpolated_between_measured_divides():
         model_bench.detector_by_divide({12: low, 14: low, 16: high, 20: low})
 
 
+def probe_record(latency, cycles=600, seed=4, period=4e-9):
+    """A logic probe whose accumulator follows each decision after latency cycles."""
+    from moltick import harness
+    generator = np.random.default_rng(seed)
+    early, value = [], 1
+    while len(early) < cycles:
+        value = 1 - value
+        early += [value] * int(generator.integers(3, 13))
+    early = np.array(early[:cycles], dtype=float)
+    offsets = np.full(cycles, 50e-12)
+    accumulator = 64 + harness._response(offsets, 2 * early - 1, period, latency) / 1024
+    return {"probe": np.ones(cycles, dtype=bool), "early_offset_s": offsets, "early": early,
+            "acc_mean": accumulator, "period_s": period}
+
+
+def test_logic_latencies_by_n_in_order_and_broken_records_fail():
+    from moltick import harness, model_bench
+    latencies = [1.2, 0.9, 1.5, 0.7, 1.1]
+    found = model_bench.logic_latencies([probe_record(latency) for latency in latencies])
+    # the harness adds the two clk_sd edges of 4 ring cycles each
+    for (divide, value), latency in zip(found.items(), latencies):
+        assert value == pytest.approx(latency + 8 / divide, abs=0.011)
+    assert list(found) == list(model_bench.DIVIDES)
+    with pytest.raises(harness.HarnessError):
+        model_bench.logic_latencies([probe_record(1.0)] * 4)
+    with pytest.raises(harness.HarnessError):
+        model_bench.logic_latencies([probe_record(1.0)] * 4 + [{"name": "probe", "error": "crash"}])
+
+
 def test_held_weights_cover_the_neighbours(typical):
     from moltick import model_bench
     applied, holds = model_bench.held_weights(typical)

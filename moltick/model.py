@@ -1,5 +1,6 @@
 """Phase-domain model of the moltick loop."""
 
+import bisect
 import cmath
 import functools
 import math
@@ -134,25 +135,51 @@ def frequency(params, band: int, fine: float, drift_c: float = 0.0) -> float:
     return (1 + params.drift_per_c * drift_c) / period
 
 
+def pulse_gains(params, weight: int):
+    """pulse_gain at one weight as a function of width and side, on plain floats for the loop."""
+    tables = {True: (float(params.up_shift[weight]), params.up_widths_s.tolist(), params.up_scale.tolist()),
+              False: (float(params.dn_shift[weight]), params.dn_widths_s.tolist(), params.dn_scale.tolist())}
+
+    def gain(width, up):
+        shift, widths, scales = tables[up]
+        if not widths:
+            return shift
+        if width <= widths[0]:
+            return shift * scales[0]
+        if width >= widths[-1]:
+            return shift * scales[-1]
+        index = bisect.bisect_left(widths, width)
+        share = (width - widths[index - 1]) / (widths[index] - widths[index - 1])
+        return shift * (scales[index - 1] + share * (scales[index] - scales[index - 1]))
+
+    return gain
+
+
 def pulse_gain(params, weight: int, width: float, up: bool) -> float:
     """Ring advance per second of net pulse at that width beyond the dead zone.
 
     The held shift, scaled by the side's table of measured widths where there is one. Between
     the widths the scale is linear, and beyond either end it is held.
     """
-    if up:
-        shift, widths, scales = params.up_shift[weight], params.up_widths_s, params.up_scale
-    else:
-        shift, widths, scales = params.dn_shift[weight], params.dn_widths_s, params.dn_scale
-    if widths.size == 0:
-        return shift
-    if width <= widths[0]:
-        return shift * scales[0]
-    if width >= widths[-1]:
-        return shift * scales[-1]
-    index = int(np.searchsorted(widths, width))
-    share = (width - widths[index - 1]) / (widths[index] - widths[index - 1])
-    return shift * (scales[index - 1] + share * (scales[index] - scales[index - 1]))
+    return pulse_gains(params, weight)(width, up)
+
+
+def interpolator(points, values):
+    """np.interp on one finite table as a function of a float, to the last bit, for the loop."""
+    points, values = list(map(float, points)), list(map(float, values))
+    slopes = [(values[i + 1] - values[i]) / (points[i + 1] - points[i]) for i in range(len(points) - 1)]
+
+    def value_at(point):
+        if point >= points[-1]:
+            return values[-1]
+        if point < points[0]:
+            return values[0]
+        index = bisect.bisect_right(points, point) - 1
+        if point == points[index]:
+            return values[index]
+        return slopes[index] * (point - points[index]) + values[index]
+
+    return value_at
 
 
 def pulse_advance(params, weight: int, width: float, up: bool) -> float:
@@ -331,6 +358,10 @@ class Plant:
         rms = params.detector_noise_s if "detector" in sources else 0.0
         self.detector = WhiteNoise(rms, seed + 2)
 
+        # pulse gains by weight and ring periods by band, built once, as the plant runs at every clk_sd edge
+        self.gains = {}
+        self.periods = {}
+
     def bias_step(self, time, offset):
         """Set the ring's bias error to offset at time, from where it decays with bias_tau_s."""
         self.bias_offset = offset
@@ -341,6 +372,16 @@ class Plant:
         if self.bias_offset == 0.0 or time < self.bias_since:
             return 0.0
         return self.bias_offset * math.exp(-(time - self.bias_since) / self.params.bias_tau_s)
+
+    def frequency(self, band, fine):
+        """frequency() of the model, with this band's table built once."""
+        if band not in self.periods:
+            frequency(self.params, band, fine)
+            self.periods[band] = interpolator(self.params.tuning_codes, 1 / self.params.tuning_hz[band])
+        codes = self.params.tuning_codes
+        if not codes[0] <= fine <= codes[-1]:
+            raise ValueError(f"fine {fine} is outside the tuning table ({codes[0]} to {codes[-1]})")
+        return (1 + self.params.drift_per_c * self.drift_c) / self.periods[band](fine)
 
     def advance(self, cycles):
         self.ring_phase += cycles
@@ -359,7 +400,9 @@ class Plant:
         events.early.append((time, early))
         events.phase_error_s.append(fb_time - self.reference_edge)
         width = max(abs(self.dn_since - self.up_since) - params.dead_zone_s, 0.0)
-        self.advance((pulse_advance(params, weight, width, not early) + params.kick_s) * base)
+        if weight not in self.gains:
+            self.gains[weight] = pulse_gains(params, weight)
+        self.advance((self.gains[weight](width, not early) * width + params.kick_s) * base)
         self.reset_end = time + params.reset_pulse_s
 
     def run(self, duration_s, band, fine, weight, pfd_on, ring_on, counter_on, stop_at_sd=False) -> Events:
@@ -399,7 +442,7 @@ class Plant:
 
         # base frequency with the ring noise of this interval, which with stop_at_sd is the time
         # to the next clk_sd edge at the nominal rate
-        base = frequency(params, band, fine, self.drift_c)
+        base = self.frequency(band, fine)
         span = duration_s
         if stop_at_sd and ring_on:
             ahead = (self.sd_next - self.ring_phase) / base + max(self.restart_end - start, 0.0)
@@ -609,66 +652,80 @@ def simulate(params, divide, cycles, start_error_s=100e-12, gear=None, preset=No
     lsb = fine_step(params, band, preset)
 
     integral = Integral(preset, gear, 2 if relock else 8, params.tracking_gear)
+    decide, modulate = integral.decide, integral.modulator.step
     pending = deque()
     delay = params.latency_cycles * divide
-    code = integral.code()
+    code = modulate(integral.accumulator)
     # clk_sd edges fall where the decision lands, so the latency reaches the code unrounded, to
     # the ring cycle. The real phase between the counter and the div2 stages is set at power-up.
     sd_edge = math.ceil(delay - 1e-9) % RING_CYCLES_PER_SD
 
-    errors = np.empty(cycles)
-    accumulator = np.empty(cycles)
-    fine = np.empty(cycles)
-    early = np.empty(cycles, dtype=bool)
-    gears = np.empty(cycles, dtype=int)
-    pulses = np.empty(cycles)
-    pattern = np.empty(cycles, dtype=complex)
-    ring_shift = np.empty(cycles)
-    acc_mean = np.empty(cycles)
+    # The loop runs once a reference cycle for 100,000 cycles, so it works on plain floats and
+    # lists, in the same order of operations as the arrays would take.
+    errors, accumulator, fine, early, gears = [], [], [], [], []
+    pulses, pattern, ring_shift, acc_mean = [], [], [], []
+    ring_noise = ring_noise.tolist()
+    detector_noise = detector_noise.tolist()
+    chosen = None if decisions is None else [bool(value) for value in decisions]
+    gain = pulse_gains(params, weight)
+    ring_period_at = interpolator(codes_table, periods_table)
+    turns = cycle_turns(divide)
+    dead_zone, kick = float(params.dead_zone_s), float(params.kick_s)
+    unit = 1 << FRACTION_BITS
 
     error = start_error_s
     for k in range(cycles):
-        errors[k] = error
-        accumulator[k] = integral.accumulator / (1 << FRACTION_BITS)
-        gears[k] = integral.gear
+        errors.append(error)
+        accumulator.append(integral.accumulator / unit)
+        gears.append(integral.gear)
 
         # arbiter and proportional path
         seen = error + detector_noise[k]
-        early[k] = seen < 0
-        width = max(abs(seen) - params.dead_zone_s, 0.0)
-        pulses[k] = pulse_advance(params, weight, width, seen > 0)
+        decision = seen < 0
+        early.append(decision)
+        width = max(abs(seen) - dead_zone, 0.0)
+        pulse = gain(width, seen > 0) * width
+        pulses.append(pulse)
 
         # integral path, the decision arriving after the latency
-        pending.append((k * divide + delay, early[k] if decisions is None else bool(decisions[k])))
+        pending.append((k * divide + delay, decision if chosen is None else chosen[k]))
 
         # fine code over ring cycles kN to (k+1)N, changing at each clk_sd edge
         first = k * divide
         last = first + divide
         position = first
         segments = []
-        held = 0.0
+        held = 0
         while sd_edge < last:
             if sd_edge > position:
                 segments.append((position, sd_edge, code))
                 held += (sd_edge - position) * integral.accumulator
             position = sd_edge
             while pending and pending[0][0] <= sd_edge:
-                integral.decide(pending.popleft()[1])
-            code = integral.code()
+                decide(pending.popleft()[1])
+            code = modulate(integral.accumulator)
             sd_edge += RING_CYCLES_PER_SD
         segments.append((position, last, code))
         held += (last - position) * integral.accumulator
         mean_code = sum((stop - begin) * value for begin, stop, value in segments) / divide
-        fine[k] = mean_code
-        acc_mean[k] = held / divide / (1 << FRACTION_BITS)
+        fine.append(mean_code)
+        acc_mean.append(held / divide / unit)
 
-        pattern[k] = fine_pattern(segments, mean_code, lsb, divide, first)
+        # reference-rate coefficient of the fine code, as fine_pattern
+        coefficient = 0j
+        for begin, stop, value in segments:
+            coefficient += (value - mean_code) * (turns[begin - first] - turns[stop - first])
+        pattern.append(-lsb * coefficient / (2j * math.pi))
 
         # next feedback edge
-        ring_period = np.interp(mean_code, codes_table, periods_table)
-        ring_shift[k] = -divide * ring_period * ring_noise[k]
-        error += divide * ring_period - period + ring_shift[k] - pulses[k] - params.kick_s
+        ring_period = ring_period_at(mean_code)
+        shift = -divide * ring_period * ring_noise[k]
+        ring_shift.append(shift)
+        error += divide * ring_period - period + shift - pulse - kick
 
+    errors, accumulator, fine, pulses, ring_shift, acc_mean = (
+        np.array(values, dtype=float) for values in (errors, accumulator, fine, pulses, ring_shift, acc_mean))
+    early, gears, pattern = np.array(early, dtype=bool), np.array(gears, dtype=int), np.array(pattern, dtype=complex)
     return Run(errors_s=errors, codes=accumulator, fine=fine, early=early, gear=gears,
                pulse_s=pulses, pattern=pattern, band=band, weight=weight, divide=divide, lsb=lsb,
                kick_s=params.kick_s, reference_period_s=period, noise=frozenset(sources), ring_s=ring_shift,
@@ -874,16 +931,14 @@ def longest_equal_run(early, gears=None, gear=None):
     if early.ndim != 1 or early.size == 0:
         raise ValueError("no decisions")
     keep = np.ones(early.size, dtype=bool) if gear is None else np.asarray(gears) == gear
-    longest = run = 0
-    previous = None
-    for value, counted in zip(early, keep):
-        if not counted:
-            run, previous = 0, None
-            continue
-        run = run + 1 if value == previous else 1
-        previous = value
-        longest = max(longest, run)
-    return longest
+    if not keep.any():
+        return 0
+
+    # a run starts at every counted decision that follows an uncounted one or differs from the last
+    starts = keep.copy()
+    starts[1:] &= ~keep[:-1] | (early[1:] != early[:-1])
+    runs = np.cumsum(starts)
+    return int(np.bincount(runs[keep]).max())
 
 
 def bandwidth_mhz(params, divide, weight=None, band=None, gear=3, error_rms_s=None):

@@ -117,6 +117,26 @@ def test_pulse_gain_from_the_tables(typical):
     assert model.pulse_gain(typical, 4, 50 * PS, True) == up
 
 
+def test_interpolator_matches_np_interp_to_the_last_bit():
+    codes = [0.0, 40.0, 128.0]
+    periods = [2.1e-10, 2.4e-10, 3.3e-10]
+    value_at = model.interpolator(codes, periods)
+    assert value_at(20.0) == pytest.approx(2.25e-10, rel=1e-12)
+    assert value_at(84.0) == pytest.approx(2.85e-10, rel=1e-12)
+    assert value_at(-5.0) == periods[0] and value_at(140.0) == periods[-1] and value_at(40.0) == periods[1]
+    points = np.concatenate([np.random.default_rng(2).uniform(-1, 129, 500), codes, np.arange(0, 128, 1 / 3)])
+    assert all(value_at(float(point)) == np.interp(point, codes, periods) for point in points)
+
+
+def test_plant_refuses_a_fine_code_outside_the_table(typical):
+    plant = Plant(typical, 16, noise=False)
+    assert plant.frequency(4, 64.0) == pytest.approx(frequency(typical, 4, 64.0), rel=1e-15)
+    with pytest.raises(ValueError):
+        plant.frequency(4, 129.0)
+    with pytest.raises(ValueError):
+        plant.frequency(16, 64.0)
+
+
 def test_first_cycles_follow_the_pulse_tables(typical):
     params = dataclasses.replace(typical, up_widths_s=[10 * PS, 100 * PS], up_scale=[1.0, 0.5],
                                  dn_widths_s=[10 * PS], dn_scale=[2.0])

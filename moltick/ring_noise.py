@@ -18,7 +18,7 @@ EDGE = 15e-12
 WEIGHT = 4
 
 # cycle and kick runs
-STEP = 2.5e-12                     # about 100 points a cycle at 4 GHz
+STEP = 5e-12                       # 50 points a cycle; 2.5 ps moved the ISF rms by 1% and L(1 MHz) by 0.13 dB
 PERIOD_STEP = 5e-12
 PERIOD_STOP = 3e-9
 SETTLE = 2.5e-9                    # the fit takes up the rest of the header bias's settling
@@ -32,7 +32,7 @@ GUARD = 0.4                        # periods after a kick before its edges join 
 DRIFT_ORDER = 5                    # highest power of the drift polynomial
 
 # bias points
-BIAS_POINTS = 16
+BIAS_POINTS = 12                   # 16 and 32 points moved L(1 MHz) by 0.05 and 0.12 dB at tt
 OFFSET_HZ = 1e6
 GRID = 128
 ISF_HARMONICS = 4

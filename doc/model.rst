@@ -328,8 +328,9 @@ Jitter
    100 MHz (Welch, Hann window, half overlap). The reference is ideal in the model, so its noise
    is not in this figure. A run without noise is refused, because what it shows is the limit
    cycle and not random jitter. ``jitter_breakdown`` reruns the case with every source on, with
-   each alone and without noise, and keeps each spectrum for a plot. The limit cycle is in every
-   one of these runs, so the parts do not add up in power.
+   each alone and without noise, and keeps each spectrum for a plot. The model bench hands it its
+   own noise run at N = 16 in place of the first. The limit cycle is in every one of these runs,
+   so the parts do not add up in power.
 
 Reference spur
    The model samples the phase once a reference cycle, so the tone at the reference itself is

@@ -785,18 +785,26 @@ def jitter_ps(run, settle=2000, low_hz=1e4, high_hz=1e8):
     return integrated_jitter_ps(run.errors_s[settle:], 1 / run.reference_period_s, low_hz, high_hz)
 
 
-def jitter_breakdown(params, divide, cycles=100_000, seed=1, settle=2000, low_hz=1e4, high_hz=1e8):
+def jitter_breakdown(params, divide, cycles=100_000, seed=1, settle=2000, low_hz=1e4, high_hz=1e8, total=None):
     """Jitter with every source on and with each alone, and the noiseless run's deterministic part.
 
     Each entry holds the integrated figure in ps and the spectrum of the time error for a plot.
+    total, the run with every source on at these parameters, cycles and seed, is taken as it is
+    when given.
     """
+    if total is not None and (total.noise != frozenset(NOISE_SOURCES) or total.divide != divide
+                              or total.errors_s.size != cycles):
+        raise ValueError("the given run is not this case with every source on")
     # A source at zero level would only repeat the noiseless run under its own name.
     levels = {"white": params.white_dbc_hz, "flicker": params.flicker_corner_hz, "detector": params.detector_noise_s}
     sources = [source for source in NOISE_SOURCES if levels[source]]
     cases = {"total": True, **{source: (source,) for source in sources}, "deterministic": False}
     result = {}
     for name, noise in cases.items():
-        run = simulate(params, divide, cycles, start_error_s=0.0, noise=noise, seed=seed)
+        if name == "total" and total is not None:
+            run = total
+        else:
+            run = simulate(params, divide, cycles, start_error_s=0.0, noise=noise, seed=seed)
         errors = run.errors_s[settle:]
         rate = 1 / run.reference_period_s
         result[name] = {"ps": integrated_jitter_ps(errors, rate, low_hz, high_hz),

@@ -227,11 +227,12 @@ def divide_figures(params, divide):
                 bandwidth=corner / 1e6, peaking=peaking, peak=peak / 1e6,
                 jitter=model.jitter_ps(noisy), spur=model.spur_dbc(quiet)["total"], tone=tone, offset=offset / 1e6,
                 run=model.longest_equal_run(noisy.early[settled]),
-                raised=float(np.mean(noisy.gear[settled] < params.tracking_gear)))
+                raised=float(np.mean(noisy.gear[settled] < params.tracking_gear)), noisy=noisy)
 
 
 def model_figures(env, at_divides):
-    """The model rows, each the worst over the five N settings with the weight the logic applies."""
+    """The model rows, each the worst over the five N settings with the weight the logic applies,
+    and the noise run at the design point."""
     figures = {}
     drifts = drift_directions(float(env["temp"]))
 
@@ -271,12 +272,13 @@ def model_figures(env, at_divides):
     figures["cold_start_us"] = max(row["cold"] for row in values) * 1e6
     figures["latency_error_cycles"] = largest_error([row["latency_error"] for row in values])
     figures["equal_run_max"] = max(row["run"] for row in values)
-    return figures
+    return figures, rows[DESIGN_DIVIDE]["noisy"]
 
 
-def write_noise_record(path, params):
-    """Phase noise by source at the design point, for doc/phase_noise.png."""
-    breakdown = model.jitter_breakdown(params, DESIGN_DIVIDE, cycles=JITTER_CYCLES, seed=SEED)
+def write_noise_record(path, params, total):
+    """Phase noise by source at the design point, for doc/phase_noise.png, with total the model
+    figures' own noise run there."""
+    breakdown = model.jitter_breakdown(params, DESIGN_DIVIDE, cycles=JITTER_CYCLES, seed=SEED, total=total)
     with open(path, "w") as table:
         table.write("source,jitter_ps,frequency_hz,psd_s2_per_hz\n")
         for source, entry in breakdown.items():
@@ -336,13 +338,13 @@ def main(argv):
 
     if mode == "model":
         at_divides, band, fine = corner_parameters(env)
-        figures = model_figures(env, at_divides)
+        figures, design_run = model_figures(env, at_divides)
         design = at_divides[DESIGN_DIVIDE]
         figures.update(ring_white_dbc_hz=design.white_dbc_hz,
                        ring_flicker_corner_khz=design.flicker_corner_hz / 1e3,
                        restart_ns=design.restart_s * 1e9)
         if env["corner"] == "tt":
-            figures.update(write_noise_record(env["folder"] / "phase_noise.csv", design))
+            figures.update(write_noise_record(env["folder"] / "phase_noise.csv", design, design_run))
     else:
         transistor = loop.run(env)
         params = loop_parameters(env, transistor)

@@ -851,6 +851,19 @@ def test_model_latency_by_the_probe_fit(typical):
         model_bench.fitted_latency(typical, 16, -1.0)
 
 
+def test_jitter_breakdown_takes_the_given_total_run():
+    params = model.Parameters.typical()
+    fresh = model.jitter_breakdown(params, 16, cycles=4000, settle=500, low_hz=1e6)
+    total = simulate(params, 16, 4000, start_error_s=0.0, noise=True, seed=1)
+    given = model.jitter_breakdown(params, 16, cycles=4000, settle=500, low_hz=1e6, total=total)
+    assert {name: entry["ps"] for name, entry in given.items()} == {name: entry["ps"] for name, entry in fresh.items()}
+    quiet = simulate(params, 16, 4000, start_error_s=0.0, noise=False, seed=1)
+    for wrong in (quiet, simulate(params, 12, 4000, start_error_s=0.0, noise=True, seed=1),
+                  simulate(params, 16, 3000, start_error_s=0.0, noise=True, seed=1)):
+        with pytest.raises(ValueError):
+            model.jitter_breakdown(params, 16, cycles=4000, settle=500, low_hz=1e6, total=wrong)
+
+
 def test_jitter_breakdown_leaves_out_a_silent_source():
     params = model.Parameters.typical()
     assert params.detector_noise_s == 0

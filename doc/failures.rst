@@ -644,3 +644,23 @@ The ff_cold loop stopped at a 7.5 ps step
    gate capacitors. With the 1 TOhm shunt on every node that the other benches carry, it aborted
    at the first PFD reset instead, 0.15 ns after the first reference edge, with no warning. The
    loop deck keeps the shunt, and the bench runs ff_cold at a 5 ps step, which ran through.
+
+Model bench run time
+--------------------
+
+The logic harness on Icarus failed at its first read
+   To drop the Verilator build (about 10 CPU-s of the model bench at each corner), the harness's
+   probe, cold start and relock jobs were run on Icarus 13 through the same cocotb driver. Every
+   job stopped at the first read of integral.acc, which Icarus holds at X before the reset while
+   Verilator starts it at 0, and Icarus warned that band_search's constant selects in an
+   always_comb are not fully supported. The harness stays on Verilator, built once a run for all
+   its jobs. A build with -O0 cost 2.6 CPU-s less and its run 2 CPU-s more, so the build keeps
+   Verilator's own flags.
+
+The ring's noise operating points do not converge directly
+   Each bias point's operating point in the ring's .noise run goes through dynamic gmin stepping,
+   some through source stepping, about 880 iterations a point and 12 s for 16 points at tt.
+   Without noopiter the direct iteration failed at every point and the run took 12,920 iterations
+   against 14,074; with itl1=2000 as well it took 45,220. The deck keeps noopiter, and the run
+   takes 12 bias points, which moved L(1 MHz) by at most 0.05 dB and the 1/f³ corner by at most
+   1.5% against 16 over the three corners.

@@ -358,7 +358,7 @@ class Plant:
         rms = params.detector_noise_s if "detector" in sources else 0.0
         self.detector = WhiteNoise(rms, seed + 2)
 
-        # pulse gains by weight and ring periods by band, built once, as the plant runs at every clk_sd edge
+        # pulse gains by weight and ring periods by band, built once
         self.gains = {}
         self.periods = {}
 
@@ -374,9 +374,10 @@ class Plant:
         return self.bias_offset * math.exp(-(time - self.bias_since) / self.params.bias_tau_s)
 
     def frequency(self, band, fine):
-        """frequency() of the model, with this band's table built once."""
+        """frequency() of the model, with each band's table built once."""
         if band not in self.periods:
-            frequency(self.params, band, fine)
+            if not 0 <= band <= 15:
+                raise ValueError(f"band {band} is outside 0 to 15")
             self.periods[band] = interpolator(self.params.tuning_codes, 1 / self.params.tuning_hz[band])
         codes = self.params.tuning_codes
         if not codes[0] <= fine <= codes[-1]:
@@ -652,10 +653,10 @@ def simulate(params, divide, cycles, start_error_s=100e-12, gear=None, preset=No
     lsb = fine_step(params, band, preset)
 
     integral = Integral(preset, gear, 2 if relock else 8, params.tracking_gear)
-    decide, modulate = integral.decide, integral.modulator.step
+    decide, next_code = integral.decide, integral.code
     pending = deque()
     delay = params.latency_cycles * divide
-    code = modulate(integral.accumulator)
+    code = next_code()
     # clk_sd edges fall where the decision lands, so the latency reaches the code unrounded, to
     # the ring cycle. The real phase between the counter and the div2 stages is set at power-up.
     sd_edge = math.ceil(delay - 1e-9) % RING_CYCLES_PER_SD
@@ -669,7 +670,6 @@ def simulate(params, divide, cycles, start_error_s=100e-12, gear=None, preset=No
     chosen = None if decisions is None else [bool(value) for value in decisions]
     gain = pulse_gains(params, weight)
     ring_period_at = interpolator(codes_table, periods_table)
-    turns = cycle_turns(divide)
     dead_zone, kick = float(params.dead_zone_s), float(params.kick_s)
     unit = 1 << FRACTION_BITS
 
@@ -703,7 +703,7 @@ def simulate(params, divide, cycles, start_error_s=100e-12, gear=None, preset=No
             position = sd_edge
             while pending and pending[0][0] <= sd_edge:
                 decide(pending.popleft()[1])
-            code = modulate(integral.accumulator)
+            code = next_code()
             sd_edge += RING_CYCLES_PER_SD
         segments.append((position, last, code))
         held += (last - position) * integral.accumulator
@@ -711,11 +711,7 @@ def simulate(params, divide, cycles, start_error_s=100e-12, gear=None, preset=No
         fine.append(mean_code)
         acc_mean.append(held / divide / unit)
 
-        # reference-rate coefficient of the fine code, as fine_pattern
-        coefficient = 0j
-        for begin, stop, value in segments:
-            coefficient += (value - mean_code) * (turns[begin - first] - turns[stop - first])
-        pattern.append(-lsb * coefficient / (2j * math.pi))
+        pattern.append(fine_pattern(segments, mean_code, lsb, divide, first))
 
         # next feedback edge
         ring_period = ring_period_at(mean_code)

@@ -172,14 +172,16 @@ def probe_decisions(cycles, seed):
 
 def probe_case(divide):
     return harness.Case(name=f"latency probe at N = {divide}", description="latency probe", divide=divide,
-                        duration_us=22.0, seed=SEED, noise=True, expect={"latency": True}, events=[
+                        duration_us=22.0, seed=SEED, noise=True, stop_when_settled=True,
+                        expect={"latency": True}, events=[
                             harness.Event("write", "CTRL", harness.CTRL_START, at_us=0.1, name="start"),
                             harness.Event("probe", value=PROBE_CYCLES, after_lock_us=4.0)])
 
 
-def logic_latencies(at_divides, folder):
-    """Latency in reference cycles of the logic at each N, by the harness's probe."""
-    records = harness.run_jobs([(probe_case(divide), at_divides[divide]) for divide in DIVIDES], folder)
+def logic_latencies(records):
+    """Latency in reference cycles of the logic at each N, from the records of the probe cases."""
+    if len(records) != len(DIVIDES):
+        raise harness.HarnessError(f"{len(records)} latency probe records for {len(DIVIDES)} N")
     latencies = {}
     for divide, record in zip(DIVIDES, records):
         if record.get("error"):
@@ -225,15 +227,21 @@ def divide_figures(params, divide):
                 bandwidth=corner / 1e6, peaking=peaking, peak=peak / 1e6,
                 jitter=model.jitter_ps(noisy), spur=model.spur_dbc(quiet)["total"], tone=tone, offset=offset / 1e6,
                 run=model.longest_equal_run(noisy.early[settled]),
-                raised=float(np.mean(noisy.gear[settled] < params.tracking_gear)))
+                raised=float(np.mean(noisy.gear[settled] < params.tracking_gear)), noisy=noisy)
 
 
 def model_figures(env, at_divides):
-    """The model rows, each the worst over the five N settings with the weight the logic applies."""
+    """The model rows, each the worst over the five N settings with the weight the logic applies,
+    and the noise run at the design point."""
     figures = {}
     drifts = drift_directions(float(env["temp"]))
-    latencies = logic_latencies(at_divides, env["folder"] / "probe")
-    timings = harness.time_many(at_divides, DIVIDES, drifts, seed=SEED, folder=env["folder"] / "harness")
+
+    # one Verilator build and one simulator run for the probes, cold starts and relocks
+    jobs = [(probe_case(divide), at_divides[divide]) for divide in DIVIDES]
+    jobs += harness.timing_jobs(at_divides, DIVIDES, drifts, seed=SEED)
+    records = harness.run_jobs(jobs, env["folder"] / "harness")
+    latencies = logic_latencies(records[:len(DIVIDES)])
+    timings = harness.timing_results(records[len(DIVIDES):], DIVIDES, drifts)
     rows = {}
     for divide in DIVIDES:
         at_divides[divide], latency_error = fitted_latency(at_divides[divide], divide, latencies[divide])
@@ -264,12 +272,13 @@ def model_figures(env, at_divides):
     figures["cold_start_us"] = max(row["cold"] for row in values) * 1e6
     figures["latency_error_cycles"] = largest_error([row["latency_error"] for row in values])
     figures["equal_run_max"] = max(row["run"] for row in values)
-    return figures
+    return figures, rows[DESIGN_DIVIDE]["noisy"]
 
 
-def write_noise_record(path, params):
-    """Phase noise by source at the design point, for doc/phase_noise.png."""
-    breakdown = model.jitter_breakdown(params, DESIGN_DIVIDE, cycles=JITTER_CYCLES, seed=SEED)
+def write_noise_record(path, params, total):
+    """Phase noise by source at the design point, for doc/phase_noise.png, with total the model
+    figures' own noise run there."""
+    breakdown = model.jitter_breakdown(params, DESIGN_DIVIDE, cycles=JITTER_CYCLES, seed=SEED, total=total)
     with open(path, "w") as table:
         table.write("source,jitter_ps,frequency_hz,psd_s2_per_hz\n")
         for source, entry in breakdown.items():
@@ -367,13 +376,13 @@ def main(argv):
 
     if mode == "model":
         at_divides, band, fine = corner_parameters(env)
-        figures = model_figures(env, at_divides)
+        figures, design_run = model_figures(env, at_divides)
         design = at_divides[DESIGN_DIVIDE]
         figures.update(ring_white_dbc_hz=design.white_dbc_hz,
                        ring_flicker_corner_khz=design.flicker_corner_hz / 1e3,
                        restart_ns=design.restart_s * 1e9)
         if env["corner"] == "tt":
-            figures.update(write_noise_record(env["folder"] / "phase_noise.csv", design))
+            figures.update(write_noise_record(env["folder"] / "phase_noise.csv", design, design_run))
     elif loop.loop_form(env["corner"]) == "two-run":
         figures = two_run_figures(env)
     else:

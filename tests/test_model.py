@@ -117,6 +117,26 @@ def test_pulse_gain_from_the_tables(typical):
     assert model.pulse_gain(typical, 4, 50 * PS, True) == up
 
 
+def test_interpolator_matches_np_interp_to_the_last_bit():
+    codes = [0.0, 40.0, 128.0]
+    periods = [2.1e-10, 2.4e-10, 3.3e-10]
+    value_at = model.interpolator(codes, periods)
+    assert value_at(20.0) == pytest.approx(2.25e-10, rel=1e-12)
+    assert value_at(84.0) == pytest.approx(2.85e-10, rel=1e-12)
+    assert value_at(-5.0) == periods[0] and value_at(140.0) == periods[-1] and value_at(40.0) == periods[1]
+    points = np.concatenate([np.random.default_rng(2).uniform(-1, 129, 500), codes, np.arange(0, 128, 1 / 3)])
+    assert all(value_at(float(point)) == np.interp(point, codes, periods) for point in points)
+
+
+def test_plant_refuses_a_fine_code_outside_the_table(typical):
+    plant = Plant(typical, 16, noise=False)
+    assert plant.frequency(4, 64.0) == pytest.approx(frequency(typical, 4, 64.0), rel=1e-15)
+    with pytest.raises(ValueError):
+        plant.frequency(4, 129.0)
+    with pytest.raises(ValueError):
+        plant.frequency(16, 64.0)
+
+
 def test_first_cycles_follow_the_pulse_tables(typical):
     params = dataclasses.replace(typical, up_widths_s=[10 * PS, 100 * PS], up_scale=[1.0, 0.5],
                                  dn_widths_s=[10 * PS], dn_scale=[2.0])
@@ -767,6 +787,35 @@ def test_detector_interpolated_between_measured_divides():
         model_bench.detector_by_divide({12: low, 14: low, 16: high, 20: low})
 
 
+def probe_record(latency, cycles=600, seed=4, period=4e-9):
+    """A logic probe whose accumulator follows each decision after latency cycles."""
+    from moltick import harness
+    generator = np.random.default_rng(seed)
+    early, value = [], 1
+    while len(early) < cycles:
+        value = 1 - value
+        early += [value] * int(generator.integers(3, 13))
+    early = np.array(early[:cycles], dtype=float)
+    offsets = np.full(cycles, 50e-12)
+    accumulator = 64 + harness._response(offsets, 2 * early - 1, period, latency) / 1024
+    return {"probe": np.ones(cycles, dtype=bool), "early_offset_s": offsets, "early": early,
+            "acc_mean": accumulator, "period_s": period}
+
+
+def test_logic_latencies_by_n_in_order_and_broken_records_fail():
+    from moltick import harness, model_bench
+    latencies = [1.2, 0.9, 1.5, 0.7, 1.1]
+    found = model_bench.logic_latencies([probe_record(latency) for latency in latencies])
+    # the harness adds the two clk_sd edges of 4 ring cycles each
+    for (divide, value), latency in zip(found.items(), latencies):
+        assert value == pytest.approx(latency + 8 / divide, abs=0.011)
+    assert list(found) == list(model_bench.DIVIDES)
+    with pytest.raises(harness.HarnessError):
+        model_bench.logic_latencies([probe_record(1.0)] * 4)
+    with pytest.raises(harness.HarnessError):
+        model_bench.logic_latencies([probe_record(1.0)] * 4 + [{"name": "probe", "error": "crash"}])
+
+
 def test_held_weights_cover_the_neighbours(typical):
     from moltick import model_bench
     applied, holds = model_bench.held_weights(typical)
@@ -800,6 +849,19 @@ def test_model_latency_by_the_probe_fit(typical):
         assert model_bench.model_latency(fitted, divide) == pytest.approx(target, abs=0.05)
     with pytest.raises(ValueError):
         model_bench.fitted_latency(typical, 16, -1.0)
+
+
+def test_jitter_breakdown_takes_the_given_total_run():
+    params = model.Parameters.typical()
+    fresh = model.jitter_breakdown(params, 16, cycles=4000, settle=500, low_hz=1e6)
+    total = simulate(params, 16, 4000, start_error_s=0.0, noise=True, seed=1)
+    given = model.jitter_breakdown(params, 16, cycles=4000, settle=500, low_hz=1e6, total=total)
+    assert {name: entry["ps"] for name, entry in given.items()} == {name: entry["ps"] for name, entry in fresh.items()}
+    quiet = simulate(params, 16, 4000, start_error_s=0.0, noise=False, seed=1)
+    for wrong in (quiet, simulate(params, 12, 4000, start_error_s=0.0, noise=True, seed=1),
+                  simulate(params, 16, 3000, start_error_s=0.0, noise=True, seed=1)):
+        with pytest.raises(ValueError):
+            model.jitter_breakdown(params, 16, cycles=4000, settle=500, low_hz=1e6, total=wrong)
 
 
 def test_jitter_breakdown_leaves_out_a_silent_source():

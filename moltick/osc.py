@@ -25,7 +25,7 @@ EDGE = 15e-12
 POINTS_PER_CYCLE = 50
 LONGEST_STEP = 8e-12               # ss at -40 C stopped on 'timestep too small' with 12 ps steps
 PRECISE_STEP = 2.5e-12             # the loop bench's own step, so the preset fraction carries over
-SETTLE_STEP = 4e-12
+SETTLE_STEP = 6e-12                # 8 ps stopped on 'timestep too small' at ff_cold
 COLD_SETTLE = 5e-9                 # the header bias moves the ring by 0.08% until about 5 ns
 SETTLE_RECORD = 2.5e-9             # tail of the settling run kept for its frequency
 SETTLE_CYCLES = 1.2
@@ -37,7 +37,9 @@ DRIFT_STEP_C = 20.0
 DRIFT_SETTLE = 3e-9
 TEMPERATURE_RANGE_C = (-40.0, 125.0)
 START = (8, 64)                    # settling point, mid-range at every corner
-ROUNDING_GUARD = 0.2               # code estimates closer to a half code run the precise search
+ROUNDING_GUARD = 0.1               # code estimates closer to a half code run the precise search
+FINE_RANGE_BANDS = 2.15            # the fine range in band steps at mid-code, 2.08 to 2.30 over the corners
+BRACKET = 8                        # codes between the two that hold the target
 
 ROOT = Path.cwd()
 CONTROL_NODES = ("supply", "iref_en", "hdr_off", "hdr_hold", "up", "dn", "w0", "w1", "w2")
@@ -218,10 +220,12 @@ def start_lines(env, seed, temperature=None):
 
 
 def dco_deck(env, segments, tag, seed, step, temperature=None, keep_all=0.0):
-    """The DCO with iref, output buffer and both div2 stages, its codes stepping through the segments.
+    """The DCO with iref, output buffer and the first div2 stage, its codes stepping through the
+    segments.
 
-    The counter is left out because it loads only the first div2's output. Leaving it out moved the
-    ring by less than 1e-5 at tt and saves 30% of the CPU time."""
+    The second div2 stage and the counter are left out because they load only the first stage's
+    output. Leaving out the counter moved the ring by less than 1e-5 at tt and saved 30% of the CPU
+    time, and leaving out the second stage moved it by about 1e-6 and saves 7%."""
     times = schedule(segments)
     stop = times[-1][2]
     vdd = env["vdd"]
@@ -251,7 +255,7 @@ def dco_deck(env, segments, tag, seed, step, temperature=None, keep_all=0.0):
                  + " hdr_bias hdr_ref hdr_off hdr_hold supply 0 dco")
     deck += "\n* Loads\n"
     deck += "xout r1 clk_out tap supply 0 outbuf\ncload clk_out 0 20f\n"
-    deck += "xhalf tap supply half half_b supply 0 div2\nxquarter half supply clk_sd clk_sd_b supply 0 div2\n"
+    deck += "xhalf tap supply half half_b supply 0 div2\n"
 
     deck += "\n* Start\n" + start_lines(env, seed, temperature)
     if keep_all:
@@ -391,64 +395,109 @@ def operating_point(env, target_hz=DESIGN_HZ, precise=True):
     """Band and fine code (fraction included) for target_hz with the proportional bank at rest, and
     the fractional frequency step of one fine unit there.
 
-    A bench that needs only the whole code asks for precise=False. It then gets the estimate from
-    the three codes and no unit step (None), unless the estimate lies near enough to a half code
-    that the precise runs must decide its rounding."""
+    A bench that needs only the whole code asks for precise=False. It then gets the code from short
+    windows and no unit step (None), unless the code lies near enough to a half code that the
+    precise windows must decide its rounding."""
     timer = Timer()
     snapshot, hz = settle(env, timer, tag="op_settle")
     env["osc_settled"] = snapshot, hz
     guess = PeriodGuess(*START, hz)
 
-    # band nearest at mid-code
-    band = guess_band(guess, target_hz)
-    middle = {}
-    for attempt in range(BANDS):
-        points = [(candidate, FINE_UNITS // 2) for candidate in (band - 1, band, band + 1)
-                  if 0 <= candidate < BANDS and candidate not in middle]
-        if points:
-            found = measure_points(env, timer, snapshot, guess, points, f"op_band{attempt}")
-            middle.update({candidate: hz for (candidate, _), hz in zip(points, found)})
-        known = sorted(middle)
-        best = known[nearest_band([middle[candidate] for candidate in known], target_hz)]
-        if best == band:
-            break
-        band = best
-    else:
-        raise OscError(f"no band is nearest {target_hz / 1e9:.3f} GHz")
+    # the two bands whose mid-code frequencies hold the target, at the longest step because the
+    # nearer one is clear of a tie by far more than the step moves the ring
+    middle = measure_bands(env, timer, snapshot, guess, target_hz)
+    band = nearest(middle, target_hz)
 
-    # codes either side of the target, all at the loop's own step because a coarser one reads
+    # two codes either side of the target, at the loop's own step because a coarser one reads
     # about 0.1% slow, which is a whole code at ff_cold
-    codes = (32, 64, 96)
-    coarse = measure_points(env, timer, snapshot, guess, [(band, code) for code in codes], "op_fine",
-                            step=PRECISE_STEP)
-    estimate = code_for(codes, coarse, target_hz)
-    if not precise and 0 <= estimate <= FINE_UNITS and rounding_clear(estimate):
-        print(f"operating point: band {band}, fine {estimate:.4f} (estimate), "
-              f"{timer.seconds:.1f} s of analysis", file=sys.stderr)
-        return band, estimate, None
-    below = min(max(int(math.floor(estimate)), 0), FINE_UNITS - 1)
-    for attempt in range(4):
-        low_hz, high_code_hz = measure_points(env, timer, snapshot, guess, [(band, below), (band, below + 1)],
-                                              f"op_precise{attempt}", precise=True)
-        fraction = (1 / target_hz - 1 / low_hz) / (1 / high_code_hz - 1 / low_hz)
-        if 0 <= fraction < 1:
+    codes = bracket(middle, band, target_hz)
+    for attempt in range(3):
+        tag = f"op_precise{attempt}" if precise else f"op_codes{attempt}"
+        found = measure_points(env, timer, snapshot, guess, [(band, code) for code in codes], tag,
+                               precise=precise, step=PRECISE_STEP)
+        code = code_between(codes, found, target_hz)
+        if codes[0] <= code <= codes[1] or not precise and codes[0] - 1 <= code <= codes[1] + 1:
             break
-        moved = min(max(below + int(math.floor(fraction)), 0), FINE_UNITS - 1)
-        if moved == below:
-            raise OscError(f"{target_hz / 1e9:.3f} GHz lies beyond fine code {below} on band {band}")
-        below = moved
+        moved = recentred(code)
+        if moved == codes:
+            raise OscError(f"{target_hz / 1e9:.3f} GHz lies beyond fine code {code:.1f} on band {band}")
+        codes = moved
     else:
         raise OscError(f"{target_hz / 1e9:.3f} GHz not found between two fine codes on band {band}")
-    lsb = (low_hz - high_code_hz) / target_hz
-    env["osc_precise"] = band, below, low_hz, high_code_hz, guess
-    print(f"operating point: band {band}, fine {below + fraction:.4f}, lsb {lsb:.5f}, "
+
+    if not precise and 0 <= code <= FINE_UNITS and rounding_clear(code):
+        print(f"operating point: band {band}, fine {code:.4f} (short windows), "
+              f"{timer.seconds:.1f} s of analysis", file=sys.stderr)
+        return band, code, None
+    if not precise:
+        found = measure_points(env, timer, snapshot, guess, [(band, code) for code in codes], "op_precise",
+                               precise=True)
+        code = code_between(codes, found, target_hz)
+    lsb = (found[0] - found[1]) / target_hz / (codes[1] - codes[0])
+    env["osc_precise"] = band, *codes, *found, guess
+    print(f"operating point: band {band}, fine {code:.4f}, lsb {lsb:.5f}, "
           f"{timer.seconds:.1f} s of analysis", file=sys.stderr)
-    return band, below + fraction, lsb
+    return band, code, lsb
+
+
+def measure_bands(env, timer, snapshot, guess, target_hz):
+    """Mid-code frequencies of bands, from the guessed band and its neighbour towards the target
+    outwards, until two adjacent bands hold the target or an end band is reached."""
+    band = guess_band(guess, target_hz)
+    first = band if guess(band, FINE_UNITS // 2) < 1 / target_hz else band - 1
+    first = min(max(first, 0), BANDS - 2)
+    wanted = [first, first + 1]
+    middle = {}
+    for attempt in range(BANDS):
+        points = [(candidate, FINE_UNITS // 2) for candidate in wanted]
+        found = measure_points(env, timer, snapshot, guess, points, f"op_band{attempt}", step=LONGEST_STEP)
+        middle.update({candidate: hz for (candidate, _), hz in zip(points, found)})
+        faster = [candidate for candidate, hz in middle.items() if hz >= target_hz]
+        ends = not faster and 0 in middle or len(faster) == len(middle) and BANDS - 1 in middle
+        if ends or 0 < len(faster) < len(middle):
+            return middle
+        wanted = [min(middle) - 1] if not faster else [max(middle) + 1]
+    raise OscError(f"no band is nearest {target_hz / 1e9:.3f} GHz")
+
+
+def nearest(middle, target_hz):
+    known = sorted(middle)
+    return known[nearest_band([middle[band] for band in known], target_hz)]
+
+
+def bracket(middle, band, target_hz):
+    """Two codes BRACKET apart around the code that the mid-code frequencies of the band and its
+    neighbours point to. A fine unit is taken as 1/128 of FINE_RANGE_BANDS mean band steps, which
+    lands within about 3 codes of the target at every corner."""
+    if band not in middle:
+        raise OscError(f"band {band} has no mid-code frequency")
+    steps = [abs(1 / middle[other] - 1 / middle[band]) for other in (band - 1, band + 1) if other in middle]
+    if not steps or min(steps) <= 0:
+        raise OscError(f"band {band} has no measured neighbour")
+    per_code = np.mean(steps) * FINE_RANGE_BANDS / FINE_UNITS
+    return recentred(FINE_UNITS // 2 + (1 / target_hz - 1 / middle[band]) / per_code)
+
+
+def recentred(code):
+    """The pair of codes BRACKET apart centred on a code, kept within the fine range."""
+    low = min(max(int(round(code)) - BRACKET // 2, 0), FINE_UNITS - BRACKET)
+    return low, low + BRACKET
+
+
+def code_between(codes, frequencies, target_hz):
+    """Fine code (fractional) at target_hz from two measured codes. The period is linear in the
+    code to within 0.003 of a code over a few codes, so a straight line through the two periods
+    serves, and beyond them it extrapolates."""
+    (low, high), (low_hz, high_hz) = codes, frequencies
+    if not high > low or not (math.isfinite(low_hz) and math.isfinite(high_hz)) or not low_hz > high_hz > 0:
+        raise OscError(f"codes {low} and {high} at {low_hz:.6g} and {high_hz:.6g} Hz: the period must rise "
+                       "with the fine code")
+    return low + (high - low) * (1 / target_hz - 1 / low_hz) / (1 / high_hz - 1 / low_hz)
 
 
 def rounding_clear(estimate):
-    """Whether a code estimate rounds to the same whole code as the precise runs would find. The
-    estimate from codes 32, 64 and 96 came within 0.03 of the precise code at tt and ss_hot."""
+    """Whether a code from short windows rounds to the same whole code as the precise windows would
+    find. The two came within 0.05 of each other at every corner."""
     return abs(estimate - math.floor(estimate) - 0.5) >= ROUNDING_GUARD
 
 
@@ -479,33 +528,39 @@ def model_drift(env, band, fine):
     corner_c = float(os.environ["SIGNOFF_TEMP"])
     middle_c = sum(TEMPERATURE_RANGE_C) / 2
     other_c = corner_c + (DRIFT_STEP_C if corner_c <= middle_c else -DRIFT_STEP_C)
-    below = min(max(int(math.floor(fine)), 0), FINE_UNITS - 1)
-    fraction = fine - below
-
     timer = Timer()
     results = []
-    runs = [(None, "drift_corner", PRECISE_SETTLE[0]), (other_c, "drift_other", DRIFT_SETTLE)]
 
-    # The operating point's own precise run at this point serves as the corner's run, and its
-    # settled state seeds the other temperature, where this bench has made them.
-    if "osc_settled" in env and env.get("osc_precise", (None, None))[:2] == (band, below):
+    # The operating point's own precise run serves as the corner's run where its two codes hold
+    # this point, and its settled state seeds the other temperature.
+    held = env.get("osc_precise")
+    if "osc_settled" in env and held is not None and held[0] == band and held[1] <= fine <= held[2]:
         snapshot, _ = env["osc_settled"]
-        low_hz, high_hz, guess = env["osc_precise"][2:]
-        results.append(1 / ((1 - fraction) / low_hz + fraction / high_hz))
-        runs = runs[1:]
+        _, low, high, low_hz, high_hz, guess = held
+        runs = [(other_c, "drift_other", DRIFT_SETTLE)]
+        results.append(interpolated(low, high, low_hz, high_hz, fine))
     else:
-        snapshot, hz = settle(env, timer, band, below, tag="drift_settle")
-        guess = PeriodGuess(band, below, hz)
+        low = min(max(int(math.floor(fine)), 0), FINE_UNITS - 1)
+        high = low + 1
+        snapshot, hz = settle(env, timer, band, low, tag="drift_settle")
+        guess = PeriodGuess(band, low, hz)
+        runs = [(None, "drift_corner", PRECISE_SETTLE[0]), (other_c, "drift_other", DRIFT_SETTLE)]
 
     # the bias moves with temperature, so the second run settles longer (0.03% left after 1.5 ns)
     for temperature, tag, first_settle in runs:
-        low_hz, high_hz = measure_points(env, timer, snapshot, guess, [(band, below), (band, below + 1)], tag,
+        low_hz, high_hz = measure_points(env, timer, snapshot, guess, [(band, low), (band, high)], tag,
                                          precise=True, temperature=temperature, first_settle=first_settle)
-        results.append(1 / ((1 - fraction) / low_hz + fraction / high_hz))
+        results.append(interpolated(low, high, low_hz, high_hz, fine))
     drift = (results[1] - results[0]) / results[0] / (other_c - corner_c)
     print(f"drift: {drift * 1e6:.1f} ppm/C from {corner_c:g} to {other_c:g} C, "
           f"{timer.seconds:.1f} s of analysis", file=sys.stderr)
     return drift
+
+
+def interpolated(low, high, low_hz, high_hz, code):
+    """Frequency at a code between two measured codes, linear in the period."""
+    fraction = (code - low) / (high - low)
+    return 1 / ((1 - fraction) / low_hz + fraction / high_hz)
 
 
 # Bench

@@ -504,7 +504,7 @@ def test_drift_reuses_the_operating_points_run(monkeypatch, tmp_path):
     monkeypatch.setattr(osc, "settle", settle)
     monkeypatch.setenv("SIGNOFF_TEMP", "25")
     env = {"folder": tmp_path, "osc_settled": ({"r1": 0.1}, 4e9),
-           "osc_precise": (4, 64, 4.000e9, 3.990e9, "guess")}
+           "osc_precise": (4, 64, 65, 4.000e9, 3.990e9, "guess")}
     drift = osc.model_drift(env, 4, 64.5)
     assert drift == pytest.approx(-0.002 / 20, rel=1e-9)
     assert calls == [("drift_other", 45.0, {"r1": 0.1})]

@@ -293,6 +293,138 @@ def test_seed_follows_merged_plates():
 
 def test_rounding_clear_either_side_of_a_half_code():
     assert osc.rounding_clear(65.0648) and osc.rounding_clear(58.19)
-    assert osc.rounding_clear(64.70) and osc.rounding_clear(65.30)
-    assert not osc.rounding_clear(65.31) and not osc.rounding_clear(64.69)
+    assert osc.rounding_clear(64.61) and osc.rounding_clear(65.39)
+    assert not osc.rounding_clear(65.41) and not osc.rounding_clear(64.59)
     assert not osc.rounding_clear(65.5) and not osc.rounding_clear(0.45)
+
+
+# The operating point on a made-up DCO
+
+def even_period(band, code):
+    """1/f linear in band and code, with the fine range exactly FINE_RANGE_BANDS band steps."""
+    per_band = 0.15
+    return 125e-12 * (1 + per_band * band + per_band * osc.FINE_RANGE_BANDS / osc.FINE_UNITS * code)
+
+
+def fake_runs(monkeypatch, period, calls):
+    def settle(env, timer, band=osc.START[0], code=osc.START[1], temperature=None, tag="settle"):
+        calls.append((tag, None, False))
+        return {"r1": 0.1}, 1 / period(band, code)
+
+    def measure(env, timer, snapshot, guess, points, tag, precise=False, step=None, temperature=None,
+                first_settle=None):
+        calls.append((tag, tuple(points), precise))
+        found = [1 / period(band, code) for band, code in points]
+        for (band, code), hz in zip(points, found):
+            guess.add(band, code, hz)
+        return found
+
+    monkeypatch.setattr(osc, "settle", settle)
+    monkeypatch.setattr(osc, "measure_points", measure)
+
+
+def test_bracket_centres_on_the_target():
+    middle = {band: 1 / even_period(band, 64) for band in (4, 5, 6)}
+    assert osc.bracket(middle, 5, 1 / even_period(5, 70.3)) == (66, 74)
+    assert osc.bracket(middle, 5, 1 / even_period(5, 57.6)) == (54, 62)
+    assert osc.bracket({4: middle[4], 5: middle[5]}, 5, 1 / even_period(5, 70.3)) == (66, 74)
+    assert osc.bracket(middle, 5, 1 / even_period(5, 1.0)) == (0, 8)
+    assert osc.bracket(middle, 5, 1 / even_period(5, 127.0)) == (120, 128)
+
+
+def test_bracket_needs_the_band_and_a_neighbour():
+    middle = {band: 1 / even_period(band, 64) for band in (4, 5, 6)}
+    with pytest.raises(OscError):
+        osc.bracket({5: middle[5]}, 5, 4e9)
+    with pytest.raises(OscError):
+        osc.bracket(middle, 7, 4e9)
+
+
+def test_code_between_two_codes():
+    hz = [1 / even_period(3, 60), 1 / even_period(3, 68)]
+    assert osc.code_between((60, 68), hz, 1 / even_period(3, 64.3)) == pytest.approx(64.3, abs=1e-9)
+    assert osc.code_between((60, 68), hz, 1 / even_period(3, 69.5)) == pytest.approx(69.5, abs=1e-9)
+    assert osc.code_between((60, 68), hz, 1 / even_period(3, 58.0)) == pytest.approx(58.0, abs=1e-9)
+
+
+def test_code_between_rejects_a_rising_frequency_or_a_missing_one():
+    with pytest.raises(OscError):
+        osc.code_between((60, 68), [3.9e9, 4.1e9], 4e9)
+    with pytest.raises(OscError):
+        osc.code_between((68, 60), [4.1e9, 3.9e9], 4e9)
+    with pytest.raises(OscError):
+        osc.code_between((60, 68), [np.nan, 3.9e9], 4e9)
+
+
+def test_interpolated_frequency_is_linear_in_the_period():
+    low_hz, high_hz = 1 / even_period(2, 10), 1 / even_period(2, 18)
+    assert osc.interpolated(10, 18, low_hz, high_hz, 12) == pytest.approx(1 / even_period(2, 12), rel=1e-12)
+    assert osc.interpolated(10, 18, low_hz, high_hz, 10) == pytest.approx(low_hz, rel=1e-12)
+
+
+@pytest.mark.parametrize("band,code", [(5, 40.0), (5, 90.0), (0, 20.0), (15, 110.0), (9, 64.0)])
+def test_measured_bands_hold_the_target(monkeypatch, band, code):
+    calls = []
+    fake_runs(monkeypatch, even_period, calls)
+    target = 1 / even_period(band, code)
+    guess = osc.PeriodGuess(*osc.START, 1 / even_period(*osc.START))
+    middle = osc.measure_bands({}, osc.Timer(), {}, guess, target)
+    assert osc.nearest(middle, target) == band
+    faster = [known for known, hz in middle.items() if hz >= target]
+    slower = [known for known, hz in middle.items() if hz < target]
+    assert (max(faster) + 1 in slower) if faster and slower else (0 in slower or 15 in faster)
+    assert sorted(middle) == list(range(min(middle), max(middle) + 1))
+
+
+def test_measured_bands_when_the_guess_is_far_off(monkeypatch):
+    # the guess's plane is three bands fast, so the search walks outwards a band a run
+    calls = []
+    fake_runs(monkeypatch, lambda band, code: even_period(band + 3, code), calls)
+    target = 1 / even_period(9, 64)
+    guess = osc.PeriodGuess(*osc.START, 1 / even_period(*osc.START))
+    middle = osc.measure_bands({}, osc.Timer(), {}, guess, target)
+    assert osc.nearest(middle, target) == 6
+    assert len(calls) >= 2
+
+
+@pytest.mark.parametrize("code", [64.3, 75.2, 50.9, 41.1])
+def test_operating_point_of_a_known_dco(monkeypatch, code):
+    calls = []
+    fake_runs(monkeypatch, even_period, calls)
+    env = {}
+    band, fine, lsb = osc.operating_point(env, 1 / even_period(6, code), precise=True)
+    assert band == 6 and fine == pytest.approx(code, abs=1e-6)
+    step = (even_period(6, 1) - even_period(6, 0)) / even_period(6, code)
+    assert lsb == pytest.approx(step, rel=1e-3)
+    assert env["osc_precise"][:3] == (6, *osc.recentred(code))
+    assert [tag for tag, _, precise in calls if precise] == ["op_precise0"]
+
+
+def test_operating_point_rounds_from_short_windows(monkeypatch):
+    calls = []
+    fake_runs(monkeypatch, even_period, calls)
+    band, fine, lsb = osc.operating_point({}, 1 / even_period(6, 70.2), precise=False)
+    assert (band, round(fine), lsb) == (6, 70, None)
+    assert not any(precise for _, _, precise in calls)
+
+    # a code near a half runs the precise windows to decide the rounding
+    calls.clear()
+    band, fine, lsb = osc.operating_point({}, 1 / even_period(6, 70.46), precise=False)
+    assert fine == pytest.approx(70.46, abs=1e-6) and lsb is not None
+    assert [tag for tag, _, precise in calls if precise] == ["op_precise"]
+
+
+def test_operating_point_moves_a_bracket_that_misses(monkeypatch):
+    # the fine range is 1/1.6 of the one that the bracket assumes, so the first pair misses
+    calls = []
+    fake_runs(monkeypatch, lambda band, code: even_period(band, code * 1.6 - 38.4), calls)
+    band, fine, _ = osc.operating_point({}, 1 / even_period(6, 89), precise=True)
+    assert band == 6 and fine == pytest.approx((89 + 38.4) / 1.6, abs=1e-6)
+    assert [tag for tag, _, precise in calls if precise][:2] == ["op_precise0", "op_precise1"]
+
+
+def test_operating_point_beyond_the_fine_range_fails(monkeypatch):
+    calls = []
+    fake_runs(monkeypatch, lambda band, code: even_period(band, 0.3 * code + 44.8), calls)
+    with pytest.raises(OscError, match="beyond fine code"):
+        osc.operating_point({}, 1 / even_period(6, 89), precise=True)

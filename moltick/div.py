@@ -23,14 +23,14 @@ EDGE = 15e-12
 MARGIN = 1.05                      # beyond the ring's extremes, at both ends
 
 # ring extremes: band 15 with every fine unit, then band 0 with none, then UP held high
-EXTREMES_STEP = 2e-12
+EXTREMES_STEP = 2.5e-12            # reads the ring about 0.2% slower than 2 ps at its highest frequency
 CODES_CHANGE = 3.0e-9              # the header bias takes about 2.5 ns to settle after the kick
 UP_RISE = 3.8e-9
 EXTREMES_STOP = 4.6e-9
 SETTLE = 0.4e-9                    # after a change, before the ring is measured
 
 # chirp
-POINTS_PER_CYCLE = 32              # at the highest frequency (a third of the step moves fb by under 0.3 ps)
+POINTS_PER_CYCLE = 16              # at the highest frequency, where a count has tens of ps to spare
 SUPPLY_RAMP = 20e-12
 COUNTER_RELEASE = 0.3e-9
 LOW_CYCLES = 3                     # at the lowest frequency, so the first fb edge comes before the sweep

@@ -16,16 +16,17 @@ MISMATCHED = ("pfd", "prop_bank")
 FILTER_MISMATCHED = ("iref",)
 TARGET_HZ = 4e9
 DIVIDE = 16
-STEP = 5e-12
+STEP = 5e-12                       # 7.5 ps moved the nominal kick from 0.32 to 0.53 ps at tt
 SOURCE_EDGE = 20e-12
 SOURCE_OHMS = 200
 DRIVER_OHMS = 1000
 
 # Detector runs. The bracket holds over ten sigma of the offsets at tt, and a 5 ps step moved
-# them by at most 0.08 ps against 2 ps.
+# them by at most 0.08 ps against 2 ps. Moving the enable and the test edge together by 0.19 ns
+# moved single seeds by up to 0.23 ps, so a cell of 0.09 ps is below what the offsets resolve.
 BISECTION_SPAN = 6e-12
-BISECTION_STEPS = 8                # 12 ps / 256, about 0.05 ps
-NARROW_BISECTION = (1.5e-12, 6)    # most seeds lie within it, on the same grid
+BISECTION_STEPS = 7                # 12 ps / 128, about 0.09 ps
+NARROW_BISECTION = (1.5e-12, 5)    # most seeds lie within it, on the same grid
 ENABLE = 0.1e-9
 TEST_EDGE = 0.35e-9
 JUDGE = 0.3e-9                     # early has settled this long after the test edges
@@ -45,7 +46,7 @@ SETTLE_STOP = 6e-9                 # the banks' floating plates pump up for abou
 REST_STOP = 1.5e-9
 EVENT_AFTER = 0.9e-9               # the event follows the first ring edge after this
 PLATE_SETTLE_PERIODS = 2
-AFTER_PERIODS = 4
+AFTER_PERIODS = 3.2                 # three edges at least, whatever the phase
 RING_SETTLED = 0.1e-9
 DELAY_SETTLED = 4e-9               # the second fb edge, 0.4 ps of ring phase from the third
 DELAY_STOP = 5e-9

@@ -28,9 +28,10 @@ PRECISE_STEP = 2.5e-12             # the loop bench's own step, so the preset fr
 SETTLE_STEP = 6e-12                # 8 ps stopped on 'timestep too small' at ff_cold
 COLD_SETTLE = 5e-9                 # the header bias moves the ring by 0.08% until about 5 ns
 SETTLE_RECORD = 2.5e-9             # tail of the settling run kept for its frequency
-SETTLE_CYCLES = 1.2
-MEASURE_CYCLES = 3.2                # three edges at least, whatever the phase
-SWITCH_GUARD = 50e-12              # code edges and the plates of newly switched units
+SETTLE_CYCLES = 1.0
+MEASURE_CYCLES = 2.3               # two edges at least, whatever the phase, with a guess 13% short
+SWITCH_GUARD = 30e-12              # code edges and the plates of newly switched units
+CODE_WINDOWS = (1.2, 3.2)          # settling and measured cycles where the operating point rounds
 PRECISE_SETTLE = (1.5e-9, 0.25e-9)  # first code of a run, then one unit more
 PRECISE_MEASURE = 1e-9
 DRIFT_STEP_C = 20.0
@@ -74,9 +75,9 @@ def frequency(time_axis, voltage, threshold, start, stop):
     except lock.LockError as error:
         raise OscError(str(error)) from error
     edges = edges[(edges >= start) & (edges <= stop)]
-    if edges.size < 3:
+    if edges.size < 2:
         raise ShortWindow(f"{edges.size} rising edges between {start:.4g} and {stop:.4g} s, "
-                          "at least 3 needed")
+                          "at least 2 needed")
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
@@ -342,7 +343,7 @@ class PeriodGuess:
 
 
 def measure_points(env, timer, snapshot, guess, points, tag, precise=False, step=None, temperature=None,
-                   first_settle=PRECISE_SETTLE[0]):
+                   first_settle=PRECISE_SETTLE[0], windows=(SETTLE_CYCLES, MEASURE_CYCLES)):
     """Frequencies at (band, code) points in one run.
 
     A precise run holds each code for a nanosecond or five cycles at the loop bench's step.
@@ -358,7 +359,7 @@ def measure_points(env, timer, snapshot, guess, points, tag, precise=False, step
     else:
         periods = [guess(band, code) for band, code in points]
         for attempt in range(2):
-            segments = [Segment(band, code, SWITCH_GUARD + SETTLE_CYCLES * period, MEASURE_CYCLES * period)
+            segments = [Segment(band, code, SWITCH_GUARD + windows[0] * period, windows[1] * period)
                         for (band, code), period in zip(points, periods)]
             found, rough = run_segments(env, timer, segments, tag + "_again" * attempt, snapshot,
                                         step or min(min(periods) / POINTS_PER_CYCLE, LONGEST_STEP),
@@ -414,7 +415,7 @@ def operating_point(env, target_hz=DESIGN_HZ, precise=True):
     for attempt in range(3):
         tag = f"op_precise{attempt}" if precise else f"op_codes{attempt}"
         found = measure_points(env, timer, snapshot, guess, [(band, code) for code in codes], tag,
-                               precise=precise, step=PRECISE_STEP)
+                               precise=precise, step=PRECISE_STEP, windows=CODE_WINDOWS)
         code = code_between(codes, found, target_hz)
         if codes[0] <= code <= codes[1] or not precise and codes[0] - 1 <= code <= codes[1] + 1:
             break
@@ -532,35 +533,28 @@ def model_drift(env, band, fine):
     results = []
 
     # The operating point's own precise run serves as the corner's run where its two codes hold
-    # this point, and its settled state seeds the other temperature.
+    # this point, and its settled state seeds the other temperature. Both temperatures are read at
+    # one code, a few codes from the point at most, because the drift barely moves along the band.
     held = env.get("osc_precise")
     if "osc_settled" in env and held is not None and held[0] == band and held[1] <= fine <= held[2]:
         snapshot, _ = env["osc_settled"]
-        _, low, high, low_hz, high_hz, guess = held
+        _, code, _, code_hz, _, guess = held
         runs = [(other_c, "drift_other", DRIFT_SETTLE)]
-        results.append(interpolated(low, high, low_hz, high_hz, fine))
+        results.append(code_hz)
     else:
-        low = min(max(int(math.floor(fine)), 0), FINE_UNITS - 1)
-        high = low + 1
-        snapshot, hz = settle(env, timer, band, low, tag="drift_settle")
-        guess = PeriodGuess(band, low, hz)
+        code = min(max(int(round(fine)), 0), FINE_UNITS)
+        snapshot, hz = settle(env, timer, band, code, tag="drift_settle")
+        guess = PeriodGuess(band, code, hz)
         runs = [(None, "drift_corner", PRECISE_SETTLE[0]), (other_c, "drift_other", DRIFT_SETTLE)]
 
     # the bias moves with temperature, so the second run settles longer (0.03% left after 1.5 ns)
     for temperature, tag, first_settle in runs:
-        low_hz, high_hz = measure_points(env, timer, snapshot, guess, [(band, low), (band, high)], tag,
-                                         precise=True, temperature=temperature, first_settle=first_settle)
-        results.append(interpolated(low, high, low_hz, high_hz, fine))
+        results += measure_points(env, timer, snapshot, guess, [(band, code)], tag, precise=True,
+                                  temperature=temperature, first_settle=first_settle)
     drift = (results[1] - results[0]) / results[0] / (other_c - corner_c)
     print(f"drift: {drift * 1e6:.1f} ppm/C from {corner_c:g} to {other_c:g} C, "
           f"{timer.seconds:.1f} s of analysis", file=sys.stderr)
     return drift
-
-
-def interpolated(low, high, low_hz, high_hz, code):
-    """Frequency at a code between two measured codes, linear in the period."""
-    fraction = (code - low) / (high - low)
-    return 1 / ((1 - fraction) / low_hz + fraction / high_hz)
 
 
 # Bench

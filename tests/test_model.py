@@ -495,7 +495,7 @@ def test_drift_reuses_the_operating_points_run(monkeypatch, tmp_path):
     def measure(env, timer, snapshot, guess, points, tag, precise=False, step=None, temperature=None,
                 first_settle=None):
         calls.append((tag, temperature, snapshot))
-        return [4.000e9 * 0.998, 3.990e9 * 0.998]
+        return [4.000e9 * 0.998, 3.990e9 * 0.998][:len(points)]
 
     def settle(*args, **kwargs):
         raise AssertionError("the operating point's settled state must be reused")

@@ -44,10 +44,11 @@ def test_frequency_follows_its_window():
     assert osc.frequency(time, wave, VDD / 2, 2.1e-9, 4e-9) == pytest.approx(6e9, rel=5e-4)
 
 
-def test_frequency_needs_three_edges():
+def test_frequency_needs_two_edges():
     time, wave = ring_wave(([0, 1], [1e9, 1e9]), 3e-9)
     with pytest.raises(OscError):
-        osc.frequency(time, wave, VDD / 2, 0.5e-9, 1.9e-9)
+        osc.frequency(time, wave, VDD / 2, 0.5e-9, 1.3e-9)
+    assert osc.frequency(time, wave, VDD / 2, 0.5e-9, 2.3e-9) == pytest.approx(1e9, rel=1e-3)
 
 
 def test_frequency_of_a_dead_ring_fails():
@@ -312,7 +313,7 @@ def fake_runs(monkeypatch, period, calls):
         return {"r1": 0.1}, 1 / period(band, code)
 
     def measure(env, timer, snapshot, guess, points, tag, precise=False, step=None, temperature=None,
-                first_settle=None):
+                first_settle=None, windows=None):
         calls.append((tag, tuple(points), precise))
         found = [1 / period(band, code) for band, code in points]
         for (band, code), hz in zip(points, found):
@@ -354,12 +355,6 @@ def test_code_between_rejects_a_rising_frequency_or_a_missing_one():
         osc.code_between((68, 60), [4.1e9, 3.9e9], 4e9)
     with pytest.raises(OscError):
         osc.code_between((60, 68), [np.nan, 3.9e9], 4e9)
-
-
-def test_interpolated_frequency_is_linear_in_the_period():
-    low_hz, high_hz = 1 / even_period(2, 10), 1 / even_period(2, 18)
-    assert osc.interpolated(10, 18, low_hz, high_hz, 12) == pytest.approx(1 / even_period(2, 12), rel=1e-12)
-    assert osc.interpolated(10, 18, low_hz, high_hz, 10) == pytest.approx(low_hz, rel=1e-12)
 
 
 @pytest.mark.parametrize("band,code", [(5, 40.0), (5, 90.0), (0, 20.0), (15, 110.0), (9, 64.0)])

@@ -29,9 +29,10 @@ SETTLE_STEP = 6e-12                # 8 ps stopped on 'timestep too small' at ff_
 COLD_SETTLE = 5e-9                 # the header bias moves the ring by 0.08% until about 5 ns
 SETTLE_RECORD = 2.5e-9             # tail of the settling run kept for its frequency
 SETTLE_CYCLES = 1.0
+RISING_SETTLE = 0.5                # after a rising code on the same band, where units only switch on
 MEASURE_CYCLES = 2.3               # two edges at least, whatever the phase, with a guess 13% short
 SWITCH_GUARD = 30e-12              # code edges and the plates of newly switched units
-CODE_WINDOWS = (1.2, 3.2)          # settling and measured cycles where the operating point rounds
+CODE_WINDOWS = (1.2, 1.2, 3.2)     # settling and measured cycles where the operating point rounds
 PRECISE_SETTLE = (1.5e-9, 0.25e-9)  # first code of a run, then one unit more
 PRECISE_MEASURE = 1e-9
 DRIFT_STEP_C = 20.0
@@ -343,11 +344,12 @@ class PeriodGuess:
 
 
 def measure_points(env, timer, snapshot, guess, points, tag, precise=False, step=None, temperature=None,
-                   first_settle=PRECISE_SETTLE[0], windows=(SETTLE_CYCLES, MEASURE_CYCLES)):
+                   first_settle=PRECISE_SETTLE[0], windows=(SETTLE_CYCLES, RISING_SETTLE, MEASURE_CYCLES)):
     """Frequencies at (band, code) points in one run.
 
     A precise run holds each code for a nanosecond or five cycles at the loop bench's step.
-    Otherwise each code runs a few cycles at a fiftieth of the shortest period (8 ps at most),
+    Otherwise each code settles and is measured for the cycles in windows (the settling shorter
+    after a rising code on the same band), at a fiftieth of the shortest period (8 ps at most)
     unless a step is given."""
     if precise:
         segments = [Segment(band, code, PRECISE_SETTLE[1] if index else first_settle,
@@ -359,8 +361,10 @@ def measure_points(env, timer, snapshot, guess, points, tag, precise=False, step
     else:
         periods = [guess(band, code) for band, code in points]
         for attempt in range(2):
-            segments = [Segment(band, code, SWITCH_GUARD + windows[0] * period, windows[1] * period)
-                        for (band, code), period in zip(points, periods)]
+            settles = [windows[1] if index and band == points[index - 1][0] and code > points[index - 1][1]
+                       else windows[0] for index, (band, code) in enumerate(points)]
+            segments = [Segment(band, code, SWITCH_GUARD + settle * period, windows[2] * period)
+                        for (band, code), period, settle in zip(points, periods, settles)]
             found, rough = run_segments(env, timer, segments, tag + "_again" * attempt, snapshot,
                                         step or min(min(periods) / POINTS_PER_CYCLE, LONGEST_STEP),
                                         temperature)
@@ -377,15 +381,16 @@ def measure_points(env, timer, snapshot, guess, points, tag, precise=False, step
 
 
 def sweep(env, timer, snapshot, guess, codes=SWEEP_CODES):
-    """Every band at the given codes, two bands a run, starting from the settled middle band.
+    """Every band at the given codes, a band a run, starting from the settled middle band.
 
-    Within a band the codes rise, so units only switch on, and their plates settle in a few ps."""
+    Each run starts from plates seeded for its own band, and within it the codes rise, so units
+    only switch on and their plates settle in a few ps. Two bands a run left the second band's
+    first code after units switched off, whose floating plates read it up to 0.1% fast."""
     table = np.full((BANDS, len(codes)), np.nan)
-    pairs = sorted(range(0, BANDS, 2), key=lambda first: abs(first - START[0]))
-    for first in pairs:
-        points = [(band, code) for band in (first, first + 1) for code in codes]
-        found = measure_points(env, timer, snapshot, guess, points, f"sweep_b{first}")
-        for (band, code), hz in zip(points, found):
+    for band in sorted(range(BANDS), key=lambda band: abs(band - START[0])):
+        points = [(band, code) for code in sorted(codes)]
+        found = measure_points(env, timer, snapshot, guess, points, f"sweep_b{band}")
+        for (_, code), hz in zip(points, found):
             table[band, codes.index(code)] = hz
     return table
 

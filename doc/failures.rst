@@ -644,3 +644,38 @@ The ff_cold loop stopped at a 7.5 ps step
    gate capacitors. With the 1 TOhm shunt on every node that the other benches carry, it aborted
    at the first PFD reset instead, 0.15 ns after the first reference edge, with no warning. The
    loop deck keeps the shunt, and the bench runs ff_cold at a 5 ps step, which ran through.
+
+Block benches' run time
+-----------------------
+
+The oscillator's settling run stopped at an 8 ps step
+   The settling run of the operating point (a cold start at band 8 and code 64 for 5 ns) stopped
+   on "timestep too small" at 4.02 ns at ff_cold with an 8 ps step, on the node iref_en. It ran
+   through at 6 ps at every corner, which moved the precise code by 0.005 at tt against 4 ps,
+   so the settling run takes 6 ps.
+
+A shorter settling run moved the operating point
+   Settling for 4 ns instead of 5 before the seeded runs moved the precise code by -0.035 at tt
+   and +0.022 at ss_hot, because the header bias still moves the ring by a few 1e-4 between 4
+   and 5 ns. The settling run keeps its 5 ns.
+
+The detector's balance point follows the time grid
+   Moving the detector's enable from 0.2 to 0.01 ns, with the test edge kept 0.15 ns after it,
+   would have cut the bisection runs by a third. It moved 30 of 31 seeds by about 0.19 ps at tt
+   with doubled wires (the 3 sigma offset from 2.474 to 2.487 ps), and at ss_hot with doubled
+   wires the 3 sigma offset from 3.70 to 3.35 ps and the nominal seed from +0.52 to -0.05 ps.
+   With the enable at 0.1 ns the 3 sigma offset there was 3.57 ps, and at 0.15 ns 3.72 ps. A test
+   edge 0.1 ns after the enable instead of 0.15 ns moved 27 of 31 seeds by up to 0.61 ps, because
+   the detector has not settled from its enable, and 0.05 ns after it put the balance point
+   beyond the 6 ps bracket. The detector runs keep their timing, and the bisection ends in cells
+   of 0.09 ps instead of 0.05 ps, still below that spread.
+
+A shorter judgement of early read slow decisions as low
+   Judging early 0.15 ns after the test edges, and again at 0.3 ns only where it lay between 10%
+   and 90% of vdd, gave the same seeds at tt but moved the 3 sigma offset at ss_hot with doubled
+   wires from 3.710 to 3.717 ps. An arbiter still resolving has not yet left its starting rail, so
+   it reads as decided. Early is judged at 0.3 ns only.
+
+The ring's kick follows the time step
+   Running the mismatch bench's kick runs at 7.5 ps instead of 5 ps moved the nominal kick at tt
+   from 0.32 to 0.53 ps and the worst spur of the seeds from -53.6 to -51.4 dBc. They stay at 5 ps.

@@ -163,9 +163,8 @@ def line_source(name, levels, times, vdd):
     return text + f"r_{name} {name}_src {name} {DRIVER_OHMS}\n"
 
 
-def read_snapshot(path):
+def last_point(header, data):
     """Node voltages at the last point of a settling run, without device-internal nodes and branches."""
-    header, data = spice.read_wrdata(path, None)
     return {name: float(value) for name, value in zip(header[1:], data[-1, 1:])
             if "#" not in name and name != "time"}
 
@@ -290,7 +289,7 @@ def settle(env, timer, band=START[0], code=START[1], temperature=None, tag="sett
     names, data = spice.read_wrdata(path, None, stop=times[-1][2])
     ring = data[:, names.index("r1")]
     hz = frequency(data[:, 0], ring, env["vdd"] / 2, times[0][1], times[0][2])
-    return read_snapshot(path), hz
+    return last_point(names, data), hz
 
 
 def run_segments(env, timer, segments, tag, snapshot, step, temperature=None):

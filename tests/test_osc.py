@@ -423,3 +423,9 @@ def test_operating_point_beyond_the_fine_range_fails(monkeypatch):
     fake_runs(monkeypatch, lambda band, code: even_period(band, 0.3 * code + 44.8), calls)
     with pytest.raises(OscError, match="beyond fine code"):
         osc.operating_point({}, 1 / even_period(6, 89), precise=True)
+
+
+def test_last_point_keeps_nodes_only():
+    header = ["time", "r1", "xdco.xfine.plate3", "xdco.xring.n1#dint", "v_fine0#branch"]
+    data = np.array([[0.0, 0.1, 0.2, 0.3, 1e-6], [1e-9, 0.4, 0.5, 0.6, 2e-6]])
+    assert osc.last_point(header, data) == {"r1": 0.4, "xdco.xfine.plate3": 0.5}

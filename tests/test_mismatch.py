@@ -157,3 +157,11 @@ def test_seed_cells_merge_only_with_keys(cells, tmp_path):
     assert merged.count("\nNfine") == 6
     drawn, draws = mismatch.seed_cells(env, 3, None)
     assert draws and drawn.read_text().count("delvtrand=") == 172
+
+
+def test_narrow_bisection_lies_on_the_whole_span_grid():
+    from moltick import pfd_prop
+    lines = pfd_prop.bisection(mismatch.BISECTION_SPAN, mismatch.BISECTION_STEPS, mismatch.STEP, 1e-9, 0.7, "zero",
+                               mismatch.NARROW_BISECTION)
+    assert "while step < 5" in lines and "  while step < 7" in lines
+    assert 2 * mismatch.BISECTION_SPAN / 2 ** mismatch.BISECTION_STEPS == pytest.approx(0.09375e-12)

@@ -25,7 +25,7 @@ EDGE = 15e-12
 POINTS_PER_CYCLE = 50
 LONGEST_STEP = 8e-12               # ss at -40 C stopped on 'timestep too small' with 12 ps steps
 PRECISE_STEP = 2.5e-12             # the loop bench's own step, so the preset fraction carries over
-SETTLE_STEP = 6e-12                # 8 ps stopped on 'timestep too small' at ff_cold
+SETTLE_STEP = 5e-12                # 8 ps stopped on 'timestep too small' at ff_cold, on iref_en
 COLD_SETTLE = 5e-9                 # the header bias moves the ring by 0.08% until about 5 ns
 SETTLE_RECORD = 2.5e-9             # tail of the settling run kept for its frequency
 SETTLE_CYCLES = 1.0
@@ -408,8 +408,7 @@ def operating_point(env, target_hz=DESIGN_HZ, precise=True):
     env["osc_settled"] = snapshot, hz
     guess = PeriodGuess(*START, hz)
 
-    # the two bands whose mid-code frequencies hold the target, at the longest step because the
-    # nearer one is clear of a tie by far more than the step moves the ring
+    # the two bands whose mid-code frequencies hold the target
     middle = measure_bands(env, timer, snapshot, guess, target_hz)
     band = nearest(middle, target_hz)
 
@@ -455,7 +454,7 @@ def measure_bands(env, timer, snapshot, guess, target_hz):
     middle = {}
     for attempt in range(BANDS):
         points = [(candidate, FINE_UNITS // 2) for candidate in wanted]
-        found = measure_points(env, timer, snapshot, guess, points, f"op_band{attempt}", step=LONGEST_STEP)
+        found = measure_points(env, timer, snapshot, guess, points, f"op_band{attempt}")
         middle.update({candidate: hz for (candidate, _), hz in zip(points, found)})
         faster = [candidate for candidate, hz in middle.items() if hz >= target_hz]
         ends = not faster and 0 in middle or len(faster) == len(middle) and BANDS - 1 in middle

@@ -648,11 +648,13 @@ The ff_cold loop stopped at a 7.5 ps step
 Block benches' run time
 -----------------------
 
-The oscillator's settling run stopped at an 8 ps step
+The oscillator's runs stopped at an 8 ps step at ff_cold
    The settling run of the operating point (a cold start at band 8 and code 64 for 5 ns) stopped
-   on "timestep too small" at 4.02 ns at ff_cold with an 8 ps step, on the node iref_en. It ran
-   through at 6 ps at every corner, which moved the precise code by 0.005 at tt against 4 ps,
-   so the settling run takes 6 ps.
+   on "timestep too small" at 4.02 ns at ff_cold with an 8 ps step, on the node iref_en. At 6 ps
+   it ran through at every corner, but the band runs of the operating point, which started at
+   8 ps from that settled state, then stopped the same way at 1.46 ns at ff_cold, again on
+   iref_en. The settling run now takes 5 ps, which moved the precise code by at most 0.004
+   against 4 ps, and the band runs take their own step, a fiftieth of the shortest period.
 
 A shorter settling run moved the operating point
    Settling for 4 ns instead of 5 before the seeded runs moved the precise code by -0.035 at tt

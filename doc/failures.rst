@@ -681,3 +681,11 @@ A shorter judgement of early read slow decisions as low
 The ring's kick follows the time step
    Running the mismatch bench's kick runs at 7.5 ps instead of 5 ps moved the nominal kick at tt
    from 0.32 to 0.53 ps and the worst spur of the seeds from -53.6 to -51.4 dBc. They stay at 5 ps.
+
+The kick at ff_cold follows the bisection's cell
+   With the bisection's cell at 0.09 ps instead of 0.05 ps, every seed's balance point moved by
+   about 0.023 ps, the centre of its new cell. At tt and ss_hot the kicks there moved by a few
+   hundredths of a ps, but at ff_cold single seeds' kicks moved by up to 0.15 ps either way
+   (seed 15 from -0.29 to -0.15 ps), so the worst spur of the seeds moved from -54.4 to
+   -53.3 dBc and the worst kick from -0.48 to -0.54 ps. The kick at ff_cold is resolved to about
+   0.1 ps, against a spur limit that a kick of 7 ps would reach.

@@ -688,4 +688,4 @@ The kick at ff_cold follows the bisection's cell
    hundredths of a ps, but at ff_cold single seeds' kicks moved by up to 0.15 ps either way
    (seed 15 from -0.29 to -0.15 ps), so the worst spur of the seeds moved from -54.4 to
    -53.3 dBc and the worst kick from -0.48 to -0.54 ps. The kick at ff_cold is resolved to about
-   0.1 ps, against a spur limit that a kick of 7 ps would reach.
+   0.1 ps, against the 4.4 ps at which the spur would reach its limit of -35 dBc.

@@ -472,7 +472,7 @@ def nearest(middle, target_hz):
 def bracket(middle, band, target_hz):
     """Two codes BRACKET apart around the code that the mid-code frequencies of the band and its
     neighbours point to. A fine unit is taken as 1/128 of FINE_RANGE_BANDS mean band steps, which
-    lands within about 3 codes of the target at every corner."""
+    landed within a code of the target at every corner."""
     if band not in middle:
         raise OscError(f"band {band} has no mid-code frequency")
     steps = [abs(1 / middle[other] - 1 / middle[band]) for other in (band - 1, band + 1) if other in middle]

@@ -767,3 +767,48 @@ The ring's noise operating points do not converge directly
    against 14,074; with itl1=2000 as well it took 45,220. The deck keeps noopiter, and the run
    takes 12 bias points, which moved L(1 MHz) by at most 0.05 dB and the 1/f³ corner by at most
    1.5% against 16 over the three corners.
+
+Block benches' run time
+-----------------------
+
+The oscillator's runs stopped at an 8 ps step at ff_cold
+   The settling run of the operating point (a cold start at band 8 and code 64 for 5 ns) stopped
+   on "timestep too small" at 4.02 ns at ff_cold with an 8 ps step, on the node iref_en. At 6 ps
+   it ran through at every corner, but the band runs of the operating point, which started at
+   8 ps from that settled state, then stopped the same way at 1.46 ns at ff_cold, again on
+   iref_en. The settling run now takes 5 ps, which moved the precise code by at most 0.004
+   against 4 ps, and the band runs take their own step, a fiftieth of the shortest period.
+
+A shorter settling run moved the operating point
+   Settling for 4 ns instead of 5 before the seeded runs moved the precise code by -0.035 at tt
+   and +0.022 at ss_hot, because the header bias still moves the ring by a few 1e-4 between 4
+   and 5 ns. The settling run keeps its 5 ns.
+
+The detector's balance point follows the time grid
+   Moving the detector's enable from 0.2 to 0.01 ns, with the test edge kept 0.15 ns after it,
+   would have cut the bisection runs by a third. It moved 30 of 31 seeds by about 0.19 ps at tt
+   with doubled wires (the 3 sigma offset from 2.474 to 2.487 ps), and at ss_hot with doubled
+   wires the 3 sigma offset from 3.70 to 3.35 ps and the nominal seed from +0.52 to -0.05 ps.
+   With the enable at 0.1 ns the 3 sigma offset there was 3.57 ps, and at 0.15 ns 3.72 ps. A test
+   edge 0.1 ns after the enable instead of 0.15 ns moved 27 of 31 seeds by up to 0.61 ps, because
+   the detector has not settled from its enable, and 0.05 ns after it put the balance point
+   beyond the 6 ps bracket. The detector runs keep their timing, and the bisection ends in cells
+   of 0.09 ps instead of 0.05 ps, still below that spread.
+
+A shorter judgement of early read slow decisions as low
+   Judging early 0.15 ns after the test edges, and again at 0.3 ns only where it lay between 10%
+   and 90% of vdd, gave the same seeds at tt but moved the 3 sigma offset at ss_hot with doubled
+   wires from 3.710 to 3.717 ps. An arbiter still resolving has not yet left its starting rail, so
+   it reads as decided. Early is judged at 0.3 ns only.
+
+The ring's kick follows the time step
+   Running the mismatch bench's kick runs at 7.5 ps instead of 5 ps moved the nominal kick at tt
+   from 0.32 to 0.53 ps and the worst spur of the seeds from -53.6 to -51.4 dBc. They stay at 5 ps.
+
+The kick at ff_cold follows the bisection's cell
+   With the bisection's cell at 0.09 ps instead of 0.05 ps, every seed's balance point moved by
+   about 0.023 ps, the centre of its new cell. At tt and ss_hot the kicks there moved by a few
+   hundredths of a ps, but at ff_cold single seeds' kicks moved by up to 0.15 ps either way
+   (seed 15 from -0.29 to -0.15 ps), so the worst spur of the seeds moved from -54.4 to
+   -53.3 dBc and the worst kick from -0.48 to -0.54 ps. The kick at ff_cold is resolved to about
+   0.1 ps, against the 4.4 ps at which the spur would reach its limit of -35 dBc.

@@ -46,6 +46,10 @@ SWEEP_FRACTIONS = {12: (1 / 3, 2 / 3, 1.0), 16: (0.5, 1.0)}
 # by 2 to 4%, because the outer points then land elsewhere.
 ZERO_OFFSETS = (0.5e-12, -1e-12, 1.5e-12, -2.5e-12, 4e-12, -5e-12, 8e-12, -9e-12)
 NEAR = 16e-12                      # zero points and anchors lie within this of the arbiter's zero
+# With doubled wires the zero points are placed with this kick instead of one from an N = 12 run.
+# The kicks there were -0.27, -0.50 and -0.64 ps at tt, ss_hot and ff_cold in the clean-clone run of
+# 631f4e1, so its error moves the last zero point by about 1 ps at most.
+DOUBLED_KICK_ESTIMATE = -0.45e-12
 
 # Cycles of the model's detector run. There is no kick estimate before them, so the zero points
 # come first and drift by at most a few kicks. The wide pulses follow in the order a step decays.
@@ -901,30 +905,38 @@ def main():
     weight = weight_for(band)
     seed = settled_state(env, band, fine, weight)
 
-    # With doubled wires the gain over the ring cycle is swept at N = 16 alone, because every
-    # reference cycle of the whole deck costs about 6 s and the rows of the other N hold at 1x.
+    # With doubled wires only the spur has a row, so N = 16 takes the zero points alone and no
+    # weight is held, because every reference cycle of the whole deck costs about 4 s.
     doubled = float(os.environ.get("SIGNOFF_WIRE_SCALE", "1")) != 1.0
-    divides = (DIVIDE,) if doubled else DIVIDES
 
-    # N = 12 first, because its anchors give the kick that places the zero points at N = 16
-    found = {12: gain_sweep(env, band, fine, 12, seed, weight, fractions=() if doubled else None)}
-    figures = detector_figures(env, band, fine, DIVIDE, seed, found[12][2], (SHIFT_WEIGHT,), True)
+    # N = 12 first at 1x, because its anchors give the kick that places the zero points at N = 16
+    if doubled:
+        found, kick_estimate, holds = {}, DOUBLED_KICK_ESTIMATE, ()
+    else:
+        found = {12: gain_sweep(env, band, fine, 12, seed, weight)}
+        kick_estimate, holds = found[12][2], (SHIFT_WEIGHT,)
+    figures = detector_figures(env, band, fine, DIVIDE, seed, kick_estimate, holds, not doubled)
     found[DIVIDE] = figures["cycles"], figures["zero"], figures["kick"]
+    print("zero points from the arbiter's zero: " + " ".join(
+        f"{(separation - figures['zero']) * 1e12:+.2f}" for separation in figures["separations"][:len(ZERO_OFFSETS)])
+        + " ps", file=sys.stderr)
 
     # gain over the ring cycle at every N, and in lock, where the net pulse is a few ps
-    sweeps, means = [], {}
-    for divide in divides:
-        cycles, zero, _ = found[divide]
-        for side in (1, -1):
-            points = side_sweep(cycles, zero, side)
-            sweeps.append(gain_over_cycle(*points))
-            if divide == DIVIDE:
-                means[side] = sweep_mean(*points)
-    sweep_min, sweep_max = worst_gains(sweeps)
-    lock_up, lock_down = figures["gain_up"] / means[1], figures["gain_down"] / means[-1]
-    gain_min, gain_max = worst_gains(sweeps + [np.array([lock_up, lock_down])])
-    gains = {"gain_min": gain_min, "gain_max": gain_max, "gain_sweep_min": sweep_min,
-             "gain_sweep_max": sweep_max, "gain_lock_up": lock_up, "gain_lock_dn": lock_down}
+    gains = {}
+    if not doubled:
+        sweeps, means = [], {}
+        for divide in DIVIDES:
+            cycles, zero, _ = found[divide]
+            for side in (1, -1):
+                points = side_sweep(cycles, zero, side)
+                sweeps.append(gain_over_cycle(*points))
+                if divide == DIVIDE:
+                    means[side] = sweep_mean(*points)
+        sweep_min, sweep_max = worst_gains(sweeps)
+        lock_up, lock_down = figures["gain_up"] / means[1], figures["gain_down"] / means[-1]
+        gain_min, gain_max = worst_gains(sweeps + [np.array([lock_up, lock_down])])
+        gains = {"gain_min": gain_min, "gain_max": gain_max, "gain_sweep_min": sweep_min,
+                 "gain_sweep_max": sweep_max, "gain_lock_up": lock_up, "gain_lock_dn": lock_down}
 
     # the detector alone; the arbiter's own figures are taken at 1x only, because no row reads them
     nodeset = detector_nodeset(env, "detector_op")
@@ -938,10 +950,7 @@ def main():
         "reset_pulse_ps": 1e12 * figures["reset"],
         "zero_offset_ps": 1e12 * (figures["own_zero"] - figures["zero"]),
         "kick_ps": 1e12 * figures["kick"],
-        "gain_min": gains["gain_min"],
-        "gain_max": gains["gain_max"],
-        "up_shift_pct": 100 * figures["shifts"][(1, SHIFT_WEIGHT)],
-        "dn_shift_pct": 100 * figures["shifts"][(-1, SHIFT_WEIGHT)],
+        **{name: gains[name] for name in ("gain_min", "gain_max") if name in gains},
         "band": band,
         "fine": fine,
         "weight": weight,
@@ -951,6 +960,9 @@ def main():
         **{name: value for name, value in gains.items() if name not in ("gain_min", "gain_max")},
         "reset_pulse_alone_ps": 1e12 * float(np.mean(resets)),
     }
+    if holds:
+        results.update({"up_shift_pct": 100 * figures["shifts"][(1, SHIFT_WEIGHT)],
+                        "dn_shift_pct": 100 * figures["shifts"][(-1, SHIFT_WEIGHT)]})
     if arbiter:
         results.update({
             "early_settle_ps": 1e12 * arbiter["settle"],

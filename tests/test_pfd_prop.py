@@ -271,6 +271,34 @@ def test_side_sweep_anchor_and_points():
         pfd_prop.side_sweep(cycles[:4], 0.5e-12, 1)
 
 
+def landed(targets, weight, kick_estimate, kick, first_fb=3e-9, period_fb=4e-9):
+    """Separations that the planned cycles reach when each pulse advances the ring by the
+    predicted amount plus the true kick."""
+    rises, _ = pfd_prop.plan_cycles(first_fb, period_fb, targets, weight, kick_estimate)
+    separations, shift = [], 0.0
+    for index, rise in enumerate(rises):
+        separations.append(first_fb + index * period_fb - shift - rise)
+        shift += pfd_prop.predicted_advance(separations[-1], weight) + kick
+    return np.array(separations)
+
+
+@pytest.mark.parametrize("kick", [-0.64e-12, -0.27e-12, 0.24e-12])
+@pytest.mark.parametrize("weight", [3, 4, 5])
+def test_doubled_wires_zero_points_with_the_fixed_kick(kick, weight):
+    targets = np.array(pfd_prop.ZERO_OFFSETS)
+    separations = landed(list(targets), weight, pfd_prop.DOUBLED_KICK_ESTIMATE, kick)
+    error = abs(kick - pfd_prop.DOUBLED_KICK_ESTIMATE)
+    # each cycle carries the earlier cycles' error, grown a little by the advance it changes
+    assert np.all(np.abs(separations - targets) <= 1.3 * np.arange(targets.size) * error + 1e-18)
+    assert abs(separations[-1] - targets[-1]) > 3 * error
+    assert np.all(np.abs(separations) < pfd_prop.NEAR)
+    assert np.count_nonzero(separations > 0) >= 3 and np.count_nonzero(separations < 0) >= 3
+    # the wrong sign of the estimate moves them further
+    right = landed(list(targets), weight, pfd_prop.DOUBLED_KICK_ESTIMATE, -0.64e-12)[-1] - targets[-1]
+    wrong = landed(list(targets), weight, -pfd_prop.DOUBLED_KICK_ESTIMATE, -0.64e-12)[-1] - targets[-1]
+    assert abs(wrong) > abs(right) + 3e-12
+
+
 
 # holds after the cycles
 

@@ -50,6 +50,9 @@ NEAR = 16e-12                      # zero points and anchors lie within this of 
 # The kicks there were -0.27, -0.50 and -0.64 ps at tt, ss_hot and ff_cold in the clean-clone run of
 # 631f4e1, so its error moves the last zero point by about 1 ps at most.
 DOUBLED_KICK_ESTIMATE = -0.45e-12
+# The pair at 8 and -9 ps is left out there. Leaving out the pair at 0.5 and -1 ps instead left no
+# point within 2 ps of the arbiter's zero at ss_hot and moved the kick by 0.15 ps.
+DOUBLED_ZERO_OFFSETS = ZERO_OFFSETS[:6]
 
 # Cycles of the model's detector run. There is no kick estimate before them, so the zero points
 # come first and drift by at most a few kicks. The wide pulses follow in the order a step decays.
@@ -905,7 +908,7 @@ def main():
     weight = weight_for(band)
     seed = settled_state(env, band, fine, weight)
 
-    # With doubled wires only the spur has a row, so N = 16 takes the zero points alone and no
+    # With doubled wires only the spur has a row, so N = 16 takes six zero points alone and no
     # weight is held, because every reference cycle of the whole deck costs about 4 s.
     doubled = float(os.environ.get("SIGNOFF_WIRE_SCALE", "1")) != 1.0
 
@@ -915,7 +918,8 @@ def main():
     else:
         found = {12: gain_sweep(env, band, fine, 12, seed, weight)}
         kick_estimate, holds = found[12][2], (SHIFT_WEIGHT,)
-    figures = detector_figures(env, band, fine, DIVIDE, seed, kick_estimate, holds, not doubled)
+    figures = detector_figures(env, band, fine, DIVIDE, seed, kick_estimate, holds, not doubled,
+                               targets=list(DOUBLED_ZERO_OFFSETS) if doubled else None)
     found[DIVIDE] = figures["cycles"], figures["zero"], figures["kick"]
     print("zero points from the arbiter's zero: " + " ".join(
         f"{(separation - figures['zero']) * 1e12:+.2f}" for separation in figures["separations"][:len(ZERO_OFFSETS)])

@@ -285,7 +285,7 @@ def landed(targets, weight, kick_estimate, kick, first_fb=3e-9, period_fb=4e-9):
 @pytest.mark.parametrize("kick", [-0.64e-12, -0.27e-12, 0.24e-12])
 @pytest.mark.parametrize("weight", [3, 4, 5])
 def test_doubled_wires_zero_points_with_the_fixed_kick(kick, weight):
-    targets = np.array(pfd_prop.ZERO_OFFSETS)
+    targets = np.array(pfd_prop.DOUBLED_ZERO_OFFSETS)
     separations = landed(list(targets), weight, pfd_prop.DOUBLED_KICK_ESTIMATE, kick)
     error = abs(kick - pfd_prop.DOUBLED_KICK_ESTIMATE)
     # each cycle carries the earlier cycles' error, grown a little by the advance it changes

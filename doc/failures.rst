@@ -812,3 +812,26 @@ The kick at ff_cold follows the bisection's cell
    (seed 15 from -0.29 to -0.15 ps), so the worst spur of the seeds moved from -54.4 to
    -53.3 dBc and the worst kick from -0.48 to -0.54 ps. The kick at ff_cold is resolved to about
    0.1 ps, against the 4.4 ps at which the spur would reach its limit of -35 dBc.
+
+Detector bench with doubled wires
+---------------------------------
+
+Zero points without the innermost pair widened the arbiter's bracket
+   With doubled wires the bench runs six zero points at N = 16, placed with a fixed kick of
+   -0.45 ps instead of one from an N = 12 run. Leaving out the pair at 0.5 and -1 ps instead of
+   the pair at 8 and -9 ps put no point within 2 ps of the arbiter's zero at ss_hot, so the
+   bracket widened from 0.65 to 4.1 ps, the zero moved by 0.9 ps and the kick from -0.50 to
+   -0.35 ps (spur -54.0 against -57.2 dBc). Without the outer pair the kick moved by under
+   0.01 ps at tt, ss_hot and ff_cold against the run with eight points and the N = 12 anchors.
+
+The weight change before the holds moved the last cycle's advance
+   The holds set the held weight 0.3 ns after the last cycle's fb edge, inside that cycle's fit.
+   At ss_hot, where the cycles run at weight 3 and the held weight is 4, the switch moved the
+   ring by about 1.9 ps, so the 250 ps DN pulse read -24.1 ps of advance instead of -22.2 ps
+   with doubled wires, and the mean DN gain over the ring cycle that divides the in-lock gain
+   read 9% high. At tt and ff_cold the weights are equal and nothing switches. Setting the weight
+   50 ps before the first hold, after the fit and the rest window, moved the ss_hot figures at
+   1x from 1.199 to 1.236 (gain_lock_dn, which sets gain_max) and the sweep's least gain from
+   0.943 to 0.959, with the spur, kick and zero offset unchanged. The model's detector run
+   holds its weights the same way, so its last cycle moves too wherever its lowest held weight
+   is not the cycles' own.

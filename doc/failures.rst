@@ -821,8 +821,8 @@ Zero points without the innermost pair widened the arbiter's bracket
    -0.45 ps instead of one from an N = 12 run. Leaving out the pair at 0.5 and -1 ps instead of
    the pair at 8 and -9 ps put no point within 2 ps of the arbiter's zero at ss_hot, so the
    bracket widened from 0.65 to 4.1 ps, the zero moved by 0.9 ps and the kick from -0.50 to
-   -0.35 ps (spur -54.0 against -57.2 dBc). Without the outer pair the kick moved by under
-   0.01 ps at tt, ss_hot and ff_cold against the run with eight points and the N = 12 anchors.
+   -0.35 ps (spur -54.0 against -57.2 dBc). Without the outer pair the kick moved by at most
+   0.011 ps at tt, ss_hot and ff_cold against the run with eight points and the N = 12 anchors.
 
 The weight change before the holds moved the last cycle's advance
    The holds set the held weight 0.3 ns after the last cycle's fb edge, inside that cycle's fit.

@@ -435,7 +435,9 @@ def hold_plan(last_fb, next_fb, period, last_target, ref_clear, hold_weights):
     room = max(0, int((next_fb - RESET_SPAN - start) // span))
     early_up, late_up = hold_weights[:room], hold_weights[room:]
     rises, enable, counter, windows = [], [], [], []
-    weights = [(last_fb + 0.3e-9, hold_weights[0])]
+    # The weight changes only after the last cycle's fit and the rest window, because the switch
+    # moves the ring's phase by about 2 ps.
+    weights = [((start if early_up else next_fb) - 0.05e-9, hold_weights[0])]
 
     def hold(sign, chosen, now):
         for index, hold_weight in enumerate(chosen):

@@ -329,6 +329,17 @@ def test_hold_plan_up_before_the_next_fb_then_dn():
         assert rest[0] > last_fb + 50e-12 + 2 * PERIOD and rest[1] < rises[0]
 
 
+@pytest.mark.parametrize("last_target, ref_clear, next_fb", [(-250e-12, 42.3e-9, 44e-9), (10e-12, 42.1e-9, 42.9e-9)])
+def test_hold_plan_weight_changes_after_the_fit_and_the_rest(last_target, ref_clear, next_fb):
+    last_fb = 40e-9
+    rises, _, _, weights, windows, _ = pfd_prop.hold_plan(last_fb, next_fb, PERIOD, last_target, ref_clear, (3, 4))
+    first_change = min(at for at, _ in weights)
+    fit_end = min([at for at in rises if at > last_fb] + [next_fb]) - 0.3 * PERIOD
+    assert first_change > fit_end
+    assert all(first_change > rest[1] for _, _, rest, _ in windows)
+    assert all(first_change < held[0] - 0.1e-9 for _, _, _, held in windows)
+
+
 def test_hold_plan_late_up_holds_the_counter():
     last_fb, next_fb = 40e-9, 44e-9
     rises, enable, counter, weights, windows, stop = pfd_prop.hold_plan(

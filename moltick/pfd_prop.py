@@ -847,11 +847,11 @@ def detector_figures(env, band, fine, divide, seed, kick, hold_weights, with_swe
     return figures
 
 
-def gain_sweep(env, band, fine, divide, seed, weight, fractions=None):
+def gain_sweep(env, band, fine, divide, seed, weight):
     """Landing-phase sweep at another N, anchored by one point either side of the zero, and a first
     estimate of the kick from the line through the anchors."""
     targets = [ZERO_OFFSETS[-2], ZERO_OFFSETS[-1]]
-    for fraction in SWEEP_FRACTIONS[divide] if fractions is None else fractions:
+    for fraction in SWEEP_FRACTIONS[divide]:
         targets += [fraction / TARGET_HZ, -fraction / TARGET_HZ]
     record, period, _ = sweep_run(env, band, fine, divide, weight, seed, targets, f"cycles_n{divide}")
     cycles = measure_cycles(record, env["vdd"], period, len(targets))

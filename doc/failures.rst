@@ -832,6 +832,5 @@ The weight change before the holds moved the last cycle's advance
    read 9% high. At tt and ff_cold the weights are equal and nothing switches. Setting the weight
    50 ps before the first hold, after the fit and the rest window, moved the ss_hot figures at
    1x from 1.199 to 1.236 (gain_lock_dn, which sets gain_max) and the sweep's least gain from
-   0.943 to 0.959, with the spur, kick and zero offset unchanged. The model's detector run
-   holds its weights the same way, so its last cycle moves too wherever its lowest held weight
-   is not the cycles' own.
+   0.943 to 0.959, with the spur, kick and zero offset unchanged. The model bench at ss_hot gave
+   the same pulse tables and figures before and after the change.

@@ -653,16 +653,17 @@ def simulate(params, divide, cycles, start_error_s=100e-12, gear=None, preset=No
     lsb = fine_step(params, band, preset)
 
     integral = Integral(preset, gear, 2 if relock else 8, params.tracking_gear)
-    decide, next_code = integral.decide, integral.code
+    decide = integral.decide
     pending = deque()
     delay = params.latency_cycles * divide
-    code = next_code()
+    code = integral.code()
     # clk_sd edges fall where the decision lands, so the latency reaches the code unrounded, to
     # the ring cycle. The real phase between the counter and the div2 stages is set at power-up.
     sd_edge = math.ceil(delay - 1e-9) % RING_CYCLES_PER_SD
 
-    # The loop runs once a reference cycle for 100,000 cycles, so it works on plain floats and
-    # lists, in the same order of operations as the arrays would take.
+    # The loop runs once a reference cycle for 100,000 cycles, so it works on plain floats, ints
+    # and lists, in the same order of operations as the arrays would take. The sigma-delta steps
+    # inline here, as SigmaDelta.step does, because a call per clk_sd edge was a third of the run.
     errors, accumulator, fine, early, gears = [], [], [], [], []
     pulses, pattern, ring_shift, acc_mean = [], [], [], []
     ring_noise = ring_noise.tolist()
@@ -672,11 +673,16 @@ def simulate(params, divide, cycles, start_error_s=100e-12, gear=None, preset=No
     ring_period_at = interpolator(codes_table, periods_table)
     dead_zone, kick = float(params.dead_zone_s), float(params.kick_s)
     unit = 1 << FRACTION_BITS
+    fraction_mask = unit - 1
+    turns = cycle_turns(divide)
+    modulator = integral.modulator
+    lfsr, residue = modulator.lfsr, modulator.residue
 
     error = start_error_s
     for k in range(cycles):
+        held_accumulator = integral.accumulator
         errors.append(error)
-        accumulator.append(integral.accumulator / unit)
+        accumulator.append(held_accumulator / unit)
         gears.append(integral.gear)
 
         # arbiter and proportional path
@@ -696,28 +702,40 @@ def simulate(params, divide, cycles, start_error_s=100e-12, gear=None, preset=No
         position = first
         segments = []
         held = 0
+        weighted = 0
         while sd_edge < last:
             if sd_edge > position:
                 segments.append((position, sd_edge, code))
-                held += (sd_edge - position) * integral.accumulator
+                held += (sd_edge - position) * held_accumulator
+                weighted += (sd_edge - position) * code
             position = sd_edge
             while pending and pending[0][0] <= sd_edge:
                 decide(pending.popleft()[1])
-            code = next_code()
+                held_accumulator = integral.accumulator
+            total = residue + (held_accumulator & fraction_mask) + (lfsr & 1)
+            residue = total & fraction_mask
+            lfsr = ((lfsr << 1) & LFSR_MASK) | (((lfsr >> 14) ^ (lfsr >> 13)) & 1)
+            code = (held_accumulator >> FRACTION_BITS) + (total >> FRACTION_BITS)
             sd_edge += RING_CYCLES_PER_SD
         segments.append((position, last, code))
-        held += (last - position) * integral.accumulator
-        mean_code = sum((stop - begin) * value for begin, stop, value in segments) / divide
+        held += (last - position) * held_accumulator
+        weighted += (last - position) * code
+        mean_code = weighted / divide
         fine.append(mean_code)
         acc_mean.append(held / divide / unit)
 
-        pattern.append(fine_pattern(segments, mean_code, lsb, divide, first))
+        # fine_pattern, inline
+        coefficient = 0j
+        for begin, stop, value in segments:
+            coefficient += (value - mean_code) * (turns[begin - first] - turns[stop - first])
+        pattern.append(-lsb * coefficient / (2j * math.pi))
 
         # next feedback edge
         ring_period = ring_period_at(mean_code)
         shift = -divide * ring_period * ring_noise[k]
         ring_shift.append(shift)
         error += divide * ring_period - period + shift - pulse - kick
+    modulator.lfsr, modulator.residue = lfsr, residue
 
     errors, accumulator, fine, pulses, ring_shift, acc_mean = (
         np.array(values, dtype=float) for values in (errors, accumulator, fine, pulses, ring_shift, acc_mean))

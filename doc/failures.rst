@@ -812,3 +812,41 @@ The kick at ff_cold follows the bisection's cell
    (seed 15 from -0.29 to -0.15 ps), so the worst spur of the seeds moved from -54.4 to
    -53.3 dBc and the worst kick from -0.48 to -0.54 ps. The kick at ff_cold is resolved to about
    0.1 ps, against the 4.4 ps at which the spur would reach its limit of -35 dBc.
+
+Model bench run time, second round
+----------------------------------
+
+Several bands in one tuning deck would save no run time
+   A band's tuning deck at ff_cold took 1.00 s of CPU for 0.997 s of transient analysis, and its
+   log shows no operating point, because the run starts from its seeded .ic lines. A deck costs its
+   simulated time alone, so two bands in one deck would save only the half cycle by which a first
+   code settles longer than a rising one, while the second band's first code would follow units
+   switched off, whose plates read it up to 0.1% fast until they have pumped up for nanoseconds.
+   The sweep keeps one band a deck, both codes rising within it.
+
+A latency probe in the relock cases moved the latency or the relock
+   To drop the five probe cases' own cold starts (about 7 us each of the harness's 132 us at
+   ff_cold), the probe was run inside the first relock case of each N. Run first, 4 us after the
+   cold lock with the standby 2 us after its end, it gave the same latencies and cold starts at
+   ff_cold and ss_hot, but the later standby moved the relocks, at ss_hot N = 12 from 468 to 596 ns.
+   Run after the relock instead, it kept every relock and cold start to the cycle but moved the
+   latencies by up to 0.27 cycles (ss_hot N = 12, 2.10 to 1.83), which the model's latency follows.
+   The harness run fell from 9.9 to 8.4 CPU-s at ff_cold and from 9.5 to 6.3 at ss_hot, too little
+   for either move, so the probes keep their own cases. Building Verilator's runtime at -O0 alone
+   (OPT_GLOBAL) cost 1.2 CPU-s more in the run and saved nothing measurable in the build.
+
+The peaking at ss_hot follows the noise run's draw
+   Eight seeds of the 100,000-cycle noise run at ss_hot, with the parameters of one model bench
+   run, gave a worst peaking over the five N of 2.70 to 2.88 dB (mean 2.80, standard deviation
+   0.06), and at N = 12 alone 2.35 to 2.79 dB. Moving the ring's white level by -0.03 and
+   +0.03 dB moved seed 1 at N = 12 from 2.35 to 2.44 and 2.53 dB, while the mean of the eight seeds
+   read 2.52, 2.55 and 2.51 dB. The 0.3 dB that the figure moves with a 0.03 dB change of the white
+   level is therefore the estimator's own scatter: any change of the level redraws the bang-bang
+   decisions and with them the loop's other noise in the cross-spectrum. One run of 48 (N = 20,
+   seed 2, white level +0.03 dB) read 3.35 dB, from a bin at 102.5 MHz, where the loop has no gain
+   and a tone of its limit cycle swamps the cross-spectrum; its largest bin in the loop's band read
+   2.80 dB. Steadier estimates lowered the figure more than they steadied it: over the same eight
+   seeds, Welch segments of 512 cycles gave 2.72 ± 0.05 dB and three-bin smoothing of both spectra
+   2.74 ± 0.05 dB, against 2.80 ± 0.06 dB, and segments of 256 (2.39 ± 0.03 dB) flatten the peak
+   itself while 2048 (4.17 ± 0.80 dB) only adds scatter. The estimator keeps its 1024-cycle
+   segments.

@@ -850,3 +850,13 @@ The peaking at ss_hot follows the noise run's draw
    2.74 ± 0.05 dB, against 2.80 ± 0.06 dB, and segments of 256 (2.39 ± 0.03 dB) flatten the peak
    itself while 2048 (4.17 ± 0.80 dB) only adds scatter. The estimator keeps its 1024-cycle
    segments.
+
+Classic gmin stepping lost the ring's noise operating points at ss_hot
+   The ring's .noise run spends nearly all of its 6 to 11 CPU-s on the twelve operating points,
+   through dynamic gmin stepping (4,664 to 8,645 iterations). Classic stepping (gminsteps=10), or
+   no stepping and the direct iteration (gminsteps=0 without noopiter), took 2.7 to 2.9 CPU-s at tt
+   and 1.6 to 2.9 CPU-s at ff_cold, and the noise of every source moved by at most 2.6e-4 of the
+   total. At ss_hot both failed at the first point ("NOISE operating point failed", which the run
+   helper does not catch) and went on through source stepping for over two minutes, also with
+   srcsteps=0. A fast first try with a fallback would need a stop by iteration count on that
+   failure, so the run keeps dynamic stepping.

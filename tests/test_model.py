@@ -239,6 +239,16 @@ def test_sigma_delta_mean_carries_the_dither():
     assert np.mean(codes) == pytest.approx(50.25 + 0.5 / 1024, abs=2e-4)
 
 
+
+def test_loop_fine_code_carries_the_sigma_delta_mean(typical):
+    # the loop steps the sigma-delta inline, so its codes must keep the fraction and the dither
+    decisions = np.tile([1, 0], 2000)
+    run = model.simulate(typical, 16, decisions.size, start_error_s=0.0, noise=False, preset=64.3,
+                         band=8, decisions=decisions)
+    assert np.mean(run.acc_mean[100:]) == pytest.approx(64.3, abs=2e-3)
+    assert np.mean(run.fine[100:]) == pytest.approx(np.mean(run.acc_mean[100:]) + 0.5 / 1024, abs=1e-4)
+    assert np.array_equal(run.fine * 16, np.round(run.fine * 16)) and set(np.floor(run.fine[100:])) == {64.0}
+
 def test_sigma_delta_rejects_zero_seed():
     with pytest.raises(ValueError):
         SigmaDelta(0)

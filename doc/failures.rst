@@ -856,7 +856,7 @@ Classic gmin stepping lost the ring's noise operating points at ss_hot
    through dynamic gmin stepping (4,664 to 8,645 iterations). Classic stepping (gminsteps=10), or
    no stepping and the direct iteration (gminsteps=0 without noopiter), took 2.7 to 2.9 CPU-s at tt
    and 1.6 to 2.9 CPU-s at ff_cold, and the noise of every source moved by at most 2.6e-4 of the
-   total. At ss_hot both failed at the first point ("NOISE operating point failed", which the run
-   helper does not catch) and went on through source stepping for over two minutes, also with
-   srcsteps=0. A fast first try with a fallback would need a stop by iteration count on that
-   failure, so the run keeps dynamic stepping.
+   total. At ss_hot both failed at the first point ("NOISE operating point failed", which the runs'
+   log check does not catch) and were still running when stopped, after two minutes, and after one
+   with srcsteps=0 as well. A fast first try with a fallback would need a stop by iteration count
+   on that failure, so the run keeps dynamic stepping.

@@ -834,3 +834,51 @@ The weight change before the holds moved the last cycle's advance
    1x from 1.199 to 1.236 (gain_lock_dn, which sets gain_max) and the sweep's least gain from
    0.943 to 0.959, with the spur, kick and zero offset unchanged. The model bench at ss_hot gave
    the same pulse tables and figures before and after the change.
+
+Model bench run time, second round
+----------------------------------
+
+Several bands in one tuning deck would save no run time
+   A band's tuning deck at ff_cold took 1.00 s of CPU for 0.997 s of transient analysis, and its
+   log shows no operating point, because the run starts from its seeded .ic lines. A deck costs its
+   simulated time alone, so two bands in one deck would save only the half cycle by which a first
+   code settles longer than a rising one, while the second band's first code would follow units
+   switched off, whose plates read it up to 0.1% fast until they have pumped up for nanoseconds.
+   The sweep keeps one band a deck, both codes rising within it.
+
+A latency probe in the relock cases moved the latency or the relock
+   To drop the five probe cases' own cold starts (about 7 us each of the harness's 132 us at
+   ff_cold), the probe was run inside the first relock case of each N. Run first, 4 us after the
+   cold lock with the standby 2 us after its end, it gave the same latencies and cold starts at
+   ff_cold and ss_hot, but the later standby moved the relocks, at ss_hot N = 12 from 468 to 596 ns.
+   Run after the relock instead, it kept every relock and cold start to the cycle but moved the
+   latencies by up to 0.27 cycles (ss_hot N = 12, 2.10 to 1.83), which the model's latency follows.
+   The harness run fell from 9.9 to 8.4 CPU-s at ff_cold and from 9.5 to 6.3 at ss_hot, too little
+   for either move, so the probes keep their own cases. Building Verilator's runtime at -O0 alone
+   (OPT_GLOBAL) cost 1.2 CPU-s more in the run and saved nothing measurable in the build.
+
+The peaking at ss_hot follows the noise run's draw
+   Eight seeds of the 100,000-cycle noise run at ss_hot, with the parameters of one model bench
+   run, gave a worst peaking over the five N of 2.70 to 2.88 dB (mean 2.80, standard deviation
+   0.06), and at N = 12 alone 2.35 to 2.79 dB. Moving the ring's white level by -0.03 and
+   +0.03 dB moved seed 1 at N = 12 from 2.35 to 2.44 and 2.53 dB, while the mean of the eight seeds
+   read 2.52, 2.55 and 2.51 dB. The 0.3 dB that the figure moves with a 0.03 dB change of the white
+   level is therefore the estimator's own scatter: any change of the level redraws the bang-bang
+   decisions and with them the loop's other noise in the cross-spectrum. One run of 48 (N = 20,
+   seed 2, white level +0.03 dB) read 3.35 dB, from a bin at 102.5 MHz, where the loop has no gain
+   and a tone of its limit cycle swamps the cross-spectrum; its largest bin in the loop's band read
+   2.80 dB. Steadier estimates lowered the figure more than they steadied it: over the same eight
+   seeds, Welch segments of 512 cycles gave 2.72 ± 0.05 dB and three-bin smoothing of both spectra
+   2.74 ± 0.05 dB, against 2.80 ± 0.06 dB, and segments of 256 (2.39 ± 0.03 dB) flatten the peak
+   itself while 2048 (4.17 ± 0.80 dB) only adds scatter. The estimator keeps its 1024-cycle
+   segments.
+
+Classic gmin stepping lost the ring's noise operating points at ss_hot
+   The ring's .noise run spends nearly all of its 6 to 11 CPU-s on the twelve operating points,
+   through dynamic gmin stepping (4,664 to 8,645 iterations). Classic stepping (gminsteps=10), or
+   no stepping and the direct iteration (gminsteps=0 without noopiter), took 2.7 to 2.9 CPU-s at tt
+   and 1.6 to 2.9 CPU-s at ff_cold, and the noise of every source moved by at most 2.6e-4 of the
+   total. At ss_hot both failed at the first point ("NOISE operating point failed", which the runs'
+   log check does not catch) and were still running when stopped, after two minutes, and after one
+   with srcsteps=0 as well. A fast first try with a fallback would need a stop by iteration count
+   on that failure, so the run keeps dynamic stepping.

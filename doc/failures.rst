@@ -882,3 +882,33 @@ Classic gmin stepping lost the ring's noise operating points at ss_hot
    log check does not catch) and were still running when stopped, after two minutes, and after one
    with srcsteps=0 as well. A fast first try with a fallback would need a stop by iteration count
    on that failure, so the run keeps dynamic stepping.
+
+Loop bench, run time of the two-run form
+----------------------------------------
+
+The ten cycles' start moved once they placed their own reference
+   The ten transistor cycles no longer take a separate run up to the first fb edge. The run
+   pauses at fb's first rising edge after 1 ns (ngspice's ``stop when``), starts the reference one
+   reference period later less the lead, and goes on. The ring runs about 0.09% fast between 4 and
+   8 ns at ss_hot, so the step there came out 97.0 ps instead of 100.7 ps, and the model error of
+   the ten cycles moved from 12.0% to 15.7% (loop bench at ss_hot, old and new side by side). Placing
+   the reference from the fb period measured between the first two edges after 1 ns put the step at
+   102.9 ps (14.0%), because the ring's period still moves from one fb period to the next, and it
+   cost 4 ns more of the whole deck, so the reference period is kept. At ff_cold the step came
+   out 98.7 ps against 99.2 ps and the model error 6.4% against 5.3%. The full closed loop at tt
+   placed the same way started from 98.1 ps against 100.2 ps and stayed locked (+0.71 ps against
+   +0.49 ps, -35 ppm against -36 ppm), but its model error moved from 9.7% to 14.2% for 29 CPU-s
+   of its 488. The saving at ss_hot and ff_cold was about 5 and 12 CPU-s of ngspice analysis, too
+   little for the moved step, so every corner keeps the separate run up to the first fb edge.
+
+The settling run still stalls at steps above 10 ps
+   At 20 ps at ss_hot the settling run stopped 0.17 ns into the run, where the PFD's decision latch
+   leaves the operating point that ngspice finds for it, balanced with early at 0.11 V. A
+   ``.nodeset`` on early_b and late_b removed that stop, but the run then stopped on 'timestep too
+   small' with no trouble node at the PFD's reset after the fifth reference edge (27.8 ns). Neither
+   ``minbreak=1e-13`` (same place), Gear (15.7 ns), bridge and d_cosim delays of 13 and 17 ps
+   (160 ns) or of 30 ps each (172 ns), nor a copy of fb with a 60 ps edge on a bench capacitor, to
+   shorten the steps ahead of every fb edge (92 ns), ran the 808 ns through. With the nodeset, 15 ps
+   stopped at 252 ns at ss_hot and 7.5 ps at 11.8 ns at ff_cold (scratch runs of the bench's own
+   settling deck). The settling run keeps 10 ps at ss_hot and 5 ps at ff_cold, and no nodeset,
+   because it saves nothing at those steps.

@@ -111,7 +111,10 @@ only, on the netlists with the T-switch and the two-phase fast start, with the c
 1,423 ns, inside the logic's 2 us wait, and left the filter -1.39 mV from its running value, which
 moves the ring +0.56%, with a filter time constant of 7.09 us. The standby power was 5.8 uW, and the
 ring came back within -0.082% of its held period, inside the project's 0.1% row, with a restart of
-8.1 ns. The ring's white phase noise there is -85.4 dBc/Hz at 1 MHz (``moltick/ring_noise.py`` run
+8.1 ns. Run again there on the cheaper startup and standby benches of commit 4d6cfaa, the fast start
+took 1,423 ns and left the filter -1.39 mV off, moving the ring +0.60% (its sensitivity now measured
+on shorter runs), and the wake came back within -0.068% (the hold now lands within 2 uV of the
+running value), with 5.8 uW and a restart of 8.07 ns. The ring's white phase noise there is -85.4 dBc/Hz at 1 MHz (``moltick/ring_noise.py`` run
 outside signoff), 6 dB above tt, because the filter plate gives only 10 pF; no model run was made at
 this crossing, so its jitter is not known.
 

@@ -12,19 +12,28 @@ clean clone of this release's code, on 2026-12-21, except where a figure names a
 Closed loop
 -----------
 
-The loop bench finds the codes for 4.0 GHz open-loop at its corner and runs the whole transistor
-loop for 112 reference cycles from them, with the reference 100 ps ahead, at a 7.5 ps step (5 ps at
-ff_cold). The integral path starts at gear 1/64 and steps down by the relock rule, two decision
-changes a gear, to the tracking gear of 1/1024. The lock transient at tt is in
-``lock_transient.png``.
+The loop bench finds the codes for 4.0 GHz open-loop at its corner. At tt it runs the whole
+transistor loop for 112 reference cycles from them, with the reference 100 ps ahead, at a 7.5 ps
+step. The integral path starts at gear 1/64 and steps down by the relock rule, two decision changes
+a gear, to the tracking gear of 1/1024. The lock transient at tt is in ``lock_transient.png``.
+
+At ss_hot and ff_cold the bench takes the specification's two-run form, because CI's CPU budget has
+no room for the whole closed loop there (``runtime.rst``). The settling run keeps the transistor PFD
+and the logic in d_cosim, and puts a behavioural DCO and dividers in place of the ring, the banks
+and the dividers, fitted to the bench's own open-loop and detector runs at the corner. It runs 200
+cycles from the reference 100 ps ahead through every gear to 1/1024 and is judged by the same lock
+measure. Ten reference cycles on the whole transistor deck then start from the settling run's end
+codes and gear with the reference 100 ps ahead. They must count 16 ring edges between fb edges and
+move the error at least 25% toward zero, and the model is compared with them. The whole closed loop
+at those corners is ``make loop-full`` (results in ``runtime.rst``).
 
 .. list-table::
    :header-rows: 1
 
    * - Figure (loop bench, schematic)
-     - tt
-     - ss_hot
-     - ff_cold
+     - tt, whole loop
+     - ss_hot, two-run form
+     - ff_cold, two-run form
      - Limit
    * - Band and preset code for 4.0 GHz
      - 4, 62.74
@@ -38,50 +47,63 @@ changes a gear, to the tracking gear of 1/1024. The lock transient at tt is in
      - locked
    * - Static phase error (mean of the last 20 cycles)
      - +0.49 ps
-     - -0.32 ps
-     - +0.90 ps
+     - +0.47 ps (settling run)
+     - +0.54 ps (settling run)
      - ±20 ps
    * - Largest phase error of the last 20 cycles
      - 2.32 ps
-     - 1.40 ps
-     - 1.29 ps
+     - 1.24 ps (settling run)
+     - 0.95 ps (settling run)
      - 25 ps
    * - Peak-to-peak phase error of the last 40 cycles
      - 5.33 ps
-     - 3.45 ps
-     - 1.27 ps
+     - 2.01 ps (settling run)
+     - 0.82 ps (settling run)
      -
    * - Phase slope over the last 40 cycles
      - -36.0 ppm
-     - -6.3 ppm
-     - -4.2 ppm
+     - +2.5 ppm (settling run)
+     - +0.03 ppm (settling run)
      - 100 ppm
    * - Cycle from which the error stays within ±25 ps
      - 10
-     - 12
-     - 12
+     - 10 (settling run)
+     - 11 (settling run)
      -
    * - Cycles at the tracking gear at the end
-     - 32
-     - 37
-     - 47
+     - 32 of 112
+     - 125 of 200 (settling run)
+     - 119 of 200 (settling run)
      -
+   * - Ring edges between fb edges, ten transistor cycles
+     -
+     - 16 to 16
+     - 16 to 16
+     - 16
+   * - Error over the ten transistor cycles
+     -
+     - 100.7 to 24.8 ps
+     - 99.2 to 35.4 ps
+     - toward zero
    * - Analog power at 4.0 GHz
      - 1.59 mW
-     - 1.07 mW
-     - 2.46 mW
+     - 1.07 mW (ten cycles)
+     - 2.46 mW (ten cycles)
      - 12 mW with the logic, tt
    * - Model against transistors on the step (model_error_pct)
-     - 7.5%
-     - 12.5%
-     - 9.1%
+     - 9.7%
+     - 12.0% (ten cycles)
+     - 5.3% (ten cycles)
      - 20%
 
 At tt the gear reached 1/1024 at cycle 49, went back to 1/256 after 32 equal decisions at cycle
 80 and returned to 1/1024 at cycle 111, so its last 40 cycles ran mostly at 1/256
 (``doc/failures.rst``). The model comparison runs the model at its typical integral latency of
-1.5 cycles (``signoff/pending``). ``make loop-n12`` ran the transistor loop once at tt with N = 12
-and the reference 60 ps behind: locked at +0.34 ps, model_error_pct 10.8%.
+1.5 cycles (``signoff/pending``). ``make loop-full`` ran the whole closed loop once at ss_hot
+and once at ff_cold on a clean clone of the released code: locked at -0.32 and +0.90 ps, with model
+errors of 11.2% and 7.1% (``runtime.rst``). ``make loop-n12`` ran the
+transistor loop once at tt with N = 12 and the reference 60 ps behind: locked at +0.34 ps,
+model_error_pct 10.8%.
 
 Model figures
 -------------
@@ -93,7 +115,8 @@ and runs it at N = 12 to 20 with the weight the PROP table gives. The latency of
 is measured on the logic by the latency probe at each N, and the model's latency is set to it with
 one correction by the model's own fit of the same probe, so the model's error in the table is what
 that correction leaves. Cold start and relock are timed with the
-real logic on Verilator closed around the model. Each figure is the worst over the five N
+real logic on Verilator closed around the model, the cold start from the first relock case of each
+N up to its standby. Each figure is the worst over the five N
 settings. The reference's own noise is left out of the jitter.
 
 .. list-table::
@@ -105,34 +128,34 @@ settings. The reference's own noise is left out of the jitter.
      - ff_cold
      - Limit
    * - Loop bandwidth, least to most over N
-     - 5.55 to 8.28 MHz
-     - 5.91 to 7.89 MHz
-     - 7.09 to 8.49 MHz
+     - 5.75 to 8.27 MHz
+     - 5.30 to 7.97 MHz
+     - 6.75 to 8.24 MHz
      - 3 to 10 MHz
    * - Peaking of the closed loop, worst over N
-     - 1.93 dB
-     - 2.69 dB
-     - 1.16 dB
+     - 1.97 dB
+     - 2.70 dB
+     - 1.19 dB
      - 3 dB (own row)
    * - Largest tone of the noiseless loop, and its offset
-     - -43.7 dBc, 67 MHz
-     - -39.6 dBc, 42 MHz
-     - -48.9 dBc, 116 MHz
+     - -41.3 dBc, 61 MHz
+     - -40.3 dBc, 95 MHz
+     - -48.5 dBc, 31 MHz
      -
    * - Reference spur, every tone
-     - -59.9 dBc
-     - -51.8 dBc
-     - -52.9 dBc
+     - -56.6 dBc
+     - -52.3 dBc
+     - -52.5 dBc
      - -35 dBc
    * - Integrated jitter, 10 kHz to 100 MHz (estimate)
-     - 1.47 ps
-     - 1.75 ps
-     - 1.30 ps
+     - 1.46 ps
+     - 1.69 ps
+     - 1.32 ps
      - 5 ps at tt
    * - Relock after a 20 °C drift
      - 0.58 us
-     - 0.42 us
-     - 0.66 us
+     - 0.47 us
+     - 0.74 us
      - 1 us
    * - Cold start with band search
      - 7.3 us
@@ -142,21 +165,21 @@ settings. The reference's own noise is left out of the jitter.
    * - Integral latency of the logic at N = 12 and 20, and the model's error
      - 2.03, 1.41, -0.027 cycles
      - 2.10, 1.45, -0.017 cycles
-     - 1.94, 1.35, -0.017 cycles
+     - 1.90, 1.33, +0.026 cycles
      - ±0.1 cycles (own row)
    * - Longest run of equal decisions in tracking with noise
-     - 62
-     - 58
-     - 61
+     - 59
+     - 55
+     - 68
      - 256 (lock detector)
    * - Ring white phase noise at 1 MHz (``.noise`` and ISF)
-     - -91.1 dBc/Hz
+     - -91.2 dBc/Hz
      - -91.4 dBc/Hz
-     - -90.0 dBc/Hz
+     - -90.1 dBc/Hz
      -
    * - Flicker corner of the ring's phase noise
-     - 137 kHz
-     - 172 kHz
+     - 136 kHz
+     - 170 kHz
      - 96 kHz
      -
    * - Ring restart through the wake sequence
@@ -172,13 +195,12 @@ tracking gear of 1/1024 keeps the peaking under 3 dB at every corner and N, wher
 10 to 14 dB. The restart is counted from hdr_off falling, and the wake sequence keeps hdr_hold
 high for the first 8 ns of it.
 
-At N = 16 and tt the jitter is 1.05 ps, of which the ring's white noise alone gives 1.04 ps, its
-flicker alone 0.50 ps and the noiseless loop (limit cycle and sigma-delta) 0.46 ps. The detector and
+At N = 16 and tt the jitter is 1.02 ps, of which the ring's white noise alone gives 1.02 ps, its
+flicker alone 0.44 ps and the noiseless loop (limit cycle and sigma-delta) 0.49 ps. The detector and
 divider add no noise of their own in the model yet, because their noise has not been measured. The
 ring's white noise is -91 dBc/Hz at 1 MHz, because the current reference reaches the header through
-a filter with a time constant of 8.9 us at tt. ``phase_noise.png`` shows the phase noise by source,
-from a run of the model bench at tt after the breakdown stopped listing the detector, whose noise
-is zero in the model (every figure of that run matched the clean-clone run's).
+a filter with a time constant of 8.9 us at tt. ``phase_noise.png`` shows the phase noise by source
+from the same run.
 
 Oscillator
 ----------
@@ -197,13 +219,13 @@ bands at the three corners.
    * - 0
      - 7.57 / 6.42 / 5.54
      - 5.95 / 4.85 / 4.05
-     - 9.32 / 8.27 / 7.41
+     - 9.32 / 8.26 / 7.40
    * - 4
-     - 4.48 / 4.00 / 3.62
-     - 3.18 / 2.79 / 2.48
-     - 6.23 / 5.70 / 5.26
+     - 4.47 / 4.00 / 3.62
+     - 3.18 / 2.78 / 2.48
+     - 6.22 / 5.70 / 5.26
    * - 8
-     - 3.10 / 2.87 / 2.66
+     - 3.10 / 2.86 / 2.66
      - 2.09 / 1.91 / 1.76
      - 4.60 / 4.31 / 4.05
    * - 12
@@ -213,7 +235,7 @@ bands at the three corners.
    * - 15
      - 2.01 / 1.91 / 1.81
      - 1.30 / 1.23 / 1.16
-     - 3.15 / 3.00 / 2.87
+     - 3.14 / 3.00 / 2.87
 
 .. list-table::
    :header-rows: 1
@@ -229,9 +251,9 @@ bands at the three corners.
      - 2.87, 9.32 GHz
      - 3.0, 5.0 GHz
    * - Overlap of adjacent bands, worst
-     - 47.5%
-     - 47.4%
      - 47.8%
+     - 47.8%
+     - 47.9%
      - 10%
    * - Rail margin at 3.0 and 5.0 GHz, worst
      - 32.1%
@@ -239,14 +261,14 @@ bands at the three corners.
      - 37.9%
      - 25%
    * - Band step and fine LSB near 4 GHz
-     - 9.76%, 0.164%
-     - 15.3%, 0.264%
-     - 5.76%, 0.094%
+     - 9.79%, 0.164%
+     - 15.3%, 0.263%
+     - 5.75%, 0.094%
      -
    * - Band and fine code for 4.0 GHz
-     - 4, 64.58
-     - 1, 76.58
-     - 9, 79.08
+     - 4, 64.60
+     - 1, 76.54
+     - 9, 78.97
      -
 
 The fine range is 2.1 to 2.2 band steps, a little short of the 2.25 planned. The oscillator,
@@ -271,9 +293,9 @@ Detector and proportional path
      - -65.3 dBc
      - -35 dBc
    * - The same with every wire load doubled
-     - -59.3 dBc
-     - -54.0 dBc
-     - -51.8 dBc
+     - -59.0 dBc
+     - -53.9 dBc
+     - -51.9 dBc
      - -35 dBc
    * - Kick at the arbiter's zero (ring advance a cycle)
      - +0.24 ps
@@ -297,7 +319,7 @@ Detector and proportional path
      -
    * - Gain over the ring cycle, least and most against the mean
      - 0.97, 1.39
-     - 0.94, 1.20
+     - 0.96, 1.24
      - 0.90, 2.04
      - 0.8 to 1.2 (own rows)
    * - Band, and the weight that the PROP table gives it
@@ -306,8 +328,8 @@ Detector and proportional path
      - 9, 4
      -
    * - Shift while UP or DN is held, weight 4
-     - +13.3%, -10.3%
-     - +15.7%, -11.6%
+     - +13.3%, -10.4%
+     - +15.8%, -11.7%
      - +12.2%, -9.7%
      -
    * - early settled after a 0.2 fs separation
@@ -317,8 +339,11 @@ Detector and proportional path
      -
 
 The gain's largest value is the slope in lock, near the arbiter's zero; the landing-phase sweeps
-alone stay within 0.90 to 1.12. It misses the project's own 1.2 row at tt and ff_cold, because the
-ring's advance per ps of pulse ripples with its stage delay (``doc/failures.rst``).
+alone stay within 0.90 to 1.12. It misses the project's own 1.2 row at every corner, because the
+ring's advance per ps of pulse ripples with its stage delay (``doc/failures.rst``). At ss_hot it read
+1.20 in earlier runs, because the bench switched to the held weight inside the last cycle's fit,
+where the cycles run at weight 3 and the holds at 4; the runs of this release set the weight after
+the fit.
 
 Mismatch
 --------
@@ -343,23 +368,23 @@ difference of the bias filter between the two is its offset after the fast start
      - Limit
    * - 3 sigma of the balance point about its mean
      - 2.22 ps
-     - 3.16 ps
-     - 1.83 ps
+     - 3.15 ps
+     - 1.86 ps
      - 20 ps
    * - The same with every wire load doubled
-     - 2.47 ps
-     - 3.71 ps
-     - 1.92 ps
+     - 2.49 ps
+     - 3.70 ps
+     - 1.88 ps
      - 20 ps
    * - Reference spur at the balance point, worst seed
-     - -53.4 dBc
+     - -53.6 dBc
      - -51.3 dBc
-     - -54.4 dBc
+     - -53.3 dBc
      - -35 dBc
    * - Kick of the worst seed, and with no mismatch
-     - +0.53, +0.32 ps
-     - -0.68, -0.36 ps
-     - -0.48, -0.05 ps
+     - +0.52, +0.33 ps
+     - -0.68, -0.37 ps
+     - -0.54, -0.07 ps
      -
    * - Bias filter against its running value after the fast start, 3 sigma and worst seed
      - 25.0, 29.7 mV
@@ -367,7 +392,7 @@ difference of the bias filter between the two is its offset after the fast start
      - 17.3, 19.7 mV
      -
 
-The static phase error with mismatch, the loop's own error plus 3 sigma, is 4.06 ps at worst
+The static phase error with mismatch, the loop's own error plus 3 sigma, is 3.62 ps at worst
 against 20 ps. ``wire_loads.rst`` gives every margin of the detector and proportional path at 1x
 and 2x wire loads. The filter's offset after the fast start comes from the reference core's
 matching and the plates' leakage, and its 3 sigma moves the ring by about 6% (``signoff/pending``).
@@ -413,8 +438,8 @@ and fine 77, band 9 and fine 80).
 
 The logic's start test counts the ring 2 us after iref_en rises, so the fast start ends before it
 at every corner. The model's cold start begins from this error, which decays with the filter's
-time constant. Run once outside CI with ss at -40 °C, the fast start took 1,423 ns and left the ring
-0.56% fast.
+time constant. Run once outside CI with ss at -40 °C, on the startup bench as it is now, the fast
+start took 1,423 ns and left the ring 0.60% fast.
 
 Standby
 -------
@@ -444,9 +469,9 @@ before hdr_hold, and counts the ring's edges.
      - -0.07 mV
      -
    * - Settled period after wake against the held one
-     - -0.065%
+     - -0.053%
      - -0.019%
-     - -0.042%
+     - -0.030%
      - 0.1% (own row)
    * - Restart from hdr_off falling to within 0.1% of the settled period
      - 7.9 ns
@@ -459,7 +484,8 @@ node is held on the reference's diode (hdr_ref), so the switch's leak lands on t
 impedance. A replica of the gate pull-up's off current feeds the filter in standby, as the pull-up
 does while running. A shunt holds the ring's supply near 0 V, so the stages stop instead of
 crawling. The model's relock carries the wake step measured by the same runs. Run once with ss at
--40 °C, the wake came back within 0.082% and the standby power was 5.8 uW.
+-40 °C, on the standby bench as it is now, the wake came back within 0.068% and the standby power
+was 5.8 uW.
 
 Dividers, reference and buffer
 ------------------------------

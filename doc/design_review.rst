@@ -331,12 +331,13 @@ second reading of the plan as changed for R24 to R32.
      - High
      - Every bench's time-out is at least twice its wall time in a clean-clone run, and CI's CPU is
        cut to 0.65 of the run of 034bace, measured side by side on one machine.
-     - Not met. Every bench's time-out is at least twice its wall time in the clean-clone run
-       recorded in ``doc/runtime.rst``. Side by side with 034bace on one machine, CI took 1.27
-       times its CPU, against the 0.65 asked: the model bench measures the detector at three N and
-       runs the start-up and wake, and the loop runs 112 cycles to reach the tracking gear. The
-       cuts and their figures are in ``doc/runtime.rst``, and the item stands in
-       ``signoff/pending``.
+     - Not met after three recorded attempts. Every bench's time-out is at least twice its wall
+       time in the clean-clone run recorded in ``doc/runtime.rst``. Side by side with 034bace on
+       one machine, CI took 0.82 of its CPU (1.27 at the first attempt), against the 0.65 asked:
+       the whole loop at tt, the model bench's detector at three N and the 30 mismatch seeds are
+       simulated time that the rows need. On two cores of a 2.6 times slower machine CI would need
+       about 65 minutes before the flow. The attempts and their figures are in
+       ``doc/runtime.rst``, and the item stands in ``signoff/pending``.
    * - R25
      - With bands 8 to 15 two band steps slow, 4.0 GHz falls in a 3.6% gap, and the sequencer cycled
        between SEARCH and ACQUIRE for ever with neither locked nor fail raised. BAND = 0 with
@@ -441,19 +442,20 @@ second reading of the plan as changed for R24 to R32.
      - Medium
      - The loop run starts at gear 1/64 and steps down by the relock rule to the tracking gear.
      - The loop bench starts at gear 1/64 with the relock rule (``relock_rule`` of
-       ``rtl/integral.sv``, wired in ``rtl/moltick_cosim.sv``) and runs 112 cycles, so that the
-       tracking gear is reached at cycle 49 to 75 at the three corners. It records the gear of
-       every cycle and locks at every corner.
+       ``rtl/integral.sv``, wired in ``rtl/moltick_cosim.sv``). At tt it runs 112 cycles of the
+       whole loop and reaches the tracking gear at cycle 49; at ss_hot and ff_cold the settling run
+       of the two-run form goes through every gear in 200 cycles. It records the gear of every
+       cycle and locks at every corner.
    * - R36
      - The CPU cuts named for R24 did not add up to the 80 to 90 core-minutes needed.
      - Medium
      - The closed-loop run under 12 CPU-minutes a corner, the rest cut bench by bench, and the
        two-run form where the closed loop can't get there.
-     - Partly. The closed-loop run takes 6.4 to 10.1 CPU-minutes a corner, under 12, so the
-       two-run form was not taken. A 7.5 ps step saves about 20% (5 ps stays at ff_cold, where
-       7.5 ps stopped the run), the block benches' repeated runs were cut (pfd_prop about 0.93 and
-       mismatch 0.82 of their CPU side by side), and the model bench reuses its operating point
-       for the wake run. The total is still over the budget (R24).
+     - Partly. The closed-loop run takes 6.5 CPU-minutes at tt. At ss_hot and ff_cold the loop
+       bench takes the two-run form, at 0.36 and 0.38 of the whole loop's CPU there, and
+       ``make loop-full`` keeps the whole loop, whose runs are recorded in ``doc/runtime.rst``.
+       Every other bench was cut, each side by side with the bench before it (``doc/runtime.rst``).
+       The total is still over the budget (R24).
    * - R37
      - A cold start written in standby got no fast start, because iref_en had no rising edge.
      - Medium

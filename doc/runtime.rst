@@ -13,80 +13,130 @@ runs beside them, so two settings are only compared in runs made side by side.
 CI against 034bace
 ------------------
 
-The clean clone of 57957a6 and one of 034bace ran ``bash .ci/run`` side by side, at the same time,
+The clean clone of 748761c and one of 034bace ran ``bash .ci/run`` side by side, at the same time,
 each with an empty HOME and held to four cores of the 8-core machine (``taskset``), so that signoff
-ran four benches at once in each. The new run took 4,788 s of CPU (4,770 s user, 18 s system) in
-21.4 minutes, and 034bace 3,784 s in 17.0 minutes, a ratio of 1.27 against the 0.65 asked. The
-budget is not met (``signoff/pending``). The table gives each bench's ``bench_cpu_s`` summed over
-its corners and wire scales.
+ran four benches at once in each. Both passed with ``SIGNOFF OPEN`` and exit 0. The new run took
+2,929 s of CPU (2,915 s user, 14 s system) in 13.6 minutes, and 034bace 3,575 s in 16.3 minutes, a
+ratio of 0.82 against the 0.65 asked. The budget is not met after three recorded attempts, below,
+and stays in ``signoff/pending``. The table gives each bench's ``bench_cpu_s`` summed over its
+corners, from the same pair of runs.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - 034bace
-     - now
+     - 748761c
      - Ratio
-     - Why
    * - loop
-     - 1,449
-     - 1,721
-     - 1.19
-     - 112 cycles instead of 80 to reach the tracking gear, at 7.5 ps (5 ps at ff_cold)
+     - 1,288
+     - 850
+     - 0.66
    * - model
-     - 467
-     - 1,168
-     - 2.50
-     - the detector at N = 12, 16 and 20, the fast start, the wake after a long standby, and the
-       latency probe at five N
-   * - pfd_prop, both wire scales
-     - 871
-     - 874
-     - 1.00
-     - narrower bisections first and one operating point for the detector runs, against weight 4
-       on band 9 at ff_cold
-   * - mismatch, both wire scales
-     - 565
-     - 507
-     - 0.90
-     - narrower bisections first, no ring operating point with doubled wires, and the bias
-       filter's offset after the start over the 30 seeds
+     - 532
+     - 753
+     - 1.41
+   * - pfd_prop
+     - 497
+     - 332
+     - 0.67
+   * - pfd_prop with doubled wires
+     - 357
+     - 152
+     - 0.42
+   * - mismatch
+     - 336
+     - 308
+     - 0.92
+   * - mismatch with doubled wires
+     - 149
+     - 106
+     - 0.72
    * - standby
-     - 111
-     - 161
-     - 1.45
-     - the standby held until the filter settles, then the wake through the real sequence
+     - 103
+     - 104
+     - 1.01
    * - osc
-     - 137
-     - 141
-     - 1.03
-     -
+     - 123
+     - 85
+     - 0.69
    * - div
-     - 77
-     - 77
-     - 1.00
-     -
+     - 73
+     - 47
+     - 0.64
    * - startup
      -
-     - (126)
+     - 64
      -
-     - new; it had no row in this run, so it ran only in the next, whose figure this is
+   * - benches
+     - 3,457
+     - 2,801
+     - 0.81
    * - tests, logic bench, builds and installs
-     - about 110
-     - about 140
+     - 118
+     - 128
      -
-     - 531 tests against 399, 26 logic cases against 17
 
-The loop bench's closed-loop run took 426, 386 and 607 s at tt, ss_hot and ff_cold, under the
-12 CPU-minutes a corner asked, so the two-run form was not taken and no full-loop make target is
-needed. Its code search and model comparison take the rest. Cutting the record at 80 cycles still
-judged every corner locked in a run made while building, at about 0.75 of the closed-loop CPU, but
-the last 40 cycles then run mostly above the tracking gear.
+The loop bench took 467, 157 and 226 s at tt, ss_hot and ff_cold. At tt the whole closed loop took
+390 s of it. At ss_hot and ff_cold the bench now takes the specification's two-run form: the
+settling run took 45 and 72 s, the ten transistor cycles 41 and 63 s, the code search 23 and 37 s,
+and the detector run for the model the rest. The model bench took 249, 228 and 276 s, of which the
+detector at N = 12, 16 and 20 is 125 to 157 s of ngspice a corner with their settled states. That
+measurement and the start and wake runs are new since 034bace, which is why the model bench is the
+one bench above its old CPU.
 
-A second clean-clone run, of ffa5609 (the same code with the startup bench's row added), used the
-whole machine as CI does, with signoff running six benches at once. It took 4,989 s of CPU and
-14.9 minutes, and every figure but the startup bench's new ones matched the first run to its last
-digit. Each bench's time-out is at least twice its longest wall time there:
+Attempts
+--------
+
+The first attempt, 57957a6 side by side with 034bace in the same way, took 4,788 s against
+3,784 s, a ratio of 1.27. It had narrower bisections first in pfd_prop and mismatch, one operating
+point for the detector runs, and the loop at a 7.5 ps step (5 ps at ff_cold), but also the model
+bench's detector at three N, its start and wake runs and its latency probe, and a loop of 112
+cycles instead of 80.
+
+The second attempt made every bench cheaper, each change side by side with the bench before it:
+
+- the loop bench takes the two-run form at ss_hot and ff_cold, 0.36 and 0.38 of the whole loop's
+  CPU there;
+- the operating point measures two bands at mid-code and two codes 8 apart around a predicted code
+  (0.46 to 0.71 of its CPU), the oscillator's runs leave out the second div2 stage, the osc bench
+  runs one band a deck (0.63 to 0.66), the div bench's chirp takes 16 points a cycle (0.65 to 0.68)
+  and the model's tuning and drift 0.64;
+- mismatch ends its bisections in 0.09 ps cells and its kick records 3.2 periods after the event
+  (0.85 to 0.89, with doubled wires 0.82 to 0.91);
+- the standby bench finds the filter's landing with two short probes before one hold run, at 7.5 ps
+  (6 ps at ff_cold), with a coarser decay grid and a shorter wake record (0.63 to 0.72), and the
+  startup bench runs the fast start in pieces, coarse between the phases' ends (0.50 to 0.53);
+- pfd_prop drops its N = 20 sweep, which landed where N = 16's does, and with doubled wires its
+  arbiter runs, and holds its pulses right after the last cycle (0.76 to 0.82, with doubled wires
+  0.84 to 0.86); the model's detector run drops its 50 ps pulse (0.89 to 0.93 a call);
+- the model bench builds the harness's Verilator model once for its latency probes, cold starts and
+  relocks, runs its loop on plain floats, and runs the ring's kicks at 5 ps and ``.noise`` at 12 bias
+  points (its own part 0.63 to 0.69).
+
+The third attempt, on the largest items left, made pfd_prop with doubled wires place six zero
+points at N = 16 from a fixed kick estimate, with no sweep and no holds (0.58 at ss_hot), and the
+model's loop run its sigma-delta inline (about 1 s a corner). Five further levers were tried and not
+kept (``doc/failures.rst``): the ten transistor cycles placing their own reference at a pause of their
+run (5 to 12 s a corner, but the step and the model error moved), the settling run at larger steps
+(the transistor PFD stops it), several bands in one tuning deck (a deck costs its simulated time
+alone), the latency probe inside the relock cases (the relock or the latency moved) and classic gmin
+stepping for the ring's noise operating points (lost at ss_hot). The three operating points of the
+model's detector in one deck were not built, because the merged fine bank cannot change its code
+within a run.
+
+What is left is simulated time that the rows need. The whole deck costs about 1 CPU-s a simulated ns
+at the 5 ps step that the ps-level figures need, nearly all of it in the BSIM-CMG evaluations, so
+solver options change little (``reltol`` of 2e-3 or 3e-3 and ``trtol=14`` saved under 10% on a
+detector run). The whole loop at tt (467 s), the detector at three N in the model bench (about
+420 s), 30 mismatch seeds at both wire loads (414 s) and the rows at doubled wires are fixed by the
+specification, the plan and the review, and reaching 0.65 (2,324 s) would need 600 s more from them.
+
+Time-outs and two cores
+-----------------------
+
+Each bench's time-out is at least twice its longest wall time in the run of 748761c, where four
+benches ran at once on four cores. The wall times are from each bench's run folder.
 
 .. list-table::
    :header-rows: 1
@@ -96,73 +146,84 @@ digit. Each bench's time-out is at least twice its longest wall time there:
      - Corner
      - Time-out
    * - loop
-     - 736 s
-     - ff_cold
+     - 468 s
+     - tt
      - 40 min
    * - model
-     - 390 s
+     - 279 s
      - ff_cold
      - 20 min
    * - pfd_prop
-     - 186 s
+     - 116 s
      - ff_cold
      - 20 min
    * - mismatch
-     - 158 s
+     - 107 s
      - ff_cold
      - 15 min
    * - standby
-     - 65 s
-     - ss_hot
+     - 53 s
+     - ff_cold
+     - 10 min
+   * - logic
+     - 30 s
+     - tt
      - 10 min
    * - osc
-     - 45 s
+     - 30 s
      - ss_hot
      - 10 min
    * - startup
-     - 44 s
+     - 29 s
      - ff_cold
      - 4 min
-   * - logic
-     - 41 s
-     - tt
-     - 10 min
    * - div
-     - 23 s
+     - 16 s
      - ss_hot
      - 10 min
 
-A third clean-clone run, of 4221678 (after the jitter breakdown left out the detector's zero-level
-entry), took 4,524 s of CPU and 13.7 minutes with six benches at once, every row's figure the same
-as in the second run and the longest wall time 656 s (loop, ff_cold). A fourth, of 631f4e1 (the
-code of this release, whose startup bench measures the ring's bias sensitivity at the corner's
-4.0 GHz codes instead of at a guessed band), took 5,038 s and 14.9 minutes, with the longest wall
-time 724 s (loop, ff_cold). Of the rows only the model's at ss_hot and ff_cold moved, because their
-start error did.
+On two cores of this machine CI needs about 26 minutes of wall time, and on a machine 2.6 times
+slower about 65 minutes before the flow is added, against CI's 120. There the loop bench at tt would
+take about 20 minutes, inside its 40-minute time-out.
 
-On a machine 2.6 times slower the loop bench at ff_cold would take about 32 minutes and the model
-bench about 17, still inside their time-outs.
+The two-run form
+----------------
 
-The loop bench was also run against 034bace's one corner at a time, the two side by side while
-building: 498 s against 463 s at tt (closed loop 411 s against 364 s) and 716 s against 531 s at
-ff_cold (594 s against 412 s). On 034bace's 80-cycle setup at tt, a 7.5 ps step took the closed
-loop from 454 s to 358 s and the bench from 573 s to 460 s, with the phase error at -0.14 ps against
--0.28 ps and the preset code 62.85 against 63.71 (the ring 0.14% slow at the larger step, which the
-code search takes up because it runs at the same step).
+The loop bench takes the specification's two-run form at ss_hot and ff_cold, because CI's budget
+has no room for the whole closed loop there, although it takes under 12 CPU-minutes a corner.
+``make loop-full CORNER=ss_hot`` (``MOLTICK_LOOP_FORM=full``) runs the whole loop at either corner.
+Both ran once on a clean clone of 748761c, side by side, after its CI run:
 
-pfd_prop's arbiter bisections try ±25 fs before ±100 fs, and mismatch's try ±1.5 ps before ±6 ps,
-each on the whole span's grid, so they end in the same cell. Early is judged 0.5 ns after the test
-edge, the detector runs start from one operating point, the benches that use only the whole fine
-code skip the precise search, and mismatch with doubled wires runs no ring operating point. Side by
-side with 034bace's benches, three pairs at tt and two at ss_hot, pfd_prop took 0.90 to 0.99 and
-mismatch 0.56 to 0.93 of their CPU, with every row's figure the same to its last printed digit.
+.. list-table::
+   :header-rows: 1
 
-On two cores the new CI needs about 40 minutes of wall time on this machine, and on a machine 2.6
-times slower about 105 minutes before the flow is added, against CI's 120.
+   * - make loop-full
+     - ss_hot
+     - ff_cold
+   * - Locked
+     - yes
+     - yes
+   * - Static phase error, peak-to-peak of the last 40 cycles
+     - -0.32 ps, 3.45 ps
+     - +0.90 ps, 1.27 ps
+   * - Phase slope over the last 40 cycles
+     - -6.3 ppm
+     - -4.2 ppm
+   * - Cycles at the tracking gear at the end
+     - 37 of 112
+     - 47 of 112
+   * - Model against transistors (model_error_pct)
+     - 11.2%
+     - 7.1%
+   * - Closed loop, and the whole bench
+     - 337 s, 415 s CPU
+     - 529 s, 618 s CPU
 
-Nearly all of it is ngspice evaluating the BSIM-CMG devices. In the closed loop the matrix load
-takes over 90% of a run, the 5 ps step binds at almost every time point, and a time point takes
-3.7 Newton iterations, so the CPU of a run follows its simulated time and the number of devices.
+In the two-run form the same corners took 157 and 226 s in CI: locked, +0.47 and +0.54 ps from the
+settling run, and 12.0% and 5.3% model error on the ten transistor cycles. The settling run keeps the
+transistor PFD, which stops the run at steps above 10 ps at ss_hot and 5 ps at ff_cold, so it is
+45 and 72 s of that (``doc/failures.rst``). The ten cycles take the whole deck for 40 ns after a
+placing run of about 10 ns.
 
 The whole deck
 --------------

@@ -35,7 +35,8 @@ STEP_VARIABLE = "MOLTICK_STEP_PS"  # largest time step of every run of the bench
 DIVIDE_VARIABLE = "MOLTICK_DIVIDE"
 LEAD_VARIABLE = "MOLTICK_REFERENCE_LEAD_PS"  # negative puts the reference behind
 FORM_VARIABLE = "MOLTICK_LOOP_FORM"  # "full" runs the whole closed loop at any corner
-# The closed loop takes over 12 CPU-minutes at these corners, so they take the two-run form.
+# CI's CPU budget leaves no room for the whole closed loop at these corners, so they take the
+# two-run form (make loop-full runs it).
 TWO_RUN_CORNERS = ("ss_hot", "ff_cold")
 STEP_DEFAULT_PS = 7.5              # 33 points a cycle at 4 GHz
 # At ff_cold a 7.5 ps step stopped the closed loop at its first PFD reset ("timestep too small").

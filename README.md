@@ -38,31 +38,31 @@ figures. Rows not met, and parts not built, are listed in `signoff/pending`.
 |---|---|---|---|---|---|---|
 | Lowest frequency, band 15, all fine on | 1.81 GHz | 1.16 GHz | 2.87 GHz | at most 3.0 | osc | schematic |
 | Highest frequency, band 0, no fine | 7.57 GHz | 5.95 GHz | 9.32 GHz | at least 5.0 | osc | schematic |
-| Overlap of adjacent bands, worst | 47.5% | 47.4% | 47.8% | at least 10% | osc | schematic |
+| Overlap of adjacent bands, worst | 47.8% | 47.8% | 47.9% | at least 10% | osc | schematic |
 | Fine code at 3.0 and 5.0 GHz, distance from a rail | 32.1% | 33.6% | 37.9% | at least 25% | osc | schematic |
 | Miscounts at N = 12 and 20 over the whole span | 0 | 0 | 0 | 0 | div | schematic |
-| Locked at 4.0 GHz from 100 ps off | yes | yes | yes | locked | loop | schematic |
-| Static phase error (mean of the last 20 cycles) | +0.49 ps | -0.32 ps | +0.90 ps | ±20 ps | loop | schematic |
-| Peak-to-peak phase error, last 40 cycles | 5.33 ps | 3.45 ps | 1.27 ps | | loop | schematic |
-| Analog power at 4.0 GHz | 1.59 mW | 1.07 mW | 2.46 mW | 12 mW with the logic, tt | loop | schematic |
-| Model against transistors on the phase step | 7.5% | 12.5% | 9.1% | at most 20% | loop | model and schematic |
+| Locked at 4.0 GHz from 100 ps off | yes | yes, two-run form | yes, two-run form | locked | loop | schematic; settling run behavioural DCO and dividers |
+| Static phase error (mean of the last 20 cycles) | +0.49 ps | +0.47 ps | +0.54 ps | ±20 ps | loop (settling run at ss_hot, ff_cold) | schematic |
+| Peak-to-peak phase error, last 40 cycles | 5.33 ps | 2.01 ps | 0.82 ps | | loop (settling run at ss_hot, ff_cold) | schematic |
+| Analog power at 4.0 GHz | 1.59 mW | 1.07 mW | 2.46 mW | 12 mW with the logic, tt | loop (ten cycles at ss_hot, ff_cold) | schematic |
+| Model against transistors on the phase step | 9.7% | 12.0% | 5.3% | at most 20% | loop (ten cycles at ss_hot, ff_cold) | model and schematic |
 | Reference spur at the arbiter's balance point | -60.5 dBc | -57.9 dBc | -65.3 dBc | at most -35 | pfd_prop | schematic |
-| The same with every wire load doubled | -59.3 dBc | -54.0 dBc | -51.8 dBc | at most -35 | pfd_prop, wire_scale 2 | schematic |
-| Static offset from mismatch, 3 sigma over 30 seeds | 2.22 ps | 3.16 ps | 1.83 ps | at most 20 ps | mismatch | schematic |
-| The same with every wire load doubled | 2.47 ps | 3.71 ps | 1.92 ps | at most 20 ps | mismatch, wire_scale 2 | schematic |
-| Reference spur, worst of the mismatch seeds | -53.4 dBc | -51.3 dBc | -54.4 dBc | at most -35 | mismatch | schematic |
+| The same with every wire load doubled | -59.0 dBc | -53.9 dBc | -51.9 dBc | at most -35 | pfd_prop, wire_scale 2 | schematic |
+| Static offset from mismatch, 3 sigma over 30 seeds | 2.22 ps | 3.15 ps | 1.86 ps | at most 20 ps | mismatch | schematic |
+| The same with every wire load doubled | 2.49 ps | 3.70 ps | 1.88 ps | at most 20 ps | mismatch, wire_scale 2 | schematic |
+| Reference spur, worst of the mismatch seeds | -53.6 dBc | -51.3 dBc | -53.3 dBc | at most -35 | mismatch | schematic |
 | Bias filter after the fast start, 3 sigma over 30 seeds | 25.0 mV | 26.1 mV | 17.3 mV | | mismatch | schematic |
 | Fast start, both phases | 1.33 us | 0.92 us | 1.55 us | 2 us (own row) | startup | schematic |
 | Standby power of the analog blocks | 9.2 uW | 14.5 uW | 12.8 uW | 50 uW at tt (stretch) | standby | schematic |
-| Ring after wake against its held period | -0.065% | -0.019% | -0.042% | 0.1% (own row) | standby | schematic |
-| Loop bandwidth, least and most over N | 5.55 to 8.28 MHz | 5.91 to 7.89 MHz | 7.09 to 8.49 MHz | 3 to 10 MHz | model | model |
-| Peaking of the closed loop, worst over N | 1.93 dB | 2.69 dB | 1.16 dB | 3 dB (own row) | model | model |
-| Largest tone of the noiseless loop, any offset | -43.7 dBc | -39.6 dBc | -48.9 dBc | | model | model |
-| Reference spur, every tone, worst over N | -59.9 dBc | -51.8 dBc | -52.9 dBc | at most -35 | model | model |
-| Integral latency, model against logic, worst over N | -0.027 | -0.017 | -0.017 | ±0.1 cycles (own row) | model | model and Verilator |
-| Ring white phase noise at 1 MHz | -91.1 dBc/Hz | -91.4 dBc/Hz | -90.0 dBc/Hz | | model | schematic (.noise and ISF) |
-| Jitter 10 kHz to 100 MHz, worst over N | 1.47 ps | 1.75 ps | 1.30 ps | 5 ps at tt | model | model, estimate |
-| Relock after a 20 °C drift, worst over N | 0.58 us | 0.42 us | 0.66 us | 1 us | model | model |
+| Ring after wake against its held period | -0.053% | -0.019% | -0.030% | 0.1% (own row) | standby | schematic |
+| Loop bandwidth, least and most over N | 5.75 to 8.27 MHz | 5.30 to 7.97 MHz | 6.75 to 8.24 MHz | 3 to 10 MHz | model | model |
+| Peaking of the closed loop, worst over N | 1.97 dB | 2.70 dB | 1.19 dB | 3 dB (own row) | model | model |
+| Largest tone of the noiseless loop, any offset | -41.3 dBc | -40.3 dBc | -48.5 dBc | | model | model |
+| Reference spur, every tone, worst over N | -56.6 dBc | -52.3 dBc | -52.5 dBc | at most -35 | model | model |
+| Integral latency, model against logic, worst over N | -0.027 | -0.017 | +0.026 | ±0.1 cycles (own row) | model | model and Verilator |
+| Ring white phase noise at 1 MHz | -91.2 dBc/Hz | -91.4 dBc/Hz | -90.1 dBc/Hz | | model | schematic (.noise and ISF) |
+| Jitter 10 kHz to 100 MHz, worst over N | 1.46 ps | 1.69 ps | 1.32 ps | 5 ps at tt | model | model, estimate |
+| Relock after a 20 °C drift, worst over N | 0.58 us | 0.47 us | 0.74 us | 1 us | model | model |
 | Cold start with band search, worst over N | 7.3 us | 7.6 us | 6.9 us | 10 us | model | model |
 | Logic bench cases, failed of run | 0 of 26 | | | 0 failed, at least 6 run | logic | Verilator around the model |
 | Unknown outputs after reset | 0 | | | 0 | logic | Icarus |
@@ -108,8 +108,9 @@ the runs at the crossings of the ranges in `doc/crossings.rst`.
 | Lock detector | `rtl/lock_detect.sv` | lock after two 32-cycle windows; loss on a count error, a fine rail or 256 cycles without a change of decision |
 | Integral path | `rtl/integral.sv` | 7.10 accumulator with gears 1 to 1/1024, stepped after 8 early toggles (2 on a relock) down to the tracking gear 1/1024, where 32 equal decisions raise it to 1/256; first-order sigma-delta with dither, thermometer decode |
 
-`rtl/moltick_cosim.sv` wraps the integral path for the loop deck's d_cosim. Behavioural stand-ins
-with the same ports are in `spice/behavioural/`, used by `benches/loop_behavioural.sp`.
+`rtl/moltick_cosim.sv` wraps the integral path for the loop deck's d_cosim. The behavioural DCO and
+divider of the loop bench's settling run are in `spice/behavioural/`; the bench builds that deck
+and fits them at its corner.
 
 ## Model and benches
 
@@ -130,17 +131,27 @@ point.
 | logic | `python3 -m moltick.logic_bench` | the cocotb cases of `tests/cases/logic/` around the model, the reset test, the integral latency |
 
 The loop bench finds, open-loop on the transistors at its corner, the band and accumulator code
-(fraction included) for 4.0 GHz, then runs the whole transistor deck with the integral path through
-d_cosim from those codes with the reference 100 ps ahead, for 112 reference cycles at a 7.5 ps step
-(5 ps at ff_cold, where 7.5 ps stops the run). The integral path starts at gear 1/64 and takes the
-relock rule, two decision changes a gear, down to the tracking gear of 1/1024, which it reaches at
-cycle 49 to 75. The phase error is t_fb - t_ref at the PFD inputs. It counts as locked when the
-phase error stays within ±25 ps over the last 20 cycles and the least-squares phase slope over the
-last 40 cycles is within 100 ppm. It prints the mean of the last 20 cycles and the peak-to-peak
-error of the last 40 (error_pp40_ps), and writes each cycle's gear to its record. It then runs the
-model from the same start with the detector measured at that point, and prints model_error_pct,
-the larger of the largest difference over 40 cycles as a share of the start and the relative
-difference of the fitted initial decay rates.
+(fraction included) for 4.0 GHz. At tt it then runs the whole transistor deck with the integral path
+through d_cosim from those codes with the reference 100 ps ahead, for 112 reference cycles at a
+7.5 ps step. The integral path starts at gear 1/64 and takes the relock rule, two decision changes a
+gear, down to the tracking gear of 1/1024. The phase error is t_fb - t_ref at the PFD inputs. It
+counts as locked when the phase error stays within ±25 ps over the last 20 cycles and the
+least-squares phase slope over the last 40 cycles is within 100 ppm. It prints the mean of the last
+20 cycles and the peak-to-peak error of the last 40 (error_pp40_ps), and writes each cycle's gear to
+its record. It then runs the model from the same start with the detector measured at that point,
+and prints model_error_pct, the larger of the largest difference over 40 cycles as a share of the
+start and the relative difference of the fitted initial decay rates.
+
+At ss_hot and ff_cold the bench takes the specification's two-run form, because CI's CPU budget
+has no room for the whole closed loop there (`doc/runtime.rst`). The settling run keeps the
+transistor PFD and the logic in d_cosim, with a behavioural DCO and dividers fitted to the bench's
+own open-loop and detector runs at the corner. It runs 200 cycles from the reference 100 ps ahead
+through every gear to the tracking gear, and is judged locked by the same measure. Ten reference
+cycles on the whole transistor deck then start from the settling run's end codes and gear with the
+reference 100 ps ahead. They must count 16 ring edges between fb edges and move the error at least
+25% toward zero. The model is compared with the transistors on those ten cycles. The bench prints
+which run each figure comes from, and `make loop-full CORNER=ss_hot` runs the whole closed loop
+there.
 
 ## Tools
 
@@ -158,8 +169,9 @@ The project needs these on the machine:
     bash .ci/run
 
 runs the tests and the whole sign-off as CI does. `make test` runs the unit and logic tests,
-`make loop CORNER=ss_hot` runs the loop bench at one corner (8 to 12 minutes of one core),
-`make loop-fine` the same at a 2.5 ps step (`MOLTICK_STEP_PS=2.5`), `make loop-n12` the loop at
+`make loop CORNER=tt` runs the loop bench at one corner (about 9 minutes of one core at tt),
+`make loop-full CORNER=ss_hot` the whole closed loop where the bench takes the two-run form,
+`make loop-fine` the loop at a 2.5 ps step (`MOLTICK_STEP_PS=2.5`), `make loop-n12` the loop at
 N = 12 with the reference 60 ps behind, with the model's agreement, and `make timing CORNER=tt`
 times 2 ns of the whole deck. `make plots` redraws the pictures in `doc/` from the last runs.
 Run times are in `doc/runtime.rst`, design failures in `doc/failures.rst` and the design review in

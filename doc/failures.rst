@@ -886,20 +886,21 @@ Classic gmin stepping lost the ring's noise operating points at ss_hot
 Loop bench, run time of the two-run form
 ----------------------------------------
 
-The ten cycles' start moved once they placed their own reference
-   The ten transistor cycles no longer take a separate run up to the first fb edge. The run
-   pauses at fb's first rising edge after 1 ns (ngspice's ``stop when``), starts the reference one
-   reference period later less the lead, and goes on. The ring runs about 0.09% fast between 4 and
-   8 ns at ss_hot, so the step there came out 97.0 ps instead of 100.7 ps, and the model error of
-   the ten cycles moved from 12.0% to 15.7% (loop bench at ss_hot, old and new side by side). Placing
-   the reference from the fb period measured between the first two edges after 1 ns put the step at
-   102.9 ps (14.0%), because the ring's period still moves from one fb period to the next, and it
-   cost 4 ns more of the whole deck, so the reference period is kept. At ff_cold the step came
-   out 98.7 ps against 99.2 ps and the model error 6.4% against 5.3%. The full closed loop at tt
-   placed the same way started from 98.1 ps against 100.2 ps and stayed locked (+0.71 ps against
-   +0.49 ps, -35 ppm against -36 ppm), but its model error moved from 9.7% to 14.2% for 29 CPU-s
-   of its 488. The saving at ss_hot and ff_cold was about 5 and 12 CPU-s of ngspice analysis, too
-   little for the moved step, so every corner keeps the separate run up to the first fb edge.
+The ten cycles' start moved when they placed their own reference
+   To drop the separate run up to the first fb edge, the ten transistor cycles were run with a
+   pause at fb's first rising edge after 1 ns (ngspice's ``stop when``), which started the
+   reference one reference period later less its 100 ps lead and went on. The ring runs about
+   0.09% fast between 4 and 8 ns at ss_hot, so the step there came out 97.0 ps instead of
+   100.7 ps, and the model error of the ten cycles moved from 12.0% to 15.7% (loop bench at ss_hot,
+   old and new side by side). Placing the reference from the fb period measured between the first
+   two edges after 1 ns put the step at 102.9 ps (14.0%), because the ring's period still moves
+   from one fb period to the next, and it cost 4 ns more of the whole deck. At ff_cold the step
+   came out 98.7 ps against 99.2 ps and the model error 6.4% against 5.3%. The full closed loop at
+   tt placed the same way started from 98.1 ps against 100.2 ps and stayed locked (+0.71 ps
+   against +0.49 ps, -35 ppm against -36 ppm), but its model error moved from 9.7% to 14.2% for
+   29 CPU-s of its 488. The saving at ss_hot and ff_cold was about 5 and 12 CPU-s of ngspice
+   analysis, too little for the moved step, so every corner keeps the separate run up to the
+   first fb edge.
 
 The settling run still stalls at steps above 10 ps
    At 20 ps at ss_hot the settling run stopped 0.17 ns into the run, where the PFD's decision latch

@@ -182,6 +182,13 @@ benches ran at once on four cores. The wall times are from each bench's run fold
      - ss_hot
      - 10 min
 
+A last clean-clone run, of 13fffbe (the same code with documents and one comment changed), used the
+whole machine as CI does, with signoff running six benches at once. Its 659 tests passed, it ended
+``SIGNOFF OPEN`` with exit 0 after 9.9 minutes and 3,049 s of CPU, and every row's figure matched the
+run of 748761c to its last digit. Its longest wall times were 502 s (loop, tt), 260 s (model),
+142 s (pfd_prop), 127 s (mismatch), 31 s (standby), 30 s (osc), 29 s (logic), 18 s (startup) and
+16 s (div), each under half its time-out.
+
 On two cores of this machine CI needs about 26 minutes of wall time, and on a machine 2.6 times
 slower about 65 minutes before the flow is added, against CI's 120. There the loop bench at tt would
 take about 20 minutes, inside its 40-minute time-out.

@@ -21,7 +21,6 @@ SEED = 1
 BANDWIDTH_LIMITS = (3.0, 10.0)
 TUNING_CODES = (0, 128)            # 1/f is linear in the added capacitance
 PROBE_CYCLES = 1100                 # the harness leaves the first 100 out
-PROBE_RUNS = (3, 12)               # as the harness's latency probe
 DETECTOR_SCALARS = ("kick_s", "reset_pulse_s", "dead_zone_s")
 
 
@@ -166,7 +165,7 @@ def probe_decisions(cycles, seed):
     decisions, value = [], 1
     while len(decisions) < cycles:
         value = 1 - value
-        decisions += [value] * int(generator.integers(PROBE_RUNS[0], PROBE_RUNS[1] + 1))
+        decisions += [value] * int(generator.integers(harness.PROBE_RUNS[0], harness.PROBE_RUNS[1] + 1))
     return np.array(decisions[:cycles])
 
 

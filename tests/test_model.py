@@ -799,13 +799,8 @@ def test_detector_interpolated_between_measured_divides():
 
 def probe_record(latency, cycles=600, seed=4, period=4e-9):
     """A logic probe whose accumulator follows each decision after latency cycles."""
-    from moltick import harness
-    generator = np.random.default_rng(seed)
-    early, value = [], 1
-    while len(early) < cycles:
-        value = 1 - value
-        early += [value] * int(generator.integers(3, 13))
-    early = np.array(early[:cycles], dtype=float)
+    from moltick import harness, model_bench
+    early = model_bench.probe_decisions(cycles, seed).astype(float)
     offsets = np.full(cycles, 50e-12)
     accumulator = 64 + harness._response(offsets, 2 * early - 1, period, latency) / 1024
     return {"probe": np.ones(cycles, dtype=bool), "early_offset_s": offsets, "early": early,

@@ -187,7 +187,9 @@ whole machine as CI does, with signoff running six benches at once. Its 659 test
 ``SIGNOFF OPEN`` with exit 0 after 9.9 minutes and 3,049 s of CPU, and every row's figure matched the
 run of 748761c to its last digit. Its longest wall times were 502 s (loop, tt), 260 s (model),
 142 s (pfd_prop), 127 s (mismatch), 31 s (standby), 30 s (osc), 29 s (logic), 18 s (startup) and
-16 s (div), each under half its time-out.
+16 s (div), each under half its time-out. The run of aa97854, which only takes one constant of the
+model bench from the harness and shares a test helper, ran the same way in 10.7 minutes and 3,246 s
+of CPU, with every figure the same.
 
 On two cores of this machine CI needs about 26 minutes of wall time, and on a machine 2.6 times
 slower about 65 minutes before the flow is added, against CI's 120. There the loop bench at tt would

@@ -6,7 +6,7 @@ CORNER ?= tt
 
 include rtl/cosim.mk
 
-.PHONY: all setup test loop loop-full loop-fine loop-n12 timing signoff plots clean
+.PHONY: all setup test loop loop-full loop-fine loop-n12 timing signoff plots tables clean
 
 all: cosim
 
@@ -48,6 +48,13 @@ plots:
 	$(PYTHON) doc/plots/tuning_curves.py doc/tuning_curves.png $(foreach corner,tt ss_hot ff_cold,$(corner) $(RUNS)/osc/$(corner)/osc_tuning.csv)
 	$(PYTHON) doc/plots/phase_noise.py $(RUNS)/model/tt/phase_noise.csv \
 	    doc/phase_noise.png "Phase noise by source at tt, 4.0 GHz, N = 16 (model bench, model)"
+
+# the row and area tables of README.md and doc/datasheet.rst from a run's figures, for example
+# make tables RUN=build/signoff/moltick RUN_NAME="clean-clone run of 1234abc (2026-12-21)"
+RUN ?= build/signoff/moltick
+RUN_NAME ?=
+tables:
+	$(PYTHON) doc/tables.py --run $(RUN) --name "$(RUN_NAME)"
 
 clean:
 	rm -rf build

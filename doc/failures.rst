@@ -913,3 +913,13 @@ The settling run still stalls at steps above 10 ps
    stopped at 252 ns at ss_hot and 7.5 ps at 11.8 ns at ff_cold (scratch runs of the bench's own
    settling deck). The settling run keeps 10 ps at ss_hot and 5 ps at ff_cold, and no nodeset,
    because it saves nothing at those steps.
+
+Area bench
+----------
+
+The area bench did not run without a row
+   As a command bench that no row reads, the area bench was left out of ``signoff run`` with the
+   note "not run, as no row uses them: area" (a scratch configuration with one row of another
+   bench and the area bench, run once). A row needs a bound or ``stretch = true``, so the analog
+   area has a stretch row with no bound, ``area_analog``, which gates nothing and makes the run
+   keep the bench's figures.

@@ -208,6 +208,9 @@ def limit_text(row, entry):
 
 def row_cells(corners, rows, entries, values, goals):
     """Cells of every row: words, one figure a corner, limit, run and source."""
+    unknown = sorted(set(values) - {row["key"] for row in rows})
+    if unknown:
+        raise TableError(f"the run has figures of {unknown}, which the specification lacks")
     table = []
     for row in rows:
         entry = entries[row["key"]]

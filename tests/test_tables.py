@@ -90,6 +90,7 @@ def test_rewrite_between_markers(tmp_path):
     "range_high,tt,nan,GHz,schematic",
     "range_high,ss_hot,6.0,GHz,schematic",      # given twice
     "power_logic,ss_hot,1.0,mW,schematic",      # at a corner the row is not judged at
+    "range_low,tt,1.81,GHz,schematic",          # a row the specification lacks
 ])
 def test_garbled_values_fail(run, line):
     with open(run / "spec/values.csv", "a") as handle:

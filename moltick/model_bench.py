@@ -8,7 +8,7 @@ import time
 
 import numpy as np
 
-from moltick import harness, loop, model, osc, pfd_prop, ring_noise, standby, startup
+from moltick import detector_noise, harness, loop, model, osc, pfd_prop, ring_noise, standby, startup
 
 DIVIDES = (12, 14, 16, 18, 20)
 MEASURED_DIVIDES = (12, 16, 20)    # the detector is run at these and interpolated between them
@@ -88,15 +88,20 @@ def held_weights(params):
 
 
 def corner_parameters(env):
-    """Model parameters at each N from the block runs at this corner, and the 4.0 GHz operating point.
+    """Model parameters at each N from the block runs at this corner, the 4.0 GHz operating point and
+    the flicker corner of the detector's timing noise.
 
-    The ring's tuning, drift and noise, the fast start's error and the wake step are measured once.
+    The ring's tuning, drift and noise, the detector's and divider's timing noise (at N = 16), the
+    fast start's error and the wake step are measured once.
     The detector is measured at N = 12, 16 and 20, each at its own operating point and with the
     weight the logic applies there, and interpolated for N = 14 and 18."""
     band, fine, lsb = osc.operating_point(env)
     print(f"operating point band {band} fine {fine:.3f} lsb {lsb * 100:.4f}%", file=sys.stderr)
     tuning = osc.model_tuning(env, codes=TUNING_CODES)
     levels = ring_noise.model_noise(env, band, fine)
+    detector = detector_noise.model_detector_noise(env)
+    for stage in detector["stages"]:
+        print(f"detector noise, {stage['side']} {stage['net']}: {stage['rms'] * 1e15:.1f} fs", file=sys.stderr)
     start = startup.model_start(env, point=(band, fine))
     wake = standby.model_wake(env, point=(band, fine))
 
@@ -112,6 +117,7 @@ def corner_parameters(env):
                             wake_step=wake["wake_step"], bias_tau_s=start["bias_tau_s"],
                             white_dbc_hz=levels["white_dbc_hz"],
                             flicker_corner_hz=levels["flicker_corner_hz"],
+                            detector_noise_s=detector["detector_noise_s"],
                             up_shift=np.zeros(8), dn_shift=np.zeros(8))
     applied, holds = held_weights(ring)
     measured = {}
@@ -120,7 +126,8 @@ def corner_parameters(env):
         measured[divide] = detector_values(env, here_band, here_fine, holds[divide], applied[divide],
                                            divide=divide)
     by_divide = detector_by_divide(measured)
-    return {divide: dataclasses.replace(ring, **by_divide[divide]) for divide in DIVIDES}, band, fine
+    return ({divide: dataclasses.replace(ring, **by_divide[divide]) for divide in DIVIDES}, band, fine,
+            detector["flicker_corner_hz"])
 
 
 def loop_parameters(env, transistor):
@@ -374,14 +381,19 @@ def main(argv):
     started = time.process_time()
 
     if mode == "model":
-        at_divides, band, fine = corner_parameters(env)
+        at_divides, band, fine, detector_corner_hz = corner_parameters(env)
         figures, design_run = model_figures(env, at_divides)
         design = at_divides[DESIGN_DIVIDE]
         figures.update(ring_white_dbc_hz=design.white_dbc_hz,
                        ring_flicker_corner_khz=design.flicker_corner_hz / 1e3,
-                       restart_ns=design.restart_s * 1e9)
+                       restart_ns=design.restart_s * 1e9,
+                       detector_jitter_fs=design.detector_noise_s * 1e15,
+                       detector_flicker_corner_khz=detector_corner_hz / 1e3)
         if env["corner"] == "tt":
             figures.update(write_noise_record(env["folder"] / "phase_noise.csv", design, design_run))
+            # the detector's run holds the limit cycle too, so the noiseless run is taken off in power
+            own = figures["jitter_detector_ps"] ** 2 - figures["jitter_deterministic_ps"] ** 2
+            figures["detector_share_pct"] = 100 * own / figures["jitter_total_ps"] ** 2
     elif loop.loop_form(env["corner"]) == "two-run":
         figures = two_run_figures(env)
     else:

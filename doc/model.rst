@@ -202,8 +202,8 @@ benches fill them.
      - ``ring_noise.model_noise``
      - -95 dBc/Hz, 1 MHz
    * - ``detector_noise_s``
-     - rms timing noise of PFD and divider per edge
-     - no bench yet
+     - rms timing noise of the PFD and the feedback divider a comparison
+     - ``detector_noise.model_detector_noise``, at N = 16
      - 0
    * - ``prop_table``
      - proportional weight for band[3:2] = 0 to 3
@@ -257,6 +257,122 @@ the ring's white part at L(1 MHz) and -20 dB/decade, the flicker part at three d
 -30 dB/decade, the detector noise as a flat floor of ``2 σ² / f_ref``, and the sigma-delta's rms
 and its first-order shaped spectrum. The plant draws one sample a call, and a separate test checks
 that the flicker level survives being drawn that way.
+
+Detector and divider noise
+--------------------------
+
+Each comparison carries the timing noise of every edge between the ring and the arbiter and prop
+units. On the feedback side these are the buffer's first stage and tap, the first div2 (its
+output stage ``o`` and ``q``), the counter's stage 0 (``q0b``) and its fb inverter, the PFD's
+``dn_b`` and ``dn``, and the prop units' input inverter and buffer. On the reference side they are
+``up_b``, ``up`` and the same two prop stages. The reference enters the PFD with no buffer of its
+own. Each of these nets switches once a reference cycle on the edge that reaches fb, so each
+counts once. The second div2 and the counter's other stages do not set the time of that edge, so
+they only load it. ngspice's devices are silent in transient, so the figure is an estimate from
+device noise, made by ``detector_noise.model_detector_noise`` in the model bench at each corner.
+
+We run one transient of the real chain at 4.0 GHz and N = 16: a 4 GHz sine on r1 through
+200 Ω, the buffer with its 20 fF, both div2 stages, the counter, the PFD with the detector bench's
+prop-unit load, and ref through 200 Ω with 20 ps edges, placed on fb's first rise. The cells are
+copied with their internal nets as ports, so that every net can be read and held. For each edge
+the transient gives the slope ``s`` at its vdd/2 crossing and its window ``t_w``, the time from
+leaving its start rail by 10% of vdd to the crossing. A .noise run then holds every net that
+drives a gate at its value at that crossing, output included, and reads the noise current into
+the output, and an AC run of the held output gives its capacitance ``C``. Stack nodes stay free,
+so the lower device of a stack still reaches the output. The white current integrates on ``C``
+over the window, so the edge's timing variance is ::
+
+    σ² = S_i t_w / (2 C² s²)
+
+The edges add in variance, and the sum of both paths is ``detector_noise_s``, the rms time error
+that the model adds to each comparison. For an RC the window from 10% to 50% is RC ln 1.8, so this
+reads 2 ln 1.8 = 1.18 times ``kT/C / s²``, and a test checks an RC in ngspice against both. The
+window is a choice: for a stage that switches from its rail at a steady current, the whole
+ramp to vdd/2 would give 1.25 times the variance.
+
+Flicker is slow against an edge, so its charge grows with the window itself rather than its root.
+An edge moves by ``i t_w / (C s)``, and the flicker part of the comparison's time error meets the
+white floor ``2 σ² / f_ref`` at the device's corner times ``t_w f_ref``, about 400 times lower.
+The bench prints that corner as ``detector_flicker_corner_khz``. At tt it is 11 kHz, at the lower
+edge of the jitter band, so the model takes the white part only.
+
+The model bench runs of commit e078e12 (``signoff sim``, one corner each) gave these edges at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - rms, fs
+     - C, fF
+     - Slope, mV/ps
+     - Window, ps
+   * - buffer first stage (``s1`` falls)
+     - 134
+     - 1.58
+     - 29.6
+     - 12.3
+   * - buffer tap
+     - 62
+     - 0.66
+     - 72.9
+     - 4.4
+   * - div2 ``o`` falls
+     - 100
+     - 0.66
+     - 34.1
+     - 7.0
+   * - div2 ``q`` (half)
+     - 65
+     - 2.25
+     - 30.5
+     - 8.4
+   * - counter ``q0b`` falls
+     - 152
+     - 0.70
+     - 23.0
+     - 11.6
+   * - fb
+     - 79
+     - 1.76
+     - 32.6
+     - 9.4
+   * - PFD ``dn_b``, ``dn``
+     - 66, 36
+     - 0.99, 1.55
+     - 51.8, 74.4
+     - 6.0, 3.8
+   * - prop input inverter and buffer, DN
+     - 33, 17
+     - 3.46, 10.6
+     - 57.8, 56.3
+     - 4.9, 5.0
+   * - PFD ``up_b``, ``up``
+     - 57, 35
+     - 1.01, 1.54
+     - 57.5, 77.0
+     - 5.4, 3.6
+   * - prop input inverter and buffer, UP
+     - 33, 17
+     - 3.46, 10.6
+     - 58.4, 56.5
+     - 4.8, 5.0
+
+The sum is 280 fs a comparison at tt, 464 fs at ss_hot and 186 fs at ff_cold, against the 0.5 ps
+that the plan's jitter budget carried. The flicker corner is 11, 8.9 and 12 kHz. The divider's two
+dynamic stages (``o`` and ``q0b``), each discharged through two 1-fin devices in series, and the
+buffer's first stage on the ring's slow edge give about two thirds of the variance at tt. A 2 ps
+time step reads the sum 1.6% above a 0.5 ps step. The stages of the prop units after their input
+buffer (the select NANDs and plate drivers) are not included; they are fanout-4 stages with edges
+like the buffer's.
+
+At tt the model bench ran side by side with and without the detector's noise. The worst jitter
+over N went from 1.464 to 1.456 ps, and the run with the detector's noise alone, less the
+noiseless run in power, gives 0.10 ps at N = 16, about 1% of the power of the total
+(``detector_share_pct``). The noise at the arbiter lowers the integral path's gain, which falls
+as 1/σ, so the least bandwidth over N fell from 5.75 to 5.50 MHz. At ss_hot and ff_cold the
+jitter is 1.68 and 1.32 ps and the greatest peaking 2.58 and 1.18 dB, against 1.69 and 1.32 ps
+and 2.70 and 1.19 dB in the last clean-clone CI run without it. The transient and the 14 .noise
+points take about 8 CPU seconds a corner, and the model bench at tt took 271 s against 265 s.
 
 Figures
 -------

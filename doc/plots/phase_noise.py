@@ -38,7 +38,8 @@ def main(table, picture, title):
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_title(title, fontsize=10)
     axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=7, title="jitter 10 kHz to 100 MHz", title_fontsize=7)
+    # every run with a source alone still holds the loop's limit cycle, so the figures do not add
+    axes.legend(fontsize=7, title="jitter 10 kHz to 100 MHz, limit cycle in each", title_fontsize=7)
     figure.tight_layout()
     figure.savefig(picture)
 

@@ -913,3 +913,21 @@ The settling run still stalls at steps above 10 ps
    stopped at 252 ns at ss_hot and 7.5 ps at 11.8 ns at ff_cold (scratch runs of the bench's own
    settling deck). The settling run keeps 10 ps at ss_hot and 5 ps at ff_cold, and no nodeset,
    because it saves nothing at those steps.
+
+Detector and divider noise
+--------------------------
+
+Flicker read as white over an edge's window
+   The first version of the detector's noise converted the flicker density at 1 MHz the same way
+   as the white density, as a current that adds in power over the edge's window. It printed a
+   flicker corner of 5.1 MHz at tt, inside the loop's bandwidth. Flicker is slow against an edge
+   of 4 to 12 ps, so its charge grows with the window itself, and the corner of the comparison's
+   time error is the device's corner times the window and the reference rate, 11 kHz at tt. The
+   bench now converts it so, and a test checks the corner on a stage of known levels.
+
+The reference placed by the counter's rule missed fb by a ring cycle
+   The first transient placed ref one counted clock after the release plus N ring cycles, which
+   landed 170 ps from fb at tt, and the run was repeated with ref on fb. The release now sits
+   half-way between two tap edges and ref on the ring edge that the counter turns into fb's first
+   rise, 17 edges from the start, which put ref within 25 ps of fb at tt, ss_hot and ff_cold in
+   one run.

@@ -357,8 +357,8 @@ def comparison_noise(stages, reference_hz=1 / REFERENCE_PERIOD):
     for stage in stages:
         white += edge_variance(stage["white"], stage["capacitance"], stage["slope"], stage["window"])
         flicker += stage["flicker"] * (stage["window"] / stage["capacitance"] / stage["slope"]) ** 2
-    if flicker < 0 or not math.isfinite(flicker):
-        raise NoiseError("the flicker part must be finite and not negative")
+    if white <= 0 or flicker < 0 or not math.isfinite(flicker):
+        raise NoiseError("the white part must be positive and the flicker part finite and not negative")
     return math.sqrt(white), flicker / (2 * white / reference_hz)
 
 

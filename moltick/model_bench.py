@@ -294,6 +294,16 @@ def write_noise_record(path, params, total):
     return {f"jitter_{source}_ps": entry["ps"] for source, entry in breakdown.items()}
 
 
+def detector_share_pct(figures):
+    """The detector's own share of the jitter's power at the design point, from the breakdown's
+    figures. Its run holds the limit cycle too, so the noiseless run is taken off in power."""
+    own = figures["jitter_detector_ps"] ** 2 - figures["jitter_deterministic_ps"] ** 2
+    total = figures["jitter_total_ps"] ** 2
+    if not total > 0:
+        raise ValueError("the jitter with every source on must be positive")
+    return 100 * own / total
+
+
 def first_reference_edge(path):
     """Time of the first reference edge of the loop record, from the cold start."""
     with open(path) as table:
@@ -391,9 +401,7 @@ def main(argv):
                        detector_flicker_corner_khz=detector_corner_hz / 1e3)
         if env["corner"] == "tt":
             figures.update(write_noise_record(env["folder"] / "phase_noise.csv", design, design_run))
-            # the detector's run holds the limit cycle too, so the noiseless run is taken off in power
-            own = figures["jitter_detector_ps"] ** 2 - figures["jitter_deterministic_ps"] ** 2
-            figures["detector_share_pct"] = 100 * own / figures["jitter_total_ps"] ** 2
+            figures["detector_share_pct"] = detector_share_pct(figures)
     elif loop.loop_form(env["corner"]) == "two-run":
         figures = two_run_figures(env)
     else:

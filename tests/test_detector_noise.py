@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from moltick import detector_noise, spice
+from moltick import detector_noise, model_bench, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 BOLTZMANN = 1.380649e-23
@@ -70,6 +70,21 @@ def test_flicker_corner_of_the_timing_noise():
     assert corner == pytest.approx(flicker / floor)
     # a device corner of 2 MHz falls by the window times the reference rate
     assert corner == pytest.approx(2e6 * item["window"] * 250e6, rel=1e-9)
+
+
+def test_flicker_corner_needs_a_white_part():
+    with pytest.raises(detector_noise.NoiseError):
+        detector_noise.comparison_noise([stage(white=0.0, flicker=1e-18)])
+
+
+def test_detector_share_takes_the_limit_cycle_off_in_power():
+    figures = {"jitter_detector_ps": 0.5, "jitter_deterministic_ps": 0.4, "jitter_total_ps": 1.5}
+    assert model_bench.detector_share_pct(figures) == pytest.approx(100 * (0.25 - 0.16) / 2.25)
+    figures["jitter_total_ps"] = 0.0
+    with pytest.raises(ValueError):
+        model_bench.detector_share_pct(figures)
+    with pytest.raises(KeyError):
+        model_bench.detector_share_pct({"jitter_total_ps": 1.0})
 
 
 # Edges

@@ -929,5 +929,5 @@ The reference placed by the counter's rule missed fb by a ring cycle
    The first transient placed ref one counted clock after the release plus N ring cycles, which
    landed 170 ps from fb at tt, and the run was repeated with ref on fb. The release now sits
    half-way between two tap edges and ref on the ring edge that the counter turns into fb's first
-   rise, 17 edges from the start, which put ref within 25 ps of fb at tt, ss_hot and ff_cold in
+   rise, 17 edges from the start, which put ref within 26 ps of fb at tt, ss_hot and ff_cold in
    one run.

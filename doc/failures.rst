@@ -913,3 +913,30 @@ The settling run still stalls at steps above 10 ps
    stopped at 252 ns at ss_hot and 7.5 ps at 11.8 ns at ff_cold (scratch runs of the bench's own
    settling deck). The settling run keeps 10 ps at ss_hot and 5 ps at ff_cold, and no nodeset,
    because it saves nothing at those steps.
+
+Planted faults
+--------------
+
+A larger weight-1 unit stopped the detector run instead of moving the bandwidth
+   The first slip planned for a model row sized the weight-1 proportional units' gate capacitors
+   as the weight-4 units' (160 fins), so that weight 3 would act as weight 6 and the bandwidth at
+   N = 18 and 20 would rise past 10 MHz. The model bench at tt stopped in the detector run at
+   N = 20 with fewer than two points on the ref-first side of the arbiter's zero, so it gave no
+   figure, and a bench that stops is no catch. The weight-1 plate drivers kept their sizes, so the
+   kick grew and the plate edges slowed together, and which of them moved the points was not
+   looked into.
+
+A quarter of the gain at weight 4 left a cold start unsettled
+   With the weight-4 units' capacitors copied from the weight-1 units (40 fins), the model bench
+   at tt gave a bandwidth of 3.54 MHz at N = 12, still inside the 3 MHz limit, and peaking of 7.4
+   to 8.7 dB at N = 12 to 18. The cold start at N = 12 never settled, so the bench printed no cold
+   start and exited non-zero, which is no catch either.
+
+Half the gain at weight 4 by capacitor size stopped the ring's noise run at ss_hot
+   With the weight-4 units' capacitors copied from the weight-2 units (80 fins), the model bench
+   at tt missed the peaking row (5.11 dB at N = 12 against 3 dB) and the relock row (1,044 ns).
+   At ss_hot the ring's .noise run lost its operating point ("Transient op failed, timestep too
+   small" at iref_en). The UP units sit on the ring at rest, so their size moves the ring's
+   operating point as well, which we take to be the cause (not run further). The slip that was
+   kept swaps the w1 and w2 ports at the DCO's instance of prop_bank. It leaves the ring at rest
+   as it is and changes only which units a pulse switches.

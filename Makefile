@@ -6,7 +6,7 @@ CORNER ?= tt
 
 include rtl/cosim.mk
 
-.PHONY: all setup test loop loop-full loop-fine loop-n12 timing signoff plots clean
+.PHONY: all setup test loop loop-full loop-fine loop-n12 timing flow signoff plots layout-plot clean
 
 all: cosim
 
@@ -36,6 +36,10 @@ loop-n12: setup cosim
 # 2 ns of the whole deck at one corner, for the CPU budget
 timing: cosim
 	MOLTICK_TIMING_NS=2 $(SIGNOFF) sim signoff/moltick.toml loop --corner $(CORNER)
+
+# the logic through the stock ORFS flow, with its timing, power and area
+flow:
+	$(SIGNOFF) sim signoff/moltick.toml flow
 
 signoff: cosim
 	$(SIGNOFF) run signoff/moltick.toml

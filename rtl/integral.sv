@@ -156,13 +156,39 @@ module integral #(
         end
 
     // accumulator
-    logic [10:0] step;
-    logic [17:0] raised;
-    logic [17:0] lowered;
+    // The step is the single bit 2 (5 - gear), or none above gear 5. We add or subtract it by
+    // flipping the bits from the step's up to the first that stops the carry or borrow, and
+    // saturate when none does. span marks the bits from the step's up, and is loaded with the
+    // gear so that no decode delays it. The prefix AND runs in log depth with each level kept,
+    // because synthesis maps the whole logic to its slowest clk_ref path and turned both this
+    // and acc + step into ripple chains, 0.3 to 0.44 ns too slow for clk_sd at the slow corner.
+    logic [16:0] span;
+    (* keep *) wire [5:0][16:0] through;
+    logic [16:0] flips;
+    logic        saturates;
+    logic [16:0] stepped;
 
-    assign step    = 11'd1024 >> {gear, 1'b0};
-    assign raised  = {1'b0, acc} + {7'd0, step};
-    assign lowered = {1'b0, acc} - {7'd0, step};
+    function automatic logic [16:0] span_of(input logic [2:0] gear_value);
+        for (int i = 0; i < 17; i++) span_of[i] = gear_value <= 3'd5 && i + 2 * int'(gear_value) >= 10;
+    endfunction
+
+    for (genvar i = 0; i < 17; i++) begin : through_start
+        assign through[0][i] = (early_sd ? acc[i] : !acc[i]) || !span[i];
+    end
+
+    for (genvar level = 0; level < 5; level++) begin : through_levels
+        for (genvar i = 0; i < 17; i++) begin : bits
+            if (i >= (1 << level)) begin : pair
+                assign through[level + 1][i] = through[level][i] && through[level][i - (1 << level)];
+            end else begin : single
+                assign through[level + 1][i] = through[level][i];
+            end
+        end
+    end
+
+    assign flips     = span & {through[5][15:0], 1'b1};
+    assign saturates = span[16] && through[5][16];
+    assign stepped = saturates ? {17{early_sd}} : acc ^ flips;
 
     // Preset and gear_start are loaded on clk_sd while the synchronised reset is low, which
     // includes the two edges after rst_n rises, so a stopped clk_sd during reset is fine.
@@ -170,24 +196,56 @@ module integral #(
         if (!sd_rst_n) begin
             acc  <= preset;
             gear <= gear_start;
+            span <= span_of(gear_start);
         end else if (load_relock) begin
             gear <= RELOCK_GEAR;
+            span <= span_of(RELOCK_GEAR);
         end else if (apply) begin
-            if (early_sd) acc <= raised[17]  ? '1 : raised[16:0];
-            else          acc <= lowered[17] ? '0 : lowered[16:0];
-            if (shift_gear)      gear <= gear + 3'd1;
-            else if (raise_gear) gear <= TRACK_GEAR - 3'd1;
+            acc <= stepped;
+            if (shift_gear) begin
+                gear <= gear + 3'd1;
+                span <= span_of(gear + 3'd1);
+            end else if (raise_gear) begin
+                gear <= TRACK_GEAR - 3'd1;
+                span <= span_of(TRACK_GEAR - 3'd1);
+            end
         end
 
     // sigma-delta
     // The dither bit averages one half, so the code sits half a fraction LSB above acc on
-    // average. The loop takes that up like any other offset.
+    // average. The loop takes that up like any other offset. The dither bit is the carry into a
+    // Kogge-Stone sum with its levels kept, as for the accumulator, and the code's increment is
+    // chosen by the sum's carry rather than added after it.
     logic [14:0] lfsr;
     logic [9:0]  residue;
+    (* keep *) wire [4:0][9:0] group_generate;
+    (* keep *) wire [4:0][9:0] group_propagate;
+    (* keep *) wire [7:0] code_up;
+    logic [10:0] carries;
     logic [10:0] sum;
     logic [7:0]  code;
 
-    assign sum = {1'b0, residue} + {1'b0, acc[9:0]} + {10'd0, lfsr[0]};
+    assign group_generate[0]  = residue & acc[9:0];
+    assign group_propagate[0] = residue ^ acc[9:0];
+
+    for (genvar level = 0; level < 4; level++) begin : carry_levels
+        for (genvar i = 0; i < 10; i++) begin : bits
+            if (i >= (1 << level)) begin : pair
+                assign group_generate[level + 1][i] = group_generate[level][i]
+                    || (group_propagate[level][i] && group_generate[level][i - (1 << level)]);
+                assign group_propagate[level + 1][i] = group_propagate[level][i]
+                    && group_propagate[level][i - (1 << level)];
+            end else begin : single
+                assign group_generate[level + 1][i]  = group_generate[level][i];
+                assign group_propagate[level + 1][i] = group_propagate[level][i];
+            end
+        end
+    end
+
+    assign carries = {group_generate[4] | (group_propagate[4] & {10{lfsr[0]}}), lfsr[0]};
+    assign sum     = {carries[10], residue ^ acc[9:0] ^ carries[9:0]};
+
+    assign code_up = {1'b0, acc[16:10]} + 8'd1;
 
     always_ff @(posedge clk_sd or negedge sd_rst_n)
         if (!sd_rst_n) begin
@@ -201,7 +259,7 @@ module integral #(
     // code and thermometer
     // These registers have no reset, so fine shows the preset code during reset once clk_sd runs.
     always_ff @(posedge clk_sd) begin
-        code <= {1'b0, acc[16:10]} + {7'd0, sum[10]};
+        code <= sum[10] ? code_up : {1'b0, acc[16:10]};
         for (int i = 0; i < 128; i++) fine[i] <= 8'(i) < code;
     end
 

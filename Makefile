@@ -38,8 +38,9 @@ timing: cosim
 	MOLTICK_TIMING_NS=2 $(SIGNOFF) sim signoff/moltick.toml loop --corner $(CORNER)
 
 # the logic through the stock ORFS flow, with its timing, power and area
+FLOW_RUN ?= build/flow/spec/flow/tt
 flow:
-	$(SIGNOFF) sim signoff/moltick.toml flow
+	$(SIGNOFF) sim signoff/moltick.toml flow --out build/flow
 
 signoff: cosim
 	$(SIGNOFF) run signoff/moltick.toml
@@ -52,6 +53,11 @@ plots:
 	$(PYTHON) doc/plots/tuning_curves.py doc/tuning_curves.png $(foreach corner,tt ss_hot ff_cold,$(corner) $(RUNS)/osc/$(corner)/osc_tuning.csv)
 	$(PYTHON) doc/plots/phase_noise.py $(RUNS)/model/tt/phase_noise.csv \
 	    doc/phase_noise.png "Phase noise by source at tt, 4.0 GHz, N = 16 (model bench, model)"
+
+# picture of the routed logic from the last 'make flow' (needs the klayout module of $PYTHON_EXE)
+layout-plot:
+	$(PYTHON_EXE) doc/plots/logic_layout.py $(FLOW_RUN)/orfs/results/asap7/moltick_logic/base/6_final.gds \
+	    doc/logic_layout.png
 
 clean:
 	rm -rf build

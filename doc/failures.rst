@@ -913,3 +913,23 @@ The settling run still stalls at steps above 10 ps
    stopped at 252 ns at ss_hot and 7.5 ps at 11.8 ns at ff_cold (scratch runs of the bench's own
    settling deck). The settling run keeps 10 ps at ss_hot and 5 ps at ff_cold, and no nodeset,
    because it saves nothing at those steps.
+
+Logic flow, the integral path at the slow corner
+------------------------------------------------
+
+The sigma-delta's sum and the accumulator's step missed clk_sd
+   In the first flow run the integral path missed clk_sd's 0.6 ns at the slow corner (SS Liberty,
+   0.63 V, 100 C, 5% derate) by 0.44 ns after repair. Synthesis had made the sigma-delta's
+   three-input sum a ripple chain of full adders with the code's increment after it, and acc + step
+   a ripple carry with its saturation after it, about 0.9 ns of logic each. Without the full-adder
+   extraction the sum became a ripple of majority gates instead, because ABC maps the whole flat
+   logic against its slowest path, a clk_ref one, and gives up depth for area on every shorter
+   path (the stock script passes no delay target, so ABC's period setting changed nothing, and
+   without Yosys' own generic ABC pass it came out 20 ps worse). We wrote both as log-depth
+   prefixes whose levels are kept through synthesis: Kogge-Stone carries for the sum, with the
+   dither bit as its carry in, and for the accumulator a prefix AND of the bits that pass the
+   step's carry or borrow. The code's increment is chosen by the sum's carry, and the bits from the
+   step up are loaded with the gear. Yosys' equivalence check proved the combinational change
+   against the old module, and a random co-simulation of 0.8 million clk_sd cycles against it,
+   rails included, showed no difference with the loaded span. The repair after the tree then ended
+   at +13 ps and the synthesis at 4,650 cells against 4,531, with the stock adder mapping kept.

@@ -37,3 +37,7 @@ export POST_CTS_TCL = $(flow_dir)/post_cts.tcl
 export HOLD_SLACK_MARGIN = 20
 export SETUP_SLACK_MARGIN = 10
 export SKIP_LAST_GASP = 1
+
+# The router stops after six iterations, so that a change which leaves violations shows in the
+# route_violations row instead of running on for CI's time. The logic routes clean in four.
+export DETAILED_ROUTE_END_ITERATION = 6

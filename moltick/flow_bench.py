@@ -15,9 +15,9 @@ CELL_MODELS = ["asap7sc7p5t_AO_RVT_TT_201020.v", "asap7sc7p5t_INVBUF_RVT_TT_2010
                "asap7sc7p5t_OA_RVT_TT_201020.v", "asap7sc7p5t_SEQ_RVT_TT_220101.v",
                "asap7sc7p5t_SIMPLE_RVT_TT_201020.v", "empty.v"]
 
-# time-outs by count of seconds of wall time, twice the longest seen
-FLOW_LIMIT_S = 2400
-STEP_LIMIT_S = 600
+# time-outs in seconds, twice the wall time seen (the flow took 9.5 minutes, the rest seconds)
+FLOW_LIMIT_S = 1140
+STEP_LIMIT_S = 300
 
 # Below this share of annotated pins the power would rest on default activities.
 LEAST_ANNOTATED = 0.95

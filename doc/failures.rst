@@ -933,3 +933,20 @@ The sigma-delta's sum and the accumulator's step missed clk_sd
    against the old module, and a random co-simulation of 0.8 million clk_sd cycles against it,
    rails included, showed no difference with the loaded span. The repair after the tree then ended
    at +13 ps and the synthesis at 4,650 cells against 4,531, with the stock adder mapping kept.
+
+A core sized for 80% utilisation was not caught
+   As the layout fault we planted a floorplan of 80% core utilisation with a placement density of
+   0.85 against the flow's 35% and 0.5, expecting the router to be left with violations. The flow
+   bench on a patched copy closed every row: 88% utilisation after repair, 1,116 violations after
+   the router's first iteration and none after its sixth (the last that the flow allows; the clean
+   floorplan needs four), setup +17.6 ps, hold +19.8 ps, 624 um2 of cells in a 719 um2 core. A
+   tighter router budget would have left one violation, but that layout is legal, so the slip was
+   dropped rather than the budget cut, and the layout fault is still to be found.
+
+Logic standby power
+   In standby the logic takes 107 uW at the typical corner (flow bench, routed netlist with the
+   activity of its own standby simulation), against the 5 uW that the architecture budgets and the
+   50 uW stretch row. Leakage is 0.76 uW of it. The clock gate stops only the band search and lock
+   detector (123 registers), while the register block, the sequencer and the synchronisers (143
+   registers) and their part of the tree keep running on clk_ref: 58 uW in the tree and 46 uW in
+   the registers' clock pins. Not mended yet.

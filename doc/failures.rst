@@ -922,10 +922,10 @@ The sigma-delta's sum and the accumulator's step missed clk_sd
    0.63 V, 100 C, 5% derate) by 0.44 ns after repair. Synthesis had made the sigma-delta's
    three-input sum a ripple chain of full adders with the code's increment after it, and acc + step
    a ripple carry with its saturation after it, about 0.9 ns of logic each. Without the full-adder
-   extraction the sum became a ripple of majority gates instead, because ABC maps the whole flat
-   logic against its slowest path, a clk_ref one, and gives up depth for area on every shorter
-   path (the stock script passes no delay target, so ABC's period setting changed nothing, and
-   without Yosys' own generic ABC pass it came out 20 ps worse). We wrote both as log-depth
+   extraction the sum became a ripple of majority gates instead, most likely because ABC maps the
+   whole flat logic against its slowest path, a clk_ref one, and gives up depth for area on every
+   shorter path (the stock script passes no delay target, so ABC's period setting changed nothing,
+   and without Yosys' own generic ABC pass it came out 20 ps worse). We wrote both as log-depth
    prefixes whose levels are kept through synthesis: Kogge-Stone carries for the sum, with the
    dither bit as its carry in, and for the accumulator a prefix AND of the bits that pass the
    step's carry or borrow. The code's increment is chosen by the sum's carry, and the bits from the

@@ -160,8 +160,8 @@ module integral #(
     // flipping the bits from the step's up to the first that stops the carry or borrow, and
     // saturate when none does. span marks the bits from the step's up, and is loaded with the
     // gear so that no decode delays it. The prefix AND runs in log depth with each level kept,
-    // because synthesis maps the whole logic to its slowest clk_ref path and turned both this
-    // and acc + step into ripple chains, 0.3 to 0.44 ns too slow for clk_sd at the slow corner.
+    // because synthesis made ripple chains of both this and acc + step, 0.3 to 0.44 ns too slow
+    // for clk_sd at the slow corner.
     logic [16:0] span;
     (* keep *) wire [5:0][16:0] through;
     logic [16:0] flips;
@@ -188,7 +188,7 @@ module integral #(
 
     assign flips     = span & {through[5][15:0], 1'b1};
     assign saturates = span[16] && through[5][16];
-    assign stepped = saturates ? {17{early_sd}} : acc ^ flips;
+    assign stepped   = saturates ? {17{early_sd}} : acc ^ flips;
 
     // Preset and gear_start are loaded on clk_sd while the synchronised reset is low, which
     // includes the two edges after rst_n rises, so a stopped clk_sd during reset is fine.

@@ -6,7 +6,7 @@ CORNER ?= tt
 
 include rtl/cosim.mk
 
-.PHONY: all setup test loop loop-full loop-fine loop-n12 timing signoff plots tables clean
+.PHONY: all setup test loop loop-full loop-fine loop-n12 timing flow signoff plots layout-plot tables clean
 
 all: cosim
 
@@ -37,6 +37,11 @@ loop-n12: setup cosim
 timing: cosim
 	MOLTICK_TIMING_NS=2 $(SIGNOFF) sim signoff/moltick.toml loop --corner $(CORNER)
 
+# the logic through the stock ORFS flow, with its timing, power and area
+FLOW_RUN ?= build/flow/spec/flow/tt
+flow:
+	$(SIGNOFF) sim signoff/moltick.toml flow --out build/flow
+
 signoff: cosim
 	$(SIGNOFF) run signoff/moltick.toml
 
@@ -55,6 +60,11 @@ RUN ?= build/signoff/moltick
 RUN_NAME ?=
 tables:
 	$(PYTHON) doc/tables.py --run $(RUN) --name "$(RUN_NAME)"
+
+# picture of the routed logic from the last 'make flow' (needs the klayout module of $PYTHON_EXE)
+layout-plot:
+	$(PYTHON_EXE) doc/plots/logic_layout.py $(FLOW_RUN)/orfs/results/asap7/moltick_logic/base/6_final.gds \
+	    doc/logic_layout.png
 
 clean:
 	rm -rf build

@@ -968,3 +968,40 @@ Half the gain at weight 4 by capacitor size stopped the ring's noise run at ss_h
    operating point as well, which we take to be the cause (not run further). The slip that was
    kept swaps the w1 and w2 ports at the DCO's instance of prop_bank. It leaves the ring at rest
    as it is and changes only which units a pulse switches.
+
+Logic flow, the integral path at the slow corner
+------------------------------------------------
+
+The sigma-delta's sum and the accumulator's step missed clk_sd
+   In the first flow run the integral path missed clk_sd's 0.6 ns at the slow corner (SS Liberty,
+   0.63 V, 100 C, 5% derate) by 0.44 ns after repair. Synthesis had made the sigma-delta's
+   three-input sum a ripple chain of full adders with the code's increment after it, and acc + step
+   a ripple carry with its saturation after it, about 0.9 ns of logic each. Without the full-adder
+   extraction the sum became a ripple of majority gates instead, most likely because ABC maps the
+   whole flat logic against its slowest path, a clk_ref one, and gives up depth for area on every
+   shorter path (the stock script passes no delay target, so ABC's period setting changed nothing,
+   and without Yosys' own generic ABC pass it came out 20 ps worse). We wrote both as log-depth
+   prefixes whose levels are kept through synthesis: Kogge-Stone carries for the sum, with the
+   dither bit as its carry in, and for the accumulator a prefix AND of the bits that pass the
+   step's carry or borrow. The code's increment is chosen by the sum's carry, and the bits from the
+   step up are loaded with the gear. Yosys' equivalence check proved the combinational change
+   against the old module, and a random co-simulation of 0.8 million clk_sd cycles against it,
+   rails included, showed no difference with the loaded span. The repair after the tree then ended
+   at +13 ps and the synthesis at 4,650 cells against 4,531, with the stock adder mapping kept.
+
+A core sized for 80% utilisation was not caught
+   As the layout fault we planted a floorplan of 80% core utilisation with a placement density of
+   0.85 against the flow's 35% and 0.5, expecting the router to be left with violations. The flow
+   bench on a patched copy closed every row: 88% utilisation after repair, 1,116 violations after
+   the router's first iteration and none after its sixth (the last that the flow allows; the clean
+   floorplan needs four), setup +17.6 ps, hold +19.8 ps, 624 um2 of cells in a 719 um2 core. A
+   tighter router budget would have left one violation, but that layout is legal, so the slip was
+   dropped rather than the budget cut, and the layout fault is still to be found.
+
+Logic standby power
+   In standby the logic takes 107 uW at the typical corner (flow bench, routed netlist with the
+   activity of its own standby simulation), against the 5 uW that the architecture budgets and the
+   50 uW stretch row. Leakage is 0.76 uW of it. The clock gate stops only the band search and lock
+   detector (123 registers), while the register block, the sequencer and the synchronisers (143
+   registers) and their part of the tree keep running on clk_ref: 58 uW in the tree and 46 uW in
+   the registers' clock pins. Not mended yet.

@@ -60,13 +60,34 @@ module moltick_logic #(
     logic [2:0]  state;
     logic [6:0]  fine_code;
 
+    // clk_ref gates
+    // The registers are clocked only in reset, through an APB access and on the edge after it,
+    // which clears the start and DIV write pulses. Once standby has settled, the sequencer and
+    // the clk_ref side of the synchronisers stop too, until a write clears standby or starts
+    // the loop.
+    logic asleep;
+    logic clk_regs;
+    logic clk_awake;
+
+    clock_gate regs_gate (
+        .clk       (clk_ref),
+        .enable    (psel || start || div_write || !ref_rst_n),
+        .clk_gated (clk_regs)
+    );
+
+    clock_gate sleep_gate (
+        .clk       (clk_ref),
+        .enable    (!asleep || !standby || start),
+        .clk_gated (clk_awake)
+    );
+
     regs #(
         .PROP0_RESET (PROP0_RESET),
         .PROP1_RESET (PROP1_RESET),
         .PROP2_RESET (PROP2_RESET),
         .PROP3_RESET (PROP3_RESET)
     ) regs (
-        .clk           (clk_ref),
+        .clk           (clk_regs),
         .rst_n         (ref_rst_n),
         .psel          (psel),
         .penable       (penable),
@@ -157,7 +178,7 @@ module moltick_logic #(
     logic [2:0] changes;
 
     synchroniser #(.WIDTH(10)) gray_sync (
-        .clk   (clk_ref),
+        .clk   (clk_awake),
         .rst_n (ref_rst_n),
         .d     ({code_gray, change_gray}),
         .q     ({code_gray_ref, change_gray_ref})
@@ -181,7 +202,7 @@ module moltick_logic #(
     gray_count #(.WIDTH(10)) fb_counter (
         .clk        (clk_fb),
         .rst_n      (rst_n),
-        .clk_read   (clk_ref),
+        .clk_read   (clk_awake),
         .rst_read_n (ref_rst_n),
         .count      (fb_count)
     );
@@ -189,7 +210,7 @@ module moltick_logic #(
     gray_count #(.WIDTH(8)) sd_counter (
         .clk        (clk_sd),
         .rst_n      (rst_n),
-        .clk_read   (clk_ref),
+        .clk_read   (clk_awake),
         .rst_read_n (ref_rst_n),
         .count      (sd_count)
     );
@@ -246,7 +267,7 @@ module moltick_logic #(
     sequencer #(
         .START_WAIT_CYCLES (START_WAIT_CYCLES)
     ) sequencer (
-        .clk            (clk_ref),
+        .clk            (clk_awake),
         .rst_n          (ref_rst_n),
         .start          (start),
         .standby        (standby),
@@ -279,7 +300,8 @@ module moltick_logic #(
         .integral_rst_n (integral_rst_n),
         .freeze         (freeze),
         .relock         (relock),
-        .clock_enable   (clock_enable)
+        .clock_enable   (clock_enable),
+        .asleep         (asleep)
     );
 
 endmodule

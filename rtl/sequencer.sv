@@ -44,7 +44,8 @@ module sequencer #(
     output logic       integral_rst_n,
     output logic       freeze,
     output logic       relock,
-    output logic       clock_enable
+    output logic       clock_enable,
+    output logic       asleep
 );
 
     localparam logic [2:0] OFF     = 3'd0;
@@ -196,6 +197,10 @@ module sequencer #(
 
             if (state == SEARCH) band <= band_override ? band_register : search_band;
         end
+
+    // Standby has settled once its timer has run out: every control holds its value and the
+    // counts no longer move, so the clock can stop.
+    assign asleep = state == STANDBY && timer == 4'd15;
 
     // controls
     // Each control is worked out in full before its flop, so an output never moves and moves

@@ -1005,3 +1005,15 @@ Logic standby power
    detector (123 registers), while the register block, the sequencer and the synchronisers (143
    registers) and their part of the tree keep running on clk_ref: 58 uW in the tree and 46 uW in
    the registers' clock pins. Not mended yet.
+
+Logic clock gating
+------------------
+
+The gated register block never took its reset values in the logic bench
+   With the registers clocked only through APB accesses, the band-gap case searched from band 8
+   up to band 12 and never failed, and div_n and the weight read 0. Verilator starts every signal
+   at 0, so the synchronised reset of the clk_ref side never falls and its asynchronous branch
+   never runs, and with no clock edge during reset the registers kept 0. In silicon the reset
+   needs no clock, but a register block that resets only on a falling edge is fragile at power-up
+   too. The register gate now also opens while the clk_ref side is in reset, and every case of the
+   logic bench passes again.

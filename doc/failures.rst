@@ -1004,7 +1004,12 @@ Logic standby power
    50 uW stretch row. Leakage is 0.76 uW of it. The clock gate stops only the band search and lock
    detector (123 registers), while the register block, the sequencer and the synchronisers (143
    registers) and their part of the tree keep running on clk_ref: 58 uW in the tree and 46 uW in
-   the registers' clock pins. Not mended yet.
+   the registers' clock pins. The register block is now clocked only in reset and through APB
+   accesses, and the sequencer and the clk_ref side of the synchronisers stop once standby has
+   settled (16 reference cycles after it is entered), each through a clock gate of its own. The
+   flow bench on the gated logic then gave 16.0 uW in standby, 0.79 uW of it leakage, and
+   0.83 mW in tracking (one run of the code of 3ce654c, outside CI), with setup slack down from
+   +18 to +4.7 ps on the same clk_sd path into the accumulator.
 
 Logic clock gating
 ------------------

@@ -179,6 +179,7 @@ point.
 | model | `python3 -m moltick.model_bench model` | closed-loop bandwidth and peaking, the largest tone, jitter, spur, relock, cold start and the latency against the logic's, at every N (model, filled from block runs) |
 | loop | `python3 -m moltick.model_bench loop` | the transistor loop: lock, phase error, power, and model_error_pct |
 | logic | `python3 -m moltick.logic_bench` | the cocotb cases of `tests/cases/logic/` around the model, the reset test, the integral latency |
+| flow | `python3 -m moltick.flow_bench` | the logic through the kit's stock ORFS flow (`flow/`): worst setup and hold slack of the slow and fast corners with a 5% derate, routing violations, power in tracking at 4.0 GHz and in standby from the routed netlist's own simulation, cell area |
 | area | `python3 -m moltick.area` | each analog block's area and the sum, estimated from the netlists' device sizes, with the bank units' gate capacitance a fin measured at tt |
 
 The loop bench finds, open-loop on the transistors at its corner, the band and accumulator code
@@ -212,6 +213,8 @@ The project needs these on the machine:
   the last line is `SIGNOFF OPEN`, because the rows in `signoff/pending` are not met yet.
 - ngspice 45 with XSPICE and d_cosim, Verilator 5, Icarus Verilog, Yosys with read_slang built in,
   and the ASAP7 kit in `$PDK_ROOT` (BSIM-CMG compiled for OSDI).
+- The stock OpenROAD flow scripts (ORFS) in `$FLOW_HOME` with OpenROAD and its ASAP7 platform, for
+  the flow bench, and `$PYTHON_EXE` with the klayout module for the picture of the routed logic.
 - Python 3.11 with the packages in `requirements.txt` (cocotb for the logic bench;
   `doc/plots/requirements.txt` for the plots).
 
@@ -224,7 +227,8 @@ runs the tests and the whole sign-off as CI does. `make test` runs the unit and 
 `make loop-full CORNER=ss_hot` the whole closed loop where the bench takes the two-run form,
 `make loop-fine` the loop at a 2.5 ps step (`MOLTICK_STEP_PS=2.5`), `make loop-n12` the loop at
 N = 12 with the reference 60 ps behind, with the model's agreement, and `make timing CORNER=tt`
-times 2 ns of the whole deck. `make plots` redraws the pictures in `doc/` from the last runs, and
+times 2 ns of the whole deck. `make flow` runs the flow bench (about 9 minutes on two threads) and
+`make layout-plot` draws `doc/logic_layout.png` from it. `make plots` redraws the pictures in `doc/` from the last runs, and
 `make tables RUN=build/signoff/moltick RUN_NAME="..."` rewrites the row and area tables of this
 file and `doc/datasheet.rst` from a run's figures, with the words of each row from `doc/rows.toml`.
 Run times are in `doc/runtime.rst`, design failures in `doc/failures.rst` and the design review in

@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -11,7 +10,7 @@ import numpy as np
 from moltick import netlist, spice
 from moltick.loop import environment, wrapped
 from moltick.pfd_prop import DETECTOR_LOAD
-from moltick.ring_noise import crossings, read_ascii_raw, source_densities
+from moltick.ring_noise import cpu_seconds, crossings, read_ascii_raw, source_densities
 
 TARGET_HZ = 4e9
 DIVIDE = 16
@@ -410,11 +409,6 @@ def main():
     print(f"detector_flicker_corner_khz = {result['flicker_corner_hz'] / 1e3:.4g}")
     print(f"bench_cpu_s = {cpu_seconds() - started:.1f}")
     return 0
-
-
-def cpu_seconds():
-    usage = os.times()
-    return usage.user + usage.system + usage.children_user + usage.children_system
 
 
 if __name__ == "__main__":

@@ -41,3 +41,7 @@ export SKIP_LAST_GASP = 1
 # The router stops after six iterations, so that a change which leaves violations shows in the
 # route_violations row instead of running on for CI's time. The logic routes clean in four.
 export DETAILED_ROUTE_END_ITERATION = 6
+
+# The detailed router takes the pin access points that the global route step stored, instead of
+# searching for them again.
+export DETAILED_ROUTE_ARGS = -droute_end_iter $(DETAILED_ROUTE_END_ITERATION) -verbose 1 -no_pin_access

@@ -1005,3 +1005,26 @@ Logic standby power
    detector (123 registers), while the register block, the sequencer and the synchronisers (143
    registers) and their part of the tree keep running on clk_ref: 58 uW in the tree and 46 uW in
    the registers' clock pins. Not mended yet.
+
+Layout fault of the logic's flow
+--------------------------------
+
+Floorplans and pin placements that closed
+   We planted slips in patched copies of the flow and ran the flow bench on each. A core ten
+   times as tall as it is wide closed every row (setup +31.4 ps at the slow corner, hold +18.9 ps
+   at the fast one, no routing violation). So did a core sized for 3.5% utilisation with the
+   placement density left at 0.5 (setup +19.8 ps, hold +17.8 ps), because the placer kept the
+   cells together in a 16,552 um2 core. Lowering the density to 0.05 as well spread them over the
+   core. The repair after global routing then ended at -79 ps, but the routed netlist with its
+   extracted parasitics met setup by +2.2 ps, and the bench took 1,578 CPU-s and 7.7 GB in the
+   detailed router. The slip kept as the layout fault spreads them further, at 3% and 0.035
+   (setup -24.3 ps at the slow corner, 1,620 CPU-s). Two hand-placed clock pins drawn 96 nm wide and 48 nm apart on M4 overlapped,
+   and the flow still closed with no violation (setup +16.3 ps), because the detailed router does
+   not report a conflict between two fixed shapes.
+
+Pin slips that stopped the flow
+   A core ten times as wide as it is tall left 139 pin slots on its 14.9 um right edge for the
+   analog side's 148 pins, and the pin placer stopped the flow (PPL-0111). Two pins placed by
+   hand at one position stopped the global router (GRT-0080). Neither is a catch. Pin thickness
+   set by ``set_pin_thick_multiplier`` in the pin constraints had no effect, because the stock
+   flow places the pins in a later OpenROAD run, which does not keep that setting.

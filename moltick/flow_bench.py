@@ -15,8 +15,9 @@ CELL_MODELS = ["asap7sc7p5t_AO_RVT_TT_201020.v", "asap7sc7p5t_INVBUF_RVT_TT_2010
                "asap7sc7p5t_OA_RVT_TT_201020.v", "asap7sc7p5t_SEQ_RVT_TT_220101.v",
                "asap7sc7p5t_SIMPLE_RVT_TT_201020.v", "empty.v"]
 
-# time-outs in seconds, twice the wall time seen (the flow took 9.5 minutes, the rest seconds)
-FLOW_LIMIT_S = 1140
+# time-outs in seconds, twice the wall time seen (the flow took up to 15 minutes, on the sparse
+# floorplan of a planted fault, and the rest seconds)
+FLOW_LIMIT_S = 1800
 STEP_LIMIT_S = 300
 
 # Below this share of annotated pins the power would rest on default activities.

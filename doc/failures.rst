@@ -1018,9 +1018,10 @@ Floorplans and pin placements that closed
    core. The repair after global routing then ended at -79 ps, but the routed netlist with its
    extracted parasitics met setup by +2.2 ps, and the bench took 1,578 CPU-s and 7.7 GB in the
    detailed router. The slip kept as the layout fault spreads them further, at 3% and 0.035
-   (setup -24.3 ps at the slow corner, 1,620 CPU-s). Two hand-placed clock pins drawn 96 nm wide and 48 nm apart on M4 overlapped,
-   and the flow still closed with no violation (setup +16.3 ps), because the detailed router does
-   not report a conflict between two fixed shapes.
+   (setup -24.3 ps at the slow corner, 1,620 CPU-s). Pins on M2 and M3 in place of M4 and M5
+   closed with setup +24.1 ps. Two hand-placed clock pins drawn 96 nm wide and 48 nm apart on M4
+   overlapped, and the flow still closed with no violation (setup +16.3 ps), because the detailed
+   router does not report a conflict between two fixed shapes.
 
 Pin slips that stopped the flow
    A core ten times as wide as it is tall left 139 pin slots on its 14.9 um right edge for the

@@ -116,7 +116,9 @@ First review
        and 5%, and clk_sd is constrained at 0.6 ns.
      - Built: the div bench, from 1/1.05 of the ring's lowest frequency to 1.05 times its highest
        with UP held at weight 7 (up to 15.8 GHz at ff_cold), with no miscount at three corners. The
-       flow (clk_sd at 0.6 ns) is not built yet.
+       flow bench times clk_sd at 0.6 ns at the slow and fast corners with a 5% derate, and the
+       setup_slack row holds it; the planted fault ``divcount_feedback_stage`` shows that the div
+       bench catches a counter dividing wrongly.
    * - R11
      - The jitter budget took the ring at its theoretical limit and the limit cycle too low.
      - Medium
@@ -347,7 +349,8 @@ second reading of the plan as changed for R24 to R32.
        rail with band_ovr set.
      - Logic bench cases ``band_gap_n16`` (bands 8 to 15 slow, a 3.6% gap at 4.0 GHz) and
        ``band_override_rail_n12`` (BAND = 0 with band_ovr), both ending in FAIL; the Icarus
-       ``fail`` case of ``tests/logic/moltick_logic_tb.sv``.
+       ``fail`` case of ``tests/logic/moltick_logic_tb.sv``. The planted fault
+       ``sequencer_no_fail_after_search`` leaves the rule out, and the band-gap case catches it.
    * - R26
      - The bandwidth row was the proportional path alone. The model's own noise run at typical
        peaked by 10.5 to 14.2 dB at 7 to 9 MHz, because at gear 1/64 the bang-bang integral path

@@ -6,18 +6,21 @@ A later machine may have only two cores, and CI stops after 120 minutes. The sam
 034bace took 107 core-minutes on one machine and 216 on a second of the same kind, where every bench
 ran 1.3 to 2.6 times slower. So every bench's time-out is at least twice its wall time in a
 clean-clone run, and CI's CPU is held against that of 034bace measured side by side on one machine:
-at most 0.65 of it, so that the flow still fits in 0.7. The figures here are CPU seconds of one core.
+at most 0.7 of it with the flow. The figures here are CPU seconds of one core.
 CPU times on these shared machines vary by up to 1.5 times from run to run and with the number of
 runs beside them, so two settings are only compared in runs made side by side.
 
 CI against 034bace
 ------------------
 
-The clean clone of 748761c and one of 034bace ran ``bash .ci/run`` side by side, at the same time,
-each with an empty HOME and held to four cores of the 8-core machine (``taskset``), so that signoff
-ran four benches at once in each. Both passed with ``SIGNOFF OPEN`` and exit 0. The new run took
-2,929 s of CPU (2,915 s user, 14 s system) in 13.6 minutes, and 034bace 3,575 s in 16.3 minutes, a
-ratio of 0.82 against the 0.65 asked. The budget is not met after three recorded attempts, below,
+The clean clone of e846f86, the first with the flow bench and the planted faults, and one of
+034bace ran ``bash .ci/run`` side by side, at the same time, each with an empty HOME and held to four
+cores of the 8-core machine (``taskset``), so that signoff ran four benches at once in each. Both
+passed with ``SIGNOFF OPEN`` and exit 0. The new run took 3,288 s of CPU (3,253 s user, 35 s system)
+in 16.9 minutes, and 034bace 3,033 s in 13.4 minutes, a ratio of 1.08 against the 0.7 asked with
+the flow in. Without the flow bench, the two faults that CI runs and the area bench, the new run
+comes to about 2,600 s, 0.86 of 034bace, where the pair of 748761c and 034bace gave 0.82 (2,929 s
+against 3,575 s, another day's load). The budget is not met after three recorded attempts, below,
 and stays in ``signoff/pending``. The table gives each bench's ``bench_cpu_s`` summed over its
 corners, from the same pair of runs.
 
@@ -26,64 +29,95 @@ corners, from the same pair of runs.
 
    * - Bench
      - 034bace
-     - 748761c
+     - e846f86
      - Ratio
    * - loop
-     - 1,288
-     - 850
-     - 0.66
-   * - model
-     - 532
-     - 753
-     - 1.41
-   * - pfd_prop
-     - 497
-     - 332
-     - 0.67
-   * - pfd_prop with doubled wires
-     - 357
-     - 152
-     - 0.42
-   * - mismatch
-     - 336
-     - 308
-     - 0.92
-   * - mismatch with doubled wires
-     - 149
-     - 106
-     - 0.72
-   * - standby
-     - 103
-     - 104
-     - 1.01
-   * - osc
-     - 123
-     - 85
-     - 0.69
-   * - div
-     - 73
-     - 47
+     - 1,202
+     - 769
      - 0.64
+   * - model
+     - 362
+     - 660
+     - 1.82
+   * - flow
+     -
+     - 609
+     -
+   * - pfd_prop
+     - 426
+     - 303
+     - 0.71
+   * - pfd_prop with doubled wires
+     - 272
+     - 123
+     - 0.45
+   * - mismatch
+     - 309
+     - 282
+     - 0.91
+   * - mismatch with doubled wires
+     - 141
+     - 75
+     - 0.53
+   * - osc
+     - 100
+     - 73
+     - 0.73
+   * - standby
+     - 85
+     - 72
+     - 0.85
+   * - div
+     - 59
+     - 41
+     - 0.69
    * - startup
      -
-     - 64
+     - 39
+     -
+   * - area
+     -
+     - 0.1
      -
    * - benches
-     - 3,457
-     - 2,801
-     - 0.81
+     - 2,955
+     - 3,046
+     - 1.03
+   * - planted faults that CI runs (div at three corners, the logic bench once)
+     -
+     - about 80
+     -
    * - tests, logic bench, builds and installs
-     - 118
-     - 128
+     - 78
+     - about 160
      -
 
-The loop bench took 467, 157 and 226 s at tt, ss_hot and ff_cold. At tt the whole closed loop took
-390 s of it. At ss_hot and ff_cold the bench now takes the specification's two-run form: the
-settling run took 45 and 72 s, the ten transistor cycles 41 and 63 s, the code search 23 and 37 s,
-and the detector run for the model the rest. The model bench took 249, 228 and 276 s, of which the
-detector at N = 12, 16 and 20 is 125 to 157 s of ngspice a corner with their settled states. That
-measurement and the start and wake runs are new since 034bace, which is why the model bench is the
-one bench above its old CPU.
+The loop bench took 426, 140 and 203 s at tt, ss_hot and ff_cold, the whole closed loop at tt and
+the two-run form elsewhere. The model bench took 223, 206 and 232 s: its detector at N = 12, 16 and
+20 with their settled states, the start and wake runs and the latency probe are new since 034bace,
+and the detector's and divider's own noise adds about 8 s a corner (271 s against 265 s at tt, side
+by side with the code before it). The flow bench took 609 s on two threads and 395 s of wall time,
+about three quarters of it in the detailed router.
+
+The flow
+--------
+
+The flow bench runs the stock ORFS flow once, with two threads (``NUM_CORES``). In runs made while
+it was built it took 693 to 1,045 CPU-s depending on the machine's load, and 609 s in the CI run
+above. The detailed router takes the pin access points that the global route step stored
+(``-no_pin_access``): in a pair started together it took 693 CPU-s against 747 without, with the
+same routes and every row the same. A router limited to M5 (one more router pass, 1,000 against
+894 CPU-s) and a denser core (utilisation 50, density 0.6: 935 against 865 CPU-s) cost more and
+were not kept. The router stops after six iterations, where the logic routes clean in four.
+
+Two of the four planted faults run with ``--release`` only, because of their cost.
+``prop_weight_swap`` reruns the model bench at three corners, 283, 278 and 332 CPU-s (318, 302 and
+310 s inside signoff's fault run), and ``sparse_floorplan`` the flow on a core twelve times too
+large, 1,466 to 1,620 CPU-s, 14 to 15.5 minutes and 9.5 GB. CI runs the other two:
+``divcount_feedback_stage`` reruns the div bench at three corners (39 CPU-s in the run above) and
+``sequencer_no_fail_after_search`` the logic bench once (about 40 CPU-s). The release run of
+044b942 (``signoff run -j 6 signoff/moltick.toml --release`` on a clean clone, the whole machine)
+took 23.5 minutes and 5,460 s of CPU with all four faults.
 
 Attempts
 --------
@@ -135,7 +169,7 @@ specification, the plan and the review, and reaching 0.65 (2,324 s) would need 6
 Time-outs and two cores
 -----------------------
 
-Each bench's time-out is at least twice its longest wall time in the run of 748761c, where four
+Each bench's time-out is at least twice its longest wall time in the run of e846f86, where four
 benches ran at once on four cores. The wall times are from each bench's run folder.
 
 .. list-table::
@@ -146,54 +180,57 @@ benches ran at once on four cores. The wall times are from each bench's run fold
      - Corner
      - Time-out
    * - loop
-     - 468 s
+     - 427 s
      - tt
      - 40 min
+   * - flow
+     - 395 s
+     - (none)
+     - 31 min
    * - model
-     - 279 s
+     - 253 s
      - ff_cold
      - 20 min
    * - pfd_prop
-     - 116 s
+     - 103 s
      - ff_cold
      - 20 min
    * - mismatch
-     - 107 s
+     - 104 s
      - ff_cold
      - 15 min
    * - standby
-     - 53 s
+     - 42 s
      - ff_cold
      - 10 min
    * - logic
-     - 30 s
-     - tt
+     - 34 s
+     - (none)
      - 10 min
    * - osc
-     - 30 s
+     - 27 s
      - ss_hot
      - 10 min
    * - startup
-     - 29 s
-     - ff_cold
+     - 21 s
+     - tt
      - 4 min
    * - div
-     - 16 s
-     - ss_hot
+     - 14 s
+     - tt
      - 10 min
+   * - area
+     - 1 s
+     - (none)
+     - 1 min
 
-A last clean-clone run, of 13fffbe (the same code with documents and one comment changed), used the
-whole machine as CI does, with signoff running six benches at once. Its 659 tests passed, it ended
-``SIGNOFF OPEN`` with exit 0 after 9.9 minutes and 3,049 s of CPU, and every row's figure matched the
-run of 748761c to its last digit. Its longest wall times were 502 s (loop, tt), 260 s (model),
-142 s (pfd_prop), 127 s (mismatch), 31 s (standby), 30 s (osc), 29 s (logic), 18 s (startup) and
-16 s (div), each under half its time-out. The run of aa97854, which only takes one constant of the
-model bench from the harness and shares a test helper, ran the same way in 10.7 minutes and 3,246 s
-of CPU, with every figure the same.
+The flow's time-out of 31 minutes is twice the 15.4 minutes that the planted fault
+``sparse_floorplan`` took on its large core with other flows beside it, and the flow bench's own
+limit on ORFS is 30 minutes, so that the fault is caught and not timed out.
 
-On two cores of this machine CI needs about 26 minutes of wall time, and on a machine 2.6 times
-slower about 65 minutes before the flow is added, against CI's 120. There the loop bench at tt would
-take about 20 minutes, inside its 40-minute time-out.
+On two cores of this machine CI needs about 28 minutes of wall time, and on a machine 2.6 times
+slower about 71 minutes, against CI's 120. There the loop bench at tt would take about 19 minutes,
+inside its 40-minute time-out, and the flow about 17.
 
 The two-run form
 ----------------

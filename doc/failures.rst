@@ -1048,3 +1048,12 @@ Pin slips that stopped the flow
    hand at one position stopped the global router (GRT-0080). Neither is a catch. Pin thickness
    set by ``set_pin_thick_multiplier`` in the pin constraints had no effect, because the stock
    flow places the pins in a later OpenROAD run, which does not keep that setting.
+
+The setup margin of the flow's repair does not reach the routed slack
+   The routed logic meets clk_sd's 0.6 ns at the slow corner by only 3.8 to 4.9 ps, on the path
+   from early_sd into the accumulator, and the figure moved by about a picosecond between runs of
+   the same code (3.8 ps in the release run of 044b942, 4.7 ps in the CI run of e846f86). The
+   repair after the tree works to SETUP_SLACK_MARGIN, and raising it from 10 to 40 ps left the
+   routed slack at +4.9 ps (one flow bench run of 32859cb's code with the change, outside CI),
+   because the routed wires take back what the repair gains before routing. The margin stays at
+   10 ps.

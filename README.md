@@ -104,6 +104,16 @@ leaves the filter up to 26 mV off its running value at 3 sigma of mismatch (`sig
 detector and proportional path's margins at 1x and 2x wire loads are in `doc/wire_loads.rst`, and
 the runs at the crossings of the ranges in `doc/crossings.rst`.
 
+The logic goes through the kit's stock ORFS flow in ASAP7 RVT cells (`flow/`) and routes clean.
+Its thinnest path is clk_sd's, timed at 0.6 ns because UP pulses raise fout by up to 25%: the
+slow corner meets it by 4 to 5 ps, a figure that moved by about a picosecond between runs of the
+same code (`doc/failures.rst`). Three latch-based clock gates stop clk_ref where it is not needed,
+so the logic draws 16 uW in standby, against 107 uW with the band search and lock detector gated
+alone. The routed logic is `doc/logic_layout.png`, and the analog area is an estimate from the
+netlists' device sizes (the area table below). Four planted faults, each a slip in a circuit, the
+logic or the floorplan, are caught by the rows they aim at (`doc/datasheet.rst`); two of them run
+with `--release` only because of their cost (`signoff/pending`).
+
 ## Area
 
 Nothing analog is drawn, so the analog blocks' area is estimated from the netlists' device sizes at

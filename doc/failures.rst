@@ -1057,3 +1057,15 @@ The setup margin of the flow's repair does not reach the routed slack
    routed slack at +4.9 ps (one flow bench run of 32859cb's code with the change, outside CI),
    because the routed wires take back what the repair gains before routing. The margin stays at
    10 ps.
+
+The accumulator's direction came first in its prefix
+   The routed logic met clk_sd at the slow corner by 3.8 to 4.9 ps in three runs and missed it by
+   0.7 ps in a fourth, the release run of 32859cb. The flow is not repeatable from one folder to
+   another: the RTL's paths reach the synthesised netlist as attributes, and one run's netlist had
+   six more output buffers, from which every later step differed. The worst path ran from early_sd,
+   which chose between carry and borrow in the first gate of the accumulator's prefix, through the
+   prefix and the flips into acc. Both prefixes are now built, and early_sd only picks the added or
+   the subtracted value at the end. Yosys proved the module equivalent to the one before (equiv_make
+   and equiv_induct over the flattened module, 388 of 388 cells proven), and the flow bench gave
+   +25.3 ps of setup slack at the slow corner, now on a path from acc into acc, with 5,338 cells
+   (one run outside CI, on a copy of 32859cb with the change).

@@ -161,11 +161,13 @@ module integral #(
     // saturate when none does. span marks the bits from the step's up, and is loaded with the
     // gear so that no decode delays it. The prefix AND runs in log depth with each level kept,
     // because synthesis made ripple chains of both this and acc + step, 0.3 to 0.44 ns too slow
-    // for clk_sd at the slow corner.
+    // for clk_sd at the slow corner. Both directions are built and early_sd only picks one at the
+    // end, because as the first gate of the prefix it left the routed logic a few ps of slack.
     logic [16:0] span;
-    (* keep *) wire [5:0][16:0] through;
-    logic [16:0] flips;
-    logic        saturates;
+    (* keep *) wire [5:0][16:0] carry_through;
+    (* keep *) wire [5:0][16:0] borrow_through;
+    logic [16:0] added;
+    logic [16:0] subtracted;
     logic [16:0] stepped;
 
     function automatic logic [16:0] span_of(input logic [2:0] gear_value);
@@ -173,22 +175,25 @@ module integral #(
     endfunction
 
     for (genvar i = 0; i < 17; i++) begin : through_start
-        assign through[0][i] = (early_sd ? acc[i] : !acc[i]) || !span[i];
+        assign carry_through[0][i]  = acc[i] || !span[i];
+        assign borrow_through[0][i] = !acc[i] || !span[i];
     end
 
     for (genvar level = 0; level < 5; level++) begin : through_levels
         for (genvar i = 0; i < 17; i++) begin : bits
             if (i >= (1 << level)) begin : pair
-                assign through[level + 1][i] = through[level][i] && through[level][i - (1 << level)];
+                assign carry_through[level + 1][i]  = carry_through[level][i] && carry_through[level][i - (1 << level)];
+                assign borrow_through[level + 1][i] = borrow_through[level][i] && borrow_through[level][i - (1 << level)];
             end else begin : single
-                assign through[level + 1][i] = through[level][i];
+                assign carry_through[level + 1][i]  = carry_through[level][i];
+                assign borrow_through[level + 1][i] = borrow_through[level][i];
             end
         end
     end
 
-    assign flips     = span & {through[5][15:0], 1'b1};
-    assign saturates = span[16] && through[5][16];
-    assign stepped   = saturates ? {17{early_sd}} : acc ^ flips;
+    assign added      = span[16] && carry_through[5][16] ? '1 : acc ^ (span & {carry_through[5][15:0], 1'b1});
+    assign subtracted = span[16] && borrow_through[5][16] ? '0 : acc ^ (span & {borrow_through[5][15:0], 1'b1});
+    assign stepped    = early_sd ? added : subtracted;
 
     // Preset and gear_start are loaded on clk_sd while the synchronised reset is low, which
     // includes the two edges after rst_n rises, so a stopped clk_sd during reset is fine.

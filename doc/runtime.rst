@@ -231,7 +231,7 @@ limit on ORFS is 30 minutes, so that the fault is caught and not timed out.
 The last clean-clone run, of 9b25031 (the accumulator's prefix rebuilt for setup margin, the same
 function), ran ``bash .ci/run`` held to four cores while the release run took the other four. Its
 746 tests passed, it ended ``SIGNOFF OPEN`` with exit 0 after 15.8 minutes and 3,074 s of CPU, and
-every figure but the flow's matched the run of e846f86. The flow took 555 CPU-s and 378 s of wall
+every row's figure but the flow's matched the run of e846f86. The flow took 555 CPU-s and 378 s of wall
 time, and the longest wall time was 389 s (loop, tt), each under half its time-out.
 
 On two cores of this machine CI needs about 28 minutes of wall time, and on a machine 2.6 times

@@ -117,7 +117,8 @@ large, 1,466 to 1,620 CPU-s, 14 to 15.5 minutes and 9.5 GB. CI runs the other tw
 ``divcount_feedback_stage`` reruns the div bench at three corners (39 CPU-s in the run above) and
 ``sequencer_no_fail_after_search`` the logic bench once (about 40 CPU-s). The release run of
 044b942 (``signoff run -j 6 signoff/moltick.toml --release`` on a clean clone, the whole machine)
-took 23.5 minutes and 5,460 s of CPU with all four faults.
+took 23.5 minutes and 5,460 s of CPU with all four faults, and that of 9b25031 (four cores,
+``-j 4``, beside the last CI run) 24.1 minutes and 4,736 s.
 
 Attempts
 --------

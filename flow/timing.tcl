@@ -1,4 +1,4 @@
-# Timing of the routed logic at one corner, with the tree's clocks propagated and a 5% derate
+# Timing of the routed logic at one corner, with the tree's clocks propagated and the SDC's 5% derate
 read_db $::env(MOLTICK_ODB)
 foreach library $::env(MOLTICK_LIBS) {
     read_liberty $library
@@ -7,8 +7,6 @@ read_spef $::env(MOLTICK_SPEF)
 
 set ::clock_tree_built 1
 source $::env(MOLTICK_SDC)
-set_timing_derate -early 0.95
-set_timing_derate -late 1.05
 
 report_checks -path_delay max -group_path_count 3 -format full_clock_expanded
 report_checks -path_delay min -group_path_count 3 -format full_clock_expanded

@@ -235,6 +235,11 @@ function), ran ``bash .ci/run`` held to four cores while the release run took th
 every row's figure but the flow's matched the run of e846f86. The flow took 555 CPU-s and 378 s of wall
 time, and the longest wall time was 389 s (loop, tt), each under half its time-out.
 
+A last run, of 8ea0504 (the flow's timing script takes the derate from the SDC alone), used the
+whole machine as CI does: 746 tests passed, ``SIGNOFF OPEN`` with exit 0 after 11.1 minutes and
+2,966 s of CPU, with every row's figure as in the run of 9b25031 and the longest wall time 382 s
+(loop, tt).
+
 On two cores of this machine CI needs about 28 minutes of wall time, and on a machine 2.6 times
 slower about 71 minutes, against CI's 120. There the loop bench at tt would take about 19 minutes,
 inside its 40-minute time-out, and the flow about 17.

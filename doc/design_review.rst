@@ -491,3 +491,9 @@ second reading of the plan as changed for R24 to R32.
        and changes nothing.
      - Logic bench case ``refused_writes`` (DIV 5 and 7 and a write to STATUS answer PSLVERR and
        change nothing), the ``registers`` case and the Icarus reset test, which covers pslverr.
+   * - R41
+     - Relock and cold start had no stated end point, and a cold start with the 3-sigma start offset
+       was not described.
+     - Low
+     - The datasheet gives both end points and this cold start's miss of 10 us.
+     - Documents only.

@@ -240,6 +240,15 @@ whole machine as CI does: 746 tests passed, ``SIGNOFF OPEN`` with exit 0 after 1
 2,966 s of CPU, with every row's figure as in the run of 9b25031 and the longest wall time 382 s
 (loop, tt).
 
+The clean-clone run of f434d1f (documents changed since 8ea0504, no code) used the whole of a second
+8-core machine with an empty HOME. Its 746 tests passed and it ended ``SIGNOFF OPEN`` with exit 0
+after 23.5 minutes and 6,340 s of CPU, 2.1 times the run of 8ea0504. The benches ran slower there:
+the loop at tt took 818 CPU-s, the model at tt 447 and the flow 1,069, against 426, 223 and 609 in
+the run of e846f86. Every row's figure was as in the run of 8ea0504, and ``make tables`` on its
+figures wrote the committed tables unchanged. The longest wall times were 821 s (loop, tt, against
+40 minutes) and 642 s (flow, against 31 minutes), each under half its time-out. On two cores of that
+machine CI would take about 55 minutes.
+
 On two cores of this machine CI needs about 28 minutes of wall time, and on a machine 2.6 times
 slower about 71 minutes, against CI's 120. There the loop bench at tt would take about 19 minutes,
 inside its 40-minute time-out, and the flow about 17.

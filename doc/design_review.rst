@@ -491,9 +491,25 @@ second reading of the plan as changed for R24 to R32.
        and changes nothing.
      - Logic bench case ``refused_writes`` (DIV 5 and 7 and a write to STATUS answer PSLVERR and
        change nothing), the ``registers`` case and the Icarus reset test, which covers pslverr.
-   * - R41
-     - Relock and cold start had no stated end point, and a cold start with the 3-sigma start offset
-       was not described.
-     - Low
-     - The datasheet gives both end points and this cold start's miss of 10 us.
-     - Documents only.
+
+Review of the damped loop, the start and wake, the flow and the faults
+----------------------------------------------------------------------
+
+A fourth review read the landed design at e065425 and then the plan as changed for what it found,
+which gave R41 to R64. R42 has its row below. The others are not built yet and are listed in
+``signoff/pending`` (``review_findings``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Name
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R42
+     - A cold start with the 3-sigma start offset loses its first lock and misses 10 us.
+     - High
+     - A smaller offset, or a warm-up that follows the settling bias.
+     - Not built yet (``start_offset_mismatch``).

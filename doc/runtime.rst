@@ -244,14 +244,14 @@ The clean-clone run of f434d1f (documents changed since 8ea0504, no code) used t
 8-core machine with an empty HOME. Its 746 tests passed and it ended ``SIGNOFF OPEN`` with exit 0
 after 23.5 minutes and 6,340 s of CPU, 2.1 times the run of 8ea0504. The benches ran slower there:
 the loop at tt took 818 CPU-s, the model at tt 447 and the flow 1,069, against 426, 223 and 609 in
-the run of e846f86. Every row's figure was as in the run of 8ea0504, and ``make tables`` on its
-figures wrote the committed tables unchanged. The longest wall times were 821 s (loop, tt, against
-40 minutes) and 642 s (flow, against 31 minutes), each under half its time-out. On two cores of that
-machine CI would take about 55 minutes.
+the run of e846f86. ``make tables`` on its figures wrote the committed tables unchanged, so every
+row's figure was as in the run of 8ea0504. The longest wall times were 821 s (loop, tt, against 40
+minutes) and 642 s (flow, against 31 minutes), each under half its time-out.
 
-On two cores of this machine CI needs about 28 minutes of wall time, and on a machine 2.6 times
-slower about 71 minutes, against CI's 120. There the loop bench at tt would take about 19 minutes,
-inside its 40-minute time-out, and the flow about 17.
+On two cores CI needs about 28 minutes of wall time on the machine of 8ea0504 and about 55 on that
+of f434d1f, and on a machine 2.6 times slower than the first about 71 minutes, against CI's 120.
+There the loop bench at tt would take about 19 minutes, inside its 40-minute time-out, and the flow
+about 17.
 
 The two-run form
 ----------------
